@@ -1,0 +1,137 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "apulse.limits.toml"
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(" + NUMBER.pattern + r")(?:\s|,|$)")
+FAULT = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unable to open|undefined parameter|too (few|many) parameters|could not find|unknown subckt|"
+                   r"measure .* failed|failed!", re.I)
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_library():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def corners():
+    with open(LIMITS, "rb") as stream:
+        table = tomllib.load(stream)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def _section(path, name):
+    text = path.read_text()
+    body = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not body:
+        raise SimulationError(f"{path} has no section {name}")
+    for line in body[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def header(corner):
+    """Model cards and parameters of one corner, for runs made outside signoff while designing."""
+    if isinstance(corner, str):
+        known = corners()
+        if corner not in known:
+            raise SimulationError(f"no corner {corner}; known: {', '.join(known)}")
+        corner = known[corner]
+    lines = list(_section(kit_library(), corner["process"]))
+    if corner.get("res", "typ") != "typ":
+        text = "\n".join(lines).replace("res_nom", f"res_{corner['res']}").replace("cap_nom", f"cap_{corner['cap']}")
+        lines = text.replace("res_typical__cap_typical", f"res_{corner['res']}__cap_{corner['cap']}").split("\n")
+    lines += [".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlist(deck=None):
+    """The project's cells; with a deck, only those that it or the files it includes instantiate."""
+    files = {path.stem: path for path in sorted((ROOT / "cells").glob("*.spice"))}
+    if deck is None:
+        return "\n".join(path.read_text() for path in files.values())
+    wanted, seen, todo = set(), set(), [Path(deck)]
+    while todo:
+        path = todo.pop()
+        if path in seen or not path.exists():
+            continue
+        seen.add(path)
+        text = path.read_text().replace("$ROOT", str(ROOT))
+        words = set(re.findall(r"\w+", text.lower()))
+        wanted |= {name for name in files if name in words}
+        todo += [Path(name) for name in re.findall(r"(?im)^\.include\s+['\"]?([^'\"\s]+)", text)]
+        todo += [files[name] for name in files if name in words]
+    return "\n".join(files[name].read_text() for name in sorted(wanted))
+
+
+def environment(folder):
+    """signoff's own start-up file is kept where it set one; elsewhere one thread and the kit's behaviour are set here."""
+    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in env:
+        (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    return env
+
+
+def compose(deck, header_path, netlist_path):
+    lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).split("\n")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join([lines[0], f'.include "{header_path}"', f'.include "{netlist_path}"', *body, ".end", ""])
+
+
+def figures(text):
+    """Every 'name = number' line of a log, by lower-case name; the last value wins."""
+    found = {}
+    for line in text.split("\n"):
+        match = FIGURE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def faults(text):
+    return [line.strip() for line in text.split("\n") if FAULT.search(line)]
+
+
+def run(deck, folder, header_path, netlist_path, minutes=30):
+    """Run one deck in its own folder and return its figures. Any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = Path(deck).stem
+    composed = folder / f"{name}.sp"
+    composed.write_text(compose(deck, header_path, netlist_path))
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(["ngspice", "-b", composed.name], cwd=folder, env=environment(folder),
+                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes; see {log}") from None
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or faults(text):
+        first = (faults(text) or [f"exit code {done.returncode}"])[0]
+        raise SimulationError(f"{name}: {first}; see {log}")
+    return figures(text)
+
+
+def local_inputs(folder, corner, deck=None):
+    """Header and cell netlist for a run outside signoff."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(corner))
+    (folder / "cells.spice").write_text(cell_netlist(deck))
+    return folder / "header.spice", folder / "cells.spice"

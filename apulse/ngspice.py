@@ -70,7 +70,7 @@ def cell_netlist(deck=None):
         if path in seen or not path.exists():
             continue
         seen.add(path)
-        text = path.read_text().replace("$ROOT", str(ROOT))
+        text = expand(path.read_text())
         words = set(re.findall(r"\w+", text.lower()))
         wanted |= {name for name in files if name in words}
         todo += [Path(name) for name in re.findall(r"(?im)^\.include\s+['\"]?([^'\"\s]+)", text)]
@@ -87,8 +87,12 @@ def environment(folder):
     return env
 
 
+def expand(text):
+    return text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
 def compose(deck, header_path, netlist_path):
-    lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).split("\n")
+    lines = expand(Path(deck).read_text()).split("\n")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     return "\n".join([lines[0], f'.include "{header_path}"', f'.include "{netlist_path}"', *body, ".end", ""])
 

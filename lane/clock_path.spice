@@ -1,0 +1,23 @@
+.subckt clock_path pad band0 band1 iref sel0 sel1 sel2 code0 code1 code2 code3 code4 code5 cke cko wck lag vdd vss
+xreceiver pad ckp ckn vdd vss clk_rx
+xedges ckp ckn ph3 ph7 rst_r rst_f lag vdd vss edge_gen
+xring rst_r rst_f band0 band1 iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
+
+* the other fifteen bits
+* each tap also feeds fifteen more phase_sel inputs and the wire across sixteen bits, so it carries their load here
+cw_ph0 ph0 vss 245f $ load, estimated: 15 phase_sel inputs of 3 fF and 200 fF of wire
+cw_ph1 ph1 vss 245f $ load, estimated: as ph0
+cw_ph2 ph2 vss 245f $ load, estimated: as ph0
+cw_ph3 ph3 vss 245f $ load, estimated: as ph0
+cw_ph4 ph4 vss 245f $ load, estimated: as ph0
+cw_ph5 ph5 vss 245f $ load, estimated: as ph0
+cw_ph6 ph6 vss 245f $ load, estimated: as ph0
+cw_ph7 ph7 vss 245f $ load, estimated: as ph0
+
+* this bit
+xselect ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 cke_pair cko_pair vdd vss phase_sel
+xdelay cke_pair cko_pair code0 code1 code2 code3 code4 code5 cke cko vdd vss delay_line
+
+* common word clock
+xword ph0 wck vdd vss rx_div8
+.ends clock_path

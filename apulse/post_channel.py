@@ -1,1 +1,19 @@
+from . import channel
 from .blocks import post
+
+CLOCK_START = 60e-9
+CLOCK_STOP = 76e-9
+BIT = 800e-12
+
+
+@post("clk_rx")
+def clock_receiver_figures(folder, values):
+    for name in ("clk_rx_charge", "clk_rx_supply"):
+        if name not in values:
+            raise channel.ChannelError(f"clk_rx printed no {name}")
+    supply = values["clk_rx_supply"]
+    table = channel.read_table(folder / "clk_rx_wave.txt")
+    found = channel.clock_figures(table, supply, CLOCK_START, CLOCK_STOP)
+    figures = {f"clk_rx_{name}": value for name, value in found.items()}
+    figures["clk_rx_pj"] = -values["clk_rx_charge"] * supply / ((CLOCK_STOP - CLOCK_START) / BIT) * 1e12
+    return figures

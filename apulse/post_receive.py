@@ -1,1 +1,100 @@
+from pathlib import Path
+
+import numpy as np
+
 from .blocks import post
+
+SLICER = ("slicer_ok_2mv", "slicer_tcq_2mv_ps", "slicer_tcq_50mv_ps", "slicer_kick_mv", "slicer_pj")
+LADDER = ("ladder_lsb_min_mv", "ladder_lsb_max_mv", "ladder_mid_mv", "ladder_low_mv", "ladder_high_mv",
+          "ladder_settle_ps", "ladder_ua")
+HALVES = {"e": "cke", "o": "cko"}
+START = 5e-9
+EARLIEST = 0.4e-9
+LATER = 0.5e-9
+WORD = 6.4e-9
+MINIMUM_BITS = 32
+
+
+def keep(values, names, deck):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{deck}: no figure {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+@post("rx_slicer")
+def slicer_figures(folder, values):
+    return keep(values, SLICER, "rx_slicer")
+
+
+@post("rx_ladder")
+def ladder_figures(folder, values):
+    return keep(values, LADDER, "rx_ladder")
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise ValueError(f"{path}: first line is not a header of vector names")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError:
+        raise ValueError(f"{path}: a line that is not numbers") from None
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{path}: rows do not match the {len(names)} names of the header")
+    table = np.array(rows)
+    return {name.lower(): table[:, column] for column, name in enumerate(names)}
+
+
+def rising(time, wave, threshold):
+    """Times at which wave rises through threshold, interpolated between samples."""
+    below = wave[:-1] < threshold
+    above = wave[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    share = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def count_errors(waves):
+    """Compares every demux capture with the pattern bit at the slicer edge that it should hold.
+
+    A capture at t holds the decision of the last slicer edge at or before t - EARLIEST, and q is read LATER after t.
+    """
+    needed = ["time", "v(vdd)", "v(vddq)", "v(stimulus)"]
+    for half, clock in HALVES.items():
+        needed += [f"v({clock})"] + [f"v({clock}4_{k})" for k in range(4)] + [f"v(q{half}{k})" for k in range(4)]
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise ValueError(f"waveforms lack {', '.join(missing)}")
+    time = waves["time"]
+    logic = waves["v(vdd)"][0] / 2
+    line = waves["v(vddq)"][0] / 2
+    errors = bits = 0
+    for half, clock in HALVES.items():
+        decisions = rising(time, waves[f"v({clock})"], logic)
+        for k in range(4):
+            captures = rising(time, waves[f"v({clock}4_{k})"], logic)
+            for capture in captures:
+                if capture < START or capture + LATER > time[-1]:
+                    continue
+                earlier = decisions[decisions <= capture - EARLIEST]
+                if earlier.size == 0 or capture - EARLIEST - earlier[-1] > WORD:
+                    raise ValueError(f"capture on {clock}4_{k} at {capture * 1e9:.3f} ns has no slicer edge before it")
+                sent = np.interp(earlier[-1], time, waves["v(stimulus)"]) > line
+                held = np.interp(capture + LATER, time, waves[f"v(q{half}{k})"]) > logic
+                errors += int(sent != held)
+                bits += 1
+    if bits < MINIMUM_BITS:
+        raise ValueError(f"only {bits} captures compared, fewer than {MINIMUM_BITS}")
+    return errors, bits
+
+
+@post("rx_demux")
+def demux_figures(folder, values):
+    errors, bits = count_errors(read_waves(Path(folder) / "captures.txt"))
+    found = keep(values, ("rx_data_pj",), "rx_demux")
+    return {"demux_errors": errors, "demux_bits": bits, **found}

@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+import apulse.blocks  # noqa: F401
+from apulse import post_receive
+
+STEP = 10e-12
+UI = 0.8e-9
+FIRST = 1e-9
+
+
+def square(time, first, period=1.6e-9, high=0.8e-9):
+    phase = (time - first) % period
+    return np.where((time >= first) & (phase < high), 1.8, 0.0)
+
+
+def waves(shift=0, flip=None, end=45e-9):
+    """A receive slice that captures each decision 950 ps after its slicer edge, as the divider does."""
+    time = np.arange(0, end, STEP)
+    sent = np.random.default_rng(3).integers(0, 2, 64)
+    index = np.clip(((time - FIRST) // UI).astype(int), 0, 63)
+    table = {"time": time, "v(vdd)": np.full_like(time, 1.8), "v(vddq)": np.full_like(time, 0.45),
+             "v(stimulus)": 0.45 * sent[index]}
+    for half, (clock, first) in {"e": ("cke", 1.4e-9), "o": ("cko", 2.2e-9)}.items():
+        table[f"v({clock})"] = square(time, first)
+        for k in range(4):
+            start = first + 0.95e-9 + k * 1.6e-9
+            table[f"v({clock}4_{k})"] = square(time, start, 6.4e-9, 3.2e-9)
+            held = np.zeros_like(time)
+            for capture in np.arange(start, end, 6.4e-9):
+                decision = capture - 0.95e-9 - shift * 1.6e-9
+                bit = sent[int((decision - FIRST) // UI)]
+                if flip is not None and abs(capture - flip[1]) < 1e-12 and flip[0] == (half, k):
+                    bit = 1 - bit
+                held[time >= capture + 0.1e-9] = 1.8 * bit
+            table[f"v(q{half}{k})"] = held
+    return table
+
+
+def write(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+
+
+def test_right_captures_have_no_error():
+    errors, bits = post_receive.count_errors(waves())
+    assert errors == 0
+    assert 40 <= bits <= 60
+
+
+def test_one_wrong_bit_is_counted_once():
+    capture = 1.4e-9 + 0.95e-9 + 2 * 1.6e-9 + 6.4e-9
+    assert post_receive.count_errors(waves(flip=(("e", 2), capture)))[0] == 1
+
+
+def test_capture_of_the_previous_decision_is_caught():
+    errors, bits = post_receive.count_errors(waves(shift=1))
+    assert errors > bits // 4
+
+
+def test_rising_edges_are_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 1.8, 1.8, 0.0, 0.9])
+    assert post_receive.rising(time, wave, 0.9).tolist() == [0.5, 4.0]
+    assert post_receive.rising(time, wave[::-1], 0.9).tolist() == [1.5]
+
+
+def test_file_round_trip(tmp_path):
+    write(tmp_path / "captures.txt", waves())
+    found = post_receive.demux_figures(tmp_path, {"rx_data_pj": 0.5, "q1": 1.0})
+    assert found["demux_errors"] == 0 and found["rx_data_pj"] == 0.5 and "q1" not in found
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no waveform file"):
+        post_receive.demux_figures(tmp_path, {"rx_data_pj": 0.5})
+
+
+def test_garbled_line_fails(tmp_path):
+    write(tmp_path / "captures.txt", waves())
+    text = (tmp_path / "captures.txt").read_text().split("\n")
+    text[40] = text[40].replace("e", "x", 3)
+    (tmp_path / "captures.txt").write_text("\n".join(text))
+    with pytest.raises(ValueError, match="not numbers"):
+        post_receive.read_waves(tmp_path / "captures.txt")
+
+
+def test_missing_vector_fails():
+    table = waves()
+    del table["v(qo3)"]
+    with pytest.raises(ValueError, match="v\\(qo3\\)"):
+        post_receive.count_errors(table)
+
+
+def test_short_run_fails():
+    with pytest.raises(ValueError, match="fewer than 32"):
+        post_receive.count_errors(waves(end=20e-9))
+
+
+def test_missing_figure_fails():
+    with pytest.raises(ValueError, match="slicer_pj"):
+        post_receive.slicer_figures(None, {"slicer_ok_2mv": 1, "slicer_tcq_2mv_ps": 400, "slicer_tcq_50mv_ps": 300,
+                                           "slicer_kick_mv": 2})

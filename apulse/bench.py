@@ -18,7 +18,7 @@ def inputs(args):
     if os.environ.get("SIGNOFF_HEADER"):
         folder = Path(os.environ["SIGNOFF_DIR"])
         return folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    folder = Path(args.dir or ngspice.ROOT / "build" / "work" / args.corner)
+    folder = Path(args.dir or ngspice.ROOT / "build" / "work" / args.corner).resolve()
     header, _ = ngspice.local_inputs(folder, args.corner)
     return folder, header, None
 

@@ -113,7 +113,7 @@ def faults(text):
 
 def run(deck, folder, header_path, netlist_path, minutes=30):
     """Run one deck in its own folder and return its figures. Any ngspice error raises."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     name = Path(deck).stem
     composed = folder / f"{name}.sp"
@@ -134,7 +134,7 @@ def run(deck, folder, header_path, netlist_path, minutes=30):
 
 def local_inputs(folder, corner, deck=None):
     """Header and cell netlist for a run outside signoff."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner))
     (folder / "cells.spice").write_text(cell_netlist(deck))

@@ -16,9 +16,22 @@ xterm pad 0 rx_term
 
 xreceiver pad ckp ckn receiver 0 clk_rx
 
-* edge generator inputs
-xload_ckp ckp 0 0 bench bench ckp_load sky130_fd_sc_hd__inv_2
-xload_ckn ckn 0 0 bench bench ckn_load sky130_fd_sc_hd__inv_2
+* edge generator and its ring as the load
+vband0 band0 0 0
+vband1 band1 0 0
+iring bench iref 50u
+xedge ckp ckn dummy0 dummy4 rst_r rst_f lag bench 0 edge_gen
+xring rst_r rst_f band0 band1 iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dummy0 dummy4 bench 0 ring
+
+* phase select inputs of 16 bits and their route
+cload0 ph0 0 250f
+cload1 ph1 0 250f
+cload2 ph2 0 250f
+cload3 ph3 0 250f
+cload4 ph4 0 250f
+cload5 ph5 0 250f
+cload6 ph6 0 250f
+cload7 ph7 0 250f
 
 .control
 tran 2p 80n 0 5p

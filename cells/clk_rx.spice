@@ -1,47 +1,60 @@
 .subckt clk_rx pad ckp ckn vdd vss
-* input coupling
-xcouple pad input sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, far above the gate load so the swing is kept
-xbias input bias sky130_fd_pr__res_generic_po w=0.5 l=46 r=4.2 $ 5 kohm with the coupling cap gives a 2.6 ns time constant
-cw_input input vss 4f $ wire load, estimated: 15 um of met1 from the cap to the first gate
+* threshold from the clock's own mean
+xmean pad mean sky130_fd_pr__res_generic_po w=0.5 l=37 r=4.2 $ 4 kohm, with the hold cap a 4 ns time constant
+xhold mean vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, about thirty times the input gate, against kickback
+cw_pad pad vss 4f $ wire load, estimated: 15 um of met1 from the pad to the input pair
 
-* trip-point replica
-xreplica_n bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-vt, keeps overdrive at the trip point when cold
-xreplica_p bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the first stage
-xhold bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf holds the bias against coupled edges
+* bias reference
+xreference_diode bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units against the tails, long for output resistance
+xreference bias vss sky130_fd_pr__res_generic_po w=0.5 l=130 r=4.2 $ 14 kohm sets about 40 ua at tt
+xbias_hold bias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf keeps the tails quiet when the pairs switch
 
-* linear stages
-xfirst_n first input vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-vt, keeps overdrive at the trip point when cold
-xfirst_p first input vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the bias current, p twice n for a trip near mid-rail
-xsecond_n second first vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-vt, keeps overdrive at the trip point when cold
-xsecond_p second first vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips at the first stage's mean, lightly loaded so its slow edges stay even
+* input pair
+xtail_first tail_first bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sixteen units, about 170 ua
+xinput_pad first_n pad tail_first tail_first sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos input for a gate near 0.1 v, wide for gain near weak inversion, body on the source for headroom when cold
+xinput_mean first_p mean tail_first tail_first sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the pad device
+xload_n first_n vss sky130_fd_pr__res_generic_po w=0.5 l=28 r=4.2 $ 3 kohm puts the common mode near 0.25 v
+xload_p first_p vss sky130_fd_pr__res_generic_po w=0.5 l=28 r=4.2 $ matches the other load
+
+* true converter
+xtail_true tail_true bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, about 80 ua
+xtrue_in second_p first_n tail_true tail_true sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos pair for the low common mode of the first stage
+xtrue_ref true_diode first_p tail_true tail_true sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xtrue_in
+xtrue_diode true_diode true_diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input
+xtrue_mirror second_p true_diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror output
+
+* complement converter
+xtail_comp tail_comp bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the true converter
+xcomp_in second_n first_p tail_comp tail_comp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the true converter
+xcomp_ref comp_diode first_n tail_comp tail_comp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the true converter
+xcomp_diode comp_diode comp_diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the true converter
+xcomp_mirror second_n comp_diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the true converter
 
 * restoring stages
-xthird_n third second vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ p to n ratio for equal rise and fall
-xthird_p third second vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ p to n ratio for equal rise and fall
-xfourth_n fourth third vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ p to n ratio for equal rise and fall
-xfourth_p fourth third vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ wider p, it drives both branches
+xthird_p_n third_p second_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, loads the converter lightly
+xthird_p_p third_p second_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, loads the converter lightly
+xthird_n_n third_n second_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the true side
+xthird_n_p third_n second_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the true side
+xfourth_p_n fourth_p third_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper of two
+xfourth_p_p fourth_p third_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper of two
+xfourth_n_n fourth_n third_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the true side
+xfourth_n_p fourth_n third_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the true side
+xckp_n ckp fourth_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the edge generator
+xckp_p ckp fourth_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the edge generator
+xckn_n ckn fourth_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as ckp
+xckn_p ckn fourth_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as ckp
 
-* true branch
-xtrue_n true fourth vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the pass gate delay of the other branch
-xtrue_p true fourth vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ matches the pass gate delay of the other branch
-xckp_n ckp true vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the edge generator
-xckp_p ckp true vdd vdd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ drives the edge generator
-
-* complement branch
-xpass_n pass vdd fourth vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on pass gate, about one inverter delay
-xpass_p pass vss fourth vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ always-on pass gate, about one inverter delay
-xckn_n ckn pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the true output stage
-xckn_p ckn pass vdd vdd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ same as the true output stage
-
-* cross-coupled alignment
-xalign_true_n pass true vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, pulls the two branches into step
-xalign_true_p pass true vdd vdd sky130_fd_pr__pfet_01v8 w=1.13 l=0.15 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 $ weak, pulls the two branches into step
-xalign_pass_n true pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, pulls the two branches into step
-xalign_pass_p true pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.13 l=0.15 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 $ weak, pulls the two branches into step
-xalign_ckp_n ckn ckp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns the output crossings
-xalign_ckp_p ckn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=1.13 l=0.15 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 $ weak, aligns the output crossings
-xalign_ckn_n ckp ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns the output crossings
-xalign_ckn_p ckp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1.13 l=0.15 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 $ weak, aligns the output crossings
+* cross coupling
+* Each output edge is made by a slow edge on one side and a fast edge on the other, so the weak
+* inverters between the sides give every edge the same delay and cancel the converters' uneven slew.
+xcouple_third_p_n third_n third_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the converter's partial swing can still flip it
+xcouple_third_p_p third_n third_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the converter's partial swing can still flip it
+xcouple_third_n_n third_p third_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the converter's partial swing can still flip it
+xcouple_third_n_p third_p third_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the converter's partial swing can still flip it
+xcouple_ckp_n ckn ckp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, aligns the output crossings
+xcouple_ckp_p ckn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, aligns the output crossings
+xcouple_ckn_n ckp ckn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, aligns the output crossings
+xcouple_ckn_p ckp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, aligns the output crossings
 cw_ckp ckp vss 5f $ wire load, estimated: 20 um of met1 to the edge generator
 cw_ckn ckn vss 5f $ wire load, estimated: 20 um of met1 to the edge generator
 .ends clk_rx

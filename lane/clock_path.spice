@@ -1,7 +1,7 @@
 .subckt clock_path pad band0 band1 iref sel0 sel1 sel2 code0 code1 code2 code3 code4 code5 cke cko wck lag vdd vss
 xreceiver pad ckp ckn vdd vss clk_rx
-xedges ckp ckn ph3 ph7 rst_r rst_f lag vdd vss edge_gen
-xring rst_r rst_f band0 band1 iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
+xedges ckp ckn dummy0 dummy4 rst_r rst_f lag vdd vss edge_gen
+xring rst_r rst_f band0 band1 iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dummy0 dummy4 vdd vss ring
 
 * the other fifteen bits
 * each tap also feeds fifteen more phase_sel inputs and the wire across sixteen bits, so it carries their load here

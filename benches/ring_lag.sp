@@ -1,0 +1,67 @@
+ring reset by the forwarded clock, lag flag in each band
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vvdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+ibias vdd iref 50u
+ibiasfree vdd iref_free 50u
+
+* band steps up from the slowest band, as in the bring-up step
+* Band 0 is held for 16 ns, because a ring that starts ahead of the resets only drifts back by its residual lag each half period.
+* Later bands are held for 12 ns, since the bias takes a few ns to settle after a band change at ss_cold.
+vstep0 step0 0 pwl(0 {vdd} 16n {vdd} 16.05n 0 28n 0 28.05n {vdd} 40n {vdd} 40.05n 0)
+vstep1 step1 0 pwl(0 {vdd} 28n {vdd} 28.05n 0)
+xband0 step0 0 0 bench bench band0 sky130_fd_sc_hd__inv_2
+xband1 step1 0 0 bench bench band1 sky130_fd_sc_hd__inv_2
+
+* 625 MHz forwarded clock as the clock receiver hands it over
+* The first rising reset comes just before stage 0 would switch on its own after the start state below.
+vclockp clock_in_p 0 pulse({vdd} 0 460p 40p 40p 760p 1600p)
+vclockn clock_in_n 0 pulse(0 {vdd} 460p 40p 40p 760p 1600p)
+xclockp clock_in_p 0 0 bench bench ckp sky130_fd_sc_hd__inv_4
+xclockn clock_in_n 0 0 bench bench ckn sky130_fd_sc_hd__inv_4
+
+xedge ckp ckn dummy0 dummy4 rst_r rst_f lag vdd 0 edge_gen
+xring rst_r rst_f band0 band1 iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dummy0 dummy4 vdd 0 ring
+
+* free running copy for the half period the flag is judged against
+xholdr bench 0 0 bench bench free_rst_r sky130_fd_sc_hd__inv_2
+xholdf bench 0 0 bench bench free_rst_f sky130_fd_sc_hd__inv_2
+xfree free_rst_r free_rst_f band0 band1 iref_free free0 free1 free2 free3 free4 free5 free6 free7 free_dummy0 free_dummy4 vdd 0 ring
+
+* both rings start as a falling reset leaves them, so the first rising reset finds a locked ring
+.ic v(xring.core0)=0 v(xring.core4)={vdd} v(xring.core5)=0 v(xring.core1)={vdd}
+.ic v(xring.core2)={vdd} v(xring.core6)=0 v(xring.core7)=0 v(xring.core3)={vdd}
+.ic v(xfree.core0)=0 v(xfree.core4)={vdd} v(xfree.core5)=0 v(xfree.core1)={vdd}
+.ic v(xfree.core2)={vdd} v(xfree.core6)=0 v(xfree.core7)=0 v(xfree.core3)={vdd}
+
+* phase select inputs of 16 bits and the route across them
+cload0 ph0 0 250f
+cload1 ph1 0 250f
+cload2 ph2 0 250f
+cload3 ph3 0 250f
+cload4 ph4 0 250f
+cload5 ph5 0 250f
+cload6 ph6 0 250f
+cload7 ph7 0 250f
+cfree0 free0 0 250f
+cfree1 free1 0 250f
+cfree2 free2 0 250f
+cfree3 free3 0 250f
+cfree4 free4 0 250f
+cfree5 free5 0 250f
+cfree6 free6 0 250f
+cfree7 free7 0 250f
+cfreedummy0 free_dummy0 0 12f
+cfreedummy4 free_dummy4 0 12f
+* synchroniser input in the logic
+clag lag 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 52n
+wrdata ring_lag.txt v(vdd) v(ckp) v(lag) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(free0)
+.endc
+.end

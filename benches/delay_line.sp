@@ -1,0 +1,82 @@
+delay_line rising and falling delay at every code
+.include $ROOT/benches/phase_sources.spice
+
+vbench vddb 0 {vdd}
+vline vdly 0 {vdd}
+xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddb 0 phase_sources
+
+* inputs as phase_sel drives them
+xeven ph4 0 0 vddb vddb cke_in sky130_fd_sc_hd__inv_1
+xodd ph0 0 0 vddb vddb cko_in sky130_fd_sc_hd__inv_1
+cw_cke_in cke_in 0 2f $ wire load, estimated: 20 um of met2 from phase_sel
+cw_cko_in cko_in 0 2f $ wire load, estimated: 20 um of met2 from phase_sel
+
+* code bits as static logic outputs
+vcode0 set0 0 0
+vcode1 set1 0 0
+vcode2 set2 0 0
+vcode3 set3 0 0
+vcode4 set4 0 0
+vcode5 set5 0 0
+xc0a set0 0 0 vddb vddb bar0 sky130_fd_sc_hd__inv_1
+xc0b bar0 0 0 vddb vddb code0 sky130_fd_sc_hd__inv_1
+xc1a set1 0 0 vddb vddb bar1 sky130_fd_sc_hd__inv_1
+xc1b bar1 0 0 vddb vddb code1 sky130_fd_sc_hd__inv_1
+xc2a set2 0 0 vddb vddb bar2 sky130_fd_sc_hd__inv_1
+xc2b bar2 0 0 vddb vddb code2 sky130_fd_sc_hd__inv_1
+xc3a set3 0 0 vddb vddb bar3 sky130_fd_sc_hd__inv_1
+xc3b bar3 0 0 vddb vddb code3 sky130_fd_sc_hd__inv_1
+xc4a set4 0 0 vddb vddb bar4 sky130_fd_sc_hd__inv_1
+xc4b bar4 0 0 vddb vddb code4 sky130_fd_sc_hd__inv_1
+xc5a set5 0 0 vddb vddb bar5 sky130_fd_sc_hd__inv_1
+xc5b bar5 0 0 vddb vddb code5 sky130_fd_sc_hd__inv_1
+
+xline cke_in cko_in code0 code1 code2 code3 code4 code5 cke cko vdly 0 delay_line
+
+* slicer clock input and one rx_div4 on each output
+cload_cke cke 0 25f
+cload_cko cko 0 25f
+
+.control
+op
+let supply = v(vdly)
+set level = $&supply
+set code = 0
+repeat 64
+  let value = $code
+  let drive = floor(value / 1) % 2 * $level
+  alter vcode0 dc = $&drive
+  let drive = floor(value / 2) % 2 * $level
+  alter vcode1 dc = $&drive
+  let drive = floor(value / 4) % 2 * $level
+  alter vcode2 dc = $&drive
+  let drive = floor(value / 8) % 2 * $level
+  alter vcode3 dc = $&drive
+  let drive = floor(value / 16) % 2 * $level
+  alter vcode4 dc = $&drive
+  let drive = floor(value / 32) % 2 * $level
+  alter vcode5 dc = $&drive
+  tran 20p 4.6n
+  meas tran even_in_rise when v(cke_in)=$level/2 rise=2
+  meas tran even_rise when v(cke)=$level/2 rise=2
+  meas tran even_in_fall when v(cke_in)=$level/2 fall=1
+  meas tran even_fall when v(cke)=$level/2 fall=1
+  meas tran odd_in_rise when v(cko_in)=$level/2 rise=1
+  meas tran odd_rise when v(cko)=$level/2 rise=1
+  let rise_ps = (even_rise - even_in_rise) * 1e12
+  let fall_ps = (even_fall - even_in_fall) * 1e12
+  let odd_ps = (odd_rise - odd_in_rise) * 1e12
+  echo "delay_curve $code $&rise_ps $&fall_ps $&odd_ps"
+  if $code = 32
+    meas tran start when v(cke_in)=$level/2 fall=1
+    let stop = start + 1.6e-9
+    meas tran charge integ i(vline) from=$&start to=$&stop
+    let energy = -charge * $level * 1e12 / 2
+    echo "dly_pj = $&energy"
+  end
+  let next = $code + 1
+  set code = $&next
+  destroy all
+end
+.endc
+.end

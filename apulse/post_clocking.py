@@ -115,14 +115,30 @@ def chosen_band(halves):
     return max(usable)
 
 
+def drift_range_ps(supplies):
+    """Least and greatest free half period of the band kept at either supply extreme, over every supply.
+    supplies maps a supply name to its four band half periods, and must hold the extremes low and high."""
+    for extreme in ("low", "high"):
+        if extreme not in supplies:
+            raise ClockingError(f"no half periods at the {extreme} supply")
+    kept = [chosen_band(supplies[extreme]) for extreme in ("low", "high")]
+    seen = [halves[band] for band in kept for halves in supplies.values()]
+    return min(seen), max(seen)
+
+
 @post("ring")
 def ring_figures(folder, values):
-    halves = [values.get(f"ring_half_b{band}_ps") for band in range(BANDS)]
+    supplies = {}
+    for supply, tag in (("nominal", ""), ("low", "_lowvdd"), ("high", "_highvdd")):
+        supplies[supply] = [values.get(f"ring_half_b{band}{tag}_ps") for band in range(BANDS)]
+        if None in supplies[supply]:
+            raise ClockingError(f"ring deck printed no half period at the {supply} supply for some band")
     energies = [values.get(f"ring_pj_b{band}") for band in range(BANDS)]
-    if None in halves or None in energies:
-        raise ClockingError("ring deck printed no half period or energy for some band")
+    if None in energies:
+        raise ClockingError("ring deck printed no energy for some band")
     figures = {name: value for name, value in values.items() if name.startswith("ring_half_")}
-    figures["ring_pj"] = energies[chosen_band(halves)]
+    figures["ring_pj"] = energies[chosen_band(supplies["nominal"])]
+    figures["ring_drift_min_ps"], figures["ring_drift_max_ps"] = drift_range_ps(supplies)
     return figures
 
 

@@ -119,17 +119,49 @@ def test_chosen_band_in_both_orders():
         clocking.chosen_band([700, 710, 720, 730])
 
 
+def ring_values(nominal, low, high):
+    values = {"ring_pj_b0": 4.0, "ring_pj_b1": 4.3, "ring_pj_b2": 4.6, "ring_pj_b3": 4.9, "first": 3e-9}
+    for tag, halves in (("", nominal), ("_lowvdd", low), ("_highvdd", high)):
+        values.update({f"ring_half_b{band}{tag}_ps": half for band, half in enumerate(halves)})
+    return values
+
+
 def test_ring_figures_pick_energy_of_chosen_band():
-    values = {"ring_half_b0_ps": 900, "ring_half_b1_ps": 840, "ring_half_b2_ps": 790, "ring_half_b3_ps": 740,
-              "ring_pj_b0": 4.0, "ring_pj_b1": 4.3, "ring_pj_b2": 4.6, "ring_pj_b3": 4.9, "first": 3e-9}
+    values = ring_values([900, 840, 790, 740], [960, 900, 850, 800], [860, 805, 760, 720])
     figures = clocking.ring_figures(None, values)
     assert figures["ring_pj"] == 4.3
+    assert figures["ring_half_b2_lowvdd_ps"] == 850
     assert "first" not in figures and "ring_pj_b1" not in figures
 
 
 def test_ring_figures_missing_band():
-    with pytest.raises(ClockingError, match="no half period"):
+    with pytest.raises(ClockingError, match="no half period at the nominal"):
         clocking.ring_figures(None, {"ring_half_b0_ps": 900, "ring_pj_b0": 4.0})
+    values = ring_values([900, 840, 790, 740], [960, 900, 850, 800], [860, 805, 760, 720])
+    del values["ring_half_b3_lowvdd_ps"]
+    with pytest.raises(ClockingError, match="no half period at the low"):
+        clocking.ring_figures(None, values)
+
+
+def test_drift_of_bands_kept_at_each_extreme():
+    # kept at the low supply is band 3 (800 ps), which runs at 720 ps high; kept at the high supply is band 1
+    figures = clocking.ring_figures(None, ring_values([900, 840, 790, 740], [960, 900, 850, 800], [860, 805, 760, 720]))
+    assert figures["ring_drift_min_ps"] == 720
+    assert figures["ring_drift_max_ps"] == 900
+
+
+def test_drift_in_both_orders():
+    faster_low = {"nominal": [900, 840, 790, 740], "low": [860, 805, 760, 720], "high": [960, 900, 850, 800]}
+    assert clocking.drift_range_ps(faster_low) == (720, 900)
+    steady = {"nominal": [895, 845, 808, 785], "low": [900, 850, 810, 790], "high": [890, 840, 805, 780]}
+    assert clocking.drift_range_ps(steady) == (805, 810)
+
+
+def test_drift_needs_both_extremes():
+    with pytest.raises(ClockingError, match="high supply"):
+        clocking.drift_range_ps({"nominal": [900, 840, 790, 740], "low": [960, 900, 850, 800]})
+    with pytest.raises(ClockingError, match="no band"):
+        clocking.drift_range_ps({"low": [960, 900, 850, 800], "high": [790, 780, 770, 760]})
 
 
 def test_ring_lag_figures_on_a_known_run(tmp_path):

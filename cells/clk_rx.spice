@@ -1,6 +1,6 @@
 .subckt clk_rx pad ckp ckn vdd vss
 * threshold from the clock's own mean
-xmean pad mean sky130_fd_pr__res_generic_po w=0.5 l=37 r=4.2 $ 4 kohm, with the hold cap a 4 ns time constant
+xmean pad mean sky130_fd_pr__res_generic_po w=0.5 l=18.5 r=4.2 $ 2 kohm, with the hold cap a 2 ns time constant
 xhold mean vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, about thirty times the input gate, against kickback
 cw_pad pad vss 4f $ wire load, estimated: 15 um of met1 from the pad to the input pair
 
@@ -15,6 +15,28 @@ xinput_pad first_n pad tail_first tail_first sky130_fd_pr__pfet_01v8 w=6 l=0.15 
 xinput_mean first_p mean tail_first tail_first sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the pad device
 xload_n first_n vss sky130_fd_pr__res_generic_po w=0.5 l=28 r=4.2 $ 3 kohm puts the common mode near 0.25 v
 xload_p first_p vss sky130_fd_pr__res_generic_po w=0.5 l=28 r=4.2 $ matches the other load
+
+* duty sensing
+* The loop balances the mean of ckp against that of ckn, not against vdd/2, so the spacing of their rising
+* edges, which reset the ring, stays at half a period when the two outputs are skewed.
+xsense_p_top ckp sense_p sky130_fd_pr__res_generic_po w=0.5 l=553 r=4.2 $ 60 kohm, a third of the output swing reaches the pmos pair
+xsense_p_bottom sense_p vss sky130_fd_pr__res_generic_po w=0.5 l=277 r=4.2 $ 30 kohm
+xsense_n_top ckn sense_n sky130_fd_pr__res_generic_po w=0.5 l=553 r=4.2 $ matches the ckp side
+xsense_n_bottom sense_n vss sky130_fd_pr__res_generic_po w=0.5 l=277 r=4.2 $ matches the ckp side
+xsense_hold sense_p sense_n sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 ff across the pair, a 3 ns differential time constant
+
+* duty integrator
+xloop_tail loop_tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, about 20 ua
+xloop_n mirror sense_n loop_tail loop_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold keeps the tail saturated at 1.71 v and -40 c
+xloop_p control sense_p loop_tail loop_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xloop_n
+xloop_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold holds the trim pair's gates near 0.6 v
+xloop_mirror control mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xloop_diode
+xloop_hold control vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 85 ff sets the loop bandwidth
+
+* offset into the first stage
+xtrim_tail trim_tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, about 10 ua of range
+xtrim_n first_n control trim_tail trim_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for gates near 0.6 v, raises first_n when ckp runs long
+xtrim_p first_p mirror trim_tail trim_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xtrim_n
 
 * true converter
 xtail_true tail_true bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, about 80 ua
@@ -40,9 +62,9 @@ xfourth_p_p fourth_p third_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 
 xfourth_n_n fourth_n third_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the true side
 xfourth_n_p fourth_n third_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the true side
 xckp_n ckp fourth_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the edge generator
-xckp_p ckp fourth_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the edge generator
+xckp_p ckp fourth_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ratio of 2.5 balances the output edges at tt
 xckn_n ckn fourth_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as ckp
-xckn_p ckn fourth_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as ckp
+xckn_p ckn fourth_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as ckp
 
 * cross coupling
 * Each output edge is made by a slow edge on one side and a fast edge on the other, so the weak
@@ -51,10 +73,10 @@ xcouple_third_p_n third_n third_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 a
 xcouple_third_p_p third_n third_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the converter's partial swing can still flip it
 xcouple_third_n_n third_p third_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the converter's partial swing can still flip it
 xcouple_third_n_p third_p third_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the converter's partial swing can still flip it
-xcouple_ckp_n ckn ckp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, aligns the output crossings
-xcouple_ckp_p ckn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, aligns the output crossings
-xcouple_ckn_n ckp ckn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, aligns the output crossings
-xcouple_ckn_p ckp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, aligns the output crossings
+xcouple_ckp_n ckn ckp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the driver aligns the crossings, and the rail-to-rail drive still overpowers it
+xcouple_ckp_p ckn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the driver
+xcouple_ckn_n ckp ckn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the driver
+xcouple_ckn_p ckp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the driver
 cw_ckp ckp vss 5f $ wire load, estimated: 20 um of met1 to the edge generator
 cw_ckn ckn vss 5f $ wire load, estimated: 20 um of met1 to the edge generator
 .ends clk_rx

@@ -23,3 +23,23 @@ At ff_hot ckp stayed high and ckn low. The converters swing only from about 0.2 
 ## Duty error left by the converters
 
 With the changes above the duty error is -14.8 ps at tt, -29.7 ps at ss_cold, -20.1 ps at ss_hot and -14.7 ps at ff_hot. Its sign is the same at every corner, and ckp and ckn differ in duty by about 20 ps at tt and 35 ps at ss_cold, so the two converter paths are not mirror images. The first stage's output common mode moves with the pad's slope, and the current-mirror converters turn that common-mode motion into opposite timing shifts on the two sides, which the weakened cross-coupling no longer averages out. The slow corners are better than with the inverter front end (79 ps at ss_cold, measured with kit inverters as the load), but tt and ff_hot are worse, and no corner is under 10 ps. A first stage with enough gain to switch fully, converters with better common-mode rejection, or a duty-cycle correction loop that senses the mean of ckp against that of ckn has not been tried.
+
+## Duty loop with standard-threshold devices
+
+The first duty-cycle correction loop filtered ckp and ckn through 60 and 30 kohm dividers, compared them in a 10 uA PMOS pair with an NMOS mirror into a 0.29 pF hold, and steered 20 uA between the first stage's loads through a second PMOS pair. With standard-threshold devices the mirror sat at 0.78 V, the trim pair's tail was left with 20 mV across it, and the trim pair had almost no gain. At tt the duty error crept from -31 ps to -19 ps over 60 ns and had not settled at the end of the run. The sensing pair, the mirror and the trim pair were changed to low-threshold devices, which hold the trim pair's gates near 0.6 V and its tail in saturation.
+
+## Duty loop too slow
+
+With low-threshold devices the loop still needed about 30 ns per time constant, and the duty error was -12.2 ps and still moving at 77 ns at tt. The sensing pair's tail was doubled to 20 uA, its devices widened to 4 um and the hold cut to 0.16 pF. The loop then settled by 31 ns at tt.
+
+## Output skew left in the duty error
+
+The loop balances the means of ckp and ckn, so its residual duty error equals half the difference of the two output skews. At tt ckp rose 6.5 ps after ckn fell and fell 6.9 ps before ckn rose, which left -8.5 ps. The output p devices were widened from 4 um to 5 um, and the error fell to -1.9 ps with a skew of 0.4 ps.
+
+## Start-up windup at the slow corners
+
+The bench starts with the pad at 0 V, so the mean lags the clock for the first few nanoseconds, ckp runs long, and the loop drives the trim pair to its limit. At ss_cold the duty error then swung to -96 ps and settled at 53.6 ns, and at ss_hot it swung to -144 ps and settled at 56.9 ns. The trim pair's tail was halved to 10 uA and the hold cut to 85 fF to keep the loop's speed, the mean's time constant was cut from 4 ns to 2 ns, and the output cross-coupled inverters were made half as strong as the drivers to pull the crossings together. Both slow corners now settle by 47.3 ns.
+
+## Residual error at ss_cold
+
+The output edges are not balanced over temperature. At ss_cold the rising edges are late by about 8 ps, and at ss_hot the falling edges are late by about 11 ps, so the loop leaves -11.8 ps at ss_cold. Two changes were tried and dropped. Sensing and mirror devices of 2 um length gave -10.1 ps at ss_cold but settled at 56.8 ns, and with the hold cut to 60 fF they gave -10.9 ps and settled at 55.2 ns. A mirror of 0.5 um length changed nothing. About 2 mV of the remaining error is an offset between the sensed means, and the rest follows the output skew.

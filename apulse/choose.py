@@ -45,20 +45,43 @@ def sweep(corner, folder):
     blocks = block_figures(folder, header, corner, ["ring_lag", "delay_line", "rx_ladder"])
     with open(lane.CODES, "rb") as stream:
         chosen = tomllib.load(stream)["corner"][corner]
-    chosen = dict(chosen, band=int(blocks["ring_band"]))
-    record = []
+    record = list(chosen.get("sweep", []))
+    chosen = {key: value for key, value in chosen.items() if key != "sweep"} | {"band": int(blocks["ring_band"])}
     for step in range(STEPS):
         run = folder / f"lane{step}"
         run.mkdir(parents=True, exist_ok=True)
         (run / "codes.spice").write_text(lane.code_parameters(chosen))
         ngspice.run(ngspice.ROOT / "benches" / "lane.sp", run, header, bench.own_netlist(ngspice.ROOT / "benches" / "lane.sp", run), minutes=50)
         result = lane.figures(lane.measure.read_table(run / "lane.dat"), detail=True)
-        record.append({"codes": dict(chosen), "result": {key: round(value, 2) for key, value in result.items()}})
+        record.append({"codes": {key: value for key, value in chosen.items() if key != "sweep"},
+                       "result": {key: round(float(value), 2) for key, value in result.items()}})
         print(json.dumps(record[-1]), flush=True)
         if result["errors"] == 0 and abs(result["shift_ps"]) < 20:
             break
         chosen = next_codes(chosen, result, blocks)
     return chosen, record
+
+
+def toml_value(value):
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    if isinstance(value, float):
+        return f"{value:.6g}"
+    return str(value)
+
+
+def write_codes(corner, chosen, record):
+    """Rewrites the codes file with this corner's codes and the runs that chose them, keeping the other corners."""
+    with open(lane.CODES, "rb") as stream:
+        table = tomllib.load(stream)["corner"]
+    table[corner] = dict(chosen, sweep=record)
+    lines = ["# codes of the lane at each corner, with the sweep of lane runs that chose them (python3 -m apulse.choose)"]
+    for name, entry in table.items():
+        lines += ["", f"[corner.{name}]"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in entry.items() if key != "sweep"]
+        for run in entry.get("sweep", []):
+            lines += ["", f"[[corner.{name}.sweep]]"] + [f"{key} = {toml_value(value)}" for key, value in run.items()]
+    lane.CODES.write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
@@ -67,7 +90,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = ngspice.ROOT / "build" / "choose" / args.corner
     chosen, record = sweep(args.corner, folder)
-    (folder / "record.json").write_text(json.dumps({"corner": args.corner, "codes": chosen, "runs": record}, indent=1))
+    write_codes(args.corner, chosen, record)
     print(json.dumps({"corner": args.corner, "codes": chosen}))
     return 0
 

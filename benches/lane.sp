@@ -63,7 +63,7 @@ xlane d0 d1 d2 d3 d4 d5 d6 d7 ck625 ck625b ck312 ck312b ck156 ck156b near1 near3
 + qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 cke4_0 cke4_1 cke4_2 cke4_3 cko4_0 cko4_1 cko4_2 cko4_3 wck lag vdd vddq 0 lane
 
 .options klu
-.tran 2p {stop_time} 0 10p
+.tran 2p {stop_time} 0 20p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,7 +23,8 @@ codes:
 
 plots:
 	$(PYTHON) -m apulse.plot_channel
-	$(PYTHON) -m apulse.plot_timing
+	$(PYTHON) -m apulse.plot_timing build/blocks
+	$(PYTHON) -m apulse.plot_lane build/lane/tt/lane
 
 signoff:
 	signoff run signoff/apulse.toml

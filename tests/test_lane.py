@@ -1,0 +1,127 @@
+import numpy as np
+import pytest
+
+from apulse import lane, measure, plot_lane, prbs
+
+UI = 800e-12
+VDD = 1.8
+STEP = 10e-12
+BITS = 96
+
+
+def square(time, rises, high):
+    """A clock that crosses half swing upward at each rise and downward `high` seconds later, with 20 ps edges."""
+    wave = np.zeros_like(time)
+    for rise in rises - 10e-12:
+        wave += np.clip((time - rise) / 20e-12, 0, 1) - np.clip((time - rise - high) / 20e-12, 0, 1)
+    return VDD * wave
+
+
+def held(time, instants, values):
+    """A digital output that takes values[i] 60 ps after instants[i] and holds it."""
+    wave = np.zeros_like(time)
+    for instant, value in zip(instants, values):
+        wave = np.where(time >= instant + 60e-12, VDD * value, wave)
+    return wave
+
+
+def synthetic(late=0.0, shift=0, low_half=None, current=5e-3, flipped=None):
+    """A lane table whose answers are known: PRBS7 at 0 to 150 mV with crossings at whole UIs,
+    slicers late by `late` from the eye centre, and the same demux and divider timing as the circuit."""
+    time = np.arange(0, (BITS + 2) * UI, STEP)
+    bits = prbs.prbs7(BITS + 2, shift)
+    level = np.interp(time, (np.arange(BITS + 2) * UI)[:, None].repeat(2, 1).ravel()[1:],
+                      np.repeat(bits, 2)[:-1].astype(float))
+    line = 0.15 * level
+    if low_half is not None:
+        phase = np.floor(time / UI).astype(int) % 2
+        line = np.where((phase == (0 if low_half == "e" else 1)) & (line > 0.1), line - 0.02, line)
+    table = {"time": time, "line": line, "clock_line": line, "supply": np.full_like(time, VDD),
+             "supplyq": np.full_like(time, 0.45), "current": np.full_like(time, current),
+             "currentq": np.full_like(time, 1e-3)}
+    for half, first in (("e", 0), ("o", 1)):
+        samples = np.arange(first, BITS, 2) * UI + UI / 2 + late
+        table[f"ck{half}"] = square(time, samples, UI)
+        decisions = bits[first:BITS:2].copy()
+        if flipped is not None and half == "e":
+            decisions[flipped] ^= 1
+        for k in range(4):
+            captures = samples[k::4] + UI
+            table[f"ck{half}4_{k}"] = square(time, captures, 2 * UI)
+            table[f"q{half}{k}"] = held(time, captures, decisions[k::4])
+    return measure.Table(table, "synthetic")
+
+
+@pytest.fixture(autouse=True)
+def short_settle(monkeypatch):
+    monkeypatch.setattr(lane, "SETTLE", 8e-9)
+
+
+def test_clean_lane_gives_known_figures():
+    found = lane.figures(synthetic(late=100e-12))
+    assert found["errors"] == 0
+    assert found["bits"] > 70
+    assert found["eye_mv"] == pytest.approx(150, abs=1)
+    assert found["centre_ps"] == pytest.approx(100, abs=3)
+    assert found["energy_pj"] == pytest.approx((VDD * 5e-3 + 0.45 * 1e-3) * UI * 1e12, rel=0.01)
+
+
+@pytest.mark.parametrize("late", [-150e-12, 50e-12, 150e-12])
+def test_centring_is_the_distance_either_side(late):
+    assert lane.figures(synthetic(late=late))["centre_ps"] == pytest.approx(abs(late) * 1e12, abs=3)
+
+
+def test_an_early_sample_also_finds_the_shift_sign():
+    early = lane.figures(synthetic(late=-120e-12), detail=True)["shift_ps"]
+    late = lane.figures(synthetic(late=120e-12), detail=True)["shift_ps"]
+    assert early == pytest.approx(-120, abs=3)
+    assert late == pytest.approx(120, abs=3)
+
+
+def test_a_wrong_decision_counts_once():
+    assert lane.figures(synthetic(flipped=10))["errors"] == 1
+
+
+def test_any_starting_point_of_the_sequence_aligns():
+    assert lane.figures(synthetic(shift=37))["errors"] == 0
+
+
+@pytest.mark.parametrize("half", ["e", "o"])
+def test_eye_is_the_worse_half(half):
+    assert lane.figures(synthetic(low_half=half))["eye_mv"] == pytest.approx(130, abs=1)
+
+
+def test_energy_doubles_with_the_current():
+    one = lane.figures(synthetic(current=5e-3))["energy_pj"]
+    two = lane.figures(synthetic(current=10e-3))["energy_pj"]
+    assert two - one == pytest.approx(VDD * 5e-3 * UI * 1e12, rel=0.01)
+
+
+def test_supply_current_of_the_wrong_sign_fails():
+    with pytest.raises(measure.MeasureError):
+        lane.figures(synthetic(current=-20e-3))
+
+
+def test_a_missing_column_fails():
+    table = synthetic()
+    del table["qo2"]
+    with pytest.raises(measure.MeasureError):
+        lane.figures(table)
+
+
+def test_a_missing_run_gives_no_plot(tmp_path):
+    assert plot_lane.main([str(tmp_path), "--output", str(tmp_path / "eye.png")]) == 1
+    assert not (tmp_path / "eye.png").exists()
+
+
+def test_codes_outside_their_width_fail():
+    with pytest.raises(ValueError):
+        lane.code_parameters({"band": 4, "pair": 0, "delay": 0, "reference_even": 0, "reference_odd": 0, "iref_ua": 50})
+
+
+def test_code_bits_are_written_least_significant_first():
+    text = lane.code_parameters({"band": 1, "pair": 5, "delay": 33, "reference_even": 16, "reference_odd": 3, "iref_ua": 50})
+    assert ".param sel0_bit=1" in text and ".param sel1_bit=0" in text and ".param sel2_bit=1" in text
+    assert ".param dly0_bit=1" in text and ".param dly5_bit=1" in text and ".param dly1_bit=0" in text
+    assert ".param codee4_bit=1" in text and ".param codeo1_bit=1" in text
+    assert ".param iref=50u" in text

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) came after the first lane had been planned. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
+The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - The lag flag compared three stage delays with the reset interval, so it read 1 below a free half period of 1,000 ps and the band step found no band.
      - rows 1, 3, 8
      - The flag samples a dummy copy of the first stage, driven by the last stage, at the leading edge of each reset, so it reads 1 exactly below 800 ps.
-     - RING_LAG
+     - The ring_lag deck of the blocks bench reads the flag in every band at every corner and prints ring_lag_ok, held by the project's row lag_flag.
    * - R2
      - A reference trained on the eye's left edge kept the slicer's offset, leaving 17 to 20 mV against 12 mV.
      - row 5
@@ -41,24 +41,49 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - A pair change registered on the word clock could leave a 120 to 140 ps runt pulse that clocks the slicers and the divider once more.
      - row 3
      - phase_sel changes an enable only while its tap is low, and pairs change one step at a time.
-     - PHASE_SEL
+     - The phase_sel deck steps the pair through every one-step change and back at every corner, held by the rows pair_change_edges, pair_change_high and pair_change_low.
    * - R7
      - At a 400 ps span adjacent pairs did not always share an edge at ff_hot.
      - rows 3, 8
      - Design span of at least 560 ps at ff_hot, with the limit kept at 400.
-     - DELAY_SPAN
+     - The delay_line deck measures all 64 codes at every corner, held by the row delay_span_design at ff_hot.
    * - R8
      - The step across a reset differs from the others, so one codes-per-step figure misplaces an eye that straddles a reset.
      - row 3
      - Band window narrowed to 800 to 860 ps, with 30 ps of the centring budget for it.
-     - RING_STEP
+     - The ring_lag deck prints the mean tap step and the step across the reset, and the lane's centring row holds the result at every corner.
    * - R9
      - A driver of 50 ohm within 15 % cannot hold at ss_hot, where the poly is 21 % high.
      - cosmetic
      - The driver is held within 15 % of rx_term at each corner, since the swing depends on their ratio.
-     - DRIVER_RATIO
+     - The tx_driver deck loads the driver with rx_term at the same corner, held by the rows driver_ratio_high and driver_ratio_low.
    * - R10
      - The CPU table left out the lane's repeat of the blocks, lane16 and the faults.
      - cosmetic
      - The table was recounted in CPU minutes.
      - .ci/run prints the time that CI took.
+   * - S1
+     - The band is kept at one supply, and the supply may then move within 5 %. At ss_cold the kept band's free half period moves by about 10 % across the supply range, so a band kept at the low end of the supply runs under 800 ps at the high end, where a reset no longer advances the ring.
+     - rows 1, 3
+     - Still open. A starving reference with low-threshold devices and six other stage changes did not cut the drift (see the ring's failure notes).
+     - The ring deck picks the band at each supply extreme and runs it at the other, held by the row supply_drift, which stands pending with its best figure.
+   * - S2
+     - Swapping the halves when sel[2] is set puts the bits of pairs 4 to 7 out of order, since both slicer clocks and the dividers move together.
+     - rows 1, 8
+     - No swap. Each half's divider runs from its own slicer clock, and the word is read in the order of the sampling instants.
+     - Pending: the logic, whose rule is written in its description.
+   * - S3
+     - The shared ring was sized for one bit's load, while each tap drives the phase select of sixteen bits and the wire across them.
+     - rows 1, 6
+     - Tap buffers in the ring. The lane loads each tap with fifteen more phase select inputs and 200 fF of wire, and counts their energy.
+     - The lane bench, held by the rows prbs_tt and energy.
+   * - S4
+     - Dividers without reset start in any state, so bits can return words rotated against the transmitter and against each other, and a self-synchronising PRBS check cannot see it.
+     - function
+     - A marker step in training that shifts each bit by whole bits and words until all sixteen agree.
+     - Pending: the logic and its bench with random divider start states.
+   * - S5
+     - A jump from pair 7 to pair 0 skips a clock edge, so scans lose clocks and overrun the word buffer.
+     - function
+     - Pairs change one step at a time and a scan returns through every pair, never wrapping.
+     - The phase_sel deck shows a sweep of every pair and back with no edge lost or gained. The rule for the sequencer is pending with the logic.

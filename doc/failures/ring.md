@@ -30,4 +30,22 @@ Short runs of band 3 at ss_cold and band 1 at tt tried these changes, each again
 
 None of them keeps the band spread and the rising and falling balance while cutting the drift, so the cell is unchanged. Wider stage sources raise the drift and wider inverting devices lower it, which points at the charge held on the stage rails. The rails recharge to the supply between edges and hand that charge to the output at the start of each edge.
 
-A guard on the lag flag cannot make up for this drift. At ss_cold the flag would have to read 1 above 870 ps to drop band 3 at the low supply, while band 0 at ff_hot runs at 851 ps and would then lag too, leaving no band. No guard was added, and the drift figures stay unmet at ss_cold and ss_hot.
+A guard on the lag flag cannot make up for this drift. At ss_cold the flag would have to read 1 above 870 ps to drop band 3 at the low supply, while band 0 at ff_hot runs at 851 ps and would then lag too, leaving no band. No guard was added.
+
+## Supply sink in the reference
+
+The half period falls as vdd rises, so a starving current that rises with vdd would add to the drift. A current that rises with vdd is therefore taken from iref ahead of the reference diode, and the diode has nine units instead of ten to give the lost current back. The sink is a long PMOS with its gate at vss, mirrored out of iref and capped by a PMOS copy of the reference, so it follows vdd where the devices are slow and stops rising where they are fast.
+
+A resistor in series with one or two diodes was tried first as the sink in DC runs of the reference alone. It took the most current with the steepest slope at ff_hot and almost none at ss_cold, which is the opposite of what the ring needs, and it was not put in the ring.
+
+Ring runs of the sink with three caps gave these least half periods.
+
+| Cap, share of the reference | ss_cold (ps) | ss_hot (ps) | tt (ps) | ff_hot (ps) |
+|---|---|---|---|---|
+| none (two thirds, never reached) | 827.0 | not run | not run | 765.6 |
+| 0.22 | 807.2 | 799.5 | 807.2 | 832.6 |
+| 0.25 | 813.1 | 804.9 | 812.0 | 788.8 |
+| 0.24, kept | 813.8 | 805.8 | 813.4 | 841.6 |
+
+Without the cap the sink reversed the drift at ff_hot to 7 % the other way. A cap of 0.22 left ss_hot short, and a cap of 0.25 put band 2 at ff_hot at 801 ps at the high supply and 789 ps at the low one. The kept cap passes by margins of 6 to 14 ps at the slow corners and tt, so the drift is reduced rather than removed. It is 6.6 % at ss_cold and 4.4 % at ss_hot, and a band that lands within that of 800 ps at one supply extreme would still fail.
+

@@ -1,34 +1,10 @@
-from pathlib import Path
-
 import numpy as np
+
+from . import measure
 
 
 class ChannelError(ValueError):
     pass
-
-
-def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise ChannelError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
-    if len(lines) < 3:
-        raise ChannelError(f"{path}: fewer than two rows of data")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise ChannelError(f"{path}:{number}: {len(words)} columns where the header names {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise ChannelError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ChannelError(f"{path}: a value is not finite")
-    return {name: table[:, column] for column, name in enumerate(names)}
 
 
 def _uniform(values, what):
@@ -102,27 +78,15 @@ def compare(measured_time, measured, source_time, predicted):
 
 
 def _half_crossing(time, wave, peak):
-    """First rise through half the predicted peak, interpolated; infinite where the wave never gets there."""
-    above = np.nonzero(wave >= peak / 2)[0]
-    if len(above) == 0:
-        return np.inf
-    index = above[0]
-    if index == 0:
+    """First rise through half the predicted peak; infinite where the wave never gets there."""
+    if wave[0] >= peak / 2:
         return float(time[0])
-    fraction = (peak / 2 - wave[index - 1]) / (wave[index] - wave[index - 1])
-    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    rises = measure.crossings(time, wave, peak / 2, "rise")
+    return float(rises[0]) if rises.size else np.inf
 
 
 def agrees(result, tolerance=0.05, shift_ps=10):
     return result["error"] <= tolerance and abs(result["gain"] - 1) <= tolerance and abs(result["shift_ps"]) <= shift_ps
-
-
-def crossings(time, wave, level, rising):
-    """Interpolated times at which a wave passes a level in one direction."""
-    above = np.asarray(wave) >= level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    before, after = wave[index], wave[index + 1]
-    return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
 
 
 def _nearest(times, targets):
@@ -147,8 +111,8 @@ def clock_figures(table, supply, start, stop, settle_ps=2.0):
     window = (time >= start) & (time <= stop)
     middle = supply / 2
     pad_level = float(np.mean(table["v(pad)"][window]))
-    rises = crossings(time, table["v(ckp)"], middle, True)
-    falls = crossings(time, table["v(ckp)"], middle, False)
+    rises = measure.crossings(time, table["v(ckp)"], middle, "rise")
+    falls = measure.crossings(time, table["v(ckp)"], middle, "fall")
 
     # duty of every whole cycle, rise to fall to rise
     cycles = []
@@ -172,7 +136,7 @@ def clock_figures(table, supply, start, stop, settle_ps=2.0):
 
     # delay from the pad crossing its own mean
     measured = rises[(rises >= start) & (rises <= stop)]
-    pad_rises = crossings(time, table["v(pad)"], pad_level, True)
+    pad_rises = measure.crossings(time, table["v(pad)"], pad_level, "rise")
     delays = []
     for rise in measured:
         earlier = pad_rises[pad_rises < rise]
@@ -182,8 +146,8 @@ def clock_figures(table, supply, start, stop, settle_ps=2.0):
         raise ChannelError("no pad crossing before a ckp edge")
 
     # complement crossings
-    ckn_falls = crossings(time, table["v(ckn)"], middle, False)
-    ckn_rises = crossings(time, table["v(ckn)"], middle, True)
+    ckn_falls = measure.crossings(time, table["v(ckn)"], middle, "fall")
+    ckn_rises = measure.crossings(time, table["v(ckn)"], middle, "rise")
     measured_falls = falls[(falls >= start) & (falls <= stop)]
     rising_skew = float(np.mean(measured - _nearest(ckn_falls, measured)))
     falling_skew = float(np.mean(measured_falls - _nearest(ckn_rises, measured_falls)))

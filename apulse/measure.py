@@ -70,8 +70,8 @@ def _interval(ui):
     return value
 
 
-def read_table(path):
-    """{name: array} from a wrdata file written with wr_singlescale and wr_vecnames; time under 'time'."""
+def read_table(path, scale="time"):
+    """{name: array} from a wrdata file written with wr_singlescale and wr_vecnames; scale names the first column."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"table {path} is missing")
@@ -79,8 +79,8 @@ def read_table(path):
     if not lines:
         raise MeasureError(f"table {path} is empty")
     names = lines[0]
-    if names[0] != "time":
-        raise MeasureError(f"table {path} does not open with a header whose first name is time")
+    if names[0] != scale:
+        raise MeasureError(f"table {path} does not open with a header whose first name is {scale}")
     if len(set(names)) != len(names):
         raise MeasureError(f"table {path} repeats a name in its header: {' '.join(names)}")
     if len(lines) < 3:
@@ -100,7 +100,7 @@ def read_table(path):
         raise MeasureError(f"table {path} line {row + 2} has {names[column]} not finite")
     backwards = np.flatnonzero(np.diff(data[:, 0]) < 0)
     if backwards.size:
-        raise MeasureError(f"table {path} line {backwards[0] + 3} goes back in time")
+        raise MeasureError(f"table {path} line {backwards[0] + 3} goes back in {scale}")
     return Table({name: data[:, index] for index, name in enumerate(names)}, path)
 
 

@@ -7,7 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plot
 
-from . import channel, ngspice
+from . import measure, ngspice
 
 DECK = ngspice.ROOT / "benches" / "channel.sp"
 
@@ -15,7 +15,7 @@ DECK = ngspice.ROOT / "benches" / "channel.sp"
 def sweep(folder):
     header, netlist = ngspice.local_inputs(folder, "tt", DECK)
     ngspice.run(DECK, folder / "channel", header, netlist)
-    return channel.read_table(folder / "channel" / "channel_ac.txt")
+    return measure.read_table(folder / "channel" / "channel_ac.txt", scale="frequency")
 
 
 def draw(table, path):
@@ -46,7 +46,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         table = sweep(Path(args.dir).resolve())
-    except (ngspice.SimulationError, channel.ChannelError) as error:
+    except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1
     draw(table, Path(args.out))

@@ -1,4 +1,4 @@
-from . import channel
+from . import channel, measure
 from .blocks import post
 
 CLOCK_START = 60e-9
@@ -12,7 +12,7 @@ def clock_receiver_figures(folder, values):
         if name not in values:
             raise channel.ChannelError(f"clk_rx printed no {name}")
     supply = values["clk_rx_supply"]
-    table = channel.read_table(folder / "clk_rx_wave.txt")
+    table = measure.read_table(folder / "clk_rx_wave.txt")
     found = channel.clock_figures(table, supply, CLOCK_START, CLOCK_STOP)
     figures = {f"clk_rx_{name}": value for name, value in found.items()}
     figures["clk_rx_pj"] = -values["clk_rx_charge"] * supply / ((CLOCK_STOP - CLOCK_START) / BIT) * 1e12

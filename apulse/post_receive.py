@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import measure
 from .blocks import post
 
 SLICER = ("slicer_ok_2mv", "slicer_tcq_2mv_ps", "slicer_tcq_50mv_ps", "slicer_kick_mv", "slicer_pj")
@@ -32,33 +33,6 @@ def ladder_figures(folder, values):
     return keep(values, LADDER, "rx_ladder")
 
 
-def read_waves(path):
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"no waveform file {path}")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise ValueError(f"{path}: first line is not a header of vector names")
-    try:
-        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
-    except ValueError:
-        raise ValueError(f"{path}: a line that is not numbers") from None
-    if not rows or any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: rows do not match the {len(names)} names of the header")
-    table = np.array(rows)
-    return {name.lower(): table[:, column] for column, name in enumerate(names)}
-
-
-def rising(time, wave, threshold):
-    """Times at which wave rises through threshold, interpolated between samples."""
-    below = wave[:-1] < threshold
-    above = wave[1:] >= threshold
-    index = np.nonzero(below & above)[0]
-    share = (threshold - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def count_errors(waves):
     """Compares every demux capture with the pattern bit at the slicer edge that it should hold.
 
@@ -75,9 +49,9 @@ def count_errors(waves):
     line = waves["v(vddq)"][0] / 2
     errors = bits = 0
     for half, clock in HALVES.items():
-        decisions = rising(time, waves[f"v({clock})"], logic)
+        decisions = measure.crossings(time, waves[f"v({clock})"], logic, "rise")
         for k in range(4):
-            captures = rising(time, waves[f"v({clock}4_{k})"], logic)
+            captures = measure.crossings(time, waves[f"v({clock}4_{k})"], logic, "rise")
             for capture in captures:
                 if capture < START or capture + LATER > time[-1]:
                     continue
@@ -95,6 +69,9 @@ def count_errors(waves):
 
 @post("rx_demux")
 def demux_figures(folder, values):
-    errors, bits = count_errors(read_waves(Path(folder) / "captures.txt"))
+    path = Path(folder) / "captures.txt"
+    if not path.is_file():
+        raise ValueError(f"no waveform file {path}")
+    errors, bits = count_errors(measure.read_table(path))
     found = keep(values, ("rx_data_pj",), "rx_demux")
     return {"demux_errors": errors, "demux_bits": bits, **found}

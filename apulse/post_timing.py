@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import measure
 from .blocks import post
 
 CODES = 64
@@ -61,36 +62,6 @@ def delay_line_figures(folder, values):
     return figures
 
 
-def read_waves(path):
-    """Time in ps and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"no waveform file {path}")
-    lines = path.read_text(errors="replace").split("\n")
-    names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise ValueError(f"{path.name}: header is not 'time' then signals: {lines[0][:80]!r}")
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise ValueError(f"{path.name}: a data line is not numeric") from None
-    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
-        raise ValueError(f"{path.name}: data do not match the {len(names)} named columns")
-    if not np.isfinite(data).all() or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path.name}: time does not rise or a value is not finite")
-    return data[:, 0] * 1e12, {name: data[:, index] for index, name in enumerate(names) if index}
-
-
-def crossings(time, wave, level):
-    """Times of rising and falling crossings of level, interpolated between samples."""
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    times = time[index] + fraction * (time[index + 1] - time[index])
-    rising = above[index + 1]
-    return times[rising], times[~rising]
-
-
 def pulse_widths(rises, falls):
     """Shortest high and low time between successive crossings."""
     edges = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
@@ -142,14 +113,15 @@ def select_figures(time, even, odd, level, start):
     highs, lows, counts = [], [], []
     edges = {}
     for name, wave in (("even", even), ("odd", odd)):
-        rises, falls = crossings(time, wave, level)
+        rises = measure.crossings(time, wave, level, "rise")
+        falls = measure.crossings(time, wave, level, "fall")
         high, low = pulse_widths(rises, falls)
         highs.append(high)
         lows.append(low)
         edges[name] = rises
         # an edge that reaches only one of the outer levels shows as a count difference there
         for fraction in (0.5, 1.5):
-            counts.append(extra_edges(crossings(time, wave, level * fraction)[0]))
+            counts.append(extra_edges(measure.crossings(time, wave, level * fraction, "rise")))
     return {
         "psel_min_high_ps": float(min(highs)),
         "psel_min_low_ps": float(min(lows)),
@@ -163,11 +135,11 @@ def phase_sel_figures(folder, values):
     for name in ("psel_pj", "psel_level_v", "psel_settle_ns"):
         if name not in values:
             raise ValueError(f"phase_sel: the run printed no {name}")
-    time, waves = read_waves(Path(folder) / "phase_sel_wave.txt")
+    waves = measure.read_table(Path(folder) / "phase_sel_wave.txt")
     for name in ("v(cke_in)", "v(cko_in)"):
         if name not in waves:
             raise ValueError(f"phase_sel: no {name} in the waveform file")
-    figures = select_figures(time, waves["v(cke_in)"], waves["v(cko_in)"], values["psel_level_v"],
+    figures = select_figures(waves["time"] * 1e12, waves["v(cke_in)"], waves["v(cko_in)"], values["psel_level_v"],
                              values["psel_settle_ns"] * 1e3)
     figures["psel_pj"] = values["psel_pj"]
     return figures

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import measure
 from .blocks import post
 
 UNIT_INTERVAL = 0.8e-9
@@ -10,43 +11,6 @@ WORD_PERIOD = 8 * UNIT_INTERVAL
 FIRST_SLOT = 5.6e-9
 WORD_SAMPLE = 4.8e-9
 INPUTS = [f"v(d{k})" for k in range(8)]
-
-
-def read_columns(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"{path} is missing")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if len(lines) < 3:
-        raise ValueError(f"{path} has no data rows")
-    header = lines[0].split()
-    missing = [name for name in ["time", *names] if name not in header]
-    if missing:
-        raise ValueError(f"{path} has no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise ValueError(f"{path} line {number} is not numeric") from None
-        if len(row) != len(header):
-            raise ValueError(f"{path} line {number} has {len(row)} columns, not {len(header)}")
-        rows.append(row)
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
-        raise ValueError(f"{path} has a non-finite value or time running backwards")
-    return {name: table[:, header.index(name)] for name in ["time", *names]}
-
-
-def crossings(time, volts, level, direction=0):
-    """Interpolated times at which volts crosses level; direction 1 rising only, -1 falling only."""
-    above = volts > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction:
-        index = index[above[index + 1] == (direction > 0)]
-    share = (level - volts[index]) / (volts[index + 1] - volts[index])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def launch_delay(times, first=FIRST_SLOT, interval=UNIT_INTERVAL):
@@ -82,7 +46,7 @@ def check_serialiser(columns):
         raise ValueError("the run ends before the first bit leaves")
     level = 0.5 * (pad[settled].max() + pad[settled].min())
     input_level = 0.5 * max(volts.max() for volts in inputs)
-    delay = launch_delay(crossings(time[settled], pad[settled], level))
+    delay = launch_delay(measure.crossings(time[settled], pad[settled], level, "both"))
     words = int((time[-1] - FIRST_SLOT - delay) // WORD_PERIOD)
     if words < 1:
         raise ValueError("the run holds no whole word at the pad")
@@ -91,10 +55,11 @@ def check_serialiser(columns):
         raise ValueError("the inputs never change, so the check would prove nothing")
     received, volts = pad_bits(time, pad, len(sent), delay, level)
     eye = volts[sent == 1].min() - volts[sent == 0].max() if 0 < sent.sum() < len(sent) else 0.0
-    data_rise = launch_delay(crossings(time[settled], pad[settled], level, 1))
-    data_fall = launch_delay(crossings(time[settled], pad[settled], level, -1))
+    data_rise = launch_delay(measure.crossings(time[settled], pad[settled], level, "rise"))
+    data_fall = launch_delay(measure.crossings(time[settled], pad[settled], level, "fall"))
     clock_level = 0.5 * (clock[settled].max() + clock[settled].min())
-    clock_edges = [crossings(time[settled], clock[settled], clock_level, direction) for direction in (1, -1)]
+    clock_edges = [measure.crossings(time[settled], clock[settled], clock_level, direction)
+                   for direction in ("rise", "fall")]
     clock_rise = launch_delay(clock_edges[0], interval=2 * UNIT_INTERVAL)
     clock_fall = launch_delay(clock_edges[1], first=FIRST_SLOT + UNIT_INTERVAL, interval=2 * UNIT_INTERVAL)
     return {"tx_ser8_errors": int(np.sum(sent != received)), "tx_ser8_bits": len(sent),
@@ -111,7 +76,7 @@ def wrap(interval):
 
 @post("tx_ser8")
 def tx_ser8_figures(folder, values):
-    figures = check_serialiser(read_columns(Path(folder) / "tx_ser8.data", ["v(pad)", "v(clock_pad)", *INPUTS]))
+    figures = check_serialiser(measure.read_table(Path(folder) / "tx_ser8.data"))
     for name in ("tx_data_pj", "tx_clock_pj"):
         if name not in values:
             raise ValueError(f"tx_ser8 printed no {name}")

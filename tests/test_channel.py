@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from apulse import channel, ngspice
+from apulse import channel, measure, ngspice
 
 RISE = 50e-12
 BIT = 800e-12
@@ -74,19 +74,6 @@ def test_garbled_grids_are_refused(grid):
         channel.predicted_response(frequency, broken, time, bit_pulse(time))
 
 
-def test_missing_and_garbled_tables(tmp_path):
-    with pytest.raises(channel.ChannelError, match="no such file"):
-        channel.read_table(tmp_path / "absent.txt")
-    short = tmp_path / "short.txt"
-    short.write_text(" time v(out)\n 0 1\n 1e-12\n")
-    with pytest.raises(channel.ChannelError, match="columns"):
-        channel.read_table(short)
-    text = tmp_path / "text.txt"
-    text.write_text(" time v(out)\n 0 1\n 1e-12 oops\n")
-    with pytest.raises(channel.ChannelError, match="not a number"):
-        channel.read_table(text)
-
-
 PULSE_DECK = f"""channel pulse response against its s21
 .include $ROOT/lane/ch_long.spice
 vsource source 0 dc 0 ac 2 pwl(0 0 {START} 0 {START + RISE} 1 {START + BIT} 1 {START + BIT + RISE} 0)
@@ -117,8 +104,8 @@ def test_pulse_matches_inverse_fft_of_s21():
     deck = folder / "pulse_deck.sp"
     deck.write_text(PULSE_DECK)
     ngspice.run(deck, folder / "run", header, netlist)
-    pulse = channel.read_table(folder / "run" / "pulse.txt")
-    sweep = channel.read_table(folder / "run" / "s21.txt")
+    pulse = measure.read_table(folder / "run" / "pulse.txt")
+    sweep = measure.read_table(folder / "run" / "s21.txt", scale="frequency")
     time = np.arange(0, RECORD, STEP)
     s21 = sweep["s21_real"] + 1j * sweep["s21_imaginary"]
     predicted = channel.predicted_response(sweep["frequency"], s21, time, bit_pulse(time, 0.5))

@@ -59,13 +59,6 @@ def test_capture_of_the_previous_decision_is_caught():
     assert errors > bits // 4
 
 
-def test_rising_edges_are_interpolated():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    wave = np.array([0.0, 1.8, 1.8, 0.0, 0.9])
-    assert post_receive.rising(time, wave, 0.9).tolist() == [0.5, 4.0]
-    assert post_receive.rising(time, wave[::-1], 0.9).tolist() == [1.5]
-
-
 def test_file_round_trip(tmp_path):
     write(tmp_path / "captures.txt", waves())
     found = post_receive.demux_figures(tmp_path, {"rx_data_pj": 0.5, "q1": 1.0})
@@ -83,7 +76,7 @@ def test_garbled_line_fails(tmp_path):
     text[40] = text[40].replace("e", "x", 3)
     (tmp_path / "captures.txt").write_text("\n".join(text))
     with pytest.raises(ValueError, match="not numbers"):
-        post_receive.read_waves(tmp_path / "captures.txt")
+        post_receive.demux_figures(tmp_path, {"rx_data_pj": 0.5})
 
 
 def test_missing_vector_fails():

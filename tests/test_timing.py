@@ -174,22 +174,24 @@ def test_select_flat_clock_fails():
         timing.select_figures(time, even, np.zeros_like(even), 0.9, 0)
 
 
+PHASE_SEL_VALUES = {"psel_pj": 1.0, "psel_level_v": 0.9, "psel_settle_ns": 3}
+
+
 def test_waves_missing_file_fails(tmp_path):
-    with pytest.raises(ValueError, match="no waveform file"):
-        timing.read_waves(tmp_path / "phase_sel_wave.txt")
+    with pytest.raises(ValueError, match="missing"):
+        timing.phase_sel_figures(tmp_path, PHASE_SEL_VALUES)
 
 
 @pytest.mark.parametrize("text, message", [
     ("v(cke_in) v(cko_in)\n0 0 0\n1e-12 1 1\n", "header"),
-    (" time v(cke_in) v(cko_in)\n0 0 0\n1e-12 1 oops\n", "not numeric"),
-    (" time v(cke_in) v(cko_in)\n0 0 0\n1e-12 1\n", "not numeric|do not match"),
-    (" time v(cke_in) v(cko_in)\n1e-12 0 0\n0 1 1\n", "does not rise"),
+    (" time v(cke_in) v(cko_in)\n0 0 0\n1e-12 1 oops\n", "not numbers"),
+    (" time v(cke_in) v(cko_in)\n0 0 0\n1e-12 1\n", "2 values for 3 names"),
+    (" time v(cke_in) v(cko_in)\n1e-12 0 0\n0 1 1\n", "back in time"),
 ])
 def test_waves_garbled_file_fails(tmp_path, text, message):
-    path = tmp_path / "phase_sel_wave.txt"
-    path.write_text(text)
+    (tmp_path / "phase_sel_wave.txt").write_text(text)
     with pytest.raises(ValueError, match=message):
-        timing.read_waves(path)
+        timing.phase_sel_figures(tmp_path, PHASE_SEL_VALUES)
 
 
 def test_phase_sel_post_needs_its_figures(tmp_path):

@@ -136,7 +136,7 @@ def test_garbled_line_fails(tmp_path):
     lines = path.read_text().split("\n")
     lines[40] = lines[40].replace("e", "x", 1)
     path.write_text("\n".join(lines))
-    with pytest.raises(ValueError, match="not numeric"):
+    with pytest.raises(ValueError, match="not numbers"):
         transmit.tx_ser8_figures(tmp_path, {"tx_data_pj": 1.5, "tx_clock_pj": 2.0})
 
 

@@ -339,3 +339,11 @@ def test_eye_plot_bad_input_leaves_no_file(tmp_path):
     with pytest.raises(MeasureError, match="fewer than two points"):
         eye_plot(time, np.nan_to_num(wave), UI, time[-1] + 1e-9, tmp_path / "eye.png")
     assert not (tmp_path / "eye.png").exists()
+
+
+def test_a_frequency_table_needs_its_scale_named(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("frequency s21\n1e6 0.9\n2e6 0.8\n")
+    assert list(measure.read_table(path, scale="frequency")["s21"]) == [0.9, 0.8]
+    with pytest.raises(measure.MeasureError, match="time"):
+        measure.read_table(path)

@@ -63,10 +63,10 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - The table was recounted in CPU minutes.
      - .ci/run prints the time that CI took.
    * - S1
-     - The band is kept at one supply, and the supply may then move within 5 %. At ss_cold the kept band's free half period moves by about 10 % across the supply range, so a band kept at the low end of the supply runs under 800 ps at the high end, where a reset no longer advances the ring.
+     - The band is kept at one supply, and the supply may then move within 5 %. At ss_cold the first ring's kept band moved by about 10 % across the supply range, so a band kept at the low end of the supply ran under 800 ps at the high end, where a reset no longer advances the ring.
      - rows 1, 3
-     - Still open. A starving reference with low-threshold devices and six other stage changes did not cut the drift (see the ring's failure notes).
-     - The ring deck picks the band at each supply extreme and runs it at the other, held by the row supply_drift, which stands pending with its best figure.
+     - The ring now takes a current that rises with vdd out of its reference before the mirror, which cut the drift of the kept band to 6.6 % at ss_cold and 4.4 % at ss_hot. The margins are thin (6 to 14 ps at tt, ss_cold and ss_hot).
+     - The ring deck picks the band at each supply extreme and runs it at the other, held by the project's row supply_drift at every corner.
    * - S2
      - Swapping the halves when sel[2] is set puts the bits of pairs 4 to 7 out of order, since both slicer clocks and the dividers move together.
      - rows 1, 8

@@ -35,7 +35,8 @@ def next_codes(chosen, result, blocks):
         raise ValueError(f"no pair and code between {LOWEST_DELAY} and {HIGHEST_DELAY} reach {position:.0f} ps")
     updated = dict(chosen, pair=pair, delay=delay)
     for half, key in (("even", "reference_even"), ("odd", "reference_odd")):
-        code = round((result[f"middle_{half}_mv"] - blocks["ladder_low_mv"]) / blocks["ladder_lsb_mean_mv"])
+        step = (blocks["ladder_high_mv"] - blocks["ladder_low_mv"]) / 31
+        code = round((result[f"middle_{half}_mv"] - blocks["ladder_low_mv"]) / step)
         updated[key] = min(max(code, 0), 31)
     return updated
 

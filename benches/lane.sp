@@ -62,7 +62,8 @@ xlane d0 d1 d2 d3 d4 d5 d6 d7 ck625 ck625b ck312 ck312b ck156 ck156b near1 near3
 + codee0 codee1 codee2 codee3 codee4 codeo0 codeo1 codeo2 codeo3 codeo4
 + qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 cke4_0 cke4_1 cke4_2 cke4_3 cko4_0 cko4_1 cko4_2 cko4_3 wck lag vdd vddq 0 lane
 
-.options klu
+* gear integration, since the trapezoidal rule stalled on the neighbours' pad diodes with a timestep too small
+.options klu method=gear
 .tran 2p {stop_time} 0 20p
 .control
 set wr_singlescale

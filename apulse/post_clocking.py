@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from . import measure
 from .blocks import post
 
 BANDS = 4
@@ -18,46 +19,9 @@ class ClockingError(ValueError):
     pass
 
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    try:
-        lines = [line.split() for line in open(path) if line.strip()]
-    except OSError as error:
-        raise ClockingError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise ClockingError(f"{path} is empty")
-    names = lines[0]
-    if names[0] != "time":
-        raise ClockingError(f"{path} has no header line starting with time")
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError:
-        raise ClockingError(f"{path} has a line that is not numbers") from None
-    if rows.ndim != 2 or len(rows) < 2 or rows.shape[1] != len(names):
-        raise ClockingError(f"{path} has fewer than two rows or rows that do not match its {len(names)} names")
-    return {name: rows[:, column] for column, name in enumerate(names)}
-
-
-def column(table, name):
-    if name not in table:
-        raise ClockingError(f"no column {name}; found {', '.join(table)}")
-    return table[name]
-
-
-def crossings(time, signal, level, rising=True):
-    """Times at which the signal crosses the level in one direction, interpolated linearly."""
-    above = signal > level
-    if rising:
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def half_period_ps(time, signal, level, periods=2):
     """Half period over the last one or two whole periods of a free-running tap."""
-    edges = crossings(time, signal, level)
+    edges = measure.crossings(time, signal, level, "rise")
     if len(edges) < 2:
         raise ClockingError(f"only {len(edges)} rising edges, need two for a half period")
     periods = min(periods, len(edges) - 1)
@@ -76,7 +40,7 @@ def tap_steps_ps(time, taps, level, clocks=2):
     """Spacing of the tap rising edges over the last clock periods, split into the steps within a half period
     and the steps across a reset (tap 3 to 4 and tap 7 to 0)."""
     start = time[-1] - clocks * CLOCK_PS * 1e-12
-    events = sorted((edge, k) for k, tap in enumerate(taps) for edge in crossings(time, tap, level) if edge >= start)
+    events = sorted((edge, k) for k, tap in enumerate(taps) for edge in measure.crossings(time, tap, level, "rise") if edge >= start)
     if len(events) < TAPS + 1:
         raise ClockingError(f"only {len(events)} tap edges in the last {clocks} clock periods")
     steps = {k: [] for k in range(TAPS)}
@@ -144,9 +108,9 @@ def ring_figures(folder, values):
 
 @post("ring_lag")
 def ring_lag_figures(folder, values):
-    table = read_table(folder / "ring_lag.txt")
-    time = column(table, "time")
-    supply = float(np.median(column(table, "v(vdd)")))
+    table = measure.read_table(folder / "ring_lag.txt")
+    time = table["time"]
+    supply = float(np.median(table["v(vdd)"]))
     level = supply / 2
     ends = [FIRST_DWELL_S + band * DWELL_S for band in range(BANDS)]
     if time[-1] < ends[-1] * 0.999:
@@ -154,9 +118,9 @@ def ring_lag_figures(folder, values):
     lags, halves, windows = [], [], []
     for end in ends:
         settled = (time >= end - DWELL_S + SETTLE_S) & (time <= end)
-        halves.append(half_period_ps(time[settled], column(table, "v(free0)")[settled], level))
-        lags.append(settled_flag(np.interp([end - 0.2e-9], time, column(table, "v(lag)")), supply))
-        windows.append((time[settled], [column(table, f"v(ph{k})")[settled] for k in range(TAPS)], level))
+        halves.append(half_period_ps(time[settled], table["v(free0)"][settled], level))
+        lags.append(settled_flag(np.interp([end - 0.2e-9], time, table["v(lag)"]), supply))
+        windows.append((time[settled], [table[f"v(ph{k})"][settled] for k in range(TAPS)], level))
     figures = {f"ring_lag_b{band}": float(lag) for band, lag in enumerate(lags)}
     band = kept_band(lags)
     figures["ring_band"] = float(band)

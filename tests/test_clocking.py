@@ -42,14 +42,6 @@ def band_step_table(path, halves, lags, step_ps=210.0, reset_ps=None):
     return write_table(path, columns)
 
 
-def test_crossings_on_a_ramp():
-    time = np.linspace(0, 1 * NANO, 11)
-    ramp = np.linspace(0, SUPPLY, 11)
-    assert clocking.crossings(time, ramp, SUPPLY / 2) == pytest.approx([0.5 * NANO])
-    assert len(clocking.crossings(time, ramp, SUPPLY / 2, rising=False)) == 0
-    assert clocking.crossings(time, ramp[::-1], SUPPLY / 2, rising=False) == pytest.approx([0.5 * NANO])
-
-
 def test_half_period_of_a_known_clock():
     time = np.arange(0, 12 * NANO, 2 * PICO)
     assert clocking.half_period_ps(time, square(time, 1640 * PICO, 170 * PICO), SUPPLY / 2) == pytest.approx(820, abs=0.1)
@@ -188,27 +180,21 @@ def test_ring_lag_figures_unlocked(tmp_path):
 
 
 def test_ring_lag_figures_missing_file(tmp_path):
-    with pytest.raises(ClockingError, match="cannot read"):
+    with pytest.raises(ValueError, match="missing"):
         clocking.ring_lag_figures(tmp_path, {})
 
 
-@pytest.mark.parametrize("text, message", [
-    ("", "empty"),
-    ("time v(lag)\n0 1\n", "fewer than two rows"),
-    ("0 1\n1e-9 2\n", "header"),
-    ("time v(lag)\n0 1\n1e-9 oops\n", "not numbers"),
-    ("time v(lag)\n0 1\n1e-9\n", "not numbers|do not match"),
-])
-def test_garbled_table(tmp_path, text, message):
-    path = tmp_path / "ring_lag.txt"
-    path.write_text(text)
-    with pytest.raises(ClockingError, match=message):
-        clocking.read_table(path)
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "ring_lag.txt").write_text("time v(lag)\n0 1\n1e-9 oops\n")
+    with pytest.raises(ValueError, match="not numbers"):
+        clocking.ring_lag_figures(tmp_path, {})
 
 
-def test_missing_column(tmp_path):
-    band_step_table(tmp_path / "ring_lag.txt", [900, 840, 790, 740], [0, 0, 1, 1])
-    table = clocking.read_table(tmp_path / "ring_lag.txt")
-    del table["v(free0)"]
-    with pytest.raises(ClockingError, match=r"no column v\(free0\)"):
-        clocking.column(table, "v(free0)")
+def test_missing_column_fails(tmp_path):
+    path = band_step_table(tmp_path / "ring_lag.txt", [900, 840, 790, 740], [0, 0, 1, 1])
+    text = path.read_text().split("\n")
+    names = text[0].split()
+    keep = [index for index, name in enumerate(names) if name != "v(free0)"]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in text if line.strip()) + "\n")
+    with pytest.raises(ValueError, match=r"no column v\(free0\)"):
+        clocking.ring_lag_figures(tmp_path, {})

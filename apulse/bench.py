@@ -53,7 +53,7 @@ def run_blocks(folder, header, netlist, only):
 def run_lane(folder, header, netlist, corner):
     from . import lane
     deck = DECKS / "lane.sp"
-    return lane.run(folder / "lane", header, netlist or own_netlist(deck, folder / "lane"), corner)
+    return lane.run(folder / "lane", header, netlist or own_netlist(deck, folder / "lane"), lane.codes(corner))
 
 
 def main(argv=None):

@@ -9,16 +9,6 @@ STEPS = 3
 LOWEST_DELAY, HIGHEST_DELAY = 8, 55
 
 
-def block_figures(folder, header, corner, names):
-    found = {}
-    for name in names:
-        deck = bench.DECKS / f"{name}.sp"
-        values = ngspice.run(deck, folder / name, header, bench.own_netlist(deck, folder / name))
-        posts = bench.post_processing()
-        found.update(posts[name](folder / name, values) if name in posts else values)
-    return found
-
-
 def next_codes(chosen, result, blocks):
     """Moves the pair and delay code by the measured distance from the eye centre, and each reference to the eye's middle."""
     move = -result["shift_ps"]
@@ -43,18 +33,14 @@ def next_codes(chosen, result, blocks):
 
 def sweep(corner, folder):
     header, _ = ngspice.local_inputs(folder, corner)
-    blocks = block_figures(folder, header, corner, ["ring_lag", "delay_line", "rx_ladder"])
+    blocks = bench.run_blocks(folder, header, None, {"ring_lag", "delay_line", "rx_ladder"})
     with open(lane.CODES, "rb") as stream:
-        chosen = tomllib.load(stream)["corner"][corner]
-    record = list(chosen.get("sweep", []))
-    chosen = {key: value for key, value in chosen.items() if key != "sweep"} | {"band": int(blocks["ring_band"])}
+        record = list(tomllib.load(stream)["corner"][corner].get("sweep", []))
+    chosen = lane.codes(corner) | {"band": int(blocks["ring_band"])}
     for step in range(STEPS):
         run = folder / f"lane{step}"
-        run.mkdir(parents=True, exist_ok=True)
-        (run / "codes.spice").write_text(lane.code_parameters(chosen))
-        ngspice.run(ngspice.ROOT / "benches" / "lane.sp", run, header, bench.own_netlist(ngspice.ROOT / "benches" / "lane.sp", run), minutes=50)
-        result = lane.figures(lane.measure.read_table(run / "lane.dat"), detail=True)
-        record.append({"codes": {key: value for key, value in chosen.items() if key != "sweep"},
+        result = lane.run(run, header, bench.own_netlist(bench.DECKS / "lane.sp", run), chosen, detail=True)
+        record.append({"codes": dict(chosen),
                        "result": {key: round(float(value), 2) for key, value in result.items()}})
         print(json.dumps(record[-1]), flush=True)
         if result["errors"] == 0 and abs(result["shift_ps"]) < 20:

@@ -15,7 +15,7 @@ def codes(corner):
         table = tomllib.load(stream)
     if corner not in table.get("corner", {}):
         raise ValueError(f"{CODES.name} holds no codes for corner {corner}")
-    return table["corner"][corner]
+    return {key: value for key, value in table["corner"][corner].items() if key != "sweep"}
 
 
 def code_parameters(chosen):
@@ -31,12 +31,12 @@ def code_parameters(chosen):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, header, netlist, corner):
+def run(folder, header, netlist, chosen, detail=False):
+    """One lane run with the given codes, and its figures."""
     folder.mkdir(parents=True, exist_ok=True)
-    chosen = codes(corner)
     (folder / "codes.spice").write_text(code_parameters(chosen))
     ngspice.run(ngspice.ROOT / "benches" / "lane.sp", folder, header, netlist, minutes=50)
-    return figures(measure.read_table(folder / "lane.dat"))
+    return figures(measure.read_table(folder / "lane.dat"), detail)
 
 
 def decisions(table, half, vdd):

@@ -125,3 +125,34 @@ def test_code_bits_are_written_least_significant_first():
     assert ".param dly0_bit=1" in text and ".param dly5_bit=1" in text and ".param dly1_bit=0" in text
     assert ".param codee4_bit=1" in text and ".param codeo1_bit=1" in text
     assert ".param iref=50u" in text
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ss_hot", "ff_hot"])
+def test_every_corner_has_codes_that_fit(corner):
+    chosen = lane.codes(corner)
+    assert "sweep" not in chosen
+    assert lane.code_parameters(chosen).count(".param") == 22
+
+
+def test_a_corner_without_codes_fails():
+    with pytest.raises(ValueError, match="nokit"):
+        lane.codes("nokit")
+
+
+def test_the_lane_bench_runs_the_deck_with_the_corners_codes(tmp_path, monkeypatch):
+    from apulse import bench, ngspice
+
+    table = synthetic(late=30e-12)
+    names = list(table)
+
+    def fake_run(deck, folder, header, netlist, minutes=30):
+        assert deck.name == "lane.sp"
+        assert ".param band1_bit=1" in (folder / "codes.spice").read_text()
+        rows = np.column_stack([table[name] for name in names])
+        (folder / "lane.dat").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+        return {}
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    found = bench.run_lane(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt")
+    assert found["errors"] == 0
+    assert found["centre_ps"] == pytest.approx(30, abs=3)

@@ -35,7 +35,7 @@ def run(folder, header, netlist, chosen, detail=False):
     """One lane run with the given codes, and its figures."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "codes.spice").write_text(code_parameters(chosen))
-    ngspice.run(ngspice.ROOT / "benches" / "lane.sp", folder, header, netlist, minutes=50)
+    ngspice.run(ngspice.ROOT / "benches" / "lane.sp", folder, header, netlist)
     return figures(measure.read_table(folder / "lane.dat"), detail)
 
 

@@ -111,7 +111,7 @@ def faults(text):
     return [line.strip() for line in text.split("\n") if FAULT.search(line)]
 
 
-def run(deck, folder, header_path, netlist_path, minutes=30):
+def run(deck, folder, header_path, netlist_path):
     """Run one deck in its own folder and return its figures. Any ngspice error raises."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -120,11 +120,8 @@ def run(deck, folder, header_path, netlist_path, minutes=30):
     composed.write_text(compose(deck, header_path, netlist_path))
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        try:
-            done = subprocess.run(["ngspice", "-b", composed.name], cwd=folder, env=environment(folder),
-                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes; see {log}") from None
+        done = subprocess.run(["ngspice", "-b", composed.name], cwd=folder, env=environment(folder),
+                              stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or faults(text):
         first = (faults(text) or [f"exit code {done.returncode}"])[0]

@@ -145,7 +145,7 @@ def test_the_lane_bench_runs_the_deck_with_the_corners_codes(tmp_path, monkeypat
     table = synthetic(late=30e-12)
     names = list(table)
 
-    def fake_run(deck, folder, header, netlist, minutes=30):
+    def fake_run(deck, folder, header, netlist):
         assert deck.name == "lane.sp"
         assert ".param band1_bit=1" in (folder / "codes.spice").read_text()
         rows = np.column_stack([table[name] for name in names])

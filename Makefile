@@ -1,25 +1,25 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: build test blocks lane codes plots signoff clean
+.PHONY: setup build test blocks lane plots signoff clean
 
-build:
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+build: setup
 	$(PYTHON) -m apulse.sources --check
 
 test: build
 	$(PYTHON) -m pytest -q tests
 
-blocks:
+blocks: setup
 	$(PYTHON) -m apulse.bench blocks --corner $(CORNER) --dir build/blocks/$(CORNER)
 
-lane:
+lane: setup
 	$(PYTHON) -m apulse.bench lane --corner $(CORNER) --dir build/lane/$(CORNER)
 
 sources:
 	$(PYTHON) -m apulse.sources
-
-codes:
-	$(PYTHON) -m apulse.choose --corner $(CORNER)
 
 plots:
 	$(PYTHON) -m apulse.plot_channel

@@ -18,6 +18,10 @@ blocks: setup
 lane: setup
 	$(PYTHON) -m apulse.bench lane --corner $(CORNER) --dir build/lane/$(CORNER)
 
+.PHONY: crossed
+crossed: setup
+	$(PYTHON) -m apulse.crossed --dir build/crossed
+
 sources:
 	$(PYTHON) -m apulse.sources
 

@@ -1,0 +1,185 @@
+import argparse
+import json
+import math
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from . import bench, ngspice
+
+CONFIGURATIONS = (ngspice.ROOT / "signoff" / "apulse.limits.toml", ngspice.ROOT / "signoff" / "apulse.toml")
+LOW, HIGH = 1.71, 1.89
+LOW_LINE, HIGH_LINE = 0.4275, 0.4725
+
+# slow and fast devices against the supply and the passives, each within the specification's ranges
+CROSSINGS = {
+    "ss_cold_high_supply": {"process": "ss", "temp": -40, "vdd": HIGH, "res": "high", "cap": "high",
+                            "params": {"vddq": HIGH_LINE}},
+    "ff_hot_low_supply": {"process": "ff", "temp": 125, "vdd": LOW, "res": "low", "cap": "low",
+                          "params": {"vddq": LOW_LINE}},
+    "ff_hot_passives_high": {"process": "ff", "temp": 125, "vdd": HIGH, "res": "high", "cap": "high",
+                             "params": {"vddq": HIGH_LINE}},
+    "ss_cold_passives_low": {"process": "ss", "temp": -40, "vdd": LOW, "res": "low", "cap": "low",
+                             "params": {"vddq": LOW_LINE}},
+}
+
+# one deck for each block, shortest first within a block
+DECKS = ["rx_term", "pad_esd", "channel", "tx_driver", "rx_ladder", "rx_slicer", "delay_line", "ring",
+         "phase_sel", "ring_lag", "rx_demux", "clk_rx", "tx_ser8"]
+LINE_DECKS = ["tx_driver", "rx_ladder", "rx_demux", "clk_rx", "tx_ser8"]
+SPLIT_BASES = ("ss_cold", "ss_hot", "ff_hot", "tt")
+
+# figures held by rows, and the deck that prints each
+ROW_FIGURES = {
+    "channel": ["channel_loss_db", "channel_fext_db"],
+    "pad_esd": ["pad_ff"],
+    "delay_line": ["dly_step_min_ps", "dly_step_max_ps", "dly_span_ps"],
+    "ring_lag": ["ring_lag_ok"],
+    "ring": ["ring_drift_min_ps"],
+    "phase_sel": ["psel_extra_edges", "psel_min_high_ps", "psel_min_low_ps"],
+    "tx_driver": ["drv_ratio_high", "drv_ratio_low"],
+    "clk_rx": ["clk_rx_duty_ps"],
+    "tx_ser8": ["tx_ser8_errors"],
+    "rx_demux": ["demux_errors"],
+}
+
+
+class CrossedError(RuntimeError):
+    pass
+
+
+def split_cases(locked):
+    """The vddq-dependent decks at each named corner's process, temperature and passives, with vddq at one end
+    of its range and vdd at the other."""
+    cases = {}
+    for base in SPLIT_BASES:
+        if base not in locked:
+            raise CrossedError(f"no locked corner {base}")
+        corner = {key: value for key, value in locked[base].items() if key != "name"}
+        for tag, vdd, line in (("line_low", HIGH, LOW_LINE), ("line_high", LOW, HIGH_LINE)):
+            cases[f"{base}_{tag}"] = {**corner, "vdd": vdd, "params": {**corner.get("params", {}), "vddq": line}}
+    return cases
+
+
+def all_cases():
+    cases = {name: (corner, DECKS) for name, corner in CROSSINGS.items()}
+    cases.update({name: (corner, LINE_DECKS) for name, corner in split_cases(ngspice.corners()).items()})
+    return cases
+
+
+def rows(paths=CONFIGURATIONS):
+    """Binding rows on block figures, by figure name, from the configuration files; the corner lists are left out."""
+    found = {}
+    for path in paths:
+        with open(path, "rb") as stream:
+            table = tomllib.load(stream)
+        for row in table.get("spec", []):
+            bench_name, _, figure = row["figure"].partition(".")
+            if bench_name != "blocks" or row.get("stretch"):
+                continue
+            if "min" not in row and "max" not in row:
+                raise CrossedError(f"row {row['name']} in {path} has neither min nor max")
+            found.setdefault(figure, []).append({"name": row["name"], "min": row.get("min"), "max": row.get("max")})
+    return found
+
+
+def judge(deck, values, table):
+    """(row, figure, value, verdict) for every row on a figure that the deck prints. A figure the deck
+    should print and did not, or one that no row holds, is an error."""
+    verdicts = []
+    for figure in ROW_FIGURES.get(deck, []):
+        if figure not in table:
+            raise CrossedError(f"no row holds {figure}")
+        value = values.get(figure)
+        for row in table[figure]:
+            if value is None or not math.isfinite(value):
+                verdicts.append((row["name"], figure, value, "missing"))
+                continue
+            low = row["min"] if row["min"] is not None else -math.inf
+            high = row["max"] if row["max"] is not None else math.inf
+            verdicts.append((row["name"], figure, value, "held" if low <= value <= high else "missed"))
+    return verdicts
+
+
+def source_state():
+    """HEAD and the files under benches, cells and lane that differ from it."""
+    def git(*words):
+        done = subprocess.run(["git", *words], cwd=ngspice.ROOT, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise CrossedError(f"git {' '.join(words)}: {done.stderr.strip()}")
+        return done.stdout
+    changed = [line[3:] for line in git("status", "--porcelain", "--", "benches", "cells", "lane").splitlines()]
+    return git("rev-parse", "--short", "HEAD").strip(), changed
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_case(name, corner, decks, folder, table):
+    folder = Path(folder).resolve() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(ngspice.header(corner))
+    records = []
+    for deck in decks:
+        commit, changed = source_state()
+        start = cpu_seconds()
+        record = {"case": name, "deck": deck, "folder": str(folder / deck), "commit": commit, "changed": changed,
+                  "corner": corner}
+        try:
+            record["figures"] = bench.run_blocks(folder, header, None, {deck})
+            record["rows"] = judge(deck, record["figures"], table)
+        except (ngspice.SimulationError, ValueError) as error:
+            record["error"] = str(error)
+        record["cpu_s"] = round(cpu_seconds() - start, 1)
+        records.append(record)
+        verdict = record.get("error") or ", ".join(f"{row} {verdict}" for row, _, _, verdict in record["rows"]) or "ran"
+        print(f"{name} {deck} ({commit}, {record['cpu_s']} s): {verdict}", flush=True)
+    return records
+
+
+def merge(path, records):
+    """Results kept by case and deck, so that a partial rerun replaces only what it ran."""
+    path = Path(path)
+    kept = json.loads(path.read_text()) if path.exists() else []
+    fresh = {(record["case"], record["deck"]) for record in records}
+    kept = [record for record in kept if (record["case"], record["deck"]) not in fresh] + records
+    path.write_text(json.dumps(kept, indent=1) + "\n")
+    return kept
+
+
+def failures(records):
+    return [record for record in records
+            if "error" in record or any(verdict != "held" for *_, verdict in record["rows"])]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="apulse.crossed")
+    parser.add_argument("--dir", default=str(ngspice.ROOT / "build" / "crossed"))
+    parser.add_argument("--case", action="append", help="a case to run; every case when none is named")
+    parser.add_argument("--deck", action="append", help="a deck to run; every deck of the case when none is named")
+    args = parser.parse_args(argv)
+    cases = all_cases()
+    unknown = [name for name in args.case or [] if name not in cases] + [name for name in args.deck or [] if name not in DECKS]
+    if unknown:
+        print(f"crossed: unknown case or deck {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    table = rows()
+    records = []
+    for name in args.case or cases:
+        corner, decks = cases[name]
+        chosen = [deck for deck in decks if not args.deck or deck in args.deck]
+        records += run_case(name, corner, chosen, args.dir, table)
+    kept = merge(Path(args.dir) / "results.json", records)
+    missed = failures(records)
+    print(f"crossed: {len(records)} runs, {len(missed)} failed or missed a row; all results in {args.dir}/results.json "
+          f"({len(kept)} runs)")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

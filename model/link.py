@@ -1,0 +1,275 @@
+import math
+import weakref
+
+import numpy as np
+from scipy import special
+
+from apulse import prbs
+
+from .parameters import BANDS, CODES, LADDER_CODES, ParameterError
+
+NEIGHBOURS = (42, 85)
+STEP_PS = 1.0
+STARTUP_HALVES = 16
+SPREAD_OFFSET_MV = 30.0
+JITTER_NODES, JITTER_WEIGHTS = np.polynomial.hermite.hermgauss(21)
+HALVES = {0: 0, 1: 1, "even": 0, "odd": 1}
+
+
+class EyeClosed(ValueError):
+    pass
+
+
+def q(x):
+    """Gaussian tail probability, Q(x) = erfc(x / sqrt 2) / 2."""
+    return 0.5 * special.erfc(np.asarray(x, dtype=float) / math.sqrt(2))
+
+
+def q_inverse(probability):
+    return math.sqrt(2) * float(special.erfcinv(2 * probability))
+
+
+def half_index(half):
+    if half not in HALVES:
+        raise ValueError(f"half must be 0 (even) or 1 (odd), not {half!r}")
+    return HALVES[half]
+
+
+class Received:
+    """Slicer input in mV, above the steady-zero level, at any instant on the driver-input time axis."""
+
+    def __init__(self, parameters):
+        self.parameters = parameters
+        ui = parameters.ui_ps
+        self.ui_ps = ui
+        self.samples = int(round(ui / STEP_PS))
+        self.cursors = int(np.ceil(parameters.pulse_time_ps[-1] / ui)) + 1
+        phases = np.arange(self.samples + 1) * STEP_PS
+        self.victim = self.table(parameters.victim_mv, phases)
+        neighbours = [self.table(pulse, phases) for pulse in (parameters.first_mv, parameters.second_mv)]
+
+        # crosstalk over one PRBS7 period, since both neighbours send PRBS7 lined up with the victim's UIs
+        time = np.arange(prbs.PERIOD * self.samples + 1) * STEP_PS
+        start, index = self.split(time)
+        crosstalk = np.zeros(time.size)
+        for table, shift in zip(neighbours, NEIGHBOURS):
+            bits = prbs.SEQUENCE[(start[None, :] - np.arange(self.cursors)[:, None] + shift) % prbs.PERIOD]
+            crosstalk += np.sum(self.lookup(table, index) * bits, axis=0)
+        self.crosstalk = crosstalk
+        self.pattern_ps = prbs.PERIOD * ui
+
+        # bit 0's eye lies around the middle of the victim pulse's half-height crossings
+        victim = parameters.victim_mv
+        above = np.flatnonzero(victim >= victim.max() / 2)
+        self.reference_ps = float((parameters.pulse_time_ps[above[0]] + parameters.pulse_time_ps[above[-1]]) / 2)
+        self.high_mv = float(np.trapezoid(victim, parameters.pulse_time_ps) / ui)
+        self.eyes = {}
+        self.crossings = {}
+
+    def table(self, pulse, phases):
+        """Pulse at phase + k UI for cursor k, one row a cursor."""
+        times = phases[None, :] + self.ui_ps * np.arange(self.cursors)[:, None]
+        return np.interp(times, self.parameters.pulse_time_ps, pulse, left=0.0, right=0.0)
+
+    def split(self, time):
+        """UI number and (grid index, weight) of the phase within it."""
+        start = np.floor(time / self.ui_ps).astype(np.int64)
+        position = (time - start * self.ui_ps) / STEP_PS
+        grid = np.minimum(position.astype(np.int64), self.samples - 1)
+        return start, (grid, position - grid)
+
+    @staticmethod
+    def lookup(table, index):
+        grid, weight = index
+        return table[:, grid] * (1 - weight) + table[:, grid + 1] * weight
+
+    def victim_mv(self, time, sent):
+        """Superposed victim pulses of the serial stream sent; bits before the stream are zeros."""
+        start, index = self.split(time)
+        if start.max() >= sent.size:
+            raise ValueError(f"sent holds {sent.size} bits, the instants reach bit {start.max()}")
+        bit = start[None, :] - np.arange(self.cursors)[:, None]
+        inside = bit >= 0
+        bits = sent[np.where(inside, bit, 0)] * inside
+        if np.any((bits != 0) & (bits != 1)):
+            raise ValueError("sent must be a stream of 0 and 1")
+        return np.sum(self.lookup(self.victim, index) * bits, axis=0)
+
+    def crosstalk_mv(self, time):
+        position = np.mod(time, self.pattern_ps) / STEP_PS
+        grid = np.minimum(position.astype(np.int64), self.crosstalk.size - 2)
+        weight = position - grid
+        return self.crosstalk[grid] * (1 - weight) + self.crosstalk[grid + 1] * weight
+
+    def pattern_mv(self, time):
+        """Slicer input while the victim sends PRBS7 from its first bit at UI 0, as the lane does."""
+        start, index = self.split(time)
+        bits = prbs.SEQUENCE[(start[None, :] - np.arange(self.cursors)[:, None]) % prbs.PERIOD]
+        return np.sum(self.lookup(self.victim, index) * bits, axis=0) + self.crosstalk_mv(time)
+
+    def eye(self, threshold_mv):
+        """(left, right) edges in ps of bit 0's noise-free PRBS7 eye at a threshold, from every bit of the pattern."""
+        threshold_mv = float(threshold_mv)
+        if threshold_mv not in self.eyes:
+            self.eyes[threshold_mv] = self.find_eye(threshold_mv)
+        return self.eyes[threshold_mv]
+
+    def find_eye(self, threshold_mv):
+        phases = self.reference_ps + np.arange(-self.samples, self.samples) * STEP_PS
+        time = phases[None, :] + self.ui_ps * np.arange(prbs.PERIOD)[:, None]
+        voltage = self.pattern_mv(time.ravel()).reshape(time.shape)
+        ones = prbs.SEQUENCE.astype(bool)
+        clearance = np.minimum(voltage[ones].min(axis=0) - threshold_mv, threshold_mv - voltage[~ones].max(axis=0))
+        inside = clearance > 0
+        if not inside.any():
+            raise EyeClosed(f"the eye is closed at {threshold_mv:.1f} mV")
+        edges = np.flatnonzero(np.diff(np.concatenate([[0], inside.astype(np.int8), [0]])))
+        starts, stops = edges[0::2], edges[1::2]
+        longest = np.argmax(stops - starts)
+        first, last = starts[longest], stops[longest] - 1
+        if first == 0 or last == phases.size - 1:
+            raise EyeClosed(f"the eye at {threshold_mv:.1f} mV is wider than the window around the pulse")
+
+        def edge(outside, inside_index):
+            fraction = clearance[outside] / (clearance[outside] - clearance[inside_index])
+            return phases[outside] + fraction * (phases[inside_index] - phases[outside])
+
+        return float(edge(first - 1, first)), float(edge(last + 1, last))
+
+    def crossing(self, threshold_mv=None):
+        """(time, level) of the crossing after bit 0's eye: the midpoint of the edges around it, and the
+        median of the slicer input there, where a ones count reads half."""
+        threshold = self.high_mv / 2 if threshold_mv is None else float(threshold_mv)
+        if threshold not in self.crossings:
+            self.crossings[threshold] = self.find_crossing(threshold)
+        return self.crossings[threshold]
+
+    def find_crossing(self, threshold):
+        left, right = self.eye(threshold)
+        time = (right + left + self.ui_ps) / 2
+        level = np.median(self.pattern_mv(time + self.ui_ps * np.arange(prbs.PERIOD)))
+        return float(time), float(level)
+
+
+RECEIVED = weakref.WeakValueDictionary()
+
+
+def received(parameters):
+    """One Received for each parameter set, shared by the bits that use it.
+
+    Parameters hold arrays and cannot be hashed, so the key is their id, which stays theirs while
+    the Received that holds them lives.
+    """
+    found = RECEIVED.get(id(parameters))
+    if found is None or found.parameters is not parameters:
+        found = Received(parameters)
+        RECEIVED[id(parameters)] = found
+    return found
+
+
+class Bit:
+    """One bit of the link as the training logic sees it: decisions for any pair, delay and reference codes."""
+
+    def __init__(self, parameters, skew_ps=0.0, offset_mv=(0.0, 0.0), seed=0):
+        self.parameters = parameters
+        self.received = received(parameters)
+        self.skew_ps = float(skew_ps)
+        self.offset_mv = tuple(float(offset) for offset in offset_mv)
+        if len(self.offset_mv) != 2 or not all(math.isfinite(value) for value in self.offset_mv + (self.skew_ps,)):
+            raise ParameterError(f"skew and two offsets must be finite, not {skew_ps!r} and {offset_mv!r}")
+        self.random = np.random.default_rng(seed)
+        self.levels = np.array([parameters.reference_mv(code) for code in range(LADDER_CODES)])
+
+    def reference_mv(self, code, half):
+        if code not in range(LADDER_CODES):
+            raise ParameterError(f"reference code must be 0 to {LADDER_CODES - 1}, not {code!r}")
+        return self.levels[code] + self.offset_mv[half]
+
+    def instants_ps(self, pair, code):
+        """Even and odd sampling instants of clock period 0; period m adds m * 1600 ps."""
+        parameters = self.parameters
+        if code not in range(CODES):
+            raise ParameterError(f"delay code must be 0 to {CODES - 1}, not {code!r}")
+        common = (parameters.clock_pad_ps + parameters.latency_ps + parameters.delay_ps[code] - parameters.delay_ps[0]
+                  + parameters.aperture_ps + self.skew_ps)
+        odd_tap = (pair + 4) % 8
+        odd_period = parameters.period_ps if odd_tap < pair else 0.0
+        return (common + parameters.tap_ps(pair),
+                common + parameters.tap_ps(odd_tap) + odd_period)
+
+    def sample(self, sent, first_period, periods, pair, code, reference_even, reference_odd):
+        """Decisions (periods, 2) of the even and odd slicer in clock periods first_period onwards."""
+        sent = np.asarray(sent)
+        if sent.ndim != 1:
+            raise ValueError("sent must be one serial stream")
+        even, odd = self.instants_ps(pair, code)
+        periods_ps = (first_period + np.arange(periods)) * self.parameters.period_ps
+        instants = np.stack([periods_ps + even, periods_ps + odd], axis=1).ravel()
+        jitter, noise = self.random.standard_normal((2, instants.size))
+        instants = instants + self.parameters.jitter_ps * jitter
+        voltage = (self.received.victim_mv(instants, sent) + self.received.crosstalk_mv(instants)
+                   + self.parameters.noise_mv * noise)
+        references = np.tile([self.reference_mv(reference_even, 0), self.reference_mv(reference_odd, 1)], periods)
+        return (voltage > references).astype(np.uint8).reshape(periods, 2)
+
+    def error_rate(self, pair, code, reference, half):
+        """Probability of a wrong decision at these codes, over PRBS7 with its crosstalk and the stated jitter and noise.
+
+        The right bit is the one whose eye holds the instant, so the map shows every eye the codes reach.
+        """
+        half = half_index(half)
+        instant = self.instants_ps(pair, code)[half]
+        threshold = self.reference_mv(reference, half)
+        time = instant + self.parameters.period_ps * np.arange(prbs.PERIOD)
+        centre = self.centre_absolute_ps()
+        expected = prbs.SEQUENCE[np.round((time - centre) / self.parameters.ui_ps).astype(np.int64) % prbs.PERIOD]
+        jittered = time[:, None] + math.sqrt(2) * self.parameters.jitter_ps * JITTER_NODES[None, :]
+        voltage = self.received.pattern_mv(jittered.ravel()).reshape(jittered.shape)
+        distance = np.where(expected[:, None] == 1, voltage - threshold, threshold - voltage)
+        if self.parameters.noise_mv > 0:
+            wrong = q(distance / self.parameters.noise_mv)
+        else:
+            wrong = (distance <= 0).astype(float)
+        return float(np.mean(wrong @ JITTER_WEIGHTS) / math.sqrt(math.pi))
+
+    def centre_absolute_ps(self, reference_mv=None):
+        threshold = self.received.crossing()[1] if reference_mv is None else float(reference_mv)
+        left, right = self.received.eye(threshold)
+        return (left + right) / 2
+
+    def centre_ps(self, reference_mv=None):
+        """Eye centre within a UI, midpoint of its edges at reference_mv, or at the crossing level when None."""
+        return float(self.centre_absolute_ps(reference_mv) % self.parameters.ui_ps)
+
+    def crossing_mv(self, half):
+        """Level this half's reference code must train to: the crossing level less the half's offset."""
+        return self.received.crossing()[1] - self.offset_mv[half_index(half)]
+
+
+class Ring:
+    """Lag flag of each band, read 1 through a seeded start-up while the ring runs ahead of the resets."""
+
+    def __init__(self, parameters, seed):
+        self.flags = parameters.lag
+        halves = int(np.random.default_rng(seed).integers(0, STARTUP_HALVES + 1))
+        self.startup_ns = halves * parameters.ui_ps / 1000
+
+    def lag(self, band, ns_since_start):
+        if band not in range(BANDS):
+            raise ValueError(f"band must be 0 to {BANDS - 1}, not {band!r}")
+        if not ns_since_start >= 0:
+            raise ValueError(f"time since start must be a non-negative number of ns, not {ns_since_start!r}")
+        if ns_since_start < self.startup_ns:
+            return 1
+        return self.flags[band]
+
+
+def bits(parameters, seed, count=16):
+    """The link's bits: bit 0 without skew or offset, the rest with seeded skews across a UI and offsets of up to 30 mV."""
+    random = np.random.default_rng(seed)
+    found = [Bit(parameters, seed=int(random.integers(2 ** 32)))]
+    for _ in range(count - 1):
+        skew = random.uniform(0, parameters.ui_ps)
+        offset = tuple(random.uniform(-SPREAD_OFFSET_MV, SPREAD_OFFSET_MV, 2))
+        found.append(Bit(parameters, skew_ps=skew, offset_mv=offset, seed=int(random.integers(2 ** 32))))
+    return found

@@ -179,6 +179,7 @@ class Bit:
             raise ParameterError(f"skew and two offsets must be finite, not {skew_ps!r} and {offset_mv!r}")
         self.random = np.random.default_rng(seed)
         self.levels = np.array([parameters.reference_mv(code) for code in range(LADDER_CODES)])
+        self.patterns = {}
 
     def reference_mv(self, code, half):
         if code not in range(LADDER_CODES):
@@ -218,19 +219,24 @@ class Bit:
         The right bit is the one whose eye holds the instant, so the map shows every eye the codes reach.
         """
         half = half_index(half)
-        instant = self.instants_ps(pair, code)[half]
         threshold = self.reference_mv(reference, half)
-        time = instant + self.parameters.period_ps * np.arange(prbs.PERIOD)
-        centre = self.centre_absolute_ps()
-        expected = prbs.SEQUENCE[np.round((time - centre) / self.parameters.ui_ps).astype(np.int64) % prbs.PERIOD]
-        jittered = time[:, None] + math.sqrt(2) * self.parameters.jitter_ps * JITTER_NODES[None, :]
-        voltage = self.received.pattern_mv(jittered.ravel()).reshape(jittered.shape)
+        expected, voltage = self.pattern_at(self.instants_ps(pair, code)[half])
         distance = np.where(expected[:, None] == 1, voltage - threshold, threshold - voltage)
         if self.parameters.noise_mv > 0:
             wrong = q(distance / self.parameters.noise_mv)
         else:
             wrong = (distance <= 0).astype(float)
         return float(np.mean(wrong @ JITTER_WEIGHTS) / math.sqrt(math.pi))
+
+    def pattern_at(self, instant):
+        """Expected bits and slicer input at jittered instants, one row a clock period over the PRBS7 pattern."""
+        if instant not in self.patterns:
+            time = instant + self.parameters.period_ps * np.arange(prbs.PERIOD)
+            nearest = np.round((time - self.centre_absolute_ps()) / self.parameters.ui_ps).astype(np.int64)
+            jittered = time[:, None] + math.sqrt(2) * self.parameters.jitter_ps * JITTER_NODES[None, :]
+            voltage = self.received.pattern_mv(jittered.ravel()).reshape(jittered.shape)
+            self.patterns[instant] = (prbs.SEQUENCE[nearest % prbs.PERIOD], voltage)
+        return self.patterns[instant]
 
     def centre_absolute_ps(self, reference_mv=None):
         threshold = self.received.crossing()[1] if reference_mv is None else float(reference_mv)

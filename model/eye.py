@@ -67,7 +67,7 @@ def distribution(contributions, resolution_mv):
         before = probability[:, :reached]
         target = (rows + columns + whole[:, None]).ravel()
         size = phases * levels
-        # a row's mass stays inside its own levels; only zeros run past its end
+        # only zeros run past a row's end, since its mass stays inside its own levels
         moved = np.bincount(target, weights=(0.5 * (1 - part)[:, None] * before).ravel(), minlength=size)[:size]
         moved += np.bincount(target + 1, weights=(0.5 * part[:, None] * before).ravel(), minlength=size)[:size]
         probability = 0.5 * probability + moved.reshape(phases, levels)
@@ -98,7 +98,7 @@ class StatisticalEye:
         pad = noise.size // 2
         probability = ndimage.convolve1d(np.pad(probability, ((0, 0), (pad, pad))), noise, axis=1, mode="constant")
         self.least_mv = least - pad * RESOLUTION_MV
-        # each level stands for a cell one resolution wide; tails are summed from their own ends so that 1e-12 keeps its digits
+        # each level stands for a cell one step wide, and each tail is summed from its own end so that 1e-12 keeps its digits
         zeros = np.zeros((probability.shape[0], 1))
         self.below = np.concatenate([zeros, np.cumsum(probability, axis=1)], axis=1)
         self.above = np.concatenate([np.cumsum(probability[:, ::-1], axis=1)[:, ::-1], zeros], axis=1)

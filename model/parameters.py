@@ -175,7 +175,7 @@ class Parameters:
         if absent:
             raise ParameterError(f"the pulse arrays lack {', '.join(absent)}")
         time = _array("pulse time", pulses["time"])
-        # seconds and volts, as ngspice writes them; a step over a microsecond means other units came in
+        # ngspice writes seconds and volts, so a step over a microsecond means other units came in
         if not 0 < time[1] - time[0] < 1e-6:
             raise ParameterError(f"pulse time must be in seconds, its step is {time[1] - time[0]!r}")
         shapes = {name: _array(f"{name} pulse", pulses[name], time.size) for name in PULSES}

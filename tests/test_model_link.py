@@ -291,3 +291,19 @@ def test_a_reference_code_out_of_range_fails(reference):
         bit.sample(random_bits(600), 0, 250, 1, 0, reference, 16)
     with pytest.raises(ParameterError):
         bit.error_rate(1, 0, reference, 0)
+
+
+def test_the_nominal_link_returns_every_bit_near_its_eye_centre():
+    from model.parameters import Parameters
+
+    parameters = Parameters.nominal()
+    bit = link.Bit(parameters, seed=9)
+    centre = bit.centre_ps()
+    pair, code = min(((pair, code) for pair in range(8) for code in range(64)),
+                     key=lambda codes: abs((bit.instants_ps(*codes)[0] - centre + UI / 2) % UI - UI / 2))
+    even = bit.instants_ps(pair, code)[0]
+    assert abs((even - centre + UI / 2) % UI - UI / 2) < 9.0
+    first = int(round((even - centre) / UI))
+    sent = random_bits(4200)
+    decisions = bit.sample(sent, 0, 2000, pair, code, 16, 16)
+    assert np.array_equal(decisions.ravel(), sent[first:first + 4000])

@@ -1,6 +1,7 @@
 import argparse
 import json
 import math
+import re
 import resource
 import subprocess
 import sys
@@ -103,15 +104,36 @@ def judge(deck, values, table):
     return verdicts
 
 
-def source_state():
-    """HEAD and the files under benches, cells and lane that differ from it."""
-    def git(*words):
-        done = subprocess.run(["git", *words], cwd=ngspice.ROOT, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise CrossedError(f"git {' '.join(words)}: {done.stderr.strip()}")
-        return done.stdout
-    changed = [line[3:] for line in git("status", "--porcelain", "--", "benches", "cells", "lane").splitlines()]
-    return git("rev-parse", "--short", "HEAD").strip(), changed
+def deck_files(deck):
+    """The deck, the project files it includes and the cells it instantiates, relative to the root."""
+    cells = {path.stem: path for path in (ngspice.ROOT / "cells").glob("*.spice")}
+    found, todo = set(), [ngspice.ROOT / "benches" / f"{deck}.sp"]
+    while todo:
+        path = todo.pop()
+        if path in found or not path.is_file() or ngspice.ROOT not in path.parents:
+            continue
+        found.add(path)
+        text = ngspice.expand(path.read_text())
+        todo += [Path(name) for name in re.findall(r"(?im)^\.include\s+['\"]?([^'\"\s]+)", text)]
+        words = set(re.findall(r"\w+", text.lower()))
+        todo += [path for name, path in cells.items() if name in words]
+    return sorted(str(path.relative_to(ngspice.ROOT)) for path in found)
+
+
+def git(*words):
+    done = subprocess.run(["git", *words], cwd=ngspice.ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CrossedError(f"git {' '.join(words)}: {done.stderr.strip()}")
+    return done.stdout
+
+
+def source_state(files):
+    """HEAD, the last commit that touched the files, the files that differ from HEAD, and their contents' hashes."""
+    head = git("rev-parse", "--short", "HEAD").strip()
+    last = git("log", "-1", "--format=%h", "--", *files).strip()
+    changed = sorted(line[3:] for line in git("status", "--porcelain", "--", *files).splitlines())
+    hashes = git("hash-object", *files).split()
+    return {"head": head, "last": last, "changed": changed}, dict(zip(files, hashes, strict=True))
 
 
 def cpu_seconds():
@@ -126,19 +148,23 @@ def run_case(name, corner, decks, folder, table):
     header.write_text(ngspice.header(corner))
     records = []
     for deck in decks:
-        commit, changed = source_state()
+        files = deck_files(deck)
+        state, before = source_state(files)
         start = cpu_seconds()
-        record = {"case": name, "deck": deck, "folder": str(folder / deck), "commit": commit, "changed": changed,
-                  "corner": corner}
+        record = {"case": name, "deck": deck, "folder": str(folder / deck), **state, "corner": corner}
         try:
             record["figures"] = bench.run_blocks(folder, header, None, {deck})
             record["rows"] = judge(deck, record["figures"], table)
         except (ngspice.SimulationError, ValueError) as error:
             record["error"] = str(error)
+        moved = [path for path, digest in source_state(files)[1].items() if before[path] != digest]
+        if moved:
+            record["error"] = f"{', '.join(moved)} changed during the run"
         record["cpu_s"] = round(cpu_seconds() - start, 1)
         records.append(record)
         verdict = record.get("error") or ", ".join(f"{row} {verdict}" for row, _, _, verdict in record["rows"]) or "ran"
-        print(f"{name} {deck} ({commit}, {record['cpu_s']} s): {verdict}", flush=True)
+        edited = f", edited {' '.join(state['changed'])}" if state["changed"] else ""
+        print(f"{name} {deck} ({state['last']}{edited}, {record['cpu_s']} s): {verdict}", flush=True)
     return records
 
 

@@ -114,3 +114,10 @@ def test_a_rerun_replaces_only_its_own_runs(tmp_path):
     kept = crossed.merge(path, [{"case": "a", "deck": "ring", "cpu_s": 3}])
     assert sorted((record["deck"], record["cpu_s"]) for record in kept) == [("ring", 3), ("rx_term", 2)]
     assert json.loads(path.read_text()) == kept
+
+
+def test_deck_files_follow_includes_and_cells():
+    assert crossed.deck_files("rx_term") == ["benches/rx_term.sp", "cells/rx_term.spice"]
+    files = crossed.deck_files("rx_demux")
+    assert "lane/rx_slice.spice" in files and "cells/rx_ladder.spice" in files and "cells/ring.spice" not in files
+    assert not any(path.startswith("/") for path in crossed.deck_files("tx_ser8"))

@@ -20,7 +20,7 @@ lane: setup
 
 .PHONY: crossed
 crossed: setup
-	$(PYTHON) -m apulse.crossed --dir build/crossed
+	$(PYTHON) -m apulse.crossed --dir build/crossed --commit HEAD
 
 sources:
 	$(PYTHON) -m apulse.sources

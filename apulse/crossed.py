@@ -1,10 +1,12 @@
 import argparse
+import io
 import json
 import math
 import re
 import resource
 import subprocess
 import sys
+import tarfile
 import tomllib
 from pathlib import Path
 
@@ -120,20 +122,35 @@ def deck_files(deck):
     return sorted(str(path.relative_to(ngspice.ROOT)) for path in found)
 
 
-def git(*words):
-    done = subprocess.run(["git", *words], cwd=ngspice.ROOT, capture_output=True, text=True)
+def git(*words, repository=None):
+    done = subprocess.run(["git", "-C", str(repository or ngspice.ROOT), *words], capture_output=True)
     if done.returncode != 0:
-        raise CrossedError(f"git {' '.join(words)}: {done.stderr.strip()}")
+        raise CrossedError(f"git {' '.join(words)}: {done.stderr.decode(errors='replace').strip()}")
     return done.stdout
 
 
-def source_state(files):
-    """HEAD, the last commit that touched the files, the files that differ from HEAD, and their contents' hashes."""
-    head = git("rev-parse", "--short", "HEAD").strip()
-    last = git("log", "-1", "--format=%h", "--", *files).strip()
-    changed = sorted(line[3:] for line in git("status", "--porcelain", "--", *files).splitlines())
-    hashes = git("hash-object", *files).split()
+def source_state(files, exported=None, repository=None):
+    """HEAD, the last commit that touched the files, the files that differ from HEAD, and their contents' hashes.
+    A tree exported from a commit is that commit exactly, so only the last commit is looked up."""
+    if exported:
+        last = git("log", "-1", "--format=%h", exported, "--", *files, repository=repository).decode().strip()
+        return {"head": exported, "last": last, "changed": []}, {}
+    head = git("rev-parse", "--short", "HEAD").decode().strip()
+    last = git("log", "-1", "--format=%h", "--", *files).decode().strip()
+    changed = sorted(line[3:] for line in git("status", "--porcelain", "--", *files).decode().splitlines())
+    hashes = git("hash-object", *files).decode().split()
     return {"head": head, "last": last, "changed": changed}, dict(zip(files, hashes, strict=True))
+
+
+def export(revision, folder):
+    """The committed tree of revision, unpacked once under folder/source; edits in the working tree stay out."""
+    commit = git("rev-parse", "--short", revision).decode().strip()
+    tree = Path(folder).resolve() / "source" / commit
+    if not (tree / "apulse" / "crossed.py").is_file():
+        tree.mkdir(parents=True, exist_ok=True)
+        with tarfile.open(fileobj=io.BytesIO(git("archive", "--format=tar", commit))) as archive:
+            archive.extractall(tree, filter="data")
+    return commit, tree
 
 
 def cpu_seconds():
@@ -141,7 +158,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_case(name, corner, decks, folder, table):
+def run_case(name, corner, decks, folder, table, exported=None, repository=None):
     folder = Path(folder).resolve() / name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -149,7 +166,7 @@ def run_case(name, corner, decks, folder, table):
     records = []
     for deck in decks:
         files = deck_files(deck)
-        state, before = source_state(files)
+        state, before = source_state(files, exported, repository)
         start = cpu_seconds()
         record = {"case": name, "deck": deck, "folder": str(folder / deck), **state, "corner": corner}
         try:
@@ -157,7 +174,7 @@ def run_case(name, corner, decks, folder, table):
             record["rows"] = judge(deck, record["figures"], table)
         except (ngspice.SimulationError, ValueError) as error:
             record["error"] = str(error)
-        moved = [path for path, digest in source_state(files)[1].items() if before[path] != digest]
+        moved = [path for path, digest in source_state(files, exported, repository)[1].items() if before[path] != digest]
         if moved:
             record["error"] = f"{', '.join(moved)} changed during the run"
         record["cpu_s"] = round(cpu_seconds() - start, 1)
@@ -188,21 +205,32 @@ def main(argv=None):
     parser.add_argument("--dir", default=str(ngspice.ROOT / "build" / "crossed"))
     parser.add_argument("--case", action="append", help="a case to run; every case when none is named")
     parser.add_argument("--deck", action="append", help="a deck to run; every deck of the case when none is named")
+    parser.add_argument("--commit", help="run the decks of this commit, exported, rather than the working tree")
+    parser.add_argument("--exported", help=argparse.SUPPRESS)
+    parser.add_argument("--repository", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     cases = all_cases()
     unknown = [name for name in args.case or [] if name not in cases] + [name for name in args.deck or [] if name not in DECKS]
     if unknown:
         print(f"crossed: unknown case or deck {', '.join(unknown)}", file=sys.stderr)
         return 2
+    folder = Path(args.dir).resolve()
+    if args.commit:
+        commit, tree = export(args.commit, folder)
+        forwarded = [word for name in args.case or [] for word in ("--case", name)]
+        forwarded += [word for name in args.deck or [] for word in ("--deck", name)]
+        command = [sys.executable, "-m", "apulse.crossed", "--dir", str(folder), "--exported", commit,
+                   "--repository", str(ngspice.ROOT), *forwarded]
+        return subprocess.run(command, cwd=tree).returncode
     table = rows()
     records = []
     for name in args.case or cases:
         corner, decks = cases[name]
         chosen = [deck for deck in decks if not args.deck or deck in args.deck]
-        records += run_case(name, corner, chosen, args.dir, table)
-    kept = merge(Path(args.dir) / "results.json", records)
+        records += run_case(name, corner, chosen, folder, table, args.exported, args.repository)
+    kept = merge(folder / "results.json", records)
     missed = failures(records)
-    print(f"crossed: {len(records)} runs, {len(missed)} failed or missed a row; all results in {args.dir}/results.json "
+    print(f"crossed: {len(records)} runs, {len(missed)} failed or missed a row; all results in {folder}/results.json "
           f"({len(kept)} runs)")
     return 1 if missed else 0
 

@@ -121,3 +121,19 @@ def test_deck_files_follow_includes_and_cells():
     files = crossed.deck_files("rx_demux")
     assert "lane/rx_slice.spice" in files and "cells/rx_ladder.spice" in files and "cells/ring.spice" not in files
     assert not any(path.startswith("/") for path in crossed.deck_files("tx_ser8"))
+
+
+def test_an_exported_commit_is_that_commit_and_reports_no_edits(tmp_path):
+    commit, tree = crossed.export("HEAD", tmp_path)
+    assert tree == tmp_path / "source" / commit
+    committed = crossed.git("show", f"{commit}:benches/rx_term.sp")
+    assert (tree / "benches" / "rx_term.sp").read_bytes() == committed
+    assert crossed.export("HEAD", tmp_path) == (commit, tree)
+    state, hashes = crossed.source_state(["benches/rx_term.sp"], commit)
+    assert state["head"] == commit and state["changed"] == [] and hashes == {}
+    assert state["last"] == crossed.git("log", "-1", "--format=%h", commit, "--", "benches/rx_term.sp").decode().strip()
+
+
+def test_an_unknown_commit_fails(tmp_path):
+    with pytest.raises(CrossedError, match="rev-parse"):
+        crossed.export("no-such-revision", tmp_path)

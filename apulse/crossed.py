@@ -13,8 +13,8 @@ from pathlib import Path
 from . import bench, ngspice
 
 CONFIGURATIONS = (ngspice.ROOT / "signoff" / "apulse.limits.toml", ngspice.ROOT / "signoff" / "apulse.toml")
-LOW, HIGH = 1.71, 1.89
-LOW_LINE, HIGH_LINE = 0.4275, 0.4725
+LOW, NOMINAL, HIGH = 1.71, 1.8, 1.89
+LOW_LINE, NOMINAL_LINE, HIGH_LINE = 0.4275, 0.45, 0.4725
 
 # slow and fast devices against the supply and the passives, each within the specification's ranges
 CROSSINGS = {
@@ -33,6 +33,9 @@ DECKS = ["rx_term", "pad_esd", "channel", "tx_driver", "rx_ladder", "rx_slicer",
          "phase_sel", "ring_lag", "rx_demux", "clk_rx", "tx_ser8"]
 LINE_DECKS = ["tx_driver", "rx_ladder", "rx_demux", "clk_rx", "tx_ser8"]
 SPLIT_BASES = ("ss_cold", "ss_hot", "ff_hot", "tt")
+# The ring deck runs at 5 % below and above the corner's vdd, so from the nominal supply it spans the range exactly.
+MIDDLE_BASES = ("ss_cold", "ss_hot", "ff_hot")
+MIDDLE_DECKS = ["ring"]
 
 # figures held by rows, and the deck that prints each
 ROW_FIGURES = {
@@ -66,9 +69,23 @@ def split_cases(locked):
     return cases
 
 
+def middle_cases(locked):
+    """Each named corner's process, temperature and passives at the nominal supplies."""
+    cases = {}
+    for base in MIDDLE_BASES:
+        if base not in locked:
+            raise CrossedError(f"no locked corner {base}")
+        corner = {key: value for key, value in locked[base].items() if key != "name"}
+        cases[f"{base}_middle_supply"] = {**corner, "vdd": NOMINAL,
+                                          "params": {**corner.get("params", {}), "vddq": NOMINAL_LINE}}
+    return cases
+
+
 def all_cases():
+    locked = ngspice.corners()
     cases = {name: (corner, DECKS) for name, corner in CROSSINGS.items()}
-    cases.update({name: (corner, LINE_DECKS) for name, corner in split_cases(ngspice.corners()).items()})
+    cases.update({name: (corner, LINE_DECKS) for name, corner in split_cases(locked).items()})
+    cases.update({name: (corner, MIDDLE_DECKS) for name, corner in middle_cases(locked).items()})
     return cases
 
 

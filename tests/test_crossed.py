@@ -137,3 +137,22 @@ def test_an_exported_commit_is_that_commit_and_reports_no_edits(tmp_path):
 def test_an_unknown_commit_fails(tmp_path):
     with pytest.raises(CrossedError, match="rev-parse"):
         crossed.export("no-such-revision", tmp_path)
+
+
+def test_middle_supply_keeps_the_corner_and_centres_both_supplies():
+    locked = {name: {"name": name, "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high",
+                     "params": {"vddq": 0.4275}} for name in ("ss_cold", "ss_hot", "ff_hot")}
+    middle = crossed.middle_cases(locked)["ss_cold_middle_supply"]
+    assert (middle["process"], middle["temp"], middle["res"]) == ("ss", -40, "high")
+    assert (middle["vdd"], middle["params"]["vddq"]) == (1.8, 0.45)
+    assert 0.95 * middle["vdd"] == pytest.approx(1.71) and 1.05 * middle["vdd"] == pytest.approx(1.89)
+    assert "name" not in middle
+    del locked["ss_hot"]
+    with pytest.raises(CrossedError, match="ss_hot"):
+        crossed.middle_cases(locked)
+
+
+def test_every_case_runs_known_decks():
+    cases = crossed.all_cases()
+    assert len(cases) == 4 + 8 + 3
+    assert all(set(decks) <= set(crossed.DECKS) for _, decks in cases.values())

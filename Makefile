@@ -35,3 +35,12 @@ signoff:
 
 clean:
 	rm -rf build
+
+.PHONY: rtl logic
+rtl:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -p "read_slang --top link_logic $(sort $(wildcard rtl/*.sv)); synth -flatten -top link_logic; tee -q -o build/rtl/cells.txt stat"
+	awk '$$2 == "cells" { print "cells = " $$1; found = 1; exit } END { exit !found }' build/rtl/cells.txt
+
+logic: setup
+	$(PYTHON) -m apulse.logic

@@ -1,0 +1,794 @@
+`timescale 1ps / 1ps
+
+// Training of one bit, one step at a time as the sequencer commands. Each measurement moves the
+// pair one step a word, then sets the codes, lets SETTLE words pass (the receive pipeline and the
+// two words after a change), and adds up COUNT words. A step that cannot finish stays in STUCK
+// until the sequencer's time-out.
+module bit_trainer #(
+    parameter int SETTLE = 10,
+    parameter int ALIGN_SETTLE = 6,
+    parameter int COARSE = 2,
+    parameter int EDGE   = 4,
+    parameter int ONES   = 16,
+    parameter int VERIFY = 64,
+    parameter int LOOK   = 6,
+    parameter int MIDDLE = 16,
+    parameter int STEP_LEAST = 12,
+    parameter int STEP_MOST  = 31
+) (
+    input  logic       clock,
+    input  logic       reset,
+    input  logic [2:0] command,
+    input  logic       start,
+    input  logic       abort,
+    output logic       done,
+    // alignment
+    input  logic [2:0] frame_phase,
+    input  logic       marker_start,
+    input  logic [3:0] first_one,
+    input  logic       framed_marker,
+    input  logic       framed_second,
+    output logic [2:0] odd_offset,
+    output logic [5:0] framing,
+    output logic [2:0] marker_phase,
+    // checker
+    input  logic [4:0] mismatches,
+    input  logic [3:0] ones_even,
+    input  logic [3:0] ones_odd,
+    output logic       lock,
+    output logic [1:0] shift,
+    // codes
+    output logic [2:0] pair,
+    output logic [5:0] delay,
+    output logic [4:0] reference_even,
+    output logic [4:0] reference_odd,
+    input  logic       host_write,
+    input  logic [2:0] host_pair,
+    input  logic [5:0] host_delay,
+    input  logic [4:0] host_reference_even,
+    input  logic [4:0] host_reference_odd
+);
+
+  localparam logic [2:0] ALIGN = 3'd1, EDGES = 3'd2, CENTRE = 3'd3, REFERENCE = 3'd4, RECENTRE = 3'd5,
+      CHECK = 3'd6;
+  localparam logic [1:0] SAME = 2'd0, LATER = 2'd1, EARLIER = 2'd2;
+  // The ones count falls from three quarters to a quarter across the crossing level, slowly and
+  // in steps, because the transitions there spread over tens of mV. The reference goes midway
+  // between the codes where the count passes 17/32 and 15/32, which holds to a few mV whatever the
+  // instant's error, where the half-ones code alone wanders by twice that.
+  localparam logic [8:0] UPPER = 9'(ONES * 4 + ONES / 4), LOWER = 9'(ONES * 4 - ONES / 4);
+
+  typedef enum logic [5:0] {
+    IDLE,
+    STUCK,
+    FINISH,
+    MOVE,
+    SETTLING,
+    COUNTING,
+    SEARCH,
+    SEARCH_EVAL,
+    ALIGN_BEGIN,
+    ALIGN_WATCH,
+    ALIGN_LOOK,
+    ALIGN_CONFIRM,
+    ALIGN_NEXT,
+    LOCK_BEGIN,
+    LOCK_LOAD,
+    LOCK_EVAL,
+    LADDER_BEGIN,
+    LADDER_SWEEP,
+    RUN_EVAL,
+    LOW_EVAL,
+    HIGH_EVAL,
+    LEFT_BEGIN,
+    LEFT_END,
+    RIGHT_END,
+    STEP_BEGIN,
+    STEP_PROBE_EVAL,
+    STEP_END,
+    CENTRE_BEGIN,
+    CENTRE_ADJUST,
+    CENTRE_END,
+    CROSS_TRY,
+    CROSS_PROBE_EVAL,
+    CROSS_EDGE_END,
+    CROSS_END,
+    SAR_TRY,
+    SAR_EVAL,
+    SAR_END,
+    SAR_ZERO_EVAL,
+    SAR_NEXT,
+    RECENTRE_BEGIN,
+    RECENTRE_LEFT_END,
+    RECENTRE_RIGHT_END,
+    VERIFY_BEGIN,
+    VERIFY_EVAL
+  } state_t;
+
+  state_t state, resume, search_resume;
+
+  // measurement
+  logic [2:0] target_pair;
+  logic [5:0] target_delay;
+  logic [4:0] target_reference_even, target_reference_odd;
+  logic [6:0] settle_words, count_words, timer;
+  logic [10:0] total_mismatches;
+  logic [8:0] total_ones_even, total_ones_odd;
+  logic clean;
+
+  // search between low and high, whose ends differ in status
+  logic [2:0] search_row;
+  logic [6:0] low, high, first_low, first_high, probe;
+  logic low_clean, bracketed;
+
+  // alignment
+  logic [2:0] tries;
+  logic [3:0] look;
+
+  // edges
+  logic [7:0] clean_map;
+  logic [5:0] ladder_time;
+  logic [6:0] ladder_sample;
+  logic [1:0] eye_moves;
+  logic [2:0] left_row, right_row, run_first, run_last;
+  logic [5:0] left_code, right_code, step;
+  logic [5:0] right_next, left_previous;
+  logic right_next_valid, left_previous_valid;
+  logic [2:0] candidate, step_kind;
+  logic run_found;
+
+  // centre
+  logic [9:0] left_phase, right_phase, centre_phase;
+  logic [2:0] centre_pair;
+  logic signed [11:0] centre_code;
+
+  // reference
+  logic [2:0] cross_row, cross_candidate;
+  logic [5:0] cross_code;
+  logic [2:0] sar_bit;
+  logic [4:0] sar_even, sar_odd, upper_even, upper_odd, base_even, base_odd;
+  logic [5:0] sum_even, sum_odd;
+  logic sar_lower;
+  logic [8:0] threshold;
+
+  logic retry;
+
+  assign clean = (total_mismatches == 0);
+  assign bracketed = (low != first_low) && (high != first_high);
+  assign threshold = sar_lower ? LOWER : UPPER;
+  assign sum_even = 6'(base_even) + 6'(sar_even | (5'd1 << sar_bit));
+  assign sum_odd = 6'(base_odd) + 6'(sar_odd | (5'd1 << sar_bit));
+  assign ladder_sample = 7'(ladder_time) - 7'(SETTLE + 2);
+
+  function automatic logic same_half(input logic [2:0] first, input logic [2:0] second);
+    return first[2] == second[2];
+  endfunction
+
+  // first clean pair of the ladder and the last of the run it starts
+  function automatic logic [6:0] clean_run(input logic [7:0] map);
+    logic found;
+    logic [2:0] first, last;
+    found = 1'b0;
+    first = 3'd0;
+    for (int k = 7; k >= 0; k--)
+      if (map[k]) begin
+        found = 1'b1;
+        first = 3'(k);
+      end
+    last = first;
+    for (int k = 1; k < 8; k++) if (3'(k) > first && map[k] && last == 3'(k - 1)) last = 3'(k);
+    return {found, first, last};
+  endfunction
+
+  assign {run_found, run_first, run_last} = clean_run(clean_map);
+
+  assign left_phase   = 10'(left_row) * 10'(step) + 10'(left_code);
+  assign right_phase  = 10'(right_row) * 10'(step) + 10'(right_code);
+  assign centre_phase = (left_phase + right_phase) >> 1;
+
+  task automatic measure(input logic [2:0] row, input logic [5:0] code, input logic [6:0] words,
+                         input state_t next);
+    target_pair  <= row;
+    target_delay <= code;
+    settle_words <= 7'(SETTLE);
+    count_words  <= words;
+    resume       <= next;
+    state        <= MOVE;
+  endtask
+
+  task automatic search(input logic [2:0] row, input logic [6:0] from, input logic [6:0] to,
+                        input logic from_clean, input state_t next);
+    search_row    <= row;
+    low           <= from;
+    high          <= to;
+    first_low     <= from;
+    first_high    <= to;
+    low_clean     <= from_clean;
+    search_resume <= next;
+    state         <= SEARCH;
+  endtask
+
+  always_ff @(posedge clock or posedge reset)
+    if (reset) begin
+      state                 <= IDLE;
+      resume                <= IDLE;
+      search_resume         <= IDLE;
+      done                  <= 1'b0;
+      odd_offset            <= 3'd2;
+      framing               <= 6'd16;
+      marker_phase          <= '0;
+      lock                  <= 1'b0;
+      shift                 <= SAME;
+      pair                  <= '0;
+      delay                 <= '0;
+      reference_even        <= 5'(MIDDLE);
+      reference_odd         <= 5'(MIDDLE);
+      target_pair           <= '0;
+      target_delay          <= '0;
+      target_reference_even <= 5'(MIDDLE);
+      target_reference_odd  <= 5'(MIDDLE);
+      settle_words          <= '0;
+      count_words           <= '0;
+      timer                 <= '0;
+      total_mismatches      <= '0;
+      total_ones_even       <= '0;
+      total_ones_odd        <= '0;
+      search_row            <= '0;
+      low                   <= '0;
+      high                  <= '0;
+      first_low             <= '0;
+      first_high            <= '0;
+      probe                 <= '0;
+      low_clean             <= 1'b0;
+      tries                 <= '0;
+      look                  <= '0;
+      clean_map             <= '0;
+      ladder_time           <= '0;
+      eye_moves             <= '0;
+      left_row              <= '0;
+      right_row             <= '0;
+      left_code             <= '0;
+      right_code            <= '0;
+      step                  <= '0;
+      right_next            <= '0;
+      left_previous         <= '0;
+      right_next_valid      <= 1'b0;
+      left_previous_valid   <= 1'b0;
+      candidate             <= '0;
+      step_kind             <= '0;
+      centre_pair           <= '0;
+      centre_code           <= '0;
+      cross_row             <= '0;
+      cross_candidate       <= '0;
+      cross_code            <= '0;
+      sar_bit               <= '0;
+      sar_even              <= '0;
+      sar_odd               <= '0;
+      upper_even            <= '0;
+      upper_odd             <= '0;
+      base_even             <= '0;
+      base_odd              <= '0;
+      sar_lower             <= 1'b0;
+      retry                 <= 1'b0;
+    end else begin
+      lock <= 1'b0;
+
+      if (abort) begin
+        state <= IDLE;
+        shift <= SAME;
+      end else if (start) begin
+        done <= 1'b0;
+        case (command)
+          ALIGN:     state <= ALIGN_BEGIN;
+          EDGES:     state <= LOCK_BEGIN;
+          CENTRE:    state <= CENTRE_BEGIN;
+          REFERENCE: begin
+            cross_candidate <= 3'd1;
+            state           <= CROSS_TRY;
+          end
+          RECENTRE:  state <= RECENTRE_BEGIN;
+          CHECK:     state <= VERIFY_BEGIN;
+          default:   state <= IDLE;
+        endcase
+      end else begin
+        case (state)
+
+          // codes follow the host while no step runs, the pair one step a word
+          IDLE: begin
+            if (host_write) begin
+              target_pair           <= host_pair;
+              target_delay          <= host_delay;
+              target_reference_even <= host_reference_even;
+              target_reference_odd  <= host_reference_odd;
+            end
+            if (pair != target_pair) pair <= (target_pair > pair) ? pair + 3'd1 : pair - 3'd1;
+            else begin
+              delay          <= target_delay;
+              reference_even <= target_reference_even;
+              reference_odd  <= target_reference_odd;
+            end
+          end
+
+          STUCK: ;
+
+          FINISH: begin
+            done  <= 1'b1;
+            state <= IDLE;
+          end
+
+          // measurement
+          MOVE:
+          if (pair != target_pair) pair <= (target_pair > pair) ? pair + 3'd1 : pair - 3'd1;
+          else begin
+            delay          <= target_delay;
+            reference_even <= target_reference_even;
+            reference_odd  <= target_reference_odd;
+            timer          <= settle_words;
+            state          <= SETTLING;
+          end
+
+          SETTLING:
+          if (timer == 0) begin
+            timer            <= count_words;
+            total_mismatches <= '0;
+            total_ones_even  <= '0;
+            total_ones_odd   <= '0;
+            if (count_words == 0) state <= resume;
+            else state <= COUNTING;
+          end else timer <= timer - 7'd1;
+
+          COUNTING: begin
+            total_mismatches <= total_mismatches + 11'(mismatches);
+            total_ones_even  <= total_ones_even + 9'(ones_even);
+            total_ones_odd   <= total_ones_odd + 9'(ones_odd);
+            timer            <= timer - 7'd1;
+            if (timer == 7'd1) state <= resume;
+          end
+
+          SEARCH:
+          if (high - low <= 7'd1) state <= search_resume;
+          else begin
+            probe <= (low + high) >> 1;
+            measure(search_row, 6'((low + high) >> 1), 7'(EDGE), SEARCH_EVAL);
+          end
+
+          SEARCH_EVAL: begin
+            if (clean == low_clean) low <= probe;
+            else high <= probe;
+            state <= SEARCH;
+          end
+
+          // align: marker frames arrive; try each odd offset, then the next pair
+          ALIGN_BEGIN: begin
+            tries                 <= '0;
+            shift                 <= SAME;
+            target_reference_even <= 5'(MIDDLE);
+            target_reference_odd  <= 5'(MIDDLE);
+            measure(3'd0, 6'd0, 7'd0, ALIGN_WATCH);
+          end
+
+          ALIGN_WATCH: begin
+            look  <= 4'(LOOK);
+            state <= ALIGN_LOOK;
+          end
+
+          // the marker's first one lies at bit first_one of the newest raw word
+          ALIGN_LOOK:
+          if (marker_start) begin
+            framing <= 6'd16 + {2'd0, first_one};
+            look    <= 4'd2;
+            state   <= ALIGN_CONFIRM;
+          end else if (look == 0) state <= ALIGN_NEXT;
+          else look <= look - 4'd1;
+
+          // the second marker comes half a frame after the first
+          ALIGN_CONFIRM:
+          if (framed_marker || framed_second) begin
+            marker_phase <= framed_marker ? frame_phase : frame_phase - 3'd4;
+            state        <= FINISH;
+          end else if (look == 0) state <= ALIGN_NEXT;
+          else look <= look - 4'd1;
+
+          ALIGN_NEXT:
+          if (tries == 3'd4) begin
+            tries <= '0;
+            if (pair == 3'd7) state <= STUCK;
+            else measure(pair + 3'd1, 6'd0, 7'd0, ALIGN_WATCH);
+          end else begin
+            // an odd offset moves no clock, so only the receive pipeline needs to pass
+            tries        <= tries + 3'd1;
+            odd_offset   <= (odd_offset >= 3'd4) ? 3'd0 : odd_offset + 3'd1;
+            target_pair  <= pair;
+            target_delay <= delay;
+            settle_words <= 7'(ALIGN_SETTLE);
+            count_words  <= '0;
+            resume       <= ALIGN_WATCH;
+            state        <= MOVE;
+          end
+
+          // edges: lock the checker where the marker was found, PRBS7 now arriving
+          LOCK_BEGIN: begin
+            shift <= SAME;
+            measure(pair, delay, 7'd0, LOCK_LOAD);
+          end
+
+          LOCK_LOAD: begin
+            lock         <= 1'b1;
+            target_pair  <= pair;
+            target_delay <= delay;
+            settle_words <= 7'd2;
+            count_words  <= 7'(COARSE);
+            resume       <= LOCK_EVAL;
+            state        <= MOVE;
+          end
+
+          LOCK_EVAL:
+          if (clean) begin
+            eye_moves <= '0;
+            state     <= LADDER_BEGIN;
+          end else state <= LOCK_LOAD;
+
+          // the ladder: code 32 at every pair, the locked eye clean and all else in error; the
+          // pair steps every four words, and each point counts two words once the pipeline has
+          // passed and two more words have gone by
+          LADDER_BEGIN: begin
+            clean_map           <= '1;
+            ladder_time         <= '0;
+            right_next_valid    <= 1'b0;
+            left_previous_valid <= 1'b0;
+            target_pair         <= 3'd0;
+            target_delay        <= 6'd32;
+            settle_words        <= '0;
+            count_words         <= '0;
+            resume              <= LADDER_SWEEP;
+            state               <= MOVE;
+          end
+
+          LADDER_SWEEP: begin
+            ladder_time <= ladder_time + 6'd1;
+            if (ladder_time[1:0] == 2'd0 && ladder_time != 0 && ladder_time <= 6'd28) pair <= ladder_time[4:2];
+            if (!ladder_sample[6] && ladder_sample[1] == 1'b0 && mismatches != 0)
+              clean_map[ladder_sample[4:2]] <= 1'b0;
+            if (ladder_sample == 7'd29) begin
+              target_pair <= 3'd7;
+              state       <= RUN_EVAL;
+            end
+          end
+
+          // an eye cut by either end of the range is traded for its neighbour
+          RUN_EVAL:
+          if (!run_found) begin
+            if (eye_moves == 2'd2 || framing == 6'd0) state <= STUCK;
+            else begin
+              eye_moves <= eye_moves + 2'd1;
+              framing   <= framing - 6'd1;
+              state     <= LADDER_BEGIN;
+            end
+          end else begin
+            left_row  <= run_first;
+            right_row <= run_last;
+            if (run_first == 3'd0) measure(3'd0, 6'd0, 7'(COARSE), LOW_EVAL);
+            else if (run_last == 3'd7) measure(3'd7, 6'd63, 7'(COARSE), HIGH_EVAL);
+            else state <= LEFT_BEGIN;
+          end
+
+          LOW_EVAL:
+          if (clean) begin
+            if (eye_moves == 2'd2 || framing == 6'd0) state <= STUCK;
+            else begin
+              eye_moves <= eye_moves + 2'd1;
+              framing   <= framing - 6'd1;
+              state     <= LADDER_BEGIN;
+            end
+          end else if (right_row == 3'd7) measure(3'd7, 6'd63, 7'(COARSE), HIGH_EVAL);
+          else state <= LEFT_BEGIN;
+
+          HIGH_EVAL:
+          if (clean) begin
+            if (eye_moves == 2'd2 || framing == 6'd32) state <= STUCK;
+            else begin
+              eye_moves <= eye_moves + 2'd1;
+              framing   <= framing + 6'd1;
+              state     <= LADDER_BEGIN;
+            end
+          end else state <= LEFT_BEGIN;
+
+          LEFT_BEGIN: search(left_row, 7'd0, 7'd32, 1'b0, LEFT_END);
+
+          LEFT_END: begin
+            left_code <= high[5:0];
+            search(right_row, 7'd32, 7'd63, 1'b1, RIGHT_END);
+          end
+
+          RIGHT_END: begin
+            right_code <= low[5:0];
+            candidate  <= 3'd1;
+            state      <= STEP_BEGIN;
+          end
+
+          // one pair step in codes, from an edge seen under two adjacent pairs
+          STEP_BEGIN:
+          case (candidate)
+            3'd1:
+            if (right_row < 3'd7 && same_half(right_row, right_row + 3'd1)) begin
+              step_kind <= 3'd1;
+              search(right_row + 3'd1, 7'(right_code) - 7'(STEP_MOST), 7'(right_code) - 7'(STEP_LEAST), 1'b1,
+                     STEP_END);
+            end else candidate <= 3'd2;
+            3'd2:
+            if (left_row > 3'd0 && same_half(left_row - 3'd1, left_row)) begin
+              step_kind <= 3'd2;
+              search(left_row - 3'd1, 7'(left_code) + 7'(STEP_LEAST), 7'(left_code) + 7'(STEP_MOST), 1'b0,
+                     STEP_END);
+            end else candidate <= 3'd3;
+            3'd3:
+            if (right_row > 3'd0 && same_half(right_row - 3'd1, right_row) && right_code <= 6'(63 - STEP_LEAST - 1))
+            begin
+              step_kind <= 3'd3;
+              probe     <= (7'(right_code) + 7'(STEP_MOST) > 7'd63) ? 7'd63 : 7'(right_code) + 7'(STEP_MOST);
+              measure(right_row - 3'd1,
+                      (7'(right_code) + 7'(STEP_MOST) > 7'd63) ? 6'd63 : 6'(right_code + 6'(STEP_MOST)),
+                      7'(EDGE), STEP_PROBE_EVAL);
+            end else candidate <= 3'd4;
+            3'd4:
+            if (left_row < 3'd7 && same_half(left_row, left_row + 3'd1) && left_code >= 6'(STEP_LEAST + 1)) begin
+              step_kind <= 3'd4;
+              probe     <= (left_code > 6'(STEP_MOST)) ? 7'(left_code) - 7'(STEP_MOST) : 7'd0;
+              measure(left_row + 3'd1, (left_code > 6'(STEP_MOST)) ? left_code - 6'(STEP_MOST) : 6'd0,
+                      7'(EDGE), STEP_PROBE_EVAL);
+            end else candidate <= 3'd5;
+            // the step across a reset, shorter by the ring's residual lag, as a last resort
+            3'd5:
+            if (right_row < 3'd7) begin
+              step_kind <= 3'd1;
+              candidate <= 3'd6;
+              search(right_row + 3'd1, 7'(right_code) - 7'(STEP_MOST), 7'(right_code) - 7'(STEP_LEAST), 1'b1,
+                     STEP_END);
+            end else if (left_row > 3'd0) begin
+              step_kind <= 3'd2;
+              candidate <= 3'd6;
+              search(left_row - 3'd1, 7'(left_code) + 7'(STEP_LEAST), 7'(left_code) + 7'(STEP_MOST), 1'b0,
+                     STEP_END);
+            end else state <= STUCK;
+            default: state <= STUCK;
+          endcase
+
+          STEP_PROBE_EVAL:
+          if (clean) begin
+            candidate <= candidate + 3'd1;
+            state     <= STEP_BEGIN;
+          end else if (step_kind == 3'd3)
+            search(right_row - 3'd1, 7'(right_code) + 7'(STEP_LEAST), probe, 1'b1, STEP_END);
+          else search(left_row + 3'd1, probe, 7'(left_code) - 7'(STEP_LEAST), 1'b0, STEP_END);
+
+          STEP_END:
+          if (!bracketed) begin
+            candidate <= (candidate >= 3'd5) ? 3'd6 : candidate + 3'd1;
+            state     <= STEP_BEGIN;
+          end else begin
+            case (step_kind)
+              3'd1: begin
+                step             <= right_code - low[5:0];
+                right_next       <= low[5:0];
+                right_next_valid <= 1'b1;
+              end
+              3'd2: begin
+                step                <= high[5:0] - left_code;
+                left_previous       <= high[5:0];
+                left_previous_valid <= 1'b1;
+              end
+              3'd3:    step <= low[5:0] - right_code;
+              default: step <= left_code - high[5:0];
+            endcase
+            state <= FINISH;
+          end
+
+          // centre: the middle of the eye's edges, at the pair nearest the middle of their pairs
+          CENTRE_BEGIN:
+          if (right_phase < left_phase + 10'(step) + 10'(step)) state <= STUCK;
+          else begin
+            centre_pair <= 3'((4'(left_row) + 4'(right_row)) >> 1);
+            centre_code <= 12'(centre_phase) - 12'(6'((4'(left_row) + 4'(right_row)) >> 1) * step);
+            state       <= CENTRE_ADJUST;
+          end
+
+          CENTRE_ADJUST:
+          if (centre_code < 12'sd8 && centre_pair > 3'd0) begin
+            centre_pair <= centre_pair - 3'd1;
+            centre_code <= centre_code + 12'(step);
+          end else if (centre_code > 12'sd55 && centre_pair < 3'd7) begin
+            centre_pair <= centre_pair + 3'd1;
+            centre_code <= centre_code - 12'(step);
+          end else if (centre_code < 12'sd8 || centre_code > 12'sd55) state <= STUCK;
+          else begin
+            target_pair  <= centre_pair;
+            target_delay <= centre_code[5:0];
+            settle_words <= '0;
+            count_words  <= '0;
+            resume       <= CENTRE_END;
+            state        <= MOVE;
+          end
+
+          CENTRE_END: state <= FINISH;
+
+          // reference: the crossing centre, from the eye's edge and the neighbouring eye's edge
+          CROSS_TRY:
+          case (cross_candidate)
+            3'd1:
+            if (right_code < 6'd62) begin
+              shift <= LATER;
+              measure(right_row, 6'd63, 7'(EDGE), CROSS_PROBE_EVAL);
+            end else cross_candidate <= 3'd2;
+            3'd2:
+            if (right_row == 3'd7) cross_candidate <= 3'd3;
+            else if (right_next_valid) begin
+              shift <= LATER;
+              measure(right_row + 3'd1, 6'd63, 7'(EDGE), CROSS_PROBE_EVAL);
+            end else begin
+              shift <= SAME;
+              search(right_row + 3'd1, 7'(right_code) - 7'(STEP_MOST), 7'(right_code) - 7'(STEP_LEAST), 1'b1,
+                     CROSS_EDGE_END);
+            end
+            3'd3:
+            if (left_code > 6'd1) begin
+              shift <= EARLIER;
+              measure(left_row, 6'd0, 7'(EDGE), CROSS_PROBE_EVAL);
+            end else cross_candidate <= 3'd4;
+            3'd4:
+            if (left_row == 3'd0) cross_candidate <= 3'd5;
+            else if (left_previous_valid) begin
+              shift <= EARLIER;
+              measure(left_row - 3'd1, 6'd0, 7'(EDGE), CROSS_PROBE_EVAL);
+            end else begin
+              shift <= SAME;
+              search(left_row - 3'd1, 7'(left_code) + 7'(STEP_LEAST), 7'(left_code) + 7'(STEP_MOST), 1'b0,
+                     CROSS_EDGE_END);
+            end
+            default: state <= STUCK;
+          endcase
+
+          CROSS_EDGE_END: begin
+            if (cross_candidate == 3'd2) begin
+              right_next       <= low[5:0];
+              right_next_valid <= bracketed;
+              if (!bracketed) cross_candidate <= 3'd3;
+            end else begin
+              left_previous       <= high[5:0];
+              left_previous_valid <= bracketed;
+              if (!bracketed) cross_candidate <= 3'd5;
+            end
+            state <= CROSS_TRY;
+          end
+
+          CROSS_PROBE_EVAL:
+          if (!clean) begin
+            cross_candidate <= cross_candidate + 3'd1;
+            state           <= CROSS_TRY;
+          end else
+            case (cross_candidate)
+              3'd1:    search(right_row, 7'(right_code), 7'd63, 1'b0, CROSS_END);
+              3'd2:    search(right_row + 3'd1, 7'(right_next), 7'd63, 1'b0, CROSS_END);
+              3'd3:    search(left_row, 7'd0, 7'(left_code), 1'b1, CROSS_END);
+              default: search(left_row - 3'd1, 7'd0, 7'(left_previous), 1'b1, CROSS_END);
+            endcase
+
+          CROSS_END: begin
+            case (cross_candidate)
+              3'd1: begin
+                cross_row  <= right_row;
+                cross_code <= 6'((7'(right_code) + high) >> 1);
+              end
+              3'd2: begin
+                cross_row  <= right_row + 3'd1;
+                cross_code <= 6'((7'(right_next) + high) >> 1);
+              end
+              3'd3: begin
+                cross_row  <= left_row;
+                cross_code <= 6'((low + 7'(left_code)) >> 1);
+              end
+              default: begin
+                cross_row  <= left_row - 3'd1;
+                cross_code <= 6'((low + 7'(left_previous)) >> 1);
+              end
+            endcase
+            shift     <= SAME;
+            sar_lower <= 1'b0;
+            sar_bit   <= 3'd4;
+            sar_even  <= '0;
+            sar_odd   <= '0;
+            base_even <= '0;
+            base_odd  <= '0;
+            state     <= SAR_TRY;
+          end
+
+          // successive approximation of each slicer's code, first for the upper count over all codes,
+          // then for the lower one over the eight codes from there
+          SAR_TRY: begin
+            target_reference_even <= (sum_even > 6'd31) ? 5'd31 : sum_even[4:0];
+            target_reference_odd  <= (sum_odd > 6'd31) ? 5'd31 : sum_odd[4:0];
+            measure(cross_row, cross_code, 7'(ONES), SAR_EVAL);
+          end
+
+          SAR_EVAL: begin
+            if (total_ones_even >= threshold && sum_even <= 6'd31) sar_even <= sar_even | (5'd1 << sar_bit);
+            if (total_ones_odd >= threshold && sum_odd <= 6'd31) sar_odd <= sar_odd | (5'd1 << sar_bit);
+            if (sar_bit == 3'd0) state <= SAR_END;
+            else begin
+              sar_bit <= sar_bit - 3'd1;
+              state   <= SAR_TRY;
+            end
+          end
+
+          // a code at either end of the ladder means the crossing lies beyond it
+          SAR_END:
+          if (base_even + sar_even == 5'd31 || base_odd + sar_odd == 5'd31) state <= STUCK;
+          else if (!sar_lower && (sar_even == 5'd0 || sar_odd == 5'd0)) begin
+            target_reference_even <= sar_even;
+            target_reference_odd  <= sar_odd;
+            measure(cross_row, cross_code, 7'(ONES), SAR_ZERO_EVAL);
+          end else state <= SAR_NEXT;
+
+          SAR_ZERO_EVAL:
+          if ((sar_even == 5'd0 && total_ones_even < threshold) || (sar_odd == 5'd0 && total_ones_odd < threshold))
+            state <= STUCK;
+          else state <= SAR_NEXT;
+
+          SAR_NEXT:
+          if (!sar_lower) begin
+            upper_even <= sar_even;
+            upper_odd  <= sar_odd;
+            base_even  <= sar_even;
+            base_odd   <= sar_odd;
+            sar_lower  <= 1'b1;
+            sar_bit    <= 3'd2;
+            sar_even   <= '0;
+            sar_odd    <= '0;
+            state      <= SAR_TRY;
+          end else begin
+            target_reference_even <= 5'((6'(upper_even) + 6'(base_even) + 6'(sar_even) + 6'd1) >> 1);
+            target_reference_odd  <= 5'((6'(upper_odd) + 6'(base_odd) + 6'(sar_odd) + 6'd1) >> 1);
+            target_pair           <= cross_row;
+            target_delay          <= cross_code;
+            settle_words          <= '0;
+            count_words           <= '0;
+            resume                <= FINISH;
+            state                 <= MOVE;
+          end
+
+          // re-centre: both edges again, around the old ones, with the trained references
+          RECENTRE_BEGIN: begin
+            shift <= SAME;
+            search(left_row, (left_code > 6'd8) ? 7'(left_code) - 7'd8 : 7'd0,
+                   (left_code < 6'd55) ? 7'(left_code) + 7'd8 : 7'd63, 1'b0, RECENTRE_LEFT_END);
+          end
+
+          RECENTRE_LEFT_END: begin
+            if (bracketed) left_code <= high[5:0];
+            search(right_row, (right_code > 6'd8) ? 7'(right_code) - 7'd8 : 7'd0,
+                   (right_code < 6'd55) ? 7'(right_code) + 7'd8 : 7'd63, 1'b1, RECENTRE_RIGHT_END);
+          end
+
+          RECENTRE_RIGHT_END: begin
+            if (bracketed) right_code <= low[5:0];
+            state <= CENTRE_BEGIN;
+          end
+
+          // verify: the locked check error-free over VERIFY words, one retry
+          VERIFY_BEGIN: begin
+            retry <= 1'b0;
+            measure(pair, delay, 7'(VERIFY), VERIFY_EVAL);
+          end
+
+          VERIFY_EVAL:
+          if (clean) state <= FINISH;
+          else if (!retry) begin
+            retry <= 1'b1;
+            measure(pair, delay, 7'(VERIFY), VERIFY_EVAL);
+          end else state <= STUCK;
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+
+endmodule

@@ -51,6 +51,18 @@ ROW_FIGURES = {
     "rx_demux": ["demux_errors"],
 }
 
+# figures without a row that the tables show beside those with one
+SHOWN = {
+    "rx_term": ["term_ohm"],
+    "tx_driver": ["drv_high_ohm", "drv_low_ohm", "drv_swing_mv"],
+    "rx_ladder": ["ladder_lsb_min_mv", "ladder_lsb_max_mv", "ladder_mid_mv"],
+    "rx_slicer": ["slicer_ok_2mv", "slicer_tcq_2mv_ps"],
+    "ring_lag": ["ring_band", "ring_step_ps"],
+    "rx_demux": ["demux_bits"],
+    "clk_rx": ["clk_rx_delay_ps", "clk_rx_skew_ps"],
+    "tx_ser8": ["tx_ser8_bits", "tx_ser8_eye_mv"],
+}
+
 
 class CrossedError(RuntimeError):
     pass
@@ -217,12 +229,49 @@ def failures(records):
             if "error" in record or any(verdict != "held" for *_, verdict in record["rows"])]
 
 
+def limit_text(held):
+    words = []
+    for row in held:
+        low, high = row["min"], row["max"]
+        if low is not None and low == high:
+            words.append(f"{low:g}")
+        elif low is not None and high is not None:
+            words.append(f"{low:g} to {high:g}")
+        else:
+            words.append(f"at least {low:g}" if low is not None else f"at most {high:g}")
+    return ", ".join(words) or "no row"
+
+
+def markdown(records, cases, table):
+    """Figures by deck and case from the run records, with the limits of the rows that hold them."""
+    runs = {(record["case"], record["deck"]): record for record in records}
+    decks = [deck for deck in DECKS if any((case, deck) in runs for case in cases)]
+    lines = ["| Deck | Figure | Row limit | " + " | ".join(cases) + " |", "|---" * (3 + len(cases)) + "|"]
+    for deck in decks:
+        for figure in ROW_FIGURES.get(deck, []) + SHOWN.get(deck, []):
+            cells = []
+            for case in cases:
+                run = runs.get((case, deck))
+                if run is None:
+                    cells.append("not run")
+                elif "error" in run:
+                    cells.append("failed")
+                elif figure not in run["figures"]:
+                    cells.append("not printed")
+                else:
+                    missed = any(name == figure and verdict != "held" for _, name, _, verdict in run["rows"])
+                    cells.append(f"{run['figures'][figure]:.4g}" + (" missed" if missed else ""))
+            lines.append(f"| {deck} | {figure} | {limit_text(table.get(figure, []))} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="apulse.crossed")
     parser.add_argument("--dir", default=str(ngspice.ROOT / "build" / "crossed"))
     parser.add_argument("--case", action="append", help="a case to run; every case when none is named")
     parser.add_argument("--deck", action="append", help="a deck to run; every deck of the case when none is named")
     parser.add_argument("--commit", help="run the decks of this commit, exported, rather than the working tree")
+    parser.add_argument("--table", action="store_true", help="print the recorded figures as tables and run nothing")
     parser.add_argument("--exported", help=argparse.SUPPRESS)
     parser.add_argument("--repository", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
@@ -232,6 +281,14 @@ def main(argv=None):
         print(f"crossed: unknown case or deck {', '.join(unknown)}", file=sys.stderr)
         return 2
     folder = Path(args.dir).resolve()
+    if args.table:
+        if not (folder / "results.json").is_file():
+            print(f"crossed: no results in {folder}", file=sys.stderr)
+            return 1
+        records = json.loads((folder / "results.json").read_text())
+        for group in (CROSSINGS, split_cases(ngspice.corners()), middle_cases(ngspice.corners())):
+            print(markdown(records, [name for name in group if not args.case or name in args.case], rows()) + "\n")
+        return 0
     if args.commit:
         commit, tree = export(args.commit, folder)
         forwarded = [word for name in args.case or [] for word in ("--case", name)]
@@ -245,7 +302,7 @@ def main(argv=None):
         corner, decks = cases[name]
         chosen = [deck for deck in decks if not args.deck or deck in args.deck]
         records += run_case(name, corner, chosen, folder, table, args.exported, args.repository)
-    kept = merge(folder / "results.json", records)
+        kept = merge(folder / "results.json", records)
     missed = failures(records)
     print(f"crossed: {len(records)} runs, {len(missed)} failed or missed a row; all results in {folder}/results.json "
           f"({len(kept)} runs)")

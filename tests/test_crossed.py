@@ -156,3 +156,30 @@ def test_every_case_runs_known_decks():
     cases = crossed.all_cases()
     assert len(cases) == 4 + 8 + 3
     assert all(set(decks) <= set(crossed.DECKS) for _, decks in cases.values())
+
+
+def test_markdown_marks_misses_failures_and_absent_runs():
+    table = crossed.rows(ROWS)
+    records = [
+        {"case": "hot", "deck": "clk_rx", "figures": {"clk_rx_duty_ps": -15.76, "clk_rx_delay_ps": 452.6},
+         "rows": [("duty", "clk_rx_duty_ps", -15.76, "missed")]},
+        {"case": "cold", "deck": "clk_rx", "figures": {"clk_rx_duty_ps": 8.66, "clk_rx_skew_ps": 1.5},
+         "rows": [("duty", "clk_rx_duty_ps", 8.66, "held")]},
+        {"case": "cold", "deck": "delay_line", "error": "delay_line: timestep too small"},
+    ]
+    lines = crossed.markdown(records, ["cold", "hot", "fast"], table).splitlines()
+    assert lines[0] == "| Deck | Figure | Row limit | cold | hot | fast |"
+    assert lines[1] == "|---|---|---|---|---|---|"
+    body = {tuple(cell.strip() for cell in line.strip("|").split("|")[:2]): line for line in lines[2:]}
+    assert body[("delay_line", "dly_span_ps")].endswith("| at least 400, at least 560 | failed | not run | not run |")
+    assert body[("clk_rx", "clk_rx_duty_ps")].endswith("| -15 to 15 | 8.66 | -15.76 missed | not run |")
+    assert body[("clk_rx", "clk_rx_delay_ps")].endswith("| no row | not printed | 452.6 | not run |")
+    assert body[("clk_rx", "clk_rx_skew_ps")].endswith("| no row | 1.5 | not printed | not run |")
+
+
+def test_limit_text_reads_each_kind_of_row():
+    assert crossed.limit_text([{"min": 0, "max": 0}]) == "0"
+    assert crossed.limit_text([{"min": 0.85, "max": 1.15}]) == "0.85 to 1.15"
+    assert crossed.limit_text([{"min": None, "max": 25}]) == "at most 25"
+    assert crossed.limit_text([{"min": 800, "max": None}]) == "at least 800"
+    assert crossed.limit_text([]) == "no row"

@@ -52,11 +52,11 @@ module bit_trainer #(
   localparam logic [2:0] ALIGN = 3'd1, EDGES = 3'd2, CENTRE = 3'd3, REFERENCE = 3'd4, RECENTRE = 3'd5,
       CHECK = 3'd6;
   localparam logic [1:0] SAME = 2'd0, LATER = 2'd1, EARLIER = 2'd2;
-  // The ones count falls from three quarters to a quarter across the crossing level, slowly and
-  // in steps, because the transitions there spread over tens of mV. The reference goes midway
-  // between the codes where the count passes 17/32 and 15/32, which holds to a few mV whatever the
-  // instant's error, where the half-ones code alone wanders by twice that.
-  localparam logic [8:0] UPPER = 9'(ONES * 4 + ONES / 4), LOWER = 9'(ONES * 4 - ONES / 4);
+  // The ones count falls from three quarters to a quarter across the crossing level, in steps,
+  // because the transitions there spread over tens of mV. The reference goes midway between the
+  // codes where the count passes 33/64 and 31/64, which wanders less with the instant's error
+  // than the half-ones code alone and keeps both codes within a few steps of each other.
+  localparam logic [8:0] UPPER = 9'(ONES * 4 + ONES / 8), LOWER = 9'(ONES * 4 - ONES / 8);
 
   typedef enum logic [5:0] {
     IDLE,
@@ -702,7 +702,7 @@ module bit_trainer #(
           end
 
           // successive approximation of each slicer's code, first for the upper count over all codes,
-          // then for the lower one over the eight codes from there
+          // then for the lower one over the sixteen codes from there
           SAR_TRY: begin
             target_reference_even <= (sum_even > 6'd31) ? 5'd31 : sum_even[4:0];
             target_reference_odd  <= (sum_odd > 6'd31) ? 5'd31 : sum_odd[4:0];
@@ -719,17 +719,19 @@ module bit_trainer #(
             end
           end
 
-          // a code at either end of the ladder means the crossing lies beyond it
+          // the crossing lies beyond the ladder when the upper count holds at the top code, or when
+          // the lower count fails at code 0; a code cut by either end otherwise stands at that end
           SAR_END:
-          if (base_even + sar_even == 5'd31 || base_odd + sar_odd == 5'd31) state <= STUCK;
-          else if (!sar_lower && (sar_even == 5'd0 || sar_odd == 5'd0)) begin
-            target_reference_even <= sar_even;
-            target_reference_odd  <= sar_odd;
+          if (!sar_lower && (sar_even == 5'd31 || sar_odd == 5'd31)) state <= STUCK;
+          else if (sar_lower && ((base_even == 5'd0 && sar_even == 5'd0) || (base_odd == 5'd0 && sar_odd == 5'd0))) begin
+            target_reference_even <= base_even + sar_even;
+            target_reference_odd  <= base_odd + sar_odd;
             measure(cross_row, cross_code, 7'(ONES), SAR_ZERO_EVAL);
           end else state <= SAR_NEXT;
 
           SAR_ZERO_EVAL:
-          if ((sar_even == 5'd0 && total_ones_even < threshold) || (sar_odd == 5'd0 && total_ones_odd < threshold))
+          if ((base_even == 5'd0 && sar_even == 5'd0 && total_ones_even < threshold)
+              || (base_odd == 5'd0 && sar_odd == 5'd0 && total_ones_odd < threshold))
             state <= STUCK;
           else state <= SAR_NEXT;
 
@@ -740,7 +742,7 @@ module bit_trainer #(
             base_even  <= sar_even;
             base_odd   <= sar_odd;
             sar_lower  <= 1'b1;
-            sar_bit    <= 3'd2;
+            sar_bit    <= 3'd3;
             sar_even   <= '0;
             sar_odd    <= '0;
             state      <= SAR_TRY;

@@ -4,8 +4,11 @@
 // is checked for unknowns at each word and transmit clock after reset is released.
 module reset_bench;
 
+`ifndef WORDS
+`define WORDS 3000
+`endif
+
   localparam int BITS = 16;
-  localparam int WORDS = 3000;
 
   logic                 reset = 1'b0;
   logic                 word_clock = 1'b0;
@@ -126,7 +129,7 @@ module reset_bench;
     end
     read = 1'b0;
     tx_data_enable = 1'b1;
-    repeat (WORDS) @(posedge word_clock);
+    repeat (`WORDS) @(posedge word_clock);
     #100 write = 1'b1;
     write_data = 16'h0002;
     address    = 8'h00;

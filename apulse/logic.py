@@ -1,0 +1,305 @@
+import argparse
+import dataclasses
+import json
+import math
+import os
+import pickle
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import ngspice
+
+ROOT = ngspice.ROOT
+RTL = ROOT / "rtl"
+BENCH = ROOT / "benches" / "logic"
+TOP = "link_logic"
+BENCH_TOP = "logic_bench"
+RESET_TOP = "reset_bench"
+CASES_MODULE = "logic_cases"
+WORD_NS = 12.8
+BITS = 16
+UI_PS = 800.0
+CENTRING_PS = 80.0
+SPEC_US = 100.0
+TRAINED = 8
+STEPS = ("idle", "band", "align", "edges", "centre", "reference", "re-centre", "verify")
+UNKNOWNS = re.compile(r"^reset_unknowns = (\d+)$", re.M)
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def status_text(status):
+    """Name of a bit's status code: trained, in a step, or timed out in a step."""
+    if status not in range(16):
+        raise LogicError(f"status {status!r} is not a four-bit code")
+    if status == TRAINED:
+        return "trained"
+    if status > TRAINED:
+        return f"timed out in {STEPS[status - TRAINED]}"
+    return STEPS[status] if status == 0 else f"in {STEPS[status]}"
+
+
+def kept_band(lags):
+    """Band the band step must keep: the last with lag 0 from band 0 upward; -1 when band 0 lags."""
+    kept = -1
+    for band, lag in enumerate(lags):
+        if lag:
+            break
+        kept = band
+    return kept
+
+
+def circular_ps(first, second, period=UI_PS):
+    """Signed distance from second to first, wrapped into one period."""
+    return (first - second + period / 2) % period - period / 2
+
+
+def word_latency(received, sent, counts, most=64):
+    """Words between a sent word and its return, the same for every cycle recorded, or None.
+
+    received[n] is the word seen in cycle n, sent the words sent so far, counts[n] how many had been
+    sent by cycle n.
+    """
+    if len(received) != len(counts) or not received:
+        raise LogicError("received words and sent counts must pair up, and not be empty")
+    for latency in range(1, most + 1):
+        if all(0 <= count - latency < len(sent) and word == sent[count - latency]
+               for word, count in zip(received, counts)):
+            return latency
+    return None
+
+
+def scan_verdict(count, rate, quiet=1e-9, loud=0.2):
+    """A scan point agrees with the model's rate: no count where it is negligible, a count where it is high."""
+    if count < 0 or not math.isfinite(rate) or not 0 <= rate <= 1:
+        raise LogicError(f"a scan point needs a count and a rate, not {count!r} and {rate!r}")
+    if rate < quiet:
+        return count == 0
+    if rate > loud:
+        return count > 0
+    return True
+
+
+def check(name, passed, detail=""):
+    return {"name": name, "pass": bool(passed), "detail": str(detail)}
+
+
+# result files
+
+BIT_KEYS = ("pair", "delay", "reference_even", "reference_odd", "status")
+RANGES = {"pair": 8, "delay": 64, "reference_even": 32, "reference_odd": 32, "status": 16}
+
+
+def read_result(path):
+    """The cocotb bench's result, checked field by field; anything missing or garbled raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogicError(f"the logic bench wrote no result at {path}")
+    try:
+        result = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LogicError(f"the result {path} is not JSON: {error}") from None
+    if not isinstance(result, dict):
+        raise LogicError(f"the result {path} is not a table")
+    if result.get("complete") is not True:
+        raise LogicError(f"the result {path} is not marked complete")
+    for key in ("band", "words"):
+        if not isinstance(result.get(key), int) or isinstance(result.get(key), bool):
+            raise LogicError(f"the result {path} has no whole {key}")
+    if result["band"] not in range(4) or result["words"] < 0:
+        raise LogicError(f"the result {path} has band {result['band']} and {result['words']} words")
+    bits = result.get("bits")
+    if not isinstance(bits, list) or len(bits) != BITS:
+        raise LogicError(f"the result {path} does not hold {BITS} bits")
+    for index, found in enumerate(bits):
+        if not isinstance(found, dict):
+            raise LogicError(f"bit {index} of {path} is not a table")
+        for key in BIT_KEYS:
+            value = found.get(key)
+            if not isinstance(value, int) or isinstance(value, bool) or value not in range(RANGES[key]):
+                raise LogicError(f"bit {index} of {path} has {key} {value!r}")
+    checks = result.get("checks")
+    if not isinstance(checks, list):
+        raise LogicError(f"the result {path} has no list of checks")
+    for entry in checks:
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) or not isinstance(entry.get("pass"), bool):
+            raise LogicError(f"the result {path} holds a garbled check: {entry!r}")
+    return result
+
+
+# simulation
+
+def sources():
+    found = sorted(RTL.glob("*.sv"))
+    if not found:
+        raise LogicError(f"no SystemVerilog under {RTL}")
+    return found
+
+
+def runner():
+    from cocotb_tools.runner import get_runner
+    return get_runner("icarus")
+
+
+def build(folder):
+    """The logic and its bench, compiled by Icarus into folder/build."""
+    folder = Path(folder).resolve()
+    bench = [BENCH / "bit_model.sv", BENCH / "logic_bench.sv"]
+    try:
+        runner().build(sources=sources() + bench, hdl_toplevel=BENCH_TOP, build_dir=folder / "build",
+                        timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
+    except (SystemExit, Exception) as error:
+        raise LogicError(f"the logic did not build: {error}; see {folder / 'build.log'}") from None
+
+
+def run_job(folder, name, job, parameters):
+    """One run of the cocotb bench built in folder: job and parameters go in through files in folder/name."""
+    folder = Path(folder).resolve()
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    result = work / "result.json"
+    result.unlink(missing_ok=True)
+    with open(work / "parameters.pickle", "wb") as stream:
+        pickle.dump(parameters, stream)
+    job = dict(job, parameters=str(work / "parameters.pickle"), result=str(result), name=name)
+    (work / "job.json").write_text(json.dumps(job, indent=1))
+    # the runner hands the simulator this process's module path
+    for needed in (str(ROOT), str(BENCH)):
+        if needed not in sys.path:
+            sys.path.append(needed)
+    # a runner holds the settings of its run, so every run takes its own
+    try:
+        runner().test(test_module=CASES_MODULE, hdl_toplevel=BENCH_TOP, hdl_toplevel_lang="verilog",
+                      build_dir=folder / "build", test_dir=work, results_xml=str(work / "results.xml"),
+                      seed=job.get("seed", 1), extra_env={"LOGIC_JOB": str(work / "job.json")},
+                      log_file=work / "simulation.log")
+    except (SystemExit, Exception) as error:
+        raise LogicError(f"the {name} run did not finish: {error}; see {work / 'simulation.log'}") from None
+    return read_result(result)
+
+
+def train(parameters, folder, seed=1):
+    """Train the sixteen bits of model.link.bits(parameters, seed) with the logic in Icarus, in folder."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    build(folder)
+    result = run_job(folder, "train", {"case": "train", "seed": int(seed)}, parameters)
+    if not result.get("finished"):
+        raise LogicError(f"training did not end within the bench's limit of words; see {folder / 'train'}")
+    return {
+        "band": result["band"],
+        "words": result["words"],
+        "train_us": result["words"] * WORD_NS / 1000,
+        "bits": [{key: found[key] for key in BIT_KEYS} for found in result["bits"]],
+    }
+
+
+# the bench's cases: name, what it covers, and its job
+
+CASES = (
+    ("link", "sixteen bits with seeded skews across a UI and offsets to 30 mV, random divider states and ring "
+             "start-up: training, centring (R3), references, word alignment (S4), verify and the band (T4)",
+     {"case": "link", "seed": 1}),
+    ("calibration_fails", "bit 5's even slicer 62 mV off, beyond the ladder: that bit times out in its named step, "
+                          "the others train",
+     {"case": "link", "seed": 2, "offsets": {"5": [62.0, 0.0]}, "failing": {"5": 13}}),
+    ("reset_straddle", "eyes straddling the reset with a 40 ps shorter step across it (R8)",
+     {"case": "straddle", "seed": 3}),
+    ("upper_pairs", "eyes placed so that training ends at pairs 4 to 7: word order and alignment there (S2)",
+     {"case": "upper", "seed": 4}),
+    ("divider_states", "other divider start states and ring start-ups: alignment of every bit (S4)",
+     {"case": "link", "seed": 5}),
+    ("scan", "a margin scan of one bit across every pair and back against the model's error map, with the other "
+             "bits' words checked every cycle for a slip (R5, S5)",
+     {"case": "scan", "seed": 6}),
+)
+
+
+def reset_test(folder):
+    """Icarus run of the reset bench; the count of cycles with an unknown output after reset."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "reset.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", RESET_TOP,
+                               *map(str, sources()), str(BENCH / "reset_bench.sv")],
+                              capture_output=True, text=True)
+    (folder / "reset_build.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise LogicError(f"the reset bench did not build; see {folder / 'reset_build.log'}")
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
+    (folder / "reset.log").write_text(ran.stdout + ran.stderr)
+    return parse_unknowns(ran.stdout, ran.returncode)
+
+
+def parse_unknowns(text, returncode=0):
+    found = UNKNOWNS.findall(text)
+    if returncode != 0 or len(found) != 1:
+        raise LogicError(f"the reset bench gave no single count of unknowns (exit {returncode})")
+    return int(found[0])
+
+
+def run_cases(folder, names=None, workers=2):
+    """Every case of the bench (or those named), two Icarus runs at a time; per-case checks into folder/cases.json."""
+    from concurrent.futures import ThreadPoolExecutor
+    from model.parameters import Parameters
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = Parameters.nominal()
+    chosen = [(name, covers, job) for name, covers, job in CASES if not names or name in names]
+    unknown = set(names or ()) - {name for name, _, _ in CASES}
+    if unknown:
+        raise LogicError(f"no case named {', '.join(sorted(unknown))}")
+    build(folder)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = [pool.submit(run_job, folder, name, job, parameters) for name, _, job in chosen]
+        results = [run.result() for run in runs]
+    report = []
+    for (name, covers, _), result in zip(chosen, results):
+        if not result["checks"]:
+            raise LogicError(f"the {name} run made no checks")
+        failed = [entry for entry in result["checks"] if not entry["pass"]]
+        report.append({"case": name, "covers": covers, "words": result["words"], "steps": result.get("steps", {}),
+                       "checks": len(result["checks"]), "failed": failed})
+        verdict = "pass" if not failed else f"FAIL, {len(failed)} of {len(result['checks'])} checks"
+        print(f"{name}: {verdict}; {len(result['checks'])} checks; training {result['words']} words", file=sys.stderr)
+        for entry in failed:
+            print(f"  failed {entry['name']}: {entry['detail']}", file=sys.stderr)
+    (folder / "cases.json").write_text(json.dumps(report, indent=1))
+    return report
+
+
+def run_folder(path=None):
+    if path:
+        return Path(path)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return ROOT / "build" / "logic"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="apulse.logic")
+    parser.add_argument("--dir")
+    parser.add_argument("--only", default="", help="cases to run, with commas")
+    args = parser.parse_args(argv)
+    folder = run_folder(args.dir).resolve()
+    names = {name for name in args.only.split(",") if name}
+    try:
+        report = run_cases(folder, names)
+        unknowns = reset_test(folder / "reset")
+    except LogicError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+    if not report:
+        print("logic bench failed: no case ran", file=sys.stderr)
+        return 1
+    print(f"failures = {sum(len(entry['failed']) for entry in report)}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,434 @@
+import dataclasses
+import json
+import os
+import pickle
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.utils import get_sim_time
+
+from apulse import logic
+from model import link
+
+BITS = logic.BITS
+PERIOD_PS = 1600
+HALF_PS = 800
+GROUP_PS = 6400
+# the bench's own route delay, so that the sent stream is known well ahead of every decision
+DELAY_PS = 40000
+LOOK_PS = 16000
+PERIODS = 12
+FEED = PERIODS * 54 + 4
+ORIGIN_PS = 20000
+DIVIDER_PS = 300
+RESET_WORDS = 6
+TRAINING_LIMIT = 8000
+RECORD_WORDS = 48
+ALL = (1 << 16) - 1
+
+CONTROL, WORDS, BAND = 0x00, 0x01, 0x02
+SCAN_SELECT, SCAN_PAIRS, SCAN_CODES, SCAN_REFERENCES, SCAN_STEPS, SCAN_WINDOW, SCAN_POINT, SCAN_COUNT = range(3, 11)
+STATUS, CODES, REFERENCES = 0x10, 0x20, 0x30
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Link:
+    """The model's sixteen bits around the logic: sent streams from the transmit logic, slicer clocks
+    and demux words from the model's instants and decisions, and the ring's lag flag."""
+
+    def __init__(self, dut, parameters, bits, seed):
+        self.dut = dut
+        self.parameters = parameters
+        self.bits = bits
+        random = np.random.default_rng(seed)
+        self.states = random.integers(0, 4, (BITS, 2))
+        self.word_phase = int(random.integers(0, 8))
+        self.ring = link.Ring(parameters, seed)
+        self.sent = np.zeros((BITS, 1 << 20), np.uint8)
+        self.known = 0
+        self.word_starts = []
+        self.next_period = [None] * BITS
+        self.last_capture = np.zeros((BITS, 2))
+        self.pairs = [0] * BITS
+        self.wraps = []
+        self.lost = 0
+        self.cycles = 0
+        self.recording = None
+        self.strobe = 0
+
+    async def start(self):
+        dut = self.dut
+        parameters = self.parameters
+        word_first = (ORIGIN_PS + DELAY_PS + self.word_phase * PERIOD_PS + parameters.clock_pad_ps
+                      + parameters.latency_ps + DIVIDER_PS)
+        dut.transmit_first.value = ORIGIN_PS
+        dut.word_first.value = int(round(word_first))
+        dut.reset.value = 1
+        dut.lag.value = 1
+        dut.go.value = 1
+        self.start_ps = get_sim_time("ps")
+        cocotb.start_soon(self.transmit())
+        cocotb.start_soon(self.receive())
+        for _ in range(RESET_WORDS):
+            await RisingEdge(dut.word_clock)
+        dut.reset.value = 0
+        for _ in range(RESET_WORDS):
+            await RisingEdge(dut.word_clock)
+
+    # bits 7:0 of a word leave in the group after the shared edge of both transmit clocks
+    async def transmit(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.tx_clock)
+            data = int(dut.tx_data.value)
+            high = int(dut.tx_word_clock.value)
+            groups = np.array([(data >> (8 * b)) & 0xFF for b in range(BITS)], dtype=np.uint8)
+            self.sent[:, self.known:self.known + 8] = np.unpackbits(groups[:, None], axis=1, bitorder="little")
+            if not high:
+                self.word_starts.append(self.known)
+            self.known += 8
+
+    def sent_words(self, bit):
+        """Every whole word sent on a bit, first bit out in bit 0."""
+        weights = 1 << np.arange(16)
+        return [int(self.sent[bit, start:start + 16] @ weights) for start in self.word_starts
+                if start + 16 <= self.known]
+
+    def sent_count(self):
+        return sum(1 for start in self.word_starts if start + 16 <= self.known)
+
+    def codes(self):
+        dut = self.dut
+        pairs, delays = int(dut.pair.value), int(dut.delay.value)
+        evens, odds = int(dut.reference_even.value), int(dut.reference_odd.value)
+        return [((pairs >> 3 * b) & 7, (delays >> 6 * b) & 63, (evens >> 5 * b) & 31, (odds >> 5 * b) & 31)
+                for b in range(BITS)]
+
+    def periods(self, bit, pair, code, now):
+        """Periods from the next one whose even capture falls before now + LOOK_PS, and their captures."""
+        even, odd = self.bits[bit].instants_ps(pair, code)
+        base = ORIGIN_PS + DELAY_PS + HALF_PS
+        first = self.next_period[bit]
+        # the slicer clocks start with the first period still ahead
+        if first is None:
+            first = max(0, int(np.ceil((now + 1000 - base - min(even, odd)) / PERIOD_PS)))
+        count = 0
+        while count < PERIODS and base + (first + count) * PERIOD_PS + even < now + LOOK_PS:
+            count += 1
+        periods = first + np.arange(count)
+        return periods, base + periods * PERIOD_PS + even, base + periods * PERIOD_PS + odd
+
+    async def receive(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.word_clock)
+            now = get_sim_time("ps")
+            self.cycles += 1
+            feed = 0
+            for bit, (pair, code, even_code, odd_code) in enumerate(self.codes()):
+                feed |= self.load(bit, pair, code, even_code, odd_code, now) << (FEED * bit)
+            dut.feed.value = feed
+            self.strobe ^= 1
+            dut.strobe.value = self.strobe
+            band = int(dut.band.value)
+            dut.lag.value = self.ring.lag(band, (now - self.start_ps) / 1000)
+            if self.recording is not None:
+                self.recording.append((self.sent_count(), int(dut.rx_word.value)))
+
+    def load(self, bit, pair, code, even_code, odd_code, now):
+        # a pair change other than one step loses a slicer clock edge, so the dividers fall a count behind
+        if pair != self.pairs[bit]:
+            if abs(pair - self.pairs[bit]) != 1:
+                self.wraps.append((self.cycles, bit, self.pairs[bit], pair))
+                self.states[bit] += 1
+            self.pairs[bit] = pair
+        periods, even, odd = self.periods(bit, pair, code, now)
+        if periods.size == 0:
+            return 0
+        decisions = self.bits[bit].sample(self.sent[bit, :self.known], int(periods[0]), periods.size,
+                                          pair, code, even_code, odd_code)
+        self.next_period[bit] = int(periods[-1]) + 1
+
+        # a move earlier by a whole period at once is a lost edge too
+        if min(even[0] - self.last_capture[bit, 0], odd[0] - self.last_capture[bit, 1]) < 200:
+            self.lost += 1
+            self.states[bit] += 1
+            periods, even, odd, decisions = periods[1:], even[1:], odd[1:], decisions[1:]
+            if periods.size == 0:
+                return 0
+        self.last_capture[bit] = even[-1], odd[-1]
+        even_offset = np.rint(even - now).astype(np.int64)
+        odd_offset = np.rint(odd - now).astype(np.int64)
+        if min(even_offset[0], odd_offset[0]) <= 0:
+            raise BenchError(f"bit {bit} period {periods[0]} is due before it was loaded")
+        entries = (even_offset | odd_offset << 24 | ((periods - self.states[bit, 0]) % 4) << 48
+                   | ((periods - self.states[bit, 1]) % 4) << 50 | decisions[:, 0].astype(np.int64) << 52
+                   | decisions[:, 1].astype(np.int64) << 53)
+        word = periods.size
+        for index, entry in enumerate(entries.tolist()):
+            word |= entry << (4 + 54 * index)
+        return word
+
+    # register port; read data follows the address one clock later
+    async def write(self, address, data):
+        dut = self.dut
+        dut.address.value = address
+        dut.write_data.value = data
+        dut.write.value = 1
+        await RisingEdge(dut.word_clock)
+        dut.write.value = 0
+
+    async def read(self, address, strobe=False):
+        dut = self.dut
+        dut.address.value = address
+        dut.read.value = int(strobe)
+        await RisingEdge(dut.word_clock)
+        dut.read.value = 0
+        await RisingEdge(dut.word_clock)
+        return int(dut.read_data.value)
+
+    async def words(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.word_clock)
+
+
+def bit_of(parameters, skew_ps, offset_mv, seed):
+    return link.Bit(parameters, skew_ps=skew_ps, offset_mv=tuple(offset_mv), seed=seed)
+
+
+def skew_for(parameters, pair, code, shift_ps):
+    """Skew that puts the model's eye centre at the even instant of pair and code, plus shift_ps."""
+    plain = link.Bit(parameters)
+    return float((plain.centre_absolute_ps() - plain.instants_ps(pair, code)[0] + shift_ps) % parameters.ui_ps)
+
+
+def link_bits(parameters, job):
+    bits = link.bits(parameters, job["seed"])
+    for index, offset in job.get("offsets", {}).items():
+        old = bits[int(index)]
+        bits[int(index)] = bit_of(parameters, old.skew_ps, offset, int(index) + 1000 * job["seed"])
+    return bits
+
+
+async def train(bench, job):
+    """Start training and wait for its end, by count of words; then read every bit's codes and status."""
+    dut = bench.dut
+    await bench.write(CONTROL, 1)
+    finished = False
+    # words spent in each step, from the sequencer's step register
+    steps, started = {}, bench.cycles
+    step = int(dut.dut.control.step.value)
+    for _ in range(TRAINING_LIMIT):
+        await RisingEdge(dut.word_clock)
+        now = int(dut.dut.control.step.value)
+        if now != step:
+            if step:
+                steps[logic.STEPS[step]] = bench.cycles - started
+            step, started = now, bench.cycles
+        if int(dut.rx_valid.value):
+            finished = True
+            break
+    result = {"finished": finished, "words": await bench.read(WORDS), "band": await bench.read(BAND) & 3, "bits": [],
+              "steps": steps}
+    for bit in range(BITS):
+        status = await bench.read(STATUS + bit)
+        codes = await bench.read(CODES + bit)
+        references = await bench.read(REFERENCES + bit)
+        result["bits"].append({"pair": codes & 7, "delay": (codes >> 3) & 63, "reference_even": references & 31,
+                               "reference_odd": (references >> 5) & 31, "status": status & 15,
+                               "odd_offset": (status >> 4) & 7, "framing": (status >> 7) & 63,
+                               "word_delay": (status >> 13) & 3})
+    return result
+
+
+async def record(bench, words):
+    bench.recording = []
+    await bench.words(words)
+    recorded, bench.recording = bench.recording, None
+    return recorded
+
+
+def latencies(bench, recorded, bits):
+    counts = [count for count, _ in recorded]
+    found = {}
+    for bit in bits:
+        received = [(word >> (16 * bit)) & ALL for _, word in recorded]
+        found[bit] = logic.word_latency(received, bench.sent_words(bit), counts)
+    return found
+
+
+def training_checks(bench, result, job, expected=None):
+    """Checks on one training: its end, band, status, centring, references, words and pair moves."""
+    parameters = bench.parameters
+    failing = {int(index): status for index, status in job.get("failing", {}).items()}
+    checks = [logic.check("training ends within the bench's limit", result["finished"],
+                          f"{result['words']} words")]
+    checks.append(logic.check("training time within the specification's 100 us",
+                              result["words"] * logic.WORD_NS / 1000 <= logic.SPEC_US,
+                              f"{result['words'] * logic.WORD_NS / 1000:.2f} us"))
+    band = logic.kept_band(parameters.lag)
+    checks.append(logic.check("band is the last without lag", result["band"] == band,
+                              f"band {result['band']}, expected {band}"))
+    trained = []
+    for index, (bit, found) in enumerate(zip(bench.bits, result["bits"])):
+        want = failing.get(index, logic.TRAINED)
+        checks.append(logic.check(f"bit {index} status", found["status"] == want,
+                                  f"{logic.status_text(found['status'])}, expected {logic.status_text(want)}"))
+        if found["status"] != logic.TRAINED:
+            continue
+        trained.append(index)
+        centre = bit.centre_ps()
+        instants = bit.instants_ps(found["pair"], found["delay"])
+        errors = [logic.circular_ps(instant, centre) for instant in instants]
+        found["centring_ps"] = [round(error, 1) for error in errors]
+        checks.append(logic.check(f"bit {index} centring", max(map(abs, errors)) <= logic.CENTRING_PS,
+                                  f"even {errors[0]:.1f} ps, odd {errors[1]:.1f} ps at pair {found['pair']} "
+                                  f"code {found['delay']}"))
+        for half, key in enumerate(("reference_even", "reference_odd")):
+            error = parameters.reference_mv(found[key]) - bit.crossing_mv(half)
+            found[f"{key}_error_mv"] = round(error, 2)
+            checks.append(logic.check(f"bit {index} {key.replace('_', ' ')}",
+                                      abs(error) <= parameters.ladder_step_mv,
+                                      f"code {found[key]}, {error:+.2f} mV from the crossing"))
+        if expected is not None and index in expected:
+            checks.append(logic.check(f"bit {index} trained at pairs 4 to 7", found["pair"] >= 4,
+                                      f"pair {found['pair']}"))
+    checks.append(logic.check("no pair change other than one step", not bench.wraps, f"{bench.wraps[:4]}"))
+    checks.append(logic.check("no slicer clock lost", bench.lost == 0, f"{bench.lost} lost"))
+    return checks, trained
+
+
+async def alignment_checks(bench, trained):
+    recorded = await record(bench, RECORD_WORDS)
+    found = latencies(bench, recorded, trained)
+    values = {latency for latency in found.values()}
+    checks = [logic.check(f"bit {bit} returns the sent words in order", latency is not None, f"latency {latency}")
+              for bit, latency in found.items()]
+    checks.append(logic.check("every trained bit returns its word in the same cycle",
+                              len(values) == 1 and None not in values, f"latencies {sorted(found.items())}"))
+    return checks, found
+
+
+async def case_link(dut, job, parameters, bits=None, expected=None):
+    bits = bits if bits is not None else link_bits(parameters, job)
+    bench = Link(dut, parameters, bits, job["seed"])
+    await bench.start()
+    result = await train(bench, job)
+    checks, trained = training_checks(bench, result, job, expected)
+    if result["finished"] and trained:
+        found, _ = await alignment_checks(bench, trained)
+        checks += found
+    result["checks"] = checks
+    result["states"] = bench.states.tolist()
+    result["skews_ps"] = [round(bit.skew_ps, 1) for bit in bits]
+    result["offsets_mv"] = [list(bit.offset_mv) for bit in bits]
+    return result, bench
+
+
+def straddles(bit, found):
+    """The trained eye's left edge lies before pair 4 reaches it and its right edge after pair 3 leaves it."""
+    left, right = bit.received.eye(bit.received.crossing()[1])
+    instant = bit.instants_ps(found["pair"], found["delay"])[0]
+    centre = instant - logic.circular_ps(instant, bit.centre_ps())
+    half = (right - left) / 2
+    return centre - half < bit.instants_ps(4, 0)[0] and centre + half > bit.instants_ps(3, 63)[0]
+
+
+async def case_straddle(dut, job, parameters):
+    # a reset step 40 ps shorter than the others; eyes cut at pair 0, so the next eye, which
+    # straddles the reset, is trained
+    parameters = dataclasses.replace(parameters, tap_step_ps=210.0, reset_step_ps=170.0)
+    bits = link_bits(parameters, job)
+    chosen = dict(zip(range(1, 9), (4, 5, 6, 8, 10, 11, 12, 14)))
+    for index, code in chosen.items():
+        bits[index] = bit_of(parameters, skew_for(parameters, 0, code, 0.0), bits[index].offset_mv, 7 + index)
+    result, bench = await case_link(dut, job, parameters, bits)
+    for index in chosen:
+        found = result["bits"][index]
+        if found["status"] == logic.TRAINED:
+            result["checks"].append(logic.check(f"bit {index} trained on an eye straddling the reset",
+                                                straddles(bits[index], found),
+                                                f"pair {found['pair']} code {found['delay']}"))
+    return result, bench
+
+
+async def case_upper(dut, job, parameters):
+    # eyes cut at pair 0 and centred late enough that the next eye is trained at pairs 4 to 7
+    bits = link_bits(parameters, job)
+    upper = dict(zip(range(1, 7), (30, 31, 32, 33, 34, 35)))
+    for index, code in upper.items():
+        bits[index] = bit_of(parameters, skew_for(parameters, 0, code, 0.0), bits[index].offset_mv, 11 + index)
+    return await case_link(dut, job, parameters, bits, expected=set(upper))
+
+
+async def case_scan(dut, job, parameters):
+    result, bench = await case_link(dut, job, parameters)
+    checks = result["checks"]
+    scanned, half = 3, 0
+    trained = [index for index, found in enumerate(result["bits"]) if found["status"] == logic.TRAINED]
+    if scanned not in trained:
+        checks.append(logic.check("scanned bit trained", False, "bit 3 did not train"))
+        return result, bench
+    before = latencies(bench, await record(bench, 16), trained)
+
+    settings = ((SCAN_SELECT, scanned | half << 4), (SCAN_PAIRS, 0 | 7 << 4), (SCAN_CODES, 0 | 60 << 6),
+                (SCAN_STEPS, 12 | 15 << 8), (SCAN_REFERENCES, 0 | 30 << 5), (SCAN_WINDOW, 8))
+    for address, value in settings:
+        await bench.write(address, value)
+    bench.recording = []
+    await bench.write(CONTROL, 2)
+    points = []
+    for _ in range(TRAINING_LIMIT):
+        control = await bench.read(CONTROL)
+        if control & 8:
+            point = await bench.read(SCAN_POINT)
+            count = await bench.read(SCAN_COUNT, strobe=True)
+            points.append((point & 7, (point >> 3) & 63, (point >> 9) & 31, count))
+        elif control & 16:
+            break
+    await bench.words(16)
+    recorded, bench.recording = bench.recording, None
+    after = latencies(bench, await record(bench, 16), trained)
+
+    bit = bench.bits[scanned]
+    expected = 8 * 6 * 3
+    checks.append(logic.check("scan visits every point", len(points) == expected, f"{len(points)} of {expected}"))
+    disagree, loud = [], 0
+    for pair, code, reference, count in points:
+        rate = bit.error_rate(pair, code, reference, half)
+        loud += rate > 0.2
+        if not logic.scan_verdict(count, rate):
+            disagree.append((pair, code, reference, count, f"{rate:.2e}"))
+    checks.append(logic.check("scan counts follow the model's error map", not disagree, f"{disagree[:6]}"))
+    checks.append(logic.check("scan map holds points of high error rate", loud >= 5, f"{loud} points above 0.2"))
+    others = [index for index in trained if index != scanned]
+    during = latencies(bench, recorded, others)
+    slips = [index for index in others if during[index] != before[index]]
+    checks.append(logic.check("other bits' words continuous through every pair and code move of the scan",
+                              not slips, f"bits {slips}"))
+    checks.append(logic.check("scanned bit's words return at the same latency", after[scanned] == before[scanned],
+                              f"before {before[scanned]}, after {after[scanned]}"))
+    checks.append(logic.check("no pair change other than one step during the scan", not bench.wraps,
+                              f"{bench.wraps[:4]}"))
+    result["scan"] = points
+    return result, bench
+
+
+CASES = {"link": case_link, "train": case_link, "straddle": case_straddle, "upper": case_upper, "scan": case_scan}
+
+
+@cocotb.test()
+async def logic_job(dut):
+    job = json.loads(Path(os.environ["LOGIC_JOB"]).read_text())
+    with open(job["parameters"], "rb") as stream:
+        parameters = pickle.load(stream)
+    result, bench = await CASES[job["case"]](dut, job, parameters)
+    result["complete"] = True
+    result["word_phase"] = bench.word_phase
+    Path(job["result"]).write_text(json.dumps(result, indent=1, default=str))
+

@@ -1,0 +1,124 @@
+import json
+
+import pytest
+
+from apulse import logic
+
+
+def result(**changes):
+    found = {"complete": True, "band": 2, "words": 1300,
+             "bits": [{"pair": 3, "delay": 40, "reference_even": 16, "reference_odd": 15, "status": 8}] * 16,
+             "checks": [{"name": "bit 0 status", "pass": True, "detail": ""}]}
+    found.update(changes)
+    return found
+
+
+def written(tmp_path, content):
+    path = tmp_path / "result.json"
+    path.write_text(content if isinstance(content, str) else json.dumps(content))
+    return path
+
+
+# result files
+
+def test_a_whole_result_reads_back(tmp_path):
+    found = logic.read_result(written(tmp_path, result()))
+    assert found["band"] == 2 and len(found["bits"]) == 16
+
+
+def test_a_missing_result_fails(tmp_path):
+    with pytest.raises(logic.LogicError, match="no result"):
+        logic.read_result(tmp_path / "result.json")
+
+
+@pytest.mark.parametrize("content", ["", "{\"band\": 2", "[1, 2]", "\x00\x01"])
+def test_a_garbled_result_fails(tmp_path, content):
+    with pytest.raises(logic.LogicError):
+        logic.read_result(written(tmp_path, content))
+
+
+@pytest.mark.parametrize("changes", [
+    {"complete": False},
+    {"band": 4},
+    {"band": "2"},
+    {"words": -1},
+    {"bits": []},
+    {"bits": [{"pair": 8, "delay": 0, "reference_even": 0, "reference_odd": 0, "status": 8}] * 16},
+    {"bits": [{"pair": 0, "delay": 64, "reference_even": 0, "reference_odd": 0, "status": 8}] * 16},
+    {"bits": [{"pair": 0, "delay": 0, "reference_even": 0, "status": 8}] * 16},
+    {"bits": [{"pair": True, "delay": 0, "reference_even": 0, "reference_odd": 0, "status": 8}] * 16},
+    {"checks": [{"name": "bit 0 status", "pass": "yes"}]},
+    {"checks": None},
+])
+def test_a_result_with_a_bad_field_fails(tmp_path, changes):
+    with pytest.raises(logic.LogicError):
+        logic.read_result(written(tmp_path, result(**changes)))
+
+
+def test_the_reset_count_is_read_once():
+    assert logic.parse_unknowns("compiling\nreset_unknowns = 7\n") == 7
+
+
+@pytest.mark.parametrize("text, code", [("", 0), ("reset_unknowns = 1\nreset_unknowns = 0\n", 0),
+                                        ("reset_unknowns = x\n", 0), ("reset_unknowns = 0\n", 1)])
+def test_a_missing_or_doubtful_reset_count_fails(text, code):
+    with pytest.raises(logic.LogicError):
+        logic.parse_unknowns(text, code)
+
+
+# measurement helpers
+
+@pytest.mark.parametrize("first, second, distance", [(810.0, 790.0, 20.0), (790.0, 810.0, -20.0),
+                                                      (20.0, 780.0, 40.0), (780.0, 20.0, -40.0),
+                                                      (1630.0, 10.0, 20.0)])
+def test_circular_distance_wraps_at_a_ui(first, second, distance):
+    assert logic.circular_ps(first, second) == pytest.approx(distance)
+
+
+def test_word_latency_finds_the_delay_of_every_cycle():
+    sent = list(range(100, 140))
+    counts = [10, 11, 12, 13]
+    received = [sent[count - 3] for count in counts]
+    assert logic.word_latency(received, sent, counts) == 3
+
+
+def test_word_latency_refuses_a_slip():
+    sent = list(range(100, 140))
+    counts = [10, 11, 12, 13]
+    received = [sent[7], sent[8], sent[10], sent[11]]
+    assert logic.word_latency(received, sent, counts) is None
+
+
+def test_word_latency_needs_cycles():
+    with pytest.raises(logic.LogicError):
+        logic.word_latency([], [1, 2], [])
+    with pytest.raises(logic.LogicError):
+        logic.word_latency([1], [1, 2], [1, 2])
+
+
+@pytest.mark.parametrize("count, rate, agrees", [(0, 1e-15, True), (3, 1e-15, False), (5, 0.4, True), (0, 0.4, False),
+                                                 (0, 1e-4, True), (9, 1e-4, True)])
+def test_scan_points_against_the_model(count, rate, agrees):
+    assert logic.scan_verdict(count, rate) is agrees
+
+
+@pytest.mark.parametrize("count, rate", [(-1, 0.1), (0, float("nan")), (0, 1.5)])
+def test_a_garbled_scan_point_fails(count, rate):
+    with pytest.raises(logic.LogicError):
+        logic.scan_verdict(count, rate)
+
+
+@pytest.mark.parametrize("lags, band", [((0, 0, 0, 1), 2), ((0, 1, 0, 0), 0), ((0, 0, 0, 0), 3), ((1, 0, 0, 0), -1)])
+def test_the_kept_band_is_the_last_without_lag(lags, band):
+    assert logic.kept_band(lags) == band
+
+
+@pytest.mark.parametrize("status, text", [(8, "trained"), (13, "timed out in reference"), (3, "in edges"),
+                                          (9, "timed out in band"), (0, "idle")])
+def test_status_codes_name_their_step(status, text):
+    assert logic.status_text(status) == text
+
+
+def test_a_status_beyond_four_bits_fails():
+    with pytest.raises(logic.LogicError):
+        logic.status_text(16)

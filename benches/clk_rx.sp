@@ -33,8 +33,10 @@ cload5 ph5 0 250f
 cload6 ph6 0 250f
 cload7 ph7 0 250f
 
+.save v(pad) v(ckp) v(ckn) v(receiver) i(vreceiver)
+
 .control
-tran 2p 80n 0 5p
+tran 2p 80n 0 10p
 set wr_singlescale
 set wr_vecnames
 linearize v(pad) v(ckp) v(ckn)

@@ -1,9 +1,16 @@
 delay_line rising and falling delay at every code
-.include $ROOT/benches/phase_sources.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vbench vddb 0 {vdd}
 vline vdly 0 {vdd}
-xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddb 0 phase_sources
+
+* taps 0 and 4 as phase_sources makes them; the other taps would only add breakpoints
+vtap0 s0 0 pulse(0 {vdd} 0.2n 30p 30p 770p 1.6n)
+vtap4 s4 0 pulse({vdd} 0 0.2n 30p 30p 770p 1.6n)
+xa0 s0 0 0 vddb vddb m0 sky130_fd_sc_hd__inv_1
+xb0 m0 0 0 vddb vddb ph0 sky130_fd_sc_hd__inv_2
+xa4 s4 0 0 vddb vddb m4 sky130_fd_sc_hd__inv_1
+xb4 m4 0 0 vddb vddb ph4 sky130_fd_sc_hd__inv_2
 
 * inputs as phase_sel drives them
 xeven ph4 0 0 vddb vddb cke_in sky130_fd_sc_hd__inv_1
@@ -37,11 +44,15 @@ xline cke_in cko_in code0 code1 code2 code3 code4 code5 cke cko vdly 0 delay_lin
 cload_cke cke 0 25f
 cload_cko cko 0 25f
 
+.save v(vdly) v(cke_in) v(cke) v(cko_in) v(cko) i(vline)
+
 .control
 op
 let supply = v(vdly)
 set level = $&supply
 set code = 0
+* Each run stops 500 ps after the last edge that the previous code measured, since no step is near that long.
+set until = 4.6n
 repeat 64
   let value = $code
   let drive = floor(value / 1) % 2 * $level
@@ -56,7 +67,7 @@ repeat 64
   alter vcode4 dc = $&drive
   let drive = floor(value / 32) % 2 * $level
   alter vcode5 dc = $&drive
-  tran 20p 4.6n
+  tran 20p $until
   meas tran even_in_rise when v(cke_in)=$level/2 rise=2
   meas tran even_rise when v(cke)=$level/2 rise=2
   meas tran even_in_fall when v(cke_in)=$level/2 fall=1
@@ -76,6 +87,8 @@ repeat 64
   end
   let next = $code + 1
   set code = $&next
+  let last = even_rise + 0.5e-9
+  set until = $&last
   destroy all
 end
 .endc

@@ -37,8 +37,12 @@ xloado1 qo1 0 0 vdd vdd loado1 sky130_fd_sc_hd__inv_1
 xloado2 qo2 0 0 vdd vdd loado2 sky130_fd_sc_hd__inv_1
 xloado3 qo3 0 0 vdd vdd loado3 sky130_fd_sc_hd__inv_1
 
+.save v(vdd) v(vddq) v(stimulus) v(cke) v(cko) v(cke4_0) v(cke4_1) v(cke4_2) v(cke4_3)
++ v(cko4_0) v(cko4_1) v(cko4_2) v(cko4_3) v(qe0) v(qe1) v(qe2) v(qe3) v(qo0) v(qo1) v(qo2) v(qo3)
++ v(vdd_receive) v(vddq_receive) i(vreceive) i(vquiet)
+
 .control
-tran 5p 42n
+tran 5p 42n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata captures.txt v(vdd) v(vddq) v(stimulus) v(cke) v(cko) v(cke4_0) v(cke4_1) v(cke4_2) v(cke4_3)

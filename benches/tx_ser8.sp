@@ -13,14 +13,15 @@ vclock_line vddq_clock 0 {vddq}
 xclocks ck625 ck625b ck312 ck312b ck156 ck156b vddb 0 tx_clocks
 
 * prbs7 (x^7 + x^6 + 1) from all ones, bit 8n + k on d(k) of word n, word n applied at 1.6 + 6.4n ns
-vword0 word0 0 pwl(0 {vdd} 7.98n {vdd} 8.02n 0 27.18n 0 27.22n {vdd} 33.58n {vdd} 33.62n 0 39.98n 0 40.02n {vdd} 52.78n {vdd} 52.82n 0 65.58n 0 65.62n {vdd} 84.78n {vdd} 84.82n 0 91.18n 0 91.22n {vdd} 97.58n {vdd} 97.62n 0)
-vword1 word1 0 pwl(0 {vdd} 7.98n {vdd} 8.02n 0 20.78n 0 20.82n {vdd} 52.78n {vdd} 52.82n 0 59.18n 0 59.22n {vdd} 65.58n {vdd} 65.62n 0 91.18n 0 91.22n {vdd})
-vword2 word2 0 pwl(0 {vdd} 7.98n {vdd} 8.02n 0 27.18n 0 27.22n {vdd} 33.58n {vdd} 33.62n 0 46.38n 0 46.42n {vdd} 52.78n {vdd} 52.82n 0 65.58n 0 65.62n {vdd} 78.38n {vdd} 78.42n 0 84.78n 0 84.82n {vdd} 97.58n {vdd} 97.62n 0)
-vword3 word3 0 pwl(0 {vdd} 7.98n {vdd} 8.02n 0 14.38n 0 14.42n {vdd} 27.18n {vdd} 27.22n 0 33.58n 0 33.62n {vdd} 59.18n {vdd} 59.22n 0 65.58n 0 65.62n {vdd} 78.38n {vdd} 78.42n 0 97.58n 0 97.62n {vdd})
-vword4 word4 0 pwl(0 {vdd} 7.98n {vdd} 8.02n 0 14.38n 0 14.42n {vdd} 20.78n {vdd} 20.82n 0 33.58n 0 33.62n {vdd} 39.98n {vdd} 40.02n 0 46.38n 0 46.42n {vdd} 65.58n {vdd} 65.62n 0 71.98n 0 72.02n {vdd} 91.18n {vdd} 91.22n 0)
-vword5 word5 0 pwl(0 {vdd} 14.38n {vdd} 14.42n 0 27.18n 0 27.22n {vdd} 33.58n {vdd} 33.62n 0 39.98n 0 40.02n {vdd} 46.38n {vdd} 46.42n 0 52.78n 0 52.82n {vdd} 59.18n {vdd} 59.22n 0 65.58n 0 65.62n {vdd})
-vword6 word6 0 pwl(0 {vdd} 7.98n {vdd} 8.02n 0 46.38n 0 46.42n {vdd} 52.78n {vdd} 52.82n 0 84.78n 0 84.82n {vdd} 97.58n {vdd} 97.62n 0)
-vword7 word7 0 pwl(0 0 20.78n 0 20.82n {vdd} 27.18n {vdd} 27.22n 0 33.58n 0 33.62n {vdd} 39.98n {vdd} 40.02n 0 59.18n 0 59.22n {vdd} 84.78n {vdd} 84.82n 0 97.58n 0 97.62n {vdd})
+* Each ramp starts on a clock edge, so the words add no breakpoints of their own.
+vword0 word0 0 pwl(0 {vdd} 8.00n {vdd} 8.04n 0 27.20n 0 27.24n {vdd} 33.60n {vdd} 33.64n 0 40.00n 0 40.04n {vdd} 52.80n {vdd} 52.84n 0 65.60n 0 65.64n {vdd} 84.80n {vdd} 84.84n 0 91.20n 0 91.24n {vdd} 97.60n {vdd} 97.64n 0)
+vword1 word1 0 pwl(0 {vdd} 8.00n {vdd} 8.04n 0 20.80n 0 20.84n {vdd} 52.80n {vdd} 52.84n 0 59.20n 0 59.24n {vdd} 65.60n {vdd} 65.64n 0 91.20n 0 91.24n {vdd})
+vword2 word2 0 pwl(0 {vdd} 8.00n {vdd} 8.04n 0 27.20n 0 27.24n {vdd} 33.60n {vdd} 33.64n 0 46.40n 0 46.44n {vdd} 52.80n {vdd} 52.84n 0 65.60n 0 65.64n {vdd} 78.40n {vdd} 78.44n 0 84.80n 0 84.84n {vdd} 97.60n {vdd} 97.64n 0)
+vword3 word3 0 pwl(0 {vdd} 8.00n {vdd} 8.04n 0 14.40n 0 14.44n {vdd} 27.20n {vdd} 27.24n 0 33.60n 0 33.64n {vdd} 59.20n {vdd} 59.24n 0 65.60n 0 65.64n {vdd} 78.40n {vdd} 78.44n 0 97.60n 0 97.64n {vdd})
+vword4 word4 0 pwl(0 {vdd} 8.00n {vdd} 8.04n 0 14.40n 0 14.44n {vdd} 20.80n {vdd} 20.84n 0 33.60n 0 33.64n {vdd} 40.00n {vdd} 40.04n 0 46.40n 0 46.44n {vdd} 65.60n {vdd} 65.64n 0 72.00n 0 72.04n {vdd} 91.20n {vdd} 91.24n 0)
+vword5 word5 0 pwl(0 {vdd} 14.40n {vdd} 14.44n 0 27.20n 0 27.24n {vdd} 33.60n {vdd} 33.64n 0 40.00n 0 40.04n {vdd} 46.40n {vdd} 46.44n 0 52.80n 0 52.84n {vdd} 59.20n {vdd} 59.24n 0 65.60n 0 65.64n {vdd})
+vword6 word6 0 pwl(0 {vdd} 8.00n {vdd} 8.04n 0 46.40n 0 46.44n {vdd} 52.80n {vdd} 52.84n 0 84.80n 0 84.84n {vdd} 97.60n {vdd} 97.64n 0)
+vword7 word7 0 pwl(0 0 20.80n 0 20.84n {vdd} 27.20n {vdd} 27.24n 0 33.60n 0 33.64n {vdd} 40.00n {vdd} 40.04n 0 59.20n 0 59.24n {vdd} 84.80n {vdd} 84.84n 0 97.60n 0 97.64n {vdd})
 xword0_first word0 0 0 vddb vddb word0_b sky130_fd_sc_hd__inv_2
 xword0_last word0_b 0 0 vddb vddb d0 sky130_fd_sc_hd__inv_2
 xword1_first word1 0 0 vddb vddb word1_b sky130_fd_sc_hd__inv_2
@@ -45,6 +46,9 @@ xterm pad 0 rx_term
 xclock ck625 ck625b clock_pad vdd_clock vddq_clock 0 tx_clock
 cclock_pad clock_pad 0 150f
 xclock_term clock_pad 0 rx_term
+
+.save v(pad) v(clock_pad) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
++ v(vdd_data) v(vddq_data) v(vdd_clock) v(vddq_clock) i(vdata_core) i(vdata_line) i(vclock_core) i(vclock_line)
 
 .control
 tran 10p 109n

@@ -7,10 +7,11 @@ ibias vdd iref 50u
 vband0 band0 0 0
 vband1 band1 0 0
 
-* one reset pulse starts the ring, then both resets stay low
-vkick kick 0 pwl(0 {vdd} 200p {vdd} 230p 0 380p 0 410p {vdd})
-xkick kick 0 0 bench bench rst_r sky130_fd_sc_hd__inv_2
-xhold bench 0 0 bench bench rst_f sky130_fd_sc_hd__inv_2
+* both resets stay low, and the ring starts as a falling reset leaves it
+xholdr bench 0 0 bench bench rst_r sky130_fd_sc_hd__inv_2
+xholdf bench 0 0 bench bench rst_f sky130_fd_sc_hd__inv_2
+.ic v(xring.core0)=0 v(xring.core4)={vdd} v(xring.core5)=0 v(xring.core1)={vdd}
+.ic v(xring.core2)={vdd} v(xring.core6)=0 v(xring.core7)=0 v(xring.core3)={vdd}
 
 xring rst_r rst_f band0 band1 iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dummy0 dummy4 vdd 0 ring
 
@@ -26,6 +27,8 @@ cload7 ph7 0 250f
 * lag flops and the route to the edge generator
 cdummy0 dummy0 0 12f
 cdummy4 dummy4 0 12f
+
+.save v(vdd) v(ph0) i(vvdd)
 
 .control
 set num_threads=1
@@ -43,6 +46,8 @@ foreach supply 1 0.95 1.05
   if $supply = 1.05
     set tag = "_highvdd"
   end
+  * band 0 is the slowest, so its last edge bounds the runs of the other bands
+  set until = 16n
   foreach band 0 1 2 3
     let high0 = ($band - 2 * floor($band / 2)) * $level
     let high1 = floor($band / 2) * $level
@@ -50,15 +55,19 @@ foreach supply 1 0.95 1.05
     set high1 = $&high1
     alter vband0 dc = $high0
     alter vband1 dc = $high1
-    tran 10p 14n
+    tran 10p $until
 
-    * half period over four periods after start-up
+    * half period over two periods once the bias has settled
+    * Each stage's first edges pull the bias away from its operating point, and it takes five periods to
+    * come back within a picosecond.
     let middle = $level / 2
     set middle = $&middle
-    meas tran first when v(ph0)=$middle rise=2
-    meas tran last when v(ph0)=$middle rise=6
-    let half = (last - first) / 8 * 1e12
+    meas tran first when v(ph0)=$middle rise=6
+    meas tran last when v(ph0)=$middle rise=8
+    let half = (last - first) / 4 * 1e12
     echo "ring_half_b{$band}{$tag}_ps = $&half"
+    let bound = last + 0.2e-9
+    set until = $&bound
 
     * energy per 800 ps from the ring's own supply
     if $supply = 1

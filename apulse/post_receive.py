@@ -5,7 +5,9 @@ import numpy as np
 from . import measure
 from .blocks import post
 
-SLICER = ("slicer_ok_2mv", "slicer_tcq_2mv_ps", "slicer_tcq_50mv_ps", "slicer_kick_mv", "slicer_pj")
+SLICER = ("slicer_ok_2mv", "slicer_tcq_2mv_ps", "slicer_tcq_50mv_ps", "slicer_kick_mv", "slicer_pj",
+          "slicer_aperture_ps", "slicer_aperture_rise_ps", "slicer_aperture_fall_ps")
+APERTURE_RESOLUTION_PS = 2.0
 LADDER = ("ladder_lsb_min_mv", "ladder_lsb_max_mv", "ladder_mid_mv", "ladder_low_mv", "ladder_high_mv",
           "ladder_settle_ps", "ladder_ua")
 HALVES = {"e": "cke", "o": "cko"}
@@ -25,7 +27,15 @@ def keep(values, names, deck):
 
 @post("rx_slicer")
 def slicer_figures(folder, values):
-    return keep(values, SLICER, "rx_slicer")
+    """The slicer's figures, once the aperture search has shown a bracket and closed it to its resolution."""
+    found = keep(values, SLICER + ("slicer_aperture_bracket", "slicer_aperture_resolution_ps"), "rx_slicer")
+    if found["slicer_aperture_bracket"] != 1:
+        raise ValueError("rx_slicer: the aperture search's first trials did not fall either side of the aperture")
+    resolution = found["slicer_aperture_resolution_ps"]
+    if not 0 < resolution <= APERTURE_RESOLUTION_PS:
+        raise ValueError(f"rx_slicer: the aperture search ended {resolution:g} ps wide, "
+                         f"not within {APERTURE_RESOLUTION_PS:g} ps")
+    return {name: found[name] for name in SLICER}
 
 
 @post("rx_ladder")

@@ -1,4 +1,4 @@
-rx_slicer decisions at 2 mV and 50 mV, kickback and energy
+rx_slicer decisions at 2 mV and 50 mV, kickback, energy and aperture
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vbench vdd 0 {vdd}
@@ -21,6 +21,41 @@ xdecouple ref 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 xslicer in ref ck q qb vdd_slicer 0 rx_slicer
 xload q 0 0 0 0 q0 q1 q2 q3 vdd 0 rx_demux4
+* the latch starts low, so the first decision sets it and the energy counts that change
+.ic v(q)=0 v(qb)={vdd}
+
+* aperture, one slicer for a rising step across the reference and one for a falling step
+* Each is clocked as in rx_slice, by a gate as strong as the delay line's output.
+vstrobe strobe_drive 0 pulse({vdd} 0 0.98n 30p 30p 770p 1.6n)
+xstrobe_rising strobe_drive 0 0 vdd vdd strobe_rising sky130_fd_sc_hd__inv_2
+xstrobe_falling strobe_drive 0 0 vdd vdd strobe_falling sky130_fd_sc_hd__inv_2
+cw_strobe_rising strobe_rising 0 9f $ load, estimated: rx_div4's clock inverter and the 4 fF route of rx_slice
+cw_strobe_falling strobe_falling 0 9f $ load, estimated: as the rising one
+vrising rising_line 0 pulse(0.097 0.103 0.7n 20p 20p 5n 10n)
+rrising rising_line rising_in 25
+crising rising_in 0 150f
+vfalling falling_line 0 pulse(0.103 0.097 0.7n 20p 20p 5n 10n)
+rfalling falling_line falling_in 25
+cfalling falling_in 0 150f
+* The step's instant is taken on copies of the input node without a slicer, since the slicer's kickback
+* on its input is as large as the step and a model's received wave has no kickback either.
+rrising_copy rising_line rising_copy 25
+crising_copy rising_copy 0 150f
+rfalling_copy falling_line falling_copy 25
+cfalling_copy falling_copy 0 150f
+vrising_reference rising_tap 0 0.1
+rrising_ladder rising_tap rising_ref 1.7k
+xrising_decouple rising_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+vfalling_reference falling_tap 0 0.1
+rfalling_ladder falling_tap falling_ref 1.7k
+xfalling_decouple falling_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xrising rising_in rising_ref strobe_rising rising_q rising_qb vdd 0 rx_slicer
+xfalling falling_in falling_ref strobe_falling falling_q falling_qb vdd 0 rx_slicer
+* each latch starts on the decision before the step, so an unresolved trial reads as a step too late
+.ic v(rising_q)=0 v(rising_qb)={vdd} v(falling_q)={vdd} v(falling_qb)=0
+
+.save v(vdd) v(vdd_slicer) v(ck) v(q) v(qb) v(ref) i(vslicer)
+.save v(strobe_rising) v(strobe_falling) v(rising_copy) v(rising_q) v(falling_copy) v(falling_q)
 
 .control
 tran 2p 13.9n
@@ -56,5 +91,97 @@ echo "slicer_tcq_2mv_ps = $&tcq_small"
 echo "slicer_tcq_50mv_ps = $&tcq_large"
 echo "slicer_kick_mv = $&kick"
 echo "slicer_pj = $&energy"
+
+* aperture search
+* Each trial steps both inputs `offset` after 1 ns, from the operating point with the clock low, and holds
+* the clock high for 2 ns so that a decision near the aperture resolves before the latch is read.
+* Trials 0 and 1 check that the bracket's ends fall either side of the aperture, later trials halve it.
+let supply_level = v(vdd)[0]
+setplot const
+let supply = tran1.supply_level
+let half = supply / 2
+alter @vstrobe[pulse] = [ $&supply 0 0.98n 30p 30p 2n 10n ]
+let rising_early = -0.2e-9
+let rising_late = 0.5e-9
+let falling_early = -0.2e-9
+let falling_late = 0.5e-9
+let rising_early_ps = 0
+let rising_late_ps = 0
+let falling_early_ps = 0
+let falling_late_ps = 0
+let bracket = 1
+let found = vector(4)
+let trial = 0
+while trial lt 12
+  if trial eq 0
+    let rising_offset = rising_early
+    let falling_offset = falling_early
+  else
+    if trial eq 1
+      let rising_offset = rising_late
+      let falling_offset = falling_late
+    else
+      let rising_offset = (rising_early + rising_late) / 2
+      let falling_offset = (falling_early + falling_late) / 2
+    end
+  end
+  let rising_start = 1e-9 + rising_offset
+  let falling_start = 1e-9 + falling_offset
+  alter @vrising[pulse] = [ 0.097 0.103 $&rising_start 20p 20p 5n 10n ]
+  alter @vfalling[pulse] = [ 0.103 0.097 $&falling_start 20p 20p 5n 10n ]
+  tran 2p 2.95n 0 20p
+  meas tran rising_clock when v(strobe_rising)=$&half rise=1
+  meas tran falling_clock when v(strobe_falling)=$&half rise=1
+  meas tran rising_cross when v(rising_copy)=0.1 cross=1
+  meas tran falling_cross when v(falling_copy)=0.1 cross=1
+  meas tran rising_decision find v(rising_q) at=2.9n
+  meas tran falling_decision find v(falling_q) at=2.9n
+  * results go to the const plot, where the search keeps its state
+  let found[0] = rising_decision
+  let found[1] = falling_decision
+  let found[2] = (rising_cross - rising_clock) * 1e12
+  let found[3] = (falling_cross - falling_clock) * 1e12
+  setplot const
+  let rising_follows = found[0] gt half
+  let falling_follows = found[1] lt half
+  let rising_ps = found[2]
+  let falling_ps = found[3]
+  if trial eq 0
+    let bracket = bracket * rising_follows * falling_follows
+    let rising_early_ps = rising_ps
+    let falling_early_ps = falling_ps
+  end
+  if trial eq 1
+    let bracket = bracket * (1 - rising_follows) * (1 - falling_follows)
+    let rising_late_ps = rising_ps
+    let falling_late_ps = falling_ps
+  end
+  if trial gt 1
+    if rising_follows
+      let rising_early = rising_offset
+      let rising_early_ps = rising_ps
+    else
+      let rising_late = rising_offset
+      let rising_late_ps = rising_ps
+    end
+    if falling_follows
+      let falling_early = falling_offset
+      let falling_early_ps = falling_ps
+    else
+      let falling_late = falling_offset
+      let falling_late_ps = falling_ps
+    end
+  end
+  let trial = trial + 1
+end
+let aperture_rise = (rising_early_ps + rising_late_ps) / 2
+let aperture_fall = (falling_early_ps + falling_late_ps) / 2
+let aperture = (aperture_rise + aperture_fall) / 2
+let resolution = max(rising_late_ps - rising_early_ps, falling_late_ps - falling_early_ps)
+echo "slicer_aperture_bracket = $&bracket"
+echo "slicer_aperture_resolution_ps = $&resolution"
+echo "slicer_aperture_rise_ps = $&aperture_rise"
+echo "slicer_aperture_fall_ps = $&aperture_fall"
+echo "slicer_aperture_ps = $&aperture"
 .endc
 .end

@@ -91,7 +91,36 @@ def test_short_run_fails():
         post_receive.count_errors(waves(end=20e-9))
 
 
+SLICER_VALUES = {"slicer_ok_2mv": 1, "slicer_tcq_2mv_ps": 400, "slicer_tcq_50mv_ps": 300, "slicer_kick_mv": 2,
+                 "slicer_pj": 0.28, "slicer_aperture_ps": 82.3, "slicer_aperture_rise_ps": 80.9,
+                 "slicer_aperture_fall_ps": 83.7, "slicer_aperture_bracket": 1, "slicer_aperture_resolution_ps": 0.7,
+                 "rising_clock": 1.07e-9}
+
+
+def test_slicer_figures_keep_the_aperture():
+    found = post_receive.slicer_figures(None, SLICER_VALUES)
+    assert found["slicer_aperture_ps"] == 82.3 and found["slicer_aperture_fall_ps"] == 83.7
+    assert "rising_clock" not in found and "slicer_aperture_bracket" not in found
+
+
 def test_missing_figure_fails():
+    values = {name: value for name, value in SLICER_VALUES.items() if name != "slicer_pj"}
     with pytest.raises(ValueError, match="slicer_pj"):
-        post_receive.slicer_figures(None, {"slicer_ok_2mv": 1, "slicer_tcq_2mv_ps": 400, "slicer_tcq_50mv_ps": 300,
-                                           "slicer_kick_mv": 2})
+        post_receive.slicer_figures(None, values)
+
+
+def test_missing_aperture_fails():
+    values = {name: value for name, value in SLICER_VALUES.items() if name != "slicer_aperture_ps"}
+    with pytest.raises(ValueError, match="slicer_aperture_ps"):
+        post_receive.slicer_figures(None, values)
+
+
+def test_aperture_without_a_bracket_fails():
+    with pytest.raises(ValueError, match="either side"):
+        post_receive.slicer_figures(None, {**SLICER_VALUES, "slicer_aperture_bracket": 0})
+
+
+@pytest.mark.parametrize("resolution", [2.5, 0, -1])
+def test_aperture_search_left_wide_fails(resolution):
+    with pytest.raises(ValueError, match="wide"):
+        post_receive.slicer_figures(None, {**SLICER_VALUES, "slicer_aperture_resolution_ps": resolution})

@@ -1,7 +1,7 @@
 import importlib
 
 POST = {}
-AREAS = ("channel", "transmit", "receive", "clocking", "timing")
+AREAS = ("channel", "transmit", "receive", "clocking", "timing", "pulse")
 
 
 def post(deck):

@@ -1,0 +1,87 @@
+receive clock path latency from the forwarded clock's pad to cke, on a supply of its own
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/lane/ch_clock.spice
+.include $ROOT/lane/pad_esd.spice
+.include $ROOT/lane/clock_path.spice
+.include codes.spice
+
+vbench vddb 0 {vdd}
+vbenchq vddqb 0 {vddq}
+* The clock path's supply steps from nominal to each further supply that the run asks for.
+.param control_start=0.6
+vpath path 0 pwl(0 {vdd} {first_end} {vdd} {first_end+ramp} {vdd*second_scale} {second_end} {vdd*second_scale}
++ {second_end+ramp} {vdd*third_scale})
+
+* forwarded clock from the bench's driver, through the pads and the shielded route as in the lane
+vclock clock_raw 0 pulse({vdd} 0 0.1n 50p 50p 750p 1.6n)
+xclock_input clock_raw 0 0 vddb vddb clock_d sky130_fd_sc_hd__inv_2
+xclock_driver clock_d clock_near vddb vddqb 0 tx_driver
+xclock_near clock_near vddb 0 pad_esd
+xclock_route clock_near pad 0 ch_clock
+xclock_far pad path 0 pad_esd
+xclock_term pad 0 rx_term
+
+* static codes from the logic, which runs on the clock path's supply
+eband0 band0 0 path 0 {band0_bit}
+eband1 band1 0 path 0 {band1_bit}
+esel0 sel0 0 path 0 {sel0_bit}
+esel1 sel1 0 path 0 {sel1_bit}
+esel2 sel2 0 path 0 {sel2_bit}
+edly0 dly0 0 path 0 {dly0_bit}
+edly1 dly1 0 path 0 {dly1_bit}
+edly2 dly2 0 path 0 {dly2_bit}
+edly3 dly3 0 path 0 {dly3_bit}
+edly4 dly4 0 path 0 {dly4_bit}
+edly5 dly5 0 path 0 {dly5_bit}
+iring path iref {iref}
+
+xclocks pad band0 band1 iref sel0 sel1 sel2 dly0 dly1 dly2 dly3 dly4 dly5 cke cko wck lag path 0 clock_path
+
+* each slicer clock drives a slicer and a divider, as in rx_slice
+vinput input 0 0.11
+vreference reference 0 0.09
+xslicer_even input reference cke even_q even_qb path 0 rx_slicer
+xslicer_odd input reference cko odd_q odd_qb path 0 rx_slicer
+xdivider_even cke even4_0 even4_1 even4_2 even4_3 path 0 rx_div4
+xdivider_odd cko odd4_0 odd4_1 odd4_2 odd4_3 path 0 rx_div4
+cw_cke cke 0 4f $ wire load, estimated: as rx_slice
+cw_cko cko 0 4f $ wire load, estimated: as rx_slice
+
+* The ring and the duty loop start near their operating point, so the run can be short.
+* The ring starts two stage delays before its stage 0 would fall. The clock's first rising edge then reaches
+* the ring before stage 0 would rise on its own, so the first reset locks it.
+* Each stage's starved rails start between where they run at tt and at ss_cold, since they settle with a
+* time constant of several ns.
+* The threshold of clk_rx starts at the pad's mean, half the driver's high level through 35 ohm of route into
+* 50 ohm. The duty loop's sense nodes start as a falling edge of ckp leaves them, a third of the swing at half
+* duty either side of its ripple, since ckp stays low until the first clock edge has come through. Its
+* integrator starts where the loop balances, at the voltage of its mirror, which the control block reads from
+* an operating point first.
+.ic v(xclocks.xring.core0)={vdd} v(xclocks.xring.core4)=0 v(xclocks.xring.core5)=0 v(xclocks.xring.core1)={vdd}
+.ic v(xclocks.xring.core2)={vdd} v(xclocks.xring.core6)=0 v(xclocks.xring.core7)={vdd} v(xclocks.xring.core3)=0
+.ic v(xclocks.xring.xstage0.rail_p)={0.94*vdd} v(xclocks.xring.xstage0.rail_n)={0.046*vdd}
+.ic v(xclocks.xring.xstage1.rail_p)={0.925*vdd} v(xclocks.xring.xstage1.rail_n)={0.06*vdd}
+.ic v(xclocks.xring.xstage2.rail_p)={0.925*vdd} v(xclocks.xring.xstage2.rail_n)={0.055*vdd}
+.ic v(xclocks.xring.xstage3.rail_p)={0.925*vdd} v(xclocks.xring.xstage3.rail_n)={0.055*vdd}
+.ic v(xclocks.xring.xdummy.rail_p)={0.925*vdd} v(xclocks.xring.xdummy.rail_n)={0.055*vdd}
+.ic v(xclocks.xring.xbalance0.rail_p)={0.963*vdd} v(xclocks.xring.xbalance0.rail_n)={0.028*vdd}
+.ic v(xclocks.xring.xbalance1.rail_p)={0.963*vdd} v(xclocks.xring.xbalance1.rail_n)={0.028*vdd}
+.ic v(xclocks.xring.xbalance2.rail_p)={0.963*vdd} v(xclocks.xring.xbalance2.rail_n)={0.028*vdd}
+.ic v(xclocks.xreceiver.sense_p)={0.1842*vdd} v(xclocks.xreceiver.sense_n)={0.1492*vdd}
+.ic v(xclocks.xreceiver.mean)={0.185*vddq} v(xclocks.xreceiver.control)={control_start}
+
+.options klu
+.save v(path) v(pad) v(cke) v(xclocks.xreceiver.mirror)
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let balance = v(xclocks.xreceiver.mirror)
+set balance = $&balance
+alterparam control_start = $balance
+reset
+tran 2p $&stop_time 0 10p
+wrdata drift.txt v(path) v(pad) v(cke)
+.endc
+.end

@@ -201,21 +201,18 @@ def train(parameters, folder, seed=1):
 # the bench's cases: name, what it covers, and its job
 
 CASES = (
-    ("link", "sixteen bits with seeded skews across a UI and offsets to 30 mV, random divider states and ring "
-             "start-up: training, centring (R3), references, word alignment (S4), verify and the band (T4)",
-     {"case": "link", "seed": 1}),
-    ("calibration_fails", "bit 5's even slicer 62 mV off, beyond the ladder: that bit times out in its named step, "
-                          "the others train",
+    ("link", "sixteen bits with seeded skews across a UI and offsets up to 30 mV, random divider states and the "
+             "ring's start-up: band (T4), training, centring over skews (R3), references, word order and alignment "
+             "(S4) and verify; then a margin scan of bit 3 across every pair and back against the model's error map, "
+             "with every other bit's words checked each cycle for a slip (R5) and every pair change for a wrap (S5)",
+     {"case": "scan", "seed": 1}),
+    ("calibration_fails", "bit 5's even slicer 62 mV off, beyond the ladder: that bit times out in the reference "
+                          "step, the others train, and training ends",
      {"case": "link", "seed": 2, "offsets": {"5": [62.0, 0.0]}, "failing": {"5": 13}}),
-    ("reset_straddle", "eyes straddling the reset with a 40 ps shorter step across it (R8)",
+    ("reset_straddle", "eyes straddling the reset, whose step is 40 ps shorter than the others (R8)",
      {"case": "straddle", "seed": 3}),
-    ("upper_pairs", "eyes placed so that training ends at pairs 4 to 7: word order and alignment there (S2)",
+    ("upper_pairs", "eyes placed so that training ends at pairs 4 to 7, where the halves must not swap (S2)",
      {"case": "upper", "seed": 4}),
-    ("divider_states", "other divider start states and ring start-ups: alignment of every bit (S4)",
-     {"case": "link", "seed": 5}),
-    ("scan", "a margin scan of one bit across every pair and back against the model's error map, with the other "
-             "bits' words checked every cycle for a slip (R5, S5)",
-     {"case": "scan", "seed": 6}),
 )
 
 

@@ -182,8 +182,13 @@ module bit_trainer #(
 
   assign {run_found, run_first, run_last} = clean_run(clean_map);
 
-  assign left_phase   = 10'(left_row) * 10'(step) + 10'(left_code);
-  assign right_phase  = 10'(right_row) * 10'(step) + 10'(right_code);
+  // pairs times the pair step, by shift and add
+  function automatic logic [9:0] steps(input logic [2:0] pairs, input logic [5:0] size);
+    return (pairs[0] ? 10'(size) : 10'd0) + (pairs[1] ? 10'(size) << 1 : 10'd0) + (pairs[2] ? 10'(size) << 2 : 10'd0);
+  endfunction
+
+  assign left_phase   = steps(left_row, step) + 10'(left_code);
+  assign right_phase  = steps(right_row, step) + 10'(right_code);
   assign centre_phase = (left_phase + right_phase) >> 1;
 
   task automatic measure(input logic [2:0] row, input logic [5:0] code, input logic [6:0] words,
@@ -588,7 +593,7 @@ module bit_trainer #(
           if (right_phase < left_phase + 10'(step) + 10'(step)) state <= STUCK;
           else begin
             centre_pair <= 3'((4'(left_row) + 4'(right_row)) >> 1);
-            centre_code <= 12'(centre_phase) - 12'(6'((4'(left_row) + 4'(right_row)) >> 1) * step);
+            centre_code <= 12'(centre_phase) - 12'(steps(3'((4'(left_row) + 4'(right_row)) >> 1), step));
             state       <= CENTRE_ADJUST;
           end
 

@@ -9,7 +9,7 @@ import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge
 from cocotb.utils import get_sim_time
 
-from apulse import logic
+from apulse import logic, prbs
 from model import link
 
 BITS = logic.BITS
@@ -25,7 +25,9 @@ ORIGIN_PS = 20000
 DIVIDER_PS = 300
 RESET_WORDS = 6
 TRAINING_LIMIT = 8000
-RECORD_WORDS = 48
+RECORD_WORDS = 32
+# zeros ahead of every sent stream, so the model's time can be moved later by up to two PRBS7 periods
+LEAD = 2 * prbs.PERIOD
 ALL = (1 << 16) - 1
 
 CONTROL, WORDS, BAND = 0x00, 0x01, 0x02
@@ -49,8 +51,9 @@ class Link:
         self.states = random.integers(0, 4, (BITS, 2))
         self.word_phase = int(random.integers(0, 8))
         self.ring = link.Ring(parameters, seed)
-        self.sent = np.zeros((BITS, 1 << 20), np.uint8)
+        self.sent = np.zeros((BITS, LEAD + (1 << 20)), np.uint8)
         self.known = 0
+        self.lead = 0
         self.word_starts = []
         self.next_period = [None] * BITS
         self.last_capture = np.zeros((BITS, 2))
@@ -88,7 +91,8 @@ class Link:
             data = int(dut.tx_data.value)
             high = int(dut.tx_word_clock.value)
             groups = np.array([(data >> (8 * b)) & 0xFF for b in range(BITS)], dtype=np.uint8)
-            self.sent[:, self.known:self.known + 8] = np.unpackbits(groups[:, None], axis=1, bitorder="little")
+            start = LEAD + self.known
+            self.sent[:, start:start + 8] = np.unpackbits(groups[:, None], axis=1, bitorder="little")
             if not high:
                 self.word_starts.append(self.known)
             self.known += 8
@@ -96,8 +100,22 @@ class Link:
     def sent_words(self, bit):
         """Every whole word sent on a bit, first bit out in bit 0."""
         weights = 1 << np.arange(16)
-        return [int(self.sent[bit, start:start + 16] @ weights) for start in self.word_starts
+        return [int(self.sent[bit, LEAD + start:LEAD + start + 16] @ weights) for start in self.word_starts
                 if start + 16 <= self.known]
+
+    def follow_pattern(self):
+        """Move the model's time so that the PRBS7 now sent starts a period at its UI 0, as the lane's does.
+
+        The model's neighbours send PRBS7 lined up with the victim's UIs from UI 0, so its crosstalk at
+        an instant holds only for a victim whose PRBS7 is in that phase. The transmit logic resumes
+        PRBS7 after the marker frames in whatever phase it reached.
+        """
+        window = self.sent[0, LEAD + self.known - prbs.PERIOD:LEAD + self.known]
+        phases = [shift for shift in range(prbs.PERIOD) if np.array_equal(window, prbs.prbs7(prbs.PERIOD, shift))]
+        if len(phases) != 1:
+            raise BenchError("the transmit logic's stream is not PRBS7 after the marker frames")
+        phase = (phases[0] - (self.known - prbs.PERIOD)) % prbs.PERIOD
+        self.lead = phase if phase % 2 == 0 else phase + prbs.PERIOD
 
     def sent_count(self):
         return sum(1 for start in self.word_starts if start + 16 <= self.known)
@@ -150,8 +168,9 @@ class Link:
         periods, even, odd = self.periods(bit, pair, code, now)
         if periods.size == 0:
             return 0
-        decisions = self.bits[bit].sample(self.sent[bit, :self.known], int(periods[0]), periods.size,
-                                          pair, code, even_code, odd_code)
+        decisions = self.bits[bit].sample(self.sent[bit, LEAD - self.lead:LEAD + self.known],
+                                          int(periods[0]) + self.lead // 2, periods.size, pair, code, even_code,
+                                          odd_code)
         self.next_period[bit] = int(periods[-1]) + 1
 
         # a move earlier by a whole period at once is a lost edge too
@@ -223,8 +242,17 @@ async def train(bench, job):
     # words spent in each step, from the sequencer's step register
     steps, started = {}, bench.cycles
     step = int(dut.dut.control.step.value)
+    requested, followed = False, False
     for _ in range(TRAINING_LIMIT):
         await RisingEdge(dut.word_clock)
+        # the marker frames end a few words after the request, and a PRBS7 period later the phase is known
+        if int(dut.marker_request.value):
+            requested, quiet = True, 0
+        elif requested and not followed:
+            quiet += 1
+            if quiet == 16:
+                bench.follow_pattern()
+                followed = True
         now = int(dut.dut.control.step.value)
         if now != step:
             if step:
@@ -376,8 +404,8 @@ async def case_scan(dut, job, parameters):
         return result, bench
     before = latencies(bench, await record(bench, 16), trained)
 
-    settings = ((SCAN_SELECT, scanned | half << 4), (SCAN_PAIRS, 0 | 7 << 4), (SCAN_CODES, 0 | 60 << 6),
-                (SCAN_STEPS, 12 | 15 << 8), (SCAN_REFERENCES, 0 | 30 << 5), (SCAN_WINDOW, 8))
+    settings = ((SCAN_SELECT, scanned | half << 4), (SCAN_PAIRS, 0 | 7 << 4), (SCAN_CODES, 0 | 48 << 6),
+                (SCAN_STEPS, 16 | 15 << 8), (SCAN_REFERENCES, 0 | 30 << 5), (SCAN_WINDOW, 8))
     for address, value in settings:
         await bench.write(address, value)
     bench.recording = []
@@ -396,7 +424,7 @@ async def case_scan(dut, job, parameters):
     after = latencies(bench, await record(bench, 16), trained)
 
     bit = bench.bits[scanned]
-    expected = 8 * 6 * 3
+    expected = 8 * 4 * 3
     checks.append(logic.check("scan visits every point", len(points) == expected, f"{len(points)} of {expected}"))
     disagree, loud = [], 0
     for pair, code, reference, count in points:

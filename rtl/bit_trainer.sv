@@ -5,9 +5,10 @@
 // two words after a change), and adds up COUNT words. A step that cannot finish stays in STUCK
 // until the sequencer's time-out.
 module bit_trainer #(
-    parameter int SETTLE = 10,
+    parameter int SETTLE = 11,
     parameter int ALIGN_SETTLE = 6,
     parameter int COARSE = 2,
+    parameter int LADDER = 5,
     parameter int EDGE   = 4,
     parameter int ONES   = 16,
     parameter int VERIFY = 64,
@@ -128,7 +129,7 @@ module bit_trainer #(
   // edges
   logic [7:0] clean_map;
   logic [5:0] ladder_time;
-  logic [6:0] ladder_sample;
+  logic [2:0] ladder_phase, sample_phase, sample_point;
   logic [1:0] eye_moves;
   logic [2:0] left_row, right_row, run_first, run_last;
   logic [5:0] left_code, right_code, step;
@@ -158,7 +159,6 @@ module bit_trainer #(
   assign threshold = sar_lower ? LOWER : UPPER;
   assign sum_even = 6'(base_even) + 6'(sar_even | (5'd1 << sar_bit));
   assign sum_odd = 6'(base_odd) + 6'(sar_odd | (5'd1 << sar_bit));
-  assign ladder_sample = 7'(ladder_time) - 7'(SETTLE + 2);
 
   function automatic logic same_half(input logic [2:0] first, input logic [2:0] second);
     return first[2] == second[2];
@@ -249,6 +249,9 @@ module bit_trainer #(
       look                  <= '0;
       clean_map             <= '0;
       ladder_time           <= '0;
+      ladder_phase          <= '0;
+      sample_phase          <= '0;
+      sample_point          <= '0;
       eye_moves             <= '0;
       left_row              <= '0;
       right_row             <= '0;
@@ -434,11 +437,14 @@ module bit_trainer #(
           end else state <= LOCK_LOAD;
 
           // the ladder: code 32 at every pair, the locked eye clean and all else in error; the
-          // pair steps every four words, and each point counts two words once the pipeline has
-          // passed and two more words have gone by
+          // pair steps every LADDER words, and each point counts two words once the pipeline and two
+          // more words have passed, before the next point's words arrive
           LADDER_BEGIN: begin
             clean_map           <= '1;
             ladder_time         <= '0;
+            ladder_phase        <= '0;
+            sample_phase        <= '0;
+            sample_point        <= '0;
             right_next_valid    <= 1'b0;
             left_previous_valid <= 1'b0;
             target_pair         <= 3'd0;
@@ -450,13 +456,17 @@ module bit_trainer #(
           end
 
           LADDER_SWEEP: begin
-            ladder_time <= ladder_time + 6'd1;
-            if (ladder_time[1:0] == 2'd0 && ladder_time != 0 && ladder_time <= 6'd28) pair <= ladder_time[4:2];
-            if (!ladder_sample[6] && ladder_sample[1] == 1'b0 && mismatches != 0)
-              clean_map[ladder_sample[4:2]] <= 1'b0;
-            if (ladder_sample == 7'd29) begin
-              target_pair <= 3'd7;
-              state       <= RUN_EVAL;
+            ladder_time  <= ladder_time + 6'd1;
+            ladder_phase <= (ladder_phase == 3'(LADDER - 1)) ? 3'd0 : ladder_phase + 3'd1;
+            if (ladder_phase == 3'(LADDER - 1) && pair != 3'd7) pair <= pair + 3'd1;
+            if (ladder_time >= 6'(SETTLE + 1)) begin
+              sample_phase <= (sample_phase == 3'(LADDER - 1)) ? 3'd0 : sample_phase + 3'd1;
+              if (sample_phase == 3'(LADDER - 1)) sample_point <= sample_point + 3'd1;
+              if (sample_phase < 3'd2 && mismatches != 0) clean_map[sample_point] <= 1'b0;
+              if (sample_point == 3'd7 && sample_phase == 3'd1) begin
+                target_pair <= 3'd7;
+                state       <= RUN_EVAL;
+              end
             end
           end
 

@@ -2,7 +2,7 @@
 
 module link_logic #(
     parameter int BITS   = 16,
-    parameter int SETTLE = 10
+    parameter int SETTLE = 11
 ) (
     input  logic               reset,
     // receive, on the common word clock from rx_div8

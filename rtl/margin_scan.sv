@@ -6,7 +6,7 @@
 // restoring the trained codes.
 module margin_scan #(
     parameter int BITS   = 16,
-    parameter int SETTLE = 10
+    parameter int SETTLE = 11
 ) (
     input  logic              clock,
     input  logic              reset,

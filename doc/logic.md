@@ -1,15 +1,146 @@
 # Training logic
 
-The logic is not built yet. This page holds the rules that its design must follow, where the circuits built so far and the second review of the plan fixed them. The sequencer, PRBS7 generator and checker, registers and word buffer are SystemVerilog on the common word clock (78.125 MHz from rx_div8).
+The logic trains all sixteen bits of the link at once on the common word clock (78.125 MHz from rx_div8). It takes each bit's demux words into a common word, aligns the words of all bits, checks the received PRBS7, and runs the training sequencer, the margin scan and the registers. The transmit side runs on the bench's 156.25 and 78.125 MHz clocks. The top is link_logic, and every module is synthesisable SystemVerilog, one module a file in rtl/.
 
-## Word order
+| Module | Clock | Function |
+|---|---|---|
+| link_logic | all | top: transmit for sixteen pins, receive path and trainer for each of sixteen bits, sequencer, scan, registers |
+| tx_pattern | transmit word | PRBS7 words, or marker frames while the far receiver asks for them |
+| tx_serialiser | both transmit clocks | a 16-bit word to two 8-bit groups for tx_ser8, bits 7:0 first |
+| rx_gearbox | bit's even and odd divided clocks | the 1:2: two demux words into one 16-bit word in sampling order |
+| word_buffer | even divided clock in, word clock out | four-word mesochronous buffer |
+| word_align | word | framing by whole bits, delay by whole words, marker detection |
+| prbs7_check | word | locked PRBS7 check, self-synchronising check of each half, ones count of each half |
+| bit_trainer | word | one bit's training steps and its codes |
+| sequencer | word | band, steps and time-outs, word delays, status, training words |
+| margin_scan | word | scan of one bit and slicer over pair, delay code and reference |
+| registers | word | address and data port |
+| prbs7_word, synchroniser, reset_sync | any | PRBS7 next word, two-flop synchroniser, reset release on each clock |
 
-Each half of a bit has its own rx_div4, clocked by its own slicer clock, so each 1:4 demux captures half a slicer period after its slicer decides. Both dividers start in any of four states, since they have no reset. A change of pair moves both slicer clocks and both dividers together, so the demuxes keep the same order relative to the serial stream at every pair. The word is therefore always read in the order of the slicers' sampling instants, and the halves are never swapped when sel[2] is set. The model derives the word order from the delayed even clock in the same way.
+`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 80,270 cells of which 9,924 are flops. The sixteen trainers take about two thirds of it.
 
-## Word alignment
+## Ports
 
-Nothing in the circuits aligns a bit's received words with the transmitted words, with the other half of the same bit, or with the other fifteen bits. Training includes a marker step that shifts each bit's serial stream by whole bits, and its buffer by whole words, until all sixteen bits return the transmitted word in the same word cycle. The logic bench tests it with random divider start states.
+Vectors hold one field a bit, bit b in the b-th field from the least significant end.
 
-## Pair changes
+| Port | Direction | Width | Clock | Function |
+|---|---|---|---|---|
+| reset | in | 1 | none | asserts every domain at once; each releases on its own clock |
+| word_clock | in | 1 | | common word clock from rx_div8 |
+| even_clock, odd_clock | in | 16 | | each bit's divided clocks from the rx_div4 of each half |
+| even_data, odd_data | in | 64 | own half's clock | each half's rx_demux4 word, earliest decision in the lowest bit |
+| lag | in | 1 | none | edge_gen lag flag, synchronised inside |
+| band | out | 2 | word | ring band |
+| pair | out | 48 | word | phase_sel select, 3 bits a bit |
+| delay | out | 96 | word | delay_line code, 6 bits a bit |
+| reference_even, reference_odd | out | 80 each | word | rx_ladder codes, 5 bits a bit |
+| marker_request | out | 1 | word | asks the far transmitter for marker frames during the align step |
+| rx_word | out | 256 | word | each bit's aligned word, first bit received in the lowest bit |
+| rx_valid | out | 1 | word | training has ended |
+| address, read, write, write_data | in | 8, 1, 1, 16 | word | register port |
+| read_data | out | 16 | word | register addressed in the clock before |
+| tx_clock | in | 1 | | 156.25 MHz |
+| tx_word_clock | in | 1 | | 78.125 MHz, rising with every other rising edge of tx_clock |
+| tx_marker | in | 1 | none | marker request from the far receiver, synchronised inside |
+| tx_data_enable | in | 1 | transmit word | sends tx_word instead of the training pattern |
+| tx_word | in | 256 | transmit word | 16 bits a pin |
+| tx_data | out | 128 | tx_clock | d0 to d7 of tx_ser8, 8 bits a pin; bit k of a word leaves in slot k |
 
-phase_sel changes an enable only while its tap is low, and it is designed for one-step changes. The sequencer changes the pair only by one step at a time, between count windows, and never wraps from pair 7 to pair 0 or back. A scan returns from pair 7 through every pair down to pair 0. The phase_sel bench counts the clock edges over a sweep of every pair and back, and shows none gained or lost.
+## Registers
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x00 | control | write | bit 0 starts training, bit 1 starts a scan; both are ignored while either runs |
+| 0x00 | control | read | bit 0 training busy, 1 training ended, 2 scan running, 3 scan point ready, 4 scan ended, 7:5 step, 9:8 band |
+| 0x01 | training words | read | word clocks from the start of training to its end |
+| 0x02 | band | read, write | 1:0; a write sets the band while no training runs |
+| 0x03 | scan select | read, write | 3:0 bit, 4 slicer (0 even, 1 odd) |
+| 0x04 | scan pairs | read, write | 2:0 first pair, 6:4 last pair (reset 0 and 7) |
+| 0x05 | scan codes | read, write | 5:0 first delay code, 11:6 last (reset 0 and 63) |
+| 0x06 | scan references | read, write | 4:0 first reference code, 9:5 last (reset 0 and 31) |
+| 0x07 | scan steps | read, write | 5:0 delay code step, 12:8 reference step (reset 8 and 8) |
+| 0x08 | scan window | read, write | 7:0 counted words a point (reset 8) |
+| 0x09 | scan point | read | 2:0 pair, 8:3 delay code, 13:9 reference code of the point held |
+| 0x0a | scan count | read | count of the point held; reading it releases the next point |
+| 0x10 + b | bit status | read | 3:0 status, 6:4 odd offset, 12:7 framing, 14:13 word delay |
+| 0x20 + b | bit codes | read, write | 2:0 pair, 8:3 delay code; a write while nothing runs moves the bit there, the pair one step a word |
+| 0x30 + b | bit references | read, write | 4:0 even, 9:5 odd |
+| 0x40 + b | bit errors | read; a write clears | locked-check errors counted while the bit is trained and not scanned, saturating |
+
+| Status | Meaning |
+|---|---|
+| 0 | idle |
+| 1 to 7 | in step: 1 band, 2 align, 3 edges, 4 centre, 5 reference, 6 re-centre, 7 verify |
+| 8 | trained |
+| 9 to 15 | timed out in step status - 8 |
+
+## Receive path
+
+Each half's demux word is taken on that half's own divided clock. The 1:2 runs on the even half's clock and interleaves the even group with the odd decisions of the same periods, even first, so every word is read in the order of the sampling instants at every pair. The halves are never swapped. Both dividers start in any of four states, so the odd group can lead the even one by zero to three slicer periods; an odd offset of 0 to 4 picks the four odd decisions that go with the even group out of the last eight.
+
+The buffer writes on the even half's clock and reads on the word clock. Reading starts when the write pointer, seen through a two-flop Gray synchroniser, shows two words written, so the read follows the write by two to three words and a move of the bit's clock by less than a word never slips. All pairs and delay codes together move the bit's clock by less than 2.5 ns. The sequencer restarts the buffers during the band step, with the ring running.
+
+Framing takes sixteen bits out of the last three raw words from bit 0 to 32. A word delay of 0 to 3 words, or an advance of one word by skipping a slot of the buffer, lines the bit up with the other fifteen. The locked check compares the framed word with a PRBS7 generator loaded from the framed stream. It passes in one eye only: an eye one UI away returns the stream shifted by a bit, which the check can also compare (shift 1 and 2) to lock on the next or the previous eye. The self-synchronising check tests each half's decisions on their own against b[n] = b[n-6] xor b[n-7], since a PRBS7 taken every other bit is PRBS7 again, so it passes in every eye and counts each wrong decision up to three times.
+
+## Training
+
+The sequencer runs the steps below on every bit still in training. A step ends when every bit has finished it or at its time-out; a bit that has not finished then carries its status 9 to 15 and takes no further part. Every measurement first moves the pair one step a word to its target, then sets the delay and reference codes, waits 11 words and counts. In the bench 9 to 10 words pass from a code change to the first checked word that holds a decision made after it: the bench's own word to apply the codes, then the demux, 1:2, buffer, framing and check. The 11 words put the first counted word two words after the change.
+
+| Step | Action | Words, link case | Time-out, words |
+|---|---|---|---|
+| band | 8 words for the ring's start-up, then from band 0 upward while lag stays 0 over 4 words after 2 settling words; the last band without lag is kept, and lag at band 0 fails every bit | 48 | fixed |
+| align | marker frames; at pair 0 and code 0, each of the five odd offsets in turn for 6 words, then the next pair; a marker's first one after a zero word sets the framing, the marker in the framed word confirms it; word delays from the frame phase of every bit | 90 | 640 |
+| edges | the locked check is loaded where the marker was found; a ladder of code 32 at pairs 0 to 7, a point every 5 words and 2 words counted; the eye is traded for its neighbour if cut at either end; left and right edges by halving, 4 counted words a point; one pair step in codes from an edge under two adjacent pairs within a half period | 559 | 1024 |
+| centre | middle of the two edges, at the pair nearest the middle of their pairs, code kept between 8 and 55 | 13 | 64 |
+| reference | crossing centre from the eye's right edge and the next eye's left edge in one row (or the left edge and the previous eye's right edge); at it, each slicer's code where the ones count over 16 words passes 33/64 and where it passes 31/64, and the code midway | 408 | 768 |
+| re-centre | both edges again within 8 codes of the old ones, with the trained references, then the centre again | 175 | 512 |
+| verify | 64 words with no locked-check error, one retry; every trained bit must then return the same word as most of the others | 102 | 320 |
+| total | | 1,394 (17.8 us) | |
+
+The words come from the link case of the logic bench on the nominal parameters (model, run `python3 -m apulse.logic`, folder build/logic). The slowest bit of each step sets its length, and the edges step is longest for bits whose eye is cut at pair 0 and traded for the next one.
+
+### Edges and centre
+
+The ladder samples code 32 at every pair, pipelined: the pair moves on while the counts of the points before it are still on their way through the receive path. The locked eye is the run of clean ladder points, and its left edge lies between the first clean pair and the one before, at codes 0 to 32 of the first clean pair, its right edge at codes 32 to 63 of the last. One pair step in codes is then found by halving the same edge under the next or the previous pair. The phase of an edge in codes is its pair times that step plus its code, and the centre is the middle of the two phases, placed at the pair nearest the middle of the edges' pairs, so an error in the step moves it least. The step across a reset is shorter by the ring's residual lag, which moves the centre by up to half that lag when the eye straddles the reset.
+
+An eye one UI later or earlier returns the stream shifted by one bit, so trading the locked eye for its neighbour changes the framing by one bit and keeps the words aligned. Training therefore never needs to align again after the edges.
+
+### Reference
+
+At the crossing centre the ones count falls from three quarters to a quarter as the reference rises through the crossing level, but slowly and in steps, because the transitions at that instant spread over tens of mV. The code where the count passes exactly half moves by up to 10 mV for a few ps of error in the instant. Each slicer is therefore searched twice, once over all codes for the last code with at least 33/64 ones and once over the sixteen codes above it for the last with at least 31/64, and the reference goes midway. The step fails, and the bit times out in it, when the count holds above 33/64 at code 31 or below 31/64 at code 0, because the crossing then lies beyond the ladder. A code cut by the ladder's end otherwise stands at that end.
+
+## Rules
+
+- Word order: every word is read even decision first, in the order of the sampling instants, at every pair; the halves are never swapped.
+- Alignment: the marker step shifts each bit by whole bits (odd offset and framing) and whole words (word delay or buffer advance) until the marker comes back in the same word cycle on every bit. Marker frames are eight words: the marker 0xd48b, three zero words, the second marker 0xc36b, three zero words. Each marker starts with a one, and no marker read with a wrong odd offset comes within four bits of either.
+- Pair changes: a pair changes one step at a time, at most one step a word, and never wraps from 7 to 0 or back. A scan returns from its last pair through every pair to the trained one.
+- Count windows: a pair or code changes only between count windows, and nothing is counted until the pipeline has passed and two further words have gone by.
+
+## Margin scan
+
+The scan takes the selected bit's codes from the trainer, moves to its first pair one step a word, and steps the reference, then the delay code, then the pair. At each point it waits 11 words and counts the self-synchronising violations of the selected slicer over the window, then holds the count until the host reads it. At the end it steps the pair back to the trained one and hands the codes back. The other slicer keeps its trained reference throughout.
+
+## Transmit
+
+The pattern runs on the transmit word clock. It sends PRBS7 from a register of ones (b[n] = b[n-6] xor b[n-7], as the lane's sources) and, while the far receiver asks, marker frames. The serialiser holds each word for two periods of tx_clock and sends bits 7:0 in the first, so bit k of a word leaves in slot k of tx_ser8. The training pattern is the same on every pin.
+
+## Logic bench
+
+`python3 -m apulse.logic` (bench logic, `make logic`) builds the logic with the bench in Icarus and runs its cases through cocotb, two at a time, around model.link on the nominal parameters. It prints failures (failed checks) and reset_unknowns, and writes each case's checks to cases.json and its result to a folder of its own in the run folder ($SIGNOFF_DIR, else build/logic). apulse.logic.train(parameters, folder, seed) runs the same bench on one corner's parameters for the blocks and lane benches and returns the band, the training words and each bit's codes and status.
+
+The bench closes the loops around the model. The transmit logic's output on each pin is that bit's sent stream. At every word clock the bench reads every bit's codes and loads the periods due in the next 16 ns: their sampling instants from Bit.instants_ps for those codes, the demux flop of each decision from each divider's seeded start state, and the decisions from Bit.sample. A small Verilog model of each bit then raises each half's divided clock and demux outputs at those instants. The ring's lag flag comes from Ring.lag with its seeded start-up. A pair change other than one step loses a slicer clock edge, so both dividers of that bit fall a count behind. The bench delays the receive side by 40 ns, so that every sent bit a decision needs is known. Once the marker frames end it moves the model's time so that the PRBS7 resumed by the transmit logic starts a period at UI 0, since the model's neighbours send PRBS7 lined up with the victim's UIs from UI 0. Every limit is a count of words.
+
+Every case checks that training ends within 8,000 words and within the specification's 100 us, that the band is the last without lag, each bit's status, that each trained bit's even and odd sampling instants lie within the centring budget of 80 ps of the model's eye centre (Bit.centre_ps), that each reference lies within one ladder step of its crossing (Bit.crossing_mv), that every trained bit returns the sent words in order with the same latency over 32 words, and that no pair change was other than one step and no slicer clock was lost. Every case draws its own divider start states, so alignment is tested from four sets of random states (S4).
+
+| Case | Covers | Training words | Checks | Failed |
+|---|---|---|---|---|
+| link | sixteen bits with seeded skews across a UI and offsets up to 30 mV (model.link.bits, seed 1), ring start-up (T4), centring over skews (R3), alignment (S4); then a scan of bit 3's even slicer over pairs 0 to 7, codes 0 to 48 in steps of 16 and references 0, 15 and 30, checked against Bit.error_rate (no count where the rate is under 1e-9, a count where it is over 0.2), with every other bit's words checked every cycle and the scanned bit's after (R5), and every pair change (S5) | 1,394 | 92 | 13 |
+| calibration_fails | bit 5's even slicer offset by 62 mV, beyond the ladder; bit 5 must time out in the reference step and the others train | 1,842 | 82 | 14 |
+| reset_straddle | a reset step of 170 ps against taps of 210 ps; eight bits whose trained eye straddles the reset (R8) | 1,315 | 94 | 12 |
+| upper_pairs | six bits whose eye is cut at pair 0, so that the next eye is trained at pair 4; word order and alignment there (S2) | 1,351 | 92 | 15 |
+
+In that run every bit trained except the one that must fail, which timed out in the reference step, and training ended in 1,315 to 1,842 words (16.8 to 23.6 us against 100 us allowed and the 30 us stretch; the longest case waits out the reference step's time-out). The sampling instants lay within 10.6 ps of the eye centre, and within 28 ps in reset_straddle, where the residual lag is 40 ps. Every trained bit returned the sent words in order, all sixteen with the same latency. The scan's 96 counts agreed with the model's error map, 32 of them at points where the rate is over 0.2, and no word slipped. All 54 failed checks are the reference check. The trained references lie 2.3 to 3.0 mV below Bit.crossing_mv on average and 6.9 mV at most, and 0.4 to 1.0 mV above the crossing level of a symmetric channel (high level / 2 - offset) on average, at most 6.4 mV from it. Bit.crossing_mv is the median of the slicer input at a single instant, which lies 3.4 mV above high/2 at nominal and moves to 87.5 mV 5 ps earlier and to 80.8 mV 5 ps later, so no ones count at the crossing can hold it to one step. The reference row of the specification asks for 12 mV.
+
+The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench takes about 135 CPU s, two Icarus runs at a time.
+
+The logic's short tests check the generator against the project's PRBS7, the marker frames and the serialiser's bit order, the checkers on a planted error and on the neighbouring eyes, that exactly one odd offset reads the word in sampling order for every pair of divider start states, that the reset bench catches a flop without reset, and that a missing or garbled result fails.

@@ -63,7 +63,7 @@ clag lag 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 52n
+tran 10p 52n 0 20p
 wrdata ring_lag.txt v(vdd) v(ckp) v(lag) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(free0)
 .endc
 .end

@@ -24,7 +24,7 @@ xload q 0 0 0 0 q0 q1 q2 q3 vdd 0 rx_demux4
 * the latch starts low, so the first decision sets it and the energy counts that change
 .ic v(q)=0 v(qb)={vdd}
 
-* aperture, one slicer for a rising step across the reference and one for a falling step
+* aperture, one slicer for a rising step of 6 mV across the reference and one for a falling step
 * Each is clocked as in rx_slice, by a gate as strong as the delay line's output.
 vstrobe strobe_drive 0 pulse({vdd} 0 0.98n 30p 30p 770p 1.6n)
 xstrobe_rising strobe_drive 0 0 vdd vdd strobe_rising sky130_fd_sc_hd__inv_2
@@ -58,7 +58,7 @@ xfalling falling_in falling_ref strobe_falling falling_q falling_qb vdd 0 rx_sli
 .save v(strobe_rising) v(strobe_falling) v(rising_copy) v(rising_q) v(falling_copy) v(falling_q)
 
 .control
-tran 2p 13.9n
+tran 2p 13.9n 0 5p
 let half = v(vdd)[0] / 2
 
 * decisions, 100 ps before the next rising clock
@@ -93,9 +93,12 @@ echo "slicer_kick_mv = $&kick"
 echo "slicer_pj = $&energy"
 
 * aperture search
-* Each trial steps both inputs `offset` after 1 ns, from the operating point with the clock low, and holds
-* the clock high for 2 ns so that a decision near the aperture resolves before the latch is read.
+* Each trial starts from the operating point with the clock low, starts each input's step at 1 ns plus its
+* offset, and holds the clock high for 2 ns so that a decision near the aperture resolves before the latch
+* is read.
 * Trials 0 and 1 check that the bracket's ends fall either side of the aperture, later trials halve it.
+* The search runs at reltol 1e-4, since at the default the aperture at tt came 1.1 ps earlier than at 1e-5.
+option reltol=1e-4
 let supply_level = v(vdd)[0]
 setplot const
 let supply = tran1.supply_level

@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import json
 import os
@@ -15,7 +16,6 @@ from model import link
 BITS = logic.BITS
 PERIOD_PS = 1600
 HALF_PS = 800
-GROUP_PS = 6400
 # the bench's own route delay, so that the sent stream is known well ahead of every decision
 DELAY_PS = 40000
 LOOK_PS = 16000
@@ -118,7 +118,7 @@ class Link:
         self.lead = phase if phase % 2 == 0 else phase + prbs.PERIOD
 
     def sent_count(self):
-        return sum(1 for start in self.word_starts if start + 16 <= self.known)
+        return bisect.bisect_right(self.word_starts, self.known - 16)
 
     def codes(self):
         dut = self.dut
@@ -159,11 +159,9 @@ class Link:
                 self.recording.append((self.sent_count(), int(dut.rx_word.value)))
 
     def load(self, bit, pair, code, even_code, odd_code, now):
-        # a pair change other than one step loses a slicer clock edge, so the dividers fall a count behind
         if pair != self.pairs[bit]:
             if abs(pair - self.pairs[bit]) != 1:
                 self.wraps.append((self.cycles, bit, self.pairs[bit], pair))
-                self.states[bit] += 1
             self.pairs[bit] = pair
         periods, even, odd = self.periods(bit, pair, code, now)
         if periods.size == 0:
@@ -173,8 +171,9 @@ class Link:
                                           odd_code)
         self.next_period[bit] = int(periods[-1]) + 1
 
-        # a move earlier by a whole period at once is a lost edge too
-        if min(even[0] - self.last_capture[bit, 0], odd[0] - self.last_capture[bit, 1]) < 200:
+        # a slicer clock moved to within 600 ps of its last edge, as by a pair change from 7 to 0, loses
+        # that edge, so both dividers fall a count behind; a whole sweep of the delay line is shorter
+        if min(even[0] - self.last_capture[bit, 0], odd[0] - self.last_capture[bit, 1]) < 600:
             self.lost += 1
             self.states[bit] += 1
             periods, even, odd, decisions = periods[1:], even[1:], odd[1:], decisions[1:]

@@ -17,7 +17,7 @@ The logic trains all sixteen bits of the link at once on the common word clock (
 | registers | word | address and data port |
 | prbs7_word, synchroniser, reset_sync | any | PRBS7 next word, two-flop synchroniser, reset release on each clock |
 
-`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 80,270 cells of which 9,924 are flops. The sixteen trainers take about two thirds of it.
+`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 81,091 cells of which 10,068 are flops. The sixteen trainers take about two thirds of it.
 
 ## Ports
 
@@ -141,6 +141,6 @@ Every case checks that training ends within 8,000 words and within the specifica
 
 In that run every bit trained except the one that must fail, which timed out in the reference step, and training ended in 1,315 to 1,842 words (16.8 to 23.6 us against 100 us allowed and the 30 us stretch; the longest case waits out the reference step's time-out). The sampling instants lay within 10.6 ps of the eye centre, and within 28 ps in reset_straddle, where the residual lag is 40 ps. Every trained bit returned the sent words in order, all sixteen with the same latency. The scan's 96 counts agreed with the model's error map, 32 of them at points where the rate is over 0.2, and no word slipped. All 54 failed checks are the reference check. The trained references lie 2.3 to 3.0 mV below Bit.crossing_mv on average and 6.9 mV at most, and 0.4 to 1.0 mV above the crossing level of a symmetric channel (high level / 2 - offset) on average, at most 6.4 mV from it. Bit.crossing_mv is the median of the slicer input at a single instant, which lies 3.4 mV above high/2 at nominal and moves to 87.5 mV 5 ps earlier and to 80.8 mV 5 ps later, so no ones count at the crossing can hold it to one step. The reference row of the specification asks for 12 mV.
 
-The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench takes about 135 CPU s, two Icarus runs at a time.
+The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench takes about 140 CPU s, two Icarus runs at a time.
 
 The logic's short tests check the generator against the project's PRBS7, the marker frames and the serialiser's bit order, the checkers on a planted error and on the neighbouring eyes, that exactly one odd offset reads the word in sampling order for every pair of divider start states, that the reset bench catches a flop without reset, and that a missing or garbled result fails.

@@ -128,7 +128,7 @@ The pattern runs on the transmit word clock. It sends PRBS7 from a register of o
 
 `python3 -m apulse.logic` (bench logic, `make logic`) builds the logic with the bench in Icarus and runs its cases through cocotb, two at a time, around model.link on the nominal parameters. It prints failures (failed checks) and reset_unknowns, and writes each case's checks to cases.json and its result to a folder of its own in the run folder ($SIGNOFF_DIR, else build/logic). apulse.logic.train(parameters, folder, seed) runs the same bench on one corner's parameters for the blocks and lane benches and returns the band, the training words and each bit's codes and status.
 
-The bench closes the loops around the model. The transmit logic's output on each pin is that bit's sent stream. At every word clock the bench reads every bit's codes and loads the periods due in the next 16 ns: their sampling instants from Bit.instants_ps for those codes, the demux flop of each decision from each divider's seeded start state, and the decisions from Bit.sample. A small Verilog model of each bit then raises each half's divided clock and demux outputs at those instants. The ring's lag flag comes from Ring.lag with its seeded start-up. A pair change other than one step loses a slicer clock edge, so both dividers of that bit fall a count behind. The bench delays the receive side by 40 ns, so that every sent bit a decision needs is known. Once the marker frames end it moves the model's time so that the PRBS7 resumed by the transmit logic starts a period at UI 0, since the model's neighbours send PRBS7 lined up with the victim's UIs from UI 0. Every limit is a count of words.
+The bench closes the loops around the model. The transmit logic's output on each pin is that bit's sent stream. At every word clock the bench reads every bit's codes and loads the periods due in the next 16 ns: their sampling instants from Bit.instants_ps for those codes, the demux flop of each decision from each divider's seeded start state, and the decisions from Bit.sample. A small Verilog model of each bit then raises each half's divided clock and demux outputs at those instants. The ring's lag flag comes from Ring.lag with its seeded start-up. A slicer clock that moves to within 600 ps of its last edge, as a change of pair from 7 to 0 would move it, loses that edge, so both dividers of that bit fall a count behind. The bench delays the receive side by 40 ns, so that every sent bit a decision needs is known. Once the marker frames end it moves the model's time so that the PRBS7 resumed by the transmit logic starts a period at UI 0, since the model's neighbours send PRBS7 lined up with the victim's UIs from UI 0. Every limit is a count of words.
 
 Every case checks that training ends within 8,000 words and within the specification's 100 us, that the band is the last without lag, each bit's status, that each trained bit's even and odd sampling instants lie within the centring budget of 80 ps of the model's eye centre (Bit.centre_ps), that each reference lies within one ladder step of its crossing (Bit.crossing_mv), that every trained bit returns the sent words in order with the same latency over 32 words, and that no pair change was other than one step and no slicer clock was lost. Every case draws its own divider start states, so alignment is tested from four sets of random states (S4).
 

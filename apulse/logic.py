@@ -141,7 +141,10 @@ def sources():
 
 
 def runner():
-    from cocotb_tools.runner import get_runner
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise LogicError(f"cocotb is not installed: {error}") from None
     return get_runner("icarus")
 
 

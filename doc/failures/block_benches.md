@@ -26,4 +26,4 @@ Measuring the even path's first rising edge in place of its second moved the del
 
 ## Drift deck start-up
 
-From its operating point the receive clock path took about 50 ns at tt to lock. The duty loop starts saturated, so ckp does not toggle until its integrator returns, and the ring runs free at its own period until then. With the ring's core nodes, the duty loop's sense nodes and integrator and the threshold of clk_rx started near where they run, the ring locks at the first reset. Its latency then still settles, the remaining error shrinking by about a quarter each period from about 40 ps at tt, because the starved rails of each stage move with a time constant of several ns and sit at corner-dependent voltages. A supply step starts the same slow settling again. The runner therefore holds the first supply for 18 periods and each later one for 16, and fails a run whose mean latency over its last four periods differs by more than 1.5 ps from the four before.
+Started from its operating point, where the duty loop's integrator sits at a rail, the ring ran free at its own period for about 50 ns at tt before the resets locked it. With the ring's core nodes, the duty loop's sense nodes and integrator and the threshold of clk_rx started near where they run, the ring locks at the first reset. Its latency then still settles, the remaining error shrinking by about a quarter each period from about 40 ps at tt, because the starved rails of each stage move with a time constant of several ns and sit at corner-dependent voltages. A supply step starts the same slow settling again. The runner therefore holds the first supply for 18 periods and each later one for 16, and fails a run whose mean latency over its last four periods differs by more than 1.5 ps from the four before.

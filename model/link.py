@@ -2,7 +2,7 @@ import math
 import weakref
 
 import numpy as np
-from scipy import special
+from scipy import optimize, special
 
 from apulse import prbs
 
@@ -14,6 +14,11 @@ STARTUP_HALVES = 16
 SPREAD_OFFSET_MV = 30.0
 JITTER_NODES, JITTER_WEIGHTS = np.polynomial.hermite.hermgauss(21)
 HALVES = {0: 0, 1: 1, "even": 0, "odd": 1}
+# The logic trains a reference midway between the levels where the ones count passes these fractions, a
+# sixty-fourth either side of the count in the gap between the transitions (64 of 127 over PRBS7). A count
+# of 67 or more of 128 decisions passes half the time where 66.5 are expected.
+ONES_ABOVE = 66.5 / 128
+ONES_BELOW = 62.5 / 128
 
 
 class EyeClosed(ValueError):
@@ -45,18 +50,26 @@ class Received:
         self.samples = int(round(ui / STEP_PS))
         self.cursors = int(np.ceil(parameters.pulse_time_ps[-1] / ui)) + 1
         phases = np.arange(self.samples + 1) * STEP_PS
-        self.victim = self.table(parameters.victim_mv, phases)
-        neighbours = [self.table(pulse, phases) for pulse in (parameters.first_mv, parameters.second_mv)]
 
-        # crosstalk over one PRBS7 period, since both neighbours send PRBS7 lined up with the victim's UIs
-        time = np.arange(prbs.PERIOD * self.samples + 1) * STEP_PS
-        start, index = self.split(time)
-        crosstalk = np.zeros(time.size)
-        for table, shift in zip(neighbours, NEIGHBOURS):
-            bits = prbs.SEQUENCE[(start[None, :] - np.arange(self.cursors)[:, None] + shift) % prbs.PERIOD]
-            crosstalk += np.sum(self.lookup(table, index) * bits, axis=0)
-        self.crosstalk = crosstalk
+        # each bit the victim sends reaches its slicer through the victim's pulse, and through each
+        # neighbour's crosstalk when that neighbour sends the same bit its shift of bits earlier
+        rows = {}
+        for pulse, lead in ((parameters.victim_mv, 0),) + tuple(zip((parameters.first_mv, parameters.second_mv),
+                                                                     NEIGHBOURS)):
+            for cursor, row in enumerate(self.table(pulse, phases)):
+                rows[cursor - lead] = rows.get(cursor - lead, 0.0) + row
+        # cursor k weighs the bit sent k UI before the instant's own UI; one row a phase, so that the
+        # rows of a few instants are gathered at once
+        self.offsets = np.array(sorted(rows), dtype=np.int64)
+        response = np.array([rows[offset] for offset in self.offsets]).T
+        self.response = np.ascontiguousarray(response[:-1])
+        self.slope = np.ascontiguousarray(np.diff(response, axis=0))
+
+        # the slicer input over one period of PRBS7 on the victim, as one periodic record
         self.pattern_ps = prbs.PERIOD * ui
+        time = np.arange(prbs.PERIOD * self.samples) * STEP_PS
+        self.pattern = np.concatenate([self.stream_mv(time[chunk:chunk + 4096], prbs.SEQUENCE, periodic=True)
+                                       for chunk in range(0, time.size, 4096)])
 
         # bit 0's eye lies around the middle of the victim pulse's half-height crossings
         victim = parameters.victim_mv
@@ -64,48 +77,45 @@ class Received:
         self.reference_ps = float((parameters.pulse_time_ps[above[0]] + parameters.pulse_time_ps[above[-1]]) / 2)
         self.high_mv = float(np.trapezoid(victim, parameters.pulse_time_ps) / ui)
         self.eyes = {}
-        self.crossings = {}
+        self.levels = {}
+        self.crossing_found = None
 
     def table(self, pulse, phases):
         """Pulse at phase + k UI for cursor k, one row a cursor."""
         times = phases[None, :] + self.ui_ps * np.arange(self.cursors)[:, None]
         return np.interp(times, self.parameters.pulse_time_ps, pulse, left=0.0, right=0.0)
 
-    def split(self, time):
-        """UI number and (grid index, weight) of the phase within it."""
+    def stream_mv(self, time, sent, periodic=False):
+        """Slicer input at each time for the victim's serial stream sent, the neighbours sending it shifted.
+
+        Bits before the stream are zeros, and a periodic stream repeats; otherwise a stream that ends before
+        a bit the instants need raises.
+        """
         start = np.floor(time / self.ui_ps).astype(np.int64)
         position = (time - start * self.ui_ps) / STEP_PS
         grid = np.minimum(position.astype(np.int64), self.samples - 1)
-        return start, (grid, position - grid)
-
-    @staticmethod
-    def lookup(table, index):
-        grid, weight = index
-        return table[:, grid] * (1 - weight) + table[:, grid + 1] * weight
-
-    def victim_mv(self, time, sent):
-        """Superposed victim pulses of the serial stream sent; bits before the stream are zeros."""
-        start, index = self.split(time)
-        if start.max() >= sent.size:
-            raise ValueError(f"sent holds {sent.size} bits, the instants reach bit {start.max()}")
-        bit = start[None, :] - np.arange(self.cursors)[:, None]
-        inside = bit >= 0
-        bits = sent[np.where(inside, bit, 0)] * inside
-        if np.any((bits != 0) & (bits != 1)):
-            raise ValueError("sent must be a stream of 0 and 1")
-        return np.sum(self.lookup(self.victim, index) * bits, axis=0)
-
-    def crosstalk_mv(self, time):
-        position = np.mod(time, self.pattern_ps) / STEP_PS
-        grid = np.minimum(position.astype(np.int64), self.crosstalk.size - 2)
-        weight = position - grid
-        return self.crosstalk[grid] * (1 - weight) + self.crosstalk[grid + 1] * weight
+        index = start[:, None] - self.offsets
+        if periodic:
+            bits = sent[index % sent.size]
+        else:
+            if index.max() >= sent.size:
+                raise ValueError(f"sent holds {sent.size} bits, the instants and the neighbours' shifts reach "
+                                 f"bit {index.max()}")
+            if index.min() < 0:
+                bits = sent[np.maximum(index, 0)] * (index >= 0)
+            else:
+                bits = sent[index]
+            if bits.max() > 1 or (sent.dtype.kind == "i" and bits.min() < 0):
+                raise ValueError("sent must be a stream of 0 and 1")
+        voltage = self.response[grid] + self.slope[grid] * (position - grid)[:, None]
+        return np.einsum("nk,nk->n", voltage, bits)
 
     def pattern_mv(self, time):
         """Slicer input while the victim sends PRBS7 from its first bit at UI 0, as the lane does."""
-        start, index = self.split(time)
-        bits = prbs.SEQUENCE[(start[None, :] - np.arange(self.cursors)[:, None]) % prbs.PERIOD]
-        return np.sum(self.lookup(self.victim, index) * bits, axis=0) + self.crosstalk_mv(time)
+        position = np.mod(time, self.pattern_ps) / STEP_PS
+        grid = np.minimum(position.astype(np.int64), self.pattern.size - 1)
+        following = (grid + 1) % self.pattern.size
+        return self.pattern[grid] + (self.pattern[following] - self.pattern[grid]) * (position - grid)
 
     def eye(self, threshold_mv):
         """(left, right) edges in ps of bit 0's noise-free PRBS7 eye at a threshold, from every bit of the pattern."""
@@ -136,19 +146,48 @@ class Received:
 
         return float(edge(first - 1, first)), float(edge(last + 1, last))
 
-    def crossing(self, threshold_mv=None):
-        """(time, level) of the crossing after bit 0's eye: the midpoint of the edges around it, and the
-        median of the slicer input there, where a ones count reads half."""
-        threshold = self.high_mv / 2 if threshold_mv is None else float(threshold_mv)
-        if threshold not in self.crossings:
-            self.crossings[threshold] = self.find_crossing(threshold)
-        return self.crossings[threshold]
+    def jittered_mv(self, instant):
+        """Slicer input at an instant and one clock period after another over the PRBS7 pattern, (periods, nodes),
+        at the Gauss-Hermite nodes of the stated jitter."""
+        time = instant + 2 * self.ui_ps * np.arange(prbs.PERIOD)
+        jittered = time[:, None] + math.sqrt(2) * self.parameters.jitter_ps * JITTER_NODES[None, :]
+        return self.pattern_mv(jittered.ravel()).reshape(jittered.shape)
 
-    def find_crossing(self, threshold):
-        left, right = self.eye(threshold)
-        time = (right + left + self.ui_ps) / 2
-        level = np.median(self.pattern_mv(time + self.ui_ps * np.arange(prbs.PERIOD)))
-        return float(time), float(level)
+    def ones_fraction(self, voltage, level_mv):
+        """Expected share of ones decided against a level, over the pattern's voltages at the jitter nodes."""
+        noise = self.parameters.noise_mv
+        if noise > 0:
+            above = q((level_mv - voltage) / noise)
+        else:
+            above = (voltage > level_mv).astype(float)
+        return float(np.mean(above @ JITTER_WEIGHTS) / math.sqrt(math.pi))
+
+    def count_levels(self, instant):
+        """Levels where the expected ones count at this instant passes ONES_ABOVE and ONES_BELOW."""
+        instant = float(instant)
+        if not math.isfinite(instant):
+            raise ParameterError(f"the sampling instant must be a finite number of ps, not {instant!r}")
+        if instant not in self.levels:
+            voltage = self.jittered_mv(instant)
+            spread = 10 * (self.parameters.noise_mv + 1.0)
+            low, high = voltage.min() - spread, voltage.max() + spread
+            self.levels[instant] = tuple(
+                optimize.brentq(lambda level: self.ones_fraction(voltage, level) - fraction, low, high, xtol=1e-6)
+                for fraction in (ONES_ABOVE, ONES_BELOW))
+        return self.levels[instant]
+
+    def trained_level(self, instant):
+        """Level a reference trained at this instant converges to, midway between its count levels."""
+        return float(sum(self.count_levels(instant)) / 2)
+
+    def crossing(self):
+        """(time, level) of the crossing after bit 0's eye: the midpoint of the edges around it at half the high
+        level, and the level a reference trained there converges to."""
+        if self.crossing_found is None:
+            left, right = self.eye(self.high_mv / 2)
+            time = (right + left + self.ui_ps) / 2
+            self.crossing_found = (float(time), self.trained_level(time))
+        return self.crossing_found
 
 
 RECEIVED = weakref.WeakValueDictionary()
@@ -201,17 +240,14 @@ class Bit:
     def sample(self, sent, first_period, periods, pair, code, reference_even, reference_odd):
         """Decisions (periods, 2) of the even and odd slicer in clock periods first_period onwards."""
         sent = np.asarray(sent)
-        if sent.ndim != 1:
-            raise ValueError("sent must be one serial stream")
-        even, odd = self.instants_ps(pair, code)
-        periods_ps = (first_period + np.arange(periods)) * self.parameters.period_ps
-        instants = np.stack([periods_ps + even, periods_ps + odd], axis=1).ravel()
+        if sent.ndim != 1 or sent.dtype.kind not in "biu":
+            raise ValueError("sent must be one serial stream of whole numbers")
+        instants = ((first_period + np.arange(periods))[:, None] * self.parameters.period_ps
+                    + np.array(self.instants_ps(pair, code))).ravel()
         jitter, noise = self.random.standard_normal((2, instants.size))
-        instants = instants + self.parameters.jitter_ps * jitter
-        voltage = (self.received.victim_mv(instants, sent) + self.received.crosstalk_mv(instants)
-                   + self.parameters.noise_mv * noise)
-        references = np.tile([self.reference_mv(reference_even, 0), self.reference_mv(reference_odd, 1)], periods)
-        return (voltage > references).astype(np.uint8).reshape(periods, 2)
+        voltage = self.received.stream_mv(instants + self.parameters.jitter_ps * jitter, sent)
+        references = np.array([self.reference_mv(reference_even, 0), self.reference_mv(reference_odd, 1)])
+        return (voltage.reshape(periods, 2) + self.parameters.noise_mv * noise.reshape(periods, 2) > references).astype(np.uint8)
 
     def error_rate(self, pair, code, reference, half):
         """Probability of a wrong decision at these codes, over PRBS7 with its crosstalk and the stated jitter and noise.
@@ -233,9 +269,7 @@ class Bit:
         if instant not in self.patterns:
             time = instant + self.parameters.period_ps * np.arange(prbs.PERIOD)
             nearest = np.round((time - self.centre_absolute_ps()) / self.parameters.ui_ps).astype(np.int64)
-            jittered = time[:, None] + math.sqrt(2) * self.parameters.jitter_ps * JITTER_NODES[None, :]
-            voltage = self.received.pattern_mv(jittered.ravel()).reshape(jittered.shape)
-            self.patterns[instant] = (prbs.SEQUENCE[nearest % prbs.PERIOD], voltage)
+            self.patterns[instant] = (prbs.SEQUENCE[nearest % prbs.PERIOD], self.received.jittered_mv(instant))
         return self.patterns[instant]
 
     def centre_absolute_ps(self, reference_mv=None):
@@ -247,9 +281,15 @@ class Bit:
         """Eye centre within a UI, midpoint of its edges at reference_mv, or at the crossing level when None."""
         return float(self.centre_absolute_ps(reference_mv) % self.parameters.ui_ps)
 
-    def crossing_mv(self, half):
-        """Level this half's reference code must train to: the crossing level less the half's offset."""
-        return self.received.crossing()[1] - self.offset_mv[half_index(half)]
+    def crossing_mv(self, half, instant_ps=None):
+        """Level this half's reference code must train to: the trained level at the sampling instant it was
+        trained at (the crossing when None), less the half's offset."""
+        half = half_index(half)
+        if instant_ps is None:
+            level = self.received.crossing()[1]
+        else:
+            level = self.received.trained_level(instant_ps)
+        return level - self.offset_mv[half]
 
 
 class Ring:

@@ -107,19 +107,42 @@ def test_the_pulse_low_level_is_the_ladders_zero():
     assert np.array_equal(raised.ravel(), sent[1:501])
 
 
-def test_decisions_read_the_neighbours_crosstalk():
-    # the victim sends nothing; neighbour 1's 10 mV pulses land like the victim's, so the slicer reads its PRBS7
-    parameters = clean(first_mv=trapezoid(np.arange(0.0, 8001.0), 50.0, UI + 100.0, 100.0, 10.0),
-                       ladder_low_mv=5.0, ladder_step_mv=1.0)
-    decisions = link.Bit(parameters, seed=1).sample(np.zeros(300, dtype=np.uint8), 0, 127, 1, 0, 0, 0)
-    assert np.array_equal(decisions.ravel(), prbs.prbs7(254, shift=1 + 42))
+def faint_victim(**changes):
+    """A victim pulse of 1 mV, so that decisions against 5 mV or -5 mV read a neighbour's 10 mV crosstalk."""
+    time = np.arange(0.0, 8001.0)
+    return clean(victim_mv=trapezoid(time, 50.0, UI + 100.0, 100.0, 1.0), ladder_step_mv=1.0, **changes)
 
 
-def test_the_second_neighbour_is_shifted_85():
-    parameters = clean(second_mv=trapezoid(np.arange(0.0, 8001.0), 50.0, UI + 100.0, 100.0, -10.0),
-                       ladder_low_mv=-5.0, ladder_step_mv=1.0)
-    decisions = link.Bit(parameters, seed=1).sample(np.zeros(300, dtype=np.uint8), 0, 127, 1, 0, 0, 0)
-    assert np.array_equal(decisions.ravel(), 1 - prbs.prbs7(254, shift=1 + 85))
+def test_decisions_read_the_first_neighbour_sending_the_stream_42_bits_ahead():
+    # neighbour 1's pulses land like the victim's, so the slicer reads the bit it sends, the victim's bit n + 42
+    sent = random_bits(500)
+    parameters = faint_victim(first_mv=trapezoid(np.arange(0.0, 8001.0), 50.0, UI + 100.0, 100.0, 10.0),
+                              ladder_low_mv=5.0)
+    decisions = link.Bit(parameters, seed=1).sample(sent, 0, 127, 1, 0, 0, 0)
+    assert np.array_equal(decisions.ravel(), sent[1 + 42:1 + 42 + 254])
+
+
+def test_the_second_neighbour_sends_the_stream_85_bits_ahead():
+    sent = random_bits(500)
+    parameters = faint_victim(second_mv=trapezoid(np.arange(0.0, 8001.0), 50.0, UI + 100.0, 100.0, -10.0),
+                              ladder_low_mv=-5.0)
+    decisions = link.Bit(parameters, seed=1).sample(sent, 0, 127, 1, 0, 0, 0)
+    assert np.array_equal(decisions.ravel(), 1 - sent[1 + 85:1 + 85 + 254])
+
+
+def test_the_crosstalk_moves_with_the_stream_not_the_time_origin():
+    # the same stream sent 37 periods later gives the same decisions 37 periods later, neighbours included
+    parameters = clean(first_mv=trapezoid(np.arange(0.0, 8001.0), 50.0, UI + 100.0, 100.0, 40.0))
+    sent = random_bits(700)
+    early = link.Bit(parameters, seed=6).sample(sent, 0, 250, 3, 0, 16, 16)
+    late = link.Bit(parameters, seed=6).sample(np.concatenate([np.zeros(74, np.uint8), sent]), 37, 250, 3, 0, 16, 16)
+    assert np.array_equal(early, late)
+
+
+def test_a_stream_that_ends_before_the_neighbours_shift_fails():
+    # the decision at bit 21 needs bit 21 + 85 from the second neighbour
+    with pytest.raises(ValueError, match="sent holds"):
+        link.Bit(clean()).sample(random_bits(100), 0, 10, 1, 0, 15, 16)
 
 
 def test_the_same_seed_gives_the_same_decisions():
@@ -192,13 +215,63 @@ def test_the_crossing_level_of_a_symmetric_pulse_is_half_its_height():
     assert link.Bit(clean()).crossing_mv(0) == pytest.approx(75.0, abs=0.01)
 
 
+@pytest.mark.parametrize("shift", [-6.0, -2.0, 3.0, 6.0])
+def test_a_symmetric_pulse_trains_to_half_its_height_a_few_ps_off_the_crossing(shift):
+    # 6 ps off, the rising transitions sit 9 mV above the falling ones
+    bit = link.Bit(clean())
+    instant = bit.received.crossing()[0] + shift
+    assert bit.crossing_mv(0, instant) == pytest.approx(75.0, abs=0.02)
+    upper, lower = bit.received.count_levels(instant)
+    assert upper < 75.0 < lower
+
+
 @pytest.mark.parametrize("offsets", [(12.0, -7.0), (-7.0, 12.0)])
 def test_an_offset_moves_the_trained_crossing_by_exactly_that_much(offsets):
     plain = link.Bit(clean())
     offset = link.Bit(clean(), offset_mv=offsets)
+    instant = plain.received.crossing()[0] + 4.0
     for half in (0, 1):
         assert offset.crossing_mv(half) - plain.crossing_mv(half) == pytest.approx(-offsets[half], abs=1e-9)
+        assert offset.crossing_mv(half, instant) - plain.crossing_mv(half, instant) == pytest.approx(-offsets[half],
+                                                                                                    abs=1e-9)
     assert offset.crossing_mv("odd") == offset.crossing_mv(1)
+
+
+def test_the_count_levels_are_where_the_ones_count_passes_its_fractions():
+    # decisions of the nominal link at each level, over 2,000 periods of the pattern, count ones as the logic does
+    from model.parameters import Parameters
+
+    parameters = Parameters.nominal()
+    bit = link.Bit(parameters, seed=4)
+    instant = bit.received.crossing()[0] + 5.0
+    upper, lower = bit.received.count_levels(instant)
+    assert lower - upper > 3.0
+    time = instant + parameters.period_ps * np.arange(prbs.PERIOD * 2000)
+    random = np.random.default_rng(8)
+    voltage = (bit.received.pattern_mv(time + parameters.jitter_ps * random.standard_normal(time.size))
+               + parameters.noise_mv * random.standard_normal(time.size))
+    for level, fraction in ((upper, link.ONES_ABOVE), (lower, link.ONES_BELOW)):
+        assert np.mean(voltage > level) == pytest.approx(fraction, abs=0.002)
+    assert np.mean(voltage > upper + 1.0) < link.ONES_ABOVE - 0.004
+    assert np.mean(voltage > lower - 1.0) > link.ONES_BELOW + 0.004
+
+
+def test_the_nominal_crossing_holds_where_the_median_moves():
+    from model.parameters import Parameters
+
+    bit = link.Bit(Parameters.nominal())
+    crossing = bit.received.crossing()[0]
+    levels = [bit.crossing_mv(0, crossing + shift) for shift in (-10.0, -5.0, 0.0, 5.0, 10.0)]
+    medians = [np.median(bit.received.pattern_mv(crossing + shift + 1600.0 * np.arange(prbs.PERIOD)))
+               for shift in (-5.0, 5.0)]
+    assert max(levels) - min(levels) < 0.3
+    assert abs(medians[0] - medians[1]) > 5.0
+
+
+@pytest.mark.parametrize("instant", [float("nan"), float("inf")])
+def test_a_crossing_at_no_instant_fails(instant):
+    with pytest.raises(ParameterError):
+        link.Bit(clean()).crossing_mv(0, instant)
 
 
 def test_a_postcursor_moves_the_centre_later_and_a_precursor_earlier():

@@ -10,14 +10,15 @@ import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge
 from cocotb.utils import get_sim_time
 
-from apulse import logic, prbs
+from apulse import logic
 from model import link
 
 BITS = logic.BITS
 PERIOD_PS = 1600
 HALF_PS = 800
-# the bench's own route delay, so that the sent stream is known well ahead of every decision
-DELAY_PS = 40000
+# the bench's own route delay, so that the sent stream is known well ahead of every decision and of the
+# bits the neighbours send up to 85 bits ahead of it
+DELAY_PS = 100000
 LOOK_PS = 16000
 PERIODS = 12
 FEED = PERIODS * 54 + 4
@@ -26,8 +27,7 @@ DIVIDER_PS = 300
 RESET_WORDS = 6
 TRAINING_LIMIT = 8000
 RECORD_WORDS = 32
-# zeros ahead of every sent stream, so the model's time can be moved later by up to two PRBS7 periods
-LEAD = 2 * prbs.PERIOD
+REFERENCE_STEP = logic.STEPS.index("reference")
 ALL = (1 << 16) - 1
 
 CONTROL, WORDS, BAND = 0x00, 0x01, 0x02
@@ -51,9 +51,9 @@ class Link:
         self.states = random.integers(0, 4, (BITS, 2))
         self.word_phase = int(random.integers(0, 8))
         self.ring = link.Ring(parameters, seed)
-        self.sent = np.zeros((BITS, LEAD + (1 << 20)), np.uint8)
+        self.sent = np.zeros((BITS, 1 << 20), np.uint8)
         self.known = 0
-        self.lead = 0
+        self.latest = None
         self.word_starts = []
         self.next_period = [None] * BITS
         self.last_capture = np.zeros((BITS, 2))
@@ -91,8 +91,7 @@ class Link:
             data = int(dut.tx_data.value)
             high = int(dut.tx_word_clock.value)
             groups = np.array([(data >> (8 * b)) & 0xFF for b in range(BITS)], dtype=np.uint8)
-            start = LEAD + self.known
-            self.sent[:, start:start + 8] = np.unpackbits(groups[:, None], axis=1, bitorder="little")
+            self.sent[:, self.known:self.known + 8] = np.unpackbits(groups[:, None], axis=1, bitorder="little")
             if not high:
                 self.word_starts.append(self.known)
             self.known += 8
@@ -100,22 +99,8 @@ class Link:
     def sent_words(self, bit):
         """Every whole word sent on a bit, first bit out in bit 0."""
         weights = 1 << np.arange(16)
-        return [int(self.sent[bit, LEAD + start:LEAD + start + 16] @ weights) for start in self.word_starts
+        return [int(self.sent[bit, start:start + 16] @ weights) for start in self.word_starts
                 if start + 16 <= self.known]
-
-    def follow_pattern(self):
-        """Move the model's time so that the PRBS7 now sent starts a period at its UI 0, as the lane's does.
-
-        The model's neighbours send PRBS7 lined up with the victim's UIs from UI 0, so its crosstalk at
-        an instant holds only for a victim whose PRBS7 is in that phase. The transmit logic resumes
-        PRBS7 after the marker frames in whatever phase it reached.
-        """
-        window = self.sent[0, LEAD + self.known - prbs.PERIOD:LEAD + self.known]
-        phases = [shift for shift in range(prbs.PERIOD) if np.array_equal(window, prbs.prbs7(prbs.PERIOD, shift))]
-        if len(phases) != 1:
-            raise BenchError("the transmit logic's stream is not PRBS7 after the marker frames")
-        phase = (phases[0] - (self.known - prbs.PERIOD)) % prbs.PERIOD
-        self.lead = phase if phase % 2 == 0 else phase + prbs.PERIOD
 
     def sent_count(self):
         return bisect.bisect_right(self.word_starts, self.known - 16)
@@ -148,7 +133,8 @@ class Link:
             now = get_sim_time("ps")
             self.cycles += 1
             feed = 0
-            for bit, (pair, code, even_code, odd_code) in enumerate(self.codes()):
+            self.latest = self.codes()
+            for bit, (pair, code, even_code, odd_code) in enumerate(self.latest):
                 feed |= self.load(bit, pair, code, even_code, odd_code, now) << (FEED * bit)
             dut.feed.value = feed
             self.strobe ^= 1
@@ -166,9 +152,8 @@ class Link:
         periods, even, odd = self.periods(bit, pair, code, now)
         if periods.size == 0:
             return 0
-        decisions = self.bits[bit].sample(self.sent[bit, LEAD - self.lead:LEAD + self.known],
-                                          int(periods[0]) + self.lead // 2, periods.size, pair, code, even_code,
-                                          odd_code)
+        decisions = self.bits[bit].sample(self.sent[bit, :self.known], int(periods[0]), periods.size, pair, code,
+                                          even_code, odd_code)
         self.next_period[bit] = int(periods[-1]) + 1
 
         # a slicer clock moved to within 600 ps of its last edge, as by a pair change from 7 to 0, loses
@@ -238,21 +223,16 @@ async def train(bench, job):
     dut = bench.dut
     await bench.write(CONTROL, 1)
     finished = False
-    # words spent in each step, from the sequencer's step register
+    # words spent in each step, from the sequencer's step register, and each bit's codes in the reference
+    # step, which it ends at the crossing it trained its references at
     steps, started = {}, bench.cycles
     step = int(dut.dut.control.step.value)
-    requested, followed = False, False
+    crossing = [None] * BITS
     for _ in range(TRAINING_LIMIT):
         await RisingEdge(dut.word_clock)
-        # the marker frames end a few words after the request, and a PRBS7 period later the phase is known
-        if int(dut.marker_request.value):
-            requested, quiet = True, 0
-        elif requested and not followed:
-            quiet += 1
-            if quiet == 16:
-                bench.follow_pattern()
-                followed = True
         now = int(dut.dut.control.step.value)
+        if now == REFERENCE_STEP and bench.latest is not None:
+            crossing = [codes[:2] for codes in bench.latest]
         if now != step:
             if step:
                 steps[logic.STEPS[step]] = bench.cycles - started
@@ -269,7 +249,7 @@ async def train(bench, job):
         result["bits"].append({"pair": codes & 7, "delay": (codes >> 3) & 63, "reference_even": references & 31,
                                "reference_odd": (references >> 5) & 31, "status": status & 15,
                                "odd_offset": (status >> 4) & 7, "framing": (status >> 7) & 63,
-                               "word_delay": (status >> 13) & 3})
+                               "word_delay": (status >> 13) & 3, "crossing": crossing[bit]})
     return result
 
 
@@ -316,8 +296,12 @@ def training_checks(bench, result, job, expected=None):
         checks.append(logic.check(f"bit {index} centring", max(map(abs, errors)) <= logic.CENTRING_PS,
                                   f"even {errors[0]:.1f} ps, odd {errors[1]:.1f} ps at pair {found['pair']} "
                                   f"code {found['delay']}"))
+        if found["crossing"] is None:
+            checks.append(logic.check(f"bit {index} references trained at a crossing", False, "no codes seen"))
+            continue
+        trained_at = bit.instants_ps(*found["crossing"])
         for half, key in enumerate(("reference_even", "reference_odd")):
-            error = parameters.reference_mv(found[key]) - bit.crossing_mv(half)
+            error = parameters.reference_mv(found[key]) - bit.crossing_mv(half, trained_at[half])
             found[f"{key}_error_mv"] = round(error, 2)
             checks.append(logic.check(f"bit {index} {key.replace('_', ' ')}",
                                       abs(error) <= parameters.ladder_step_mv,

@@ -7,10 +7,14 @@ from pathlib import Path
 from . import ngspice
 
 DECKS = ngspice.ROOT / "benches"
+MODEL_DECKS = ("ring_lag", "delay_line", "clk_rx", "rx_slicer", "rx_ladder", "pulse")
+OWN_RUNS = ("lane", "drift", "offset")
+IREF_UA = 50
+SUPPLIES = ("nominal", "low", "high")
 
 
 def block_decks():
-    return sorted(path.stem for path in DECKS.glob("*.sp") if not path.stem.startswith("lane"))
+    return sorted(path.stem for path in DECKS.glob("*.sp") if path.stem not in OWN_RUNS)
 
 
 def inputs(args):
@@ -36,12 +40,10 @@ def post_processing():
     return blocks.POST
 
 
-def run_blocks(folder, header, netlist, only):
+def run_decks(folder, header, netlist, names):
     posts = post_processing()
     found = {}
-    for name in block_decks():
-        if only and name not in only:
-            continue
+    for name in names:
         deck = DECKS / f"{name}.sp"
         values = ngspice.run(deck, folder / name, header, netlist or own_netlist(deck, folder / name))
         if name in posts:
@@ -50,10 +52,94 @@ def run_blocks(folder, header, netlist, only):
     return found
 
 
+def clock_codes(band, pair, delay):
+    return {"band": int(band), "pair": int(pair), "delay": int(delay), "iref_ua": IREF_UA}
+
+
+def run_drift(folder, header, netlist, codes, supplies):
+    from . import drift
+    deck = DECKS / "drift.sp"
+    return drift.run(folder, header, netlist or own_netlist(deck, folder), codes, supplies)
+
+
+def model_parameters(folder, header, netlist, figures):
+    """The corner's model from its block runs, with the clock path's latency at pair 0 and code 0."""
+    from model.parameters import Parameters
+
+    from . import post_pulse, post_timing
+    reference = run_drift(folder / "latency", header, netlist, clock_codes(figures["ring_band"], 0, 0), SUPPLIES[:1])
+    rise, _, _ = post_timing.read_curve((folder / "delay_line" / "delay_line.log").read_text(errors="replace"))
+    measured = dict(figures, path_latency_ps=reference["path_latency_ps"])
+    return Parameters.from_bench(measured, post_pulse.read_pulses(folder / "pulse"), rise, source="transistor block runs")
+
+
+def train(folder, parameters):
+    """Codes that the logic finds on the model; bit 0 is the lane's twin, with no seeded skew or offset."""
+    from . import logic
+    trained = logic.train(parameters, folder / "logic")
+    twin = trained["bits"][0]
+    codes = clock_codes(trained["band"], twin["pair"], twin["delay"])
+    codes |= {"reference_even": int(twin["reference_even"]), "reference_odd": int(twin["reference_odd"])}
+    return trained, codes
+
+
+def trained_point(parameters, codes):
+    """Sampling instants and thresholds of the twin's halves at its trained codes."""
+    from model.link import Bit
+    even, odd = Bit(parameters).instants_ps(codes["pair"], codes["delay"])
+    thresholds = [parameters.reference_mv(codes["reference_even"]), parameters.reference_mv(codes["reference_odd"])]
+    return (even, odd), thresholds
+
+
+def worst_margins(parameters, points, thresholds, drifts):
+    """The model's margins of the twin, the worse half on each side, and the worse side with the point moved by each drift."""
+    from model import eye
+    found = {"margin_left_ui": math.inf, "margin_right_ui": math.inf, "drift_margin_ui": math.inf}
+    for point, threshold in zip(points, thresholds, strict=True):
+        left, right = eye.margins(parameters, point, threshold)
+        found["margin_left_ui"] = min(found["margin_left_ui"], left)
+        found["margin_right_ui"] = min(found["margin_right_ui"], right)
+        for drift in drifts:
+            found["drift_margin_ui"] = min(found["drift_margin_ui"], eye.drift_margin(parameters, point, threshold, drift))
+    return found
+
+
+def run_blocks(folder, header, netlist, only):
+    names = [name for name in block_decks() if not only or name in only]
+    figures = run_decks(folder, header, netlist, names)
+    if only:
+        return figures
+    from model import eye
+
+    parameters = model_parameters(folder, header, netlist, figures)
+    trained, codes = train(folder, parameters)
+    moved = run_drift(folder / "drift", header, netlist, codes, SUPPLIES)
+    points, thresholds = trained_point(parameters, codes)
+    drifts = [moved["path_latency_low_ps"] - moved["path_latency_ps"], moved["path_latency_high_ps"] - moved["path_latency_ps"]]
+    figures |= worst_margins(parameters, points, thresholds, drifts)
+    figures |= {"clock_drift_ps": moved["clock_drift_ps"], "train_us": trained["train_us"], "train_words": trained["words"],
+                "eye_model_mv": eye.eye_height_mv(parameters, *points)}
+    figures |= twin_figures(codes)
+    for line in eye.report(parameters, {})[-1:]:
+        print(line)
+    return figures
+
+
+def twin_figures(codes):
+    return {f"twin_{name}": value for name, value in codes.items()}
+
+
 def run_lane(folder, header, netlist, corner):
     from . import lane
     deck = DECKS / "lane.sp"
     return lane.run(folder / "lane", header, netlist or own_netlist(deck, folder / "lane"), lane.codes(corner))
+
+
+def agreement_pct(model_mv, transistor_mv):
+    """Difference of the model's eye height from the transistors', over the transistor figure, in percent."""
+    if not transistor_mv > 0:
+        raise ValueError(f"the transistor eye is closed ({transistor_mv:.3g} mV), so no agreement can be computed")
+    return abs(model_mv - transistor_mv) / transistor_mv * 100
 
 
 def main(argv=None):

@@ -28,7 +28,7 @@ CROSSINGS = {
                              "params": {"vddq": LOW_LINE}},
 }
 
-# one deck for each block, shortest first within a block
+# one deck for each block, cheapest first
 DECKS = ["rx_term", "pad_esd", "channel", "tx_driver", "rx_ladder", "rx_slicer", "delay_line", "ring",
          "phase_sel", "ring_lag", "rx_demux", "clk_rx", "tx_ser8"]
 LINE_DECKS = ["tx_driver", "rx_ladder", "rx_demux", "clk_rx", "tx_ser8"]

@@ -11,6 +11,7 @@ module bit_trainer #(
     parameter int LADDER = 5,
     parameter int EDGE   = 4,
     parameter int ONES   = 16,
+    parameter int FINE   = 128,
     parameter int VERIFY = 64,
     parameter int LOOK   = 6,
     parameter int MIDDLE = 16,
@@ -23,6 +24,7 @@ module bit_trainer #(
     input  logic       start,
     input  logic       abort,
     output logic       done,
+    output logic       failed,
     // alignment
     input  logic [2:0] frame_phase,
     input  logic       marker_start,
@@ -53,11 +55,14 @@ module bit_trainer #(
   localparam logic [2:0] ALIGN = 3'd1, EDGES = 3'd2, CENTRE = 3'd3, REFERENCE = 3'd4, RECENTRE = 3'd5,
       CHECK = 3'd6;
   localparam logic [1:0] SAME = 2'd0, LATER = 2'd1, EARLIER = 2'd2;
-  // The ones count falls from three quarters to a quarter across the crossing level, in steps,
-  // because the transitions there spread over tens of mV. The reference goes midway between the
-  // codes where the count passes 33/64 and 31/64, which wanders less with the instant's error
-  // than the half-ones code alone and keeps both codes within a few steps of each other.
-  localparam logic [8:0] UPPER = 9'(ONES * 4 + ONES / 8), LOWER = 9'(ONES * 4 - ONES / 8);
+  // While the reference lies in the gap between the rising and the falling transitions the ones
+  // count of PRBS7 holds at 64/127 of the decisions, 129/256 of eight a word. The coarse searches
+  // find the codes where the count over ONES words passes a sixty-fourth of the decisions above and
+  // below that; a count of n or more passes half the time where n - 1/2 is expected, hence the 16.
+  // The fine pairs sit symmetric about a half code, and their count over FINE words a code passes
+  // twice the gap's count when the crossing lies above that half code.
+  localparam logic [11:0] UPPER = 12'((ONES * 133 + 16) / 32), LOWER = 12'((ONES * 125 + 16) / 32);
+  localparam logic [11:0] PAIR_GAP = 12'(FINE * 129 / 16);
 
   typedef enum logic [5:0] {
     IDLE,
@@ -99,6 +104,9 @@ module bit_trainer #(
     SAR_END,
     SAR_ZERO_EVAL,
     SAR_NEXT,
+    FINE_LOW,
+    FINE_HIGH,
+    FINE_EVAL,
     RECENTRE_BEGIN,
     RECENTRE_LEFT_END,
     RECENTRE_RIGHT_END,
@@ -112,10 +120,11 @@ module bit_trainer #(
   logic [2:0] target_pair;
   logic [5:0] target_delay;
   logic [4:0] target_reference_even, target_reference_odd;
-  logic [6:0] settle_words, count_words, timer;
+  logic [6:0] settle_words;
+  logic [7:0] count_words, timer;
   logic [10:0] total_mismatches;
-  logic [8:0] total_ones_even, total_ones_odd;
-  logic clean;
+  logic [11:0] total_ones_even, total_ones_odd;
+  logic keep, clean;
 
   // search between low and high, whose ends differ in status
   logic [2:0] search_row;
@@ -147,10 +156,12 @@ module bit_trainer #(
   logic [2:0] cross_row, cross_candidate;
   logic [5:0] cross_code;
   logic [2:0] sar_bit;
-  logic [4:0] sar_even, sar_odd, upper_even, upper_odd, base_even, base_odd;
+  logic [4:0] sar_even, sar_odd, base_even, base_odd;
   logic [5:0] sum_even, sum_odd;
   logic sar_lower;
-  logic [8:0] threshold;
+  logic [11:0] threshold;
+  logic fine_second, above_even, above_odd;
+  logic [10:0] fine_even, fine_odd;
 
   logic retry;
 
@@ -159,6 +170,19 @@ module bit_trainer #(
   assign threshold = sar_lower ? LOWER : UPPER;
   assign sum_even = 6'(base_even) + 6'(sar_even | (5'd1 << sar_bit));
   assign sum_odd = 6'(base_odd) + 6'(sar_odd | (5'd1 << sar_bit));
+
+  // a fine pair of codes, h - span and h + 1 + span with the span cut to the ladder, for the test of
+  // h + 1/2 with h one below the centre code first and at it second; and whether the test can be made
+  function automatic logic [10:0] fine_pair(input logic [4:0] centre, input logic [2:0] span, input logic second);
+    logic [4:0] h, room, cut;
+    h    = second ? centre : centre - 5'd1;
+    room = (h < 5'd15) ? h : 5'd30 - h;
+    cut  = (5'(span) < room) ? 5'(span) : room;
+    return {second ? (centre != 5'd31) : (centre != 5'd0), h - cut, h + 5'd1 + cut};
+  endfunction
+
+  assign fine_even = fine_pair(base_even, sar_even[2:0], fine_second);
+  assign fine_odd  = fine_pair(base_odd, sar_odd[2:0], fine_second);
 
   function automatic logic same_half(input logic [2:0] first, input logic [2:0] second);
     return first[2] == second[2];
@@ -191,12 +215,13 @@ module bit_trainer #(
   assign right_phase  = steps(right_row, step) + 10'(right_code);
   assign centre_phase = (left_phase + right_phase) >> 1;
 
-  task automatic measure(input logic [2:0] row, input logic [5:0] code, input logic [6:0] words,
+  task automatic measure(input logic [2:0] row, input logic [5:0] code, input logic [7:0] words,
                          input state_t next);
     target_pair  <= row;
     target_delay <= code;
     settle_words <= 7'(SETTLE);
     count_words  <= words;
+    keep         <= 1'b0;
     resume       <= next;
     state        <= MOVE;
   endtask
@@ -219,6 +244,7 @@ module bit_trainer #(
       resume                <= IDLE;
       search_resume         <= IDLE;
       done                  <= 1'b0;
+      failed                <= 1'b0;
       odd_offset            <= 3'd2;
       framing               <= 6'd16;
       marker_phase          <= '0;
@@ -238,6 +264,7 @@ module bit_trainer #(
       total_mismatches      <= '0;
       total_ones_even       <= '0;
       total_ones_odd        <= '0;
+      keep                  <= 1'b0;
       search_row            <= '0;
       low                   <= '0;
       high                  <= '0;
@@ -272,14 +299,16 @@ module bit_trainer #(
       sar_bit               <= '0;
       sar_even              <= '0;
       sar_odd               <= '0;
-      upper_even            <= '0;
-      upper_odd             <= '0;
       base_even             <= '0;
       base_odd              <= '0;
       sar_lower             <= 1'b0;
+      fine_second           <= 1'b0;
+      above_even            <= 1'b0;
+      above_odd             <= 1'b0;
       retry                 <= 1'b0;
     end else begin
-      lock <= 1'b0;
+      lock   <= 1'b0;
+      failed <= (state == STUCK);
 
       if (abort) begin
         state <= IDLE;
@@ -331,33 +360,35 @@ module bit_trainer #(
             delay          <= target_delay;
             reference_even <= target_reference_even;
             reference_odd  <= target_reference_odd;
-            timer          <= settle_words;
+            timer          <= 8'(settle_words);
             state          <= SETTLING;
           end
 
           SETTLING:
           if (timer == 0) begin
-            timer            <= count_words;
-            total_mismatches <= '0;
-            total_ones_even  <= '0;
-            total_ones_odd   <= '0;
+            timer <= count_words;
+            if (!keep) begin
+              total_mismatches <= '0;
+              total_ones_even  <= '0;
+              total_ones_odd   <= '0;
+            end
             if (count_words == 0) state <= resume;
             else state <= COUNTING;
-          end else timer <= timer - 7'd1;
+          end else timer <= 8'(timer - 8'd1);
 
           COUNTING: begin
             total_mismatches <= total_mismatches + 11'(mismatches);
-            total_ones_even  <= total_ones_even + 9'(ones_even);
-            total_ones_odd   <= total_ones_odd + 9'(ones_odd);
-            timer            <= timer - 7'd1;
-            if (timer == 7'd1) state <= resume;
+            total_ones_even  <= total_ones_even + 12'(ones_even);
+            total_ones_odd   <= total_ones_odd + 12'(ones_odd);
+            timer            <= timer - 8'd1;
+            if (timer == 8'd1) state <= resume;
           end
 
           SEARCH:
           if (high - low <= 7'd1) state <= search_resume;
           else begin
             probe <= (low + high) >> 1;
-            measure(search_row, 6'((low + high) >> 1), 7'(EDGE), SEARCH_EVAL);
+            measure(search_row, 6'((low + high) >> 1), 8'(EDGE), SEARCH_EVAL);
           end
 
           SEARCH_EVAL: begin
@@ -372,7 +403,7 @@ module bit_trainer #(
             shift                 <= SAME;
             target_reference_even <= 5'(MIDDLE);
             target_reference_odd  <= 5'(MIDDLE);
-            measure(3'd0, 6'd0, 7'd0, ALIGN_WATCH);
+            measure(3'd0, 6'd0, 8'd0, ALIGN_WATCH);
           end
 
           ALIGN_WATCH: begin
@@ -401,7 +432,7 @@ module bit_trainer #(
           if (tries == 3'd4) begin
             tries <= '0;
             if (pair == 3'd7) state <= STUCK;
-            else measure(pair + 3'd1, 6'd0, 7'd0, ALIGN_WATCH);
+            else measure(pair + 3'd1, 6'd0, 8'd0, ALIGN_WATCH);
           end else begin
             // an odd offset moves no clock, so only the receive pipeline needs to pass
             tries        <= tries + 3'd1;
@@ -417,7 +448,7 @@ module bit_trainer #(
           // edges: lock the checker where the marker was found, PRBS7 now arriving
           LOCK_BEGIN: begin
             shift <= SAME;
-            measure(pair, delay, 7'd0, LOCK_LOAD);
+            measure(pair, delay, 8'd0, LOCK_LOAD);
           end
 
           LOCK_LOAD: begin
@@ -425,7 +456,7 @@ module bit_trainer #(
             target_pair  <= pair;
             target_delay <= delay;
             settle_words <= 7'd2;
-            count_words  <= 7'(COARSE);
+            count_words  <= 8'(COARSE);
             resume       <= LOCK_EVAL;
             state        <= MOVE;
           end
@@ -482,8 +513,8 @@ module bit_trainer #(
           end else begin
             left_row  <= run_first;
             right_row <= run_last;
-            if (run_first == 3'd0) measure(3'd0, 6'd0, 7'(COARSE), LOW_EVAL);
-            else if (run_last == 3'd7) measure(3'd7, 6'd63, 7'(COARSE), HIGH_EVAL);
+            if (run_first == 3'd0) measure(3'd0, 6'd0, 8'(COARSE), LOW_EVAL);
+            else if (run_last == 3'd7) measure(3'd7, 6'd63, 8'(COARSE), HIGH_EVAL);
             else state <= LEFT_BEGIN;
           end
 
@@ -495,7 +526,7 @@ module bit_trainer #(
               framing   <= framing - 6'd1;
               state     <= LADDER_BEGIN;
             end
-          end else if (right_row == 3'd7) measure(3'd7, 6'd63, 7'(COARSE), HIGH_EVAL);
+          end else if (right_row == 3'd7) measure(3'd7, 6'd63, 8'(COARSE), HIGH_EVAL);
           else state <= LEFT_BEGIN;
 
           HIGH_EVAL:
@@ -543,14 +574,14 @@ module bit_trainer #(
               probe     <= (7'(right_code) + 7'(STEP_MOST) > 7'd63) ? 7'd63 : 7'(right_code) + 7'(STEP_MOST);
               measure(right_row - 3'd1,
                       (7'(right_code) + 7'(STEP_MOST) > 7'd63) ? 6'd63 : 6'(right_code + 6'(STEP_MOST)),
-                      7'(EDGE), STEP_PROBE_EVAL);
+                      8'(EDGE), STEP_PROBE_EVAL);
             end else candidate <= 3'd4;
             3'd4:
             if (left_row < 3'd7 && same_half(left_row, left_row + 3'd1) && left_code >= 6'(STEP_LEAST + 1)) begin
               step_kind <= 3'd4;
               probe     <= (left_code > 6'(STEP_MOST)) ? 7'(left_code) - 7'(STEP_MOST) : 7'd0;
               measure(left_row + 3'd1, (left_code > 6'(STEP_MOST)) ? left_code - 6'(STEP_MOST) : 6'd0,
-                      7'(EDGE), STEP_PROBE_EVAL);
+                      8'(EDGE), STEP_PROBE_EVAL);
             end else candidate <= 3'd5;
             // the step across a reset, shorter by the ring's residual lag, as a last resort
             3'd5:
@@ -632,13 +663,13 @@ module bit_trainer #(
             3'd1:
             if (right_code < 6'd62) begin
               shift <= LATER;
-              measure(right_row, 6'd63, 7'(EDGE), CROSS_PROBE_EVAL);
+              measure(right_row, 6'd63, 8'(EDGE), CROSS_PROBE_EVAL);
             end else cross_candidate <= 3'd2;
             3'd2:
             if (right_row == 3'd7) cross_candidate <= 3'd3;
             else if (right_next_valid) begin
               shift <= LATER;
-              measure(right_row + 3'd1, 6'd63, 7'(EDGE), CROSS_PROBE_EVAL);
+              measure(right_row + 3'd1, 6'd63, 8'(EDGE), CROSS_PROBE_EVAL);
             end else begin
               shift <= SAME;
               search(right_row + 3'd1, 7'(right_code) - 7'(STEP_MOST), 7'(right_code) - 7'(STEP_LEAST), 1'b1,
@@ -647,13 +678,13 @@ module bit_trainer #(
             3'd3:
             if (left_code > 6'd1) begin
               shift <= EARLIER;
-              measure(left_row, 6'd0, 7'(EDGE), CROSS_PROBE_EVAL);
+              measure(left_row, 6'd0, 8'(EDGE), CROSS_PROBE_EVAL);
             end else cross_candidate <= 3'd4;
             3'd4:
             if (left_row == 3'd0) cross_candidate <= 3'd5;
             else if (left_previous_valid) begin
               shift <= EARLIER;
-              measure(left_row - 3'd1, 6'd0, 7'(EDGE), CROSS_PROBE_EVAL);
+              measure(left_row - 3'd1, 6'd0, 8'(EDGE), CROSS_PROBE_EVAL);
             end else begin
               shift <= SAME;
               search(left_row - 3'd1, 7'(left_code) + 7'(STEP_LEAST), 7'(left_code) + 7'(STEP_MOST), 1'b0,
@@ -721,7 +752,7 @@ module bit_trainer #(
           SAR_TRY: begin
             target_reference_even <= (sum_even > 6'd31) ? 5'd31 : sum_even[4:0];
             target_reference_odd  <= (sum_odd > 6'd31) ? 5'd31 : sum_odd[4:0];
-            measure(cross_row, cross_code, 7'(ONES), SAR_EVAL);
+            measure(cross_row, cross_code, 8'(ONES), SAR_EVAL);
           end
 
           SAR_EVAL: begin
@@ -741,7 +772,7 @@ module bit_trainer #(
           else if (sar_lower && ((base_even == 5'd0 && sar_even == 5'd0) || (base_odd == 5'd0 && sar_odd == 5'd0))) begin
             target_reference_even <= base_even + sar_even;
             target_reference_odd  <= base_odd + sar_odd;
-            measure(cross_row, cross_code, 7'(ONES), SAR_ZERO_EVAL);
+            measure(cross_row, cross_code, 8'(ONES), SAR_ZERO_EVAL);
           end else state <= SAR_NEXT;
 
           SAR_ZERO_EVAL:
@@ -750,26 +781,62 @@ module bit_trainer #(
             state <= STUCK;
           else state <= SAR_NEXT;
 
+          // the centre code midway between both codes, the span half their distance
           SAR_NEXT:
           if (!sar_lower) begin
-            upper_even <= sar_even;
-            upper_odd  <= sar_odd;
-            base_even  <= sar_even;
-            base_odd   <= sar_odd;
-            sar_lower  <= 1'b1;
-            sar_bit    <= 3'd3;
-            sar_even   <= '0;
-            sar_odd    <= '0;
-            state      <= SAR_TRY;
+            base_even <= sar_even;
+            base_odd  <= sar_odd;
+            sar_lower <= 1'b1;
+            sar_bit   <= 3'd3;
+            sar_even  <= '0;
+            sar_odd   <= '0;
+            state     <= SAR_TRY;
           end else begin
-            target_reference_even <= 5'((6'(upper_even) + 6'(base_even) + 6'(sar_even) + 6'd1) >> 1);
-            target_reference_odd  <= 5'((6'(upper_odd) + 6'(base_odd) + 6'(sar_odd) + 6'd1) >> 1);
-            target_pair           <= cross_row;
-            target_delay          <= cross_code;
-            settle_words          <= '0;
-            count_words           <= '0;
-            resume                <= FINISH;
-            state                 <= MOVE;
+            base_even   <= base_even + ((sar_even + 5'd1) >> 1);
+            base_odd    <= base_odd + ((sar_odd + 5'd1) >> 1);
+            sar_even    <= sar_even >> 1;
+            sar_odd     <= sar_odd >> 1;
+            fine_second <= 1'b0;
+            state       <= FINE_LOW;
+          end
+
+          // fine tests of the half codes below and above the centre code, each over a pair of codes
+          // counted together; the code goes one up when both lie below the crossing, one down when
+          // neither does
+          FINE_LOW: begin
+            target_reference_even <= fine_even[9:5];
+            target_reference_odd  <= fine_odd[9:5];
+            measure(cross_row, cross_code, 8'(FINE), FINE_HIGH);
+          end
+
+          FINE_HIGH: begin
+            target_reference_even <= fine_even[4:0];
+            target_reference_odd  <= fine_odd[4:0];
+            measure(cross_row, cross_code, 8'(FINE), FINE_EVAL);
+            keep <= 1'b1;
+          end
+
+          FINE_EVAL:
+          if (!fine_second) begin
+            above_even  <= fine_even[10] ? (total_ones_even >= PAIR_GAP) : 1'b1;
+            above_odd   <= fine_odd[10] ? (total_ones_odd >= PAIR_GAP) : 1'b1;
+            fine_second <= 1'b1;
+            state       <= FINE_LOW;
+          end else begin
+            if (above_even && fine_even[10] && total_ones_even >= PAIR_GAP) target_reference_even <= base_even + 5'd1;
+            else if (!above_even && !(fine_even[10] && total_ones_even >= PAIR_GAP))
+              target_reference_even <= base_even - 5'd1;
+            else target_reference_even <= base_even;
+            if (above_odd && fine_odd[10] && total_ones_odd >= PAIR_GAP) target_reference_odd <= base_odd + 5'd1;
+            else if (!above_odd && !(fine_odd[10] && total_ones_odd >= PAIR_GAP))
+              target_reference_odd <= base_odd - 5'd1;
+            else target_reference_odd <= base_odd;
+            target_pair  <= cross_row;
+            target_delay <= cross_code;
+            settle_words <= '0;
+            count_words  <= '0;
+            resume       <= FINISH;
+            state        <= MOVE;
           end
 
           // re-centre: both edges again, around the old ones, with the trained references
@@ -793,14 +860,14 @@ module bit_trainer #(
           // verify: the locked check error-free over VERIFY words, one retry
           VERIFY_BEGIN: begin
             retry <= 1'b0;
-            measure(pair, delay, 7'(VERIFY), VERIFY_EVAL);
+            measure(pair, delay, 8'(VERIFY), VERIFY_EVAL);
           end
 
           VERIFY_EVAL:
           if (clean) state <= FINISH;
           else if (!retry) begin
             retry <= 1'b1;
-            measure(pair, delay, 7'(VERIFY), VERIFY_EVAL);
+            measure(pair, delay, 8'(VERIFY), VERIFY_EVAL);
           end else state <= STUCK;
 
           default: state <= IDLE;

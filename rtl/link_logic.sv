@@ -73,7 +73,7 @@ module link_logic #(
   // receive
   logic [2:0] command, step, frame_phase;
   logic step_start, abort, buffer_restart, busy, finished;
-  logic [BITS-1:0] bit_done, buffer_advance, counting;
+  logic [BITS-1:0] bit_done, bit_failed, buffer_advance, counting;
   logic [3*BITS-1:0] marker_phase, odd_offset, trained_pair;
   logic [5*BITS-1:0] mismatches, trained_reference_even, trained_reference_odd;
   logic [6*BITS-1:0] framing;
@@ -183,6 +183,7 @@ module link_logic #(
         .start              (step_start),
         .abort              (abort),
         .done               (bit_done[b]),
+        .failed             (bit_failed[b]),
         .frame_phase        (frame_phase),
         .marker_start       (marker_start),
         .first_one          (first_one),
@@ -226,6 +227,7 @@ module link_logic #(
       .host_band_write(band_write),
       .host_band      (band_value),
       .bit_done       (bit_done),
+      .bit_failed     (bit_failed),
       .marker_phase   (marker_phase),
       .aligned        (aligned),
       .command        (command),

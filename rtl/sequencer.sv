@@ -12,7 +12,7 @@ module sequencer #(
     parameter int ALIGN_WORDS     = 640,
     parameter int EDGES_WORDS     = 1024,
     parameter int CENTRE_WORDS    = 64,
-    parameter int REFERENCE_WORDS = 768,
+    parameter int REFERENCE_WORDS = 1536,
     parameter int RECENTRE_WORDS  = 512,
     parameter int VERIFY_WORDS    = 320
 ) (
@@ -23,6 +23,7 @@ module sequencer #(
     input  logic                 host_band_write,
     input  logic [          1:0] host_band,
     input  logic [     BITS-1:0] bit_done,
+    input  logic [     BITS-1:0] bit_failed,
     input  logic [   3*BITS-1:0] marker_phase,
     input  logic [  16*BITS-1:0] aligned,
     output logic [          2:0] command,
@@ -213,10 +214,10 @@ module sequencer #(
           state      <= STEP_WAIT;
         end
 
-        // the bits' done flags clear two clocks after the start
+        // the bits' done flags clear two clocks after the start; a bit that cannot finish its step says so
         STEP_WAIT:
         if (guard != 0) guard <= guard - 2'd1;
-        else if ((bit_done & active) == active) state <= STEP_END;
+        else if (((bit_done | bit_failed) & active) == active) state <= STEP_END;
         else if (timer == 0) begin
           abort <= 1'b1;
           state <= STEP_END;

@@ -14,6 +14,7 @@ module bit_trainer #(
     parameter int FINE   = 128,
     parameter int VERIFY = 64,
     parameter int LOOK   = 6,
+    parameter int MARKERS = 4,
     parameter int MIDDLE = 16,
     parameter int STEP_LEAST = 12,
     parameter int STEP_MOST  = 31
@@ -134,6 +135,7 @@ module bit_trainer #(
   // alignment
   logic [2:0] tries;
   logic [3:0] look;
+  logic [1:0] seen;
 
   // edges
   logic [7:0] clean_map;
@@ -274,6 +276,7 @@ module bit_trainer #(
       low_clean             <= 1'b0;
       tries                 <= '0;
       look                  <= '0;
+      seen                  <= '0;
       clean_map             <= '0;
       ladder_time           <= '0;
       ladder_phase          <= '0;
@@ -416,15 +419,19 @@ module bit_trainer #(
           if (marker_start) begin
             framing <= 6'd16 + {2'd0, first_one};
             look    <= 4'd2;
+            seen    <= '0;
             state   <= ALIGN_CONFIRM;
           end else if (look == 0) state <= ALIGN_NEXT;
           else look <= look - 4'd1;
 
-          // the second marker comes half a frame after the first
+          // Every marker must then come whole, half a frame after the one before, MARKERS times in a
+          // row. An instant at a crossing reads a marker whole now and then, and would lock nowhere.
           ALIGN_CONFIRM:
           if (framed_marker || framed_second) begin
             marker_phase <= framed_marker ? frame_phase : frame_phase - 3'd4;
-            state        <= FINISH;
+            look         <= 4'd4;
+            seen         <= seen + 2'd1;
+            if (seen == 2'(MARKERS - 1)) state <= FINISH;
           end else if (look == 0) state <= ALIGN_NEXT;
           else look <= look - 4'd1;
 
@@ -448,6 +455,7 @@ module bit_trainer #(
           // edges: lock the checker where the marker was found, PRBS7 now arriving
           LOCK_BEGIN: begin
             shift <= SAME;
+            tries <= '0;
             measure(pair, delay, 8'd0, LOCK_LOAD);
           end
 
@@ -465,7 +473,11 @@ module bit_trainer #(
           if (clean) begin
             eye_moves <= '0;
             state     <= LADDER_BEGIN;
-          end else state <= LOCK_LOAD;
+          end else if (tries == 3'd7) state <= STUCK;
+          else begin
+            tries <= tries + 3'd1;
+            state <= LOCK_LOAD;
+          end
 
           // the ladder: code 32 at every pair, the locked eye clean and all else in error; the
           // pair steps every LADDER words, and each point counts two words once the pipeline and two

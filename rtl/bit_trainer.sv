@@ -123,14 +123,14 @@ module bit_trainer #(
   logic [4:0] target_reference_even, target_reference_odd;
   logic [6:0] settle_words;
   logic [7:0] count_words, timer;
-  logic [10:0] total_mismatches;
+  logic dirty;
   logic [11:0] total_ones_even, total_ones_odd;
   logic keep, clean;
 
   // search between low and high, whose ends differ in status
   logic [2:0] search_row;
-  logic [6:0] low, high, first_low, first_high, probe;
-  logic low_clean, bracketed;
+  logic [6:0] low, high, probe;
+  logic low_clean, low_moved, high_moved, bracketed;
 
   // alignment
   logic [2:0] tries;
@@ -150,9 +150,9 @@ module bit_trainer #(
   logic run_found;
 
   // centre
-  logic [9:0] left_phase, right_phase, centre_phase;
   logic [2:0] centre_pair;
-  logic signed [11:0] centre_code;
+  logic signed [7:0] centre_code;
+  logic signed [10:0] span;
 
   // reference
   logic [2:0] cross_row, cross_candidate;
@@ -167,8 +167,8 @@ module bit_trainer #(
 
   logic retry;
 
-  assign clean = (total_mismatches == 0);
-  assign bracketed = (low != first_low) && (high != first_high);
+  assign clean = !dirty;
+  assign bracketed = low_moved && high_moved;
   assign threshold = sar_lower ? LOWER : UPPER;
   assign sum_even = 6'(base_even) + 6'(sar_even | (5'd1 << sar_bit));
   assign sum_odd = 6'(base_odd) + 6'(sar_odd | (5'd1 << sar_bit));
@@ -208,14 +208,10 @@ module bit_trainer #(
 
   assign {run_found, run_first, run_last} = clean_run(clean_map);
 
-  // pairs times the pair step, by shift and add
-  function automatic logic [9:0] steps(input logic [2:0] pairs, input logic [5:0] size);
-    return (pairs[0] ? 10'(size) : 10'd0) + (pairs[1] ? 10'(size) << 1 : 10'd0) + (pairs[2] ? 10'(size) << 2 : 10'd0);
-  endfunction
-
-  assign left_phase   = steps(left_row, step) + 10'(left_code);
-  assign right_phase  = steps(right_row, step) + 10'(right_code);
-  assign centre_phase = (left_phase + right_phase) >> 1;
+  // The eye spans (right_row - left_row) pair steps and right_code - left_code codes, and its middle
+  // lies half an odd sum of rows' step above the middle of both codes at the pair between the rows.
+  assign span = 11'(signed'(5'(right_row) - 5'(left_row) - 5'd2) * signed'({1'b0, step})) + 11'(right_code)
+                - 11'(left_code);
 
   task automatic measure(input logic [2:0] row, input logic [5:0] code, input logic [7:0] words,
                          input state_t next);
@@ -233,8 +229,8 @@ module bit_trainer #(
     search_row    <= row;
     low           <= from;
     high          <= to;
-    first_low     <= from;
-    first_high    <= to;
+    low_moved     <= 1'b0;
+    high_moved    <= 1'b0;
     low_clean     <= from_clean;
     search_resume <= next;
     state         <= SEARCH;
@@ -263,15 +259,15 @@ module bit_trainer #(
       settle_words          <= '0;
       count_words           <= '0;
       timer                 <= '0;
-      total_mismatches      <= '0;
+      dirty                 <= 1'b0;
       total_ones_even       <= '0;
       total_ones_odd        <= '0;
       keep                  <= 1'b0;
       search_row            <= '0;
       low                   <= '0;
       high                  <= '0;
-      first_low             <= '0;
-      first_high            <= '0;
+      low_moved             <= 1'b0;
+      high_moved            <= 1'b0;
       probe                 <= '0;
       low_clean             <= 1'b0;
       tries                 <= '0;
@@ -371,7 +367,7 @@ module bit_trainer #(
           if (timer == 0) begin
             timer <= count_words;
             if (!keep) begin
-              total_mismatches <= '0;
+              dirty            <= 1'b0;
               total_ones_even  <= '0;
               total_ones_odd   <= '0;
             end
@@ -380,7 +376,7 @@ module bit_trainer #(
           end else timer <= 8'(timer - 8'd1);
 
           COUNTING: begin
-            total_mismatches <= total_mismatches + 11'(mismatches);
+            dirty            <= dirty || (mismatches != 0);
             total_ones_even  <= total_ones_even + 12'(ones_even);
             total_ones_odd   <= total_ones_odd + 12'(ones_odd);
             timer            <= timer - 8'd1;
@@ -394,9 +390,15 @@ module bit_trainer #(
             measure(search_row, 6'((low + high) >> 1), 8'(EDGE), SEARCH_EVAL);
           end
 
+          // the probe lies strictly between low and high, so either end moves
           SEARCH_EVAL: begin
-            if (clean == low_clean) low <= probe;
-            else high <= probe;
+            if (clean == low_clean) begin
+              low       <= probe;
+              low_moved <= 1'b1;
+            end else begin
+              high       <= probe;
+              high_moved <= 1'b1;
+            end
             state <= SEARCH;
           end
 
@@ -643,21 +645,21 @@ module bit_trainer #(
 
           // centre: the middle of the eye's edges, at the pair nearest the middle of their pairs
           CENTRE_BEGIN:
-          if (right_phase < left_phase + 10'(step) + 10'(step)) state <= STUCK;
+          if (span < 0) state <= STUCK;
           else begin
             centre_pair <= 3'((4'(left_row) + 4'(right_row)) >> 1);
-            centre_code <= 12'(centre_phase) - 12'(steps(3'((4'(left_row) + 4'(right_row)) >> 1), step));
+            centre_code <= 8'(((left_row[0] ^ right_row[0]) ? 8'(step) : 8'd0) + 8'(left_code) + 8'(right_code)) >>> 1;
             state       <= CENTRE_ADJUST;
           end
 
           CENTRE_ADJUST:
-          if (centre_code < 12'sd8 && centre_pair > 3'd0) begin
+          if (centre_code < 8'sd8 && centre_pair > 3'd0) begin
             centre_pair <= centre_pair - 3'd1;
-            centre_code <= centre_code + 12'(step);
-          end else if (centre_code > 12'sd55 && centre_pair < 3'd7) begin
+            centre_code <= centre_code + 8'(step);
+          end else if (centre_code > 8'sd55 && centre_pair < 3'd7) begin
             centre_pair <= centre_pair + 3'd1;
-            centre_code <= centre_code - 12'(step);
-          end else if (centre_code < 12'sd8 || centre_code > 12'sd55) state <= STUCK;
+            centre_code <= centre_code - 8'(step);
+          end else if (centre_code < 8'sd8 || centre_code > 8'sd55) state <= STUCK;
           else begin
             target_pair  <= centre_pair;
             target_delay <= centre_code[5:0];

@@ -147,10 +147,11 @@ module bit_trainer #(
   logic [5:0] right_next, left_previous;
   logic right_next_valid, left_previous_valid;
   logic [2:0] candidate, step_kind;
+  logic [5:0] step_edge, step_found, under_earlier, under_later;
   logic run_found;
 
   // centre
-  logic [2:0] centre_pair;
+  logic [2:0] centre_pair, rows;
   logic signed [7:0] centre_code;
   logic signed [10:0] span;
 
@@ -168,6 +169,12 @@ module bit_trainer #(
   logic retry;
 
   assign clean = !dirty;
+  // one pair step in codes: an edge's code under the earlier pair less its code under the later
+  assign step_edge    = (step_kind == 3'd1 || step_kind == 3'd3) ? right_code : left_code;
+  assign step_found   = (step_kind == 3'd1 || step_kind == 3'd3) ? low[5:0] : high[5:0];
+  assign under_earlier = (step_kind == 3'd1 || step_kind == 3'd4) ? step_edge : step_found;
+  assign under_later   = (step_kind == 3'd1 || step_kind == 3'd4) ? step_found : step_edge;
+  assign probe = {1'b0, target_delay};
   assign bracketed = low_moved && high_moved;
   assign threshold = sar_lower ? LOWER : UPPER;
   assign sum_even = 6'(base_even) + 6'(sar_even | (5'd1 << sar_bit));
@@ -208,10 +215,12 @@ module bit_trainer #(
 
   assign {run_found, run_first, run_last} = clean_run(clean_map);
 
-  // The eye spans (right_row - left_row) pair steps and right_code - left_code codes, and its middle
-  // lies half an odd sum of rows' step above the middle of both codes at the pair between the rows.
-  assign span = 11'(signed'(5'(right_row) - 5'(left_row) - 5'd2) * signed'({1'b0, step})) + 11'(right_code)
-                - 11'(left_code);
+  // The eye spans right_row - left_row pair steps (the run's last pair never comes before its first)
+  // and right_code - left_code codes, and its middle lies half an odd sum of rows' step above the
+  // middle of both codes at the pair between the rows.
+  assign rows = right_row - left_row;
+  assign span = (rows[0] ? 11'(step) : 11'd0) + (rows[1] ? 11'(step) << 1 : 11'd0) + (rows[2] ? 11'(step) << 2 : 11'd0)
+                + 11'(right_code) - 11'(left_code) - (11'(step) << 1);
 
   task automatic measure(input logic [2:0] row, input logic [5:0] code, input logic [7:0] words,
                          input state_t next);
@@ -268,7 +277,6 @@ module bit_trainer #(
       high                  <= '0;
       low_moved             <= 1'b0;
       high_moved            <= 1'b0;
-      probe                 <= '0;
       low_clean             <= 1'b0;
       tries                 <= '0;
       look                  <= '0;
@@ -386,11 +394,10 @@ module bit_trainer #(
           SEARCH:
           if (high - low <= 7'd1) state <= search_resume;
           else begin
-            probe <= (low + high) >> 1;
             measure(search_row, 6'((low + high) >> 1), 8'(EDGE), SEARCH_EVAL);
           end
 
-          // the probe lies strictly between low and high, so either end moves
+          // the probe, the code just measured, lies strictly between low and high, so either end moves
           SEARCH_EVAL: begin
             if (clean == low_clean) begin
               low       <= probe;
@@ -585,7 +592,6 @@ module bit_trainer #(
             if (right_row > 3'd0 && same_half(right_row - 3'd1, right_row) && right_code <= 6'(63 - STEP_LEAST - 1))
             begin
               step_kind <= 3'd3;
-              probe     <= (7'(right_code) + 7'(STEP_MOST) > 7'd63) ? 7'd63 : 7'(right_code) + 7'(STEP_MOST);
               measure(right_row - 3'd1,
                       (7'(right_code) + 7'(STEP_MOST) > 7'd63) ? 6'd63 : 6'(right_code + 6'(STEP_MOST)),
                       8'(EDGE), STEP_PROBE_EVAL);
@@ -593,7 +599,6 @@ module bit_trainer #(
             3'd4:
             if (left_row < 3'd7 && same_half(left_row, left_row + 3'd1) && left_code >= 6'(STEP_LEAST + 1)) begin
               step_kind <= 3'd4;
-              probe     <= (left_code > 6'(STEP_MOST)) ? 7'(left_code) - 7'(STEP_MOST) : 7'd0;
               measure(left_row + 3'd1, (left_code > 6'(STEP_MOST)) ? left_code - 6'(STEP_MOST) : 6'd0,
                       8'(EDGE), STEP_PROBE_EVAL);
             end else candidate <= 3'd5;
@@ -626,20 +631,15 @@ module bit_trainer #(
             candidate <= (candidate >= 3'd5) ? 3'd6 : candidate + 3'd1;
             state     <= STEP_BEGIN;
           end else begin
-            case (step_kind)
-              3'd1: begin
-                step             <= right_code - low[5:0];
-                right_next       <= low[5:0];
-                right_next_valid <= 1'b1;
-              end
-              3'd2: begin
-                step                <= high[5:0] - left_code;
-                left_previous       <= high[5:0];
-                left_previous_valid <= 1'b1;
-              end
-              3'd3:    step <= low[5:0] - right_code;
-              default: step <= left_code - high[5:0];
-            endcase
+            step <= under_earlier - under_later;
+            if (step_kind == 3'd1) begin
+              right_next       <= low[5:0];
+              right_next_valid <= 1'b1;
+            end
+            if (step_kind == 3'd2) begin
+              left_previous       <= high[5:0];
+              left_previous_valid <= 1'b1;
+            end
             state <= FINISH;
           end
 

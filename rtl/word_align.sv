@@ -1,7 +1,9 @@
 `timescale 1ps / 1ps
 
 // Framing takes sixteen bits from the last three raw words (the oldest word first), starting at
-// bit framing, 0 to 32; the word delay then lines the bit up with the other fifteen.
+// bit framing; the word delay then lines the bit up with the other fifteen. A marker sets the
+// framing to 16 to 31, and training trades the eye at most twice, never past 32, so framings 14 to
+// 32 are the ones reached and the others read as the nearest of them.
 module word_align #(
     parameter logic [15:0] MARKER        = 16'hd48b,
     parameter logic [15:0] SECOND_MARKER = 16'hc36b
@@ -19,11 +21,16 @@ module word_align #(
     output logic        framed_second
 );
 
-  logic [15:0] raw_previous, raw_oldest;
-  logic [47:0] window;
+  localparam int LEAST = 14, MOST = 32;
+
+  logic [15:0] raw_previous;
+  logic [15-LEAST:0] raw_oldest;
+  logic [47-LEAST:0] window;
+  logic [4:0] start;
   logic [15:0] delayed[3];
 
   assign window = {raw, raw_previous, raw_oldest};
+  assign start  = (framing < 6'(LEAST)) ? 5'd0 : (framing > 6'(MOST)) ? 5'(MOST - LEAST) : 5'(framing - 6'(LEAST));
 
   always_ff @(posedge clock or posedge reset)
     if (reset) begin
@@ -33,8 +40,8 @@ module word_align #(
       for (int k = 0; k < 3; k++) delayed[k] <= '0;
     end else begin
       raw_previous <= raw;
-      raw_oldest   <= raw_previous;
-      framed       <= window[framing+:16];
+      raw_oldest   <= raw_previous[15:LEAST];
+      framed       <= window[start+:16];
       delayed[0]   <= framed;
       delayed[1]   <= delayed[0];
       delayed[2]   <= delayed[1];

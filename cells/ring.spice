@@ -48,7 +48,7 @@ xn3 out mid2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 .subckt ring rst_r rst_f band0 band1 iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dummy0 dummy4 vdd vss
 * reference mirror
 * Unit devices of 1 um by 1 um keep the band steps ratioed. Each leg has its own series switch so every leg sees the same drain voltage.
-xdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nine units, so the legs gain a ninth back over the supply sink
+xdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ seven units, so the legs gain back the share of iref that the supply sink takes
 xbase leg_base iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies iref into the pmos bias diode
 xstep0 leg_step0 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, band0 adds a tenth
 xstep1 leg_step1 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, band1 adds a fifth
@@ -58,10 +58,11 @@ xonstep1 biasp band1 leg_step1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 
 * supply sink
 * A current that rises with vdd is taken from iref before the mirror, because the half period falls as vdd rises at the slow corners.
-xlimitref limitp iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, with the pmos ratio the cap is near a quarter of the reference
-xlimitdiode limitp limitp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=7 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ seven units against five in the cap
-xlimit limit limitp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ five units, so the sink stops rising where the devices are fast
-xsense sense vss limit vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel, a few uA rising with vdd
+* Where the devices are fast the half period barely moves with vdd, so there the sink runs against its cap and stays flat.
+xlimitref limitp iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, with the pmos ratio the cap is 0.7 of the diode current
+xlimitdiode limitp limitp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ six units against ten in the cap
+xlimit limit limitp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ten units, so the sink stops rising near typical and at the fast corners
+xsense sense vss limit vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel, three units take 14 to 18 uA over the supply range at ss_cold
 xsensediode sense sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit device
 xsink iref sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit device, copies the sense current out of iref
 

@@ -49,3 +49,36 @@ Ring runs of the sink with three caps gave these least half periods.
 
 Without the cap the sink reversed the drift at ff_hot to 7 % the other way. A cap of 0.22 left ss_hot short, and a cap of 0.25 put band 2 at ff_hot at 801 ps at the high supply and 789 ps at the low one. The kept cap passes by margins of 6 to 14 ps at the slow corners and tt, so the drift is reduced rather than removed. It is 6.6 % at ss_cold and 4.4 % at ss_hot, and a band that lands within that of 800 ps at one supply extreme would still fail.
 
+
+## Supply sink too weak at ss_hot
+
+Once the ring deck measured after the starved stages settle, band 3 at ss_hot, kept at the low supply with 837.9 ps, ran at 798.4 ps at the high supply, under the 800 ps of the supply drift row. At ss_cold band 3 ran at 867.6 ps at the low supply, above the 860 ps of the band window. The sink took only 5 to 8 uA out of iref, and the mirror legs gave about half of that back, because their drain voltage follows vdd while the diode's does not. The base leg's current fell by 1.8 % across the supply range at both slow corners, against a drift of 5 % at ss_hot and 7 % at ss_cold in band 3. In DC runs of the reference alone, the cap decided how much of the sink's rise reached typical. With three sense units and a cap well above the sense current, the base leg fell by 11.9 % across the supply range at ss_cold but also by 4.2 % at tt.
+
+The sense device now has three units, the cap is ten units against a diode of six, and the reference diode has seven units so that the legs get back what the sink takes. The sink then takes 14 to 18 uA across the supply range at ss_cold and stays within 2 uA of 19 uA at tt and ff_hot, where it runs against the cap. The base leg's current falls by 8.3 % at ss_cold, 6.3 % at ss_hot, 1.9 % at tt and 0.1 % at ff_hot across the supply range. Every band runs slower, by 4 to 5 % at tt and ff_hot and by 1 to 3 % at the slow corners, so the corners sit closer together and each keeps a band well inside the window.
+
+Schematic runs of the ring deck tried these sinks, each with the cell otherwise as before, the cell before in build/ringwork/base and the trials in build/ringwork/scratch. The figures are the least and greatest half period of the kept bands over the supply range, in ps.
+
+| Sense units, cap over its diode, reference diode units | tt | ss_cold | ss_hot | ff_hot | Outcome |
+|---|---|---|---|---|---|
+| 1, 5/7, 9 (before) | 806.2 to 810.1 | 808.2 to 867.6 | 798.4 to 868.3 | 832.7 to 844.6 | ss_hot fails |
+| 2, 8/7, 8 | 817.1 to 820.0 | 817.0 to 862.6 | 810.4 to 841.0 | 792.1 to 858.9 | band 2 at ff_hot kept at the high supply runs under 800 ps at the low one |
+| 3, 14/7, 7 | 811.5 to 835.0 | 856.2 to 865.8 | 846.6 to 855.8 | 805.9 to 822.9 | band 3 kept at tt and ff_hot, tt drifts 2.8 % the other way |
+| 3, 12/7, 7 | 836.6 to 848.7 | 836.9 to 858.8 | 831.1 to 844.0 | 820.2 to 835.0 | band 3 at tt reaches 798.2 ps at the high supply |
+| 3, 13/8, 7 | 829.9 to 836.3 | 827.7 to 857.8 | 823.1 to 842.7 | 808.9 to 822.3 | ff_hot 4 ps above 805 ps |
+| 3, 10/6, 7, kept | 830.9 to 841.7 | 831.4 to 856.5 | 825.7 to 841.6 | 813.4 to 827.6 | every corner holds |
+
+The drift of the kept band is now 1.3 % at tt, 3.0 % at ss_cold, 1.9 % at ss_hot and 1.7 % at ff_hot, with the half period rising with vdd at tt and ff_hot. The faster band next to the kept one stays at or under 791.8 ps (band 3 at tt, high supply), and in start-up runs of band 2 after a 5 ns supply ramp at each corner (build/ringwork/scratch/startup_D) the ring settles within about seven half periods, as the cell before did. The ring and ring_lag decks run as many time steps as before, 17,212 and 3,046 against 16,792 and 3,038 at tt.
+
+The figures of the kept cell come from the schematic runs of `python3 -m apulse.bench blocks --only ring,ring_lag` in build/ringwork/sinkD at each corner.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ring_drift_min_ps | 830.9 | 831.4 | 825.7 | 813.4 |
+| ring_drift_max_ps | 841.7 | 856.5 | 841.6 | 827.6 |
+| ring_band | 2 | 3 | 3 | 2 |
+| ring_lag_ok | 1 | 1 | 1 | 1 |
+| ring_step_ps | 206.8 | 211.8 | 204.6 | 198.2 |
+| ring_reset_step_ps | 179.7 | 164.4 | 185.9 | 204.9 |
+| ring_pj | 4.496 | 4.021 | 4.150 | 5.237 |
+
+A sink that is a fixed current rather than a share of iref also carries any error of iref into the band current 1.5 to 1.6 times over. The benches drive iref from an ideal 50 uA, so this was not run.

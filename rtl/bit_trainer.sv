@@ -139,7 +139,7 @@ module bit_trainer #(
 
   // edges
   logic [7:0] clean_map;
-  logic [5:0] ladder_time;
+  logic [3:0] ladder_time;
   logic [2:0] ladder_phase, sample_phase, sample_point;
   logic [1:0] eye_moves;
   logic [2:0] left_row, right_row, run_first, run_last;
@@ -163,6 +163,7 @@ module bit_trainer #(
   logic [5:0] sum_even, sum_odd;
   logic sar_lower;
   logic [11:0] threshold;
+  logic passes_even, passes_odd, pair_even, pair_odd;
   logic fine_second, above_even, above_odd;
   logic [10:0] fine_even, fine_odd;
 
@@ -177,6 +178,10 @@ module bit_trainer #(
   assign probe = {1'b0, target_delay};
   assign bracketed = low_moved && high_moved;
   assign threshold = sar_lower ? LOWER : UPPER;
+  assign passes_even = total_ones_even >= threshold;
+  assign passes_odd = total_ones_odd >= threshold;
+  assign pair_even = fine_even[10] && total_ones_even >= PAIR_GAP;
+  assign pair_odd = fine_odd[10] && total_ones_odd >= PAIR_GAP;
   assign sum_even = 6'(base_even) + 6'(sar_even | (5'd1 << sar_bit));
   assign sum_odd = 6'(base_odd) + 6'(sar_odd | (5'd1 << sar_bit));
 
@@ -508,10 +513,10 @@ module bit_trainer #(
           end
 
           LADDER_SWEEP: begin
-            ladder_time  <= ladder_time + 6'd1;
+            if (ladder_time != 4'(SETTLE + 1)) ladder_time <= ladder_time + 4'd1;
             ladder_phase <= (ladder_phase == 3'(LADDER - 1)) ? 3'd0 : ladder_phase + 3'd1;
             if (ladder_phase == 3'(LADDER - 1) && pair != 3'd7) pair <= pair + 3'd1;
-            if (ladder_time >= 6'(SETTLE + 1)) begin
+            if (ladder_time == 4'(SETTLE + 1)) begin
               sample_phase <= (sample_phase == 3'(LADDER - 1)) ? 3'd0 : sample_phase + 3'd1;
               if (sample_phase == 3'(LADDER - 1)) sample_point <= sample_point + 3'd1;
               if (sample_phase < 3'd2 && mismatches != 0) clean_map[sample_point] <= 1'b0;
@@ -770,8 +775,8 @@ module bit_trainer #(
           end
 
           SAR_EVAL: begin
-            if (total_ones_even >= threshold && sum_even <= 6'd31) sar_even <= sar_even | (5'd1 << sar_bit);
-            if (total_ones_odd >= threshold && sum_odd <= 6'd31) sar_odd <= sar_odd | (5'd1 << sar_bit);
+            if (passes_even && sum_even <= 6'd31) sar_even <= sar_even | (5'd1 << sar_bit);
+            if (passes_odd && sum_odd <= 6'd31) sar_odd <= sar_odd | (5'd1 << sar_bit);
             if (sar_bit == 3'd0) state <= SAR_END;
             else begin
               sar_bit <= sar_bit - 3'd1;
@@ -790,8 +795,8 @@ module bit_trainer #(
           end else state <= SAR_NEXT;
 
           SAR_ZERO_EVAL:
-          if ((base_even == 5'd0 && sar_even == 5'd0 && total_ones_even < threshold)
-              || (base_odd == 5'd0 && sar_odd == 5'd0 && total_ones_odd < threshold))
+          if ((base_even == 5'd0 && sar_even == 5'd0 && !passes_even)
+              || (base_odd == 5'd0 && sar_odd == 5'd0 && !passes_odd))
             state <= STUCK;
           else state <= SAR_NEXT;
 
@@ -832,18 +837,16 @@ module bit_trainer #(
 
           FINE_EVAL:
           if (!fine_second) begin
-            above_even  <= fine_even[10] ? (total_ones_even >= PAIR_GAP) : 1'b1;
-            above_odd   <= fine_odd[10] ? (total_ones_odd >= PAIR_GAP) : 1'b1;
+            above_even  <= pair_even || !fine_even[10];
+            above_odd   <= pair_odd || !fine_odd[10];
             fine_second <= 1'b1;
             state       <= FINE_LOW;
           end else begin
-            if (above_even && fine_even[10] && total_ones_even >= PAIR_GAP) target_reference_even <= base_even + 5'd1;
-            else if (!above_even && !(fine_even[10] && total_ones_even >= PAIR_GAP))
-              target_reference_even <= base_even - 5'd1;
+            if (above_even && pair_even) target_reference_even <= base_even + 5'd1;
+            else if (!above_even && !pair_even) target_reference_even <= base_even - 5'd1;
             else target_reference_even <= base_even;
-            if (above_odd && fine_odd[10] && total_ones_odd >= PAIR_GAP) target_reference_odd <= base_odd + 5'd1;
-            else if (!above_odd && !(fine_odd[10] && total_ones_odd >= PAIR_GAP))
-              target_reference_odd <= base_odd - 5'd1;
+            if (above_odd && pair_odd) target_reference_odd <= base_odd + 5'd1;
+            else if (!above_odd && !pair_odd) target_reference_odd <= base_odd - 5'd1;
             else target_reference_odd <= base_odd;
             target_pair  <= cross_row;
             target_delay <= cross_code;

@@ -73,6 +73,7 @@ module sequencer #(
   logic [4:0] best_count, match_count;
   logic [3:0] best_bit;
   logic [15:0] candidate_word;
+  logic [BITS-1:0] matching;
 
   synchroniser lag_sync (
       .clock(clock),
@@ -97,12 +98,14 @@ module sequencer #(
     for (int b = 0; b < BITS; b++)
       fitting[b] = (3'(reference_phase - marker_phase[3*b+:3] + 3'd1) <= 3'd4);
 
-  // aligned words of every bit against one candidate bit's word
+  // aligned words of every bit against one candidate bit's word, which is the best one when marking
   assign candidate_word = aligned[16*candidate+:16];
   always_comb begin
     match_count = '0;
-    for (int b = 0; b < BITS; b++)
-      match_count = match_count + 5'(active[b] && (aligned[16*b+:16] == candidate_word));
+    for (int b = 0; b < BITS; b++) begin
+      matching[b] = (aligned[16*b+:16] == candidate_word);
+      match_count = match_count + 5'(active[b] && matching[b]);
+    end
   end
 
   assign command = step - 3'd1;
@@ -270,14 +273,14 @@ module sequencer #(
             best_count <= match_count;
             best_bit   <= candidate;
           end
-          if (candidate == 4'(BITS - 1)) state <= MARK;
-          else candidate <= candidate + 4'd1;
+          if (candidate == 4'(BITS - 1)) begin
+            candidate <= (match_count > best_count) ? candidate : best_bit;
+            state     <= MARK;
+          end else candidate <= candidate + 4'd1;
         end
 
         MARK: begin
-          candidate <= best_bit;
-          for (int b = 0; b < BITS; b++)
-            if (active[b]) status[4*b+:4] <= (aligned[16*b+:16] == aligned[16*best_bit+:16]) ? 4'h8 : {1'b1, CHECK};
+          for (int b = 0; b < BITS; b++) if (active[b]) status[4*b+:4] <= matching[b] ? 4'h8 : {1'b1, CHECK};
           state <= FINISHED;
         end
 

@@ -13,10 +13,34 @@ MEASURED_PERIODS = 4
 RAMP = 0.4e-9
 LOCKED = 2e-12
 SETTLED = 1.5e-12
+PAIRS = 8
+# A pair change passes both taps for a period and its last edge off the old tap reaches cke up to two and a
+# half periods after the select moves at ss_cold, so each pair is measured from three periods after its step.
+CHANGE_PERIODS = 3
+PAIR_MEASURED_PERIODS = 2
+PAIR_PERIODS = CHANGE_PERIODS + 2 * PAIR_MEASURED_PERIODS
+MOVED = 50e-12
+SELECT_EDGE = 50e-12
+CLOCKS = {"even": "v(cke)", "odd": "v(cko)"}
 
 
 class DriftError(measure.MeasureError):
     pass
+
+
+def stepped(supplies):
+    """The run at the nominal supply alone is the one before training, which steps through every pair."""
+    return tuple(supplies) == ("nominal",)
+
+
+def dwells():
+    """(pair, start, stop) of each pair in the run before training: pair 0 while the ring and the duty loop
+    settle, then each further pair one step at a time, as the logic changes it."""
+    found = [(0, 0.0, FIRST_PERIODS * PERIOD)]
+    for pair in range(1, PAIRS):
+        start = found[-1][2]
+        found.append((pair, start, start + PAIR_PERIODS * PERIOD))
+    return found
 
 
 def schedule(supplies):
@@ -24,6 +48,8 @@ def schedule(supplies):
     unknown = [name for name in supplies if name not in SCALES]
     if unknown or "nominal" not in supplies or len(set(supplies)) != len(supplies):
         raise DriftError(f"supplies must hold nominal once and may add low and high, not {', '.join(supplies)}")
+    if stepped(supplies):
+        return [("nominal", 0.0, dwells()[-1][2])]
     plateaus = [("nominal", 0.0, FIRST_PERIODS * PERIOD)]
     for name in ("low", "high"):
         if name in supplies:
@@ -32,11 +58,30 @@ def schedule(supplies):
     return plateaus
 
 
+def selects(pair, supplies):
+    """Sources of the three select bits, 0 or 1: held at pair, or stepped through the dwells from pair 0."""
+    if not stepped(supplies):
+        return [f"vselect{bit} select{bit} 0 dc {(pair >> bit) & 1}" for bit in range(3)]
+    if pair != 0:
+        raise DriftError(f"the run at the nominal supply alone steps the pairs from 0, so it takes pair 0, not {pair}")
+    lines = []
+    for bit in range(3):
+        points = ["0 0"]
+        for step, start, _ in dwells()[1:]:
+            before, after = ((step - 1) >> bit) & 1, (step >> bit) & 1
+            if before != after:
+                points.append(f"{start:.6g} {before} {start + SELECT_EDGE:.6g} {after}")
+        lines.append(f"vselect{bit} select{bit} 0 pwl({' '.join(points)})")
+    return lines
+
+
 def settings(codes, supplies):
-    """The include of one run: static codes as .param lines and the supply steps the deck's source follows."""
+    """The include of one run: static codes as .param lines, the pair select's sources and the supply steps
+    the deck's source follows."""
     plateaus = schedule(supplies)
     chosen = {"reference_even": 0, "reference_odd": 0, **codes}
     lines = [lane.code_parameters(chosen).rstrip("\n")]
+    lines += selects(chosen["pair"], supplies)
     stop = plateaus[-1][2]
     # a step the run does not ask for comes after its end, at the supply it already has
     ends = [end for _, _, end in plateaus[:-1]]
@@ -68,10 +113,10 @@ def wrapped(difference, period):
     return (difference + period / 2) % period - period / 2
 
 
-def delays(time, pad, cke, supply, start, stop):
-    """For each rising crossing of cke at half the supply within start to stop, its delay after the rising
-    crossing of the pad's mean before it. The mean is taken over whole clock periods of the window."""
-    time, (pad, cke, supply) = measure._timebase(time, pad, cke, supply)
+def delays(time, pad, clock, supply, start, stop, name="cke"):
+    """For each rising crossing of the clock at half the supply within start to stop, its delay after the
+    rising crossing of the pad's mean before it. The mean is taken over whole clock periods of the window."""
+    time, (pad, clock, supply) = measure._timebase(time, pad, clock, supply)
     # the run's last point may fall a rounding error short of the stop time it was given
     if stop > time[-1] and stop - time[-1] < 1e-12:
         stop = time[-1]
@@ -84,35 +129,55 @@ def delays(time, pad, cke, supply, start, stop):
     mean = window_mean(time, pad, stop - periods * PERIOD, stop)
     pad_rises = measure.crossings(time, pad, mean, "rise")
     level = float(np.median(supply[inside])) / 2
-    cke_rises = measure.crossings(time, cke, level, "rise")
-    cke_rises = cke_rises[(cke_rises >= start) & (cke_rises <= stop)]
-    cke_rises = cke_rises[cke_rises > pad_rises[0]] if pad_rises.size else cke_rises[:0]
-    if cke_rises.size < 2:
-        raise DriftError(f"cke rises {cke_rises.size} times after a pad edge in the window from "
+    rises = measure.crossings(time, clock, level, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    rises = rises[rises > pad_rises[0]] if pad_rises.size else rises[:0]
+    if rises.size < 2:
+        raise DriftError(f"{name} rises {rises.size} times after a pad edge in the window from "
                          f"{start * 1e9:.2f} ns, at least two are needed")
-    gaps = np.diff(cke_rises)
+    gaps = np.diff(rises)
     if np.any(np.abs(gaps - PERIOD) > LOCKED):
         worst = gaps[np.argmax(np.abs(gaps - PERIOD))]
-        raise DriftError(f"cke is not locked to the clock in the window from {start * 1e9:.2f} ns: "
+        raise DriftError(f"{name} is not locked to the clock in the window from {start * 1e9:.2f} ns: "
                          f"a period of {worst * 1e12:.1f} ps")
-    return cke_rises - pad_rises[np.searchsorted(pad_rises, cke_rises) - 1]
+    return rises - pad_rises[np.searchsorted(pad_rises, rises) - 1]
 
 
-def latency(time, pad, cke, supply, stop, periods=MEASURED_PERIODS):
+def latency(time, pad, clock, supply, stop, periods=MEASURED_PERIODS, name="cke"):
     """Latency modulo one clock period over the last periods before stop, in seconds.
 
     The periods before those are measured too, and the two means must agree within SETTLED; a run
     whose latency still moves fails rather than giving a value that is not yet the locked one."""
-    later = delays(time, pad, cke, supply, stop - periods * PERIOD, stop)
-    earlier = delays(time, pad, cke, supply, stop - 2 * periods * PERIOD, stop - periods * PERIOD)
+    later = delays(time, pad, clock, supply, stop - periods * PERIOD, stop, name)
+    earlier = delays(time, pad, clock, supply, stop - 2 * periods * PERIOD, stop - periods * PERIOD, name)
     if min(later.size, earlier.size) < periods - 1:
-        raise DriftError(f"fewer than {periods - 1} cke edges in each half of the last {2 * periods} periods")
+        raise DriftError(f"fewer than {periods - 1} {name} edges in each half of the last {2 * periods} periods")
     value = circular_mean(later, PERIOD)
     move = wrapped(value - circular_mean(earlier, PERIOD), PERIOD)
     if abs(move) > SETTLED:
-        raise DriftError(f"the latency moved {move * 1e12:.1f} ps over the last {periods} periods before "
+        raise DriftError(f"the {name} latency moved {move * 1e12:.1f} ps over the last {periods} periods before "
                          f"{stop * 1e9:.1f} ns, so it has not settled")
     return value
+
+
+def pair_latencies(table):
+    """path_latency_even_p{k}_ps and path_latency_odd_p{k}_ps of each pair k of the run before training, from
+    cke and cko. A step must move each clock later by a tap, so a select that did not follow fails."""
+    found = {}
+    for half, column in CLOCKS.items():
+        name = column[2:-1]
+        before = None
+        for pair, _, stop in dwells():
+            periods = MEASURED_PERIODS if pair == 0 else PAIR_MEASURED_PERIODS
+            value = latency(table["time"], table["v(pad)"], table[column], table["v(path)"], stop, periods, name)
+            if before is not None:
+                move = wrapped(value - before, PERIOD)
+                if move < MOVED:
+                    raise DriftError(f"the step to pair {pair} moved {name} by {move * 1e12:.1f} ps, where a tap "
+                                     f"later is more than {MOVED * 1e12:.0f} ps")
+            found[f"path_latency_{half}_p{pair}_ps"] = value * 1e12
+            before = value
+    return found
 
 
 def drift(nominal, low=None, high=None, period=PERIOD * 1e12):
@@ -124,7 +189,11 @@ def drift(nominal, low=None, high=None, period=PERIOD * 1e12):
 
 
 def figures(table, supplies):
-    """path_latency_ps at each supply of the run, and clock_drift_ps when low or high was run."""
+    """path_latency_ps at each supply of the run, and clock_drift_ps when low or high was run; the run at
+    the nominal supply alone gives each pair's latency of cke and cko, and path_latency_ps from pair 0."""
+    if stepped(supplies):
+        found = pair_latencies(table)
+        return {"path_latency_ps": found["path_latency_even_p0_ps"], **found}
     found = {}
     for name, _, stop in schedule(supplies):
         found[name] = latency(table["time"], table["v(pad)"], table["v(cke)"], table["v(path)"], stop) * 1e12

@@ -24,9 +24,11 @@ xclock_term pad 0 rx_term
 * static codes from the logic, which runs on the clock path's supply
 eband0 band0 0 path 0 {band0_bit}
 eband1 band1 0 path 0 {band1_bit}
-esel0 sel0 0 path 0 {sel0_bit}
-esel1 sel1 0 path 0 {sel1_bit}
-esel2 sel2 0 path 0 {sel2_bit}
+* The pair select follows the select sources of the include, 0 or 1 each, which step the pair one at a time
+* in the run before training and hold it elsewhere.
+bsel0 sel0 0 v=v(path)*v(select0)
+bsel1 sel1 0 v=v(path)*v(select1)
+bsel2 sel2 0 v=v(path)*v(select2)
 edly0 dly0 0 path 0 {dly0_bit}
 edly1 dly1 0 path 0 {dly1_bit}
 edly2 dly2 0 path 0 {dly2_bit}
@@ -71,7 +73,7 @@ cw_cko cko 0 4f $ wire load, estimated: as rx_slice
 .ic v(xclocks.xreceiver.mean)={0.185*vddq} v(xclocks.xreceiver.control)={control_start}
 
 .options klu
-.save v(path) v(pad) v(cke) v(xclocks.xreceiver.mirror)
+.save v(path) v(pad) v(cke) v(cko) v(xclocks.xreceiver.mirror)
 
 .control
 set wr_singlescale
@@ -82,6 +84,7 @@ set balance = $&balance
 alterparam control_start = $balance
 reset
 tran 2p $&stop_time 0 10p
-wrdata drift.txt v(path) v(pad) v(cke)
+wrdata drift.txt v(path) v(pad) v(cke) v(cko)
+rusage time totiter tranpoints
 .endc
 .end

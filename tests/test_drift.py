@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -36,14 +38,72 @@ def run_table(latencies, supplies=("nominal",), step=2e-12, settle=None, periods
     return {"time": time, "v(pad)": square(time, pad_rises, 0.0, 0.17), "v(cke)": level * cke, "v(path)": level}
 
 
-def test_latency_of_a_known_path():
-    table = run_table({"nominal": 1234e-12})
-    assert drift.figures(table, ("nominal",)) == {"path_latency_ps": pytest.approx(1234.0, abs=0.2)}
+def pair_table(even, odd, stop=None, settle=None, periods=2, period=PERIOD):
+    """The run before training: cke and cko follow the pad by even[k] and odd[k] through the dwell of pair k,
+    cke optionally settling from settle[k] seconds more with a time constant of the given number of periods.
+    The clocks' own period is the given one, so an unlocked path can be made."""
+    dwells = drift.dwells()
+    stop = dwells[-1][2] if stop is None else stop
+    time = np.arange(0, stop + 1e-12, 2e-12)
+    pad_rises = FIRST + PERIOD * np.arange(int(stop / PERIOD) + 1)
+    waves = {}
+    for column, latencies in (("v(cke)", even), ("v(cko)", odd)):
+        rises = []
+        for pair, start, end in dwells:
+            inside = np.flatnonzero((pad_rises >= start) & (pad_rises < end))
+            extra = 0.0 if settle is None or column == "v(cko)" else settle.get(pair, 0.0)
+            offsets = pad_rises[inside] - start
+            rises += list(start + offsets * period / PERIOD + latencies[pair]
+                          + extra * np.exp(-offsets / (periods * PERIOD)))
+        waves[column] = square(time, np.array(rises), 0.0, VDD)
+    return {"time": time, "v(pad)": square(time, pad_rises, 0.0, 0.17), "v(path)": np.full_like(time, VDD), **waves}
+
+
+EVEN = 1e-12 * np.array([180.0, 392.2, 618.8, 837.3, 977.4, 1192.2, 1418.9, 1637.3])
+ODD = 1e-12 * np.array([977.4, 1192.2, 1418.9, 1637.3, 1779.8, 1992.2, 2218.9, 2437.3])
+
+
+def test_latency_of_each_pair():
+    found = drift.figures(pair_table(EVEN, ODD), ("nominal",))
+    expected = {"path_latency_ps": 180.0}
+    for pair in range(8):
+        expected[f"path_latency_even_p{pair}_ps"] = EVEN[pair] * 1e12 % 1600
+        expected[f"path_latency_odd_p{pair}_ps"] = ODD[pair] * 1e12 % 1600
+    assert found == pytest.approx(expected, abs=0.2)
+    assert found["path_latency_even_p7_ps"] == pytest.approx(37.3, abs=0.2)
+    assert found["path_latency_odd_p4_ps"] == pytest.approx(179.8, abs=0.2)
+
+
+def test_pair_step_moves_only_its_own_figure():
+    even = EVEN.copy()
+    even[5:] += 40e-12
+    found = drift.figures(pair_table(even, ODD), ("nominal",))
+    assert found["path_latency_even_p4_ps"] == pytest.approx(977.4, abs=0.2)
+    assert found["path_latency_even_p5_ps"] == pytest.approx(1232.2, abs=0.2)
+    assert found["path_latency_odd_p5_ps"] == pytest.approx(392.2, abs=0.2)
 
 
 def test_latency_is_taken_modulo_one_period():
-    table = run_table({"nominal": 2345e-12})
-    assert drift.figures(table, ("nominal",))["path_latency_ps"] == pytest.approx(745.0, abs=0.2)
+    found = drift.figures(pair_table(EVEN + 1600e-12, ODD + 3200e-12), ("nominal",))
+    assert found["path_latency_ps"] == pytest.approx(180.0, abs=0.2)
+    assert found["path_latency_odd_p3_ps"] == pytest.approx(37.3, abs=0.2)
+
+
+@pytest.mark.parametrize("latency", [0.3e-12, 1599.7e-12, 1600e-12])
+def test_pair_latency_near_a_whole_period_is_not_split(latency):
+    # pair 3 sits at the period's end; its edges jitter by 0.8 ps either way, so they fall on both sides
+    even = latency + 200e-12 * (np.arange(8) - 3)
+    table = pair_table(even, ODD)
+    rises = []
+    for pair, start, end in drift.dwells():
+        pads = FIRST + PERIOD * np.arange(int(end / PERIOD) + 1)
+        pads = pads[pads >= start]
+        rises += list(pads + even[pair] + 0.8e-12 * (-1) ** np.arange(pads.size))
+    table["v(cke)"] = square(table["time"], np.array(rises), 0.0, VDD)
+    found = drift.figures(table, ("nominal",))
+    assert abs(drift.wrapped(found["path_latency_even_p3_ps"] * 1e-12 - latency, PERIOD)) < 0.3e-12
+    assert found["path_latency_even_p4_ps"] == pytest.approx((latency * 1e12 + 200) % 1600, abs=0.3)
+    assert found["path_latency_even_p2_ps"] == pytest.approx((latency * 1e12 - 200) % 1600, abs=0.3)
 
 
 @pytest.mark.parametrize("latency", [0.3e-12, 1599.7e-12, 1600e-12])
@@ -92,8 +152,57 @@ def test_drift_needs_another_supply():
 
 
 def test_nominal_alone_gives_no_drift():
-    table = run_table({"nominal": 300e-12})
-    assert "clock_drift_ps" not in drift.figures(table, ("nominal",))
+    found = drift.figures(pair_table(EVEN, ODD), ("nominal",))
+    assert "clock_drift_ps" not in found and "path_latency_low_ps" not in found
+
+
+def test_supply_steps_give_no_pair_figures():
+    table = run_table({"nominal": 700e-12, "high": 640e-12}, ("nominal", "high"))
+    assert not [name for name in drift.figures(table, ("nominal", "high")) if re.search(r"_p\d", name)]
+
+
+@pytest.mark.parametrize("pair", [1, 4, 7])
+def test_pair_whose_select_did_not_follow_fails(pair):
+    even = EVEN.copy()
+    even[pair:] -= EVEN[pair] - EVEN[pair - 1]
+    with pytest.raises(drift.DriftError, match=f"step to pair {pair} moved cke by -?0.0 ps"):
+        drift.figures(pair_table(even, ODD), ("nominal",))
+
+
+def test_pair_step_backwards_fails():
+    odd = ODD.copy()
+    odd[2:] -= 400e-12
+    with pytest.raises(drift.DriftError, match="step to pair 2 moved cko by -173.3 ps"):
+        drift.figures(pair_table(EVEN, odd), ("nominal",))
+
+
+def test_run_that_ends_before_the_last_pair_fails():
+    stop = drift.dwells()[-1][1] + 3 * PERIOD
+    with pytest.raises(drift.DriftError, match="outside the run"):
+        drift.figures(pair_table(EVEN, ODD, stop=stop), ("nominal",))
+
+
+def test_unlocked_pair_fails():
+    table = pair_table(EVEN, ODD, period=1616e-12)
+    with pytest.raises(drift.DriftError, match="cke is not locked"):
+        drift.figures(table, ("nominal",))
+
+
+def test_unlocked_odd_clock_fails():
+    table = pair_table(EVEN, ODD)
+    rises = measure.crossings(table["time"], table["v(cko)"], VDD / 2, "rise")
+    # one edge of pair 5's measured periods comes 5 ps late
+    stop = drift.dwells()[5][2]
+    rises[np.flatnonzero(rises > stop - 3 * PERIOD)[0]] += 5e-12
+    table["v(cko)"] = square(table["time"], rises, 0.0, VDD)
+    with pytest.raises(drift.DriftError, match="cko is not locked .* a period of 1605.0 ps"):
+        drift.figures(table, ("nominal",))
+
+
+def test_pair_latency_that_still_moves_fails():
+    table = pair_table(EVEN, ODD, settle={6: 12e-12}, periods=4)
+    with pytest.raises(drift.DriftError, match="cke latency moved .* not settled"):
+        drift.figures(table, ("nominal",))
 
 
 def test_unlocked_clock_fails():
@@ -105,14 +214,22 @@ def test_unlocked_clock_fails():
 
 
 def test_latency_that_still_moves_fails():
-    table = run_table({"nominal": 900e-12}, settle={"nominal": 40e-12}, periods=8)
+    table = pair_table(EVEN, ODD, settle={0: 40e-12}, periods=8)
     with pytest.raises(drift.DriftError, match="not settled"):
         drift.figures(table, ("nominal",))
 
 
 def test_settled_tail_passes():
-    table = run_table({"nominal": 900e-12}, settle={"nominal": 40e-12})
-    assert drift.figures(table, ("nominal",))["path_latency_ps"] == pytest.approx(900.0, abs=0.3)
+    table = pair_table(EVEN, ODD, settle={0: 40e-12, 3: 6e-12})
+    found = drift.figures(table, ("nominal",))
+    assert found["path_latency_ps"] == pytest.approx(180.0, abs=0.3)
+    assert found["path_latency_even_p3_ps"] == pytest.approx(837.3, abs=0.5)
+
+
+def test_supply_run_that_still_moves_fails():
+    table = run_table({"nominal": 900e-12, "low": 950e-12}, ("nominal", "low"), settle={"low": 40e-12}, periods=8)
+    with pytest.raises(drift.DriftError, match="not settled"):
+        drift.figures(table, ("nominal", "low"))
 
 
 @pytest.mark.parametrize("supplies", [("low",), ("nominal", "nominal"), ("nominal", "lowest")])
@@ -129,15 +246,51 @@ def test_settings_step_only_to_the_supplies_asked_for():
     assert f".csparam stop_time={stop:.6g}" in text
 
 
+def select_levels(text, instant):
+    """The pair the select sources of an include give at an instant."""
+    pair = 0
+    for bit in range(3):
+        words = re.search(rf"^vselect{bit} select{bit} 0 (.*)$", text, re.M)[1]
+        if words.startswith("dc "):
+            level = float(words[3:])
+        else:
+            points = np.array(words[4:-1].split(), dtype=float).reshape(-1, 2)
+            level = np.interp(instant, points[:, 0], points[:, 1])
+        pair += round(level) << bit
+    return pair
+
+
+def test_settings_step_the_pairs_one_at_a_time():
+    text = drift.settings({"band": 2, "pair": 0, "delay": 0, "iref_ua": 50}, ("nominal",))
+    dwells = drift.dwells()
+    assert [pair for pair, _, _ in dwells] == list(range(8))
+    for pair, start, stop in dwells:
+        assert select_levels(text, start + drift.SELECT_EDGE + 1e-12) == pair
+        assert select_levels(text, stop - 1e-12) == pair
+    assert dwells[0][2] == pytest.approx(drift.FIRST_PERIODS * PERIOD)
+    assert f".csparam stop_time={dwells[-1][2]:.6g}" in text
+
+
+def test_settings_hold_the_pair_when_supplies_step():
+    text = drift.settings({"band": 2, "pair": 5, "delay": 38, "iref_ua": 50}, ("nominal", "low", "high"))
+    assert all(select_levels(text, instant) == 5 for instant in (0.0, 20e-9, 50e-9))
+
+
+def test_run_before_training_needs_pair_zero():
+    with pytest.raises(drift.DriftError, match="steps the pairs from 0"):
+        drift.settings({"band": 2, "pair": 3, "delay": 0, "iref_ua": 50}, ("nominal",))
+
+
 def test_code_out_of_range_fails():
     with pytest.raises(ValueError, match="dly code 64"):
         drift.settings({"band": 2, "pair": 0, "delay": 64, "iref_ua": 50}, ("nominal",))
 
 
-def test_missing_column_fails():
-    table = measure.Table(run_table({"nominal": 300e-12}), "synthetic")
-    del table["v(cke)"]
-    with pytest.raises(measure.MeasureError, match=r"no column v\(cke\)"):
+@pytest.mark.parametrize("column", ["v(cke)", "v(cko)"])
+def test_missing_column_fails(column):
+    table = measure.Table(pair_table(EVEN, ODD), "synthetic")
+    del table[column]
+    with pytest.raises(measure.MeasureError, match=re.escape(f"no column {column}")):
         drift.figures(table, ("nominal",))
 
 

@@ -17,7 +17,7 @@ The logic trains all sixteen bits of the link at once on the common word clock (
 | registers | word | address and data port |
 | prbs7_word, synchroniser, reset_sync | any | PRBS7 next word, two-flop synchroniser, reset release on each clock |
 
-`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 81,091 cells of which 10,068 are flops. The sixteen trainers take about two thirds of it.
+`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 76,006 cells of which 9,412 are flops. The sixteen trainers take about two thirds of it (3,147 cells each, synthesised alone). The section on area below gives the changes that brought it down from 81,091 cells and 10,068 flops.
 
 ## Ports
 
@@ -72,7 +72,7 @@ Vectors hold one field a bit, bit b in the b-th field from the least significant
 | 0 | idle |
 | 1 to 7 | in step: 1 band, 2 align, 3 edges, 4 centre, 5 reference, 6 re-centre, 7 verify |
 | 8 | trained |
-| 9 to 15 | timed out in step status - 8 |
+| 9 to 15 | failed or timed out in step status - 8 |
 
 ## Receive path
 
@@ -84,18 +84,18 @@ Framing takes sixteen bits out of the last three raw words from bit 0 to 32. A w
 
 ## Training
 
-The sequencer runs the steps below on every bit still in training. A step ends when every bit has finished it or at its time-out; a bit that has not finished then carries its status 9 to 15 and takes no further part. Every measurement first moves the pair one step a word to its target, then sets the delay and reference codes, waits 11 words and counts. In the bench 9 to 10 words pass from a code change to the first checked word that holds a decision made after it: the bench's own word to apply the codes, then the demux, 1:2, buffer, framing and check. The 11 words put the first counted word two words after the change.
+The sequencer runs the steps below on every bit still in training. A step ends when every bit has finished it, when every bit that has not finished it has failed it, or at its time-out. A bit that has not finished then carries its status 9 to 15 and takes no further part. Every measurement first moves the pair one step a word to its target, then sets the delay and reference codes, waits 11 words and counts. In the bench 9 to 10 words pass from a code change to the first checked word that holds a decision made after it: the bench's own word to apply the codes, then the demux, 1:2, buffer, framing and check. The 11 words put the first counted word two words after the change.
 
 | Step | Action | Words, link case | Time-out, words |
 |---|---|---|---|
 | band | 8 words for the ring's start-up, then from band 0 upward while lag stays 0 over 4 words after 2 settling words; the last band without lag is kept, and lag at band 0 fails every bit | 48 | fixed |
-| align | marker frames; at pair 0 and code 0, each of the five odd offsets in turn for 6 words, then the next pair; a marker's first one after a zero word sets the framing, the marker in the framed word confirms it; word delays from the frame phase of every bit | 90 | 640 |
-| edges | the locked check is loaded where the marker was found; a ladder of code 32 at pairs 0 to 7, a point every 5 words and 2 words counted; the eye is traded for its neighbour if cut at either end; left and right edges by halving, 4 counted words a point; one pair step in codes from an edge under two adjacent pairs within a half period | 559 | 1024 |
+| align | marker frames; at pair 0 and code 0, each of the five odd offsets in turn for 6 words, then the next pair; a marker's first one after a zero word sets the framing, and four markers in a row, whole in the framed word and half a frame apart, confirm it; word delays from the frame phase of every bit | 108 | 640 |
+| edges | the locked check is loaded where the marker was found, eight tries at most; a ladder of code 32 at pairs 0 to 7, a point every 5 words and 2 words counted; the eye is traded for its neighbour if cut at either end; left and right edges by halving, 4 counted words a point; one pair step in codes from an edge under two adjacent pairs within a half period | 559 | 1024 |
 | centre | middle of the two edges, at the pair nearest the middle of their pairs, code kept between 8 and 55 | 13 | 64 |
-| reference | crossing centre from the eye's right edge and the next eye's left edge in one row (or the left edge and the previous eye's right edge); at it, each slicer's code where the ones count over 16 words passes 33/64 and where it passes 31/64, and the code midway | 408 | 768 |
+| reference | crossing centre from the eye's right edge and the next eye's left edge in one row (or the left edge and the previous eye's right edge); at it, each slicer's codes where the ones count over 16 words passes 67/128 and 63/128, then two tests of pairs of codes around the code midway, 128 words a code | 978 | 1536 |
 | re-centre | both edges again within 8 codes of the old ones, with the trained references, then the centre again | 175 | 512 |
 | verify | 64 words with no locked-check error, one retry; every trained bit must then return the same word as most of the others | 102 | 320 |
-| total | | 1,394 (17.8 us) | |
+| total | | 1,982 (25.4 us) | |
 
 The words come from the link case of the logic bench on the nominal parameters (model, run `python3 -m apulse.logic`, folder build/logic). The slowest bit of each step sets its length, and the edges step is longest for bits whose eye is cut at pair 0 and traded for the next one.
 
@@ -107,12 +107,18 @@ An eye one UI later or earlier returns the stream shifted by one bit, so trading
 
 ### Reference
 
-At the crossing centre the ones count falls from three quarters to a quarter as the reference rises through the crossing level, but slowly and in steps, because the transitions at that instant spread over tens of mV. The code where the count passes exactly half moves by up to 10 mV for a few ps of error in the instant. Each slicer is therefore searched twice, once over all codes for the last code with at least 33/64 ones and once over the sixteen codes above it for the last with at least 31/64, and the reference goes midway. The step fails, and the bit times out in it, when the count holds above 33/64 at code 31 or below 31/64 at code 0, because the crossing then lies beyond the ladder. A code cut by the ladder's end otherwise stands at that end.
+At the crossing centre the ones count falls from three quarters to a quarter as the reference rises through the crossing level, but slowly and in steps, because the transitions at that instant spread over tens of mV. Where the reference lies in a gap between the rising and the falling transitions the count holds at 64/127 of the decisions, since PRBS7 has one more one than zeros, and the code where it passes exactly half moves by up to 10 mV for a few ps of error in the instant. The reference is therefore trained to the middle of the levels where the count passes a sixty-fourth above and below 64/127. The model's crossing level (Bit.crossing_mv) is that middle for the expected count, and for the nominal set it moves by less than 0.1 mV from 30 ps before the crossing to 30 ps after it.
+
+Each slicer is searched twice at 16 words a code, once over all codes for the last code with at least 67 of 128 ones, and once over the sixteen codes above it for the last with at least 63. A count of n or more passes half the time where n - 1/2 is expected, so the two codes lie below the levels where 66.5 and 62.5 are expected. The centre code goes midway between them, and the span is half their distance.
+
+Two tests then settle the code. The first counts the pair of codes centre - 1 - span and centre + span, the second the pair centre - span and centre + 1 + span, 128 words each and summed. Each pair is symmetric about a half code, below the centre code in the first test and above it in the second, and its sum passes twice the gap's count, 1,032, when the crossing lies above that half code. Both sums count the same transitions on both sides of the crossing, so the test holds at any span that reaches them, and the 2,048 decisions of a pair put 0.4 to 0.5 mV of noise on it at the nominal set. The code goes one up when both tests pass, one down when neither does, and otherwise stays. A span that would take a pair off the ladder is cut to fit.
+
+The step fails when the count holds at 67 at code 31 or stays under 63 at code 0, because the crossing then lies beyond the ladder. The bit says so, and the step does not wait out its time-out for it. The bit ends the step at the crossing centre with its trained references.
 
 ## Rules
 
 - Word order: every word is read even decision first, in the order of the sampling instants, at every pair; the halves are never swapped.
-- Alignment: the marker step shifts each bit by whole bits (odd offset and framing) and whole words (word delay or buffer advance) until the marker comes back in the same word cycle on every bit. Marker frames are eight words: the marker 0xd48b, three zero words, the second marker 0xc36b, three zero words. Each marker starts with a one, and no marker read with a wrong odd offset comes within four bits of either.
+- Alignment: the marker step shifts each bit by whole bits (odd offset and framing) and whole words (word delay or buffer advance) until the marker comes back in the same word cycle on every bit. An instant at a crossing reads a marker whole now and then but not four times in a row, so the step moves on from it. Marker frames are eight words: the marker 0xd48b, three zero words, the second marker 0xc36b, three zero words. Each marker starts with a one, and no marker read with a wrong odd offset comes within four bits of either.
 - Pair changes: a pair changes one step at a time, at most one step a word, and never wraps from 7 to 0 or back. A scan returns from its last pair through every pair to the trained one.
 - Count windows: a pair or code changes only between count windows, and nothing is counted until the pipeline has passed and two further words have gone by.
 
@@ -128,19 +134,31 @@ The pattern runs on the transmit word clock. It sends PRBS7 from a register of o
 
 `python3 -m apulse.logic` (bench logic, `make logic`) builds the logic with the bench in Icarus and runs its cases through cocotb, two at a time, around model.link on the nominal parameters. It prints failures (failed checks) and reset_unknowns, and writes each case's checks to cases.json and its result to a folder of its own in the run folder ($SIGNOFF_DIR, else build/logic). apulse.logic.train(parameters, folder, seed) runs the same bench on one corner's parameters for the blocks and lane benches and returns the band, the training words and each bit's codes and status.
 
-The bench closes the loops around the model. The transmit logic's output on each pin is that bit's sent stream. At every word clock the bench reads every bit's codes and loads the periods due in the next 16 ns: their sampling instants from Bit.instants_ps for those codes, the demux flop of each decision from each divider's seeded start state, and the decisions from Bit.sample. A small Verilog model of each bit then raises each half's divided clock and demux outputs at those instants. The ring's lag flag comes from Ring.lag with its seeded start-up. A slicer clock that moves to within 600 ps of its last edge, as a change of pair from 7 to 0 would move it, loses that edge, so both dividers of that bit fall a count behind. The bench delays the receive side by 40 ns, so that every sent bit a decision needs is known. Once the marker frames end it moves the model's time so that the PRBS7 resumed by the transmit logic starts a period at UI 0, since the model's neighbours send PRBS7 lined up with the victim's UIs from UI 0. Every limit is a count of words.
+The bench closes the loops around the model. The transmit logic's output on each pin is that bit's sent stream. At every word clock the bench reads every bit's codes and loads the periods due in the next 16 ns: their sampling instants from Bit.instants_ps for those codes, the demux flop of each decision from each divider's seeded start state, and the decisions from Bit.sample. A small Verilog model of each bit then raises each half's divided clock and demux outputs at those instants. The ring's lag flag comes from Ring.lag with its seeded start-up. A slicer clock that moves to within 600 ps of its last edge, as a change of pair from 7 to 0 would move it, loses that edge, so both dividers of that bit fall a count behind. The model's neighbours send the bit's own stream 42 and 85 bits ahead, as in the lane, so the bench delays the receive side by 100 ns, and every sent bit a decision needs is known. Every limit is a count of words.
 
-Every case checks that training ends within 8,000 words and within the specification's 100 us, that the band is the last without lag, each bit's status, that each trained bit's even and odd sampling instants lie within the centring budget of 80 ps of the model's eye centre (Bit.centre_ps), that each reference lies within one ladder step of its crossing (Bit.crossing_mv), that every trained bit returns the sent words in order with the same latency over 32 words, and that no pair change was other than one step and no slicer clock was lost. Every case draws its own divider start states, so alignment is tested from four sets of random states (S4).
+Every case checks that training ends within 8,000 words and within the specification's 100 us, that the band is the last without lag, each bit's status, that each trained bit's even and odd sampling instants lie within the centring budget of 80 ps of the model's eye centre (Bit.centre_ps), that each reference lies within one ladder step of its crossing level (Bit.crossing_mv at the instant of the codes the bit held at the end of the reference step, where it trained its references), that every trained bit returns the sent words in order with the same latency over 32 words, and that no pair change was other than one step and no slicer clock was lost. Every case draws its own divider start states, so alignment is tested from four sets of random states (S4).
 
 | Case | Covers | Training words | Checks | Failed |
 |---|---|---|---|---|
-| link | sixteen bits with seeded skews across a UI and offsets up to 30 mV (model.link.bits, seed 1), ring start-up (T4), centring over skews (R3), alignment (S4); then a scan of bit 3's even slicer over pairs 0 to 7, codes 0 to 48 in steps of 16 and references 0, 15 and 30, checked against Bit.error_rate (no count where the rate is under 1e-9, a count where it is over 0.2), with every other bit's words checked every cycle and the scanned bit's after (R5), and every pair change (S5) | 1,394 | 92 | 13 |
-| calibration_fails | bit 5's even slicer offset by 62 mV, beyond the ladder; bit 5 must time out in the reference step and the others train | 1,842 | 82 | 14 |
-| reset_straddle | a reset step of 170 ps against taps of 210 ps; eight bits whose trained eye straddles the reset (R8) | 1,315 | 94 | 12 |
-| upper_pairs | six bits whose eye is cut at pair 0, so that the next eye is trained at pair 4; word order and alignment there (S2) | 1,351 | 92 | 15 |
+| link | sixteen bits with seeded skews across a UI and offsets up to 30 mV (model.link.bits, seed 1), ring start-up (T4), centring over skews (R3), alignment (S4); then a scan of bit 3's even slicer over pairs 0 to 7, codes 0 to 48 in steps of 16 and references 0, 15 and 30, checked against Bit.error_rate (no count where the rate is under 1e-9, a count where it is over 0.2), with every other bit's words checked every cycle and the scanned bit's after (R5), and every pair change (S5) | 1,982 | 92 | 0 |
+| calibration_fails | bit 5's even slicer offset by 62 mV, beyond the ladder; bit 5 must fail in the reference step and the others train | 1,982 | 82 | 0 |
+| reset_straddle | a reset step of 170 ps against taps of 210 ps; eight bits whose trained eye straddles the reset (R8) | 1,982 | 94 | 0 |
+| upper_pairs | six bits whose eye is cut at pair 0, so that the next eye is trained at pair 4; word order and alignment there (S2) | 1,940 | 92 | 0 |
 
-In that run every bit trained except the one that must fail, which timed out in the reference step, and training ended in 1,315 to 1,842 words (16.8 to 23.6 us against 100 us allowed and the 30 us stretch; the longest case waits out the reference step's time-out). The sampling instants lay within 10.6 ps of the eye centre, and within 28 ps in reset_straddle, where the residual lag is 40 ps. Every trained bit returned the sent words in order, all sixteen with the same latency. The scan's 96 counts agreed with the model's error map, 32 of them at points where the rate is over 0.2, and no word slipped. All 54 failed checks are the reference check. The trained references lie 2.3 to 3.0 mV below Bit.crossing_mv on average and 6.9 mV at most, and 0.4 to 1.0 mV above the crossing level of a symmetric channel (high level / 2 - offset) on average, at most 6.4 mV from it. Bit.crossing_mv is the median of the slicer input at a single instant, which lies 3.4 mV above high/2 at nominal and moves to 87.5 mV 5 ps earlier and to 80.8 mV 5 ps later, so no ones count at the crossing can hold it to one step. The reference row of the specification asks for 12 mV.
+In that run (folder build/logic) every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,940 to 1,982 words (24.8 to 25.4 us against 100 us allowed and the 30 us stretch). The reference step takes 978 words of it. The sampling instants lay within 12.4 ps of the eye centre, and within 27.8 ps in reset_straddle, where the residual lag is 40 ps. The 126 trained references lay within 2.5 mV of their crossing levels, 1.1 mV rms and 0.1 mV high on average, against one ladder step of 3 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The scan's 96 counts agreed with the model's error map, 32 of them at points where the rate is over 0.2, and no word slipped.
 
-The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench takes about 140 CPU s, two Icarus runs at a time.
+The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench took 174 CPU s, two Icarus runs at a time and with other runs on the machine, against the 2 CPU minutes of the architecture's CPU table. The bench before the fine reference tests took 175 CPU s the same way, its shorter training offset by a slower emulation. In a profile of the link case Icarus took about half of the CPU time and Python with the model most of the rest.
+
+## Area
+
+The counts come from `make rtl` on each commit's rtl/, and each change after the second left the logic bench's results the same to the last code and word.
+
+| Logic | Cells | Flops |
+|---|---|---|
+| reference trained midway between two searched codes | 81,091 | 10,068 |
+| fine tests of the reference, four whole markers to align, a step ended when its unfinished bits have failed | 86,684 | 10,164 |
+| one flag for any locked-check error instead of an 11-bit sum, flags for the search ends that moved, the centre from the rows' parity instead of two products with the pair step | 82,287 | 9,748 |
+| framing over the reached framings 14 to 32, the eye's span by shift and add, the pair step with one subtraction, the search's probe read from the code measured | 77,294 | 9,444 |
+| the ladder's settle counted only to where sampling starts, the count comparisons shared, the bits marked in verify with the comparisons that found the majority word | 76,006 | 9,412 |
 
 The logic's short tests check the generator against the project's PRBS7, the marker frames and the serialiser's bit order, the checkers on a planted error and on the neighbouring eyes, that exactly one odd offset reads the word in sampling order for every pair of divider start states, that the reset bench catches a flop without reset, and that a missing or garbled result fails.

@@ -50,13 +50,17 @@ on the time axis whose zero is the victim driver's input crossing at the start o
 
 ## Emulated bit
 
-The slicer input is the superposition of the victim's pulses for the sent stream and both neighbours' crosstalk, each neighbour sending PRBS7 lined up with the victim's bits and shifted by 42 and 85 bits, as in the lane:
+The slicer input is the superposition of the victim's pulses for the sent stream and both neighbours' crosstalk, each neighbour sending the victim's own stream 42 and 85 bits ahead, as in the lane:
 
-    v(T) = sum_n sent[n] p(T - n UI) + sum_n prbs7[n + 42] x1(T - n UI) + sum_n prbs7[n + 85] x3(T - n UI)
+    v(T) = sum_n sent[n] p(T - n UI) + sum_n sent[n + 42] x1(T - n UI) + sum_n sent[n + 85] x3(T - n UI)
 
-All voltages are above the pad's steady-zero level. A slicer decides a one when v at its jittered instant, plus Gaussian noise, is above its reference, ladder_low - pulse_low + code step, plus that half's offset. Bits before the stream are zeros, and a stream that ends before the instants raises an error. Jitter and noise come from a NumPy generator seeded when the bit is made, and one call covers every requested period at once.
+All voltages are above the pad's steady-zero level. A slicer decides a one when v at its jittered instant, plus Gaussian noise, is above its reference, ladder_low - pulse_low + code step, plus that half's offset. Bits before the stream are zeros, and a stream that ends before a bit the instants or the neighbours need raises an error. Each sent bit reaches the slicer through one response, its own pulse plus both neighbours' crosstalk at their shifts, kept on a 1 ps grid of phases within a UI for each of its cursors, so a call gathers the bits and the table's rows once for all its instants. Jitter and noise come from a NumPy generator seeded when the bit is made, and one call covers every requested period at once.
 
-`centre_ps` and `crossing_mv` come from the noise-free eye over the PRBS7 pattern. The eye centre is the midpoint of the eye's edges at a threshold, at the crossing level unless one is given. The crossing time is the midpoint of the edges around a crossing, and the crossing level is the median of the slicer input there, where a ones count reads half. An offset shifts a half's trained reference by exactly its own size. `error_rate` averages the probability of a wrong decision over every bit of the PRBS7 pattern with a 21-point Gauss-Hermite sum over the jitter, taking as right the bit whose eye holds the instant.
+`centre_ps` comes from the noise-free eye over the PRBS7 pattern, the midpoint of the eye's edges at a threshold, at the crossing level unless one is given. The crossing time is the midpoint of the edges around a crossing at half the high level.
+
+`crossing_mv(half, instant_ps)` is the level a reference trained at a sampling instant converges to under the logic's rule, at the crossing time when no instant is given. Over every bit of the PRBS7 pattern, with the stated jitter (the Gauss-Hermite sum of `error_rate`) and noise, the expected share of ones decided against a level L is F(L). Where L lies in the gap between the rising and the falling transitions F holds at 64/127, since the pattern has one more one than zeros. The count levels are where F passes 66.5/128 and 62.5/128, a sixty-fourth either side of it, and the crossing level is midway between them, less the half's offset. An offset therefore shifts a half's level by exactly its own size. For the nominal set it is 74.8 mV and stays within 0.1 mV from 30 ps before the crossing to 30 ps after it, where the median of the slicer input moves from 87.5 to 80.8 mV between 5 ps before and 5 ps after.
+
+`error_rate` averages the probability of a wrong decision over every bit of the PRBS7 pattern with a 21-point Gauss-Hermite sum over the jitter, taking as right the bit whose eye holds the instant.
 
 `Ring.lag` reads the ring_lag deck's flag of each band after a seeded start-up of 0 to 16 half periods, during which it reads 1. `link.bits` makes the sixteen bits, bit 0 without skew or offset as the lane bit's twin, and the rest with seeded skews across a whole UI and offsets within 30 mV.
 
@@ -75,17 +79,17 @@ The eye height compared with the lane, `eye_model_mv`, is the least one less the
 
 ## Results
 
-`python3 -m model` prints the nominal set's figures at the true eye centre and the crossing level, where training should place bit 0. The figures below come from that run of the model. No corner has been run through the model yet, because the pulse and drift decks that give its parameters are not built.
+`python3 -m model` prints the nominal set's figures at the true eye centre and the crossing level, where training should place bit 0. The figures below come from that run of the model. No corner's figures from the model are recorded here.
 
 | Figure (model, nominal set) | Value |
 |---|---|
-| eye centre within a UI | 514.0 ps |
-| crossing level | 78.1 mV |
+| eye centre within a UI | 514.3 ps |
+| crossing level | 74.8 mV |
 | margin before and after the point at 1e-12 | 0.453 UI, 0.453 UI |
 | eye height over PRBS7 with both neighbours | 142.5 mV |
 | peak-distortion eye height | 141.6 mV |
 
-One emulated call for 4 clock periods of one bit took about 0.09 ms, one `error_rate` point about 0.4 ms, and the statistical eye of the nominal set about 2 s, on this machine. The test of the emulation's cost counts the functions one call makes, which does not grow with the number of periods.
+One emulated call for 4 to 12 clock periods of one bit took about 0.055 ms, against 0.1 ms for the earlier separate tables of the victim's pulses and the crosstalk timed beside it, one `error_rate` point about 0.3 ms, and the statistical eye of the nominal set 2 to 3 s, on this machine under load from other runs. The test of the emulation's cost counts the functions one call makes, which does not grow with the number of periods.
 
 ## Interfaces
 
@@ -96,7 +100,7 @@ One emulated call for 4 clock periods of one bit took about 0.09 ms, one `error_
 | `Bit.instants_ps(pair, code)` | even and odd instants of period 0, in ps |
 | `Bit.sample(sent, first_period, periods, pair, code, reference_even, reference_odd)` | uint8 decisions (periods, 2), even then odd |
 | `Bit.error_rate(pair, code, reference, half)` | probability of a wrong decision |
-| `Bit.centre_ps(reference_mv=None)`, `Bit.crossing_mv(half)` | eye centre within a UI, trained reference level of a half |
+| `Bit.centre_ps(reference_mv=None)`, `Bit.crossing_mv(half, instant_ps=None)` | eye centre within a UI, level a half's reference trained at an instant converges to |
 | `link.Ring(parameters, seed).lag(band, ns_since_start)` | 0 or 1 |
 | `link.bits(parameters, seed, count=16)` | the link's bits |
 | `eye.margins(parameters, point_ps, threshold_mv, ber=1e-12)` | (left, right) in UI |

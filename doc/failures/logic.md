@@ -2,7 +2,19 @@
 
 ## Reference trained for half ones
 
-The first reference step searched each slicer's code for half ones at the crossing centre, as planned. In the first run of the link case on the nominal parameters the references fell 3 to 8 mV below the model's crossing level, and a third of the slicers missed it by more than a ladder step. At the crossing instant the transitions spread over tens of mV, and the model's slicer input there has gaps, so the half-ones level moves to 87.5 mV 5 ps before the crossing, 78.1 mV at it and 80.8 mV 5 ps after. The crossing centre from the trainer's edges is good to about one delay code (9 ps). The reference now goes midway between the codes where the ones count passes 33/64 and 31/64, which lies within a few mV of the middle of the rising and falling transitions at any instant near the crossing.
+The first reference step searched each slicer's code for half ones at the crossing centre, as planned. In the first run of the link case on the nominal parameters the references fell 3 to 8 mV below the model's crossing level, and a third of the slicers missed it by more than a ladder step. At the crossing instant the transitions spread over tens of mV, and the model's slicer input there has gaps, so the half-ones level moves to 87.5 mV 5 ps before the crossing, 78.1 mV at it and 80.8 mV 5 ps after. The crossing centre from the trainer's edges is good to about one delay code (9 ps). The reference then went midway between the codes where the ones count passes 33/64 and 31/64.
+
+## Reference judged against the median of one instant
+
+With the midway rule the logic bench still failed 54 reference checks, with references 2.3 to 3.0 mV below the model's crossing level on average. That level was the median of the slicer input at the crossing time, which is the half-ones level above and moves by about 2 mV a ps, so no count could be held to one step of it. The model now gives the level the training rule converges to, at the instant the bit held when it trained its references, from the expected ones count with the stated jitter and noise. For the nominal set it is 74.8 mV and moves by less than 0.1 mV over 30 ps either side of the crossing. Against it the unchanged logic failed 9 checks.
+
+## Count thresholds centred on half
+
+While the reference lies in the gap between the rising and the falling transitions, the ones count of PRBS7 holds at 64/127 of the decisions, not at one half, because the pattern has one more one than zeros. The thresholds 33/64 and 31/64 sat 1.5 and 2.5 transitions from that count, so the level midway between them lay 0.4 to 2 mV above the middle of the gap, and where in that range depended on the instant (75.2 mV at the crossing, 76.8 mV 20 ps before it, nominal set). The thresholds are now a sixty-fourth of the decisions either side of 64/127. Over 16 words that is 67 and 63 of 128, a count that passes half the time where 66.5 and 62.5 are expected.
+
+## References one step off with the midway rule
+
+Against the new level the midway code missed by more than a step for 9 of the 126 trained slicers. Two causes added up. The code where a count passes its threshold is a floor, so the midway code of two floors lies up to a code below the midway level. And near both thresholds the count changes by only 0.6 to 1.3 of 128 decisions a mV, while it varies by 1.2 to 2 from one window of 16 words to the next, which puts 1.1 to 1.4 mV of noise on the midway level for an instant within 15 ps of the crossing (model, nominal set). After the two searches the step now settles the code with two tests. Each counts a pair of codes set symmetric about a half code below or above the midway code, 128 words a code, and compares the sum with twice the gap's count, which says on which side of that half code the crossing lies to 0.4 to 0.5 mV. The code moves one up when both tests say the crossing lies above, one down when both say below. The reference step takes 978 words instead of 408. In the logic bench's next run every reference lay within 2.5 mV of the crossing level, 1.1 mV rms, and no check failed.
 
 ## Reference search beyond the ladder
 
@@ -23,3 +35,7 @@ When the count of each measurement moved to two words after the change beyond th
 ## Unknown outputs counted in a known design
 
 The first reset bench counted 10,386 clocks with an unknown output, while every output was known when printed. It tested the outputs with $isunknown on their concatenation inside a function, which Icarus 13 answered with 1. The bench now takes the reduction xor of the outputs, which is unknown when any bit is, and a copy of the logic with one flop left without reset gives 3 unknown clocks.
+
+## A bit aligned at a crossing
+
+Trained on the tt corner's parameters from the blocks bench, bit 10 found the marker at pair 0, where its instant lay 368 ps from the eye centre and about one decision in five was wrong. A marker read whole once confirmed the alignment, the lock at that pair never came clean, and the bit timed out in the edges step after 1,024 words (training 2,590 words). The align step now asks for four markers in a row whole, half a frame apart, which an instant at a crossing almost never reads, so it moves on to the next pair. A lock that is still not clean after eight tries fails the bit, and a step ends once every bit that has not finished it has failed it. The same parameters now train all sixteen bits in 2,058 words.

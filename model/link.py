@@ -149,7 +149,7 @@ class Received:
     def jittered_mv(self, instant):
         """Slicer input at an instant and one clock period after another over the PRBS7 pattern, (periods, nodes),
         at the Gauss-Hermite nodes of the stated jitter."""
-        time = instant + 2 * self.ui_ps * np.arange(prbs.PERIOD)
+        time = instant + self.parameters.period_ps * np.arange(prbs.PERIOD)
         jittered = time[:, None] + math.sqrt(2) * self.parameters.jitter_ps * JITTER_NODES[None, :]
         return self.pattern_mv(jittered.ravel()).reshape(jittered.shape)
 

@@ -63,13 +63,13 @@ def run_drift(folder, header, netlist, codes, supplies):
 
 
 def model_parameters(folder, header, netlist, figures):
-    """The corner's model from its block runs, with the clock path's latency at pair 0 and code 0."""
+    """The corner's model from its block runs, with the clock path's latency of each pair at code 0."""
     from model.parameters import Parameters
 
     from . import post_pulse, post_timing
     reference = run_drift(folder / "latency", header, netlist, clock_codes(figures["ring_band"], 0, 0), SUPPLIES[:1])
     rise, _, _ = post_timing.read_curve((folder / "delay_line" / "delay_line.log").read_text(errors="replace"))
-    measured = dict(figures, path_latency_ps=reference["path_latency_ps"])
+    measured = figures | reference
     return Parameters.from_bench(measured, post_pulse.read_pulses(folder / "pulse"), rise, source="transistor block runs")
 
 

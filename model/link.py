@@ -230,12 +230,10 @@ class Bit:
         parameters = self.parameters
         if code not in range(CODES):
             raise ParameterError(f"delay code must be 0 to {CODES - 1}, not {code!r}")
-        common = (parameters.clock_pad_ps + parameters.latency_ps + parameters.delay_ps[code] - parameters.delay_ps[0]
+        common = (parameters.clock_pad_ps + parameters.delay_ps[code] - parameters.delay_ps[0]
                   + parameters.aperture_ps + self.skew_ps)
-        odd_tap = (pair + 4) % 8
-        odd_period = parameters.period_ps if odd_tap < pair else 0.0
-        return (common + parameters.tap_ps(pair),
-                common + parameters.tap_ps(odd_tap) + odd_period)
+        even, odd = parameters.pair_ps(pair)
+        return common + even, common + odd
 
     def sample(self, sent, first_period, periods, pair, code, reference_even, reference_odd):
         """Decisions (periods, 2) of the even and odd slicer in clock periods first_period onwards."""

@@ -92,6 +92,7 @@ class Parameters:
     tx_jitter_ps: float = 1.0
     noise_mv: float = 1.0
     drift_ps: float | None = None
+    pair_latency_ps: np.ndarray | None = None
     source: str = "bench"
 
     def __post_init__(self):
@@ -123,6 +124,12 @@ class Parameters:
         object.__setattr__(self, "delay_ps", _array("delay_ps", self.delay_ps, CODES))
         if self.drift_ps is not None:
             object.__setattr__(self, "drift_ps", _number("drift_ps", self.drift_ps))
+        if self.pair_latency_ps is not None:
+            pairs = np.array(self.pair_latency_ps, dtype=float)
+            if pairs.shape != (2, TAPS) or not np.all(np.isfinite(pairs)):
+                raise ParameterError(f"pair_latency_ps needs finite even and odd latencies of {TAPS} pairs")
+            pairs.setflags(write=False)
+            object.__setattr__(self, "pair_latency_ps", pairs)
         lag = tuple(self.lag)
         if len(lag) != BANDS or any(flag not in (0, 1) for flag in lag):
             raise ParameterError(f"lag needs one flag of 0 or 1 for each of {BANDS} bands, not {self.lag!r}")
@@ -144,6 +151,22 @@ class Parameters:
         if tap <= 3:
             return tap * self.tap_step_ps
         return 3 * self.tap_step_ps + self.reset_step_ps + self.duty_ps + (tap - 4) * self.tap_step_ps
+
+    def pair_ps(self, pair):
+        """Even and odd instants of a pair after the pad's rising crossing at code 0, with the even instants
+        unwrapped from pair 0 upward so that each pair step moves the edge forward, and the odd one the next
+        odd edge after the even one. Measured pairs replace the ring's mean step where the run gives them."""
+        if pair not in range(TAPS):
+            raise ParameterError(f"pair must be 0 to {TAPS - 1}, not {pair!r}")
+        if self.pair_latency_ps is None:
+            odd_tap = (pair + 4) % TAPS
+            odd_period = self.period_ps if odd_tap < pair else 0.0
+            return self.latency_ps + self.tap_ps(pair), self.latency_ps + self.tap_ps(odd_tap) + odd_period
+        even, odd = self.pair_latency_ps
+        instant = even[0]
+        for step in range(1, pair + 1):
+            instant += (even[step] - even[step - 1]) % self.period_ps
+        return instant, instant + (odd[pair] - even[pair]) % self.period_ps
 
     def reference_mv(self, code):
         """Slicer reference of a ladder code above the pad's steady-zero level, the zero of the pulses."""
@@ -170,6 +193,11 @@ class Parameters:
                 raise ParameterError(f"{name} must be 0 or 1, not {flag:g}")
             lag.append(int(flag))
         drift = figures.get("clock_drift_ps")
+        names = [[f"path_latency_{half}_p{pair}_ps" for pair in range(TAPS)] for half in ("even", "odd")]
+        found = [name for row in names for name in row if name in figures]
+        if found and len(found) != 2 * TAPS:
+            raise ParameterError(f"the block figures give {len(found)} of the {2 * TAPS} pair latencies")
+        pairs = [[_number(name, figures[name]) for name in row] for row in names] if found else None
 
         absent = [name for name in ("time",) + PULSES if name not in pulses]
         if absent:
@@ -194,6 +222,7 @@ class Parameters:
             ladder_step_mv=(high - values["ladder_low_mv"]) / (LADDER_CODES - 1),
             lag=tuple(lag),
             drift_ps=None if drift is None else _number("clock_drift_ps", drift),
+            pair_latency_ps=pairs,
             source=source,
             **values,
         )

@@ -57,11 +57,11 @@ module bit_trainer #(
       CHECK = 3'd6;
   localparam logic [1:0] SAME = 2'd0, LATER = 2'd1, EARLIER = 2'd2;
   // While the reference lies in the gap between the rising and the falling transitions the ones
-  // count of PRBS7 holds at 64/127 of the decisions, 129/256 of eight a word. The coarse searches
+  // count of PRBS7 holds at 64/127 of the decisions, 129/32 a word of eight. The coarse searches
   // find the codes where the count over ONES words passes a sixty-fourth of the decisions above and
-  // below that; a count of n or more passes half the time where n - 1/2 is expected, hence the 16.
-  // The fine pairs sit symmetric about a half code, and their count over FINE words a code passes
-  // twice the gap's count when the crossing lies above that half code.
+  // below that, rounded up by half a count, since a count of n or more passes half the time where
+  // n - 1/2 is expected. The fine pairs sit symmetric about a half code, and their count over FINE
+  // words a code passes twice the gap's count when the crossing lies above that half code.
   localparam logic [11:0] UPPER = 12'((ONES * 133 + 16) / 32), LOWER = 12'((ONES * 125 + 16) / 32);
   localparam logic [11:0] PAIR_GAP = 12'(FINE * 129 / 16);
 
@@ -139,7 +139,7 @@ module bit_trainer #(
 
   // edges
   logic [7:0] clean_map;
-  logic [3:0] ladder_time;
+  logic [$clog2(SETTLE + 2)-1:0] ladder_time;
   logic [2:0] ladder_phase, sample_phase, sample_point;
   logic [1:0] eye_moves;
   logic [2:0] left_row, right_row, run_first, run_last;
@@ -187,11 +187,11 @@ module bit_trainer #(
 
   // a fine pair of codes, h - span and h + 1 + span with the span cut to the ladder, for the test of
   // h + 1/2 with h one below the centre code first and at it second; and whether the test can be made
-  function automatic logic [10:0] fine_pair(input logic [4:0] centre, input logic [2:0] span, input logic second);
+  function automatic logic [10:0] fine_pair(input logic [4:0] centre, input logic [2:0] reach, input logic second);
     logic [4:0] h, room, cut;
     h    = second ? centre : centre - 5'd1;
     room = (h < 5'd15) ? h : 5'd30 - h;
-    cut  = (5'(span) < room) ? 5'(span) : room;
+    cut  = (5'(reach) < room) ? 5'(reach) : room;
     return {second ? (centre != 5'd31) : (centre != 5'd0), h - cut, h + 5'd1 + cut};
   endfunction
 
@@ -513,10 +513,10 @@ module bit_trainer #(
           end
 
           LADDER_SWEEP: begin
-            if (ladder_time != 4'(SETTLE + 1)) ladder_time <= ladder_time + 4'd1;
+            if (int'(ladder_time) != SETTLE + 1) ladder_time <= ladder_time + 1'b1;
             ladder_phase <= (ladder_phase == 3'(LADDER - 1)) ? 3'd0 : ladder_phase + 3'd1;
             if (ladder_phase == 3'(LADDER - 1) && pair != 3'd7) pair <= pair + 3'd1;
-            if (ladder_time == 4'(SETTLE + 1)) begin
+            if (int'(ladder_time) == SETTLE + 1) begin
               sample_phase <= (sample_phase == 3'(LADDER - 1)) ? 3'd0 : sample_phase + 3'd1;
               if (sample_phase == 3'(LADDER - 1)) sample_point <= sample_point + 3'd1;
               if (sample_phase < 3'd2 && mismatches != 0) clean_map[sample_point] <= 1'b0;

@@ -1,4 +1,4 @@
-receive clock path latency from the forwarded clock's pad to cke, on a supply of its own
+receive clock path latency from the forwarded clock's pad to cke and cko, on a supply of its own
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/lane/ch_clock.spice
 .include $ROOT/lane/pad_esd.spice

@@ -8,7 +8,10 @@ DECK = ngspice.ROOT / "benches" / "drift.sp"
 PERIOD = 1.6e-9
 SCALES = {"nominal": 1.0, "low": 0.95, "high": 1.05}
 FIRST_PERIODS = 18
-STEP_PERIODS = 16
+# At a trained code high in the delay line the latency still settles by about a fifth a period after 14
+# periods, so the run over the supplies holds each plateau longer than the run at code 0 needs.
+SUPPLY_FIRST_PERIODS = 28
+STEP_PERIODS = 22
 MEASURED_PERIODS = 4
 RAMP = 0.4e-9
 LOCKED = 2e-12
@@ -50,7 +53,7 @@ def schedule(supplies):
         raise DriftError(f"supplies must hold nominal once and may add low and high, not {', '.join(supplies)}")
     if stepped(supplies):
         return [("nominal", 0.0, dwells()[-1][2])]
-    plateaus = [("nominal", 0.0, FIRST_PERIODS * PERIOD)]
+    plateaus = [("nominal", 0.0, SUPPLY_FIRST_PERIODS * PERIOD)]
     for name in ("low", "high"):
         if name in supplies:
             start = plateaus[-1][2]

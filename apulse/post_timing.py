@@ -10,6 +10,7 @@ from .blocks import post
 CODES = 64
 PERIOD_PS = 1600.0
 HALF_PS = 800.0
+PAIRS = 8
 CURVE = re.compile(r"^delay_curve\s+(.*)$", re.M)
 
 
@@ -130,16 +131,85 @@ def select_figures(time, even, odd, level, start):
     }
 
 
+def select_dwells(time, bits, level, shortest=100.0):
+    """(start, end, pair) of each stretch in which the select bits hold one pair, from bit 0 up.
+
+    Bits that change together cross the level a few ps apart, so a code held for less than
+    shortest ps is a passing one and is merged into its neighbours."""
+    time = np.asarray(time, dtype=float)
+    code = sum((np.asarray(bit, dtype=float) >= level).astype(int) << place for place, bit in enumerate(bits))
+    starts = np.concatenate([[0], np.flatnonzero(np.diff(code)) + 1])
+    ends = np.append(starts[1:], len(code) - 1)
+    dwells = []
+    for first, last in zip(starts, ends):
+        if time[last] - time[first] < shortest:
+            continue
+        if dwells and dwells[-1][2] == code[first]:
+            dwells[-1] = (dwells[-1][0], time[last], dwells[-1][2])
+        else:
+            dwells.append((time[first], time[last], int(code[first])))
+    if not dwells:
+        raise ValueError("the select holds no pair")
+    for (_, _, before), (_, _, after) in zip(dwells, dwells[1:]):
+        if (after - before) % PAIRS not in (1, PAIRS - 1):
+            raise ValueError(f"the select moves from pair {before} to pair {after}, not one step")
+    return dwells
+
+
+def pair_delays(time, taps, output, dwells, level, start, offset):
+    """Delays in ps from a rising edge of tap (pair + offset) mod 8 to the next rising edge of output, per pair.
+
+    Each dwell that begins after start gives one: the last tap edge before the select moves on, when
+    both taps of the last change have long been through. Where the record ends first, the edge before it."""
+    ends = measure.crossings(time, output, level, "rise")
+    found = {}
+    for begin, end, pair in dwells:
+        if begin < start:
+            continue
+        rises = measure.crossings(time, taps[(pair + offset) % PAIRS], level, "rise")
+        rises = rises[(rises >= begin) & (rises < end)]
+        later = [ends[ends > rise] for rise in rises]
+        chosen = [(rise, after[0]) for rise, after in zip(rises, later) if len(after)]
+        if not chosen or any(not len(after) and rise + HALF_PS <= time[-1] for rise, after in zip(rises, later)):
+            raise ValueError(f"pair {pair} has no rising output edge after its tap within the record")
+        rise, edge = chosen[-1]
+        if edge - rise >= HALF_PS:
+            raise ValueError(f"pair {pair}: the output rises {edge - rise:.0f} ps after its tap, over half a period")
+        found.setdefault(pair, []).append(edge - rise)
+    missing = sorted(set(range(PAIRS)) - set(found))
+    if missing:
+        raise ValueError(f"no steady dwell on pairs {missing}")
+    return found
+
+
+def pair_figures(time, taps, even, odd, bits, level, start):
+    """Delay of each pair from its even tap to cke and from its odd tap to cko, and the worse spread."""
+    dwells = select_dwells(time, bits, level)
+    figures, spreads = {}, []
+    for name, output, offset in (("even", even, 0), ("odd", odd, PAIRS // 2)):
+        delays = pair_delays(time, taps, output, dwells, level, start, offset)
+        for pair in range(PAIRS):
+            figures[f"psel_delay_{name}_p{pair}_ps"] = float(np.mean(delays[pair]))
+        every = np.concatenate([delays[pair] for pair in range(PAIRS)])
+        spreads.append(every.max() - every.min())
+    figures["psel_pair_spread_ps"] = float(max(spreads))
+    return figures
+
+
 @post("phase_sel")
 def phase_sel_figures(folder, values):
     for name in ("psel_pj", "psel_level_v", "psel_settle_ns"):
         if name not in values:
             raise ValueError(f"phase_sel: the run printed no {name}")
     waves = measure.read_table(Path(folder) / "phase_sel_wave.txt")
-    for name in ("v(cke_in)", "v(cko_in)"):
+    taps = [f"v(ph{tap})" for tap in range(PAIRS)]
+    bits = [f"v(sel{bit})" for bit in range(3)]
+    for name in ("v(cke_in)", "v(cko_in)", *taps, *bits):
         if name not in waves:
             raise ValueError(f"phase_sel: no {name} in the waveform file")
-    figures = select_figures(waves["time"] * 1e12, waves["v(cke_in)"], waves["v(cko_in)"], values["psel_level_v"],
-                             values["psel_settle_ns"] * 1e3)
+    time, level, start = waves["time"] * 1e12, values["psel_level_v"], values["psel_settle_ns"] * 1e3
+    figures = select_figures(time, waves["v(cke_in)"], waves["v(cko_in)"], level, start)
+    figures |= pair_figures(time, [waves[name] for name in taps], waves["v(cke_in)"], waves["v(cko_in)"],
+                            [waves[name] for name in bits], level, start)
     figures["psel_pj"] = values["psel_pj"]
     return figures

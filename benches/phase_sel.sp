@@ -29,10 +29,13 @@ xline cke_in cko_in low low low low low high cke cko vdly 0 delay_line
 cload_cke cke 0 25f
 cload_cko cko 0 25f
 
-.save v(vps) v(cke_in) v(cko_in) i(vselect)
+.save v(vps) v(cke_in) v(cko_in) i(vselect) v(sel0) v(sel1) v(sel2)
+.save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+.option acct
 
 .control
 tran 20p 74.20n
+rusage time totiter traniter tranpoints accept rejected trantime
 meas tran charge integ i(vselect) from=71.00n to=74.20n
 let psel_pj = -charge * v(vps)[0] * 1e12 / 4
 echo "psel_pj = $&psel_pj"
@@ -41,6 +44,6 @@ echo "psel_level_v = $&half"
 echo "psel_settle_ns = 3"
 set wr_singlescale
 set wr_vecnames
-wrdata phase_sel_wave.txt v(cke_in) v(cko_in)
+wrdata phase_sel_wave.txt v(cke_in) v(cko_in) v(sel0) v(sel1) v(sel2) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .endc
 .end

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -197,3 +199,137 @@ def test_waves_garbled_file_fails(tmp_path, text, message):
 def test_phase_sel_post_needs_its_figures(tmp_path):
     with pytest.raises(ValueError, match="psel_pj"):
         timing.phase_sel_figures(tmp_path, {"psel_level_v": 0.9, "psel_settle_ns": 3})
+
+
+# pair delays
+
+SCHEDULE = [0, 1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0]
+STOP = 74200.0
+
+
+def tap_rises(tap):
+    first = 200 + 200 * (tap % 4) + 800 * (tap // 4)
+    return first + 1600.0 * np.arange(int(STOP // 1600) + 1)
+
+
+def dwell_bounds():
+    changes = [0.0] + [4000 + 4915.0 * step for step in range(len(SCHEDULE) - 1)] + [STOP]
+    return list(zip(changes, changes[1:], SCHEDULE))
+
+
+def select_case(even_delays, odd_delays, tap_high=700.0, out_high=600.0, lag=1700.0):
+    """Taps high for tap_high ps, the select stepping as the deck does, and each output
+    rising its pair's delay after the selected tap, which follows the select lag ps late."""
+    time = np.arange(0.0, STOP, 5.0)
+    taps = [clock([(rise, rise + tap_high) for rise in tap_rises(tap)], STOP)[1] for tap in range(8)]
+    outputs = []
+    for delays, offset in ((even_delays, 0), (odd_delays, 4)):
+        edges = []
+        for begin, end, pair in dwell_bounds():
+            rises = tap_rises((pair + offset) % 8)
+            edges += [(rise + delays[pair], rise + delays[pair] + out_high) for rise in rises
+                      if begin <= rise - lag < end or (begin == 0 and rise < lag)]
+        outputs.append(clock(edges, STOP)[1])
+    # bits cross a few ps apart, as buffered select lines do
+    bits = []
+    for bit in range(3):
+        wave = np.zeros_like(time)
+        for begin, end, pair in dwell_bounds():
+            wave[(time >= begin + 10 * bit) & (time < end + 10 * bit)] = 1.8 * ((pair >> bit) & 1)
+        bits.append(wave)
+    return time, taps, outputs[0], outputs[1], bits
+
+
+GROWING = [225.0, 248.0, 268.0, 284.0, 225.0, 248.0, 268.0, 284.0]
+EVEN = [300.0 + 10 * pair for pair in range(8)]
+ODD = [305.0] * 7 + [345.0]
+
+
+def test_pair_delays_known_answer():
+    time, taps, even, odd, bits = select_case(EVEN, ODD)
+    figures = timing.pair_figures(time, taps, even, odd, bits, 0.9, 3000)
+    for pair in range(8):
+        assert figures[f"psel_delay_even_p{pair}_ps"] == pytest.approx(EVEN[pair], abs=1)
+        assert figures[f"psel_delay_odd_p{pair}_ps"] == pytest.approx(ODD[pair], abs=1)
+    assert figures["psel_pair_spread_ps"] == pytest.approx(70, abs=1)
+
+
+def test_pair_delays_growing_with_the_stack():
+    time, taps, even, odd, bits = select_case(GROWING, GROWING)
+    assert timing.pair_figures(time, taps, even, odd, bits, 0.9, 3000)["psel_pair_spread_ps"] == pytest.approx(59, abs=1)
+
+
+@pytest.mark.parametrize("even_delays, odd_delays", [(EVEN, ODD), (ODD, EVEN)])
+def test_pair_spread_takes_the_worse_output(even_delays, odd_delays):
+    time, taps, even, odd, bits = select_case(even_delays, odd_delays)
+    assert timing.pair_figures(time, taps, even, odd, bits, 0.9, 3000)["psel_pair_spread_ps"] == pytest.approx(70, abs=1)
+
+
+def test_pair_delays_unequal_visits_widen_the_spread():
+    # pair 2 taken 30 ps later on the way back only
+    time, taps, even, odd, bits = select_case([300.0] * 8, [300.0] * 8)
+    _, _, late, _, _ = select_case([300.0, 300.0, 330.0] + [300.0] * 5, [300.0] * 8)
+    back = time > dwell_bounds()[12][0]
+    even = np.where(back, late, even)
+    figures = timing.pair_figures(time, taps, even, odd, bits, 0.9, 3000)
+    assert figures["psel_delay_even_p2_ps"] == pytest.approx(315, abs=1)
+    assert figures["psel_pair_spread_ps"] == pytest.approx(30, abs=1)
+
+
+@pytest.mark.parametrize("which", ["tap", "output"])
+def test_pair_delays_inverted_edge_fails(which):
+    time, taps, even, odd, bits = select_case(EVEN, ODD)
+    if which == "tap":
+        taps[3] = 1.8 - taps[3]
+    else:
+        even = 1.8 - even
+    with pytest.raises(ValueError, match="over half a period|no rising output edge"):
+        timing.pair_figures(time, taps, even, odd, bits, 0.9, 3000)
+
+
+def test_pair_delays_lost_output_pulse_fails():
+    time, taps, even, odd, bits = select_case(EVEN, ODD)
+    begin, end, pair = dwell_bounds()[5]
+    rise = tap_rises(pair)[tap_rises(pair) < end][-1] + EVEN[pair]
+    even = np.where((time > rise - 50) & (time < rise + 650), 0.0, even)
+    with pytest.raises(ValueError, match="over half a period"):
+        timing.pair_figures(time, taps, even, odd, bits, 0.9, 3000)
+
+
+def test_pair_delays_need_every_pair():
+    time, taps, even, odd, bits = select_case(EVEN, ODD)
+    bits[2] = np.zeros_like(time)
+    with pytest.raises(ValueError, match="not one step"):
+        timing.pair_figures(time, taps, even, odd, bits, 0.9, 3000)
+
+
+def test_select_that_never_moves_fails():
+    time, taps, even, odd, bits = select_case(EVEN, ODD)
+    with pytest.raises(ValueError, match=r"no steady dwell on pairs \[0, 1, 2, 3, 4, 5, 6, 7\]"):
+        timing.pair_figures(time, taps, even, odd, [np.zeros_like(time)] * 3, 0.9, 3000)
+
+
+def wave_file(path, time, taps, even, odd, bits, leave_out=None):
+    columns = {"time": time * 1e-12, "v(cke_in)": even, "v(cko_in)": odd}
+    columns |= {f"v(sel{bit})": wave for bit, wave in enumerate(bits)}
+    columns |= {f"v(ph{tap})": wave for tap, wave in enumerate(taps)}
+    columns.pop(leave_out, None)
+    rows = np.column_stack(list(columns.values()))
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.6g}" for value in row) for row in rows))
+
+
+def test_phase_sel_post_gives_pair_figures(tmp_path):
+    time, taps, even, odd, bits = select_case(EVEN, ODD, tap_high=800.0, out_high=800.0)
+    wave_file(tmp_path / "phase_sel_wave.txt", time, taps, even, odd, bits)
+    figures = timing.phase_sel_figures(tmp_path, PHASE_SEL_VALUES)
+    assert figures["psel_pair_spread_ps"] == pytest.approx(70, abs=1)
+    assert figures["psel_delay_odd_p7_ps"] == pytest.approx(345, abs=1)
+    assert figures["psel_pj"] == 1.0
+
+
+@pytest.mark.parametrize("column", ["v(ph5)", "v(sel1)"])
+def test_phase_sel_post_missing_column_fails(tmp_path, column):
+    time, taps, even, odd, bits = select_case(EVEN, ODD, tap_high=800.0, out_high=800.0)
+    wave_file(tmp_path / "phase_sel_wave.txt", time, taps, even, odd, bits, leave_out=column)
+    with pytest.raises(ValueError, match=re.escape(f"no {column}")):
+        timing.phase_sel_figures(tmp_path, PHASE_SEL_VALUES)

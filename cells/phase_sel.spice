@@ -32,34 +32,21 @@ xtap6 ph6 want6 want7 enable_bar7 want5 enable_bar5 enable6 enable_bar6 gated_ba
 xtap7 ph7 want7 want0 enable_bar0 want6 enable_bar6 enable7 enable_bar7 gated_bar7 vdd vss phase_sel_tap
 
 * or of the gated taps
-xpa0 half0 gated_bar0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one of four parallel pull-ups
-xpa1 half0 gated_bar1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one of four parallel pull-ups
-xpa2 half0 gated_bar2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one of four parallel pull-ups
-xpa3 half0 gated_bar3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one of four parallel pull-ups
-xna0 half0 gated_bar0 a1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of four, three times the inverter nmos
-xna1 a1 gated_bar1 a2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of four, three times the inverter nmos
-xna2 a2 gated_bar2 a3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of four, three times the inverter nmos
-xna3 a3 gated_bar3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of four, three times the inverter nmos
-xpb0 half1 gated_bar4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one of four parallel pull-ups
-xpb1 half1 gated_bar5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one of four parallel pull-ups
-xpb2 half1 gated_bar6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one of four parallel pull-ups
-xpb3 half1 gated_bar7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one of four parallel pull-ups
-xnb0 half1 gated_bar4 b1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of four, three times the inverter nmos
-xnb1 b1 gated_bar5 b2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of four, three times the inverter nmos
-xnb2 b2 gated_bar6 b3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of four, three times the inverter nmos
-xnb3 b3 gated_bar7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of four, three times the inverter nmos
-* Each input takes the top of one pull-up stack and the bottom of the other, so cke and cko
-* see the same charge on the stack nodes whichever half carries the selected tap.
-xpc0 c1 half0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of a stack of two
-xpc1 out_bar half1 c1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of a stack of two
-xpc2 c2 half1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of a stack of two
-xpc3 out_bar half0 c2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of a stack of two
-xnc0 out_bar half0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel pull-down, minimum
-xnc1 out_bar half1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel pull-down, minimum
-xpo out out_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives the delay line input and 20 um of wire
-xno out out_bar vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the delay line input and 20 um of wire
-cw_half0 half0 vss 1f $ wire load, estimated: 10 um of met1 across four taps
-cw_half1 half1 vss 1f $ wire load, estimated: 10 um of met1 across four taps
+* A tree of two-input gates, each input stack split in two with its inputs swapped, gives every tap
+* the same gates at the same positions on its way to out, so the delay does not depend on the pair.
+xpair0 gated_bar0 gated_bar1 pair0 vdd vss phase_sel_nand
+xpair1 gated_bar2 gated_bar3 pair1 vdd vss phase_sel_nand
+xpair2 gated_bar4 gated_bar5 pair2 vdd vss phase_sel_nand
+xpair3 gated_bar6 gated_bar7 pair3 vdd vss phase_sel_nand
+xquad0 pair0 pair1 quad_bar0 vdd vss phase_sel_nor
+xquad1 pair2 pair3 quad_bar1 vdd vss phase_sel_nor
+xout quad_bar0 quad_bar1 out vdd vss phase_sel_driver
+cw_pair0 pair0 vss 0.5f $ wire load, estimated: 5 um of met1 between two taps
+cw_pair1 pair1 vss 0.5f $ wire load, estimated: 5 um of met1 between two taps
+cw_pair2 pair2 vss 0.5f $ wire load, estimated: 5 um of met1 between two taps
+cw_pair3 pair3 vss 0.5f $ wire load, estimated: 5 um of met1 between two taps
+cw_quad0 quad_bar0 vss 1f $ wire load, estimated: 10 um of met1 across four taps
+cw_quad1 quad_bar1 vss 1f $ wire load, estimated: 10 um of met1 across four taps
 .ends phase_sel_bank
 
 .subckt phase_sel_tap ph want want_up enable_bar_up want_down enable_bar_down enable enable_bar gated_bar vdd vss
@@ -88,6 +75,33 @@ xpg2 gated_bar enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xng1 gated_bar ph g vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two; tap on the output side for speed
 xng2 g enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two
 .ends phase_sel_tap
+
+.subckt phase_sel_nand a b out vdd vss
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up, carries the rising tap edge
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up, carries the rising tap edge
+xna1 out a n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ split stack, minimum, a on top
+xnb1 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ split stack, minimum, a on top
+xnb2 out b n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ split stack, minimum, b on top
+xna2 n2 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ split stack, minimum, b on top
+.ends phase_sel_nand
+
+.subckt phase_sel_nor a b out vdd vss
+xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel pull-down, minimum, carries the rising tap edge
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel pull-down, minimum, carries the rising tap edge
+xpa1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ split stack, a on top
+xpb1 out b p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ split stack, a on top
+xpb2 p2 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ split stack, b on top
+xpa2 out a p2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ split stack, b on top
+.ends phase_sel_nor
+
+.subckt phase_sel_driver a b out vdd vss
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives the delay line input and 20 um of wire
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives the delay line input and 20 um of wire
+xna1 out a n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ split stack, minimum, a on top
+xnb1 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ split stack, minimum, a on top
+xnb2 out b n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ split stack, minimum, b on top
+xna2 n2 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ split stack, minimum, b on top
+.ends phase_sel_driver
 
 .subckt phase_sel_register clock data_bar q q_bar vdd vss
 xpk clock_bar clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ local clock inverter, minimum

@@ -11,6 +11,7 @@ One parameter set describes one corner. `Parameters.from_bench(figures, pulses, 
 | victim, first and second neighbour, short route pulses | pulse deck | `read_pulses` arrays |
 | steady-zero pad level, clock pad delay | pulse deck | `pulse_low_mv`, `clock_pad_ps` |
 | clock path latency at pair 0, code 0 | drift deck | `path_latency_ps` |
+| latency of cke and cko at each of the eight pairs, code 0 | drift deck, run before training | `path_latency_even_p0_ps` to `path_latency_odd_p7_ps` |
 | tap step, step across a reset, lag flag per band | ring_lag deck | `ring_step_ps`, `ring_reset_step_ps`, `ring_lag_b0` to `ring_lag_b3` |
 | delay of each of the 64 codes | delay_line deck | rising column of the delay curve |
 | received clock duty error | clk_rx deck | `clk_rx_duty_ps` |
@@ -19,6 +20,8 @@ One parameter set describes one corner. `Parameters.from_bench(figures, pulses, 
 | sampling-edge drift over the supply range (optional) | drift deck | `clock_drift_ps` |
 
 The model assumes random jitter of 2 ps rms in the clock path and 1 ps rms in the transmitter, taken as independent and applied together (2.24 ps rms) to the sampling instant, and 1 mV rms of noise at the slicer input. These are the budget's figures, not measurements.
+
+Where the pair latencies are given, each pair's sampling instants are the measured ones, unwrapped from pair 0 upward so that every pair step moves the edge later, and the odd instant is the next odd edge after the even one. Without them the ring's mean tap step, the step across a reset and the duty error place the pairs, which is how `Parameters.nominal()` does it. The benches always give them, because the phase select's delay from a tap to its output was found to depend on the pair (doc/failures/phase_sel.md).
 
 `Parameters.nominal()` is a set of design values with no process corner, for the logic bench.
 

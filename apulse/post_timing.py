@@ -159,8 +159,8 @@ def select_dwells(time, bits, level, shortest=100.0):
 def pair_delays(time, taps, output, dwells, level, start, offset):
     """Delays in ps from a rising edge of tap (pair + offset) mod 8 to the next rising edge of output, per pair.
 
-    Each dwell that begins after start gives one: the last tap edge before the select moves on, when
-    both taps of the last change have long been through. Where the record ends first, the edge before it."""
+    Each dwell that begins after start gives one, from the last tap edge before the select moves on,
+    when the last change has long passed through both taps, or the edge before it where the record ends first."""
     ends = measure.crossings(time, output, level, "rise")
     found = {}
     for begin, end, pair in dwells:

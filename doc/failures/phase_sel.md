@@ -2,9 +2,9 @@
 
 ## Delay that depends on the pair
 
-Each bank of the phase select gathers the four gated taps of a half in a NAND of four, with four parallel pull-ups and a stack of four NMOS in which tap 0 (or 4) sits at the output and tap 3 (or 7) at the source. A rising tap turns its stack device off, and the node then rises through one pull-up that must also charge every stack node between the output and that device. Tap 0 charges none of them and tap 3 all three, so the path from a tap to the bank's output grows with the tap's place down the stack. The even and odd clocks of a pair take their taps at the same place, so the phase select deck's mismatch between cke and cko does not show it.
+Each bank of the phase select gathered the four gated taps of a half in a NAND of four, with four parallel pull-ups and a stack of four NMOS in which tap 0 (or 4) sat at the output and tap 3 (or 7) at the source. A rising tap turned its stack device off, and the node then rose through one pull-up that had to also charge every stack node between the output and that device. Tap 0 charged none of them and tap 3 all three, so the path from a tap to the bank's output grew with the tap's place down the stack. The even and odd clocks of a pair took their taps at the same place, so the phase select deck's mismatch between cke and cko did not show it.
 
-The model placed pair p at pair 0's latency plus p mean tap steps of the ring_lag deck, 206.8 ps at tt and 211.8 ps at ss_cold, and the architecture allows 10 ps of pair mismatch within the 80 ps centring budget. Schematic runs of the drift deck with the taps and the phase select's outputs also saved, stepping the pair from 0 to 3 at code 0 and the nominal supply, give these delays from a rising tap to the phase select's rising output, in ps. Tap k + 4 through the odd bank agrees with tap k through the even bank within 1 ps.
+The model placed pair p at pair 0's latency plus p mean tap steps of the ring_lag deck, 206.8 ps at tt and 211.8 ps at ss_cold, and the architecture allows 10 ps of pair mismatch within the 80 ps centring budget. Schematic runs of the drift deck on the earlier cell, with the taps and the phase select's outputs also saved, stepping the pair from 0 to 3 at code 0 and the nominal supply, give these delays from a rising tap to the phase select's rising output, in ps. Tap k + 4 through the odd bank agrees with tap k through the even bank within 1 ps.
 
 | Tap | tt, band 2 | ss_cold, band 3 |
 |---|---|---|
@@ -15,4 +15,32 @@ The model placed pair p at pair 0's latency plus p mean tap steps of the ring_la
 
 The phase select thus adds 59.5 ps at tt and 85.3 ps at ss_cold between pairs 0 and 3. In the same runs the ring's taps 0 to 3 span 617.2 ps at tt and 632.1 ps at ss_cold, within 4 ps of three mean steps. The drift deck's schematic runs over all pairs at code 0 put pair 3 676.4 ps after pair 0 at tt and 717.4 ps at ss_cold, 56.2 and 81.9 ps later than the model's instant. Pair 7 comes 678.7 and 720.8 ps after pair 4, 58.4 and 85.3 ps later than the model's. Pairs 0 and 4 take the first place of the stack, so the step from pair 3 to pair 4 is only 121.2 ps at tt and 78.9 ps at ss_cold, where the ring_lag deck's step across a reset is 179.7 and 164.4 ps.
 
-The cell is unchanged. The drift deck's run before training now steps the pair from 0 to 7 one step at a time after pair 0 has settled and gives the latency of cke and cko at every pair, path_latency_even_p0_ps to path_latency_odd_p7_ps. The model is to take its sampling instants from these figures in place of the ring's mean step, so that the phase select's delay at each pair reaches the codes that training finds. Each further pair is held for seven periods and measured over the last four, since a change passes through both taps for a period and the last edge from the old tap reaches cke up to 2.4 periods after the select moves at ss_cold.
+The drift deck's run before training steps the pair from 0 to 7 one step at a time after pair 0 has settled and gives the latency of cke and cko at every pair, path_latency_even_p0_ps to path_latency_odd_p7_ps. The model takes its sampling instants from these figures in place of the ring's mean step, so that the phase select's delay at each pair reaches the codes that training finds. Each further pair is held for seven periods and measured over the last four, since a change passes through both taps for a period and the last edge from the old tap reaches cke up to 2.4 periods after the select moves at ss_cold.
+
+### Fix
+
+Each bank now gathers its eight gated taps in a tree of two-input gates. A NAND takes two gated taps, a NOR two such NANDs, and a NAND of the two NORs drives the output. Each series stack is split into two halves with the inputs in opposite order, so each input sits once at the top and once at the bottom, and the resting input of a gate holds the same devices on whichever input carries the tap. The rising tap edge passes only through parallel devices. Every tap thus meets the same gates at the same positions on its way to cke or cko. The enables, their registers and the gate of each tap are unchanged, so each tap's load and the runt-free pair change are as before.
+
+The phase select deck now gives each pair's delay from the rising edge of its tap to the rising edge of cke, and from tap sel + 4 to cko, as psel_delay_even_p0_ps to psel_delay_odd_p7_ps. Each dwell of the select after the settle time gives one delay, from the last tap edge before the select moves on. psel_pair_spread_ps is the longest minus the shortest delay over every dwell, the larger of the two outputs. The figures below are schematic runs of that deck in the blocks bench before and after the change, each pair with the same delay line as load.
+
+| Corner | Spread before, ps | Spread after, ps | Delay before, ps | Delay after, ps | psel_mismatch_ps before | psel_mismatch_ps after | psel_pj before | psel_pj after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 60.8 | 1.6 | 224.0 to 284.2 | 228.0 to 229.2 | 1.18 | 0.41 | 0.164 | 0.165 |
+| ss_cold | 85.8 | 2.2 | 304.1 to 389.7 | 305.6 to 307.7 | 2.01 | 1.82 | 0.148 | 0.150 |
+| ss_hot | 71.0 | 0.5 | 305.4 to 376.3 | 310.4 to 311.1 | 0.54 | 0.53 | 0.159 | 0.160 |
+| ff_hot | 46.0 | 1.1 | 181.9 to 227.6 | 186.4 to 187.4 | 0.70 | 0.78 | 0.196 | 0.200 |
+
+The delay of each pair after the change, from its tap to cke, in ps, is below. Each odd delay to cko is within 1.8 ps of the even delay of the same pair.
+
+| Pair | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0 | 228.3 | 307.7 | 310.9 | 186.4 |
+| 1 | 228.6 | 307.2 | 310.9 | 186.4 |
+| 2 | 228.8 | 307.5 | 311.0 | 186.7 |
+| 3 | 228.6 | 307.4 | 310.9 | 187.0 |
+| 4 | 228.2 | 307.6 | 310.9 | 186.9 |
+| 5 | 228.6 | 307.3 | 310.6 | 186.8 |
+| 6 | 228.5 | 306.8 | 310.8 | 186.9 |
+| 7 | 229.2 | 305.6 | 310.4 | 187.4 |
+
+After the change no pair change gains or loses an edge at any corner, and the shortest high and low pulses are at least 782.0 and 605.2 ps, against 400. The energy rises by 0.8 % at tt and at most 2.1 %, at ff_hot. Each tap still drives one gate and one enable register in each bank, so its load is unchanged. The deck takes 22,634 to 25,055 Newton iterations over 5,692 to 5,974 time points after the change, within 1.4 % of the same corner before it, and 129 to 180 CPU s at each corner before and after on a shared machine.

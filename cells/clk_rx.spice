@@ -39,44 +39,47 @@ xtrim_n first_n control trim_tail trim_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.
 xtrim_p first_p mirror trim_tail trim_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xtrim_n
 
 * true converter
-xtail_true tail_true bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, about 80 ua
-xtrue_in second_p first_n tail_true tail_true sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos pair for the low common mode of the first stage
-xtrue_ref true_diode first_p tail_true tail_true sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xtrue_in
-xtrue_diode true_diode true_diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input
-xtrue_mirror second_p true_diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror output
+* The input pair's gates sit at the first stage's 0.18 to 0.38 v, so its drain must stay below about the gate
+* plus the pmos threshold. The low-threshold mirror keeps the output's resting level below that at every corner.
+xtail_true tail_true bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twelve units, about 120 ua, for fast output edges
+xtrue_in second_p first_n tail_true tail_true sky130_fd_pr__pfet_01v8 w=5.4 l=0.2 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ 0.2 um long, as at minimum length the threshold collapses when fast and hot and the pair leaves saturation
+xtrue_ref true_diode first_p tail_true tail_true sky130_fd_pr__pfet_01v8 w=5.4 l=0.2 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ matches xtrue_in
+xtrue_diode true_diode true_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold and wide, so the mirror sits at 0.62 to 0.76 v at every corner
+xtrue_mirror second_p true_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xtrue_diode
 
 * complement converter
-xtail_comp tail_comp bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the true converter
-xcomp_in second_n first_p tail_comp tail_comp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the true converter
-xcomp_ref comp_diode first_n tail_comp tail_comp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the true converter
-xcomp_diode comp_diode comp_diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the true converter
-xcomp_mirror second_n comp_diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the true converter
+xtail_comp tail_comp bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the true converter
+xcomp_in second_n first_p tail_comp tail_comp sky130_fd_pr__pfet_01v8 w=5.4 l=0.2 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ same as the true converter
+xcomp_ref comp_diode first_n tail_comp tail_comp sky130_fd_pr__pfet_01v8 w=5.4 l=0.2 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ same as the true converter
+xcomp_diode comp_diode comp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the true converter
+xcomp_mirror second_n comp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the true converter
 
 * restoring stages
-xthird_p_n third_p second_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, loads the converter lightly
-xthird_p_p third_p second_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, loads the converter lightly
-xthird_n_n third_n second_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the true side
-xthird_n_p third_n second_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the true side
-xfourth_p_n fourth_p third_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper of two
-xfourth_p_p fourth_p third_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper of two
-xfourth_n_n fourth_n third_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the true side
-xfourth_n_p fourth_n third_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the true side
+xthird_p_n third_p second_p vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same low threshold as the mirror, so the trip point follows the converter's resting level
+xthird_p_p third_p second_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold keeps the rising edge from slowing cold
+xthird_n_n third_n second_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the true side
+xthird_n_p third_n second_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the true side
+xfourth_p_n fourth_p third_p vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ p to n of 1.5, so its slow rise offsets the third stage's over corners
+xfourth_p_p fourth_p third_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ p to n of 1.5
+xfourth_n_n fourth_n third_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as the true side
+xfourth_n_p fourth_n third_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the true side
 xckp_n ckp fourth_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the edge generator
-xckp_p ckp fourth_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ratio of 2.5 balances the output edges at tt
+xckp_p ckp fourth_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ratio of 3 against the coupling below
 xckn_n ckn fourth_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as ckp
-xckn_p ckn fourth_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as ckp
+xckn_p ckn fourth_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as ckp
 
 * cross coupling
-* Each output edge is made by a slow edge on one side and a fast edge on the other, so the weak
-* inverters between the sides give every edge the same delay and cancel the converters' uneven slew.
-xcouple_third_p_n third_n third_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the converter's partial swing can still flip it
-xcouple_third_p_p third_n third_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the converter's partial swing can still flip it
-xcouple_third_n_n third_p third_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the converter's partial swing can still flip it
-xcouple_third_n_p third_p third_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the converter's partial swing can still flip it
-xcouple_ckp_n ckn ckp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the driver aligns the crossings, and the rail-to-rail drive still overpowers it
-xcouple_ckp_p ckn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the driver
-xcouple_ckn_n ckp ckn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the driver
-xcouple_ckn_p ckp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the driver
+* Each output edge is made by a slow edge on one side and a fast edge on the other. The inverters between
+* the sides tie the slow edge to the fast one, so both edges of ckp come equally late at every corner.
+* Each pair's pull-down stays at least twice as strong as the pull-up it fights, so a falling side always flips it.
+xcouple_third_p_n third_n third_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds third_n low until third_p falls
+xcouple_third_p_p third_n third_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls third_n up as third_p falls, low threshold for the cold corner
+xcouple_third_n_n third_p third_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the true side
+xcouple_third_n_p third_p third_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the true side
+xcouple_ckp_n ckn ckp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as strong as the driver's n, so each output rises as the other falls
+xcouple_ckp_p ckn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the driver's p, which the driver's n still overpowers
+xcouple_ckn_n ckp ckn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the ckp side
+xcouple_ckn_p ckp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the ckp side
 cw_ckp ckp vss 5f $ wire load, estimated: 20 um of met1 to the edge generator
 cw_ckn ckn vss 5f $ wire load, estimated: 20 um of met1 to the edge generator
 .ends clk_rx

@@ -1,3 +1,4 @@
+import math
 import tomllib
 
 import numpy as np
@@ -31,16 +32,28 @@ def code_parameters(chosen):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, header, netlist, chosen, detail=False):
-    """One lane run with the given codes, and its figures."""
+def run(folder, header, netlist, chosen, aperture_ps, detail=False):
+    """One lane run with the given codes, and its figures; aperture_ps is the slicer's aperture delay."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "codes.spice").write_text(code_parameters(chosen))
     ngspice.run(ngspice.ROOT / "benches" / "lane.sp", folder, header, netlist)
-    return figures(measure.read_table(folder / "lane.dat"), detail)
+    return figures(measure.read_table(folder / "lane.dat"), aperture_ps, detail)
+
+
+def aperture(aperture_ps):
+    """The slicer's aperture delay in seconds, from picoseconds."""
+    try:
+        value = float(aperture_ps)
+    except (TypeError, ValueError):
+        value = math.nan
+    # an aperture of half a UI or more is not a delay after the clock pin, it is a unit slip
+    if not (math.isfinite(value) and abs(value) < UI / 2 * 1e12):
+        raise measure.MeasureError(f"aperture must be a delay in ps under half a UI, not {aperture_ps!r}")
+    return value * 1e-12
 
 
 def decisions(table, half, vdd):
-    """Bits one half delivered, each with the instant its slicer sampled it."""
+    """Bits one half delivered, each with the instant its slicer's clock pin crossed vdd/2 before it."""
     instants, bits = [], []
     clock = table[f"ck{half}"]
     for k in range(4):
@@ -58,10 +71,15 @@ def decisions(table, half, vdd):
     return sampled, bits
 
 
-def figures(table, detail=False):
+def figures(table, aperture_ps, detail=False):
+    """Figures of a lane run; the slicers sample aperture_ps after their clock pins cross vdd/2."""
+    delay = aperture(aperture_ps)
     time = table["time"]
     vdd = float(np.median(table["supply"]))
-    sampled = {half: decisions(table, half, vdd) for half in HALVES}
+    sampled = {}
+    for half in HALVES:
+        pins, bits = decisions(table, half, vdd)
+        sampled[half] = (pins + delay, bits)
     instants, stream = measure.interleave(*sampled["e"], *sampled["o"])
     errors, compared, offset = measure.align(stream, prbs.prbs7(prbs.PERIOD))
     sent = prbs.prbs7(compared, offset)

@@ -58,7 +58,7 @@ def short_settle(monkeypatch):
 
 
 def test_clean_lane_gives_known_figures():
-    found = lane.figures(synthetic(late=100e-12))
+    found = lane.figures(synthetic(late=100e-12), 0.0)
     assert found["errors"] == 0
     assert found["bits"] > 70
     assert found["eye_mv"] == pytest.approx(150, abs=1)
@@ -68,45 +68,73 @@ def test_clean_lane_gives_known_figures():
 
 @pytest.mark.parametrize("late", [-150e-12, 50e-12, 150e-12])
 def test_centring_is_the_distance_either_side(late):
-    assert lane.figures(synthetic(late=late))["centre_ps"] == pytest.approx(abs(late) * 1e12, abs=3)
+    assert lane.figures(synthetic(late=late), 0.0)["centre_ps"] == pytest.approx(abs(late) * 1e12, abs=3)
 
 
 def test_an_early_sample_also_finds_the_shift_sign():
-    early = lane.figures(synthetic(late=-120e-12), detail=True)["shift_ps"]
-    late = lane.figures(synthetic(late=120e-12), detail=True)["shift_ps"]
+    early = lane.figures(synthetic(late=-120e-12), 0.0, detail=True)["shift_ps"]
+    late = lane.figures(synthetic(late=120e-12), 0.0, detail=True)["shift_ps"]
     assert early == pytest.approx(-120, abs=3)
     assert late == pytest.approx(120, abs=3)
 
 
 def test_a_wrong_decision_counts_once():
-    assert lane.figures(synthetic(flipped=10))["errors"] == 1
+    assert lane.figures(synthetic(flipped=10), 0.0)["errors"] == 1
 
 
 def test_any_starting_point_of_the_sequence_aligns():
-    assert lane.figures(synthetic(shift=37))["errors"] == 0
+    assert lane.figures(synthetic(shift=37), 0.0)["errors"] == 0
 
 
 @pytest.mark.parametrize("half", ["e", "o"])
 def test_eye_is_the_worse_half(half):
-    assert lane.figures(synthetic(low_half=half))["eye_mv"] == pytest.approx(130, abs=1)
+    assert lane.figures(synthetic(low_half=half), 0.0)["eye_mv"] == pytest.approx(130, abs=1)
+
+
+@pytest.mark.parametrize("late", [-40e-12, 40e-12])
+@pytest.mark.parametrize("aperture", [-25.0, 25.0])
+def test_the_aperture_moves_the_sampling_instant_by_exactly_its_delay(late, aperture):
+    table = synthetic(late=late)
+    pins = lane.figures(table, 0.0, detail=True)
+    moved = lane.figures(table, aperture, detail=True)
+    assert moved["shift_ps"] - pins["shift_ps"] == pytest.approx(aperture, abs=1e-6)
+    assert moved["centre_ps"] == pytest.approx(abs(pins["shift_ps"] + aperture), abs=0.5)
+    assert moved["centre_ps"] - pins["centre_ps"] == pytest.approx(aperture if late > 0 else -aperture, abs=1e-6)
+    assert moved["eye_mv"] == pins["eye_mv"]
+
+
+def test_an_aperture_that_cancels_a_late_clock_centres_the_samples():
+    centred = lane.figures(synthetic(late=0.0), 0.0)["centre_ps"]
+    assert centred < 3
+    assert lane.figures(synthetic(late=60e-12), -60.0)["centre_ps"] == pytest.approx(centred, abs=1e-6)
+
+
+def test_an_aperture_into_the_next_bit_closes_the_eye():
+    assert lane.figures(synthetic(late=0.0), 395.0)["eye_mv"] < 0
+
+
+@pytest.mark.parametrize("aperture", [float("nan"), 400.0, -800.0, None, "fast"])
+def test_an_aperture_that_is_no_delay_in_ps_fails(aperture):
+    with pytest.raises(measure.MeasureError):
+        lane.figures(synthetic(), aperture)
 
 
 def test_energy_doubles_with_the_current():
-    one = lane.figures(synthetic(current=5e-3))["energy_pj"]
-    two = lane.figures(synthetic(current=10e-3))["energy_pj"]
+    one = lane.figures(synthetic(current=5e-3), 0.0)["energy_pj"]
+    two = lane.figures(synthetic(current=10e-3), 0.0)["energy_pj"]
     assert two - one == pytest.approx(VDD * 5e-3 * UI * 1e12, rel=0.01)
 
 
 def test_supply_current_of_the_wrong_sign_fails():
     with pytest.raises(measure.MeasureError):
-        lane.figures(synthetic(current=-20e-3))
+        lane.figures(synthetic(current=-20e-3), 0.0)
 
 
 def test_a_missing_column_fails():
     table = synthetic()
     del table["qo2"]
     with pytest.raises(measure.MeasureError):
-        lane.figures(table)
+        lane.figures(table, 0.0)
 
 
 def test_a_missing_run_gives_no_plot(tmp_path):
@@ -139,20 +167,25 @@ def test_a_corner_without_codes_fails():
         lane.codes("nokit")
 
 
-def test_the_lane_bench_runs_the_deck_with_the_corners_codes(tmp_path, monkeypatch):
-    from apulse import bench, ngspice
+def fake_ngspice(monkeypatch, table, log):
+    """Replaces the ngspice runner with one that writes the given table and log where the lane deck writes them."""
+    from apulse import ngspice
 
-    table = synthetic(late=30e-12)
     names = list(table)
 
-    def fake_run(deck, folder, header, netlist):
+    def run(deck, folder, header, netlist):
         assert deck.name == "lane.sp"
         assert ".param band1_bit=1" in (folder / "codes.spice").read_text()
         rows = np.column_stack([table[name] for name in names])
         (folder / "lane.dat").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+        (folder / "lane.log").write_text(log)
         return {}
 
-    monkeypatch.setattr(ngspice, "run", fake_run)
-    found = bench.run_lane(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt")
+    monkeypatch.setattr(ngspice, "run", run)
+
+
+def test_a_lane_run_reads_its_table_and_the_aperture(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, synthetic(late=30e-12), "")
+    found = lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", lane.codes("tt"), -20.0)
     assert found["errors"] == 0
-    assert found["centre_ps"] == pytest.approx(30, abs=3)
+    assert found["centre_ps"] == pytest.approx(10, abs=3)

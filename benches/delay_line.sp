@@ -38,7 +38,11 @@ xc4b bar4 0 0 vddb vddb code4 sky130_fd_sc_hd__inv_1
 xc5a set5 0 0 vddb vddb bar5 sky130_fd_sc_hd__inv_1
 xc5b bar5 0 0 vddb vddb code5 sky130_fd_sc_hd__inv_1
 
-xline cke_in cko_in code0 code1 code2 code3 code4 code5 cke cko vdly 0 delay_line
+* the ring's reference, with the ring held by its rising reset so that only its bias runs
+iring vddb iref 50u
+xreference vddb 0 0 0 iref held0 held1 held2 held3 held4 held5 held6 held7 held_dummy0 held_dummy4 vddb 0 ring
+
+xline cke_in cko_in code0 code1 code2 code3 code4 code5 cke cko iref vdly 0 delay_line
 
 * slicer clock input and one rx_div4 on each output
 cload_cke cke 0 25f
@@ -52,7 +56,9 @@ let supply = v(vdly)
 set level = $&supply
 set code = 0
 * Each run stops 500 ps after the last edge that the previous code measured, since no step is near that long.
-set until = 4.6n
+* The third rising edge of each input is measured, since the stages' bias settles over the first two periods
+* after the operating point.
+set until = 6.5n
 repeat 64
   let value = $code
   let drive = floor(value / 1) % 2 * $level
@@ -68,18 +74,18 @@ repeat 64
   let drive = floor(value / 32) % 2 * $level
   alter vcode5 dc = $&drive
   tran 20p $until
-  meas tran even_in_rise when v(cke_in)=$level/2 rise=2
-  meas tran even_rise when v(cke)=$level/2 rise=2
-  meas tran even_in_fall when v(cke_in)=$level/2 fall=1
-  meas tran even_fall when v(cke)=$level/2 fall=1
-  meas tran odd_in_rise when v(cko_in)=$level/2 rise=1
-  meas tran odd_rise when v(cko)=$level/2 rise=1
+  meas tran even_in_rise when v(cke_in)=$level/2 rise=3
+  meas tran even_rise when v(cke)=$level/2 rise=3
+  meas tran even_in_fall when v(cke_in)=$level/2 fall=2
+  meas tran even_fall when v(cke)=$level/2 fall=2
+  meas tran odd_in_rise when v(cko_in)=$level/2 rise=3
+  meas tran odd_rise when v(cko)=$level/2 rise=3
   let rise_ps = (even_rise - even_in_rise) * 1e12
   let fall_ps = (even_fall - even_in_fall) * 1e12
   let odd_ps = (odd_rise - odd_in_rise) * 1e12
   echo "delay_curve $code $&rise_ps $&fall_ps $&odd_ps"
   if $code = 32
-    meas tran start when v(cke_in)=$level/2 fall=1
+    meas tran start when v(cke_in)=$level/2 fall=2
     let stop = start + 1.6e-9
     meas tran charge integ i(vline) from=$&start to=$&stop
     let energy = -charge * $level * 1e12 / 2
@@ -87,7 +93,7 @@ repeat 64
   end
   let next = $code + 1
   set code = $&next
-  let last = even_rise + 0.5e-9
+  let last = odd_rise + 0.5e-9
   set until = $&last
   destroy all
 end

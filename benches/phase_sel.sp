@@ -23,9 +23,11 @@ xselect ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 cke_in cko_in vps 0 phase
 cw_cke_in cke_in 0 2f $ wire load, estimated: 20 um of met2 to the delay line
 cw_cko_in cko_in 0 2f $ wire load, estimated: 20 um of met2 to the delay line
 
-* delay line at mid code, tied by a kit cell
+* delay line at mid code, tied by a kit cell, biased from the ring's reference with the ring held by its rising reset
 xtie 0 0 vddb vddb high low sky130_fd_sc_hd__conb_1
-xline cke_in cko_in low low low low low high cke cko vdly 0 delay_line
+iring vddb iref 50u
+xreference vddb 0 0 0 iref held0 held1 held2 held3 held4 held5 held6 held7 held_dummy0 held_dummy4 vddb 0 ring
+xline cke_in cko_in low low low low low high cke cko iref vdly 0 delay_line
 cload_cke cke 0 25f
 cload_cko cko 0 25f
 

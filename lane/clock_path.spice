@@ -16,7 +16,7 @@ cw_ph7 ph7 vss 245f $ load, estimated: as ph0
 
 * this bit
 xselect ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 cke_pair cko_pair vdd vss phase_sel
-xdelay cke_pair cko_pair code0 code1 code2 code3 code4 code5 cke cko vdd vss delay_line
+xdelay cke_pair cko_pair code0 code1 code2 code3 code4 code5 cke cko iref vdd vss delay_line
 
 * common word clock
 xword ph0 wck vdd vss rx_div8

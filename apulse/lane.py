@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 
 import numpy as np
@@ -7,8 +8,10 @@ from . import measure, ngspice, prbs
 
 CODES = ngspice.ROOT / "lane" / "codes.toml"
 UI = 800e-12
-SETTLE = 60e-9
+SETTLE = 40e-9
 HALVES = ("e", "o")
+DECK = ngspice.ROOT / "benches" / "lane.sp"
+ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 
 
 def codes(corner):
@@ -36,8 +39,24 @@ def run(folder, header, netlist, chosen, aperture_ps, detail=False):
     """One lane run with the given codes, and its figures; aperture_ps is the slicer's aperture delay."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "codes.spice").write_text(code_parameters(chosen))
-    ngspice.run(ngspice.ROOT / "benches" / "lane.sp", folder, header, netlist)
-    return figures(measure.read_table(folder / "lane.dat"), aperture_ps, detail)
+    ngspice.run(DECK, folder, header, netlist)
+    cpu = cpu_seconds((folder / f"{DECK.stem}.log").read_text(errors="replace"))
+    return figures(measure.read_table(folder / "lane.dat"), aperture_ps, cpu, detail)
+
+
+def cpu_seconds(log):
+    """ngspice's CPU time for the run's analyses, from the one accounting line that rusage prints."""
+    lines = [line.strip() for line in log.split("\n") if line.strip().startswith("Total analysis time")]
+    if len(lines) != 1:
+        raise measure.MeasureError(f"the log holds {len(lines)} lines of total analysis time, where one is needed")
+    match = ANALYSIS.fullmatch(lines[0])
+    try:
+        seconds = float(match[1]) if match else math.nan
+    except ValueError:
+        seconds = math.nan
+    if not (math.isfinite(seconds) and seconds > 0):
+        raise measure.MeasureError(f"the analysis time cannot be read from: {lines[0]}")
+    return seconds
 
 
 def aperture(aperture_ps):
@@ -71,9 +90,11 @@ def decisions(table, half, vdd):
     return sampled, bits
 
 
-def figures(table, aperture_ps, detail=False):
-    """Figures of a lane run; the slicers sample aperture_ps after their clock pins cross vdd/2."""
+def figures(table, aperture_ps, cpu_s, detail=False):
+    """Figures of a lane run; the slicers sample aperture_ps after their clock pins cross vdd/2, and cpu_s is ngspice's CPU time."""
     delay = aperture(aperture_ps)
+    if not (isinstance(cpu_s, (int, float)) and math.isfinite(cpu_s) and cpu_s > 0):
+        raise measure.MeasureError(f"CPU time must be a positive number of seconds, not {cpu_s!r}")
     time = table["time"]
     vdd = float(np.median(table["supply"]))
     sampled = {}
@@ -98,7 +119,8 @@ def figures(table, aperture_ps, detail=False):
     start, stop = SETTLE, time[-1]
     supplies = [(table["supply"], table["current"]), (table["supplyq"], table["currentq"])]
     energy = measure.energy_per_bit(time, supplies, start, stop, (stop - start) / UI)
-    found = {"errors": errors, "bits": compared, "eye_mv": min(heights) * 1e3, "centre_ps": centre, "energy_pj": energy * 1e12}
+    found = {"errors": errors, "bits": compared, "eye_mv": min(heights) * 1e3, "centre_ps": centre, "energy_pj": energy * 1e12,
+             "cpu_s_per_bit": cpu_s / compared}
     if detail:
         phase = measure.eye_centre(crossings, UI)
         distance = (instants - phase + UI / 2) % UI - UI / 2

@@ -9,7 +9,6 @@ apulse lane, one bit and its forwarded clock with both neighbours switching
 .include $ROOT/lane/rx_slice.spice
 .include $ROOT/lane/clock_path.spice
 .include $ROOT/lane/lane.spice
-.include $ROOT/benches/tx_sources.spice
 .include $ROOT/benches/lane_sources.spice
 .include codes.spice
 
@@ -20,8 +19,10 @@ vvddq vddq 0 {vddq}
 * the bench's drivers and neighbours
 vbench vddb 0 {vdd}
 vbenchq vddqb 0 {vddq}
-xclocks ck625 ck625b ck312 ck312b ck156 ck156b vddb 0 tx_clocks
-xwords d0 d1 d2 d3 d4 d5 d6 d7 n1 n3 vddb 0 lane_words
+xclocks ck625 ck625b ck312 ck312b ck156 ck156b neighbour_ck neighbour_ckb vddb 0 lane_clocks
+xwords d0 d1 d2 d3 d4 d5 d6 d7 n1_even n1_odd n3_even n3_odd vddb 0 lane_words
+xmux1 n1_even n1_odd neighbour_ck neighbour_ckb n1 vddb 0 tx_mux2
+xmux3 n3_even n3_odd neighbour_ck neighbour_ckb n3 vddb 0 tx_mux2
 xneighbour1 n1 near1 vddb vddqb 0 tx_driver
 xneighbour3 n3 near3 vddb vddqb 0 tx_driver
 xnear1 near1 vddb 0 pad_esd
@@ -62,13 +63,29 @@ xlane d0 d1 d2 d3 d4 d5 d6 d7 ck625 ck625b ck312 ck312b ck156 ck156b near1 near3
 + codee0 codee1 codee2 codee3 codee4 codeo0 codeo1 codeo2 codeo3 codeo4
 + qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 cke4_0 cke4_1 cke4_2 cke4_3 cko4_0 cko4_1 cko4_2 cko4_3 wck lag vdd vddq 0 lane
 
-* gear integration, since the trapezoidal rule stalled on the neighbours' pad diodes with a timestep too small
-.options klu method=gear
+* loops near their operating point
+* clk_rx's mean and duty sense nodes start at their averages, about a fifth of vddq and a sixth of vdd,
+* so the duty loop trims from balance instead of winding up from 0 V. The ring starts one stage before
+* stage 0 rises, so the first rising resets land near its own edge; it held to them by 11 ns at every
+* corner, where from its balance point it ran ahead of them for 48 ns at tt.
+.ic v(xlane.xclocks.xreceiver.mean)={0.2*vddq}
+.ic v(xlane.xclocks.xreceiver.sense_p)={vdd/6} v(xlane.xclocks.xreceiver.sense_n)={vdd/6}
+.ic v(xlane.xclocks.xring.core0)=0 v(xlane.xclocks.xring.core4)={vdd} v(xlane.xclocks.xring.core5)={vdd} v(xlane.xclocks.xring.core1)=0
+.ic v(xlane.xclocks.xring.core2)=0 v(xlane.xclocks.xring.core6)={vdd} v(xlane.xclocks.xring.core7)={vdd} v(xlane.xclocks.xring.core3)=0
+
+* The trapezoidal rule and reltol 1e-2 halve the Newton iterations of Gear at the default tolerances, with
+* cke as close to a run at reltol 1e-4 and 5 ps steps. The 20 ps largest step holds the edges, since the
+* default chgtol leaves the truncation check loose on small nodes; 25 ps moved cke by 12 ps.
+.options klu method=trap reltol=1e-2
+.save v(vdd) v(vddq) i(vvdd) i(vvddq) v(xlane.rxpad) v(xlane.rxclock) v(xlane.cke) v(xlane.cko) v(wck) v(lag)
+.save v(qe0) v(qe1) v(qe2) v(qe3) v(qo0) v(qo1) v(qo2) v(qo3)
+.save v(cke4_0) v(cke4_1) v(cke4_2) v(cke4_3) v(cko4_0) v(cko4_1) v(cko4_2) v(cko4_3)
 .tran 2p {stop_time} 0 20p
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 let supply = v(vdd)
 let supplyq = v(vddq)
 let current = -i(vvdd)

@@ -7,6 +7,8 @@ UI = 800e-12
 VDD = 1.8
 STEP = 10e-12
 BITS = 96
+CPU = 120.0
+ACCOUNT = "Total iterations = 73071\nTotal analysis time (seconds) = 465.203\nMatrix load time = 332.823\n"
 
 
 def square(time, rises, high):
@@ -58,7 +60,7 @@ def short_settle(monkeypatch):
 
 
 def test_clean_lane_gives_known_figures():
-    found = lane.figures(synthetic(late=100e-12), 0.0)
+    found = lane.figures(synthetic(late=100e-12), 0.0, CPU)
     assert found["errors"] == 0
     assert found["bits"] > 70
     assert found["eye_mv"] == pytest.approx(150, abs=1)
@@ -68,35 +70,35 @@ def test_clean_lane_gives_known_figures():
 
 @pytest.mark.parametrize("late", [-150e-12, 50e-12, 150e-12])
 def test_centring_is_the_distance_either_side(late):
-    assert lane.figures(synthetic(late=late), 0.0)["centre_ps"] == pytest.approx(abs(late) * 1e12, abs=3)
+    assert lane.figures(synthetic(late=late), 0.0, CPU)["centre_ps"] == pytest.approx(abs(late) * 1e12, abs=3)
 
 
 def test_an_early_sample_also_finds_the_shift_sign():
-    early = lane.figures(synthetic(late=-120e-12), 0.0, detail=True)["shift_ps"]
-    late = lane.figures(synthetic(late=120e-12), 0.0, detail=True)["shift_ps"]
+    early = lane.figures(synthetic(late=-120e-12), 0.0, CPU, detail=True)["shift_ps"]
+    late = lane.figures(synthetic(late=120e-12), 0.0, CPU, detail=True)["shift_ps"]
     assert early == pytest.approx(-120, abs=3)
     assert late == pytest.approx(120, abs=3)
 
 
 def test_a_wrong_decision_counts_once():
-    assert lane.figures(synthetic(flipped=10), 0.0)["errors"] == 1
+    assert lane.figures(synthetic(flipped=10), 0.0, CPU)["errors"] == 1
 
 
 def test_any_starting_point_of_the_sequence_aligns():
-    assert lane.figures(synthetic(shift=37), 0.0)["errors"] == 0
+    assert lane.figures(synthetic(shift=37), 0.0, CPU)["errors"] == 0
 
 
 @pytest.mark.parametrize("half", ["e", "o"])
 def test_eye_is_the_worse_half(half):
-    assert lane.figures(synthetic(low_half=half), 0.0)["eye_mv"] == pytest.approx(130, abs=1)
+    assert lane.figures(synthetic(low_half=half), 0.0, CPU)["eye_mv"] == pytest.approx(130, abs=1)
 
 
 @pytest.mark.parametrize("late", [-40e-12, 40e-12])
 @pytest.mark.parametrize("aperture", [-25.0, 25.0])
 def test_the_aperture_moves_the_sampling_instant_by_exactly_its_delay(late, aperture):
     table = synthetic(late=late)
-    pins = lane.figures(table, 0.0, detail=True)
-    moved = lane.figures(table, aperture, detail=True)
+    pins = lane.figures(table, 0.0, CPU, detail=True)
+    moved = lane.figures(table, aperture, CPU, detail=True)
     assert moved["shift_ps"] - pins["shift_ps"] == pytest.approx(aperture, abs=1e-6)
     assert moved["centre_ps"] == pytest.approx(abs(pins["shift_ps"] + aperture), abs=0.5)
     assert moved["centre_ps"] - pins["centre_ps"] == pytest.approx(aperture if late > 0 else -aperture, abs=1e-6)
@@ -104,37 +106,71 @@ def test_the_aperture_moves_the_sampling_instant_by_exactly_its_delay(late, aper
 
 
 def test_an_aperture_that_cancels_a_late_clock_centres_the_samples():
-    centred = lane.figures(synthetic(late=0.0), 0.0)["centre_ps"]
+    centred = lane.figures(synthetic(late=0.0), 0.0, CPU)["centre_ps"]
     assert centred < 3
-    assert lane.figures(synthetic(late=60e-12), -60.0)["centre_ps"] == pytest.approx(centred, abs=1e-6)
+    assert lane.figures(synthetic(late=60e-12), -60.0, CPU)["centre_ps"] == pytest.approx(centred, abs=1e-6)
 
 
 def test_an_aperture_into_the_next_bit_closes_the_eye():
-    assert lane.figures(synthetic(late=0.0), 395.0)["eye_mv"] < 0
+    assert lane.figures(synthetic(late=0.0), 395.0, CPU)["eye_mv"] < 0
 
 
 @pytest.mark.parametrize("aperture", [float("nan"), 400.0, -800.0, None, "fast"])
 def test_an_aperture_that_is_no_delay_in_ps_fails(aperture):
     with pytest.raises(measure.MeasureError):
-        lane.figures(synthetic(), aperture)
+        lane.figures(synthetic(), aperture, CPU)
+
+
+def test_cpu_time_per_bit_is_the_time_over_the_bits_compared():
+    found = lane.figures(synthetic(), 0.0, CPU)
+    assert found["cpu_s_per_bit"] == pytest.approx(CPU / found["bits"])
+    assert lane.figures(synthetic(), 0.0, 2 * CPU)["cpu_s_per_bit"] == pytest.approx(2 * CPU / found["bits"])
+
+
+@pytest.mark.parametrize("cpu", [0.0, -1.0, float("nan"), float("inf"), None, "465.2"])
+def test_a_cpu_time_that_is_not_positive_fails(cpu):
+    with pytest.raises(measure.MeasureError):
+        lane.figures(synthetic(), 0.0, cpu)
+
+
+def test_the_analysis_time_is_read_from_the_accounting():
+    assert lane.cpu_seconds("Circuit: lane\n" + ACCOUNT + "Note: done\n") == 465.203
+    assert lane.cpu_seconds("Total analysis time (seconds) = 1.5e3\n") == 1500.0
+
+
+@pytest.mark.parametrize("log", [
+    "Total iterations = 73071\nMatrix load time = 332.823\n",
+    "Total analysis time (seconds) = \n",
+    "Total analysis time (seconds) = 46x.2\n",
+    "Total analysis time (seconds) = nan\n",
+    "Total analysis time (seconds) = 0\n",
+    "Total analysis time (seconds) = -3.1\n",
+    "Total analysis time (seconds) = 465.203 465.203\n",
+    "Total analysis time = 465.203\n",
+    ACCOUNT + ACCOUNT,
+    "",
+])
+def test_a_missing_or_garbled_accounting_line_fails(log):
+    with pytest.raises(measure.MeasureError):
+        lane.cpu_seconds(log)
 
 
 def test_energy_doubles_with_the_current():
-    one = lane.figures(synthetic(current=5e-3), 0.0)["energy_pj"]
-    two = lane.figures(synthetic(current=10e-3), 0.0)["energy_pj"]
+    one = lane.figures(synthetic(current=5e-3), 0.0, CPU)["energy_pj"]
+    two = lane.figures(synthetic(current=10e-3), 0.0, CPU)["energy_pj"]
     assert two - one == pytest.approx(VDD * 5e-3 * UI * 1e12, rel=0.01)
 
 
 def test_supply_current_of_the_wrong_sign_fails():
     with pytest.raises(measure.MeasureError):
-        lane.figures(synthetic(current=-20e-3), 0.0)
+        lane.figures(synthetic(current=-20e-3), 0.0, CPU)
 
 
 def test_a_missing_column_fails():
     table = synthetic()
     del table["qo2"]
     with pytest.raises(measure.MeasureError):
-        lane.figures(table, 0.0)
+        lane.figures(table, 0.0, CPU)
 
 
 def test_a_missing_run_gives_no_plot(tmp_path):
@@ -184,8 +220,15 @@ def fake_ngspice(monkeypatch, table, log):
     monkeypatch.setattr(ngspice, "run", run)
 
 
-def test_a_lane_run_reads_its_table_and_the_aperture(tmp_path, monkeypatch):
-    fake_ngspice(monkeypatch, synthetic(late=30e-12), "")
+def test_a_lane_run_reads_its_table_its_accounting_and_the_aperture(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, synthetic(late=30e-12), ACCOUNT)
     found = lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", lane.codes("tt"), -20.0)
     assert found["errors"] == 0
     assert found["centre_ps"] == pytest.approx(10, abs=3)
+    assert found["cpu_s_per_bit"] == pytest.approx(465.203 / found["bits"])
+
+
+def test_a_lane_run_without_accounting_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, synthetic(), "Note: Simulation executed from .control section\n")
+    with pytest.raises(measure.MeasureError, match="analysis time"):
+        lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", lane.codes("tt"), 0.0)

@@ -129,10 +129,19 @@ def twin_figures(codes):
     return {f"twin_{name}": value for name, value in codes.items()}
 
 
-def run_lane(folder, header, netlist, corner):
+def run_lane(folder, header, netlist):
+    from model import eye
+
     from . import lane
+    figures = run_decks(folder, header, netlist, MODEL_DECKS)
+    parameters = model_parameters(folder, header, netlist, figures)
+    trained, codes = train(folder, parameters)
     deck = DECKS / "lane.sp"
-    return lane.run(folder / "lane", header, netlist or own_netlist(deck, folder / "lane"), lane.codes(corner))
+    found = lane.run(folder / "lane", header, netlist or own_netlist(deck, folder / "lane"), codes, parameters.aperture_ps)
+    points, _ = trained_point(parameters, codes)
+    found["eye_model_mv"] = eye.eye_height_mv(parameters, *points)
+    found["agree_pct"] = agreement_pct(found["eye_model_mv"], found["eye_mv"])
+    return found | twin_figures(codes)
 
 
 def agreement_pct(model_mv, transistor_mv):
@@ -155,7 +164,7 @@ def main(argv=None):
         if args.bench == "blocks":
             values = run_blocks(folder, header, netlist, only)
         else:
-            values = run_lane(folder, header, netlist, args.corner)
+            values = run_lane(folder, header, netlist)
     except (ngspice.SimulationError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

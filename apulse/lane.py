@@ -1,25 +1,15 @@
 import math
 import re
-import tomllib
 
 import numpy as np
 
 from . import measure, ngspice, prbs
 
-CODES = ngspice.ROOT / "lane" / "codes.toml"
 UI = 800e-12
 SETTLE = 40e-9
 HALVES = ("e", "o")
 DECK = ngspice.ROOT / "benches" / "lane.sp"
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
-
-
-def codes(corner):
-    with open(CODES, "rb") as stream:
-        table = tomllib.load(stream)
-    if corner not in table.get("corner", {}):
-        raise ValueError(f"{CODES.name} holds no codes for corner {corner}")
-    return {key: value for key, value in table["corner"][corner].items() if key != "sweep"}
 
 
 def code_parameters(chosen):

@@ -54,3 +54,31 @@ def test_block_decks_leave_out_the_runs_with_their_own_flow():
     decks = bench.block_decks()
     assert "pulse" in decks and "ring_lag" in decks
     assert not {"lane", "drift", "offset"} & set(decks)
+
+
+def test_the_lane_runs_with_the_twin_bits_trained_codes(tmp_path, monkeypatch):
+    from apulse import lane, logic
+
+    class Parameters:
+        aperture_ps = 81.0
+
+    seen = {}
+    monkeypatch.setattr(bench, "run_decks", lambda folder, header, netlist, names: {"ring_band": 2.0})
+    monkeypatch.setattr(bench, "model_parameters", lambda folder, header, netlist, figures: Parameters())
+    monkeypatch.setattr(bench, "own_netlist", lambda deck, folder: folder / "cells.spice")
+    bits = [{"pair": 5, "delay": 20, "reference_even": 9, "reference_odd": 12, "status": 8}]
+    bits += [{"pair": 1, "delay": 40, "reference_even": 1, "reference_odd": 2, "status": 8}] * 15
+    monkeypatch.setattr(logic, "train", lambda parameters, folder: {"band": 3, "words": 2000, "train_us": 25.6, "bits": bits})
+
+    def run(folder, header, netlist, chosen, aperture_ps):
+        seen.update(chosen=chosen, aperture=aperture_ps)
+        return {"errors": 0, "bits": 300, "eye_mv": 150.0}
+
+    monkeypatch.setattr(lane, "run", run)
+    monkeypatch.setattr(bench, "trained_point", lambda parameters, codes: ((400.0, 1200.0), (60.0, 62.0)))
+    monkeypatch.setattr(eye, "eye_height_mv", lambda parameters, even, odd: 165.0)
+    found = bench.run_lane(tmp_path, tmp_path / "header.spice", None)
+    assert seen["chosen"] == {"band": 3, "pair": 5, "delay": 20, "iref_ua": 50, "reference_even": 9, "reference_odd": 12}
+    assert seen["aperture"] == 81.0
+    assert found["agree_pct"] == pytest.approx(10.0)
+    assert found["twin_pair"] == 5

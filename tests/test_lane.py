@@ -191,16 +191,7 @@ def test_code_bits_are_written_least_significant_first():
     assert ".param iref=50u" in text
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ss_hot", "ff_hot"])
-def test_every_corner_has_codes_that_fit(corner):
-    chosen = lane.codes(corner)
-    assert "sweep" not in chosen
-    assert lane.code_parameters(chosen).count(".param") == 22
-
-
-def test_a_corner_without_codes_fails():
-    with pytest.raises(ValueError, match="nokit"):
-        lane.codes("nokit")
+TRAINED = {"band": 2, "iref_ua": 50, "pair": 3, "delay": 33, "reference_even": 10, "reference_odd": 11}
 
 
 def fake_ngspice(monkeypatch, table, log):
@@ -222,7 +213,7 @@ def fake_ngspice(monkeypatch, table, log):
 
 def test_a_lane_run_reads_its_table_its_accounting_and_the_aperture(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, synthetic(late=30e-12), ACCOUNT)
-    found = lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", lane.codes("tt"), -20.0)
+    found = lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", TRAINED, -20.0)
     assert found["errors"] == 0
     assert found["centre_ps"] == pytest.approx(10, abs=3)
     assert found["cpu_s_per_bit"] == pytest.approx(465.203 / found["bits"])
@@ -231,4 +222,4 @@ def test_a_lane_run_reads_its_table_its_accounting_and_the_aperture(tmp_path, mo
 def test_a_lane_run_without_accounting_fails(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, synthetic(), "Note: Simulation executed from .control section\n")
     with pytest.raises(measure.MeasureError, match="analysis time"):
-        lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", lane.codes("tt"), 0.0)
+        lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", TRAINED, 0.0)

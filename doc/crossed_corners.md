@@ -100,6 +100,35 @@ The sweep took 53 CPU minutes on a shared machine. The shortened block decks wer
 |---|---|---|---|---|---|
 | ring | ring_drift_min_ps | at least 800 | 804.3 | 800.8 | 833.1 |
 
+## clk_rx after the converter change
+
+After the runs above, clk_rx was changed in commit 8b31ebd. Its converters have low-threshold mirrors, 0.2 um input pairs and twelve-unit tails, its third stage has low-threshold devices and tighter cross coupling, and the later stages were rebalanced. The operating points and each step are in the clk_rx failure notes, sections "Converters out of saturation at the fast hot corner" to "Delay and settling". The failures described below were found in the cell before this change.
+
+The clk_rx deck was run again at that commit in every case of this report that runs it. The locked corners ran through `python3 -m apulse.bench blocks --corner CORNER --only clk_rx --dir build/clkwork/runner/CORNER`. Every other case wrote its header with `apulse.ngspice.header` into build/clkwork/runner/CASE and ran the deck through `apulse.bench.run_decks`. The deck has run with a largest step of 10 ps since commit 7a5b52a, against 5 ps in the runs above, and the old cell on the present deck gives -15.78 ps at ss_cold_passives_low against -15.76 ps above (build/clkwork/base). Every figure comes from the schematics with junction areas and estimated wire loads. The CPU time is that of the whole run, ngspice and Python together.
+
+| Case | vdd (V) | vddq (V) | clk_rx_duty_ps | clk_rx_skew_ps | clk_rx_delay_ps | clk_rx_settle_ns | clk_rx_pj | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 0.45 | 0.30 | -2.22 | 493 | 34.4 | 1.04 | 36 |
+| ss_cold | 1.71 | 0.4275 | -4.63 | -1.97 | 598 | 45.7 | 0.67 | 38 |
+| ss_hot | 1.71 | 0.4275 | -1.00 | 3.59 | 655 | 47.4 | 0.85 | 43 |
+| ff_hot | 1.89 | 0.4725 | 5.77 | 5.58 | 441 | 24.8 | 1.62 | 43 |
+| ss_cold_high_supply | 1.89 | 0.4725 | -3.68 | 1.40 | 493 | 47.2 | 0.95 | 59 |
+| ff_hot_low_supply | 1.71 | 0.4275 | 4.73 | 6.58 | 498 | 24.8 | 1.21 | 35 |
+| ff_hot_passives_high | 1.89 | 0.4725 | 6.27 | 5.73 | 475 | 39.2 | 1.39 | 39 |
+| ss_cold_passives_low | 1.71 | 0.4275 | -4.09 | 2.69 | 554 | 34.5 | 0.78 | 38 |
+| ss_cold_line_low | 1.89 | 0.4275 | -2.93 | 1.30 | 504 | 44.0 | 0.95 | 41 |
+| ss_cold_line_high | 1.71 | 0.4725 | -5.61 | 2.04 | 586 | 48.9 | 0.67 | 37 |
+| ss_hot_line_low | 1.89 | 0.4275 | 0.84 | 3.60 | 583 | 45.7 | 1.15 | 38 |
+| ss_hot_line_high | 1.71 | 0.4725 | -2.34 | -3.48 | 640 | 49.0 | 0.85 | 40 |
+| ff_hot_line_low | 1.89 | 0.4275 | 6.15 | -5.64 | 454 | 23.2 | 1.63 | 49 |
+| ff_hot_line_high | 1.71 | 0.4725 | 4.05 | 6.37 | 485 | 24.8 | 1.19 | 40 |
+| tt_line_low | 1.89 | 0.4275 | 0.75 | 2.24 | 469 | 32.8 | 1.22 | 43 |
+| tt_line_high | 1.71 | 0.4725 | -0.51 | -2.25 | 524 | 36.0 | 0.87 | 32 |
+
+The clock_duty row holds in every case, with the duty error between -5.61 and 6.27 ps. In every run ckp rose 31 times between 30 and 80 ns, once for each rising edge at the pad, with periods of 1.598 to 1.601 ns. The old cell on the same deck gives a delay of 392 ps at tt, 468 ps at ss_cold and 527 ps at ff_hot and 0.76 pJ a bit at tt, so the new cell is slower at tt and the slow corners, faster at ff_hot and uses 0.28 pJ more a bit at tt. Between the two ends of the core supply at one process and temperature (the line_low and line_high cases, which also swap the ends of vddq) the delay now moves by 31 ps at ff_hot, 55 ps at tt, 57 ps at ss_hot and 82 ps at ss_cold, against 60, 85 and 70 ps with the old cell at tt, ss_hot and ss_cold. The ring, the drift deck and the lane were not run with the new cell. The deck's cost did not change: at the locked corners both cells take 9800 to 10400 time points and 30 to 40 s of analysis time a run.
+
+The supply_ends bench proposed in "Keeping the crossings in CI" must list rx_term, edge_gen and ring beside clk_rx, since its deck terminates the pad with rx_term and loads the receiver with the edge generator and the ring. With clk_rx alone, signoff's netlist lacks rx_term and the run fails. A copy of signoff/apulse.toml with that bench and a row on supply_ends.clk_rx_duty_ps (min -15, max 15, at = {vdd = [1.71, 1.89]}) passes `signoff validate`, and `signoff sim` of it at ff_hot with vdd=1.71 gave 4.05 ps, the figure of ff_hot_line_high above.
+
 ## What held
 
 Every row on the driver, the pads, the channel, the delay line, the phase select, the lag flag, the demux and the serialiser holds at every crossing and split supply. The driver's ratio to rx_term stays within 0.95 to 1.07. The delay line's span is least at ff_hot_passives_high (588.9 ps) and its largest step is 12.29 ps at ss_cold_passives_low. Three blocks without a row of their own also work. The slicer decides 2 mV correctly at every crossing, with its slowest clock-to-output (775.8 ps) at ss_cold_passives_low. The ladder's step stays between 2.77 and 3.25 mV, so it follows vddq as designed. The termination runs from 42.5 to 63.0 ohm with the passives.

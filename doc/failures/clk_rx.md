@@ -43,3 +43,67 @@ The bench starts with the pad at 0 V, so the mean lags the clock for the first f
 ## Residual error at ss_cold
 
 The output edges are not balanced over temperature. At ss_cold the rising edges are late by about 8 ps, and at ss_hot the falling edges are late by about 11 ps, so the loop leaves -11.8 ps at ss_cold. Two changes were tried and dropped. Sensing and mirror devices of 2 um length gave -10.1 ps at ss_cold but settled at 56.8 ns, and with the hold cut to 60 fF they gave -10.9 ps and settled at 55.2 ns. A mirror of 0.5 um length changed nothing. About 2 mV of the remaining error is an offset between the sensed means, and the rest follows the output skew.
+
+## Converters out of saturation at the fast hot corner
+
+The crossed-corner runs stopped the receiver at ff, 125 °C, 1.71 V and put ss, -40 °C, 1.71 V with the passives low at -15.8 ps. A DC run of the cell with the first stage's outputs held at their mean level and swept apart gave each converter's operating point at balance. The standard-threshold mirror (1 by 0.3 um) needed 0.96 to 1.03 V at every corner. The 0.15 um input pair's threshold collapses when fast and hot, so its drain must stay below about 0.74 V at ff, 125 °C, 1.71 V, and its drain-source voltage was 0.16 V short of saturation there, 0.14 V short at ff_hot and 0.08 V short at ss_hot. The converter's gain at the third stage's trip point (0.81 to 0.98 V) was 1.4 at the fast corners, and the third stage needed 92 mV of first-stage difference to flip at ff, 125 °C, 1.71 V against a peak of about 140 mV.
+
+The mirrors were changed to low-threshold devices of 4 by 0.15 um, which sit at 0.62 to 0.76 V over the converters' 2.3 to 1 range of current, so a bias current that does not rise with fast devices was not needed. The input pairs were lengthened to 0.2 um (5.4 um wide), which raises their drain limit at ff, 125 °C, 1.71 V from 0.74 to 0.91 V at a cost of 0.07 V of the tail's headroom at -40 °C. The third stage's n devices became low-threshold devices like the mirror, so its trip point (0.65 to 0.77 V) follows the converter's resting level. The table below gives the operating points of the final cell at balance, from that DC run, and the margins seen in its transient runs: how far second_p went on past the level at which third_p flipped, upward and downward.
+
+| Case | Mirror (V) | Tail source Vsd, Vdsat (V) | Input Vds above Vdsat (V) | Trip (V) | First-stage difference to trip (mV) | Gain at trip | Margin up (V) | Margin down (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.69 | 0.43, 0.26 | 0.42 | 0.71 | -4 | 5.3 | 0.27 | 0.24 |
+| ss_cold | 0.74 | 0.33, 0.19 | 0.45 | 0.74 | 0 | 6.9 | 0.34 | 0.30 |
+| ss_hot | 0.69 | 0.46, 0.27 | 0.29 | 0.71 | -2 | 6.3 | 0.20 | 0.20 |
+| ff_hot | 0.64 | 0.56, 0.34 | 0.35 | 0.67 | -8 | 4.0 | 0.16 | 0.13 |
+| ss_cold_high_supply | 0.76 | 0.41, 0.22 | 0.51 | 0.77 | -2 | 6.7 | 0.40 | 0.29 |
+| ff_hot_low_supply | 0.62 | 0.48, 0.31 | 0.30 | 0.65 | -6 | 4.0 | 0.12 | 0.11 |
+| ff_hot_passives_high | 0.62 | 0.58, 0.31 | 0.38 | 0.67 | -13 | 4.1 | 0.21 | 0.17 |
+| ss_cold_passives_low | 0.76 | 0.31, 0.21 | 0.44 | 0.74 | 2 | 6.7 | 0.29 | 0.26 |
+| ss_cold_line_low | 0.76 | 0.41, 0.22 | 0.51 | 0.77 | -2 | 6.7 | 0.38 | 0.30 |
+| ss_cold_line_high | 0.74 | 0.33, 0.19 | 0.45 | 0.74 | 0 | 6.9 | 0.35 | 0.30 |
+| ss_hot_line_low | 0.71 | 0.54, 0.30 | 0.34 | 0.74 | -5 | 6.2 | 0.24 | 0.20 |
+| ss_hot_line_high | 0.69 | 0.46, 0.27 | 0.29 | 0.71 | -2 | 6.3 | 0.21 | 0.19 |
+| ff_hot_line_low | 0.64 | 0.56, 0.34 | 0.35 | 0.67 | -8 | 4.0 | 0.14 | 0.11 |
+| ff_hot_line_high | 0.62 | 0.48, 0.31 | 0.30 | 0.65 | -6 | 4.0 | 0.14 | 0.12 |
+| tt_line_low | 0.70 | 0.47, 0.27 | 0.45 | 0.73 | -5 | 5.3 | 0.27 | 0.24 |
+| tt_line_high | 0.69 | 0.39, 0.24 | 0.39 | 0.70 | -3 | 5.4 | 0.25 | 0.24 |
+
+The cases are those of the crossed-corner runs. The trip is that of the third-stage inverter alone, and the first-stage difference is first_n less first_p. The least margin, 0.11 V, is at ff, 125 °C, 1.71 V, where the converter swings least (0.27 to 0.96 V).
+
+## Slow rising edge of the low-threshold third stage
+
+The first version with the new mirrors (8 by 0.5 um) used low-threshold n devices of 2 um and the old 1 um standard p devices in the third stage. It toggled at every case, but its duty error ran from -40.5 ps at ss_cold_passives_low to +12.5 ps at ff_hot_passives_high. At -40 °C the 0.15 um p device is weak against the low-threshold n device, so the third stage's rising edge took 222 ps against 116 ps for its falling edge. With the smaller 4 by 0.15 um mirror the converters' edges became even, and all of that stage's imbalance showed (-64.7 ps at ss_cold, +2.0 ps at ff_hot).
+
+## Balanced third stage at the fast corner
+
+A third stage of standard devices with a p to n ratio of 2 gave -7.6 ps at ss_cold and +80.3 ps at ff_hot. Its trip point (0.78 V at ss_cold, 0.97 V at ff_hot) sits near the top of the converter's swing at ff_hot (1.05 V), so the converter's rising output reached it late. Input pairs 0.35 um long or twice as wide, or a first stage at half its current into 6 kohm loads, left that swing below 1.15 V and the error at +74 to +84 ps.
+
+## Third stage with cross-coupled loads only
+
+A third stage of n pull-downs with cross-coupled p loads and no p devices of its own turns on both edges with the converters' rising outputs alone. Each output then rose only through a 0.42 um load after the other side fell, and the error was -152.7 ps at ss_cold and -53.7 ps at ff_hot.
+
+## Spread between the cold and hot corners
+
+The third stage kept its low-threshold n devices and took low-threshold p devices (2 by 0.35 um), whose strength falls less at -40 °C. Its cross-coupled inverters were strengthened (n 1.5 um, low-threshold p 2 by 0.35 um), so each rising edge follows the other side's falling edge. The fourth stage runs at a p to n ratio of 1.5, so its slow rising edge offsets the third stage's at every corner, and the output drivers (p 6 um) and their cross-coupled inverters (n 2 um, p 3 um) tie the outputs' crossings together. The table gives the duty error after each step.
+
+| Run | Change | ss_cold (ps) | ff_hot (ps) |
+|---|---|---|---|
+| v1 | mirror 8 by 0.5 um, low-threshold third stage n | -33.7 | 8.7 |
+| v2 | mirror 4 by 0.15 um, inputs 0.2 um | -64.7 | 2.0 |
+| v4d | third stage of standard devices, ratio 2 | -7.6 | 80.3 |
+| v4b | third stage with cross-coupled loads only | -152.7 | -53.7 |
+| v5d | third stage n 4 um, low-threshold p 2 by 0.35 um, cross coupling 1 um, fourth stage n 0.5 um | -18.2 | 4.8 |
+| v7d | fourth stage n 1 um, p 1 um | 7.3 | 22.7 |
+| v8b | output p 4 um, its coupling p 2 um | -5.8 | 12.4 |
+| v10b | third-stage coupling n 1.5 um, low-threshold p 2 by 0.35 um | -4.6 | 9.3 |
+| v11d | output p 6 um, its coupling p 3 um, fourth stage n 0.7 um | 8.9 | 16.0 |
+| v13c | output coupling n 2 um, fourth stage n 0.6 um | -5.8 | 5.9 |
+| v16a | converter tails of twelve units | -6.9 | 4.3 |
+| v17a | fourth stage n 0.65 um, the cell as committed | -4.6 | 5.8 |
+
+## Delay and settling
+
+Version v13c held -6.5 to +7.1 ps at all sixteen cases, but its delay reached 737 ps at ss_hot and its duty settled only by 57 ns at ss_hot_line_high, 3 ns before the measuring window. The tight coupling slows the third stage, and the converters' eight-unit tails (about 50 uA at ss_cold) leave their edges slow. The tails were raised from eight to twelve units (about 120 uA at tt), which cut the delay by 60 to 80 ps and brought the settling time to 49 ns or less, for 0.06 to 0.14 pJ more a bit. The fourth stage's n devices were then widened from 0.6 to 0.65 um to centre the error. Halving the duty loop's tail or its trim current was tried on v13c and dropped, since the loop still rang after its start-up windup and settled no sooner.
+
+Every figure in these sections is from the schematic, in a copy of the clk_rx deck that also writes out the inner nodes (build/clkwork/RUN/CASE), and none is from the model. The final cell's figures at every case are in the crossed-corner report, section "clk_rx after the converter change".

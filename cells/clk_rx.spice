@@ -64,14 +64,14 @@ xfourth_p_p fourth_p third_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 
 xfourth_n_n fourth_n third_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as the true side
 xfourth_n_p fourth_n third_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the true side
 xckp_n ckp fourth_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the edge generator
-xckp_p ckp fourth_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ratio of 3 against the coupling below
+xckp_p ckp fourth_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ratio of 3, with the coupling below, balances the edges over corners
 xckn_n ckn fourth_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as ckp
 xckn_p ckn fourth_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as ckp
 
 * cross coupling
 * Each output edge is made by a slow edge on one side and a fast edge on the other. The inverters between
 * the sides tie the slow edge to the fast one, so both edges of ckp come equally late at every corner.
-* Each pair's pull-down stays at least twice as strong as the pull-up it fights, so a falling side always flips it.
+* Each pair's pull-down is stronger than the pull-up it fights, so a falling side always flips the pair.
 xcouple_third_p_n third_n third_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds third_n low until third_p falls
 xcouple_third_p_p third_n third_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls third_n up as third_p falls, low threshold for the cold corner
 xcouple_third_n_n third_p third_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the true side

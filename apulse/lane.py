@@ -30,8 +30,17 @@ def run(folder, header, netlist, chosen, aperture_ps, detail=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "codes.spice").write_text(code_parameters(chosen))
     ngspice.run(DECK, folder, header, netlist)
-    cpu = cpu_seconds((folder / f"{DECK.stem}.log").read_text(errors="replace"))
+    log = (folder / f"{DECK.stem}.log").read_text(errors="replace")
+    starts(log)
+    cpu = cpu_seconds(log)
     return figures(measure.read_table(folder / "lane.dat"), aperture_ps, cpu, detail)
+
+
+def starts(log):
+    """Fails where ngspice dropped a starting point, which it only warns of, since the settle window relies on them."""
+    dropped = [line.strip() for line in log.split("\n") if "IC on non-existent node" in line]
+    if dropped:
+        raise measure.MeasureError(f"the lane deck starts a node that the cells no longer have: {dropped[0]}")
 
 
 def cpu_seconds(log):

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -223,3 +225,70 @@ def test_a_lane_run_without_accounting_fails(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, synthetic(), "Note: Simulation executed from .control section\n")
     with pytest.raises(measure.MeasureError, match="analysis time"):
         lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", TRAINED, 0.0)
+
+
+def test_a_lane_run_whose_starting_point_names_no_node_fails(tmp_path, monkeypatch):
+    dropped = "Warning : IC on non-existent node - xlane.xclocks.xreceiver.mean, ignored\n"
+    fake_ngspice(monkeypatch, synthetic(), dropped + ACCOUNT)
+    with pytest.raises(measure.MeasureError, match="no longer"):
+        lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", TRAINED, 0.0)
+
+
+def joined(text):
+    """Netlist lines with their continuation lines joined and comments dropped."""
+    lines = []
+    for line in text.split("\n"):
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subcircuits():
+    from apulse import ngspice
+
+    found = {}
+    for path in [*sorted((ngspice.ROOT / "cells").glob("*.spice")), *sorted((ngspice.ROOT / "lane").glob("*.spice"))]:
+        body = None
+        for line in joined(path.read_text()):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                body = found.setdefault(words[1].lower(), [" ".join(words[2:])])
+            elif words[0].lower() == ".ends":
+                body = None
+            elif body is not None:
+                body.append(line)
+    return found
+
+
+def node_exists(lines, path, cells):
+    """True where the dotted node path names a net inside the instances it walks through."""
+    *instances, node = path.lower().split(".")
+    for instance in instances:
+        match = [line for line in lines if line.split()[0].lower() == instance]
+        if len(match) != 1:
+            return False
+        cell = [word for word in match[0].split() if "=" not in word][-1].lower()
+        if cell not in cells:
+            return False
+        lines = cells[cell]
+    return any(node in (word.lower() for word in line.split()) for line in lines)
+
+
+def test_every_starting_point_names_a_node_of_the_cells():
+    deck = joined(lane.DECK.read_text())
+    nodes = [node for line in deck if line.lower().startswith(".ic") for node in re.findall(r"v\(([\w.]+)\)", line)]
+    assert len(nodes) == 11
+    cells = subcircuits()
+    missing = [node for node in nodes if not node_exists(deck, node, cells)]
+    assert not missing
+
+
+def test_a_starting_point_on_a_renamed_node_is_seen():
+    deck = joined(lane.DECK.read_text())
+    cells = subcircuits()
+    assert node_exists(deck, "xlane.xclocks.xring.core3", cells)
+    assert not node_exists(deck, "xlane.xclocks.xring.core8", cells)
+    assert not node_exists(deck, "xlane.xclocks.xrings.core3", cells)

@@ -67,7 +67,7 @@ xlane d0 d1 d2 d3 d4 d5 d6 d7 ck625 ck625b ck312 ck312b ck156 ck156b near1 near3
 * clk_rx's mean and duty sense nodes start at their averages, about a fifth of vddq and a sixth of vdd,
 * so the duty loop trims from balance instead of winding up from 0 V. The ring starts one stage before
 * stage 0 rises, so the first rising resets land near its own edge; it held to them by 11 ns at every
-* corner, where from its balance point it ran ahead of them for 48 ns at tt.
+* corner. From its balance point it ran ahead of them for 9 ns at tt and 14 ns at ss_cold.
 .ic v(xlane.xclocks.xreceiver.mean)={0.2*vddq}
 .ic v(xlane.xclocks.xreceiver.sense_p)={vdd/6} v(xlane.xclocks.xreceiver.sense_n)={vdd/6}
 .ic v(xlane.xclocks.xring.core0)=0 v(xlane.xclocks.xring.core4)={vdd} v(xlane.xclocks.xring.core5)={vdd} v(xlane.xclocks.xring.core1)=0

@@ -4,15 +4,15 @@
 
 The lane deck first ran with the trapezoidal rule and a largest step of 10 ps, then 20 ps. At tt it stopped at 158 ns (20 ps) and at 255 ns (10 ps) with a timestep too small on the substrate diode of a neighbour's near-end pad_esd, while the same deck ran to the end at ss_cold, ss_hot and ff_hot. The deck then used Gear integration with a largest step of 20 ps, which ran the tt lane to the end with 0 errors in 280 bits. A lane run then took about 37 CPU minutes at tt against about 21 with the trapezoidal rule.
 
-The stall was found again on that deck with only the trapezoidal rule put back, at tt with the delay code of the first tt sweep run (21). It stopped at 157.9 ns with a timestep of 2.5e-23 s on the n+ to p-well clamp of neighbour 3's near-end pad (xnear3.xdown), where the pad undershoots to about -27 mV at each of the neighbour's falling edges. At the delay code the lane runs with now (23) the same deck ran through 170 ns. With xmu 0.45 the deck at delay 21 also ran through 170 ns, so the damping gets past the stall that Gear was taken for.
+The stall was found again on that deck with only the trapezoidal rule put back, at tt with the delay code of the first tt sweep run (21). It stopped at 157.9 ns with a timestep of 2.5e-23 s on the n+ to p-well clamp of neighbour 3's near-end pad (xnear3.xdown), where the pad undershoots to about -27 mV at the neighbour's falling edges. At the delay code the lane runs with now (23) the same deck ran through 170 ns. With xmu 0.45 the deck at delay 21 ran through 170 ns too. On the present deck xmu 0.45 took 2.5 times the Newton iterations of the plain rule and moved cke by 12 ps, so the deck uses the plain trapezoidal rule. It ran to the end at tt with delay 21 and delay 23 and at ss_cold.
 
 ## Run time
 
-The lane deck took 1,312 CPU s at tt for 280 bits (4.7 s a bit) on a machine with few other runs, with 33,624 accepted and 8,233 rejected steps and 203,317 Newton iterations, and 3,475 s in an earlier run on a loaded machine. CPU time a Newton iteration moved between 6.4 and 13 ms with the load in the runs below, so the changes were judged by their iterations, and their accuracy against a tight run (trapezoidal rule, reltol 1e-4, largest step 5 ps) of the first 40 ns at tt. Each row adds its change to the rows above it.
+The lane deck took 1,312 CPU s at tt for 280 bits (4.7 s a bit) on a machine with few other runs, with 33,624 accepted and 8,233 rejected steps and 203,317 Newton iterations, and 3,475 s in an earlier run on a loaded one. The CPU time of a Newton iteration moved between 6.4 and 13 ms with the load in the runs below, so the changes were judged by their iterations, and their accuracy against a tight run (trapezoidal rule, reltol 1e-4, largest step 5 ps) of the first 40 ns at tt. Each row adds its change to the rows above it.
 
 | Change | Newton iterations a ns | Steps a ns | cke against the tight run (ps) | Kept |
 |---|---|---|---|---|
-| deck as it was, Gear | 712 | 144 | +8.2 | no |
+| deck as it was, Gear | 712 | 144 | not run | no |
 | .save of the written vectors only | same | same | same | yes, 3.4 GB to 1.5 GB |
 | trapezoidal rule | 601 | 113 | not run | yes |
 | sources on one grid, loops started near their operating point | 516 | 97 | +4.9 | yes |
@@ -21,19 +21,44 @@ The lane deck took 1,312 CPU s at tt for 280 bits (4.7 s a bit) on a machine wit
 | reltol 5e-3 | 335 | 60 | +9.3 | no |
 | reltol 1e-2 | 300 | 56 | +9.0 | yes |
 
-The sources had about 1,300 breakpoints in 290 ns at staggered instants, and each restarts the step at a tenth of the one before. The words now change with 40 ps edges at the bench clocks' edges, and each neighbour's serial stream comes from a tx_mux2 on ck625, as the victim's does, fed by half-rate sources that ramp over 0.8 ns between multiples of 0.8 ns. The neighbours' driver inputs then switch with the victim's at every corner, where a fixed lag of 0.3 ns stood before. The bench clocks are smooth sources with the PULSE sources' crossings and 10 to 90 % edges, since a PULSE sets four breakpoints a period.
+Gear at the default tolerances on the deck of the fourth row put cke 8.2 ps after the tight run.
 
-Started from 0 V, the clock receiver's duty loop wound up while its mean settled, and the ring started from its balance point, ran ahead of the resets and read lag 1 until 48 ns at tt. The deck now starts the mean and sense nodes at their averages and the ring one stage before stage 0 rises. The ring then holds from the first few resets, and the duty loop trims from balance. In 40 ns runs the sampling phase and the loop's control node settled by 22 ns at tt, 27 ns at ss_cold and 17 ns at ff_hot. At ss_hot the ring ran ahead until 11 ns, the sampling phase held within 3 ps from 15 ns, and the control node still moved by 3 mV in 5 ns at 37 ns. The settle window is 40 ns.
+The sources had about 1,300 breakpoints in 290 ns at staggered instants, and each restarts the step at a tenth of the one before. The words now change with 40 ps edges at the bench clocks' edges, and each neighbour's serial stream comes from a tx_mux2 on ck625, as the victim's does, fed by half-rate sources that ramp over 0.8 ns between multiples of 0.8 ns. The bench clocks are smooth sources with the PULSE sources' crossings and 10 to 90 % edges, since a PULSE sets four breakpoints a period.
+
+The neighbours had been driven 0.3 ns after the grid to line up with the victim's driver input, which switches 0.19 ns after it at tt. Their near-end pads crossed 0.17 ns after the victim's, so their coupled edges fell between the victim's crossings and spread them. Through the mux they cross within 14 ps of the victim's at tt.
+
+Started from 0 V, the clock receiver's duty loop wound up while its mean settled, and the ring started from its balance point and ran ahead of the resets, for 48 ns at tt with the ring before its supply sink was strengthened and for 9 ns with it now. The deck now starts the mean and sense nodes at their averages and the ring one stage before stage 0 rises. In 40 ns runs the ring held to the resets by 3 ns at tt, 5 ns at ss_cold and ff_hot and 11 ns at ss_hot, and the sampling phase and the loop's control node settled by 22 ns at tt, 27 ns at ss_cold and 17 ns at ff_hot. At ss_hot the sampling phase held within 3 ps from 15 ns while the control node still moved by 3 mV in 5 ns at 37 ns. The settle window is 40 ns, and the stop time gives 362 bits.
 
 These were tried and not kept.
 
 | Change | Effect | Why not kept |
 |---|---|---|
 | device bypass | 23 % less CPU | the ring lost its lock and cke moved by 31 ps |
-| largest step 25 ps, 40 ps | 10 %, 26 % fewer iterations | cke moved by 12 ps and 26 ps against the tight run, the line crossings by up to 14 ps and 22 ps |
-| chgtol 1e-16 with a 40 ps largest step | as accurate as the default tolerances | 585 iterations a ns |
-| chgtol 1e-15 with a 40 ps largest step | 47 % fewer iterations | cke moved by 20 ps |
+| largest step 25 ps, 40 ps, at reltol 3e-3 | 302 and 268 iterations a ns | cke 12 ps and 26 ps after the tight run, the line crossings up to 14 ps and 21 ps off it |
+| chgtol 1e-16 with a 40 ps largest step, reltol 3e-3 | cke 4.5 ps after the tight run | 585 iterations a ns |
+| chgtol 1e-15 with a 40 ps largest step, reltol 5e-3 | 267 iterations a ns | cke 20 ps after the tight run |
 | abstol 1e-10 and vntol 1e-5 | no change in iterations | |
 | itl4 30 | no change | every rejected step was a truncation error, not a Newton failure |
+| xmu 0.45 | 2.5 times the iterations | cke moved by 12 ps |
 | skin branches ten times slower (diagnostic) | 11 % fewer steps, the same iterations | the channel does not set the cost |
-| pads as plain capacitors (diagnostic) | 22 % fewer iterations, 12 % from the neighbours' four pads | it changes the neighbours' pads, which are the IP's |
+| pads as plain capacitors (diagnostic) | 22 % fewer iterations, 12 % from the neighbours' four pads | the neighbours' pads are the IP's cell |
+
+## Whole runs
+
+Both decks ran on the same cells (commit 72b98130) with the codes of the codes file, an aperture of 0 and a load of 5 to 11 on the machine's 8 cores, the reference deck over 60 to 290 ns and the changed deck over 40 to 336 ns.
+
+| Figure | tt, reference | tt, changed | ss_cold, reference | ss_cold, changed |
+|---|---|---|---|---|
+| errors | 0 | 0 | 0 | 0 |
+| bits compared | 280 | 362 | 280 | 362 |
+| eye height (mV) | 161.1 | 162.6 | 155.0 | 156.7 |
+| centring (ps) | 48.2 | 57.3 | 22.4 | 22.7 |
+| energy (pJ) | 9.34 | 9.32 | 8.07 | 8.05 |
+| Newton iterations | 208,849 | 101,329 | 196,092 | 86,049 |
+| accepted and rejected steps | 33,681 and 8,640 | 18,533 and 193 | 31,357 and 8,314 | 18,197 and 59 |
+| CPU s | 2,096 | 1,079 | 2,304 | 885 |
+| CPU s a bit | 7.5 | 3.0 | 8.2 | 2.4 |
+
+Over the same window (60 to 290 ns) the changed deck's eye is 1.5 mV higher at tt and 1.8 mV at ss_cold, its centring 9.0 ps and 0.2 ps larger, and cke 2.5 ps later at tt and 2.2 ps earlier at ss_cold. The line differs by up to 81 mV near its crossings, where the neighbours' coupled edges now fall, which moves the eye centre found from the crossings at tt. The integration alone accounts for little of this. The changed deck run with Gear at the default tolerances, over 40 to 100 ns at tt, differs from it by 0.02 mV in eye height and 2.2 ps in centring, with cke 2.5 ps apart. The sampling phase held within 1 ps from 20 ns to the end of both whole runs.
+
+The deck costs 2.4 to 3.0 CPU s a bit at this load, against the aim of 2, after the three attempts in the first table that are kept (trapezoidal rule with grid and starting points, smooth clocks, reltol 1e-2). At the 6.4 ms a Newton iteration of the lightly loaded run, the tt run's 101,329 iterations would take about 650 s, 1.8 s a bit, which was not measured. The rest of the cost is the cells' devices at about five Newton iterations a step, with every step within 20 ps.

@@ -27,7 +27,7 @@ The sources had about 1,300 breakpoints in 290 ns at staggered instants, and eac
 
 The neighbours had been driven 0.3 ns after the grid to line up with the victim's driver input, which switches 0.19 ns after it at tt. Their near-end pads crossed 0.17 ns after the victim's, so their coupled edges fell between the victim's crossings and spread them. Through the mux they cross within 14 ps of the victim's at tt.
 
-Started from 0 V, the clock receiver's duty loop wound up while its mean settled, and the ring started from its balance point and ran ahead of the resets, for 48 ns at tt with the ring before its supply sink was strengthened and for 9 ns with it now. The deck now starts the mean and sense nodes at their averages and the ring one stage before stage 0 rises. In 40 ns runs the ring held to the resets by 3 ns at tt, 5 ns at ss_cold and ff_hot and 11 ns at ss_hot, and the sampling phase and the loop's control node settled by 22 ns at tt, 27 ns at ss_cold and 17 ns at ff_hot. At ss_hot the sampling phase held within 3 ps from 15 ns while the control node still moved by 3 mV in 5 ns at 37 ns. The settle window is 40 ns, and the stop time gives 362 bits.
+Started from 0 V, the clock receiver's duty loop wound up while its mean settled, and the ring started from its balance point and ran ahead of the resets, for 48 ns at tt with the ring before its supply sink was strengthened and for 9 ns with it now. The deck now starts the mean and sense nodes at their averages and the ring one stage before stage 0 rises. In runs of 30 and 40 ns the ring held to the resets by 3 ns at tt, 5 ns at ss_cold and ff_hot and 11 ns at ss_hot, and the sampling phase and the loop's control node settled by 22 ns at tt, 27 ns at ss_cold and 17 ns at ff_hot. At ss_hot the sampling phase held within 3 ps from 15 ns while the control node still moved by 3 mV in 5 ns at 37 ns. With the receiver, delay line and phase select of commit 428bb36 a 60 ns run at tt held the ring by 7 ns and settled by 30 ns. The settle window is 40 ns, and the stop time gives 362 bits.
 
 These were tried and not kept.
 
@@ -45,7 +45,7 @@ These were tried and not kept.
 
 ## Whole runs
 
-Both decks ran on the same cells (commit 72b98130) with the codes of the codes file, an aperture of 0 and a load of 5 to 11 on the machine's 8 cores, the reference deck over 60 to 290 ns and the changed deck over 40 to 336 ns.
+Both decks ran on the same cells (commit 72b98130) with the hand-chosen codes the lane ran with before it took the logic's (tt band 2, pair 0, delay 23, references 11; ss_cold band 3, pair 0, delay 38, references 12), an aperture of 0 and a load of 5 to 11 on the machine's 8 cores, the reference deck over 60 to 290 ns and the changed deck over 40 to 336 ns.
 
 | Figure | tt, reference | tt, changed | ss_cold, reference | ss_cold, changed |
 |---|---|---|---|---|

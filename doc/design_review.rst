@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
+The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. A review of the first lane (T1 to T5) read the landed cells, levels, benches and measurement code and ran two decks. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +21,22 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - A reference trained on the eye's left edge kept the slicer's offset, leaving 17 to 20 mV against 12 mV.
      - row 5
      - Train at the crossing centre, where the ones count falls from 75 % to 25 % at the crossing level.
-     - Pending: the offset bench and the logic bench with seeded offsets are not built.
+     - The offset bench trains the reference by the same rule over 30 fixed-seed mismatch samples at tt, held by the row offset_trimmed. The logic bench trains sixteen slicers with seeded offsets of up to 30 mV and checks each reference against its crossing level.
    * - R3
      - Four pairs and a 400 ps line could not hold both edges of one eye at ff_hot for 45 % of latencies.
      - rows 1, 3
      - Eight pairs (k, k+4 mod 8) and a 3-bit select.
-     - Pending: the model's centring over skews across a UI. The lane runs with fixed codes.
+     - The logic bench's link case trains sixteen bits with skews spread over a whole UI and checks each trained point against the model's eye centre.
    * - R4
      - Codes trained on a bit with seeded skew and offset would be handed to a lane that has neither.
      - row 3
      - The model's twin of the lane bit has no seeded skew or offset.
-     - Pending: the model. The lane now runs on codes from its own sweep, recorded in lane/codes.toml.
+     - The blocks and lane benches take bit 0 of the logic trained on the model, which has no seeded skew or offset, and print its codes (twin_pair, twin_delay, twin_reference_even, twin_reference_odd) beside the lane's centring.
    * - R5
      - A two-word asynchronous FIFO loses about half the words.
      - training, rows 1, 3, 8
      - A four-word mesochronous buffer with pointers set two apart once the clocks run.
-     - Pending: the logic bench.
+     - The logic bench checks that every bit returns the sent words in order across every pair and code move of training and of the scan.
    * - R6
      - A pair change registered on the word clock could leave a 120 to 140 ps runt pulse that clocks the slicers and the divider once more.
      - row 3
@@ -51,7 +51,7 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - The step across a reset differs from the others, so one codes-per-step figure misplaces an eye that straddles a reset.
      - row 3
      - Band window narrowed to 800 to 860 ps, with 30 ps of the centring budget for it.
-     - The ring_lag deck prints the mean tap step and the step across the reset, and the lane's centring row holds the result at every corner.
+     - The ring_lag deck prints the mean tap step and the step across the reset, the logic bench's reset_straddle case centres an eye across a reset with a reset step 40 ps short, and the lane's centring row holds the result at every corner.
    * - R9
      - A driver of 50 ohm within 15 % cannot hold at ss_hot, where the poly is 21 % high.
      - cosmetic
@@ -61,17 +61,17 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - The CPU table left out the lane's repeat of the blocks, lane16 and the faults.
      - cosmetic
      - The table was recounted in CPU minutes.
-     - .ci/run prints the time that CI took.
+     - .ci/run prints the CPU seconds of all benches together and the time that CI took.
    * - S1
      - The band is kept at one supply, and the supply may then move within 5 %. At ss_cold the first ring's kept band moved by about 10 % across the supply range, so a band kept at the low end of the supply ran under 800 ps at the high end, where a reset no longer advances the ring.
      - rows 1, 3
-     - The ring now takes a current that rises with vdd out of its reference before the mirror, which cut the drift of the kept band to 6.6 % at ss_cold and 4.4 % at ss_hot. The margins are thin (6 to 14 ps at tt, ss_cold and ss_hot).
+     - The ring takes a current that rises with vdd out of its reference before the mirror. After the ring deck was made to measure once the starved stages settle, the first sink left 798.4 ps at ss_hot, and a stronger sink now holds the kept band at 813 to 857 ps across the supply range at every corner (doc/failures/ring.md).
      - The ring deck picks the band at each supply extreme and runs it at the other, held by the project's row supply_drift at every corner.
    * - S2
      - Swapping the halves when sel[2] is set puts the bits of pairs 4 to 7 out of order, since both slicer clocks and the dividers move together.
      - rows 1, 8
      - No swap. Each half's divider runs from its own slicer clock, and the word is read in the order of the sampling instants.
-     - Pending: the logic, whose rule is written in its description.
+     - The logic bench's upper_pairs case trains at pairs 4 to 7 and checks the word order.
    * - S3
      - The shared ring was sized for one bit's load, while each tap drives the phase select of sixteen bits and the wire across them.
      - rows 1, 6
@@ -81,9 +81,34 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - Dividers without reset start in any state, so bits can return words rotated against the transmitter and against each other, and a self-synchronising PRBS check cannot see it.
      - function
      - A marker step in training that shifts each bit by whole bits and words until all sixteen agree.
-     - Pending: the logic and its bench with random divider start states.
+     - The logic bench starts every divider in a seeded random state and checks that all sixteen bits return the sent word in the same cycle.
    * - S5
      - A jump from pair 7 to pair 0 skips a clock edge, so scans lose clocks and overrun the word buffer.
      - function
      - Pairs change one step at a time and a scan returns through every pair, never wrapping.
-     - The phase_sel deck shows a sweep of every pair and back with no edge lost or gained. The rule for the sequencer is pending with the logic.
+     - The phase_sel deck shows a sweep of every pair and back with no edge lost or gained, and the logic bench fails on any pair change other than one step.
+   * - T1
+     - The lane deck cost 7.5 to 9.6 CPU s a bit against about 1, and a clean-clone CI run failed when the project's runner cut every lane corner at 50 wall-clock minutes.
+     - CI
+     - The runner keeps no wall-clock limit, so signoff's bench minutes is the one time-out. The lane deck saves only what it writes, runs on the trapezoidal rule (xmu at its default, past the pad-diode stall that Gear was taken for), puts every source edge on one grid, starts clk_rx's loop and the ring near their operating point and settles for 40 ns in place of 60. The lane bench runs only the block decks that the model reads. Three recorded attempts (doc/failures/lane.md) brought whole runs to 3.0 CPU s a bit at tt and 2.4 at ss_cold on a shared machine, from 7.5 and 8.2 for the old deck on the same cells, above the 2 CPU s aimed at. The step count fell from 33,681 to 18,533 at tt with 362 bits compared in place of 280.
+     - The lane bench prints lane.cpu_s_per_bit from ngspice's own accounting at every corner, and .ci/run prints the CPU seconds of all benches together (14,230 s in the run recorded in the README, where the lane printed 4.0 to 4.5 CPU s a bit on a machine that other simulations shared).
+   * - T2
+     - The lane's codes came from a sweep of the lane itself, moved until its own centring figure fell under 20 ps, and its sampling instant was the clock pin's crossing, before the slicer samples.
+     - row 3
+     - The sweep and its codes file are gone. The lane takes the codes that the logic finds on the corner's model for bit 0, the twin with no seeded skew or offset, and its sampling instant is the pin's crossing plus the slicer's aperture delay from the slicer deck (slicer_aperture_ps).
+     - The lane bench at every corner, held by the rows centring, prbs and prbs_tt, with the twin's codes printed as twin_pair, twin_delay, twin_reference_even and twin_reference_odd.
+   * - T3
+     - The receive clock path's latency moved with its supply, uncompensated. The drift deck measured 194 ps at tt and 393 ps at ss_cold over the supply range of the clock path with the first delay line, which would leave no margin at ss_cold.
+     - row 3
+     - The delay line's stages are starved from a copy of the ring's reference less a copy of the ring's supply sink, so its delay follows the ring's held half period rather than the supply (doc/failures/timing.md). The drift deck runs at the trained codes after training, and the model moves the trained point by each supply's drift.
+     - The blocks bench prints blocks.clock_drift_ps and blocks.drift_margin_ui at every corner, held by the project's row drift_margin at 0.1 UI. The run recorded in the README gave a drift of -77, 134, 76 and 30 ps and a drift margin of 0.33, 0.19, 0.29 and 0.40 UI at tt, ss_cold, ss_hot and ff_hot.
+   * - T4
+     - The ring deck started both rings locked, while a ring that starts ahead of the resets reads lag 1 for up to about 16 half periods at ff_hot band 0.
+     - training
+     - The model's ring reads lag 1 for a seeded start-up of up to 16 half periods, and the logic's band step waits out the start-up before it reads the flag.
+     - The logic bench's cases start with the ring's start-up, held by the row logic_bench.
+   * - T5
+     - The README's set-up took three commands.
+     - cosmetic
+     - make lane and make test each install the Python packages they need first, so two commands set up and check a fresh machine.
+     - The README's table of commands. .ci/run installs the same packages from requirements.txt.

@@ -1,8 +1,10 @@
 # apulse
 
-apulse is the transmit and receive slice of one data bit and its forwarded half-rate clock for a 16-bit die-to-die link between chiplets on a silicon interposer. It runs at 1.25 Gb/s per pin on SKY130 at 1.8 V, with a 0.45 V driver rail. Every block is a hand-written SPICE netlist on the kit's devices, simulated in ngspice 45.
+apulse is the transmit and receive slice of one data bit and its forwarded half-rate clock for a 16-bit die-to-die link between chiplets on a silicon interposer. It runs at 1.25 Gb/s per pin on SKY130 at 1.8 V, with a 0.45 V driver rail. Every block is a hand-written SPICE netlist on the kit's devices, simulated in ngspice 45. The training logic is SystemVerilog, and a NumPy model of the link gives the statistical eye and trains the logic.
 
-The transmitter serialises 8 bits at 156.25 MHz through a tree of seven latch-and-mux cells into a 50 ohm N-over-N driver on the 0.45 V rail, and a replica of the last mux and driver sends the 625 MHz clock. The receiver terminates the line to ground in poly, and two PMOS-input StrongARM slicers take the even and odd bits against references from their own ladders. Their decisions go through a 1:4 demux on each half. The sampling clocks come from a four-stage ring that each forwarded-clock edge resets, so its eight taps divide every half period into four steps that follow the clock rather than the corner. A phase select picks a pair of taps (k and k+4) and a switched-load delay line places that pair inside the eye.
+The transmitter serialises 8 bits at 156.25 MHz through a tree of seven latch-and-mux cells into a 50 ohm N-over-N driver on the 0.45 V rail, and a replica of the last mux and driver sends the 625 MHz clock. The receiver terminates the line to ground in poly, and two PMOS-input StrongARM slicers take the even and odd bits against references from their own ladders. Their decisions go through a 1:4 demux on each half. The sampling clocks come from a four-stage ring that each forwarded-clock edge resets, so its eight taps divide every half period into four steps that follow the clock rather than the corner. A phase select picks a pair of taps (k and k+4) through identical paths, and a switched-load delay line places that pair inside the eye.
+
+The logic trains all sixteen bits at once on the common word clock: it keeps the last ring band without lag, aligns every bit's words on a marker, finds both edges of one eye, centres the sampling point between them, trains each slicer's reference at the crossing centre, centres again and verifies 64 words. It also carries the PRBS7 generator and checker, the margin scan and the registers (doc/logic.md). The model (doc/model.md) takes its parameters from transistor block runs at each corner, and the codes that the logic finds on it for the lane's twin bit drive the transistor lane.
 
 ## Block diagram
 
@@ -15,61 +17,67 @@ The transmitter serialises 8 bits at 156.25 MHz through a tree of seven latch-an
                                                                       |             |               |
    band, iref ->[ring]<- rst_r, rst_f -[edge_gen]<- ckp, ckn          |        [rx_div4 e]     [rx_div4 o]
                   | ph0..ph7 (tap buffers, 16 bits of load)                         ^ cke           ^ cko
-                  +-> [rx_div8] -> word clock                                       |               |
+                  +-> [rx_div8] -> word clock -> logic (rtl/)                       |               |
                   +-> [phase_sel] sel -> [delay_line] code ------------------------+---------------+
 ```
 
 ## Results
 
-Every figure below comes from one CI run of `signoff run signoff/apulse.toml` (SIGNOFF OPEN, 2,779 s of CI on 8 cores), simulated on the schematics with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from the model, which is not built. The lane figures come from about 290 ns (360 bits) of PRBS7 through the whole transistor lane with both neighbours switching. ngspice's devices are silent in transient, so 0 errors in 280 bits proves no error rate.
+Every figure below comes from one run of .ci/run on a clean clone of commit d6df2fe (SIGNOFF OPEN, 2,722 s of wall time on 8 cores, 14,230 CPU s for all benches together). The machine was shared with other simulations during that run, which inflates both times. Transistor figures are simulated on the schematics with junction areas and estimated wire loads, since nothing is drawn or extracted yet. Model figures are estimates of the NumPy model from that corner's transistor block runs, with random jitter of 2 ps rms in the clock path and 1 ps rms in the transmitter and 1 mV rms of noise at the slicer input. The lane runs with the band, pair, delay and reference codes that the logic found on the model for its twin bit. Each lane run compares 362 bits of PRBS7 through the whole transistor lane with both neighbours switching. ngspice's devices are silent in transient, so 0 errors in 362 bits proves no error rate.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| PRBS7 errors, lane | 0 | 0 | 0 | 0 | 0 |
-| bits compared, lane | at least 254 | 280 | 280 | 279 | 280 |
-| eye height at the slicer input (mV) | at least 70 at ss | 158.3 | 154.1 | 152.6 | 162.2 |
-| sampling edge from the eye centre (ps) | at most 80 | 4.3 | 14.5 | 7.9 | 6.1 |
-| energy per bit, slice and whole clock path (pJ) | at most 30 at tt | 9.33 | 8.06 | 8.28 | 11.34 |
-| channel insertion loss at 625 MHz (dB) | at least 3.0 | 3.12 | 3.12 | 3.12 | 3.12 |
-| far-end coupling at 625 MHz, weaker neighbour (dB) | at least -26.0 | -25.86 | -25.86 | -25.86 | -25.86 |
-| pad and ESD capacitance (fF) | at least 150 | 168.4 | 176.9 | 188.9 | 158.1 |
-| delay line, smallest step (ps) | at least 0.1 | 8.83 | 10.65 | 12.98 | 8.06 |
-| delay line, largest step (ps) | at most 25 at ss | 10.66 | 12.29 | 14.13 | 10.17 |
-| delay line span (ps) | at least 400 at ff_hot, design 560 | 622.6 | 714.9 | 854.5 | 588.9 |
+| Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, lane | 0 | schematic | 0 | 0 | 0 | 0 |
+| bits compared, lane | at least 254 | schematic | 362 | 362 | 362 | 362 |
+| eye height at the slicer input (mV) | at least 70 at ss | schematic | 161.4 | 158.3 | 157.8 | 165.6 |
+| sampling edge from the eye centre (ps) | at most 80 | schematic | 7.8 | 59.4 | 22.2 | 5.1 |
+| energy per bit, slice and whole clock path (pJ) | at most 30 at tt | schematic | 9.99 | 8.56 | 8.87 | 12.08 |
+| model eye height at the trained point (mV) | | model | 162.0 | 159.2 | 158.9 | 166.6 |
+| model against transistor eye height (%) | at most 20 | model and schematic | 0.32 | 0.61 | 0.68 | 0.59 |
+| timing margin at 1e-12 before the trained point (UI) | at least 0.2 at ss | model | 0.424 | 0.425 | 0.409 | 0.424 |
+| timing margin at 1e-12 after the trained point (UI) | at least 0.2 at ss | model | 0.425 | 0.357 | 0.390 | 0.438 |
+| training time of sixteen bits (us) | at most 100, stretch 30 | model and logic | 25.2 | 26.5 | 24.1 | 25.5 |
+| slicer offset after training, 30 samples at tt (mV) | at most 12 | schematic | 3.1 | | | |
+| slicer offset before training, 30 samples at tt (mV) | reported | schematic | 30.1 | | | |
+| delay line, smallest step (ps) | at least 0.1 | schematic | 8.99 | 7.89 | 8.56 | 9.07 |
+| delay line, largest step (ps) | at most 25 at ss | schematic | 12.29 | 10.19 | 10.77 | 11.45 |
+| delay line span (ps) | at least 400 at ff_hot, design 560 | schematic | 657.7 | 575.6 | 597.9 | 648.6 |
+| channel insertion loss at 625 MHz (dB) | at least 3.0 | channel model | 3.12 | 3.12 | 3.12 | 3.12 |
+| far-end coupling at 625 MHz, weaker neighbour (dB) | at least -26.0 | channel model | -25.86 | -25.86 | -25.86 | -25.86 |
+| pad and ESD capacitance (fF) | at least 150 | schematic | 168.4 | 176.9 | 188.9 | 158.1 |
+| logic bench failures, reset unknowns | 0, 0 | logic on the nominal model | 0, 0 | | | |
 
-The eye height row asks for the ring extracted, and the ring is not drawn yet, so that row is met on the schematic only. The project's own rows, from the design review, are met at every corner too.
+The eye height row asks for the ring extracted, and the ring is not drawn yet, so that row is met on the schematic only. The twin bit trained to band 2, pair 1, delay 41 at tt, band 3, pair 3, delay 41 at ss_cold, band 3, pair 3, delay 46 at ss_hot and band 2, pair 3, delay 33 at ff_hot. The lane printed 4.0 to 4.5 CPU s a bit in that run, on the shared machine, against 3.0 at tt and 2.4 at ss_cold in whole runs on a less loaded one (doc/failures/lane.md), so the aim of 2 CPU s a bit is not met.
 
-| Project row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| lag flag agrees with the free half period in every band | 1 | 1 | 1 | 1 | 1 |
-| clock edges gained or lost over a sweep of every pair and back | 0 | 0 | 0 | 0 | 0 |
-| shortest high and low pulse during pair changes (ps) | at least 400 | 743, 607 | 706, 619 | 733, 612 | 759, 604 |
-| driver over rx_term, driving high and low | 0.85 to 1.15 | 0.99, 0.98 | 0.98, 0.96 | 1.03, 1.00 | 1.02, 1.05 |
-| received clock duty error (ps) | within 15 | -3.4 | -11.8 | 3.5 | -2.5 |
-| least free half period of the kept band over the supply range (ps) | at least 800 | 813.4 | 813.8 | 805.8 | 841.6 |
-| serialiser errors, 128 bits | 0 | 0 | 0 | 0 | 0 |
-| demux errors, 45 bits | 0 | 0 | 0 | 0 | 0 |
+| Project row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| lag flag agrees with the free half period in every band | 1 | schematic | 1 | 1 | 1 | 1 |
+| clock edges gained or lost over a sweep of every pair and back | 0 | schematic | 0 | 0 | 0 | 0 |
+| shortest high and low pulse during pair changes (ps) | at least 400 | schematic | 784, 612 | 785, 611 | 792, 605 | 782, 614 |
+| spread of the phase select's delay over the pairs (ps) | at most 10 | schematic | 1.6 | 2.2 | 0.5 | 1.1 |
+| driver over rx_term, driving high and low | 0.85 to 1.15 | schematic | 0.99, 0.98 | 0.98, 0.96 | 1.03, 1.00 | 1.02, 1.05 |
+| received clock duty error (ps) | within 15 | schematic | 0.3 | -4.6 | -1.0 | 5.8 |
+| least free half period of the kept band over the supply range (ps) | at least 800 | schematic | 830.9 | 831.4 | 825.7 | 813.4 |
+| sampling-edge drift over the supply range (ps) | recorded | schematic | -76.6 | 133.5 | 76.0 | 29.7 |
+| worse-side margin with the trained point moved by that drift (UI) | at least 0.1 | model | 0.33 | 0.19 | 0.29 | 0.40 |
+| serialiser errors, 128 bits | 0 | schematic | 0 | 0 | 0 | 0 |
+| demux errors | 0 | schematic | 0 | 0 | 0 | 0 |
 
-The same run gives the block figures behind them. The kept band is 2 at tt, 3 at both slow corners and 1 at ff_hot, with a tap step of 200 to 208 ps. At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, the ring with its tap loads 4.60, clk_rx 0.76, the delay line 0.61, the phase select 0.16 and the receive data path 0.53 (each from its own block deck). The slicer decides 2 mV of overdrive correctly at every corner, in 421 ps at tt and 774 ps at ss_cold.
+At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, the ring with its tap loads 4.50, clk_rx 1.04, the delay line 0.92, the phase select 0.16 and the receive data path 0.53 (each from its own block deck in the same run). The slicer's aperture is 84 ps after its clock pin at tt and 120 ps at ss_cold.
 
-Still open, each with a row in signoff/pending: the offset bench, the statistical model and its margins and agreement, the training logic with its bench, reset test and flow, the ring's layout, the four faults and the 1.6 Gb/s lane. The lane bench took up to 45 minutes a corner in that run, so CI takes about 46 minutes against an aim of 30.
+Still open, each with a row in signoff/pending: the logic's OpenROAD flow, the ring's layout, the four faults, the 1.6 Gb/s lane and the datasheet. The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT` and Python 3 with NumPy, SciPy, Matplotlib and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, and Python 3 with NumPy, SciPy, Matplotlib, cocotb and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its reason.
 
 ## Commands
 
-A fresh machine is set up and checked with these commands, from the project's root:
+A fresh machine is set up and checked with two commands from the project's root. Each installs the Python packages it needs first.
 
 | Command | What it does |
 |---|---|
-| `python3 -m pip install -r requirements.txt` | installs the Python packages the benches and tests import |
-| `make lane CORNER=tt` | runs the whole transistor lane at typical and prints errors, bits, eye height, centring and energy |
+| `make lane CORNER=tt` | runs the block decks the model reads, trains the logic on the model and runs the whole transistor lane with the twin bit's codes, then prints errors, bits, eye height, centring, energy and the agreement with the model |
 | `make test` | checks the generated sources and runs the tests (pytest) |
 
-`make blocks CORNER=tt` runs every block deck at a corner, `make codes CORNER=tt` repeats the sweep that chose the lane's codes, and `make signoff` runs `signoff run signoff/apulse.toml`. CI runs .ci/run, which installs what it uses, runs the tests and then `signoff run` on each configuration in signoff/.
-
-## Codes of the lane
-
-Until the training logic runs on the model, the lane runs with band, pair, delay and reference codes that a sweep of lane runs chose at each corner. They are written with the runs that chose them in lane/codes.toml, and `make codes CORNER=tt` repeats the sweep.
+`make blocks CORNER=tt` runs every block deck, the model and the logic on it at one corner. `make logic` runs the logic bench and the reset test, `make rtl` synthesises the logic and prints its cell count, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), and `make signoff` runs `signoff run signoff/apulse.toml`. CI runs .ci/run, which installs what it uses, runs the tests and then `signoff run` on each configuration in signoff/, and prints the CPU seconds of all benches together and its own wall time.

@@ -8,7 +8,7 @@ A trial of six stages with minimum inverters (0.42/0.84 um) gave no output edge 
 
 ## Supply drift of the switched-load line
 
-The six-stage line of CMOS inverters carried 1,163 ps at code 0 and 1,590 ps at code 38 at ss_cold, and its delay moved with its own supply like any CMOS chain. In the drift deck at pair 0, with the clock path's supply stepped to -5 % and +5 %, the sampling edge moved as below. The nodes were probed in a copy of the deck that also saves them, with the ring of commit 2d3047f. Each cell is the move of the part's output edge less that of its input edge, at the low supply over the high one, in ps. The ring's part runs from the rising reset to the falling edge of core4, which at pair 0 comes 19 to 29 ps before that reset, so it carries the ring's own stages since the reset before.
+The six-stage line of CMOS inverters carried 1,163 ps at code 0 and 1,590 ps at code 38 at ss_cold, and its delay moved with its own supply like any CMOS chain. In the drift deck at pair 0, with the clock path's supply stepped to -5 % and +5 %, the sampling edge moved as below. The nodes were probed in a copy of the deck that also saves them, with the cells of commit 2d3047f. Each cell is the move of the part's output edge less that of its input edge, at the low supply over the high one, in ps. The ring's part runs from the rising reset to the falling edge of core4, which at pair 0 comes 19 to 29 ps before that reset, so it carries the ring's own stages since the reset before.
 
 | Part | tt, band 2, code 23 | ss_cold, band 3, code 38 | ss_hot, band 3, code 38 | ff_hot, band 2, code 23 |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ Without the line the path still moves by 97 to 192 ps at the low supply, so a li
 
 The drift of the line alone comes from a scratch deck that steps the line and the ring's reference together by 5 % and reads the second edge, and the delay rows of designs 1 and 2 come from the deck as it was, which read the odd path's first edge. Design 1 put each bit's pmos gates on stages whose output rises for one clock edge and falls for the other, and a pmos gate adds little to a falling node, so bit 0 on one stage stepped the rising delay by -1 to 7 ps, and the heaviest stages took over 400 ps. Their ramps did not finish within the half period, so the odd path's first edge after the operating point ran up to 342 ps ahead of the even path's second. In design 2 the sinks' kickback moved biasn by up to 24 mV over tens of ns, and at code 63 each starved fall took close to 300 ps, so a 60 ns run at tt lost an odd edge after 12 periods while the second edge, which the deck reads, looked sound. Scratch runs before these found that an inverter after each starved stage to sharpen its edge added 77 to 114 ps of CMOS delay that moved 7 to 9 % with the supply, and that a starving device between the switch and the output loaded the output with its drain and lost 50 to 70 mV across the switch, which gave 365 ps a stage.
 
-The kept line has eight stages whose falls only are starved. Each fall runs from vdd until the next stage's unstarved pmos turns on, a span set by the pmos threshold rather than by vdd, so mainly the starved current moves it. The nmos gate loads sit on every stage, half of each bit's gates on odd and half on even stages, so both clock edges see binary steps. With the line's supply alone moved, its bias current falls by 16 to 17 % over the supply range at the slow corners and by 8 % at tt, and the ring's reference adds its own share in the path. The six-unit bias diode and 0.8 pF bring biasn back within a few periods of the operating point, and 60 ns runs at code 63 settle with the two paths within 0.5 ps at tt, ss_hot and ff_hot. The deck now reads the third rising edge of both paths and the second falling edge, which lie 3 ps under the settled delay at tt and 16 ps under it at ff_hot at code 63. It costs 117 to 140 CPU s a corner against 30 to 33 s before at tt and ss_cold, of which about 40 s is the held ring that gives the reference.
+The kept line has eight stages whose falls only are starved. Each fall runs from vdd until the next stage's unstarved pmos turns on, a span set by the pmos threshold rather than by vdd, so mainly the starved current moves it. The nmos gate loads sit on every stage, half of each bit's gates on odd and half on even stages, so both clock edges see binary steps. With the line's supply alone moved, its bias current falls by 16 to 17 % over the supply range at the slow corners and by 8 % at tt, and the ring's reference adds its own share in the path. The six-unit bias diode and 0.8 pF bring biasn back within a few periods of the operating point, and 40 ns runs at code 63 at every corner lose no edge and settle with the two paths within 0.5 ps. The deck now reads the third rising edge of both paths and the second falling edge, which at code 63 lie 7 to 16 ps under the settled delay. It costs 117 to 140 CPU s a corner against 30 to 33 s before at tt and ss_cold, of which about 40 s is the held ring that gives the reference.
 
 | Figure, delay_line deck | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -49,7 +49,19 @@ The kept line has eight stages whose falls only are starved. Each fall runs from
 | margin_right_ui | 0.425 | 0.357 | 0.390 | 0.438 |
 | drift_margin_ui | 0.328 | 0.190 | 0.295 | 0.400 |
 
-The energy rises from 0.50 to 0.73 pJ a bit to 0.84 to 1.11 pJ a bit, of which about 0.25 pJ is the bias's static current of 176 to 189 uA. The figures are from schematic runs of `python3 -m apulse.bench blocks` in build/dlywork/blocks at each corner, with the model on them for the margins. Stepped supplies were run at pair 0 and at the trained points only.
+With the kept line, and the cells of commit 428bb36 with the clock receiver of commit 8b31ebd, the drift deck at pair 0 gave the moves below, in ps, at the low supply over the high one.
+
+| Part | tt, band 2, code 23 | ss_cold, band 3, code 38 | ss_hot, band 3, code 38 | ff_hot, band 2, code 23 |
+|---|---|---|---|---|
+| clk_rx, pad to ckp | +36.8 / -29.6 | +57.1 / -50.0 | +42.4 / -36.6 | +20.8 / -16.6 |
+| edge_gen, ckp to rst_r | +8.4 / -7.3 | +15.8 / -12.3 | +11.1 / -9.1 | +5.0 / -4.2 |
+| ring, rst_r to core4 | -5.5 / +0.5 | +35.7 / -18.9 | +26.7 / -12.5 | -12.0 / +10.6 |
+| tap buffer, core4 to ph0 | +28.2 / -20.6 | +28.4 / -26.4 | +16.6 / -17.9 | +16.5 / -14.7 |
+| phase_sel, ph0 to its output | +24.9 / -19.9 | +49.4 / -37.3 | +32.9 / -26.5 | +13.8 / -11.7 |
+| delay line, eight starved stages | -30.2 / -3.8 | -58.9 / +78.6 | -50.5 / +51.2 | -11.0 / +14.6 |
+| whole path | +62.5 / -80.6 | +127.5 / -66.3 | +79.1 / -51.4 | +33.1 / -21.9 |
+
+The energy rises from 0.50 to 0.73 pJ a bit to 0.84 to 1.11 pJ a bit, of which about 0.25 pJ is the bias's static current of 176 to 189 uA. The figures are from schematic runs of `python3 -m apulse.bench blocks` in build/dlywork/blocks at each corner, with the model on them for the margins, and the moves at pair 0 from the probed copy of the drift deck in build/dlywork/probe_final. Stepped supplies were run at pair 0 and at the trained points only.
 
 ## Phase select
 

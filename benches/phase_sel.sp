@@ -23,10 +23,12 @@ xselect ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 cke_in cko_in vps 0 phase
 cw_cke_in cke_in 0 2f $ wire load, estimated: 20 um of met2 to the delay line
 cw_cko_in cko_in 0 2f $ wire load, estimated: 20 um of met2 to the delay line
 
-* delay line at mid code, tied by a kit cell, biased from the ring's reference with the ring held by its rising reset
+* delay line at mid code, tied by a kit cell
+* Its bias stands in for the ring's reference diode, seven units carrying the 31 uA that the ring's sink leaves
+* of iref at tt, since the line here is only the phase select's load and a held ring would cost a third more time.
 xtie 0 0 vddb vddb high low sky130_fd_sc_hd__conb_1
-iring vddb iref 50u
-xreference vddb 0 0 0 iref held0 held1 held2 held3 held4 held5 held6 held7 held_dummy0 held_dummy4 vddb 0 ring
+iring vddb iref 31u
+xreference iref iref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring's xdiode
 xline cke_in cko_in low low low low low high cke cko iref vdly 0 delay_line
 cload_cke cke 0 25f
 cload_cko cko 0 25f

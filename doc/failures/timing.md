@@ -30,7 +30,7 @@ Without the line the path still moves by 97 to 192 ps at the low supply, so a li
 
 The drift of the line alone comes from a scratch deck that steps the line and the ring's reference together by 5 % and reads the second edge, and the delay rows of designs 1 and 2 come from the deck as it was, which read the odd path's first edge. Design 1 put each bit's pmos gates on stages whose output rises for one clock edge and falls for the other, and a pmos gate adds little to a falling node, so bit 0 on one stage stepped the rising delay by -1 to 7 ps, and the heaviest stages took over 400 ps. Their ramps did not finish within the half period, so the odd path's first edge after the operating point ran up to 342 ps ahead of the even path's second. In design 2 the sinks' kickback moved biasn by up to 24 mV over tens of ns, and at code 63 each starved fall took close to 300 ps, so a 60 ns run at tt lost an odd edge after 12 periods while the second edge, which the deck reads, looked sound. Scratch runs before these found that an inverter after each starved stage to sharpen its edge added 77 to 114 ps of CMOS delay that moved 7 to 9 % with the supply, and that a starving device between the switch and the output loaded the output with its drain and lost 50 to 70 mV across the switch, which gave 365 ps a stage.
 
-The kept line has eight stages whose falls only are starved. Each fall runs from vdd until the next stage's unstarved pmos turns on, a span set by the pmos threshold rather than by vdd, so mainly the starved current moves it. The nmos gate loads sit on every stage, half of each bit's gates on odd and half on even stages, so both clock edges see binary steps. With the line's supply alone moved, its bias current falls by 16 to 17 % over the supply range at the slow corners and by 8 % at tt, and the ring's reference adds its own share in the path. The six-unit bias diode and 0.8 pF bring biasn back within a few periods of the operating point, and 40 ns runs at code 63 at every corner lose no edge and settle with the two paths within 0.5 ps. The deck now reads the third rising edge of both paths and the second falling edge, which at code 63 lie 7 to 16 ps under the settled delay. It costs 117 to 140 CPU s a corner against 30 to 33 s before at tt and ss_cold, of which about 40 s is the held ring that gives the reference.
+The kept line has eight stages whose falls only are starved. Each fall runs from vdd until the next stage's unstarved pmos turns on, a span set by the pmos threshold rather than by vdd, so mainly the starved current moves it. The nmos gate loads sit on every stage, half of each bit's gates on odd and half on even stages, so both clock edges see binary steps. With the line's supply alone moved, its bias current falls by 16 to 17 % over the supply range at the slow corners and by 8 % at tt, and the ring's reference adds its own share in the path. The six-unit bias diode and 0.8 pF bring biasn back within a few periods of the operating point, and 40 ns runs at code 63 at every corner lose no edge and settle with the two paths within 0.5 ps. The deck now reads the third rising edge of both paths and the second falling edge, which at code 63 lie 7 to 16 ps under the settled delay. It costs 117 to 140 CPU s a corner against 30 to 33 s before at tt and ss_cold, of which about 40 s is the held ring that gives the reference. The phase select deck biases its line from a stand-in for the ring's reference diode instead, and costs 112 CPU s at tt against 119 s with the six-stage line.
 
 | Figure, delay_line deck | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|

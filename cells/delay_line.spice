@@ -97,8 +97,8 @@ xl5_8 load5 ramp8 load5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.
 * output buffer
 xpb1 sharp ramp8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three times minimum, a fast edge from the last stage
 xnb1 sharp ramp8 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times minimum, a fast edge from the last stage
-xpb2 out sharp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ slicer clock and divider, about 25 fF, at twice the width of the six-stage line's buffer so its own drift stays small
-xnb2 out sharp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slicer clock and divider, about 25 fF, at twice the width of the six-stage line's buffer so its own drift stays small
+xpb2 out sharp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ slicer clock and divider, about 25 fF, wide so its CMOS edge adds little drift
+xnb2 out sharp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slicer clock and divider, about 25 fF, wide so its CMOS edge adds little drift
 .ends delay_line_path
 
 .subckt delay_line_stage in out biasn vdd vss

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .post_clocking import kept_band
 from . import ngspice
 
 ROOT = ngspice.ROOT
@@ -41,16 +42,6 @@ def status_text(status):
     if status > TRAINED:
         return f"timed out in {STEPS[status - TRAINED]}"
     return STEPS[status] if status == 0 else f"in {STEPS[status]}"
-
-
-def kept_band(lags):
-    """Band the band step must keep: the last with lag 0 from band 0 upward; -1 when band 0 lags."""
-    kept = -1
-    for band, lag in enumerate(lags):
-        if lag:
-            break
-        kept = band
-    return kept
 
 
 def circular_ps(first, second, period=UI_PS):

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup build test blocks lane plots signoff clean
+.PHONY: setup build test blocks lane plots signoff clean layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -44,3 +44,6 @@ rtl:
 
 logic: setup
 	$(PYTHON) -m apulse.logic
+
+layout:
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/ring.py build/gds/ring.gds

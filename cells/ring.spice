@@ -22,8 +22,6 @@ xdropa out_a drop_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xliftb out_b lift_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xlifta
 xdropb out_b drop_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xdropa
 
-cw_a out_a vss 2f $ wire load, estimated: 15 um of met1 to the next stage
-cw_b out_b vss 2f $ wire load, estimated: 15 um of met1 to the next stage
 .ends ring_stage
 
 .subckt ring_tap in out vdd vss
@@ -33,7 +31,6 @@ xp2 mid2 mid1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 xn2 mid2 mid1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper of about four
 xp3 out mid2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 250 fF of phase select inputs and wire with edges near 100 ps
 xn3 out mid2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 250 fF of phase select inputs and wire with edges near 100 ps
-cw_mid out vss 3f $ wire load, estimated: 20 um of met2 to the tap pin
 .ends ring_tap
 
 .subckt ring_probe in out vdd vss

@@ -128,13 +128,13 @@ class Frame:
         sheet.box("psdm", x1, self.bottom_p - 125, x2, self.bottom_p + self.wp + 125)
 
 
-def mos(sheet, frame, kind, x, w, l, fingers, columns, gate, net, side="r", reach=None):
+def mos(sheet, frame, kind, x, w, l, fingers, columns, gate, net, side="r"):
     """One device of a few fingers on a shared diffusion, its left edge at x.
 
     columns names the net of each source or drain and the height (a track or a rail) its strip goes to.
     gate: "pad" stacks a contact up to met2 beside the diffusion (on side), a height runs the gate strip
     to that track, from beside the diffusion for one finger or from between the fingers for more.
-    Returns the gate contact's x for a pad.
+    Returns the centre of the first gate contact.
     """
     assert len(columns) == fingers + 1 and w >= 420
     width = fingers * l + (fingers + 1) * SD
@@ -342,14 +342,16 @@ def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring.gds")
     sheet = Sheet()
     row = Frame(3, 1700, 1, 1, 2750, 3)
-    taps = Frame(3, 2000, 0, 0, 4000, 3)
     shared = Frame(2, 4000, 1, 1, 4000, 2)
-    channel = [-310 - PITCH * k for k in range(12)]
-    taps = Frame(3, 2000, 0, 0, 4000, 3, channel[-1] - 130 - 180 - Frame(3, 2000, 0, 0, 4000, 3).top)
+    # core tracks at twice the pitch: the coupling between neighbouring phases was most of their load
+    channel = [-310 - PITCH * k for k in range(5)]
+    channel += [channel[-1] - 2 * PITCH * (k + 1) for k in range(8)]
+    taps = Frame(3, 2000, 0, 0, 4000, 3)
+    taps = Frame(3, 2000, 0, 0, 4000, 3, channel[-1] - 2 * PITCH + 130 - taps.top)
     bottom = taps.y - 400
     track = {"rst_r": channel[0], "dummy_a": channel[0], "rst_f": channel[1], "dummy_b": channel[1],
              "rst_r_b": channel[2], "rst_f_b": channel[3]}
-    track.update({f"core{k}": channel[4 + k] for k in range(8)})
+    track.update({f"core{k}": channel[5 + k] for k in range(8)})
 
     def drop(pin, net, y):
         """A pin's met2 carried to a channel track or a rail."""
@@ -406,6 +408,9 @@ def main():
         for y in (top, low):
             sheet.via(x, y, net, track=False)
         sheet.line(x, low, top, net)
+        if net == "vss":
+            # shield over the core bus, so the first core track sees the same neighbours as the last
+            sheet.via(x, channel[4], net)
     sheet.box("m1", end + 1400, shared.rail_p, right, shared.rail_p + RAIL, "vdd")
     sheet.via(end + 1600, shared.vdd, "vdd", track=False)
     sheet.line(end + 1600, row.vdd, shared.vdd, "vdd")
@@ -425,6 +430,10 @@ def main():
     # ports on the rails and the reset inputs' tracks
     sheet.pin("m1", -2400, row.rail_p + 100, -1900, row.rail_p + RAIL - 100, "vdd")
     sheet.pin("m1", -2400, row.y + 100, -1900, row.y + RAIL - 100, "vss")
+    # every core node gets the whole row's length of bus
+    spans = [sheet.tracks[(f"core{k}", track[f"core{k}"])] for k in range(8)]
+    for k in range(8):
+        sheet.tracks[(f"core{k}", track[f"core{k}"])] = (min(a for a, _ in spans), max(b for _, b in spans))
     sheet.finish()
     for net in ("rst_r", "rst_f"):
         x1, _ = sheet.tracks[(net, track[net])]

@@ -345,13 +345,13 @@ def main():
     shared = Frame(2, 4000, 1, 1, 4000, 2)
     # core tracks at twice the pitch: the coupling between neighbouring phases was most of their load
     channel = [-310 - PITCH * k for k in range(5)]
-    channel += [channel[-1] - 2 * PITCH * (k + 1) for k in range(8)]
+    channel += [channel[-1] - 2 * PITCH * (k + 1) for k in range(10)]
     taps = Frame(3, 2000, 0, 0, 4000, 3)
     taps = Frame(3, 2000, 0, 0, 4000, 3, channel[-1] - 2 * PITCH + 130 - taps.top)
     bottom = taps.y - 400
-    track = {"rst_r": channel[0], "dummy_a": channel[0], "rst_f": channel[1], "dummy_b": channel[1],
-             "rst_r_b": channel[2], "rst_f_b": channel[3]}
-    track.update({f"core{k}": channel[5 + k] for k in range(8)})
+    track = {"rst_r": channel[0], "rst_f": channel[1], "rst_r_b": channel[2], "rst_f_b": channel[3]}
+    bus = ["dummy_a", "dummy_b"] + [f"core{k}" for k in range(8)]
+    track.update({net: channel[5 + k] for k, net in enumerate(bus)})
 
     def drop(pin, net, y):
         """A pin's met2 carried to a channel track or a rail."""
@@ -409,7 +409,7 @@ def main():
             sheet.via(x, y, net, track=False)
         sheet.line(x, low, top, net)
         if net == "vss":
-            # shield over the core bus, so the first core track sees the same neighbours as the last
+            # shield over the bus, so its first track sees the same neighbours as its last
             sheet.via(x, channel[4], net)
     sheet.box("m1", end + 1400, shared.rail_p, right, shared.rail_p + RAIL, "vdd")
     sheet.via(end + 1600, shared.vdd, "vdd", track=False)
@@ -430,10 +430,10 @@ def main():
     # ports on the rails and the reset inputs' tracks
     sheet.pin("m1", -2400, row.rail_p + 100, -1900, row.rail_p + RAIL - 100, "vdd")
     sheet.pin("m1", -2400, row.y + 100, -1900, row.y + RAIL - 100, "vss")
-    # every core node gets the whole row's length of bus
-    spans = [sheet.tracks[(f"core{k}", track[f"core{k}"])] for k in range(8)]
-    for k in range(8):
-        sheet.tracks[(f"core{k}", track[f"core{k}"])] = (min(a for a, _ in spans), max(b for _, b in spans))
+    # every core node, and the dummy's two outputs, get the whole row's length of bus
+    spans = [sheet.tracks[(net, track[net])] for net in bus]
+    for net in bus:
+        sheet.tracks[(net, track[net])] = (min(a for a, _ in spans), max(b for _, b in spans))
     sheet.finish()
     for net in ("rst_r", "rst_f"):
         x1, _ = sheet.tracks[(net, track[net])]

@@ -17,6 +17,9 @@ RAMP = 0.4e-9
 LOCKED = 2e-12
 SETTLED = 1.5e-12
 PAIRS = 8
+# The run before training steps pairs 0 to 3 only and takes pair k + 4 from pair k with the halves exchanged,
+# since pair k + 4 selects the same two taps as pair k and the two banks are alike.
+STEPPED_PAIRS = PAIRS // 2
 # A pair change passes both taps for a period and its last edge off the old tap reaches cke up to two and a
 # half periods after the select moves at ss_cold, so each pair is measured from three periods after its step.
 CHANGE_PERIODS = 3
@@ -32,7 +35,7 @@ class DriftError(measure.MeasureError):
 
 
 def stepped(supplies):
-    """The run at the nominal supply alone is the one before training, which steps through every pair."""
+    """The run at the nominal supply alone is the one before training, which steps through pairs 0 to 3."""
     return tuple(supplies) == ("nominal",)
 
 
@@ -40,7 +43,7 @@ def dwells():
     """(pair, start, stop) of each pair in the run before training: pair 0 while the ring and the duty loop
     settle, then each further pair one step at a time, as the logic changes it."""
     found = [(0, 0.0, FIRST_PERIODS * PERIOD)]
-    for pair in range(1, PAIRS):
+    for pair in range(1, STEPPED_PAIRS):
         start = found[-1][2]
         found.append((pair, start, start + PAIR_PERIODS * PERIOD))
     return found
@@ -164,8 +167,9 @@ def latency(time, pad, clock, supply, stop, periods=MEASURED_PERIODS, name="cke"
 
 
 def pair_latencies(table):
-    """path_latency_even_p{k}_ps and path_latency_odd_p{k}_ps of each pair k of the run before training, from
-    cke and cko. A step must move each clock later by a tap, so a select that did not follow fails."""
+    """path_latency_even_p{k}_ps and path_latency_odd_p{k}_ps of each pair k, from cke and cko at pairs 0 to 3
+    of the run before training. A step must move each clock later by a tap, so a select that did not follow
+    fails. Pair k + 4 takes the even latency of pair k as its odd one and the odd latency as its even one."""
     found = {}
     for half, column in CLOCKS.items():
         name = column[2:-1]
@@ -180,6 +184,9 @@ def pair_latencies(table):
                                      f"later is more than {MOVED * 1e12:.0f} ps")
             found[f"path_latency_{half}_p{pair}_ps"] = value * 1e12
             before = value
+    for pair in range(STEPPED_PAIRS, PAIRS):
+        found[f"path_latency_even_p{pair}_ps"] = found[f"path_latency_odd_p{pair - STEPPED_PAIRS}_ps"]
+        found[f"path_latency_odd_p{pair}_ps"] = found[f"path_latency_even_p{pair - STEPPED_PAIRS}_ps"]
     return found
 
 

@@ -59,40 +59,52 @@ def pair_table(even, odd, stop=None, settle=None, periods=2, period=PERIOD):
     return {"time": time, "v(pad)": square(time, pad_rises, 0.0, 0.17), "v(path)": np.full_like(time, VDD), **waves}
 
 
-EVEN = 1e-12 * np.array([180.0, 392.2, 618.8, 837.3, 977.4, 1192.2, 1418.9, 1637.3])
-ODD = 1e-12 * np.array([977.4, 1192.2, 1418.9, 1637.3, 1779.8, 1992.2, 2218.9, 2437.3])
+EVEN = 1e-12 * np.array([180.0, 392.2, 618.8, 837.3])
+ODD = 1e-12 * np.array([977.4, 1192.2, 1418.9, 1637.3])
 
 
 def test_latency_of_each_pair():
     found = drift.figures(pair_table(EVEN, ODD), ("nominal",))
+    even = [180.0, 392.2, 618.8, 837.3, 977.4, 1192.2, 1418.9, 37.3]
+    odd = [977.4, 1192.2, 1418.9, 37.3, 180.0, 392.2, 618.8, 837.3]
     expected = {"path_latency_ps": 180.0}
     for pair in range(8):
-        expected[f"path_latency_even_p{pair}_ps"] = EVEN[pair] * 1e12 % 1600
-        expected[f"path_latency_odd_p{pair}_ps"] = ODD[pair] * 1e12 % 1600
+        expected[f"path_latency_even_p{pair}_ps"] = even[pair]
+        expected[f"path_latency_odd_p{pair}_ps"] = odd[pair]
     assert found == pytest.approx(expected, abs=0.2)
-    assert found["path_latency_even_p7_ps"] == pytest.approx(37.3, abs=0.2)
-    assert found["path_latency_odd_p4_ps"] == pytest.approx(179.8, abs=0.2)
 
 
-def test_pair_step_moves_only_its_own_figure():
-    even = EVEN.copy()
-    even[5:] += 40e-12
-    found = drift.figures(pair_table(even, ODD), ("nominal",))
-    assert found["path_latency_even_p4_ps"] == pytest.approx(977.4, abs=0.2)
-    assert found["path_latency_even_p5_ps"] == pytest.approx(1232.2, abs=0.2)
+def test_pairs_four_to_seven_take_the_other_half():
+    odd = ODD.copy()
+    odd[1] += 30e-12
+    found = drift.figures(pair_table(EVEN, odd), ("nominal",))
+    assert found["path_latency_even_p5_ps"] == pytest.approx(1222.2, abs=0.2)
     assert found["path_latency_odd_p5_ps"] == pytest.approx(392.2, abs=0.2)
+    assert found["path_latency_even_p4_ps"] == pytest.approx(977.4, abs=0.2)
+
+
+def test_pair_step_moves_only_its_own_figures():
+    even = EVEN.copy()
+    even[2:] += 40e-12
+    found = drift.figures(pair_table(even, ODD), ("nominal",))
+    assert found["path_latency_even_p1_ps"] == pytest.approx(392.2, abs=0.2)
+    assert found["path_latency_even_p2_ps"] == pytest.approx(658.8, abs=0.2)
+    assert found["path_latency_odd_p2_ps"] == pytest.approx(1418.9, abs=0.2)
+    assert found["path_latency_odd_p6_ps"] == pytest.approx(658.8, abs=0.2)
+    assert found["path_latency_even_p6_ps"] == pytest.approx(1418.9, abs=0.2)
 
 
 def test_latency_is_taken_modulo_one_period():
     found = drift.figures(pair_table(EVEN + 1600e-12, ODD + 3200e-12), ("nominal",))
     assert found["path_latency_ps"] == pytest.approx(180.0, abs=0.2)
     assert found["path_latency_odd_p3_ps"] == pytest.approx(37.3, abs=0.2)
+    assert found["path_latency_even_p7_ps"] == pytest.approx(37.3, abs=0.2)
 
 
 @pytest.mark.parametrize("latency", [0.3e-12, 1599.7e-12, 1600e-12])
 def test_pair_latency_near_a_whole_period_is_not_split(latency):
     # pair 3 sits at the period's end; its edges jitter by 0.8 ps either way, so they fall on both sides
-    even = latency + 200e-12 * (np.arange(8) - 3)
+    even = latency + 200e-12 * (np.arange(4) - 3)
     table = pair_table(even, ODD)
     rises = []
     for pair, start, end in drift.dwells():
@@ -102,7 +114,7 @@ def test_pair_latency_near_a_whole_period_is_not_split(latency):
     table["v(cke)"] = square(table["time"], np.array(rises), 0.0, VDD)
     found = drift.figures(table, ("nominal",))
     assert abs(drift.wrapped(found["path_latency_even_p3_ps"] * 1e-12 - latency, PERIOD)) < 0.3e-12
-    assert found["path_latency_even_p4_ps"] == pytest.approx((latency * 1e12 + 200) % 1600, abs=0.3)
+    assert abs(drift.wrapped(found["path_latency_odd_p7_ps"] * 1e-12 - latency, PERIOD)) < 0.3e-12
     assert found["path_latency_even_p2_ps"] == pytest.approx((latency * 1e12 - 200) % 1600, abs=0.3)
 
 
@@ -161,7 +173,7 @@ def test_supply_steps_give_no_pair_figures():
     assert not [name for name in drift.figures(table, ("nominal", "high")) if re.search(r"_p\d", name)]
 
 
-@pytest.mark.parametrize("pair", [1, 4, 7])
+@pytest.mark.parametrize("pair", [1, 2, 3])
 def test_pair_whose_select_did_not_follow_fails(pair):
     even = EVEN.copy()
     even[pair:] -= EVEN[pair] - EVEN[pair - 1]
@@ -191,8 +203,8 @@ def test_unlocked_pair_fails():
 def test_unlocked_odd_clock_fails():
     table = pair_table(EVEN, ODD)
     rises = measure.crossings(table["time"], table["v(cko)"], VDD / 2, "rise")
-    # one edge of pair 5's measured periods comes 5 ps late
-    stop = drift.dwells()[5][2]
+    # one edge of pair 2's measured periods comes 5 ps late
+    stop = drift.dwells()[2][2]
     rises[np.flatnonzero(rises > stop - 3 * PERIOD)[0]] += 5e-12
     table["v(cko)"] = square(table["time"], rises, 0.0, VDD)
     with pytest.raises(drift.DriftError, match="cko is not locked .* a period of 1605.0 ps"):
@@ -200,7 +212,7 @@ def test_unlocked_odd_clock_fails():
 
 
 def test_pair_latency_that_still_moves_fails():
-    table = pair_table(EVEN, ODD, settle={6: 12e-12}, periods=4)
+    table = pair_table(EVEN, ODD, settle={2: 12e-12}, periods=4)
     with pytest.raises(drift.DriftError, match="cke latency moved .* not settled"):
         drift.figures(table, ("nominal",))
 
@@ -263,11 +275,12 @@ def select_levels(text, instant):
 def test_settings_step_the_pairs_one_at_a_time():
     text = drift.settings({"band": 2, "pair": 0, "delay": 0, "iref_ua": 50}, ("nominal",))
     dwells = drift.dwells()
-    assert [pair for pair, _, _ in dwells] == list(range(8))
+    assert [pair for pair, _, _ in dwells] == list(range(4))
     for pair, start, stop in dwells:
         assert select_levels(text, start + drift.SELECT_EDGE + 1e-12) == pair
         assert select_levels(text, stop - 1e-12) == pair
     assert dwells[0][2] == pytest.approx(drift.FIRST_PERIODS * PERIOD)
+    assert dwells[-1][2] == pytest.approx((drift.FIRST_PERIODS + 3 * drift.PAIR_PERIODS) * PERIOD)
     assert f".csparam stop_time={dwells[-1][2]:.6g}" in text
 
 

@@ -15,7 +15,7 @@ The model placed pair p at pair 0's latency plus p mean tap steps of the ring_la
 
 The phase select thus adds 59.5 ps at tt and 85.3 ps at ss_cold between pairs 0 and 3. In the same runs the ring's taps 0 to 3 span 617.2 ps at tt and 632.1 ps at ss_cold, within 4 ps of three mean steps. The drift deck's schematic runs over all pairs at code 0 put pair 3 676.4 ps after pair 0 at tt and 717.4 ps at ss_cold, 56.2 and 81.9 ps later than the model's instant. Pair 7 comes 678.7 and 720.8 ps after pair 4, 58.4 and 85.3 ps later than the model's. Pairs 0 and 4 take the first place of the stack, so the step from pair 3 to pair 4 is only 121.2 ps at tt and 78.9 ps at ss_cold, where the ring_lag deck's step across a reset is 179.7 and 164.4 ps.
 
-The drift deck's run before training steps the pair from 0 to 7 one step at a time after pair 0 has settled and gives the latency of cke and cko at every pair, path_latency_even_p0_ps to path_latency_odd_p7_ps. The model takes its sampling instants from these figures in place of the ring's mean step, so that the phase select's delay at each pair reaches the codes that training finds. Each further pair is held for seven periods and measured over the last four, since a change passes through both taps for a period and the last edge from the old tap reaches cke up to 2.4 periods after the select moves at ss_cold.
+The drift deck's run before training steps the pair from 0 to 3 one step at a time after pair 0 has settled and gives the latency of cke and cko at each of them. Pair k + 4 selects the same two taps as pair k with the halves exchanged, so pair k + 4 takes the odd latency of pair k as its even one and the even latency as its odd one, which completes path_latency_even_p0_ps to path_latency_odd_p7_ps. In schematic runs of the deck at tt, band 2 and code 0, the latencies so taken for pairs 4 to 7 lie within 0.18 ps of those of a run that stepped all eight pairs, and the run took 299 CPU s of analysis against 475 s for the eight pairs on a shared machine. The model takes its sampling instants from these figures in place of the ring's mean step, so that the phase select's delay at each pair reaches the codes that training finds. Each further pair is held for seven periods and measured over the last four, since a change passes through both taps for a period and the last edge from the old tap reaches cke up to 2.4 periods after the select moves at ss_cold.
 
 ### Fix
 

@@ -6,7 +6,7 @@ CORNER ?= tt
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: setup
+build: setup layout
 	$(PYTHON) -m apulse.sources --check
 
 test: build
@@ -32,6 +32,7 @@ plots:
 
 signoff:
 	signoff run signoff/apulse.toml
+	signoff run signoff/ring.toml
 
 clean:
 	rm -rf build

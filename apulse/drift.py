@@ -28,6 +28,10 @@ PAIR_PERIODS = CHANGE_PERIODS + 2 * PAIR_MEASURED_PERIODS
 MOVED = 50e-12
 SELECT_EDGE = 50e-12
 CLOCKS = {"even": "v(cke)", "odd": "v(cko)"}
+# starved rails of each ring stage at the start, as fractions of vdd (pmos rail, nmos rail)
+RAIL_STARTS = {"xstage0": (0.94, 0.046), "xstage1": (0.925, 0.06), "xstage2": (0.925, 0.055),
+               "xstage3": (0.925, 0.055), "xdummy": (0.925, 0.055), "xbalance0": (0.963, 0.028),
+               "xbalance1": (0.963, 0.028), "xbalance2": (0.963, 0.028)}
 
 
 class DriftError(measure.MeasureError):
@@ -216,11 +220,44 @@ def figures(table, supplies):
     return result
 
 
+def ring_body(netlist_text):
+    """Lines of the ring's subcircuit in a cell netlist."""
+    lines = netlist_text.split("\n")
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", "ring"]]
+    if len(starts) != 1:
+        raise DriftError(f"the cell netlist defines the ring {len(starts)} times, where once is needed")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.strip().lower().startswith(".ends"):
+            return body
+        body.append(line)
+    raise DriftError("the ring's subcircuit has no end")
+
+
+def rail_starts(netlist_text):
+    """.ic lines for the stages' starved rails. The schematic's rails are inside each stage's subcircuit, and
+    the extracted ring is flat with the stage's name joined to the rail's by an underscore."""
+    body = ring_body(netlist_text)
+    nodes = {token.lower() for line in body if not line.startswith(("*", ".", "+")) for token in line.split()[1:]}
+    stages = [line.split()[0].lower() for line in body if line.strip().endswith(" ring_stage")]
+    if set(RAIL_STARTS) <= set(stages):
+        joint = "."
+    elif all(f"{stage}_rail_{side}" in nodes for stage in RAIL_STARTS for side in "pn"):
+        joint = "_"
+    else:
+        raise DriftError("the ring's netlist has neither the stage subcircuits nor the extracted stage rails")
+    return "".join(f".ic v(xclocks.xring.{stage}{joint}rail_p)={{{high}*vdd}} "
+                   f"v(xclocks.xring.{stage}{joint}rail_n)={{{low}*vdd}}\n"
+                   for stage, (high, low) in RAIL_STARTS.items())
+
+
 def run(folder, header, netlist, codes, supplies=("nominal",)):
     """One run of the drift deck at codes (band, pair, delay, iref_ua) over the supplies asked for, of
     nominal, low and high, and its figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "codes.spice").write_text(settings(codes, tuple(supplies)))
+    (folder / "rails.spice").write_text(rail_starts(Path(netlist).read_text()))
     ngspice.run(DECK, folder, header, netlist)
+    lane.starts((folder / f"{DECK.stem}.log").read_text(errors="replace"))
     return figures(measure.read_table(folder / "drift.txt"), tuple(supplies))

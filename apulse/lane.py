@@ -40,7 +40,7 @@ def starts(log):
     """Fails where ngspice dropped a starting point, which it only warns of, since the settle window relies on them."""
     dropped = [line.strip() for line in log.split("\n") if "IC on non-existent node" in line]
     if dropped:
-        raise measure.MeasureError(f"the lane deck starts a node that the cells no longer have: {dropped[0]}")
+        raise measure.MeasureError(f"the deck starts a node that the cells no longer have: {dropped[0]}")
 
 
 def cpu_seconds(log):

@@ -61,14 +61,8 @@ cw_cko cko 0 4f $ wire load, estimated: as rx_slice
 * an operating point first.
 .ic v(xclocks.xring.core0)={vdd} v(xclocks.xring.core4)=0 v(xclocks.xring.core5)=0 v(xclocks.xring.core1)={vdd}
 .ic v(xclocks.xring.core2)={vdd} v(xclocks.xring.core6)=0 v(xclocks.xring.core7)={vdd} v(xclocks.xring.core3)=0
-.ic v(xclocks.xring.xstage0.rail_p)={0.94*vdd} v(xclocks.xring.xstage0.rail_n)={0.046*vdd}
-.ic v(xclocks.xring.xstage1.rail_p)={0.925*vdd} v(xclocks.xring.xstage1.rail_n)={0.06*vdd}
-.ic v(xclocks.xring.xstage2.rail_p)={0.925*vdd} v(xclocks.xring.xstage2.rail_n)={0.055*vdd}
-.ic v(xclocks.xring.xstage3.rail_p)={0.925*vdd} v(xclocks.xring.xstage3.rail_n)={0.055*vdd}
-.ic v(xclocks.xring.xdummy.rail_p)={0.925*vdd} v(xclocks.xring.xdummy.rail_n)={0.055*vdd}
-.ic v(xclocks.xring.xbalance0.rail_p)={0.963*vdd} v(xclocks.xring.xbalance0.rail_n)={0.028*vdd}
-.ic v(xclocks.xring.xbalance1.rail_p)={0.963*vdd} v(xclocks.xring.xbalance1.rail_n)={0.028*vdd}
-.ic v(xclocks.xring.xbalance2.rail_p)={0.963*vdd} v(xclocks.xring.xbalance2.rail_n)={0.028*vdd}
+* The stages' rail starts are in rails.spice, named as the ring's netlist names them.
+.include rails.spice
 .ic v(xclocks.xreceiver.sense_p)={0.1842*vdd} v(xclocks.xreceiver.sense_n)={0.1492*vdd}
 .ic v(xclocks.xreceiver.mean)={0.185*vddq} v(xclocks.xreceiver.control)={control_start}
 

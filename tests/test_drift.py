@@ -310,3 +310,39 @@ def test_missing_column_fails(column):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.read_table(tmp_path / "drift.txt")
+
+
+SCHEMATIC_RING = """.subckt ring_stage in_a in_b out_a out_b lift_a lift_b drop_a drop_b biasp biasn vdd vss
+xsource rail_p biasp vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5
+.ends ring_stage
+.subckt ring rst_r rst_f band0 band1 iref vdd vss
+""" + "".join(f"x{name} a b c d e f g h biasp biasn vdd vss ring_stage\n" for name in
+              ("stage0", "stage1", "stage2", "stage3", "dummy", "balance0", "balance1", "balance2")) + ".ends ring\n"
+
+EXTRACTED_RING = ".subckt ring rst_r rst_f band0 band1 iref vdd vss\n" + "".join(
+    f"X{index} x{name}_rail_p biasp vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5\n"
+    f"X{index + 20} x{name}_rail_n biasn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.5\n"
+    for index, name in enumerate(("stage0", "stage1", "stage2", "stage3", "dummy", "balance0", "balance1", "balance2"))
+) + "C1 xstage0_rail_p vss 1.2e-16\n.ends\n"
+
+
+def test_rail_starts_of_the_schematic():
+    lines = drift.rail_starts(SCHEMATIC_RING).strip().split("\n")
+    assert len(lines) == 8
+    assert lines[0] == ".ic v(xclocks.xring.xstage0.rail_p)={0.94*vdd} v(xclocks.xring.xstage0.rail_n)={0.046*vdd}"
+    assert lines[5].startswith(".ic v(xclocks.xring.xbalance0.rail_p)={0.963*vdd}")
+
+
+def test_rail_starts_of_the_extracted_ring():
+    lines = drift.rail_starts(EXTRACTED_RING).strip().split("\n")
+    assert lines[0] == ".ic v(xclocks.xring.xstage0_rail_p)={0.94*vdd} v(xclocks.xring.xstage0_rail_n)={0.046*vdd}"
+    assert lines[4] == ".ic v(xclocks.xring.xdummy_rail_p)={0.925*vdd} v(xclocks.xring.xdummy_rail_n)={0.055*vdd}"
+
+
+def test_rail_starts_need_the_ring():
+    with pytest.raises(drift.DriftError, match="0 times"):
+        drift.rail_starts(SCHEMATIC_RING.replace(".subckt ring rst_r", ".subckt rung rst_r"))
+    with pytest.raises(drift.DriftError, match="neither"):
+        drift.rail_starts(EXTRACTED_RING.replace("xdummy_rail_n", "net17"))
+    with pytest.raises(drift.DriftError, match="no end"):
+        drift.rail_starts(EXTRACTED_RING.replace(".ends", ""))

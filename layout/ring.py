@@ -183,39 +183,47 @@ def mos(sheet, frame, kind, x, w, l, fingers, columns, gate, net, side="r"):
     return contacts[0], strap
 
 
-def ring_stage(sheet, frame, x, nets):
-    """One starved stage: lift and drop gates outside, the inverting pairs, the cross coupling, the starving devices
-    in the middle. Returns the met2 ends of its pins."""
+def ring_stage(sheet, frame, supply, x, nets):
+    """One starved stage in two rows. The switching devices sit in frame, lift and drop gates outside, the cross
+    coupling in the middle, with out_a on the near pmos and far nmos track and out_b the other way round so both
+    see the same wire. The starving devices sit above in supply and reach the switching rows over met2.
+    Returns the met2 ends of its pins."""
     n = dict(nets)
-    up = {"vdd": frame.vdd, n["rail_p"]: frame.high[0], n["out_a"]: frame.high[1], n["out_b"]: frame.high[2]}
-    down = {"vss": frame.vss, n["rail_n"]: frame.low[0], n["out_a"]: frame.low[1], n["out_b"]: frame.low[2]}
+    up = {"vdd": frame.vdd, n["out_a"]: frame.high[0], n["out_b"]: frame.high[1], n["rail_p"]: frame.high[2]}
+    down = {"vss": frame.vss, n["out_b"]: frame.low[0], n["out_a"]: frame.low[1], n["rail_n"]: frame.low[2]}
 
-    def pair(offset, wp, wn, pnets, nnets, gate, side_p, side_n=None):
-        gp = mos(sheet, frame, "p", x + offset, wp, 150, 1, [(k, up[k]) for k in pnets], "pad", gate[0], side_p)
-        gn = mos(sheet, frame, "n", x + offset, wn, 150, 1, [(k, down[k]) for k in nnets], "pad", gate[1],
-                 side_n or side_p)
+    def pair(k, wp, wn, pnets, nnets, gate, side):
+        left = x + 660 + 1390 * k
+        gp = mos(sheet, frame, "p", left, wp, 150, 1, [(net, up[net]) for net in pnets], "pad", gate[0], side)
+        gn = mos(sheet, frame, "n", left, wn, 150, 1, [(net, down[net]) for net in nnets], "pad", gate[1], side)
         return gp, gn
 
-    lift_a, drop_a = pair(660, 2000, 1000, ["vdd", n["out_a"]], ["vss", n["out_a"]], (n["lift_a"], n["drop_a"]), "l", "r")
-    in_a, _ = pair(2050, 1680, 840, [n["out_a"], n["rail_p"]], [n["out_a"], n["rail_n"]], (n["in_a"],) * 2, "r")
-    out_b, _ = pair(3440, 840, 420, [n["rail_p"], n["out_a"]], [n["rail_n"], n["out_a"]], (n["out_b"],) * 2, "r")
-    # starving devices, six fingers each
-    mos(sheet, frame, "p", x + 4830, 2750, 500, 6, [("vdd", frame.vdd), (n["rail_p"], up[n["rail_p"]])] * 3
-        + [("vdd", frame.vdd)], frame.gate_p[0], n["biasp"])
-    mos(sheet, frame, "n", x + 4830, 1700, 500, 6, [("vss", frame.vss), (n["rail_n"], down[n["rail_n"]])] * 3
-        + [("vss", frame.vss)], frame.gate_n[0], n["biasn"])
-    out_a, _ = pair(10520, 840, 420, [n["out_b"], n["rail_p"]], [n["out_b"], n["rail_n"]], (n["out_a"],) * 2, "l")
-    in_b, _ = pair(11910, 1680, 840, [n["rail_p"], n["out_b"]], [n["rail_n"], n["out_b"]], (n["in_b"],) * 2, "l")
-    lift_b, drop_b = pair(13300, 2000, 1000, [n["out_b"], "vdd"], [n["out_b"], "vss"], (n["lift_b"], n["drop_b"]), "r", "l")
+    lift_a, drop_a = pair(0, 2000, 1000, ["vdd", n["out_a"]], ["vss", n["out_a"]], (n["lift_a"], n["drop_a"]), "l")
+    in_a, _ = pair(1, 1680, 840, [n["out_a"], n["rail_p"]], [n["out_a"], n["rail_n"]], (n["in_a"],) * 2, "l")
+    out_b, _ = pair(2, 840, 420, [n["out_a"], n["rail_p"]], [n["out_a"], n["rail_n"]], (n["out_b"],) * 2, "l")
+    out_a, _ = pair(3, 840, 420, [n["rail_p"], n["out_b"]], [n["rail_n"], n["out_b"]], (n["out_a"],) * 2, "r")
+    in_b, _ = pair(4, 1680, 840, [n["rail_p"], n["out_b"]], [n["rail_n"], n["out_b"]], (n["in_b"],) * 2, "r")
+    lift_b, drop_b = pair(5, 2000, 1000, [n["out_b"], "vdd"], [n["out_b"], "vss"], (n["lift_b"], n["drop_b"]), "r")
+    # starving devices, six fingers each, one row up
+    mos(sheet, supply, "p", x + 1985, 2750, 500, 6, [("vdd", supply.vdd), (n["rail_p"], supply.high[0])] * 3
+        + [("vdd", supply.vdd)], supply.gate_p[0], n["biasp"])
+    mos(sheet, supply, "n", x + 1985, 1700, 500, 6, [("vss", supply.vss), (n["rail_n"], supply.low[0])] * 3
+        + [("vss", supply.vss)], supply.gate_n[0], n["biasn"])
+    for net, lx, low, high in ((n["rail_p"], x + 3805, frame.high[2], supply.high[0]),
+                               (n["rail_n"], x + 5195, frame.low[2], supply.low[0])):
+        for level in (low, high):
+            sheet.via(lx, level, net)
+        sheet.line(lx, low, high, net)
     pins = {}
     for name, (gx, _) in (("in_a", in_a), ("in_b", in_b)):
         sheet.line(gx, frame.top_n + 365, frame.bottom_p - 365, n[name])
-        pins[name] = (gx, frame.top_n + 365)
-    for name, (gx, _), k in (("out_a", out_a, 1), ("out_b", out_b, 2)):
-        for y in (frame.high[k], frame.low[k]):
+        pins[name] = (gx, frame.top_n + 365, frame.bottom_p - 365)
+    for name, (gx, _) in (("out_a", out_a), ("out_b", out_b)):
+        low, high = down[n[name]], up[n[name]]
+        for y in (high, low):
             sheet.via(gx, y, n[name])
-        sheet.line(gx, frame.low[k], frame.high[k], n[name])
-        pins[name] = (gx, frame.low[k])
+        sheet.line(gx, low, high, n[name])
+        pins[name] = (gx, low, high)
     pins.update(lift_a=lift_a, lift_b=lift_b, drop_a=drop_a, drop_b=drop_b)
     return pins
 
@@ -338,106 +346,134 @@ def bias(sheet, frame, x):
     return pins, end
 
 
+ORDER = ["balance1", "balance0", "stage1", "stage2", "stage0", "balance2", "stage3", "dummy"]
+STAGES = {"stage0": ("core3", "core7", "core0", "core4"), "stage1": ("core0", "core4", "core5", "core1"),
+          "stage2": ("core5", "core1", "core2", "core6"), "stage3": ("core2", "core6", "core7", "core3"),
+          "dummy": ("core3", "core7", "dummy_a", "dummy_b"), "balance0": ("core0", "core4", "spare_a0", "spare_b0"),
+          "balance1": ("core5", "core1", "spare_a1", "spare_b1"), "balance2": ("core2", "core6", "spare_a2", "spare_b2")}
+# met3 slot of each core node, counted down from the top; pairs that never share a column share a slot
+SLOTS = {"core5": 0, "core7": 0, "core0": 1, "dummy_a": 1, "core2": 2, "core1": 3, "core3": 3, "core4": 4,
+         "dummy_b": 4, "core6": 5}
+# tap k reads core (k + 4) mod 8; each sits under a column its node spans
+TAPS = [1, 5, 0, 4, 2, 6, 3, 7]
+SLOT = 9000
+START = 4800
+
+
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring.gds")
     sheet = Sheet()
-    row = Frame(3, 1700, 1, 1, 2750, 3)
-    shared = Frame(2, 4000, 1, 1, 4000, 2)
-    # core tracks at twice the pitch: the coupling between neighbouring phases was most of their load
-    channel = [-310 - PITCH * k for k in range(5)]
-    channel += [channel[-1] - 2 * PITCH * (k + 1) for k in range(10)]
     taps = Frame(3, 2000, 0, 0, 4000, 3)
-    taps = Frame(3, 2000, 0, 0, 4000, 3, channel[-1] - 2 * PITCH + 130 - taps.top)
+    row = Frame(3, 1000, 0, 0, 2000, 3, taps.top + 400)
+    supply = Frame(1, 1700, 1, 1, 2750, 1, row.top + 400)
     bottom = taps.y - 400
-    track = {"rst_r": channel[0], "rst_f": channel[1], "rst_r_b": channel[2], "rst_f_b": channel[3]}
-    bus = ["dummy_a", "dummy_b"] + [f"core{k}" for k in range(8)]
-    track.update({net: channel[5 + k] for k, net in enumerate(bus)})
+    middle = (row.top_n + row.bottom_p) // 2
+    slot = {net: middle + (5 - 2 * k) * 350 for net, k in SLOTS.items()}
+    slot.update({"rst_r_b": middle + 2450, "rst_f_b": middle + 3150, "rst_f": middle - 2450, "rst_r": middle - 3150})
+    spans = {}
 
-    def drop(pin, net, y):
-        """A pin's met2 carried to a channel track or a rail."""
-        x, start = pin
-        sheet.line(x, start, y, net)
-        sheet.via(x, y, net, track=net not in ("vdd", "vss"))
+    def reach(net, x, y1, y2=None):
+        """A met2 pin end carried to its met3 slot."""
+        y2 = y1 if y2 is None else y2
+        level = slot[net]
+        sheet.line(x, min(y1, level), max(y2, level), net)
+        sheet.via2(x, level, net)
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
 
-    def edge(pin, net):
-        x, start = pin
+    def rail(x, y, net):
+        frame_level = row.vdd if net == "vdd" else row.vss
+        sheet.line(x, y, frame_level, net)
+        sheet.via(x, frame_level, net, track=False)
+
+    def edge(x, start, net):
         sheet.line(x, start, bottom + 160, net)
         sheet.pin("m2", x - 130, bottom, x + 130, bottom + 500, net)
 
-    # reset drivers
+    # reset drivers at the left end
     for x, a, y in ((0, "rst_r", "rst_r_b"), (2400, "rst_f", "rst_f_b")):
         pins = inverter(sheet, row, x, a, y, 1)
-        drop(pins["a"], a, track[a])
-        drop(pins["y"], y, track[y])
-    # the core row: four stages, the dummy, three balancing stages
-    stages = [("stage0", "core3", "core7", "core0", "core4"), ("stage1", "core0", "core4", "core5", "core1"),
-              ("stage2", "core5", "core1", "core2", "core6"), ("stage3", "core2", "core6", "core7", "core3"),
-              ("dummy", "core3", "core7", "dummy_a", "dummy_b"), ("balance0", "core0", "core4", "spare_a0", "spare_b0"),
-              ("balance1", "core5", "core1", "spare_a1", "spare_b1"), ("balance2", "core2", "core6", "spare_a2", "spare_b2")]
-    slot, start = 14690, 4800
-    for k, (name, in_a, in_b, out_a, out_b) in enumerate(stages):
-        x = start + k * slot
-        resets = ("rst_r_b", "rst_f_b", "rst_f", "rst_r") if k == 0 else ("vdd", "vdd", "vss", "vss")
-        nets = dict(in_a=in_a, in_b=in_b, out_a=out_a, out_b=out_b, rail_p=name + "_rail_p", rail_n=name + "_rail_n",
-                    biasp="biasp", biasn="biasn", **dict(zip(("lift_a", "lift_b", "drop_a", "drop_b"), resets)))
-        pins = ring_stage(sheet, row, x, nets)
+        gx, gy = pins["a"]
+        reach(a, gx, row.top_n + 365, gy)
+        sheet.pin("m2", gx - 130, row.top_n + 205, gx + 130, row.top_n + 525, a)
+        ox, oy = pins["y"]
+        reach(y, ox, oy, row.high[1])
+    # the core row
+    for k, name in enumerate(ORDER):
+        x = START + k * SLOT
+        in_a, in_b, out_a, out_b = STAGES[name]
+        resets = ("rst_r_b", "rst_f_b", "rst_f", "rst_r") if name == "stage0" else ("vdd", "vdd", "vss", "vss")
+        nets = dict(in_a=in_a, in_b=in_b, out_a=out_a, out_b=out_b, rail_p=name + "_rail_p",
+                    rail_n=name + "_rail_n", biasp="biasp", biasn="biasn",
+                    **dict(zip(("lift_a", "lift_b", "drop_a", "drop_b"), resets)))
+        pins = ring_stage(sheet, row, supply, x, nets)
         for pin in ("in_a", "in_b", "out_a", "out_b"):
-            if nets[pin] in track:
-                drop(pins[pin], nets[pin], track[nets[pin]])
+            if nets[pin] in slot:
+                reach(nets[pin], *pins[pin])
         for pin in ("lift_a", "lift_b", "drop_a", "drop_b"):
-            net = nets[pin]
-            drop(pins[pin], net, track.get(net, row.vdd if net == "vdd" else row.vss))
-    # taps under the starving devices of each stage, probes and loads beside them
-    for k in range(8):
-        x = start + k * slot + 5285
-        pins = ring_tap(sheet, taps, x, f"core{(k + 4) % 8}", f"ph{k}", f"tap{k}")
-        drop(pins["in"], f"core{(k + 4) % 8}", track[f"core{(k + 4) % 8}"])
-        edge(pins["out"], f"ph{k}")
-    for k, a, y in ((3, "dummy_b", "dummy0"), (5, "dummy_a", "dummy4")):
-        pins = ring_probe(sheet, taps, start + k * slot + 11400, a, y, "probe" + y[-1])
-        drop(pins["in"], a, track[a])
-        edge(pins["out"], y)
-    for net, pin in gate_loads(sheet, taps, start + 4 * slot + 11400, "dummy_a", "dummy_b").items():
-        drop(pin, net, track[net])
+            net, (px, py) = nets[pin], pins[pin]
+            if net in slot:
+                reach(net, px, py)
+            else:
+                rail(px, py, net)
+    # taps under the row, each input straight below a free met2 column of its stage
+    for k, tap in enumerate(TAPS):
+        x = START + k * SLOT + (2415 if k % 2 else 1025) - 1715
+        node = f"core{(tap + 4) % 8}"
+        pins = ring_tap(sheet, taps, x, node, f"ph{tap}", f"tap{tap}")
+        px, py = pins["in"]
+        reach(node, px, py, row.y)
+        edge(pins["out"][0], pins["out"][1], f"ph{tap}")
+    # the dummy's loads and probes, spread to the right as core0's are to the left of stage 0
+    end = START + len(ORDER) * SLOT
+    x = end - 700
+    for net, (px, py) in gate_loads(sheet, taps, x, "dummy_a", "dummy_b").items():
+        reach(net, px, py, row.y)
+    for k, (a, y) in enumerate((("dummy_b", "dummy0"), ("dummy_a", "dummy4"))):
+        pins = ring_probe(sheet, taps, x + 4600 + k * 5200, a, y, "probe" + y[-1])
+        px, py = pins["in"]
+        reach(a, px, py, row.y)
+        edge(pins["out"][0], pins["out"][1], y)
+    end += 3 * SLOT
+    # the dummy's two outputs run as far as stage 0's do
+    length = max(spans["core0"][1] - spans["core0"][0], spans["core4"][1] - spans["core4"][0])
+    for net in ("dummy_a", "dummy_b"):
+        spans[net] = (spans[net][0], max(spans[net][1], spans[net][0] + length))
+    for net, (x1, x2) in spans.items():
+        sheet.bar(slot[net], x1, x2, net)
     # supply straps, bias block and its two bias lines over met3
-    end = start + 8 * slot
-    right = end + 2800
+    right = end + 3800
+    frames = (taps, row, supply)
     for x, net in ((-1800, "vdd"), (-1200, "vss"), (end + 1600, "vdd"), (end + 2200, "vss")):
-        top = row.vdd if net == "vdd" else row.vss
-        low = taps.vdd if net == "vdd" else taps.vss
-        for y in (top, low):
+        levels = [frame.vdd if net == "vdd" else frame.vss for frame in frames]
+        for y in levels:
             sheet.via(x, y, net, track=False)
-        sheet.line(x, low, top, net)
-        if net == "vss":
-            # shield over the bus, so its first track sees the same neighbours as its last
-            sheet.via(x, channel[4], net)
-    sheet.box("m1", end + 1400, shared.rail_p, right, shared.rail_p + RAIL, "vdd")
-    sheet.via(end + 1600, shared.vdd, "vdd", track=False)
-    sheet.line(end + 1600, row.vdd, shared.vdd, "vdd")
-    row.draw(sheet, -2400, right)
-    taps.draw(sheet, -2400, right)
+        sheet.line(x, min(levels), max(levels), net)
+    for frame in frames:
+        frame.draw(sheet, -2400, end + 2500)
+    shared = Frame(2, 4000, 1, 1, 4000, 2, supply.top - 13560)
     pins, width = bias(sheet, shared, right)
     shared.draw(sheet, right, width)
-    for net, x, level in (("biasp", end + 500, row.gate_p[0] + 400), ("biasn", end + 1000, row.gate_n[0] - 400)):
-        gate = row.gate_p[0] if net == "biasp" else row.gate_n[0]
+    for net, x, level in (("biasp", end + 500, supply.gate_p[0] + 400), ("biasn", end + 1000, supply.gate_n[0] - 400)):
+        gate = supply.gate_p[0] if net == "biasp" else supply.gate_n[0]
         sheet.via(x, gate, net)
         sheet.line(x, gate, level, net)
         sheet.via2(x, level, net)
         sheet.via2(pins[net][0], level, net)
         sheet.bar(level, x, pins[net][0], net)
     for net in ("iref", "band0", "band1"):
-        edge(pins[net], net)
-    # ports on the rails and the reset inputs' tracks
+        edge(*pins[net], net)
+    # the bias block's rails reach the right-hand straps
+    sheet.box("m1", end + 1400, shared.rail_p, right, shared.rail_p + RAIL, "vdd")
+    sheet.via(end + 1600, shared.vdd, "vdd", track=False)
+    sheet.box("m1", end + 2000, shared.y, right, shared.y + RAIL, "vss")
+    sheet.via(end + 2200, shared.vss, "vss", track=False)
+    low = min(frame.vdd for frame in frames)
+    sheet.line(end + 1600, low, shared.vdd, "vdd")
+    sheet.line(end + 2200, min(frame.vss for frame in frames), max(shared.vss, supply.vss), "vss")
     sheet.pin("m1", -2400, row.rail_p + 100, -1900, row.rail_p + RAIL - 100, "vdd")
     sheet.pin("m1", -2400, row.y + 100, -1900, row.y + RAIL - 100, "vss")
-    # every core node, and the dummy's two outputs, get the whole row's length of bus
-    spans = [sheet.tracks[(net, track[net])] for net in bus]
-    for net in bus:
-        sheet.tracks[(net, track[net])] = (min(a for a, _ in spans), max(b for _, b in spans))
     sheet.finish()
-    for net in ("rst_r", "rst_f"):
-        x1, _ = sheet.tracks[(net, track[net])]
-        sheet.pin("m1", x1, track[net] - 130, x1 + 300, track[net] + 130, net)
     problems = sheet.shorts()
     for problem in problems[:20]:
         print("short", *problem)

@@ -4,7 +4,8 @@ import pya
 SOURCE = "build/gds/ring.gds"
 IMAGE = "doc/plots/ring_layout.png"
 LAYERS = [((64, 20), 0x9a9a9a, 1), ((65, 20), 0x2e8b3a, 0), ((65, 44), 0x6b4f2a, 0), ((66, 20), 0xd02020, 0),
-          ((67, 20), 0x8a5ac8, 0), ((68, 20), 0x2a70d0, 0), ((69, 20), 0xd09020, 0), ((70, 20), 0x20a0a0, 0)]
+          ((67, 20), 0x8a5ac8, 0), ((68, 20), 0x2a70d0, 0), ((69, 20), 0xd09020, 0), ((70, 20), 0x20a0a0, 0),
+          ((71, 20), 0x6a2c8c, 0)]
 
 view = pya.LayoutView()
 view.load_layout(SOURCE, 0)
@@ -20,4 +21,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(IMAGE, 1600, 330)
+view.save_image(IMAGE, 1400, 380)

@@ -5,9 +5,9 @@ import klayout.db as db
 
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
           "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44),
-          "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20)}
+          "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20)}
 PINS = {"m1": ((68, 5), (68, 16)), "m2": ((69, 5), (69, 16))}
-SPACING = {"poly": 210, "li": 170, "m1": 140, "m2": 140, "m3": 300}
+SPACING = {"poly": 210, "li": 170, "m1": 140, "m2": 140, "m3": 300, "m4": 300}
 
 # all lengths in nm
 SD = 290      # source or drain: a 170 contact and 60 to each gate
@@ -54,6 +54,17 @@ class Sheet:
     def bar(self, y, x1, x2, net):
         """Horizontal met3 between two via2 centres."""
         self.box("m3", min(x1, x2) - 185, y - 170, max(x1, x2) + 185, y + 170, net)
+
+    def via3(self, x, y, net):
+        """A via2 with a via3 on it, for a met4 bar."""
+        self.via2(x, y, net)
+        self.box("m3", x - 250, y - 250, x + 250, y + 250, net)
+        self.box("via3", x - 100, y - 100, x + 100, y + 100)
+        self.box("m4", x - 165, y - 165, x + 165, y + 165, net)
+
+    def high_bar(self, y, x1, x2, net):
+        """Horizontal met4 between two via3 centres."""
+        self.box("m4", min(x1, x2) - 165, y - 165, max(x1, x2) + 165, y + 165, net)
 
     def pin(self, layer, x1, y1, x2, y2, name):
         self.labels.append((layer, (x1, y1, x2, y2), name))
@@ -183,49 +194,137 @@ def mos(sheet, frame, kind, x, w, l, fingers, columns, gate, net, side="r"):
     return contacts[0], strap
 
 
-def ring_stage(sheet, frame, supply, x, nets):
-    """One starved stage in two rows. The switching devices sit in frame, lift and drop gates outside, the cross
-    coupling in the middle, with out_a on the near pmos and far nmos track and out_b the other way round so both
-    see the same wire. The starving devices sit above in supply and reach the switching rows over met2.
-    Returns the met2 ends of its pins."""
+class Level:
+    """One device row of a stack, in the terms mos() takes."""
+
+    def __init__(self, stack, top_n=None, bottom_p=None):
+        self.top_n, self.bottom_p, self.vss, self.vdd = top_n, bottom_p, stack.vss, None
+
+
+class Stack:
+    """Heights of the switching rows: vss rail, outer nmos, nmos tracks, inner nmos, gates, inner pmos, pmos tracks,
+    outer pmos, vdd rail. Every gate strap faces the middle, so the outer rows' straps sit beside the tracks."""
+
+    def __init__(self, y=0):
+        self.y = y
+        self.vss = y + RAIL // 2
+        self.low = [y + 2600 + PITCH * k for k in range(4)]
+        self.inner_n = Level(self, top_n=self.low[-1] + 430 + 840)
+        self.outer_n = Level(self, top_n=y + 1800)
+        self.inner_p = Level(self, bottom_p=self.inner_n.top_n + 1380)
+        self.high = [self.inner_p.bottom_p + 1680 + 430 + PITCH * k for k in range(4)]
+        self.outer_p = Level(self, bottom_p=self.high[-1] + 800)
+        self.rail_p = self.outer_p.bottom_p + 2250
+        self.vdd = self.rail_p + RAIL // 2
+        self.top = self.rail_p + RAIL
+        for level in (self.inner_n, self.outer_n, self.inner_p, self.outer_p):
+            level.vss, level.vdd = self.vss, self.vdd
+        self.gate_n = self.inner_n.top_n + 365
+        self.gate_p = self.inner_p.bottom_p - 365
+        self.middle = (self.gate_n + self.gate_p) // 2
+        well = (self.inner_n.top_n + 340 + self.inner_p.bottom_p - 180) // 2
+        self.well = well - well % 5
+
+    def draw(self, sheet, x1, x2):
+        for rail, net, kind in ((self.y, "vss", "p"), (self.rail_p, "vdd", "n")):
+            sheet.box("m1", x1, rail, x2, rail + RAIL, net)
+            sheet.box("tap", x1 + 200, rail + 125, x2 - 200, rail + 475)
+            sheet.box("nsdm" if kind == "n" else "psdm", x1, rail, x2, rail + RAIL)
+            sheet.box("li", x1 + 200, rail + 205, x2 - 200, rail + 395, net)
+            for x in range(x1 + 340, x2 - 420, 680):
+                sheet.box("licon", x, rail + 215, x + 170, rail + 385)
+                if x + 510 < x2 - 200:
+                    sheet.box("mcon", x + 340, rail + 215, x + 510, rail + 385)
+        sheet.box("nwell", x1, self.well, x2, self.top + 60)
+        sheet.box("nsdm", x1, self.outer_n.top_n - 1000 - 125, x2, self.inner_n.top_n + 125)
+        sheet.box("psdm", x1, self.inner_p.bottom_p - 125, x2, self.outer_p.bottom_p + 2000 + 125)
+
+
+def column(k):
+    """Left edge of device column k of a slot, its gap on the left and its centre."""
+    left = 660 + 1390 * k
+    return left, left - 325, left + 365
+
+
+def ring_stage(sheet, stack, supply, x, nets, tap=None):
+    """One starved stage in a slot of four columns. The inverting pair, the cross coupling and the tap's input
+    inverter sit in the inner rows around the gates, lift and drop gates and the second cross coupled pair in the
+    outer rows, the starving devices one row up in supply. Returns the met2 ends of its pins."""
     n = dict(nets)
-    up = {"vdd": frame.vdd, n["out_a"]: frame.high[0], n["out_b"]: frame.high[1], n["rail_p"]: frame.high[2]}
-    down = {"vss": frame.vss, n["out_b"]: frame.low[0], n["out_a"]: frame.low[1], n["rail_n"]: frame.low[2]}
+    # a strip from an inner row always ends on a nearer track than one from the outer row beside it
+    up = {"vdd": stack.vdd, n["out_b"]: stack.high[3], n["out_a"]: stack.high[2], n["rail_p"]: stack.high[1]}
+    down = {"vss": stack.vss, n["out_b"]: stack.low[0], n["out_a"]: stack.low[1], n["rail_n"]: stack.low[2]}
+    edge = [x + column(k)[0] for k in range(4)]
+    gap = [x + column(k)[1] for k in range(4)] + [x + column(4)[1]]
+    centre = [x + column(k)[2] for k in range(4)]
 
-    def pair(k, wp, wn, pnets, nnets, gate, side):
-        left = x + 660 + 1390 * k
-        gp = mos(sheet, frame, "p", left, wp, 150, 1, [(net, up[net]) for net in pnets], "pad", gate[0], side)
-        gn = mos(sheet, frame, "n", left, wn, 150, 1, [(net, down[net]) for net in nnets], "pad", gate[1], side)
-        return gp, gn
+    def device(level, kind, k, w, sd, gate, side):
+        table = up if kind == "p" else down
+        return mos(sheet, level, kind, edge[k], w, 150, 1, [(net, table[net]) for net in sd], "pad", gate, side)
 
-    lift_a, drop_a = pair(0, 2000, 1000, ["vdd", n["out_a"]], ["vss", n["out_a"]], (n["lift_a"], n["drop_a"]), "l")
-    in_a, _ = pair(1, 1680, 840, [n["out_a"], n["rail_p"]], [n["out_a"], n["rail_n"]], (n["in_a"],) * 2, "l")
-    out_b, _ = pair(2, 840, 420, [n["out_a"], n["rail_p"]], [n["out_a"], n["rail_n"]], (n["out_b"],) * 2, "l")
-    out_a, _ = pair(3, 840, 420, [n["rail_p"], n["out_b"]], [n["rail_n"], n["out_b"]], (n["out_a"],) * 2, "r")
-    in_b, _ = pair(4, 1680, 840, [n["rail_p"], n["out_b"]], [n["rail_n"], n["out_b"]], (n["in_b"],) * 2, "r")
-    lift_b, drop_b = pair(5, 2000, 1000, [n["out_b"], "vdd"], [n["out_b"], "vss"], (n["lift_b"], n["drop_b"]), "r")
+    p_in, o_p = stack.inner_p, stack.outer_p
+    n_in, o_n = stack.inner_n, stack.outer_n
+    # inner rows: inverting pairs and the first cross coupled pair
+    device(p_in, "p", 0, 1680, [n["out_a"], n["rail_p"]], n["in_a"], "l")
+    device(n_in, "n", 0, 840, [n["out_a"], n["rail_n"]], n["in_a"], "l")
+    device(p_in, "p", 1, 840, [n["rail_p"], n["out_a"]], n["out_b"], "l")
+    device(n_in, "n", 1, 420, [n["rail_n"], n["out_a"]], n["out_b"], "l")
+    device(p_in, "p", 2, 1680, [n["out_b"], n["rail_p"]], n["in_b"], "l")
+    device(n_in, "n", 2, 840, [n["out_b"], n["rail_n"]], n["in_b"], "l")
+    # outer rows: lift and drop gates, the second cross coupled pair
+    lift_a = device(o_p, "p", 0, 2000, ["vdd", n["out_a"]], n["lift_a"], "l")
+    drop_a = device(o_n, "n", 0, 1000, ["vss", n["out_a"]], n["drop_a"], "l")
+    cross_p = device(o_p, "p", 1, 840, [n["rail_p"], n["out_b"]], n["out_a"], "r")
+    cross_n = device(o_n, "n", 1, 420, [n["rail_n"], n["out_b"]], n["out_a"], "r")
+    lift_b = device(o_p, "p", 2, 2000, ["vdd", n["out_b"]], n["lift_b"], "r")
+    drop_b = device(o_n, "n", 2, 1000, ["vss", n["out_b"]], n["drop_b"], "r")
+    # out_a's line reaches on to the outer cross coupled gates, and meets them along their straps in met1
+    reach = {"out_a": (cross_n[1], cross_p[1]), "out_b": (down[n["out_b"]], up[n["out_b"]])}
+    for _, strap in (cross_p, cross_n):
+        sheet.track(n["out_a"], strap, cross_p[0] - 145, cross_p[0] + 145)
+    pins = {"in_a": (gap[0], stack.gate_n, stack.gate_p), "in_b": (gap[2], stack.gate_n, stack.gate_p)}
+    for name, lx in (("out_a", centre[0]), ("out_b", gap[1])):
+        levels = sorted({down[n[name]], up[n[name]], *reach[name]})
+        for y in levels:
+            sheet.via(lx, y, n[name])
+        sheet.line(lx, levels[0], levels[-1], n[name])
+        pins[name] = (lx, levels[0], levels[-1])
+    for name in ("in_a", "in_b"):
+        sheet.line(pins[name][0], stack.gate_n, stack.gate_p, n[name])
+    pins.update(lift_a=lift_a, lift_b=lift_b, drop_a=drop_a, drop_b=drop_b)
     # starving devices, six fingers each, one row up
-    mos(sheet, supply, "p", x + 1985, 2750, 500, 6, [("vdd", supply.vdd), (n["rail_p"], supply.high[0])] * 3
+    mos(sheet, supply, "p", x + 595, 2750, 500, 6, [("vdd", supply.vdd), (n["rail_p"], supply.high[0])] * 3
         + [("vdd", supply.vdd)], supply.gate_p[0], n["biasp"])
-    mos(sheet, supply, "n", x + 1985, 1700, 500, 6, [("vss", supply.vss), (n["rail_n"], supply.low[0])] * 3
+    mos(sheet, supply, "n", x + 595, 1700, 500, 6, [("vss", supply.vss), (n["rail_n"], supply.low[0])] * 3
         + [("vss", supply.vss)], supply.gate_n[0], n["biasn"])
-    for net, lx, low, high in ((n["rail_p"], x + 3805, frame.high[2], supply.high[0]),
-                               (n["rail_n"], x + 5195, frame.low[2], supply.low[0])):
+    for net, lx, low, high in ((n["rail_p"], centre[1], stack.high[1], supply.high[0]),
+                               (n["rail_n"], centre[2], stack.low[2], supply.low[0])):
         for level in (low, high):
             sheet.via(lx, level, net)
         sheet.line(lx, low, high, net)
-    pins = {}
-    for name, (gx, _) in (("in_a", in_a), ("in_b", in_b)):
-        sheet.line(gx, frame.top_n + 365, frame.bottom_p - 365, n[name])
-        pins[name] = (gx, frame.top_n + 365, frame.bottom_p - 365)
-    for name, (gx, _) in (("out_a", out_a), ("out_b", out_b)):
-        low, high = down[n[name]], up[n[name]]
-        for y in (high, low):
-            sheet.via(gx, y, n[name])
-        sheet.line(gx, low, high, n[name])
-        pins[name] = (gx, low, high)
-    pins.update(lift_a=lift_a, lift_b=lift_b, drop_a=drop_a, drop_b=drop_b)
+    if tap:
+        pins["tap"] = tap_input(sheet, stack, x, *tap)
     return pins
+
+
+def tap_input(sheet, stack, x, a, y):
+    """A tap's first inverter in column 3 of a slot; its output leaves downwards in met2 from the column's centre."""
+    left, gap, centre = column(3)
+    mos(sheet, stack.inner_p, "p", x + left, 840, 150, 1, [("vdd", stack.vdd), (y, stack.high[0])], "pad", a, "l")
+    mos(sheet, stack.inner_n, "n", x + left, 420, 150, 1, [("vss", stack.vss), (y, stack.low[3])], "pad", a, "l")
+    sheet.line(x + gap, stack.gate_n, stack.gate_p, a)
+    for level in (stack.low[3], stack.high[0]):
+        sheet.via(x + centre, level, y)
+    return {"in": (x + gap, stack.gate_n, stack.gate_p), "out": (x + centre, stack.low[3], stack.high[0])}
+
+
+def gate_copy(sheet, stack, x, k, net):
+    """One stage input's gates, sources and drains on the rails, in column k of a slot."""
+    left, gap, _ = column(k)
+    mos(sheet, stack.inner_p, "p", x + left, 1680, 150, 1, [("vdd", stack.vdd)] * 2, "pad", net, "l")
+    mos(sheet, stack.inner_n, "n", x + left, 840, 150, 1, [("vss", stack.vss)] * 2, "pad", net, "l")
+    sheet.line(x + gap, stack.gate_n, stack.gate_p, net)
+    return x + gap, stack.gate_n, stack.gate_p
 
 
 def inverter(sheet, frame, x, a, y, track):
@@ -241,46 +340,33 @@ def inverter(sheet, frame, x, a, y, track):
 
 
 def buffer(sheet, frame, x, a, y, stages, internal):
-    """Three inverters in a row, each stage's gate contact on its right with the strap of the stage before it."""
-    mid1, mid2 = internal
-    nets = [mid1, mid2, y]
+    """Inverters in a row, each stage's gate contact on its right with the strap of the stage before it."""
+    nets = list(internal) + [y]
+    gates = [a] + nets[:-1]
     offset, straps = 660, []
     for k, (wp, wn, fingers) in enumerate(stages):
-        gate = [a, mid1, mid2][k]
         columns_p = [("vdd", frame.vdd), (nets[k], frame.high[k])] * ((fingers + 1) // 2)
         columns_n = [("vss", frame.vss), (nets[k], frame.low[k])] * ((fingers + 1) // 2)
-        gx, _ = mos(sheet, frame, "p", x + offset, wp, 150, fingers, columns_p, "pad", gate)
-        mos(sheet, frame, "n", x + offset, wn, 150, fingers, columns_n, "pad", gate)
-        sheet.line(gx, frame.top_n + 365, frame.bottom_p - 365, gate)
+        gx, _ = mos(sheet, frame, "p", x + offset, wp, 150, fingers, columns_p, "pad", gates[k])
+        mos(sheet, frame, "n", x + offset, wn, 150, fingers, columns_n, "pad", gates[k])
+        sheet.line(gx, frame.top_n + 365, frame.bottom_p - 365, gates[k])
         straps.append(gx)
         offset += fingers * 150 + (fingers + 1) * SD + GAP
     straps.append(straps[-1] + 470)
-    for k in (1, 2, 3):
+    for k in range(1, len(stages) + 1):
         for level in (frame.high[k - 1], frame.low[k - 1]):
             sheet.via(straps[k], level, nets[k - 1])
         sheet.line(straps[k], frame.low[k - 1], frame.high[k - 1], nets[k - 1])
-    return {"in": (straps[0], frame.bottom_p - 365), "out": (straps[3], frame.low[2])}
+    return {"in": (straps[0], frame.bottom_p - 365), "out": (straps[-1], frame.low[len(stages) - 1])}
 
 
-def ring_tap(sheet, frame, x, a, y, name):
-    return buffer(sheet, frame, x, a, y, [(840, 420, 1), (3000, 1500, 1), (4000, 2000, 3)],
-                  (name + "_mid1", name + "_mid2"))
+def tap_output(sheet, frame, x, name, y):
+    """The tap's second and third inverters, driven from its first in the stage row."""
+    return buffer(sheet, frame, x, name + "_mid1", y, [(3000, 1500, 1), (4000, 2000, 3)], (name + "_mid2",))
 
 
-def ring_probe(sheet, frame, x, a, y, name):
-    return buffer(sheet, frame, x, a, y, [(840, 420, 1), (840, 420, 1), (1680, 840, 1)],
-                  (name + "_mid1", name + "_mid2"))
-
-
-def gate_loads(sheet, frame, x, a, b):
-    """Gate copies of two stage inputs on each dummy output, sources and drains on the rails."""
-    pins = {}
-    for offset, net in ((660, a), (2490, b)):
-        gx, gy = mos(sheet, frame, "p", x + offset, 1680, 150, 2, [("vdd", frame.vdd)] * 3, "pad", net)
-        mos(sheet, frame, "n", x + offset, 840, 150, 2, [("vss", frame.vss)] * 3, "pad", net)
-        sheet.line(gx, frame.top_n + 365, frame.bottom_p - 365, net)
-        pins[net] = (gx, gy)
-    return pins
+def probe_output(sheet, frame, x, name, y):
+    return buffer(sheet, frame, x, name + "_mid1", y, [(840, 420, 1), (1680, 840, 1)], (name + "_mid2",))
 
 
 def place(sheet, frame, x, devices):
@@ -346,58 +432,68 @@ def bias(sheet, frame, x):
     return pins, end
 
 
-ORDER = ["balance1", "balance0", "stage1", "stage2", "stage0", "balance2", "stage3", "dummy"]
+ORDER = ["dummy", "stage3", "balance2", "stage0", "stage2", "stage1", "balance0", "balance1"]
 STAGES = {"stage0": ("core3", "core7", "core0", "core4"), "stage1": ("core0", "core4", "core5", "core1"),
           "stage2": ("core5", "core1", "core2", "core6"), "stage3": ("core2", "core6", "core7", "core3"),
           "dummy": ("core3", "core7", "dummy_a", "dummy_b"), "balance0": ("core0", "core4", "spare_a0", "spare_b0"),
           "balance1": ("core5", "core1", "spare_a1", "spare_b1"), "balance2": ("core2", "core6", "spare_a2", "spare_b2")}
-# met3 slot of each core node, counted down from the top; pairs that never share a column share a slot
-SLOTS = {"core5": 0, "core7": 0, "core0": 1, "dummy_a": 1, "core2": 2, "core1": 3, "core3": 3, "core4": 4,
-         "dummy_b": 4, "core6": 5}
-# tap k reads core (k + 4) mod 8; each sits under a column its node spans
-TAPS = [1, 5, 0, 4, 2, 6, 3, 7]
-SLOT = 9000
-START = 4800
+# the slot whose spare column holds the first inverter of the tap on each core node, inside that node's span
+TAPS = {"core3": 0, "core2": 1, "core7": 2, "core0": 3, "core6": 4, "core4": 5, "core5": 6, "core1": 7}
+PAIRS = [("core0", "core4"), ("core5", "core1"), ("core2", "core6"), ("core7", "core3"), ("dummy_a", "dummy_b")]
+SLOT = 6220
+BAR = 1000
+TRACKS = 7
+# the dummy's loads sit in slots with no other devices, so its outputs' bars run on this far to carry the same load
+DUMMY = 11000
+START = 4 * SLOT
 
 
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring.gds")
     sheet = Sheet()
-    taps = Frame(3, 2000, 0, 0, 4000, 3)
-    row = Frame(3, 1000, 0, 0, 2000, 3, taps.top + 400)
-    supply = Frame(1, 1700, 1, 1, 2750, 1, row.top + 400)
+    taps = Frame(2, 2000, 0, 0, 4000, 2)
+    stack = Stack(taps.top + 400)
+    supply = Frame(1, 1700, 1, 1, 2750, 1, stack.top + 400)
     bottom = taps.y - 400
-    middle = (row.top_n + row.bottom_p) // 2
-    slot = {net: middle + (5 - 2 * k) * 350 for net, k in SLOTS.items()}
-    slot.update({"rst_r_b": middle + 2450, "rst_f_b": middle + 3150, "rst_f": middle - 2450, "rst_r": middle - 3150})
-    spans = {}
+    level = {"rst_r_b": stack.y + 11500, "rst_f_b": stack.y + 12200, "rst_f": stack.y + 1600, "rst_r": stack.y + 900}
+    spans, ends = {}, {}
 
     def reach(net, x, y1, y2=None):
-        """A met2 pin end carried to its met3 slot."""
+        """A met2 pin end carried to its met3 track, or noted for one not placed yet."""
         y2 = y1 if y2 is None else y2
-        level = slot[net]
-        sheet.line(x, min(y1, level), max(y2, level), net)
-        sheet.via2(x, level, net)
+        if net in level:
+            sheet.line(x, min(y1, level[net]), max(y2, level[net]), net)
+            sheet.via2(x, level[net], net)
+        else:
+            ends.setdefault(net, []).append((x, y1, y2))
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
 
     def rail(x, y, net):
-        frame_level = row.vdd if net == "vdd" else row.vss
-        sheet.line(x, y, frame_level, net)
-        sheet.via(x, frame_level, net, track=False)
+        target = stack.vdd if net == "vdd" else stack.vss
+        sheet.line(x, y, target, net)
+        sheet.via(x, target, net, track=False)
 
     def edge(x, start, net):
         sheet.line(x, start, bottom + 160, net)
         sheet.pin("m2", x - 130, bottom, x + 130, bottom + 500, net)
 
-    # reset drivers at the left end
+    def output(pins, name, y):
+        """The rest of a tap or probe in the row below, fed from its first inverter's centre line."""
+        x, _, high = pins["out"]
+        builder = probe_output if name.startswith("probe") else tap_output
+        rest = builder(sheet, taps, x - 1715, name, y)
+        sheet.line(x, rest["in"][1], high, name + "_mid1")
+        edge(rest["out"][0], rest["out"][1], y)
+
+    # reset drivers at the left end, in the tap row
     for x, a, y in ((0, "rst_r", "rst_r_b"), (2400, "rst_f", "rst_f_b")):
-        pins = inverter(sheet, row, x, a, y, 1)
+        pins = inverter(sheet, taps, x, a, y, 1)
         gx, gy = pins["a"]
-        reach(a, gx, row.top_n + 365, gy)
-        sheet.pin("m2", gx - 130, row.top_n + 205, gx + 130, row.top_n + 525, a)
+        reach(a, gx, taps.top_n + 365, gy)
+        sheet.pin("m2", gx - 130, taps.top_n + 205, gx + 130, taps.top_n + 525, a)
         ox, oy = pins["y"]
-        reach(y, ox, oy, row.high[1])
+        reach(y, ox, oy, taps.high[1])
     # the core row
     for k, name in enumerate(ORDER):
         x = START + k * SLOT
@@ -406,44 +502,59 @@ def main():
         nets = dict(in_a=in_a, in_b=in_b, out_a=out_a, out_b=out_b, rail_p=name + "_rail_p",
                     rail_n=name + "_rail_n", biasp="biasp", biasn="biasn",
                     **dict(zip(("lift_a", "lift_b", "drop_a", "drop_b"), resets)))
-        pins = ring_stage(sheet, row, supply, x, nets)
+        node = next(net for net, slot in TAPS.items() if slot == k)
+        tap = f"tap{(int(node[4:]) + 4) % 8}"
+        pins = ring_stage(sheet, stack, supply, x, nets, (node, tap + "_mid1"))
         for pin in ("in_a", "in_b", "out_a", "out_b"):
-            if nets[pin] in slot:
+            if not nets[pin].startswith("spare"):
                 reach(nets[pin], *pins[pin])
+        reach(node, *pins["tap"]["in"])
+        output(pins["tap"], tap, "ph" + tap[3:])
         for pin in ("lift_a", "lift_b", "drop_a", "drop_b"):
             net, (px, py) = nets[pin], pins[pin]
-            if net in slot:
+            if net in level:
                 reach(net, px, py)
             else:
                 rail(px, py, net)
-    # taps under the row, each input straight below a free met2 column of its stage
-    for k, tap in enumerate(TAPS):
-        x = START + k * SLOT + (2415 if k % 2 else 1025) - 1715
-        node = f"core{(tap + 4) % 8}"
-        pins = ring_tap(sheet, taps, x, node, f"ph{tap}", f"tap{tap}")
-        px, py = pins["in"]
-        reach(node, px, py, row.y)
-        edge(pins["out"][0], pins["out"][1], f"ph{tap}")
-    # the dummy's loads and probes, spread to the right as core0's are to the left of stage 0
-    end = START + len(ORDER) * SLOT
-    x = end - 700
-    for net, (px, py) in gate_loads(sheet, taps, x, "dummy_a", "dummy_b").items():
-        reach(net, px, py, row.y)
-    for k, (a, y) in enumerate((("dummy_b", "dummy0"), ("dummy_a", "dummy4"))):
-        pins = ring_probe(sheet, taps, x + 4600 + k * 5200, a, y, "probe" + y[-1])
-        px, py = pins["in"]
-        reach(a, px, py, row.y)
-        edge(pins["out"][0], pins["out"][1], y)
-    end += 3 * SLOT
-    # the dummy's two outputs run as far as stage 0's do
-    length = max(spans["core0"][1] - spans["core0"][0], spans["core4"][1] - spans["core4"][0])
-    for net in ("dummy_a", "dummy_b"):
-        spans[net] = (spans[net][0], max(spans[net][1], spans[net][0] + length))
+    # the dummy's loads mirror stage 0's to its left: two stage inputs on each output and a probe
+    for k, net in ((-2, "dummy_a"), (-3, "dummy_a")):
+        reach(net, *gate_copy(sheet, stack, START + k * SLOT, 0, net))
+    for k, net in ((-2, "dummy_b"), (-3, "dummy_b")):
+        reach(net, *gate_copy(sheet, stack, START + k * SLOT, 2, net))
+    for k, net, name, y in ((-1, "dummy_a", "probe4", "dummy4"), (-2, "dummy_b", "probe0", "dummy0")):
+        pins = tap_input(sheet, stack, START + k * SLOT, net, name + "_mid1")
+        reach(net, *pins["in"])
+        output(pins, name, y)
+    # every core node and dummy output gets the same length of met4, on a track of its own where it runs, as far
+    # from its partner as the free tracks allow
+    length = max(high - low for net, (low, high) in spans.items() if net not in level)
+    bars = {}
+    for net, (low, high) in spans.items():
+        if net not in level:
+            grow = (length - (high - low)) // 10 * 5
+            bars[net] = (low - grow - (DUMMY if net.startswith("dummy") else 0), high + grow)
+    tracks, used = {}, [[] for _ in range(TRACKS)]
+    partner = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
+    for net in sorted(bars, key=lambda net: bars[net][0]):
+        x1, x2 = bars[net]
+        free = [t for t in range(TRACKS) if all(x1 > u2 + 1000 or x2 < u1 - 1000 for u1, u2 in used[t])]
+        t = max(free, key=lambda t: abs(t - tracks.get(partner[net], t)))
+        used[t].append((x1, x2))
+        tracks[net] = t
+    for net, t in tracks.items():
+        level[net] = stack.middle + (TRACKS - 1 - 2 * t) * BAR // 2
+    for net, pins in ends.items():
+        for x, y1, y2 in pins:
+            sheet.line(x, min(y1, level[net]), max(y2, level[net]), net)
+            sheet.via3(x, level[net], net)
     for net, (x1, x2) in spans.items():
-        sheet.bar(slot[net], x1, x2, net)
+        (sheet.high_bar if net in bars else sheet.bar)(level[net], x1, x2, net)
+    for net, (x1, x2) in bars.items():
+        sheet.high_bar(level[net], x1, x2, net)
     # supply straps, bias block and its two bias lines over met3
+    end = START + len(ORDER) * SLOT
     right = end + 3800
-    frames = (taps, row, supply)
+    frames = (taps, stack, supply)
     for x, net in ((-1800, "vdd"), (-1200, "vss"), (end + 1600, "vdd"), (end + 2200, "vss")):
         levels = [frame.vdd if net == "vdd" else frame.vss for frame in frames]
         for y in levels:
@@ -454,13 +565,13 @@ def main():
     shared = Frame(2, 4000, 1, 1, 4000, 2, supply.top - 13560)
     pins, width = bias(sheet, shared, right)
     shared.draw(sheet, right, width)
-    for net, x, level in (("biasp", end + 500, supply.gate_p[0] + 400), ("biasn", end + 1000, supply.gate_n[0] - 400)):
+    for net, x, at in (("biasp", end + 500, supply.gate_p[0] + 400), ("biasn", end + 1000, supply.gate_n[0] - 400)):
         gate = supply.gate_p[0] if net == "biasp" else supply.gate_n[0]
         sheet.via(x, gate, net)
-        sheet.line(x, gate, level, net)
-        sheet.via2(x, level, net)
-        sheet.via2(pins[net][0], level, net)
-        sheet.bar(level, x, pins[net][0], net)
+        sheet.line(x, gate, at, net)
+        sheet.via2(x, at, net)
+        sheet.via2(pins[net][0], at, net)
+        sheet.bar(at, x, pins[net][0], net)
     for net in ("iref", "band0", "band1"):
         edge(*pins[net], net)
     # the bias block's rails reach the right-hand straps
@@ -468,11 +579,10 @@ def main():
     sheet.via(end + 1600, shared.vdd, "vdd", track=False)
     sheet.box("m1", end + 2000, shared.y, right, shared.y + RAIL, "vss")
     sheet.via(end + 2200, shared.vss, "vss", track=False)
-    low = min(frame.vdd for frame in frames)
-    sheet.line(end + 1600, low, shared.vdd, "vdd")
+    sheet.line(end + 1600, min(frame.vdd for frame in frames), max(shared.vdd, supply.vdd), "vdd")
     sheet.line(end + 2200, min(frame.vss for frame in frames), max(shared.vss, supply.vss), "vss")
-    sheet.pin("m1", -2400, row.rail_p + 100, -1900, row.rail_p + RAIL - 100, "vdd")
-    sheet.pin("m1", -2400, row.y + 100, -1900, row.y + RAIL - 100, "vss")
+    sheet.pin("m1", -2400, stack.rail_p + 100, -1900, stack.rail_p + RAIL - 100, "vdd")
+    sheet.pin("m1", -2400, stack.y + 100, -1900, stack.y + RAIL - 100, "vss")
     sheet.finish()
     problems = sheet.shorts()
     for problem in problems[:20]:

@@ -1,46 +1,59 @@
 # Ring layout
 
-The ring is drawn flat by one KLayout script, layout/ring.py, run by `make layout` into build/gds/ring.gds. Every device has the size of cells/ring.spice, and a device of m units is drawn as m fingers on one diffusion. No size had to change for the layout.
+The ring is drawn flat by one KLayout script, layout/ring.py, run by `make layout` into build/gds/ring.gds. Every device has the size of cells/ring.spice, and a device of m units is drawn as m fingers on one diffusion, except the dummy's gate loads, whose two units are drawn as two single devices. No size had to change for the layout.
 
 ![ring layout](plots/ring_layout.png)
 
-The picture was made by layout/plot.py.
+The picture was made by layout/plot.py from the layout of commit 1adaa5e.
 
 ## Floor plan
 
-The four core stages, the dummy and the three balancing stages sit in one row, in that order, each in a slot 14.69 um wide. Inside a slot the lift and drop gates are at the ends, the inverting pairs and the cross coupling beside them, and the six-finger starving devices in the middle, with pmos over nmos. Each row has its vdd rail over an n tap at the top and its vss rail over a p tap at the bottom, so no device is more than about 6 um from a tap. Only vss taps the substrate.
+The four core stages, the dummy and the three balancing stages sit in one row of slots 6.22 um wide, in the order dummy, stage 3, balance 2, stage 0, stage 2, stage 1, balance 0, balance 1. In this order every core node pair spans three slots, from its driving stage to the two stages it feeds.
 
-The reset drivers are at the left end of the row. The bias mirror, the supply sink, the pmos and nmos bias diodes and the decoupling devices form a taller block at the right end, and reach the row's biasp and biasn tracks over met3.
+| Pair | Driver | Loads | Slots |
+|---|---|---|---|
+| core7, core3 | stage 3 | stage 0, dummy | 0 to 3 |
+| core2, core6 | stage 2 | stage 3, balance 2 | 1 to 4 |
+| core0, core4 | stage 0 | stage 1, balance 0 | 3 to 6 |
+| core5, core1 | stage 1 | stage 2, balance 1 | 4 to 7 |
 
-Under the row runs a bus of met1 tracks. The eight core nodes and the dummy's two outputs each have a track of the same length, the whole row, at twice the usual pitch, with a vss shield above the first track. The four reset nets have short tracks above the shield. The eight tap buffers, the two probes and the dummy's gate loads are in a second row below the bus. Each tap buffer sits under the starving devices of one slot, and its output runs down in met2 to the bottom edge, so ph0 to ph7 leave on the phase select side in order and with equal wires.
+A slot has four device columns and four rows between a vss rail at the bottom and a vdd rail at the top. The inner rows hold the inverting pair, the first cross coupled pair and, in the fourth column, the first inverter of one tap, all with their gates on the middle of the slot. The outer rows hold the lift and drop gates and the second cross coupled pair, with their straps facing the middle beside the metal1 tracks. The starving source and sink sit in a row above, six fingers each, and reach the stage's rails over metal2, so each rail stays inside its slot.
+
+Each core node leaves its slots on one metal4 bar over the middle of the row. Every core node and dummy output gets a bar of the same length, 20.05 um, and each bar has a track of its own among seven tracks 1 um apart, as far from its partner's as the free tracks allow. The dummy's gate loads and the probes' first inverters sit in three slots to the dummy's left, without the other devices of a stage, so the dummy's bars run on 11 um further to carry the load of the nodes they copy.
+
+The tap buffers' first inverters read the node whose span covers their slot. Their second and third inverters, and those of the two probes, are in a row below, fed over metal2 from the slot above. The reset drivers are at the left end of that row and reach stage 0 over metal3 tracks above and below the core bars. The bias mirror, the supply sink, the bias diodes and the decoupling devices are at the right end, and reach the starving row's biasp and biasn tracks over metal3.
 
 | Port | Layer | Place |
 |---|---|---|
-| ph0 to ph7, dummy0, dummy4 | met2 | bottom edge, under the taps and probes |
+| dummy0, dummy4, ph7, ph6, ph3, ph4, ph2, ph0, ph1, ph5 | met2 | bottom edge, left to right, under the probes and taps |
 | iref, band0, band1 | met2 | bottom edge, under the bias block |
-| rst_r, rst_f | met1 | left end of their bus tracks |
-| vdd, vss | met1 | left end of the core row's rails |
+| rst_r, rst_f | met2 | input lines of the reset drivers, left end of the tap row |
+| vdd, vss | met1 | left end of the stage row's rails |
 
 ## Checks
 
-These figures come from `signoff run signoff/ring.toml --only drc,lvs,pex` on the layout drawn at commit c361e24, so they describe the extracted layout.
+These figures come from `signoff run signoff/ring.toml --only drc,lvs,pex` on the layout of commit 1adaa5e, so they describe the extracted layout.
 
 | Check | Result |
 |---|---|
 | drc, kit KLayout deck and Magic full rules | no violation |
 | lvs | 198 devices and 17 ports match |
-| ring.area_um2 | 6765.3 |
-| ring.wiring_fF | 781.1 |
+| ring.area_um2 | 4774.1 |
+| ring.wiring_fF | 644.5 |
 
 ## Wiring capacitance
 
-The schematic carried estimated wire loads, 2 fF on each stage output and 3 fF on each tap output, 56 fF over the whole ring. They are deleted from cells/ring.spice, since the extracted netlist now carries the wiring. Extraction finds 781.1 fF, most of it on the supplies. The figures for single nets below were read from the pex netlist of the same run by summing every capacitor that touches the net, coupling capacitors counted whole.
+The figures for single nets were read from the pex netlist of the same run with `python3 -m apulse.wiring build/signoff/ring/netlists/ring.spice ring NET...`, which sums every capacitor that touches the net, coupling capacitors counted whole. The schematic's estimates are the wire loads it carried before the layout.
 
 | Net | Estimate (fF) | Extracted (fF) |
 |---|---|---|
-| core0 to core7, each | 2 | 30.0 to 31.3 |
-| dummy_a, dummy_b | 2 | 28.7, 28.9 |
-| ph0 to ph7, each | 3 | 5.2 |
-| vdd, vss | none | 399.8, 445.5 |
+| core0, core4 | 2 | 11.34, 10.33 |
+| core5, core1 | 2 | 11.30, 10.44 |
+| core2, core6 | 2 | 11.90, 11.38 |
+| core7, core3 | 2 | 11.77, 10.70 |
+| dummy_a, dummy_b | 2 | 11.35, 10.41 |
+| ph0 to ph4, ph6, ph7 | 3 | 4.78 to 4.79 |
+| ph5 | 3 | 5.44 |
+| vdd, vss | none | 383.1, 385.7 |
 
-A core node carries about fifteen times its estimate, because its bus track runs the whole 118 um row so that every node sees the same wire. At the usual 0.44 um pitch the core nodes carried 39 to 40 fF, 24 fF of it coupling to the two neighbouring phases, so the bus was spread to 0.88 um pitch for about 700 um2 of area. The ring's half period and band figures must be taken again from the extracted netlist, since the schematic no longer holds any wire load.
+A core node carries 10.3 to 11.9 fF, against 30.0 to 31.3 fF on the first floor plan and 2 fF in the schematic. The dummy's outputs are within 0.1 fF of core0 and core4, which they copy. About 4.3 to 5.0 fF of a core node is coupling to other core nodes, 2.9 to 4.2 fF to the supplies and about 1.9 fF to the rails of the stages it touches. A balancing stage's outputs, which never leave their slot, carry 5.6 and 4.8 fF, so about half of a core node's load is the stage's own output wiring and the rest is the bar and the loads along it. The core nodes are 1.6 fF apart, against a goal of 0.3 fF, and every one is far above the 2 fF the ring was sized for. The ring's half period must therefore be taken from the extracted netlist, and its currents set again for this load.

@@ -1,26 +1,26 @@
 .subckt ring_stage in_a in_b out_a out_b lift_a lift_b drop_a drop_b biasp biasn vdd vss
 * starving devices
-xsource rail_p biasp vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 m=6 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ long channel for output resistance; against the four fingers of the diode this sets the rising delay
-xsink rail_n biasn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 m=6 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ wider than the diode ratio so the falling delay equals the rising one
+xsource rail_p biasp vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 m=12 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ long channel for output resistance; against the three units of the diode this sets the rising delay
+xsink rail_n biasn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 m=12 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ wider than the diode ratio so the falling delay equals the rising one
 
 * inverting pair
-xpa out_a in_a rail_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ well above the starved current so the rail sets the delay
-xna out_a in_a rail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ well above the starved current so the rail sets the delay
-xpb out_b in_b rail_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ mirror of xpa
-xnb out_b in_b rail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of xna
+xpa out_a in_a rail_p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ well above the starved current so the rail sets the delay, also at ss_cold with the drawn wire
+xna out_a in_a rail_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ well above the starved current so the rail sets the delay, also at ss_cold with the drawn wire
+xpb out_b in_b rail_p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ mirror of xpa
+xnb out_b in_b rail_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ mirror of xna
 
 * weak cross coupling
-xlpa out_a out_b rail_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the inverting pair, holds the outputs complementary without stalling the stage
-xlna out_a out_b rail_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the inverting pair
-xlpb out_b out_a rail_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of xlpa
-xlnb out_b out_a rail_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of xlna
+xlpa out_a out_b rail_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ half the inverting pair, holds the outputs complementary without stalling the stage
+xlna out_a out_b rail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the inverting pair
+xlpb out_b out_a rail_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ mirror of xlpa
+xlnb out_b out_a rail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of xlna
 
 * reset gates
 * Every stage carries them, held off where unused, so that all eight core nodes see the same load.
-xlifta out_a lift_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides the starved pull-down within a few tens of ps
-xdropa out_a drop_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the starved pull-up within a few tens of ps
-xliftb out_b lift_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xlifta
-xdropb out_b drop_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xdropa
+xlifta out_a lift_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overrides the starved pull-down within a few tens of ps
+xdropa out_a drop_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides the starved pull-up within a few tens of ps
+xliftb out_b lift_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of xlifta
+xdropb out_b drop_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xdropa
 
 .ends ring_stage
 
@@ -64,17 +64,17 @@ xsensediode sense sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 
 xsink iref sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit device, copies the sense current out of iref
 
 * stage bias
-xdiodep biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four units against six in each stage source
-xcopyp biasn biasp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copies the band current into the nmos diode
-xdioden biasn biasn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four units against six in each stage sink
+xdiodep biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three units against twelve in each stage source, so the stages carry the drawn wire at the schematic's half periods
+xcopyp biasn biasp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copies four thirds of the band current into the nmos diode
+xdioden biasn biasn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four units against twelve in each stage sink
 xdecoupp vdd biasp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate capacitance of about 150 fF holds biasp against stage kickback
 xdecoupn vss biasn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate capacitance of about 150 fF holds biasn against stage kickback
 
 * reset drive
-xrstrp rst_r_b rst_r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the two lift gates
-xrstrn rst_r_b rst_r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the two lift gates
-xrstfp rst_f_b rst_f vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ mirror of xrstrp
-xrstfn rst_f_b rst_f vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of xrstrn
+xrstrp rst_r_b rst_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the two lift gates
+xrstrn rst_r_b rst_r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the two lift gates
+xrstfp rst_f_b rst_f vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ mirror of xrstrp
+xrstfn rst_f_b rst_f vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ mirror of xrstrn
 
 * core, stage 3 crossed back into stage 0
 * The rising reset pulls core4 down through an nmos and core0 up through a pmos one inverter later, and the falling reset does the mirror image, so both halves see the same sequence.
@@ -86,10 +86,10 @@ xstage3 core2 core6 core7 core3 vdd vdd vss vss biasp biasn vdd vss ring_stage
 * dummy first stage
 * It copies stage 0 without working reset gates, so it switches when stage 0 would have switched unforced.
 xdummy core3 core7 dummy_a dummy_b vdd vdd vss vss biasp biasn vdd vss ring_stage
-xloadna vss dummy_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate copy of the two stage inputs that core0 drives
-xloadpa vdd dummy_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 m=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ gate copy of the two stage inputs that core0 drives
-xloadnb vss dummy_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate copy of the two stage inputs that core4 drives
-xloadpb vdd dummy_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 m=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ gate copy of the two stage inputs that core4 drives
+xloadna vss dummy_a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 m=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ gate copy of the two stage inputs that core0 drives
+xloadpa vdd dummy_a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 m=2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ gate copy of the two stage inputs that core0 drives
+xloadnb vss dummy_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 m=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ gate copy of the two stage inputs that core4 drives
+xloadpb vdd dummy_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 m=2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ gate copy of the two stage inputs that core4 drives
 xprobe0 dummy_b dummy0 vdd vss ring_probe
 xprobe4 dummy_a dummy4 vdd vss ring_probe
 

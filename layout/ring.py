@@ -240,16 +240,20 @@ class Stack:
         sheet.box("psdm", x1, self.inner_p.bottom_p - 125, x2, self.outer_p.bottom_p + 2000 + 125)
 
 
+# columns 0 and 2 hold two fingers, 1 and 3 one
+WIDTHS = (1170, 730, 1170, 730)
+
+
 def column(k):
     """Left edge of device column k of a slot, its gap on the left and its centre."""
-    left = 660 + 1390 * k
+    left = 660 + sum(WIDTHS[:k]) + GAP * k
     return left, left - 325, left + 365
 
 
-def ring_stage(sheet, stack, supply, x, nets, tap=None):
+def ring_stage(sheet, stack, supplies, x, nets, tap=None):
     """One starved stage in a slot of four columns. The inverting pair, the cross coupling and the tap's input
     inverter sit in the inner rows around the gates, lift and drop gates and the second cross coupled pair in the
-    outer rows, the starving devices one row up in supply. Returns the met2 ends of its pins."""
+    outer rows, the starving devices in two rows up in supplies. Returns the met2 ends of its pins."""
     n = dict(nets)
     # a strip from an inner row always ends on a nearer track than one from the outer row beside it
     up = {"vdd": stack.vdd, n["out_b"]: stack.high[3], n["out_a"]: stack.high[2], n["rail_p"]: stack.high[1]}
@@ -260,24 +264,25 @@ def ring_stage(sheet, stack, supply, x, nets, tap=None):
 
     def device(level, kind, k, w, sd, gate, side):
         table = up if kind == "p" else down
-        return mos(sheet, level, kind, edge[k], w, 150, 1, [(net, table[net]) for net in sd], "pad", gate, side)
+        return mos(sheet, level, kind, edge[k], w, 150, len(sd) - 1, [(net, table[net]) for net in sd], "pad", gate,
+                   side)
 
     p_in, o_p = stack.inner_p, stack.outer_p
     n_in, o_n = stack.inner_n, stack.outer_n
     # inner rows: inverting pairs and the first cross coupled pair
-    device(p_in, "p", 0, 1680, [n["out_a"], n["rail_p"]], n["in_a"], "l")
-    device(n_in, "n", 0, 840, [n["out_a"], n["rail_n"]], n["in_a"], "l")
-    device(p_in, "p", 1, 840, [n["rail_p"], n["out_a"]], n["out_b"], "l")
-    device(n_in, "n", 1, 420, [n["rail_n"], n["out_a"]], n["out_b"], "l")
-    device(p_in, "p", 2, 1680, [n["out_b"], n["rail_p"]], n["in_b"], "l")
-    device(n_in, "n", 2, 840, [n["out_b"], n["rail_n"]], n["in_b"], "l")
+    device(p_in, "p", 0, 1680, [n["rail_p"], n["out_a"], n["rail_p"]], n["in_a"], "l")
+    device(n_in, "n", 0, 840, [n["rail_n"], n["out_a"], n["rail_n"]], n["in_a"], "l")
+    device(p_in, "p", 1, 1680, [n["rail_p"], n["out_a"]], n["out_b"], "l")
+    device(n_in, "n", 1, 840, [n["rail_n"], n["out_a"]], n["out_b"], "l")
+    device(p_in, "p", 2, 1680, [n["rail_p"], n["out_b"], n["rail_p"]], n["in_b"], "l")
+    device(n_in, "n", 2, 840, [n["rail_n"], n["out_b"], n["rail_n"]], n["in_b"], "l")
     # outer rows: lift and drop gates, the second cross coupled pair
-    lift_a = device(o_p, "p", 0, 2000, ["vdd", n["out_a"]], n["lift_a"], "l")
-    drop_a = device(o_n, "n", 0, 1000, ["vss", n["out_a"]], n["drop_a"], "l")
-    cross_p = device(o_p, "p", 1, 840, [n["rail_p"], n["out_b"]], n["out_a"], "r")
-    cross_n = device(o_n, "n", 1, 420, [n["rail_n"], n["out_b"]], n["out_a"], "r")
-    lift_b = device(o_p, "p", 2, 2000, ["vdd", n["out_b"]], n["lift_b"], "r")
-    drop_b = device(o_n, "n", 2, 1000, ["vss", n["out_b"]], n["drop_b"], "r")
+    lift_a = device(o_p, "p", 0, 2000, ["vdd", n["out_a"], "vdd"], n["lift_a"], "l")
+    drop_a = device(o_n, "n", 0, 1000, ["vss", n["out_a"], "vss"], n["drop_a"], "l")
+    cross_p = device(o_p, "p", 1, 1680, [n["rail_p"], n["out_b"]], n["out_a"], "r")
+    cross_n = device(o_n, "n", 1, 840, [n["rail_n"], n["out_b"]], n["out_a"], "r")
+    lift_b = device(o_p, "p", 2, 2000, ["vdd", n["out_b"], "vdd"], n["lift_b"], "r")
+    drop_b = device(o_n, "n", 2, 1000, ["vss", n["out_b"], "vss"], n["drop_b"], "r")
     # out_a's line reaches on to the outer cross coupled gates, and meets them along their straps in met1
     reach = {"out_a": (cross_n[1], cross_p[1]), "out_b": (down[n["out_b"]], up[n["out_b"]])}
     for _, strap in (cross_p, cross_n):
@@ -292,16 +297,17 @@ def ring_stage(sheet, stack, supply, x, nets, tap=None):
     for name in ("in_a", "in_b"):
         sheet.line(pins[name][0], stack.gate_n, stack.gate_p, n[name])
     pins.update(lift_a=lift_a, lift_b=lift_b, drop_a=drop_a, drop_b=drop_b)
-    # starving devices, six fingers each, one row up
-    mos(sheet, supply, "p", x + 595, 2750, 500, 6, [("vdd", supply.vdd), (n["rail_p"], supply.high[0])] * 3
-        + [("vdd", supply.vdd)], supply.gate_p[0], n["biasp"])
-    mos(sheet, supply, "n", x + 595, 1700, 500, 6, [("vss", supply.vss), (n["rail_n"], supply.low[0])] * 3
-        + [("vss", supply.vss)], supply.gate_n[0], n["biasn"])
-    for net, lx, low, high in ((n["rail_p"], centre[1], stack.high[1], supply.high[0]),
-                               (n["rail_n"], centre[2], stack.low[2], supply.low[0])):
-        for level in (low, high):
+    # starving devices, twelve fingers each, folded into two rows of six
+    for supply in supplies:
+        mos(sheet, supply, "p", x + 595, 2750, 500, 6, [("vdd", supply.vdd), (n["rail_p"], supply.high[0])] * 3
+            + [("vdd", supply.vdd)], supply.gate_p[0], n["biasp"])
+        mos(sheet, supply, "n", x + 595, 1700, 500, 6, [("vss", supply.vss), (n["rail_n"], supply.low[0])] * 3
+            + [("vss", supply.vss)], supply.gate_n[0], n["biasn"])
+    for net, lx, levels in ((n["rail_p"], centre[1], [stack.high[1]] + [supply.high[0] for supply in supplies]),
+                            (n["rail_n"], centre[2], [stack.low[2]] + [supply.low[0] for supply in supplies])):
+        for level in levels:
             sheet.via(lx, level, net)
-        sheet.line(lx, low, high, net)
+        sheet.line(lx, min(levels), max(levels), net)
     if tap:
         pins["tap"] = tap_input(sheet, stack, x, *tap)
     return pins
@@ -321,16 +327,16 @@ def tap_input(sheet, stack, x, a, y):
 def gate_copy(sheet, stack, x, k, net):
     """One stage input's gates, sources and drains on the rails, in column k of a slot."""
     left, gap, _ = column(k)
-    mos(sheet, stack.inner_p, "p", x + left, 1680, 150, 1, [("vdd", stack.vdd)] * 2, "pad", net, "l")
-    mos(sheet, stack.inner_n, "n", x + left, 840, 150, 1, [("vss", stack.vss)] * 2, "pad", net, "l")
+    mos(sheet, stack.inner_p, "p", x + left, 1680, 150, 2, [("vdd", stack.vdd)] * 3, "pad", net, "l")
+    mos(sheet, stack.inner_n, "n", x + left, 840, 150, 2, [("vss", stack.vss)] * 3, "pad", net, "l")
     sheet.line(x + gap, stack.gate_n, stack.gate_p, net)
     return x + gap, stack.gate_n, stack.gate_p
 
 
 def inverter(sheet, frame, x, a, y, track):
     """The reset driver: input pad on the right, output strap over the drain."""
-    gx, gy = mos(sheet, frame, "p", x + 660, 1680, 150, 1, [("vdd", frame.vdd), (y, frame.high[track])], "pad", a)
-    mos(sheet, frame, "n", x + 660, 840, 150, 1, [("vss", frame.vss), (y, frame.low[track])], "pad", a)
+    gx, gy = mos(sheet, frame, "p", x + 660, 3360, 150, 1, [("vdd", frame.vdd), (y, frame.high[track])], "pad", a)
+    mos(sheet, frame, "n", x + 660, 1680, 150, 1, [("vss", frame.vss), (y, frame.low[track])], "pad", a)
     sheet.line(gx, frame.top_n + 365, frame.bottom_p - 365, a)
     out = x + 660 + SD + 150 + SD // 2
     for level in (frame.high[track], frame.low[track]):
@@ -401,7 +407,7 @@ def bias(sheet, frame, x):
         ("sense", "p", 1000, 2000, 3, [("limit", "Ua"), ("sense", "Ub")] * 2, "pad", "vss"),
         ("limit", "p", 3000, 500, 10, [("vdd", "vdd"), ("limit", "Ua")] * 5 + [("vdd", "vdd")], "G", "limitp"),
         ("limitdiode", "p", 3000, 500, 6, [("vdd", "vdd"), ("limitp", "Ua")] * 3 + [("vdd", "vdd")], "G", "limitp"),
-        ("diodep", "p", 3000, 500, 4, [("vdd", "vdd"), ("biasp", "Ua")] * 2 + [("vdd", "vdd")], "G", "biasp"),
+        ("diodep", "p", 3000, 500, 3, [("vdd", "vdd"), ("biasp", "Ua")] * 2, "G", "biasp"),
         ("copyp", "p", 3000, 500, 4, [("vdd", "vdd"), ("biasn", "Ua")] * 2 + [("vdd", "vdd")], "G", "biasp"),
         ("decoupp", "p", 4000, 4000, 1, [("vdd", "vdd")] * 2, "G", "biasp")])
     ta, tb = frame.low
@@ -440,7 +446,7 @@ STAGES = {"stage0": ("core3", "core7", "core0", "core4"), "stage1": ("core0", "c
 # the slot whose spare column holds the first inverter of the tap on each core node, inside that node's span
 TAPS = {"core3": 0, "core2": 1, "core7": 2, "core0": 3, "core6": 4, "core4": 5, "core5": 6, "core1": 7}
 PAIRS = [("core0", "core4"), ("core5", "core1"), ("core2", "core6"), ("core7", "core3"), ("dummy_a", "dummy_b")]
-SLOT = 6220
+SLOT = column(3)[0] + WIDTHS[3] + 200
 BAR = 1000
 TRACKS = 7
 # the dummy's loads sit in slots with no other devices, so its outputs' bars run on this far to carry the same load
@@ -454,6 +460,7 @@ def main():
     taps = Frame(2, 2000, 0, 0, 4000, 2)
     stack = Stack(taps.top + 400)
     supply = Frame(1, 1700, 1, 1, 2750, 1, stack.top + 400)
+    upper = Frame(1, 1700, 1, 1, 2750, 1, supply.top + 400)
     bottom = taps.y - 400
     level = {"rst_r_b": stack.y + 11500, "rst_f_b": stack.y + 12200, "rst_f": stack.y + 1600, "rst_r": stack.y + 900}
     spans, ends = {}, {}
@@ -504,7 +511,7 @@ def main():
                     **dict(zip(("lift_a", "lift_b", "drop_a", "drop_b"), resets)))
         node = next(net for net, slot in TAPS.items() if slot == k)
         tap = f"tap{(int(node[4:]) + 4) % 8}"
-        pins = ring_stage(sheet, stack, supply, x, nets, (node, tap + "_mid1"))
+        pins = ring_stage(sheet, stack, (supply, upper), x, nets, (node, tap + "_mid1"))
         for pin in ("in_a", "in_b", "out_a", "out_b"):
             if not nets[pin].startswith("spare"):
                 reach(nets[pin], *pins[pin])
@@ -552,9 +559,10 @@ def main():
     for net, (x1, x2) in bars.items():
         sheet.high_bar(level[net], x1, x2, net)
     # supply straps, bias block and its two bias lines over met3
-    end = START + len(ORDER) * SLOT
+    # the last tap's output sits this far past the row
+    end = START + len(ORDER) * SLOT + 900
     right = end + 3800
-    frames = (taps, stack, supply)
+    frames = (taps, stack, supply, upper)
     for x, net in ((-1800, "vdd"), (-1200, "vss"), (end + 1600, "vdd"), (end + 2200, "vss")):
         levels = [frame.vdd if net == "vdd" else frame.vss for frame in frames]
         for y in levels:
@@ -566,9 +574,10 @@ def main():
     pins, width = bias(sheet, shared, right)
     shared.draw(sheet, right, width)
     for net, x, at in (("biasp", end + 500, supply.gate_p[0] + 400), ("biasn", end + 1000, supply.gate_n[0] - 400)):
-        gate = supply.gate_p[0] if net == "biasp" else supply.gate_n[0]
-        sheet.via(x, gate, net)
-        sheet.line(x, gate, at, net)
+        gates = [frame.gate_p[0] if net == "biasp" else frame.gate_n[0] for frame in (supply, upper)]
+        for gate in gates:
+            sheet.via(x, gate, net)
+        sheet.line(x, min(gates + [at]), max(gates + [at]), net)
         sheet.via2(x, at, net)
         sheet.via2(pins[net][0], at, net)
         sheet.bar(at, x, pins[net][0], net)
@@ -579,8 +588,8 @@ def main():
     sheet.via(end + 1600, shared.vdd, "vdd", track=False)
     sheet.box("m1", end + 2000, shared.y, right, shared.y + RAIL, "vss")
     sheet.via(end + 2200, shared.vss, "vss", track=False)
-    sheet.line(end + 1600, min(frame.vdd for frame in frames), max(shared.vdd, supply.vdd), "vdd")
-    sheet.line(end + 2200, min(frame.vss for frame in frames), max(shared.vss, supply.vss), "vss")
+    sheet.line(end + 1600, min(frame.vdd for frame in frames), max(shared.vdd, upper.vdd), "vdd")
+    sheet.line(end + 2200, min(frame.vss for frame in frames), max(shared.vss, upper.vss), "vss")
     sheet.pin("m1", -2400, stack.rail_p + 100, -1900, stack.rail_p + RAIL - 100, "vdd")
     sheet.pin("m1", -2400, stack.y + 100, -1900, stack.y + RAIL - 100, "vss")
     sheet.finish()

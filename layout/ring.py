@@ -255,9 +255,10 @@ def ring_stage(sheet, stack, supplies, x, nets, tap=None):
     inverter sit in the inner rows around the gates, lift and drop gates and the second cross coupled pair in the
     outer rows, the starving devices in two rows up in supplies. Returns the met2 ends of its pins."""
     n = dict(nets)
-    # a strip from an inner row always ends on a nearer track than one from the outer row beside it
-    up = {"vdd": stack.vdd, n["out_b"]: stack.high[3], n["out_a"]: stack.high[2], n["rail_p"]: stack.high[1]}
-    down = {"vss": stack.vss, n["out_b"]: stack.low[0], n["out_a"]: stack.low[1], n["rail_n"]: stack.low[2]}
+    # a strip from an inner row always ends on a nearer track than one from the outer row beside it, and the rail
+    # track runs between the two outputs so they do not couple along it
+    up = {"vdd": stack.vdd, n["out_b"]: stack.high[3], n["rail_p"]: stack.high[2], n["out_a"]: stack.high[1]}
+    down = {"vss": stack.vss, n["out_b"]: stack.low[0], n["rail_n"]: stack.low[1], n["out_a"]: stack.low[2]}
     edge = [x + column(k)[0] for k in range(4)]
     gap = [x + column(k)[1] for k in range(4)] + [x + column(4)[1]]
     centre = [x + column(k)[2] for k in range(4)]
@@ -288,7 +289,7 @@ def ring_stage(sheet, stack, supplies, x, nets, tap=None):
     for _, strap in (cross_p, cross_n):
         sheet.track(n["out_a"], strap, cross_p[0] - 145, cross_p[0] + 145)
     pins = {"in_a": (gap[0], stack.gate_n, stack.gate_p), "in_b": (gap[2], stack.gate_n, stack.gate_p)}
-    for name, lx in (("out_a", centre[0]), ("out_b", gap[1])):
+    for name, lx in (("out_a", edge[0] + SD + 150 + SD // 2), ("out_b", gap[1])):
         levels = sorted({down[n[name]], up[n[name]], *reach[name]})
         for y in levels:
             sheet.via(lx, y, n[name])
@@ -303,8 +304,8 @@ def ring_stage(sheet, stack, supplies, x, nets, tap=None):
             + [("vdd", supply.vdd)], supply.gate_p[0], n["biasp"])
         mos(sheet, supply, "n", x + 595, 1700, 500, 6, [("vss", supply.vss), (n["rail_n"], supply.low[0])] * 3
             + [("vss", supply.vss)], supply.gate_n[0], n["biasn"])
-    for net, lx, levels in ((n["rail_p"], centre[1], [stack.high[1]] + [supply.high[0] for supply in supplies]),
-                            (n["rail_n"], centre[2], [stack.low[2]] + [supply.low[0] for supply in supplies])):
+    for net, lx, levels in ((n["rail_p"], centre[1], [up[n["rail_p"]]] + [supply.high[0] for supply in supplies]),
+                            (n["rail_n"], centre[2], [down[n["rail_n"]]] + [supply.low[0] for supply in supplies])):
         for level in levels:
             sheet.via(lx, level, net)
         sheet.line(lx, min(levels), max(levels), net)
@@ -445,13 +446,58 @@ STAGES = {"stage0": ("core3", "core7", "core0", "core4"), "stage1": ("core0", "c
           "balance1": ("core5", "core1", "spare_a1", "spare_b1"), "balance2": ("core2", "core6", "spare_a2", "spare_b2")}
 # the slot whose spare column holds the first inverter of the tap on each core node, inside that node's span
 TAPS = {"core3": 0, "core2": 1, "core7": 2, "core0": 3, "core6": 4, "core4": 5, "core5": 6, "core1": 7}
-PAIRS = [("core0", "core4"), ("core5", "core1"), ("core2", "core6"), ("core7", "core3"), ("dummy_a", "dummy_b")]
 SLOT = column(3)[0] + WIDTHS[3] + 200
 BAR = 1000
 TRACKS = 7
-# the dummy's loads sit in slots with no other devices, so its outputs' bars run on this far to carry the same load
-DUMMY = 11000
+# weight of a neighbouring bar's run by how many tracks away it is
+NEAR = {1: 1.0, 2: 0.2}
+# the dummy's loads sit in slots with no other devices, so its outputs' bars run on this far to carry the load of
+# core0 and core4, as the extraction measures it
+DUMMY = {"dummy_a": 1000, "dummy_b": 11000}
 START = 4 * SLOT
+
+
+def assign(bars):
+    """A track for each bar such that bars on one track keep 1 um apart and bars on near tracks run side by side
+    as little as possible, found by moving one bar at a time from a greedy start."""
+    names = sorted(bars, key=lambda net: (bars[net][0], net))
+    beside = {}
+    for i, a in enumerate(names):
+        for b in names[i + 1:]:
+            (a1, a2), (b1, b2) = bars[a], bars[b]
+            beside[a, b] = (min(a2, b2) - max(a1, b1), a1 <= b2 + 1000 and b1 <= a2 + 1000)
+
+    def cost(tracks):
+        each = dict.fromkeys(names, 0.0)
+        for (a, b), (run, clash) in beside.items():
+            if a not in tracks or b not in tracks:
+                continue
+            distance = abs(tracks[a] - tracks[b])
+            if distance == 0 and clash:
+                return float("inf")
+            if run > 0:
+                each[a] += run * NEAR.get(distance, 0.0)
+                each[b] += run * NEAR.get(distance, 0.0)
+        return sum(each.values()) + len(names) * max(each.values())
+
+    tracks = {}
+    for net in names:
+        tracks[net] = min(range(TRACKS), key=lambda t: cost({**tracks, net: t}))
+    best = cost(tracks)
+    better = True
+    while better:
+        better = False
+        for net in names:
+            for t in range(TRACKS):
+                trial = {**tracks, net: t}
+                if cost(trial) < best - 1e-6:
+                    tracks, best, better = trial, cost(trial), True
+        for a in names:
+            for b in names:
+                trial = {**tracks, a: tracks[b], b: tracks[a]}
+                if cost(trial) < best - 1e-6:
+                    tracks, best, better = trial, cost(trial), True
+    return tracks
 
 
 def main():
@@ -539,15 +585,10 @@ def main():
     for net, (low, high) in spans.items():
         if net not in level:
             grow = (length - (high - low)) // 10 * 5
-            bars[net] = (low - grow - (DUMMY if net.startswith("dummy") else 0), high + grow)
-    tracks, used = {}, [[] for _ in range(TRACKS)]
-    partner = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
-    for net in sorted(bars, key=lambda net: bars[net][0]):
-        x1, x2 = bars[net]
-        free = [t for t in range(TRACKS) if all(x1 > u2 + 1000 or x2 < u1 - 1000 for u1, u2 in used[t])]
-        t = max(free, key=lambda t: abs(t - tracks.get(partner[net], t)))
-        used[t].append((x1, x2))
-        tracks[net] = t
+            bars[net] = (low - grow, high + grow)
+    tracks = assign(bars)
+    for net, extra in DUMMY.items():
+        bars[net] = (bars[net][0] - extra, bars[net][1])
     for net, t in tracks.items():
         level[net] = stack.middle + (TRACKS - 1 - 2 * t) * BAR // 2
     for net, pins in ends.items():

@@ -28,6 +28,8 @@ cload7 ph7 0 250f
 cdummy0 dummy0 0 12f
 cdummy4 dummy4 0 12f
 
+* Gear, since the trapezoidal rule stalled on the extracted ring at ss_hot with a time step of 1e-23 s.
+.options method=gear
 .save v(vdd) v(ph0) i(vvdd)
 
 .control
@@ -47,7 +49,7 @@ foreach supply 1 0.95 1.05
     set tag = "_highvdd"
   end
   * band 0 is the slowest, so its last edge bounds the runs of the other bands
-  set until = 16n
+  set until = 18n
   foreach band 0 1 2 3
     let high0 = ($band - 2 * floor($band / 2)) * $level
     let high1 = floor($band / 2) * $level

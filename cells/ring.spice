@@ -64,7 +64,7 @@ xsensediode sense sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 
 xsink iref sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit device, copies the sense current out of iref
 
 * stage bias
-xdiodep biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three units against twelve in each stage source, so the stages carry the drawn wire at the schematic's half periods
+xdiodep biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=2.61 l=0.5 m=3 ad=0.7569 as=0.7569 pd=5.8 ps=5.8 $ three narrower units against twelve in each stage source, which centres the bands on the corners with the drawn wire
 xcopyp biasn biasp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copies four thirds of the band current into the nmos diode
 xdioden biasn biasn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four units against twelve in each stage sink
 xdecoupp vdd biasp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate capacitance of about 150 fF holds biasp against stage kickback

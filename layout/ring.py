@@ -408,7 +408,7 @@ def bias(sheet, frame, x):
         ("sense", "p", 1000, 2000, 3, [("limit", "Ua"), ("sense", "Ub")] * 2, "pad", "vss"),
         ("limit", "p", 3000, 500, 10, [("vdd", "vdd"), ("limit", "Ua")] * 5 + [("vdd", "vdd")], "G", "limitp"),
         ("limitdiode", "p", 3000, 500, 6, [("vdd", "vdd"), ("limitp", "Ua")] * 3 + [("vdd", "vdd")], "G", "limitp"),
-        ("diodep", "p", 3000, 500, 3, [("vdd", "vdd"), ("biasp", "Ua")] * 2, "G", "biasp"),
+        ("diodep", "p", 2610, 500, 3, [("vdd", "vdd"), ("biasp", "Ua")] * 2, "G", "biasp"),
         ("copyp", "p", 3000, 500, 4, [("vdd", "vdd"), ("biasn", "Ua")] * 2 + [("vdd", "vdd")], "G", "biasp"),
         ("decoupp", "p", 4000, 4000, 1, [("vdd", "vdd")] * 2, "G", "biasp")])
     ta, tb = frame.low

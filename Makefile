@@ -1,25 +1,25 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup build test blocks lane plots signoff clean layout
+.PHONY: setup build test blocks lane plots signoff clean layout extract
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: setup layout
+build: setup extract
 	$(PYTHON) -m apulse.sources --check
 
 test: build
 	$(PYTHON) -m pytest -q tests
 
-blocks: setup
+blocks: setup extract
 	$(PYTHON) -m apulse.bench blocks --corner $(CORNER) --dir build/blocks/$(CORNER)
 
-lane: setup
+lane: setup extract
 	$(PYTHON) -m apulse.bench lane --corner $(CORNER) --dir build/lane/$(CORNER)
 
 .PHONY: crossed
-crossed: setup
+crossed: setup extract
 	$(PYTHON) -m apulse.crossed --dir build/crossed --commit HEAD
 
 sources:
@@ -48,3 +48,7 @@ logic: setup
 
 layout:
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/ring.py build/gds/ring.gds
+
+# Local runs of decks that hold the ring read this netlist, as signoff's do.
+extract: layout
+	signoff extract signoff/ring.toml ring

@@ -11,6 +11,8 @@ MODEL_DECKS = ("ring_lag", "delay_line", "clk_rx", "rx_slicer", "rx_ladder", "pu
 OWN_RUNS = ("lane", "drift", "offset")
 IREF_UA = 50
 SUPPLIES = ("nominal", "low", "high")
+# decks whose rings start with their stages' rails set, by the ring instances they hold
+RAILS = {"ring_lag": ("xring", "xfree")}
 
 
 def block_decks():
@@ -41,11 +43,18 @@ def post_processing():
 
 
 def run_decks(folder, header, netlist, names):
+    from . import drift, lane
     posts = post_processing()
     found = {}
     for name in names:
         deck = DECKS / f"{name}.sp"
-        values = ngspice.run(deck, folder / name, header, netlist or own_netlist(deck, folder / name))
+        cells = netlist or own_netlist(deck, folder / name)
+        if name in RAILS:
+            (folder / name).mkdir(parents=True, exist_ok=True)
+            (folder / name / "rails.spice").write_text(drift.rail_starts(Path(cells).read_text(), RAILS[name]))
+        values = ngspice.run(deck, folder / name, header, cells)
+        if name in RAILS:
+            lane.starts((folder / name / f"{name}.log").read_text(errors="replace"))
         if name in posts:
             values = posts[name](folder / name, values)
         found.update(values)

@@ -234,9 +234,9 @@ def ring_body(netlist_text):
     raise DriftError("the ring's subcircuit has no end")
 
 
-def rail_starts(netlist_text):
-    """.ic lines for the stages' starved rails. The schematic's rails are inside each stage's subcircuit, and
-    the extracted ring is flat with the stage's name joined to the rail's by an underscore."""
+def rail_starts(netlist_text, rings=("xclocks.xring",)):
+    """.ic lines for the stages' starved rails of each ring instance path. The schematic's rails are inside each
+    stage's subcircuit, and the extracted ring is flat with the stage's name joined to the rail's by an underscore."""
     body = ring_body(netlist_text)
     nodes = {token.lower() for line in body if not line.startswith(("*", ".", "+")) for token in line.split()[1:]}
     stages = [line.split()[0].lower() for line in body if line.strip().endswith(" ring_stage")]
@@ -246,9 +246,8 @@ def rail_starts(netlist_text):
         joint = "_"
     else:
         raise DriftError("the ring's netlist has neither the stage subcircuits nor the extracted stage rails")
-    return "".join(f".ic v(xclocks.xring.{stage}{joint}rail_p)={{{high}*vdd}} "
-                   f"v(xclocks.xring.{stage}{joint}rail_n)={{{low}*vdd}}\n"
-                   for stage, (high, low) in RAIL_STARTS.items())
+    return "".join(f".ic v({ring}.{stage}{joint}rail_p)={{{high}*vdd}} v({ring}.{stage}{joint}rail_n)={{{low}*vdd}}\n"
+                   for ring in rings for stage, (high, low) in RAIL_STARTS.items())
 
 
 def run(folder, header, netlist, codes, supplies=("nominal",)):

@@ -59,9 +59,22 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def drawn_or_schematic(schematic, extracted=None, layout=None):
+    """A drawn cell's netlist as `make extract` wrote it from the present layout, or else its schematic, which
+    lacks the drawn wire. An extraction older than its layout or schematic fails."""
+    extracted = Path(extracted or ROOT / "build" / "extracted" / schematic.name)
+    layout = Path(layout or ROOT / "build" / "gds" / f"{schematic.stem}.gds")
+    if not extracted.exists():
+        return schematic
+    if not layout.exists() or extracted.stat().st_mtime < max(layout.stat().st_mtime, schematic.stat().st_mtime):
+        raise SimulationError(f"{extracted} is older than the layout or schematic of {schematic.stem}; run make extract")
+    return extracted
+
+
 def cell_netlist(deck=None):
-    """The project's cells; with a deck, only those that it or the files it includes instantiate."""
-    files = {path.stem: path for path in sorted((ROOT / "cells").glob("*.spice"))}
+    """The project's cells, drawn ones as extracted; with a deck, only those that it or the files it includes
+    instantiate."""
+    files = {path.stem: drawn_or_schematic(path) for path in sorted((ROOT / "cells").glob("*.spice"))}
     if deck is None:
         return "\n".join(path.read_text() for path in files.values())
     wanted, seen, todo = set(), set(), [Path(deck)]

@@ -34,6 +34,9 @@ xfree free_rst_r free_rst_f band0 band1 iref_free free0 free1 free2 free3 free4 
 .ic v(xring.core2)={vdd} v(xring.core6)=0 v(xring.core7)=0 v(xring.core3)={vdd}
 .ic v(xfree.core0)=0 v(xfree.core4)={vdd} v(xfree.core5)=0 v(xfree.core1)={vdd}
 .ic v(xfree.core2)={vdd} v(xfree.core6)=0 v(xfree.core7)=0 v(xfree.core3)={vdd}
+* Each stage's starved rails start near where they run, as in the drift deck, since from the supply they let the
+* first half periods run fast enough to leave the ring ahead of the resets for all of band 0.
+.include rails.spice
 
 * phase select inputs of 16 bits and the route across them
 cload0 ph0 0 250f

@@ -346,3 +346,10 @@ def test_rail_starts_need_the_ring():
         drift.rail_starts(EXTRACTED_RING.replace("xdummy_rail_n", "net17"))
     with pytest.raises(drift.DriftError, match="no end"):
         drift.rail_starts(EXTRACTED_RING.replace(".ends", ""))
+
+
+def test_rail_starts_of_two_rings():
+    lines = drift.rail_starts(EXTRACTED_RING, ("xring", "xfree")).strip().split("\n")
+    assert len(lines) == 16
+    assert lines[0].startswith(".ic v(xring.xstage0_rail_p)={0.94*vdd} v(xring.xstage0_rail_n)")
+    assert lines[8].startswith(".ic v(xfree.xstage0_rail_p)={0.94*vdd}")

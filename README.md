@@ -69,7 +69,7 @@ Still open, each with a row in signoff/pending: the logic's OpenROAD flow, the r
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, and Python 3 with NumPy, SciPy, Matplotlib, cocotb and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and Python 3 with NumPy, SciPy, Matplotlib, cocotb and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its reason.
 
 ## Commands
 
@@ -80,4 +80,4 @@ A fresh machine is set up and checked with two commands from the project's root.
 | `make lane CORNER=tt` | runs the block decks the model reads, trains the logic on the model and runs the whole transistor lane with the twin bit's codes, then prints errors, bits, eye height, centring, energy and the agreement with the model |
 | `make test` | checks the generated sources and runs the tests (pytest) |
 
-`make blocks CORNER=tt` runs every block deck, the model and the logic on it at one corner. `make logic` runs the logic bench and the reset test, `make rtl` synthesises the logic and prints its cell count, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), and `make signoff` runs `signoff run signoff/apulse.toml`. CI runs .ci/run, which installs what it uses, runs the tests and then `signoff run` on each configuration in signoff/, and prints the CPU seconds of all benches together and its own wall time.
+`make layout` draws the ring into build/gds/ring.gds (doc/ring_layout.md), and `make build` does so too. `make blocks CORNER=tt` runs every block deck, the model and the logic on it at one corner, on the schematics, since only signoff extracts the ring. `signoff sim signoff/apulse.toml blocks --corner tt` runs the same bench on the extracted ring. `make logic` runs the logic bench and the reset test, `make rtl` synthesises the logic and prints its cell count, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), and `make signoff` runs `signoff run` on signoff/apulse.toml and on signoff/ring.toml, the ring's own configuration. CI runs .ci/run, which installs what it uses, runs the tests and then `signoff run` on each configuration in signoff/, and prints the CPU seconds of all benches together and its own wall time.

@@ -1,6 +1,6 @@
 # Ring layout
 
-The ring is drawn flat by one KLayout script, layout/ring.py, run by `make layout` into build/gds/ring.gds. Every device has the size of cells/ring.spice. A device of m units is drawn as m fingers on one diffusion, except the starving source and sink of each stage, whose twelve units are folded into two rows of six. The inverting pairs and the lift and drop gates are drawn as two fingers of half the width, and the dummy's gate loads as two devices of two fingers each. No size had to change for the layout.
+The ring is drawn flat by one KLayout script, layout/ring.py, run by `make layout` into build/gds/ring.gds. Every device has the size of cells/ring.spice. A device of m units is drawn as m fingers on one diffusion, except the starving source and sink of each stage, whose twelve units are folded into two rows of six. The inverting pairs and the lift and drop gates are drawn as two fingers of half the width, and the dummy's gate loads as two devices of two fingers each. The stages were doubled and the pmos bias diode narrowed to carry the drawn wire, as the ring layout failures note gives.
 
 ![ring layout](plots/ring_layout.png)
 
@@ -32,7 +32,7 @@ The tap buffers' first inverters read the node whose span covers their slot. The
 
 ## Checks
 
-These figures come from `signoff run signoff/ring.toml --only drc,lvs,pex` on the layout of commit 33c6078, so they describe the extracted layout.
+These figures come from one whole `signoff run signoff/ring.toml` on commit a23a29c with the layout fault of commit 06dc59d added, which gave SIGNOFF PASS on the extracted layout. The layout fault, a tap's output driven from the core node of its own number, failed LVS as it should.
 
 | Check | Result |
 |---|---|
@@ -40,6 +40,12 @@ These figures come from `signoff run signoff/ring.toml --only drc,lvs,pex` on th
 | lvs | 198 devices and 17 ports match |
 | ring.area_um2 | 6233.2 |
 | ring.wiring_fF | 818.6 |
+
+The ring drift row on the extracted ring, from the same run, with the kept band at each extreme:
+
+| Corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ring.drift_min_ps (at least 800) | 821.0 | 824.2 | 824.3 | 813.3 |
 
 ## Wiring capacitance
 

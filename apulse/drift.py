@@ -27,6 +27,7 @@ PAIR_MEASURED_PERIODS = 2
 PAIR_PERIODS = CHANGE_PERIODS + 2 * PAIR_MEASURED_PERIODS
 MOVED = 50e-12
 SELECT_EDGE = 50e-12
+BOUNDARY = 0.5e-12
 CLOCKS = {"even": "v(cke)", "odd": "v(cko)"}
 # starved rails of each ring stage at the start, as fractions of vdd (pmos rail, nmos rail)
 RAIL_STARTS = {"xstage0": (0.94, 0.046), "xstage1": (0.925, 0.06), "xstage2": (0.925, 0.055),
@@ -140,7 +141,9 @@ def delays(time, pad, clock, supply, start, stop, name="cke"):
     pad_rises = measure.crossings(time, pad, mean, "rise")
     level = float(np.median(supply[inside])) / 2
     rises = measure.crossings(time, clock, level, "rise")
-    rises = rises[(rises >= start) & (rises <= stop)]
+    # Windows are half open, each moved early by a tolerance, so that a clock locked with its edges on the window
+    # boundaries counts each edge in exactly one window.
+    rises = rises[(rises >= start - BOUNDARY) & (rises < stop - BOUNDARY)]
     rises = rises[rises > pad_rises[0]] if pad_rises.size else rises[:0]
     if rises.size < 2:
         raise DriftError(f"{name} rises {rises.size} times after a pad edge in the window from "

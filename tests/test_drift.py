@@ -353,3 +353,21 @@ def test_rail_starts_of_two_rings():
     assert len(lines) == 16
     assert lines[0].startswith(".ic v(xring.xstage0_rail_p)={0.94*vdd} v(xring.xstage0_rail_n)")
     assert lines[8].startswith(".ic v(xfree.xstage0_rail_p)={0.94*vdd}")
+
+
+def test_clock_edges_on_the_window_boundaries():
+    # pad edges fall at FIRST plus whole periods, so the last pair's latency puts its cke edges on the window ends; the edges
+    # creep later by 0.2 ps a period, so the first edge of a window falls just before it and the last just after
+    on_boundary = PERIOD - FIRST
+    even = on_boundary - 1e-12 * np.array([637.0, 425.0, 212.0, 0.0])
+    table = pair_table(even, ODD)
+    rises = []
+    for pair, start, end in drift.dwells():
+        pads = FIRST + PERIOD * np.arange(int(end / PERIOD) + 1)
+        pads = pads[pads >= start]
+        rises += list(pads + even[pair] + 0.2e-12 * (pads + even[pair] - (end - 3 * PERIOD)) / PERIOD)
+    table["v(cke)"] = square(table["time"], np.array(rises), 0.0, VDD)
+    found = drift.figures(table, ("nominal",))
+    assert found["path_latency_even_p0_ps"] == pytest.approx(663.2, abs=0.15)
+    assert found["path_latency_even_p3_ps"] == pytest.approx(1300.3, abs=0.15)
+    assert found["path_latency_odd_p7_ps"] == pytest.approx(1300.3, abs=0.15)

@@ -23,49 +23,50 @@ The logic trains all sixteen bits at once on the common word clock: it keeps the
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit d6df2fe (SIGNOFF OPEN, 2,722 s of wall time on 8 cores, 14,230 CPU s for all benches together). The machine was shared with other simulations during that run, which inflates both times. Transistor figures are simulated on the schematics with junction areas and estimated wire loads, since nothing is drawn or extracted yet. Model figures are estimates of the NumPy model from that corner's transistor block runs, with random jitter of 2 ps rms in the clock path and 1 ps rms in the transmitter and 1 mV rms of noise at the slicer input. The lane runs with the band, pair, delay and reference codes that the logic found on the model for its twin bit. Each lane run compares 362 bits of PRBS7 through the whole transistor lane with both neighbours switching. ngspice's devices are silent in transient, so 0 errors in 362 bits proves no error rate.
+Every figure below comes from one run of .ci/run on a clean clone of commit 8892ea8 (SIGNOFF OPEN for signoff/apulse.toml and SIGNOFF PASS for signoff/ring.toml, 4,397 s of wall time on 8 cores, 30,383 CPU s for all benches together). Other simulations shared the machine during the first half of that run. Transistor figures simulate every block on its schematic with junction areas and estimated wire loads, except the ring, which is extracted from its layout with the wiring capacitance that Magic finds (doc/ring_layout.md). Model figures are estimates of the NumPy model from that corner's transistor block runs, with random jitter of 2 ps rms in the clock path and 1 ps rms in the transmitter and 1 mV rms of noise at the slicer input. The lane runs with the band, pair, delay and reference codes that the logic found on the model for its twin bit. Each lane run compares 362 bits of PRBS7 through the whole transistor lane with both neighbours switching. ngspice's devices are silent in transient, so 0 errors in 362 bits proves no error rate.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, lane | 0 | schematic | 0 | 0 | 0 | 0 |
-| bits compared, lane | at least 254 | schematic | 362 | 362 | 362 | 362 |
-| eye height at the slicer input (mV) | at least 70 at ss | schematic | 161.4 | 158.3 | 157.8 | 165.6 |
-| sampling edge from the eye centre (ps) | at most 80 | schematic | 7.8 | 59.4 | 22.2 | 5.1 |
-| energy per bit, slice and whole clock path (pJ) | at most 30 at tt | schematic | 9.99 | 8.56 | 8.87 | 12.08 |
-| model eye height at the trained point (mV) | | model | 162.0 | 159.2 | 158.9 | 166.6 |
-| model against transistor eye height (%) | at most 20 | model and schematic | 0.32 | 0.61 | 0.68 | 0.59 |
-| timing margin at 1e-12 before the trained point (UI) | at least 0.2 at ss | model | 0.424 | 0.425 | 0.409 | 0.424 |
-| timing margin at 1e-12 after the trained point (UI) | at least 0.2 at ss | model | 0.425 | 0.357 | 0.390 | 0.438 |
-| training time of sixteen bits (us) | at most 100, stretch 30 | model and logic | 25.2 | 26.5 | 24.1 | 25.5 |
-| slicer offset after training, 30 samples at tt (mV) | at most 12 | schematic | 3.1 | | | |
-| slicer offset before training, 30 samples at tt (mV) | reported | schematic | 30.1 | | | |
-| delay line, smallest step (ps) | at least 0.1 | schematic | 8.99 | 7.89 | 8.56 | 9.07 |
+| PRBS7 errors, lane | 0 | transistors | 0 | 0 | 0 | 0 |
+| bits compared, lane | at least 254 | transistors | 362 | 362 | 362 | 362 |
+| eye height at the slicer input (mV) | at least 70 at ss | transistors | 161.7 | 157.9 | 158.6 | 166.7 |
+| sampling edge from the eye centre (ps) | at most 80 | transistors | 26.4 | 55.2 | 41.3 | 36.4 |
+| energy per bit, slice and whole clock path (pJ) | at most 30 at tt | transistors | 10.91 | 9.43 | 9.71 | 13.25 |
+| model eye height at the trained point (mV) | | model | 162.2 | 158.9 | 159.8 | 167.4 |
+| model against transistor eye height (%) | at most 20 | model and transistors | 0.33 | 0.62 | 0.71 | 0.43 |
+| timing margin at 1e-12 before the trained point (UI) | at least 0.2 at ss | model | 0.433 | 0.412 | 0.432 | 0.457 |
+| timing margin at 1e-12 after the trained point (UI) | at least 0.2 at ss | model | 0.397 | 0.360 | 0.364 | 0.395 |
+| training time of sixteen bits (us) | at most 100, stretch 30 | model and logic | 24.7 | 25.5 | 25.4 | 25.2 |
+| slicer offset after training, 30 samples at tt (mV) | at most 12 | schematic | 3.125 | | | |
+| slicer offset before training, 30 samples at tt (mV) | reported | schematic | 30.125 | | | |
+| delay line, smallest step (ps) | at least 0.1 | schematic | 8.99 | 7.89 | 8.57 | 9.07 |
 | delay line, largest step (ps) | at most 25 at ss | schematic | 12.29 | 10.19 | 10.77 | 11.45 |
-| delay line span (ps) | at least 400 at ff_hot, design 560 | schematic | 657.7 | 575.6 | 597.9 | 648.6 |
+| delay line span (ps) | at least 400 at ff_hot, design 560 | schematic | 657.7 | 575.5 | 597.9 | 648.8 |
 | channel insertion loss at 625 MHz (dB) | at least 3.0 | channel model | 3.12 | 3.12 | 3.12 | 3.12 |
 | far-end coupling at 625 MHz, weaker neighbour (dB) | at least -26.0 | channel model | -25.86 | -25.86 | -25.86 | -25.86 |
 | pad and ESD capacitance (fF) | at least 150 | schematic | 168.4 | 176.9 | 188.9 | 158.1 |
-| logic bench failures, reset unknowns | 0, 0 | logic on the nominal model | 0, 0 | | | |
 
-The eye height row asks for the ring extracted, and the ring is not drawn yet, so that row is met on the schematic only. The twin bit trained to band 2, pair 1, delay 41 at tt, band 3, pair 3, delay 41 at ss_cold, band 3, pair 3, delay 46 at ss_hot and band 2, pair 3, delay 33 at ff_hot. The lane printed 4.0 to 4.5 CPU s a bit in that run, on the shared machine, against 3.0 at tt and 2.4 at ss_cold in whole runs on a less loaded one (doc/failures/lane.md), so the aim of 2 CPU s a bit is not met.
+The eye height row is met with the ring extracted. The twin bit trained to band 1, pair 1, delay 34 at tt, band 3, pair 2, delay 49 at ss_cold, band 3, pair 3, delay 34 at ss_hot and band 0, pair 2, delay 47 at ff_hot. The lane printed 5.6, 4.5, 4.8 and 4.9 CPU s a bit at tt, ss_cold, ss_hot and ff_hot in that run, so the aim of 2 CPU s a bit is not met (doc/failures/lane.md). The extracted ring and the shared machine both add to it, and the whole run took 4,397 s against the 30-minute aim for CI, which is not met either.
 
 | Project row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| lag flag agrees with the free half period in every band | 1 | schematic | 1 | 1 | 1 | 1 |
+| lag flag agrees with the free half period in every band | 1 | extracted ring | 1 | 1 | 1 | 1 |
 | clock edges gained or lost over a sweep of every pair and back | 0 | schematic | 0 | 0 | 0 | 0 |
 | shortest high and low pulse during pair changes (ps) | at least 400 | schematic | 784, 612 | 785, 611 | 792, 605 | 782, 614 |
-| spread of the phase select's delay over the pairs (ps) | at most 10 | schematic | 1.6 | 2.2 | 0.5 | 1.1 |
+| spread of the phase select's delay over the pairs (ps) | at most 10 | schematic | 1.6 | 2.3 | 0.5 | 1.0 |
 | driver over rx_term, driving high and low | 0.85 to 1.15 | schematic | 0.99, 0.98 | 0.98, 0.96 | 1.03, 1.00 | 1.02, 1.05 |
-| received clock duty error (ps) | within 15 | schematic | 0.3 | -4.6 | -1.0 | 5.8 |
-| least free half period of the kept band over the supply range (ps) | at least 800 | schematic | 830.9 | 831.4 | 825.7 | 813.4 |
-| sampling-edge drift over the supply range (ps) | recorded | schematic | -76.6 | 133.5 | 76.0 | 29.7 |
-| worse-side margin with the trained point moved by that drift (UI) | at least 0.1 | model | 0.33 | 0.19 | 0.29 | 0.40 |
+| received clock duty error (ps) | within 15 | schematic | -0.1 | -6.1 | -0.7 | 6.0 |
+| least free half period of the kept band over the supply range (ps) | at least 800 | extracted ring | 821.0 | 824.2 | 824.3 | 813.3 |
+| sampling-edge drift over the supply range (ps) | recorded | transistors | -97.4 | 166.2 | 130.9 | 37.8 |
+| worse-side margin with the trained point moved by that drift (UI) | at least 0.1 | model | 0.30 | 0.15 | 0.20 | 0.35 |
 | serialiser errors, 128 bits | 0 | schematic | 0 | 0 | 0 | 0 |
 | demux errors | 0 | schematic | 0 | 0 | 0 | 0 |
 
-At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, the ring with its tap loads 4.50, clk_rx 1.04, the delay line 0.92, the phase select 0.16 and the receive data path 0.53 (each from its own block deck in the same run). The slicer's aperture is 84 ps after its clock pin at tt and 120 ps at ss_cold.
+At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, the ring with its tap loads 5.29, clk_rx 1.06, the delay line 0.92, the phase select 0.16 and the receive data path 0.53 (each from its own block deck in the same run). The slicer's aperture is 84 ps after its clock pin at tt and 120 ps at ss_cold.
 
-Still open, each with a row in signoff/pending: the logic's OpenROAD flow, the ring's layout, the four faults, the 1.6 Gb/s lane and the datasheet. The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
+The ring is drawn and signed off on its own (signoff/ring.toml, doc/ring_layout.md): no DRC error in the kit's KLayout deck or in Magic, an LVS match of 198 devices and 17 ports, 6233.2 um2, and 818.6 fF of extracted wiring. Its drift row reads 821.0, 824.2, 824.3 and 813.3 ps at tt, ss_cold, ss_hot and ff_hot on the extracted ring, against at least 800. The layout fault, a tap's output driven from the core node of its own number, fails LVS.
+
+Still open, each with a row in signoff/pending: the logic's OpenROAD flow, three of the four faults, the 1.6 Gb/s lane and the datasheet. The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
 
 ## Tools
 
@@ -80,4 +81,4 @@ A fresh machine is set up and checked with two commands from the project's root.
 | `make lane CORNER=tt` | runs the block decks the model reads, trains the logic on the model and runs the whole transistor lane with the twin bit's codes, then prints errors, bits, eye height, centring, energy and the agreement with the model |
 | `make test` | checks the generated sources and runs the tests (pytest) |
 
-`make layout` draws the ring into build/gds/ring.gds (doc/ring_layout.md), and `make build` does so too. `make blocks CORNER=tt` runs every block deck, the model and the logic on it at one corner, on the schematics, since only signoff extracts the ring. `signoff sim signoff/apulse.toml blocks --corner tt` runs the same bench on the extracted ring. `make logic` runs the logic bench and the reset test, `make rtl` synthesises the logic and prints its cell count, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), and `make signoff` runs `signoff run` on signoff/apulse.toml and on signoff/ring.toml, the ring's own configuration. CI runs .ci/run, which installs what it uses, runs the tests and then `signoff run` on each configuration in signoff/, and prints the CPU seconds of all benches together and its own wall time.
+`make layout` draws the ring into build/gds/ring.gds (doc/ring_layout.md), and `make build` does so too. `make extract` extracts the drawn ring into build/extracted/ring.spice with `signoff extract`, and every local run of a deck that holds the ring reads that netlist, as signoff's runs do. `make blocks CORNER=tt` runs every block deck, the model and the logic on it at one corner. `make logic` runs the logic bench and the reset test, `make rtl` synthesises the logic and prints its cell count, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), and `make signoff` runs `signoff run` on signoff/apulse.toml and on signoff/ring.toml, the ring's own configuration. CI runs .ci/run, which installs what it uses, runs the tests and then `signoff run` on each configuration in signoff/, and prints the CPU seconds of all benches together and its own wall time.

@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners pair slow devices with the low supplies and high passives, and fast devices with the high supplies and low passives. The specification allows both supplies anywhere within 5 % at any temperature from -40 to 125 °C, so every block deck was also run once where those ranges cross. The sweep runs outside CI with `make crossed` (apulse/crossed.py). It builds each case's model cards with `apulse.ngspice.header`, runs each deck through the blocks bench's own runner and post-processing (`apulse.bench.run_blocks`), and holds each figure to the limits of every row of signoff/apulse.limits.toml and signoff/apulse.toml that reads it, whatever the row's corner list. Every figure here comes from the schematics with junction areas and estimated wire loads. None comes from the model or from an extracted layout.
+The locked corners pair slow devices with the low supplies and high passives, and fast devices with the high supplies and low passives. The specification allows both supplies anywhere within 5 % at any temperature from -40 to 125 °C, so every block deck was also run once where those ranges cross. The sweep runs outside CI with `make crossed` (apulse/crossed.py). It builds each case's model cards with `apulse.ngspice.header`, runs each deck through the blocks bench's own runner and post-processing (`apulse.bench.run_blocks`), and holds each figure to the limits of every row of signoff/apulse.limits.toml and signoff/apulse.toml that reads it, whatever the row's corner list. Every figure here comes from the schematics with junction areas and estimated wire loads. None comes from the model or from an extracted layout. These runs predate the drawn ring. `make crossed` now simulates the extracted ring, and it has not been run again since the ring was drawn.
 
 ## What was run
 

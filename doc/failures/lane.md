@@ -63,4 +63,4 @@ Over the same window (60 to 290 ns) the changed deck's eye is 1.5 mV higher at t
 
 The deck costs 2.4 to 3.0 CPU s a bit at this load, against the aim of 2, after the three attempts in the first table that are kept (trapezoidal rule with grid and starting points, smooth clocks, reltol 1e-2). At the 6.4 ms a Newton iteration of the lightly loaded run, the tt run's 101,329 iterations would take about 650 s, 1.8 s a bit, which was not measured. The rest of the cost is the cells' devices at about five Newton iterations a step, with every step within 20 ps.
 
-With the ring extracted from its layout, the lane deck printed 5.6, 4.5, 4.8 and 4.9 CPU s a bit at tt, ss_cold, ss_hot and ff_hot in the CI run on a clean clone of commit 8892ea8, on a machine shared with other simulations for the first half of that run, against 4.1 to 4.3 at the three other corners in a whole sign-off run of commit 06dc59d. The extracted ring adds its wiring capacitors and the doubled stages to every step. No attempt to cut this cost was made after the ring was drawn.
+With the ring extracted from its layout, the lane deck printed 5.6, 4.5, 4.8 and 4.9 CPU s a bit at tt, ss_cold, ss_hot and ff_hot in the CI run on a clean clone of commit 8892ea8, on a machine shared with other simulations for the first half of that run, against 4.1 to 4.3 at ss_cold, ss_hot and ff_hot in a whole sign-off run of commit 06dc59d. The extracted ring adds its wiring capacitors and the doubled stages to every step. No attempt to cut this cost was made after the ring was drawn.

@@ -102,6 +102,19 @@ class Sheet:
         layout.write(str(path))
 
 
+def rails(sheet, x1, x2, vss, vdd):
+    """The vss rail at height vss and the vdd rail at vdd, from x1 to x2, each tapped along its length."""
+    for rail, net, kind in ((vss, "vss", "p"), (vdd, "vdd", "n")):
+        sheet.box("m1", x1, rail, x2, rail + RAIL, net)
+        sheet.box("tap", x1 + 200, rail + 125, x2 - 200, rail + 475)
+        sheet.box("nsdm" if kind == "n" else "psdm", x1, rail, x2, rail + RAIL)
+        sheet.box("li", x1 + 200, rail + 205, x2 - 200, rail + 395, net)
+        for x in range(x1 + 340, x2 - 420, 680):
+            sheet.box("licon", x, rail + 215, x + 170, rail + 385)
+            if x + 510 < x2 - 200:
+                sheet.box("mcon", x + 340, rail + 215, x + 510, rail + 385)
+
+
 class Frame:
     """Heights of one row: vss rail, nmos tracks, nmos, gate tracks, pmos, pmos tracks, vdd rail."""
 
@@ -125,15 +138,7 @@ class Frame:
 
     def draw(self, sheet, x1, x2):
         """Rails with their taps, the well and the implant bands, from x1 to x2."""
-        for rail, net, kind in ((self.y, "vss", "p"), (self.rail_p, "vdd", "n")):
-            sheet.box("m1", x1, rail, x2, rail + RAIL, net)
-            sheet.box("tap", x1 + 200, rail + 125, x2 - 200, rail + 475)
-            sheet.box("nsdm" if kind == "n" else "psdm", x1, rail, x2, rail + RAIL)
-            sheet.box("li", x1 + 200, rail + 205, x2 - 200, rail + 395, net)
-            for x in range(x1 + 340, x2 - 420, 680):
-                sheet.box("licon", x, rail + 215, x + 170, rail + 385)
-                if x + 510 < x2 - 200:
-                    sheet.box("mcon", x + 340, rail + 215, x + 510, rail + 385)
+        rails(sheet, x1, x2, self.y, self.rail_p)
         sheet.box("nwell", x1, self.well, x2, self.top + 60)
         sheet.box("nsdm", x1, self.top_n - self.wn - 125, x2, self.top_n + 125)
         sheet.box("psdm", x1, self.bottom_p - 125, x2, self.bottom_p + self.wp + 125)
@@ -226,15 +231,7 @@ class Stack:
         self.well = well - well % 5
 
     def draw(self, sheet, x1, x2):
-        for rail, net, kind in ((self.y, "vss", "p"), (self.rail_p, "vdd", "n")):
-            sheet.box("m1", x1, rail, x2, rail + RAIL, net)
-            sheet.box("tap", x1 + 200, rail + 125, x2 - 200, rail + 475)
-            sheet.box("nsdm" if kind == "n" else "psdm", x1, rail, x2, rail + RAIL)
-            sheet.box("li", x1 + 200, rail + 205, x2 - 200, rail + 395, net)
-            for x in range(x1 + 340, x2 - 420, 680):
-                sheet.box("licon", x, rail + 215, x + 170, rail + 385)
-                if x + 510 < x2 - 200:
-                    sheet.box("mcon", x + 340, rail + 215, x + 510, rail + 385)
+        rails(sheet, x1, x2, self.y, self.rail_p)
         sheet.box("nwell", x1, self.well, x2, self.top + 60)
         sheet.box("nsdm", x1, self.outer_n.top_n - 1000 - 125, x2, self.inner_n.top_n + 125)
         sheet.box("psdm", x1, self.inner_p.bottom_p - 125, x2, self.outer_p.bottom_p + 2000 + 125)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, measure, ngspice
+from . import lane, measure, ngspice, wiring
 
 DECK = ngspice.ROOT / "benches" / "drift.sp"
 PERIOD = 1.6e-9
@@ -224,25 +224,22 @@ def figures(table, supplies):
 
 
 def ring_body(netlist_text):
-    """Lines of the ring's subcircuit in a cell netlist."""
-    lines = netlist_text.split("\n")
-    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", "ring"]]
-    if len(starts) != 1:
-        raise DriftError(f"the cell netlist defines the ring {len(starts)} times, where once is needed")
-    body = []
-    for line in lines[starts[0] + 1:]:
-        if line.strip().lower().startswith(".ends"):
-            return body
-        body.append(line)
-    raise DriftError("the ring's subcircuit has no end")
+    """Element lines of the ring's subcircuit in a cell netlist, each as lower-case words."""
+    defined = sum(card.lower().split()[:2] == [".subckt", "ring"] for card in wiring.cards(netlist_text))
+    if defined != 1:
+        raise DriftError(f"the cell netlist defines the ring {defined} times, where once is needed")
+    try:
+        return wiring.body(netlist_text, "ring")[1]
+    except wiring.WiringError:
+        raise DriftError("the ring's subcircuit has no end") from None
 
 
 def rail_starts(netlist_text, rings=("xclocks.xring",)):
     """.ic lines for the stages' starved rails of each ring instance path. The schematic's rails are inside each
     stage's subcircuit, and the extracted ring is flat with the stage's name joined to the rail's by an underscore."""
     body = ring_body(netlist_text)
-    nodes = {token.lower() for line in body if not line.startswith(("*", ".", "+")) for token in line.split()[1:]}
-    stages = [line.split()[0].lower() for line in body if line.strip().endswith(" ring_stage")]
+    nodes = {word for words in body for word in words[1:] if "=" not in word}
+    stages = [words[0] for words in body if words[-1] == "ring_stage"]
     if set(RAIL_STARTS) <= set(stages):
         joint = "."
     elif all(f"{stage}_rail_{side}" in nodes for stage in RAIL_STARTS for side in "pn"):

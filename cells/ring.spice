@@ -29,8 +29,8 @@ xp1 mid1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xn1 mid1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small input keeps the core node load low
 xp2 mid2 mid1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper of about four
 xn2 mid2 mid1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper of about four
-xp3 out mid2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 250 fF of phase select inputs and wire with edges near 100 ps
-xn3 out mid2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 250 fF of phase select inputs and wire with edges near 100 ps
+xp3 out mid2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 250 fF of phase select inputs and wire, with 175 ps rising and 121 ps falling edges (20 to 80 %, tt, extracted ring)
+xn3 out mid2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 250 fF of phase select inputs and wire, with 175 ps rising and 121 ps falling edges (20 to 80 %, tt, extracted ring)
 .ends ring_tap
 
 .subckt ring_probe in out vdd vss

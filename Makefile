@@ -37,7 +37,7 @@ signoff:
 clean:
 	rm -rf build
 
-.PHONY: rtl logic
+.PHONY: rtl logic flow
 rtl:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/yosys.log -p "read_slang --top link_logic $(sort $(wildcard rtl/*.sv)); synth -flatten -top link_logic; tee -q -o build/rtl/cells.txt stat"
@@ -45,6 +45,9 @@ rtl:
 
 logic: setup
 	$(PYTHON) -m apulse.logic
+
+flow:
+	$(PYTHON) -m apulse.flow
 
 layout:
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/ring.py build/gds/ring.gds

@@ -1,0 +1,33 @@
+export DESIGN_NAME = link_logic
+export DESIGN_NICKNAME = apulse
+export PLATFORM = sky130hd
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(APULSE_ROOT)/rtl/*.sv))
+export SDC_FILE = $(APULSE_ROOT)/flow/constraint.sdc
+# the flow unsets SDC_FILE before its POST_CTS_TCL runs
+export APULSE_SDC = $(SDC_FILE)
+
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+# 1.6 V cold is the slowest library at or under the supply's 1.71 V, 1.95 V cold the fastest above its 1.89 V
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.5
+export OR_SEED = 1
+
+export HOLD_SLACK_MARGIN = 0.1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(APULSE_ROOT)/flow/post_cts.tcl
+export PRE_DETAIL_PLACE_TCL = $(APULSE_ROOT)/flow/padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(APULSE_ROOT)/flow/padding.tcl
+export PRE_CTS_TCL = $(APULSE_ROOT)/flow/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(APULSE_ROOT)/flow/padding.tcl
+
+# Placement runs without its timing and routing passes, which take most of its time at 75,000 cells,
+# since the slack is several nanoseconds and the core is 40 % full.
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export SKIP_LAST_GASP = 1

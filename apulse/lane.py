@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from . import measure, ngspice, prbs
+from . import measure, ngspice, prbs, sources
 
 UI = 800e-12
 SETTLE = 40e-9
@@ -25,15 +25,31 @@ def code_parameters(chosen):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, header, netlist, chosen, aperture_ps, detail=False):
-    """One lane run with the given codes, and its figures; aperture_ps is the slicer's aperture delay."""
+def run(folder, header, netlist, chosen, aperture_ps, detail=False, stop_ns=None):
+    """One lane run with the given codes, and its figures; aperture_ps is the slicer's aperture delay, and
+    stop_ns ends the run before the deck's own stop time."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "codes.spice").write_text(code_parameters(chosen))
+    codes = code_parameters(chosen)
+    if stop_ns is not None:
+        codes += stop_parameter(stop_ns)
+    (folder / "codes.spice").write_text(codes)
     ngspice.run(DECK, folder, header, netlist)
     log = (folder / f"{DECK.stem}.log").read_text(errors="replace")
     starts(log)
     cpu = cpu_seconds(log)
     return figures(measure.read_table(folder / "lane.dat"), aperture_ps, cpu, detail)
+
+
+def stop_parameter(stop_ns):
+    """The run's stop time as a .param line; the deck reads the codes after its sources, so this one is the last."""
+    try:
+        value = float(stop_ns)
+    except (TypeError, ValueError):
+        value = math.nan
+    if not (math.isfinite(value) and SETTLE + 16 * UI < value * 1e-9 <= sources.STOP * 1e-9):
+        raise ValueError(f"a lane run must stop more than 16 UI after its settling time and within its "
+                         f"sources' {sources.STOP:g} ns, not at {stop_ns!r} ns")
+    return f".param stop_time={value:g}n\n"
 
 
 def starts(log):

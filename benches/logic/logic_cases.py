@@ -222,15 +222,19 @@ async def train(bench, job):
     """Start training and wait for its end, by count of words; then read every bit's codes and status."""
     dut = bench.dut
     await bench.write(CONTROL, 1)
+    started_training = bench.cycles
     finished = False
     # words spent in each step, from the sequencer's step register, and each bit's codes in the reference
     # step, which it ends at the crossing it trained its references at
     steps, started = {}, bench.cycles
     step = int(dut.dut.control.step.value)
     crossing = [None] * BITS
+    trace = []
     for _ in range(TRAINING_LIMIT):
         await RisingEdge(dut.word_clock)
         now = int(dut.dut.control.step.value)
+        if bench.latest is not None:
+            trace.append([bench.cycles - started_training, now, int(dut.band.value), bench.latest])
         if now == REFERENCE_STEP and bench.latest is not None:
             crossing = [codes[:2] for codes in bench.latest]
         if now != step:
@@ -241,7 +245,7 @@ async def train(bench, job):
             finished = True
             break
     result = {"finished": finished, "words": await bench.read(WORDS), "band": await bench.read(BAND) & 3, "bits": [],
-              "steps": steps}
+              "steps": steps, "trace": trace}
     for bit in range(BITS):
         status = await bench.read(STATUS + bit)
         codes = await bench.read(CODES + bit)
@@ -441,5 +445,9 @@ async def logic_job(dut):
     result, bench = await CASES[job["case"]](dut, job, parameters)
     result["complete"] = True
     result["word_phase"] = bench.word_phase
+    # each word's codes of every bit during training go beside the result, since they would swamp it
+    trace = result.pop("trace", None)
+    if trace is not None:
+        Path(job["result"]).with_name("trace.json").write_text(json.dumps(trace))
     Path(job["result"]).write_text(json.dumps(result, indent=1, default=str))
 

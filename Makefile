@@ -22,6 +22,15 @@ lane: setup extract
 crossed: setup extract
 	$(PYTHON) -m apulse.crossed --dir build/crossed --commit HEAD
 
+# one short transistor lane run a point of the margin scan, into doc/scan/$(CORNER).csv
+.PHONY: scan plots-datasheet
+scan: setup extract
+	$(PYTHON) -m apulse.scan --corner $(CORNER) --dir build/scan/$(CORNER) --output doc/scan/$(CORNER).csv
+
+# from make scan's runs at tt and ss_cold and make logic's run
+plots-datasheet:
+	$(PYTHON) -m apulse.plot_datasheet --runs build/scan --scans doc/scan --logic build/logic --output doc/plots
+
 sources:
 	$(PYTHON) -m apulse.sources
 

@@ -29,9 +29,9 @@ set_clock_groups -asynchronous -group {tx_clock tx_word_clock} -group [concat wo
 # Each bit's divided clocks and the word clock come from one ring at phases that the dividers' start states
 # set, so their crossings are held to the delay their design allows and are not checked for hold.
 for {set b 0} {$b < $bits} {incr b} {
-  set_max_delay -datapath_only $half_slicer_period -from [get_clocks odd$b] -to [get_clocks even$b]
-  set_max_delay -datapath_only $bit_period -from [get_clocks even$b] -to [get_clocks word_clock]
-  set_max_delay -datapath_only $bit_period -from [get_clocks word_clock] -to [get_clocks "even$b odd$b"]
+  set_max_delay -ignore_clock_latency $half_slicer_period -from [get_clocks odd$b] -to [get_clocks even$b]
+  set_max_delay -ignore_clock_latency $bit_period -from [get_clocks even$b] -to [get_clocks word_clock]
+  set_max_delay -ignore_clock_latency $bit_period -from [get_clocks word_clock] -to [get_clocks "even$b odd$b"]
   set_false_path -hold -from [get_clocks odd$b] -to [get_clocks even$b]
   set_false_path -hold -from [get_clocks even$b] -to [get_clocks word_clock]
   set_false_path -hold -from [get_clocks word_clock] -to [get_clocks "even$b odd$b"]

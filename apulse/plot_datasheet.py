@@ -179,8 +179,10 @@ def training(path, output, bit=TWIN, title=""):
         for panel in axes:
             if index % 2:
                 panel.axvspan(words[start], words[stop], color="grey", alpha=0.12, linewidth=0)
-        axes[0].text((words[start] + words[stop]) / 2, 1.02, logic.STEPS[steps[start]], transform=axes[0].get_xaxis_transform(),
-                     ha="center", va="bottom", fontsize=6, rotation=30)
+        # names alternate in height so that short steps keep them apart, and the shortest go unnamed
+        if words[stop] - words[start] >= 0.02 * (words[-1] - words[0]):
+            axes[0].text((words[start] + words[stop]) / 2, 1.03 + 0.14 * (index % 2), logic.STEPS[steps[start]],
+                         transform=axes[0].get_xaxis_transform(), ha="center", va="bottom", fontsize=6)
     for panel in (axes[0], axes[2]):
         panel.legend(fontsize=7, loc="right")
     if title:

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import os
 import sys
@@ -8,6 +9,10 @@ from . import ngspice
 
 DECKS = ngspice.ROOT / "benches"
 MODEL_DECKS = ("ring_lag", "delay_line", "clk_rx", "rx_slicer", "rx_ladder", "pulse")
+# decks whose forwarded clock or bit follows the unit interval of rate.spice
+RATED = ("ring_lag", "clk_rx", "pulse")
+UI_PS = 800.0
+FAST_UI_PS = 625.0
 OWN_RUNS = ("lane", "drift", "offset")
 IREF_UA = 50
 SUPPLIES = ("nominal", "low", "high")
@@ -42,13 +47,15 @@ def post_processing():
     return blocks.POST
 
 
-def run_decks(folder, header, netlist, names):
+def run_decks(folder, header, netlist, names, ui_ps=UI_PS):
+    """Block decks and their figures, those in RATED with a forwarded clock of two unit intervals of ui_ps."""
     from . import drift, lane
     posts = post_processing()
     found = {}
     for name in names:
         deck = DECKS / f"{name}.sp"
         cells = netlist or own_netlist(deck, folder / name)
+        ngspice.write_rate(folder / name, ui_ps)
         if name in RAILS:
             (folder / name).mkdir(parents=True, exist_ok=True)
             (folder / name / "rails.spice").write_text(drift.rail_starts(Path(cells).read_text(), RAILS[name]))
@@ -56,7 +63,7 @@ def run_decks(folder, header, netlist, names):
         if name in RAILS:
             lane.starts((folder / name / f"{name}.log").read_text(errors="replace"))
         if name in posts:
-            values = posts[name](folder / name, values)
+            values = posts[name](folder / name, values, **({"ui_ps": ui_ps} if name in RATED else {}))
         found.update(values)
     return found
 
@@ -65,21 +72,25 @@ def clock_codes(band, pair, delay):
     return {"band": int(band), "pair": int(pair), "delay": int(delay), "iref_ua": IREF_UA}
 
 
-def run_drift(folder, header, netlist, codes, supplies):
+def run_drift(folder, header, netlist, codes, supplies, ui_ps=UI_PS):
     from . import drift
     deck = DECKS / "drift.sp"
-    return drift.run(folder, header, netlist or own_netlist(deck, folder), codes, supplies)
+    return drift.run(folder, header, netlist or own_netlist(deck, folder), codes, supplies, ui_ps)
 
 
-def model_parameters(folder, header, netlist, figures):
-    """The corner's model from its block runs, with the clock path's latency of each pair at code 0."""
+def model_parameters(folder, header, netlist, figures, ui_ps=UI_PS):
+    """The corner's model from its block runs at a unit interval of ui_ps, with the clock path's latency of each
+    pair at code 0."""
     from model.parameters import Parameters
 
     from . import post_pulse, post_timing
-    reference = run_drift(folder / "latency", header, netlist, clock_codes(figures["ring_band"], 0, 0), SUPPLIES[:1])
+    reference = run_drift(folder / "latency", header, netlist, clock_codes(figures["ring_band"], 0, 0), SUPPLIES[:1],
+                          ui_ps)
     rise, _, _ = post_timing.read_curve((folder / "delay_line" / "delay_line.log").read_text(errors="replace"))
     measured = figures | reference
-    return Parameters.from_bench(measured, post_pulse.read_pulses(folder / "pulse"), rise, source="transistor block runs")
+    pulses = post_pulse.read_pulses(folder / "pulse", post_pulse.unit_interval(ui_ps))
+    parameters = Parameters.from_bench(measured, pulses, rise, source="transistor block runs")
+    return parameters if ui_ps == parameters.ui_ps else dataclasses.replace(parameters, ui_ps=ui_ps)
 
 
 def train(folder, parameters):
@@ -138,15 +149,18 @@ def twin_figures(codes):
     return {f"twin_{name}": value for name, value in codes.items()}
 
 
-def run_lane(folder, header, netlist):
+def run_lane(folder, header, netlist, ui_ps=UI_PS):
+    """The whole transistor lane at a unit interval of ui_ps with the codes that the logic finds on the model of
+    the corner's block runs at that rate."""
     from model import eye
 
     from . import lane
-    figures = run_decks(folder, header, netlist, MODEL_DECKS)
-    parameters = model_parameters(folder, header, netlist, figures)
+    figures = run_decks(folder, header, netlist, MODEL_DECKS, ui_ps)
+    parameters = model_parameters(folder, header, netlist, figures, ui_ps)
     trained, codes = train(folder, parameters)
     deck = DECKS / "lane.sp"
-    found = lane.run(folder / "lane", header, netlist or own_netlist(deck, folder / "lane"), codes, parameters.aperture_ps)
+    found = lane.run(folder / "lane", header, netlist or own_netlist(deck, folder / "lane"), codes, parameters.aperture_ps,
+                     ui_ps=ui_ps)
     points, _ = trained_point(parameters, codes)
     found["eye_model_mv"] = eye.eye_height_mv(parameters, *points)
     found["agree_pct"] = agreement_pct(found["eye_model_mv"], found["eye_mv"])
@@ -162,7 +176,7 @@ def agreement_pct(model_mv, transistor_mv):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="apulse.bench")
-    parser.add_argument("bench", choices=("blocks", "lane"))
+    parser.add_argument("bench", choices=("blocks", "lane", "lane16"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir")
     parser.add_argument("--only", default=os.environ.get("APULSE_ONLY", ""), help="block decks to run, with commas")
@@ -172,8 +186,10 @@ def main(argv=None):
     try:
         if args.bench == "blocks":
             values = run_blocks(folder, header, netlist, only)
-        else:
+        elif args.bench == "lane":
             values = run_lane(folder, header, netlist)
+        else:
+            values = run_lane(folder, header, netlist, FAST_UI_PS)
     except (ngspice.SimulationError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -5,6 +6,7 @@ import numpy as np
 from . import lane, measure, ngspice, wiring
 
 DECK = ngspice.ROOT / "benches" / "drift.sp"
+UI_PS = 800.0
 PERIOD = 1.6e-9
 SCALES = {"nominal": 1.0, "low": 0.95, "high": 1.05}
 FIRST_PERIODS = 18
@@ -44,32 +46,34 @@ def stepped(supplies):
     return tuple(supplies) == ("nominal",)
 
 
-def dwells():
+def dwells(period=PERIOD):
     """(pair, start, stop) of each pair in the run before training: pair 0 while the ring and the duty loop
-    settle, then each further pair one step at a time, as the logic changes it."""
-    found = [(0, 0.0, FIRST_PERIODS * PERIOD)]
+    settle, then each further pair one step at a time, as the logic changes it. Pair 0 is held for at least the
+    time it is held at the nominal rate, since the loops settle in time rather than in clock periods."""
+    first = math.ceil(FIRST_PERIODS * PERIOD / period - 1e-6)
+    found = [(0, 0.0, first * period)]
     for pair in range(1, STEPPED_PAIRS):
         start = found[-1][2]
-        found.append((pair, start, start + PAIR_PERIODS * PERIOD))
+        found.append((pair, start, start + PAIR_PERIODS * period))
     return found
 
 
-def schedule(supplies):
+def schedule(supplies, period=PERIOD):
     """(name, start, stop) of each supply plateau in run order, nominal first."""
     unknown = [name for name in supplies if name not in SCALES]
     if unknown or "nominal" not in supplies or len(set(supplies)) != len(supplies):
         raise DriftError(f"supplies must hold nominal once and may add low and high, not {', '.join(supplies)}")
     if stepped(supplies):
-        return [("nominal", 0.0, dwells()[-1][2])]
-    plateaus = [("nominal", 0.0, SUPPLY_FIRST_PERIODS * PERIOD)]
+        return [("nominal", 0.0, dwells(period)[-1][2])]
+    plateaus = [("nominal", 0.0, SUPPLY_FIRST_PERIODS * period)]
     for name in ("low", "high"):
         if name in supplies:
             start = plateaus[-1][2]
-            plateaus.append((name, start, start + RAMP + STEP_PERIODS * PERIOD))
+            plateaus.append((name, start, start + RAMP + STEP_PERIODS * period))
     return plateaus
 
 
-def selects(pair, supplies):
+def selects(pair, supplies, period=PERIOD):
     """Sources of the three select bits, 0 or 1: held at pair, or stepped through the dwells from pair 0."""
     if not stepped(supplies):
         return [f"vselect{bit} select{bit} 0 dc {(pair >> bit) & 1}" for bit in range(3)]
@@ -78,7 +82,7 @@ def selects(pair, supplies):
     lines = []
     for bit in range(3):
         points = ["0 0"]
-        for step, start, _ in dwells()[1:]:
+        for step, start, _ in dwells(period)[1:]:
             before, after = ((step - 1) >> bit) & 1, (step >> bit) & 1
             if before != after:
                 points.append(f"{start:.6g} {before} {start + SELECT_EDGE:.6g} {after}")
@@ -86,19 +90,19 @@ def selects(pair, supplies):
     return lines
 
 
-def settings(codes, supplies):
+def settings(codes, supplies, period=PERIOD):
     """The include of one run: static codes as .param lines, the pair select's sources and the supply steps
     the deck's source follows."""
-    plateaus = schedule(supplies)
+    plateaus = schedule(supplies, period)
     chosen = {"reference_even": 0, "reference_odd": 0, **codes}
     lines = [lane.code_parameters(chosen).rstrip("\n")]
-    lines += selects(chosen["pair"], supplies)
+    lines += selects(chosen["pair"], supplies, period)
     stop = plateaus[-1][2]
     # a step the run does not ask for comes after its end, at the supply it already has
     ends = [end for _, _, end in plateaus[:-1]]
     scales = [SCALES[name] for name, _, _ in plateaus[1:]]
     while len(ends) < 2:
-        ends.append(stop + (len(ends) + 1) * PERIOD)
+        ends.append(stop + (len(ends) + 1) * period)
         scales.append(scales[-1] if scales else 1.0)
     lines.append(f".param first_end={ends[0]:.6g} second_end={ends[1]:.6g} ramp={RAMP:.6g}")
     lines.append(f".param second_scale={scales[0]} third_scale={scales[1]}")
@@ -124,7 +128,7 @@ def wrapped(difference, period):
     return (difference + period / 2) % period - period / 2
 
 
-def delays(time, pad, clock, supply, start, stop, name="cke"):
+def delays(time, pad, clock, supply, start, stop, name="cke", period=PERIOD):
     """For each rising crossing of the clock at half the supply within start to stop, its delay after the
     rising crossing of the pad's mean before it. The mean is taken over whole clock periods of the window."""
     time, (pad, clock, supply) = measure._timebase(time, pad, clock, supply)
@@ -134,10 +138,10 @@ def delays(time, pad, clock, supply, start, stop, name="cke"):
     if start < time[0] or stop > time[-1]:
         raise DriftError(f"the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns lies outside the run")
     inside = (time >= start) & (time <= stop)
-    periods = np.floor((stop - start) / PERIOD)
+    periods = np.floor((stop - start) / period)
     if periods < 1:
         raise DriftError("the window holds no whole clock period")
-    mean = window_mean(time, pad, stop - periods * PERIOD, stop)
+    mean = window_mean(time, pad, stop - periods * period, stop)
     pad_rises = measure.crossings(time, pad, mean, "rise")
     level = float(np.median(supply[inside])) / 2
     rises = measure.crossings(time, clock, level, "rise")
@@ -149,31 +153,31 @@ def delays(time, pad, clock, supply, start, stop, name="cke"):
         raise DriftError(f"{name} rises {rises.size} times after a pad edge in the window from "
                          f"{start * 1e9:.2f} ns, at least two are needed")
     gaps = np.diff(rises)
-    if np.any(np.abs(gaps - PERIOD) > LOCKED):
-        worst = gaps[np.argmax(np.abs(gaps - PERIOD))]
+    if np.any(np.abs(gaps - period) > LOCKED):
+        worst = gaps[np.argmax(np.abs(gaps - period))]
         raise DriftError(f"{name} is not locked to the clock in the window from {start * 1e9:.2f} ns: "
                          f"a period of {worst * 1e12:.1f} ps")
     return rises - pad_rises[np.searchsorted(pad_rises, rises) - 1]
 
 
-def latency(time, pad, clock, supply, stop, periods=MEASURED_PERIODS, name="cke"):
+def latency(time, pad, clock, supply, stop, periods=MEASURED_PERIODS, name="cke", period=PERIOD):
     """Latency modulo one clock period over the last periods before stop, in seconds.
 
     The periods before those are measured too, and the two means must agree within SETTLED; a run
     whose latency still moves fails rather than giving a value that is not yet the locked one."""
-    later = delays(time, pad, clock, supply, stop - periods * PERIOD, stop, name)
-    earlier = delays(time, pad, clock, supply, stop - 2 * periods * PERIOD, stop - periods * PERIOD, name)
+    later = delays(time, pad, clock, supply, stop - periods * period, stop, name, period)
+    earlier = delays(time, pad, clock, supply, stop - 2 * periods * period, stop - periods * period, name, period)
     if min(later.size, earlier.size) < periods - 1:
         raise DriftError(f"fewer than {periods - 1} {name} edges in each half of the last {2 * periods} periods")
-    value = circular_mean(later, PERIOD)
-    move = wrapped(value - circular_mean(earlier, PERIOD), PERIOD)
+    value = circular_mean(later, period)
+    move = wrapped(value - circular_mean(earlier, period), period)
     if abs(move) > SETTLED:
         raise DriftError(f"the {name} latency moved {move * 1e12:.1f} ps over the last {periods} periods before "
                          f"{stop * 1e9:.1f} ns, so it has not settled")
     return value
 
 
-def pair_latencies(table):
+def pair_latencies(table, period=PERIOD):
     """path_latency_even_p{k}_ps and path_latency_odd_p{k}_ps of each pair k, from cke and cko at pairs 0 to 3
     of the run before training. A step must move each clock later by a tap, so a select that did not follow
     fails. Pair k + 4 takes the even latency of pair k as its odd one and the odd latency as its even one."""
@@ -181,11 +185,11 @@ def pair_latencies(table):
     for half, column in CLOCKS.items():
         name = column[2:-1]
         before = None
-        for pair, _, stop in dwells():
+        for pair, _, stop in dwells(period):
             periods = MEASURED_PERIODS if pair == 0 else PAIR_MEASURED_PERIODS
-            value = latency(table["time"], table["v(pad)"], table[column], table["v(path)"], stop, periods, name)
+            value = latency(table["time"], table["v(pad)"], table[column], table["v(path)"], stop, periods, name, period)
             if before is not None:
-                move = wrapped(value - before, PERIOD)
+                move = wrapped(value - before, period)
                 if move < MOVED:
                     raise DriftError(f"the step to pair {pair} moved {name} by {move * 1e12:.1f} ps, where a tap "
                                      f"later is more than {MOVED * 1e12:.0f} ps")
@@ -205,21 +209,22 @@ def drift(nominal, low=None, high=None, period=PERIOD * 1e12):
     return max(moves, key=abs)
 
 
-def figures(table, supplies):
+def figures(table, supplies, period=PERIOD):
     """path_latency_ps at each supply of the run, and clock_drift_ps when low or high was run; the run at
     the nominal supply alone gives each pair's latency of cke and cko, and path_latency_ps from pair 0."""
     if stepped(supplies):
-        found = pair_latencies(table)
+        found = pair_latencies(table, period)
         return {"path_latency_ps": found["path_latency_even_p0_ps"], **found}
     found = {}
-    for name, _, stop in schedule(supplies):
-        found[name] = latency(table["time"], table["v(pad)"], table["v(cke)"], table["v(path)"], stop) * 1e12
+    for name, _, stop in schedule(supplies, period):
+        found[name] = latency(table["time"], table["v(pad)"], table["v(cke)"], table["v(path)"], stop,
+                              period=period) * 1e12
     result = {"path_latency_ps": found["nominal"]}
     for name in ("low", "high"):
         if name in found:
             result[f"path_latency_{name}_ps"] = found[name]
     if len(found) > 1:
-        result["clock_drift_ps"] = drift(found["nominal"], found.get("low"), found.get("high"))
+        result["clock_drift_ps"] = drift(found["nominal"], found.get("low"), found.get("high"), period * 1e12)
     return result
 
 
@@ -250,13 +255,15 @@ def rail_starts(netlist_text, rings=("xclocks.xring",)):
                    for ring in rings for stage, (high, low) in RAIL_STARTS.items())
 
 
-def run(folder, header, netlist, codes, supplies=("nominal",)):
+def run(folder, header, netlist, codes, supplies=("nominal",), ui_ps=UI_PS):
     """One run of the drift deck at codes (band, pair, delay, iref_ua) over the supplies asked for, of
-    nominal, low and high, and its figures."""
+    nominal, low and high, with a forwarded clock of two unit intervals of ui_ps, and its figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "codes.spice").write_text(settings(codes, tuple(supplies)))
+    ngspice.write_rate(folder, ui_ps)
+    period = PERIOD * ui_ps / UI_PS
+    (folder / "codes.spice").write_text(settings(codes, tuple(supplies), period))
     (folder / "rails.spice").write_text(rail_starts(Path(netlist).read_text()))
     ngspice.run(DECK, folder, header, netlist)
     lane.starts((folder / f"{DECK.stem}.log").read_text(errors="replace"))
-    return figures(measure.read_table(folder / "drift.txt"), tuple(supplies))
+    return figures(measure.read_table(folder / "drift.txt"), tuple(supplies), period)

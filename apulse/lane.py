@@ -5,10 +5,13 @@ import numpy as np
 
 from . import measure, ngspice, prbs, sources
 
+UI_PS = 800.0
 UI = 800e-12
 SETTLE = 40e-9
 HALVES = ("e", "o")
 DECK = ngspice.ROOT / "benches" / "lane.sp"
+# the generated sources of each rate the lane runs at, by unit interval in ps
+SOURCES = {UI_PS: sources.TARGET, sources.FAST_UNIT_INTERVAL * 1000: sources.FAST_TARGET}
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 
 
@@ -25,10 +28,14 @@ def code_parameters(chosen):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, header, netlist, chosen, aperture_ps, detail=False, stop_ns=None):
+def run(folder, header, netlist, chosen, aperture_ps, detail=False, stop_ns=None, ui_ps=UI_PS):
     """One lane run with the given codes, and its figures; aperture_ps is the slicer's aperture delay, and
-    stop_ns ends the run before the deck's own stop time."""
+    stop_ns ends the run before the deck's own stop time. ui_ps picks the sources of that rate."""
+    if ui_ps not in SOURCES:
+        raise ValueError(f"the lane has sources at unit intervals of {', '.join(f'{ui:g}' for ui in SOURCES)} ps, "
+                         f"not {ui_ps!r}")
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sources.spice").write_text(SOURCES[ui_ps].read_text())
     codes = code_parameters(chosen)
     if stop_ns is not None:
         codes += stop_parameter(stop_ns)
@@ -37,7 +44,7 @@ def run(folder, header, netlist, chosen, aperture_ps, detail=False, stop_ns=None
     log = (folder / f"{DECK.stem}.log").read_text(errors="replace")
     starts(log)
     cpu = cpu_seconds(log)
-    return figures(measure.read_table(folder / "lane.dat"), aperture_ps, cpu, detail)
+    return figures(measure.read_table(folder / "lane.dat"), aperture_ps, cpu, detail, ui_ps / UI_PS * UI)
 
 
 def stop_parameter(stop_ns):
@@ -74,19 +81,19 @@ def cpu_seconds(log):
     return seconds
 
 
-def aperture(aperture_ps):
+def aperture(aperture_ps, ui=UI):
     """The slicer's aperture delay in seconds, from picoseconds."""
     try:
         value = float(aperture_ps)
     except (TypeError, ValueError):
         value = math.nan
     # an aperture of half a UI or more is not a delay after the clock pin, it is a unit slip
-    if not (math.isfinite(value) and abs(value) < UI / 2 * 1e12):
+    if not (math.isfinite(value) and abs(value) < ui / 2 * 1e12):
         raise measure.MeasureError(f"aperture must be a delay in ps under half a UI, not {aperture_ps!r}")
     return value * 1e-12
 
 
-def decisions(table, half, vdd):
+def decisions(table, half, vdd, ui=UI):
     """Bits one half delivered, each with the instant its slicer's clock pin crossed vdd/2 before it."""
     instants, bits = [], []
     clock = table[f"ck{half}"]
@@ -100,21 +107,24 @@ def decisions(table, half, vdd):
     if np.any(index < 0):
         raise measure.MeasureError(f"a capture of half {half} comes before any slicer clock")
     sampled = edges[index]
-    if np.any(captures - sampled > UI * 1.5):
+    if np.any(captures - sampled > ui * 1.5):
         raise measure.MeasureError(f"half {half} captured a bit more than 1.5 UI after its slicer clock")
     return sampled, bits
 
 
-def figures(table, aperture_ps, cpu_s, detail=False):
-    """Figures of a lane run; the slicers sample aperture_ps after their clock pins cross vdd/2, and cpu_s is ngspice's CPU time."""
-    delay = aperture(aperture_ps)
+def figures(table, aperture_ps, cpu_s, detail=False, ui=UI):
+    """Figures of a lane run at a unit interval of ui seconds; the slicers sample aperture_ps after their clock pins
+    cross vdd/2, and cpu_s is ngspice's CPU time."""
+    if not (isinstance(ui, (int, float)) and math.isfinite(ui) and 0 < ui < 1e-6):
+        raise measure.MeasureError(f"the unit interval must be a positive number of seconds, not {ui!r}")
+    delay = aperture(aperture_ps, ui)
     if not (isinstance(cpu_s, (int, float)) and math.isfinite(cpu_s) and cpu_s > 0):
         raise measure.MeasureError(f"CPU time must be a positive number of seconds, not {cpu_s!r}")
     time = table["time"]
     vdd = float(np.median(table["supply"]))
     sampled = {}
     for half in HALVES:
-        pins, bits = decisions(table, half, vdd)
+        pins, bits = decisions(table, half, vdd, ui)
         sampled[half] = (pins + delay, bits)
     instants, stream = measure.interleave(*sampled["e"], *sampled["o"])
     errors, compared, offset = measure.align(stream, prbs.prbs7(prbs.PERIOD))
@@ -129,15 +139,15 @@ def figures(table, aperture_ps, cpu_s, detail=False):
     level = (values[sent == 1].mean() + values[sent == 0].mean()) / 2
     crossings = measure.crossings(time, line, level, "both")
     crossings = crossings[crossings > SETTLE]
-    centre = measure.centring(instants, crossings, UI)
+    centre = measure.centring(instants, crossings, ui)
 
     start, stop = SETTLE, time[-1]
     supplies = [(table["supply"], table["current"]), (table["supplyq"], table["currentq"])]
-    energy = measure.energy_per_bit(time, supplies, start, stop, (stop - start) / UI)
+    energy = measure.energy_per_bit(time, supplies, start, stop, (stop - start) / ui)
     found = {"errors": errors, "bits": compared, "eye_mv": min(heights) * 1e3, "centre_ps": centre, "energy_pj": energy * 1e12,
              "cpu_s_per_bit": cpu_s / compared}
     if detail:
-        phase = measure.eye_centre(crossings, UI)
-        distance = (instants - phase + UI / 2) % UI - UI / 2
+        phase = measure.eye_centre(crossings, ui)
+        distance = (instants - phase + ui / 2) % ui - ui / 2
         found |= {"shift_ps": float(np.mean(distance)) * 1e12, "middle_even_mv": middles[0] * 1e3, "middle_odd_mv": middles[1] * 1e3}
     return found

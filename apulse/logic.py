@@ -19,7 +19,6 @@ TOP = "link_logic"
 BENCH_TOP = "logic_bench"
 RESET_TOP = "reset_bench"
 CASES_MODULE = "logic_cases"
-WORD_NS = 12.8
 BITS = 16
 UI_PS = 800.0
 CENTRING_PS = 80.0
@@ -73,6 +72,13 @@ def scan_verdict(count, rate, quiet=1e-9, loud=0.2):
     if rate > loud:
         return count > 0
     return True
+
+
+def word_ns(ui_ps=UI_PS):
+    """Period of the common word clock, sixteen unit intervals, in ns."""
+    if not (isinstance(ui_ps, (int, float)) and math.isfinite(ui_ps) and ui_ps > 0):
+        raise LogicError(f"the unit interval must be a positive number of ps, not {ui_ps!r}")
+    return BITS * ui_ps / 1000
 
 
 def check(name, passed, detail=""):
@@ -187,7 +193,7 @@ def train(parameters, folder, seed=1):
     return {
         "band": result["band"],
         "words": result["words"],
-        "train_us": result["words"] * WORD_NS / 1000,
+        "train_us": result["words"] * word_ns(parameters.ui_ps) / 1000,
         "bits": [{key: found[key] for key in BIT_KEYS} for found in result["bits"]],
     }
 

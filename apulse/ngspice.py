@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -140,6 +141,19 @@ def run(deck, folder, header_path, netlist_path):
         first = (faults(text) or [f"exit code {done.returncode}"])[0]
         raise SimulationError(f"{name}: {first}; see {log}")
     return figures(text)
+
+
+def write_rate(folder, ui_ps):
+    """rate.spice in a run folder: the unit interval that decks whose clocks follow the data rate include."""
+    try:
+        value = float(ui_ps)
+    except (TypeError, ValueError):
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise SimulationError(f"the unit interval must be a positive number of ps, not {ui_ps!r}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "rate.spice").write_text(f".param ui={value:g}p\n")
 
 
 def local_inputs(folder, corner, deck=None):

@@ -36,10 +36,10 @@ def settled_flag(signal, supply):
     return int(last >= 0.8)
 
 
-def tap_steps_ps(time, taps, level, clocks=2):
-    """Spacing of the tap rising edges over the last clock periods, split into the steps within a half period
-    and the steps across a reset (tap 3 to 4 and tap 7 to 0)."""
-    start = time[-1] - clocks * CLOCK_PS * 1e-12
+def tap_steps_ps(time, taps, level, clocks=2, clock_ps=CLOCK_PS):
+    """Spacing of the tap rising edges over the last clock periods of clock_ps, split into the steps within a half
+    period and the steps across a reset (tap 3 to 4 and tap 7 to 0)."""
+    start = time[-1] - clocks * clock_ps * 1e-12
     events = sorted((edge, k) for k, tap in enumerate(taps) for edge in measure.crossings(time, tap, level, "rise") if edge >= start)
     if len(events) < TAPS + 1:
         raise ClockingError(f"only {len(events)} tap edges in the last {clocks} clock periods")
@@ -67,8 +67,9 @@ def kept_band(lags):
     return kept
 
 
-def lag_agrees(lags, halves):
-    return all(bool(lag) == (half < UI_PS) for lag, half in zip(lags, halves, strict=True))
+def lag_agrees(lags, halves, ui_ps=UI_PS):
+    """Each band's flag reads 1 exactly where its free half period is under one unit interval, the clock's half period."""
+    return all(bool(lag) == (half < ui_ps) for lag, half in zip(lags, halves, strict=True))
 
 
 def chosen_band(halves):
@@ -107,7 +108,10 @@ def ring_figures(folder, values):
 
 
 @post("ring_lag")
-def ring_lag_figures(folder, values):
+def ring_lag_figures(folder, values, ui_ps=UI_PS):
+    """Flags, kept band and tap steps of a run whose forwarded clock has a half period of ui_ps."""
+    if not (isinstance(ui_ps, (int, float)) and math.isfinite(ui_ps) and ui_ps > 0):
+        raise ClockingError(f"the unit interval must be a positive number of ps, not {ui_ps!r}")
     table = measure.read_table(folder / "ring_lag.txt")
     time = table["time"]
     supply = float(np.median(table["v(vdd)"]))
@@ -124,10 +128,10 @@ def ring_lag_figures(folder, values):
     figures = {f"ring_lag_b{band}": float(lag) for band, lag in enumerate(lags)}
     band = kept_band(lags)
     figures["ring_band"] = float(band)
-    figures["ring_lag_ok"] = float(lag_agrees(lags, halves))
+    figures["ring_lag_ok"] = float(lag_agrees(lags, halves, ui_ps))
     if band >= 0:
-        step, reset_step = tap_steps_ps(*windows[band])
-        if abs(3 * step + reset_step - UI_PS) > LOCKED_PS:
+        step, reset_step = tap_steps_ps(*windows[band], clock_ps=2 * ui_ps)
+        if abs(3 * step + reset_step - ui_ps) > LOCKED_PS:
             raise ClockingError(f"ring not locked to the clock in band {band}: "
                                 f"a half period of taps spans {3 * step + reset_step:.1f} ps")
         figures["ring_step_ps"] = step

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -5,6 +6,7 @@ import numpy as np
 from . import measure
 from .blocks import post
 
+UI_PS = 800.0
 UI = 800e-12
 CLOCK_PERIOD = 2 * UI
 STEP = 2e-12
@@ -19,7 +21,7 @@ class PulseError(measure.MeasureError):
     pass
 
 
-def bit_start(time, drive, level):
+def bit_start(time, drive, level, ui=UI):
     """Instant the driver input crosses level upward at the start of its one bit; the bit must be one UI long."""
     rises = measure.crossings(time, drive, level, "rise")
     falls = measure.crossings(time, drive, level, "fall")
@@ -27,8 +29,8 @@ def bit_start(time, drive, level):
         raise PulseError(f"the driver input crosses {level:.3g} V upward {rises.size} times and downward "
                          f"{falls.size} times, where one bit crosses once each way")
     width = falls[0] - rises[0]
-    if abs(width - UI) > 0.1 * UI:
-        raise PulseError(f"the bit at the driver input is {width * 1e12:.0f} ps long, not one UI")
+    if abs(width - ui) > 0.1 * ui:
+        raise PulseError(f"the bit at the driver input is {width * 1e12:.0f} ps long, not one UI of {ui * 1e12:.0f} ps")
     return float(rises[0])
 
 
@@ -39,9 +41,9 @@ def window_mean(time, wave, start, stop):
     return float(np.trapezoid(np.interp(grid, time, wave), grid) / (stop - start))
 
 
-def aligned(time, drive, pad, level):
+def aligned(time, drive, pad, level, ui=UI):
     """Pad voltage above its quiet level on a uniform grid from the driver input's crossing, and that level."""
-    start = bit_start(time, drive, level)
+    start = bit_start(time, drive, level, ui)
     if start - QUIET < time[0]:
         raise PulseError(f"the run starts {(start - time[0]) * 1e12:.0f} ps before the bit, "
                          f"less than the {QUIET * 1e12:.0f} ps that give the quiet level")
@@ -53,20 +55,21 @@ def aligned(time, drive, pad, level):
     return grid, np.interp(start + grid, time, pad) - quiet, quiet
 
 
-def responses(table):
-    """Pulses on one grid from each driver input's crossing, and the victim's quiet level in volts."""
+def responses(table, ui=UI):
+    """Pulses of one bit of ui seconds on one grid from each driver input's crossing, and the victim's quiet level
+    in volts."""
     time = table["time"]
     level = float(np.median(table["v(vddb)"])) / 2
     found = {}
     for name in PULSES:
-        grid, found[name], quiet = aligned(time, table[f"v({name}_d)"], table[f"v({name}_pad)"], level)
+        grid, found[name], quiet = aligned(time, table[f"v({name}_d)"], table[f"v({name}_pad)"], level, ui)
         if name == "victim":
             low = quiet
     found["time"] = grid
     peak = float(found["victim"].max())
     if peak <= -float(found["victim"].min()):
         raise PulseError("the victim's pulse goes further below its quiet level than above it")
-    last = grid >= grid[-1] - UI
+    last = grid >= grid[-1] - ui
     for name in PULSES:
         tail = float(np.abs(found[name][last]).max())
         if tail > TAIL * peak:
@@ -75,13 +78,13 @@ def responses(table):
     return found, low
 
 
-def read_pulses(folder):
+def read_pulses(folder, ui=UI):
     """time, victim, first, second and short on one uniform grid, t = 0 at the victim driver input's crossing."""
-    found, _ = responses(measure.read_table(Path(folder) / "pulse.txt"))
+    found, _ = responses(measure.read_table(Path(folder) / "pulse.txt"), ui)
     return found
 
 
-def clock_pad_delay(time, drive, pad, level):
+def clock_pad_delay(time, drive, pad, level, period=CLOCK_PERIOD):
     """Delay from a clock driver input's rising crossing to the pad's next rising crossing of its own mean.
 
     The mean is taken over the last whole periods, and the delay is averaged over them."""
@@ -89,14 +92,14 @@ def clock_pad_delay(time, drive, pad, level):
     if rises.size < CLOCK_PERIODS + 1:
         raise PulseError(f"the clock driver input rises {rises.size} times, {CLOCK_PERIODS + 1} are needed")
     periods = np.diff(rises)
-    if np.any(np.abs(periods - CLOCK_PERIOD) > 0.05 * CLOCK_PERIOD):
+    if np.any(np.abs(periods - period) > 0.05 * period):
         raise PulseError("the clock driver input does not rise once every clock period")
     starts = rises[-1 - CLOCK_PERIODS:-1]
     mean = window_mean(time, pad, starts[0], rises[-1])
     pad_rises = measure.crossings(time, pad, mean, "rise")
     delays = []
     for start in starts:
-        later = pad_rises[(pad_rises > start) & (pad_rises < start + CLOCK_PERIOD)]
+        later = pad_rises[(pad_rises > start) & (pad_rises < start + period)]
         if later.size != 1:
             raise PulseError(f"the clock pad rises through its mean {later.size} times in the period from "
                              f"{start * 1e9:.3f} ns, not once")
@@ -104,11 +107,19 @@ def clock_pad_delay(time, drive, pad, level):
     return float(np.mean(delays))
 
 
+def unit_interval(ui_ps):
+    """A unit interval in seconds from picoseconds, which must be a positive number."""
+    if not (isinstance(ui_ps, (int, float)) and math.isfinite(ui_ps) and ui_ps > 0):
+        raise PulseError(f"the unit interval must be a positive number of ps, not {ui_ps!r}")
+    return ui_ps / UI_PS * UI
+
+
 @post("pulse")
-def pulse_figures(folder, values):
+def pulse_figures(folder, values, ui_ps=UI_PS):
+    ui = unit_interval(ui_ps)
     table = measure.read_table(Path(folder) / "pulse.txt")
-    found, low = responses(table)
+    found, low = responses(table, ui)
     level = float(np.median(table["v(vddb)"])) / 2
-    delay = clock_pad_delay(table["time"], table["v(clock_d)"], table["v(clock_pad)"], level)
+    delay = clock_pad_delay(table["time"], table["v(clock_d)"], table["v(clock_pad)"], level, 2 * ui)
     return {"pulse_low_mv": low * 1e3, "pulse_peak_mv": float(found["victim"].max()) * 1e3,
             "clock_pad_ps": delay * 1e12}

@@ -6,8 +6,9 @@ clk_rx on the shielded clock route
 vbench bench 0 dc {vdd}
 vreceiver receiver 0 dc {vdd}
 
-* forwarded clock, 625 mhz from 50 ohm
-vclock source 0 pulse(0 {vddq} 0.2n 50p 50p 750p 1.6n)
+* forwarded clock of the unit interval in rate.spice, 625 mhz at 1.25 Gb/s, from 50 ohm
+.include rate.spice
+vclock source 0 pulse(0 {vddq} 0.2n 50p 50p {ui-50p} {2*ui})
 rclock source near 50
 xnear_pad near bench 0 pad_esd
 xroute near pad 0 ch_clock

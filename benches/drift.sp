@@ -12,8 +12,10 @@ vbenchq vddqb 0 {vddq}
 vpath path 0 pwl(0 {vdd} {first_end} {vdd} {first_end+ramp} {vdd*second_scale} {second_end} {vdd*second_scale}
 + {second_end+ramp} {vdd*third_scale})
 
-* forwarded clock from the bench's driver, through the pads and the shielded route as in the lane
-vclock clock_raw 0 pulse({vdd} 0 0.1n 50p 50p 750p 1.6n)
+* forwarded clock of the unit interval in rate.spice from the bench's driver, through the pads and the shielded
+* route as in the lane
+.include rate.spice
+vclock clock_raw 0 pulse({vdd} 0 0.1n 50p 50p {ui-50p} {2*ui})
 xclock_input clock_raw 0 0 vddb vddb clock_d sky130_fd_sc_hd__inv_2
 xclock_driver clock_d clock_near vddb vddqb 0 tx_driver
 xclock_near clock_near vddb 0 pad_esd

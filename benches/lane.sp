@@ -9,7 +9,8 @@ apulse lane, one bit and its forwarded clock with both neighbours switching
 .include $ROOT/lane/rx_slice.spice
 .include $ROOT/lane/clock_path.spice
 .include $ROOT/lane/lane.spice
-.include $ROOT/benches/lane_sources.spice
+* sources of the run's rate, which the bench copies from lane_sources.spice (1.25 Gb/s) or lane16_sources.spice
+.include sources.spice
 .include codes.spice
 
 * the IP's own supplies, which give its energy

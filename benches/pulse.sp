@@ -9,9 +9,10 @@ vvdd vdd 0 {vdd}
 vvddq vddq 0 {vddq}
 vbench vddb 0 {vdd}
 
-* one bit of 800 ps from 1 ns, inverted since a kit inverter follows, and a quiet 0
-* Every bit and clock edge starts on the same 800 ps grid, so the sources add one set of breakpoints.
-vbit bit 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 1.8n 0 1.85n {vdd})
+* one bit of the unit interval in rate.spice from 1 ns, inverted since a kit inverter follows, and a quiet 0
+* Every bit and clock edge starts on the same grid of one unit interval, so the sources add one set of breakpoints.
+.include rate.spice
+vbit bit 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 {1n+ui} 0 {1.05n+ui} {vdd})
 vquiet quiet 0 {vdd}
 
 * victim's bit through the long route, neighbours at 0
@@ -39,7 +40,7 @@ xshort_three quiet 0 0 vddb vddb short_d3 sky130_fd_sc_hd__inv_2
 xshort short_d1 short_d short_d3 short_pad vdd vddq short_route
 
 * forwarded clock from 1 ns, rising at the driver input with the bits, through its shielded route
-vclock clock_raw 0 pulse({vdd} 0 1n 50p 50p 750p 1.6n)
+vclock clock_raw 0 pulse({vdd} 0 1n 50p 50p {ui-50p} {2*ui})
 xclock_input clock_raw 0 0 vddb vddb clock_d sky130_fd_sc_hd__inv_2
 xclock_driver clock_d clock_near vdd vddq 0 tx_driver
 xclock_near clock_near vdd 0 pad_esd

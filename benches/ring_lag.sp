@@ -14,10 +14,11 @@ vstep1 step1 0 pwl(0 {vdd} 28n {vdd} 28.05n 0)
 xband0 step0 0 0 bench bench band0 sky130_fd_sc_hd__inv_2
 xband1 step1 0 0 bench bench band1 sky130_fd_sc_hd__inv_2
 
-* 625 MHz forwarded clock as the clock receiver hands it over
+* forwarded clock of the unit interval in rate.spice, 625 MHz at 1.25 Gb/s, as the clock receiver hands it over
 * The first rising reset comes just before stage 0 would switch on its own after the start state below.
-vclockp clock_in_p 0 pulse({vdd} 0 460p 40p 40p 760p 1600p)
-vclockn clock_in_n 0 pulse(0 {vdd} 460p 40p 40p 760p 1600p)
+.include rate.spice
+vclockp clock_in_p 0 pulse({vdd} 0 460p 40p 40p {ui-40p} {2*ui})
+vclockn clock_in_n 0 pulse(0 {vdd} 460p 40p 40p {ui-40p} {2*ui})
 xclockp clock_in_p 0 0 bench bench ckp sky130_fd_sc_hd__inv_4
 xclockn clock_in_n 0 0 bench bench ckn sky130_fd_sc_hd__inv_4
 

@@ -63,14 +63,14 @@ def test_the_lane_runs_with_the_twin_bits_trained_codes(tmp_path, monkeypatch):
         aperture_ps = 81.0
 
     seen = {}
-    monkeypatch.setattr(bench, "run_decks", lambda folder, header, netlist, names: {"ring_band": 2.0})
-    monkeypatch.setattr(bench, "model_parameters", lambda folder, header, netlist, figures: Parameters())
+    monkeypatch.setattr(bench, "run_decks", lambda folder, header, netlist, names, ui_ps: {"ring_band": 2.0})
+    monkeypatch.setattr(bench, "model_parameters", lambda folder, header, netlist, figures, ui_ps: Parameters())
     monkeypatch.setattr(bench, "own_netlist", lambda deck, folder: folder / "cells.spice")
     bits = [{"pair": 5, "delay": 20, "reference_even": 9, "reference_odd": 12, "status": 8}]
     bits += [{"pair": 1, "delay": 40, "reference_even": 1, "reference_odd": 2, "status": 8}] * 15
     monkeypatch.setattr(logic, "train", lambda parameters, folder: {"band": 3, "words": 2000, "train_us": 25.6, "bits": bits})
 
-    def run(folder, header, netlist, chosen, aperture_ps):
+    def run(folder, header, netlist, chosen, aperture_ps, ui_ps):
         seen.update(chosen=chosen, aperture=aperture_ps)
         return {"errors": 0, "bits": 300, "eye_mv": 150.0}
 

@@ -11,6 +11,9 @@ module logic_bench #(
   logic                 go = 1'b0;
   longint               word_first = 0;
   longint               transmit_first = 0;
+  // half periods of the word clock and the transmit clock, 12.8 ns and 6.4 ns periods at 1.25 Gb/s
+  longint               word_half = 6400;
+  longint               transmit_half = 3200;
   logic                 strobe = 1'b0;
   logic [BITS*FEED-1:0] feed = '0;
   logic                 reset = 1'b0;
@@ -40,9 +43,9 @@ module logic_bench #(
     #(word_first - $time);
     forever begin
       word_clock = 1'b1;
-      #6400;
+      #(word_half);
       word_clock = 1'b0;
-      #6400;
+      #(word_half);
     end
   end
 
@@ -53,9 +56,9 @@ module logic_bench #(
     forever begin
       tx_clock      = 1'b1;
       tx_word_clock = ~tx_word_clock;
-      #3200;
+      #(transmit_half);
       tx_clock = 1'b0;
-      #3200;
+      #(transmit_half);
     end
   end
 

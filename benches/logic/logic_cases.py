@@ -14,8 +14,6 @@ from apulse import logic
 from model import link
 
 BITS = logic.BITS
-PERIOD_PS = 1600
-HALF_PS = 800
 # the bench's own route delay, so that the sent stream is known well ahead of every decision and of the
 # bits the neighbours send up to 85 bits ahead of it
 DELAY_PS = 100000
@@ -46,6 +44,9 @@ class Link:
     def __init__(self, dut, parameters, bits, seed):
         self.dut = dut
         self.parameters = parameters
+        # slicer clock periods of the parameters' rate, and eight of them a word, 1.6 ns and 12.8 ns at 1.25 Gb/s
+        self.period_ps = parameters.period_ps
+        self.half_ps = parameters.ui_ps
         self.bits = bits
         random = np.random.default_rng(seed)
         self.states = random.integers(0, 4, (BITS, 2))
@@ -67,9 +68,11 @@ class Link:
     async def start(self):
         dut = self.dut
         parameters = self.parameters
-        word_first = (ORIGIN_PS + DELAY_PS + self.word_phase * PERIOD_PS + parameters.clock_pad_ps
+        word_first = (ORIGIN_PS + DELAY_PS + self.word_phase * self.period_ps + parameters.clock_pad_ps
                       + parameters.latency_ps + DIVIDER_PS)
         dut.transmit_first.value = ORIGIN_PS
+        dut.word_half.value = int(round(4 * self.period_ps))
+        dut.transmit_half.value = int(round(2 * self.period_ps))
         dut.word_first.value = int(round(word_first))
         dut.reset.value = 1
         dut.lag.value = 1
@@ -115,16 +118,16 @@ class Link:
     def periods(self, bit, pair, code, now):
         """Periods from the next one whose even capture falls before now + LOOK_PS, and their captures."""
         even, odd = self.bits[bit].instants_ps(pair, code)
-        base = ORIGIN_PS + DELAY_PS + HALF_PS
+        base = ORIGIN_PS + DELAY_PS + self.half_ps
         first = self.next_period[bit]
         # the slicer clocks start with the first period still ahead
         if first is None:
-            first = max(0, int(np.ceil((now + 1000 - base - min(even, odd)) / PERIOD_PS)))
+            first = max(0, int(np.ceil((now + 1000 - base - min(even, odd)) / self.period_ps)))
         count = 0
-        while count < PERIODS and base + (first + count) * PERIOD_PS + even < now + LOOK_PS:
+        while count < PERIODS and base + (first + count) * self.period_ps + even < now + LOOK_PS:
             count += 1
         periods = first + np.arange(count)
-        return periods, base + periods * PERIOD_PS + even, base + periods * PERIOD_PS + odd
+        return periods, base + periods * self.period_ps + even, base + periods * self.period_ps + odd
 
     async def receive(self):
         dut = self.dut
@@ -280,8 +283,8 @@ def training_checks(bench, result, job, expected=None):
     checks = [logic.check("training ends within the bench's limit", result["finished"],
                           f"{result['words']} words")]
     checks.append(logic.check("training time within the specification's 100 us",
-                              result["words"] * logic.WORD_NS / 1000 <= logic.SPEC_US,
-                              f"{result['words'] * logic.WORD_NS / 1000:.2f} us"))
+                              result["words"] * logic.word_ns(parameters.ui_ps) / 1000 <= logic.SPEC_US,
+                              f"{result['words'] * logic.word_ns(parameters.ui_ps) / 1000:.2f} us"))
     band = logic.kept_band(parameters.lag)
     checks.append(logic.check("band is the last without lag", result["band"] == band,
                               f"band {result['band']}, expected {band}"))
@@ -295,7 +298,7 @@ def training_checks(bench, result, job, expected=None):
         trained.append(index)
         centre = bit.centre_ps()
         instants = bit.instants_ps(found["pair"], found["delay"])
-        errors = [logic.circular_ps(instant, centre) for instant in instants]
+        errors = [logic.circular_ps(instant, centre, parameters.ui_ps) for instant in instants]
         found["centring_ps"] = [round(error, 1) for error in errors]
         checks.append(logic.check(f"bit {index} centring", max(map(abs, errors)) <= logic.CENTRING_PS,
                                   f"even {errors[0]:.1f} ps, odd {errors[1]:.1f} ps at pair {found['pair']} "
@@ -349,7 +352,7 @@ def straddles(bit, found):
     """The trained eye's left edge lies before pair 4 reaches it and its right edge after pair 3 leaves it."""
     left, right = bit.received.eye(bit.received.crossing()[1])
     instant = bit.instants_ps(found["pair"], found["delay"])[0]
-    centre = instant - logic.circular_ps(instant, bit.centre_ps())
+    centre = instant - logic.circular_ps(instant, bit.centre_ps(), bit.parameters.ui_ps)
     half = (right - left) / 2
     return centre - half < bit.instants_ps(4, 0)[0] and centre + half > bit.instants_ps(3, 63)[0]
 

@@ -19,6 +19,9 @@ export PLACE_DENSITY = 0.5
 export OR_SEED = 1
 
 export HOLD_SLACK_MARGIN = 0.1
+# Setup repair at the slow corner works on the worst 5 % of the failing endpoints, since the trainer's
+# paths run far past the word clock there and repairing every endpoint did not finish in CI's time.
+export TNS_END_PERCENT = 5
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(APULSE_ROOT)/flow/post_cts.tcl
 export PRE_DETAIL_PLACE_TCL = $(APULSE_ROOT)/flow/padding.tcl
@@ -26,8 +29,10 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(APULSE_ROOT)/flow/padding.tcl
 export PRE_CTS_TCL = $(APULSE_ROOT)/flow/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(APULSE_ROOT)/flow/padding.tcl
 
-# Placement runs without its timing and routing passes, which take most of its time at 75,000 cells,
-# since the slack is several nanoseconds and the core is 40 % full.
+# Placement runs without its timing and routing passes, which take most of its time at 65,000 cells.
+# The core is 40 % full, and the slow corner's setup misses are in the logic's depth, not in placement.
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 export SKIP_LAST_GASP = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export REMOVE_ABC_BUFFERS = 1

@@ -89,25 +89,25 @@ def eye_scan(folder, results, output):
     model.set_xlim(-parameters.ui_ps * 0.75, parameters.ui_ps * 0.75)
     model.set_xlabel("sampling instant from the trained point (ps)")
     model.set_ylabel("threshold (mV)")
-    model.set_title(f"model eye at {facts['corner']}, scan points and trained point", fontsize=8)
+    model.set_title(f"model eye at {facts['corner']} (estimate), scan points and trained point", fontsize=8)
 
     table = np.full((len(references), len(delays)), np.nan)
     for row in rows:
         if row["errors"] is not None:
             table[references.index(row["reference_even"]), delays.index(row["delay"])] = row["errors"]
-    shown = counts.imshow(np.where(np.isnan(table), -1, table), origin="lower", aspect="auto",
-                          cmap=ListedColormap(["lightgrey", "white", "mistyrose", "salmon", "firebrick"]),
-                          norm=BoundaryNorm([-1.5, -0.5, 0.5, 3.5, 15.5, 1e9], 5))
+    counts.imshow(np.where(np.isnan(table), -1, table), origin="lower", aspect="auto",
+                  cmap=ListedColormap(["lightgrey", "white", "mistyrose", "lightsalmon", "salmon"]),
+                  norm=BoundaryNorm([-1.5, -0.5, 0.5, 3.5, 15.5, 1e9], 5))
     for row in rows:
         column, line = delays.index(row["delay"]), references.index(row["reference_even"])
-        text = "fail" if row["errors"] is None else f"{row['errors']}/{row['bits']}"
+        text = "failed" if row["errors"] is None else f"{row['errors_even']} + {row['errors_odd']}\nof {row['bits']}"
         counts.text(column, line, text, ha="center", va="center", fontsize=7)
-    del shown
     counts.set_xticks(range(len(delays)), delays)
     counts.set_yticks(range(len(references)), references)
     counts.set_xlabel(f"delay code (trained {facts['delay']}, pair {facts['pair']})")
     counts.set_ylabel(f"even reference code (trained {facts['reference_even']})")
-    counts.set_title(f"transistor lane errors/bits at {facts['corner']}, commit {facts['commit'].split()[0][:7]}",
+    counts.set_title(f"transistor lane at {facts['corner']}, even + odd errors of bits\n"
+                     f"(schematic, extracted ring; commit {facts['commit'].split()[0][:7]})",
                      fontsize=8)
     figure.tight_layout()
     return save(figure, output)
@@ -129,13 +129,15 @@ def bathtub(folders, output):
         _, moved = eye.window(parameters, point)
         left, right = eye.margins(parameters, point, threshold)
         axes.semilogy((phases - moved) / parameters.ui_ps, np.maximum(ber, 1e-30),
-                      label=f"{corner}, {left:.3f} and {right:.3f} UI at 1e-12")
+                      label=f"{corner}, even slicer, {left:.3f} and {right:.3f} UI at 1e-12")
+        assumed = f"{parameters.jitter_ps:.2f} ps rms jitter, {parameters.noise_mv:g} mV rms noise"
     axes.axhline(eye.BER, color="grey", linewidth=0.8)
     axes.axvline(0, color="grey", linewidth=0.8, linestyle=":")
     axes.set_ylim(1e-18, 1)
     axes.set_xlim(-0.6, 0.6)
     axes.set_xlabel("sampling instant from the trained point (UI)")
     axes.set_ylabel("BER (model estimate)")
+    axes.set_title(f"bathtub at the trained threshold, model with {assumed}", fontsize=8)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

@@ -81,4 +81,4 @@ A fresh machine is set up and checked with two commands from the project's root.
 | `make lane CORNER=tt` | runs the block decks the model reads, trains the logic on the model and runs the whole transistor lane with the twin bit's codes, then prints errors, bits, eye height, centring, energy and the agreement with the model |
 | `make test` | checks the generated sources and runs the tests (pytest) |
 
-`make layout` draws the ring into build/gds/ring.gds (doc/ring_layout.md), and `make build` does so too. `make extract` extracts the drawn ring into build/extracted/ring.spice with `signoff extract`, and every local run of a deck that holds the ring reads that netlist, as signoff's runs do. `make blocks CORNER=tt` runs every block deck, the model and the logic on it at one corner. `make logic` runs the logic bench and the reset test, `make rtl` synthesises the logic and prints its cell count, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), and `make signoff` runs `signoff run` on signoff/apulse.toml and on signoff/ring.toml, the ring's own configuration. CI runs .ci/run, which installs what it uses, runs the tests and then `signoff run` on each configuration in signoff/, and prints the CPU seconds of all benches together and its own wall time.
+`make layout` draws the ring into build/gds/ring.gds (doc/ring_layout.md), and `make build` does so too. `make extract` extracts the drawn ring into build/extracted/ring.spice with `signoff extract`, and every local run of a deck that holds the ring reads that netlist, as signoff's runs do. `make blocks CORNER=tt` runs every block deck, the model and the logic on it at one corner. `make logic` runs the logic bench and the reset test, `make rtl` synthesises the logic and prints its cell count, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), `make scan CORNER=tt` trains the lane's twin bit on the corner's model as `make lane` does and then runs a short transistor lane of 72 bits at each point of a grid of delay and even reference codes at the trained pair, writing the error counts to doc/scan/tt.csv, `make plots-datasheet` draws the datasheet's plots into doc/plots from the scans at tt and ss_cold and from `make logic`, and `make signoff` runs `signoff run` on signoff/apulse.toml and on signoff/ring.toml, the ring's own configuration. CI runs .ci/run, which installs what it uses, runs the tests and then `signoff run` on each configuration in signoff/, and prints the CPU seconds of all benches together and its own wall time.

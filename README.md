@@ -66,7 +66,23 @@ At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, the
 
 The ring is drawn and signed off on its own (signoff/ring.toml, doc/ring_layout.md): no DRC error in the kit's KLayout deck or in Magic, an LVS match of 198 devices and 17 ports, 6233.2 um2, and 818.6 fF of extracted wiring. Its drift row reads 821.0, 824.2, 824.3 and 813.3 ps at tt, ss_cold, ss_hot and ff_hot on the extracted ring, against at least 800. The layout fault, a tap's output driven from the core node of its own number, fails LVS.
 
-Still open, each with a row in signoff/pending: the logic's OpenROAD flow, three of the four faults, the 1.6 Gb/s lane and the datasheet. The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
+Still open, each with a row in signoff/pending: the logic's OpenROAD flow, three of the four faults and the datasheet. The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
+
+## Stretch rate
+
+The bench lane16 (`python3 -m apulse.bench lane16`) runs the same transistor lane at 1.6 Gb/s, a unit interval of 625 ps with an 800 MHz forwarded clock and transmit bench clocks of 800, 400 and 200 MHz (benches/lane16_sources.spice). Its model takes the pulses, the clock pad delay, the ring's lag flags and tap steps, the clock receiver's duty and the clock path's pair latencies from the pulse, ring_lag, clk_rx and drift decks run at that clock. The delay curve, the aperture and the ladder's levels come from their decks as at 1.25 Gb/s, as delays of single edges and static levels. The logic trains on that model with its word clock at 100 MHz. The lag flag reads 0 in every band at tt, so training keeps band 3, whose free half period of 757 ps in the ring_lag deck lies above the clock's 625 ps, and the ring then steps 191 ps between taps and 53 ps across a reset. The twin bit trained to pair 1, delay 32 and references 10 and 11 in 2,023 words (20.2 us).
+
+| Row | Limit | Source | tt |
+|---|---|---|---|
+| PRBS7 errors at 1.6 Gb/s | 0, stretch | transistors | 0 |
+| bits compared at 1.6 Gb/s | at least 254, stretch | transistors | 300 |
+| eye height at the slicer input (mV) | | transistors | 156.2 |
+| sampling edge from the eye centre (ps) | | transistors | 24.1 |
+| energy per bit, slice and whole clock path (pJ) | | transistors | 10.32 |
+| model eye height at the trained point (mV) | | model | 158.3 |
+| model against transistor eye height (%) | | model and transistors | 1.35 |
+
+These figures come from `signoff sim signoff/apulse.toml lane16 --corner tt` on commit b7cf550, which met both stretch rows on the schematic lane with the ring extracted from its layout, and took 53 minutes of wall time on a machine shared with other simulations. Its lane deck took 1,368 CPU s for 300 bits (4.6 s a bit by `rusage`), with 13,055 accepted and 151 rejected steps and 74,948 Newton iterations. As at 1.25 Gb/s, 0 errors in 300 bits proves no error rate.
 
 ## Tools
 

@@ -86,7 +86,7 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - A jump from pair 7 to pair 0 skips a clock edge, so scans lose clocks and overrun the word buffer.
      - function
      - Pairs change one step at a time and a scan returns through every pair, never wrapping.
-     - The phase_sel deck shows a sweep of every pair and back with no edge lost or gained, and the logic bench fails on any pair change other than one step.
+     - The phase_sel deck shows a sweep of every pair and back with no edge lost or gained, and the logic bench fails on any pair change other than one step. The logic fault scan_return_wraps, a scan that returns to its trained pair by stepping upward from pair 7 through pair 0, fails two checks of the logic bench.
    * - T1
      - The lane deck cost 7.5 to 9.6 CPU s a bit against about 1, and a clean-clone CI run failed when the project's runner cut every lane corner at 50 wall-clock minutes.
      - CI

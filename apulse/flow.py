@@ -12,7 +12,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 REPORT_SCRIPT = ROOT / "flow" / "report.tcl"
 CORNERS = ("slow", "fast")
 SLACK = re.compile(r"worst slack (max|min) (\S+)")
-AREA = re.compile(r"Design area (\S+) \S+ (\S+)% utilization\.")
+AREA = re.compile(r"logic area (\S+) um2 in a core of (\S+) um2")
 
 
 class FlowError(Exception):
@@ -67,14 +67,14 @@ def corner_figures(path, corner):
             found.setdefault(key, []).append(number(slack[2], line))
         elif area:
             found.setdefault("area_um2", []).append(number(area[1], line))
-            found.setdefault("utilisation_pct", []).append(number(area[2], line))
+            found.setdefault("core_um2", []).append(number(area[2], line))
         elif line.startswith("antenna nets "):
             found.setdefault("antenna_nets", []).append(number(line.removeprefix("antenna nets "), line))
         elif line.startswith("logic cells "):
             found.setdefault("cells", []).append(number(line.removeprefix("logic cells "), line))
         else:
             raise FlowError(f"{path} holds a line that cannot be read: {line}")
-    names = ("setup_ns", "hold_ns", "antenna_nets", "cells", "area_um2", "utilisation_pct")
+    names = ("setup_ns", "hold_ns", "antenna_nets", "cells", "area_um2", "core_um2")
     for name in names:
         if len(found.get(name, [])) != 1:
             raise FlowError(f"{path} gives {len(found.get(name, []))} values of {name}, where one is needed")
@@ -125,7 +125,7 @@ def summary(drc, figures, minutes):
             "setup_slow_ns": figures["slow"]["setup_ns"], "hold_slow_ns": figures["slow"]["hold_ns"],
             "setup_fast_ns": figures["fast"]["setup_ns"], "hold_fast_ns": figures["fast"]["hold_ns"],
             "cells": figures["slow"]["cells"], "area_um2": figures["slow"]["area_um2"],
-            "utilisation_pct": figures["slow"]["utilisation_pct"], "minutes": minutes}
+            "core_um2": figures["slow"]["core_um2"], "minutes": minutes}
 
 
 def main(argv=None):

@@ -16,12 +16,19 @@ report_worst_slack -max -digits 4 >> $out
 report_worst_slack -min -digits 4 >> $out
 set report [open $out a]
 puts $report "antenna nets [check_antennas]"
+set block [ord::get_db_block]
+set micron [[$block getTech] getDbUnitsPerMicron]
 set logic 0
-foreach instance [[ord::get_db_block] getInsts] {
-  if {![regexp {fill|tap|decap} [[$instance getMaster] getName]]} {
+set area 0.0
+foreach instance [$block getInsts] {
+  set master [$instance getMaster]
+  if {![regexp {fill|tap|decap} [$master getName]]} {
     incr logic
+    set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $micron / $micron}]
   }
 }
+set core [$block getCoreArea]
+set core_area [expr {double([$core dx]) * [$core dy] / $micron / $micron}]
 puts $report "logic cells $logic"
+puts $report [format "logic area %.1f um2 in a core of %.1f um2" $area $core_area]
 close $report
-report_design_area >> $out

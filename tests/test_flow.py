@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases" / "flow"
 def test_corner_report_gives_each_figure():
     found = flow.corner_figures(CASES / "slow.rpt", "slow")
     assert found == {"setup_ns": 3.215, "hold_ns": 0.118, "antenna_nets": 0, "cells": 81234, "area_um2": 612345.6,
-                     "utilisation_pct": 39}
+                     "core_um2": 1547858.3}
 
 
 def test_setup_and_hold_are_not_swapped_and_keep_their_sign():
@@ -31,7 +31,7 @@ def test_missing_report_fails(tmp_path):
         flow.drc_violations(tmp_path / "5_route_drc.rpt")
 
 
-@pytest.mark.parametrize("dropped", ["worst slack min", "antenna nets", "Design area"])
+@pytest.mark.parametrize("dropped", ["worst slack min", "antenna nets", "logic area"])
 def test_report_without_a_figure_fails(tmp_path, dropped):
     lines = [line for line in (CASES / "slow.rpt").read_text().splitlines() if not line.startswith(dropped)]
     (tmp_path / "slow.rpt").write_text("\n".join(lines) + "\n")

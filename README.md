@@ -66,7 +66,13 @@ At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, the
 
 The ring is drawn and signed off on its own (signoff/ring.toml, doc/ring_layout.md): no DRC error in the kit's KLayout deck or in Magic, an LVS match of 198 devices and 17 ports, 6233.2 um2, and 818.6 fF of extracted wiring. Its drift row reads 821.0, 824.2, 824.3 and 813.3 ps at tt, ss_cold, ss_hot and ff_hot on the extracted ring, against at least 800. The layout fault, a tap's output driven from the core node of its own number, fails LVS.
 
-Still open, each with a row in signoff/pending: the logic's OpenROAD flow, three of the four faults and the datasheet. The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
+Still open, each with a row in signoff/pending: the logic's setup at the slow Liberty corner and the scan at ss_cold in the datasheet (doc/datasheet.md). The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
+
+## Logic flow
+
+`make flow` (bench flow, `python3 -m apulse.flow`) takes rtl/ through the stock OpenROAD flow in $FLOW_HOME on sky130hd with flow/config.mk and flow/constraint.sdc: Yosys with read_slang, the slow library at 1.6 V and -40 °C and the fast one at 1.95 V and -40 °C, a 5 % derate, the word clock at 78.125 MHz, each bit's divided clocks at 156.25 MHz and the transmit clocks at 156.25 and 78.125 MHz. After the flow, flow/report.tcl loads one corner's library at a time with the routed database and its extracted parasitics and writes the worst setup and hold slack, the antenna nets, the logic cells and their area. The bench adds the router's DRC violations (5_route_drc.rpt) to the antenna nets and prints violations, setup_slow_ns, hold_slow_ns, setup_fast_ns and hold_fast_ns, failing on a missing report or a line it cannot read.
+
+The logic is 65,651 cells and 620,820 um2 after the flow's synthesis, placed in a core of 1.55 mm2 at 40 %. The first run, on four threads on a shared machine, took 8 minutes to synthesise, 14 to build and repair the clock tree and 41 in global routing, and was still in detailed routing after two hours. On its global routes the worst slack was -9.59 ns for setup and +0.114 ns for hold at the slow library, and +0.119 ns for setup and +0.116 ns for hold at the fast one. The slow corner's setup is not met (doc/failures/flow.md). The routed figures of that run are not recorded here.
 
 ## Stretch rate
 
@@ -86,7 +92,7 @@ These figures come from `signoff sim signoff/apulse.toml lane16 --corner tt` on 
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and Python 3 with NumPy, SciPy, Matplotlib, cocotb and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, OpenROAD with the stock flow in `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and Python 3 with NumPy, SciPy, Matplotlib, cocotb and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its reason.
 
 ## Commands
 
@@ -97,4 +103,4 @@ A fresh machine is set up and checked with two commands from the project's root.
 | `make lane CORNER=tt` | runs the block decks the model reads, trains the logic on the model and runs the whole transistor lane with the twin bit's codes, then prints errors, bits, eye height, centring, energy and the agreement with the model |
 | `make test` | checks the generated sources and runs the tests (pytest) |
 
-`make layout` draws the ring into build/gds/ring.gds (doc/ring_layout.md), and `make build` does so too. `make extract` extracts the drawn ring into build/extracted/ring.spice with `signoff extract`, and every local run of a deck that holds the ring reads that netlist, as signoff's runs do. `make blocks CORNER=tt` runs every block deck, the model and the logic on it at one corner. `make logic` runs the logic bench and the reset test, `make rtl` synthesises the logic and prints its cell count, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), `make scan CORNER=tt` trains the lane's twin bit on the corner's model as `make lane` does and then runs a short transistor lane of 72 bits at each point of a grid of delay and even reference codes at the trained pair, writing the error counts to doc/scan/tt.csv, `make plots-datasheet` draws the datasheet's plots into doc/plots from the scans at tt and ss_cold and from `make logic`, and `make signoff` runs `signoff run` on signoff/apulse.toml and on signoff/ring.toml, the ring's own configuration. CI runs .ci/run, which installs what it uses, runs the tests and then `signoff run` on each configuration in signoff/, and prints the CPU seconds of all benches together and its own wall time.
+`make layout` draws the ring into build/gds/ring.gds (doc/ring_layout.md), and `make build` does so too. `make extract` extracts the drawn ring into build/extracted/ring.spice with `signoff extract`, and every local run of a deck that holds the ring reads that netlist, as signoff's runs do. `make blocks CORNER=tt` runs every block deck, the model and the logic on it at one corner. `make logic` runs the logic bench and the reset test, `make rtl` synthesises the logic and prints its cell count, `make flow` takes it through the stock OpenROAD flow into build/flow and prints the flow's figures, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), `make scan CORNER=tt` trains the lane's twin bit on the corner's model as `make lane` does and then runs a short transistor lane of 72 bits at each point of a grid of delay and even reference codes at the trained pair, writing the error counts to doc/scan/tt.csv, `make plots-datasheet` draws the datasheet's plots into doc/plots from the scans at tt and ss_cold and from `make logic`, and `make signoff` runs `signoff run` on signoff/apulse.toml and on signoff/ring.toml, the ring's own configuration. CI runs .ci/run, which installs what it uses, runs the tests and then `signoff run` on each configuration in signoff/, and prints the CPU seconds of all benches together and its own wall time.

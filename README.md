@@ -66,6 +66,16 @@ At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, the
 
 The ring is drawn and signed off on its own (signoff/ring.toml, doc/ring_layout.md): no DRC error in the kit's KLayout deck or in Magic, an LVS match of 198 devices and 17 ports, 6233.2 um2, and 818.6 fF of extracted wiring. Its drift row reads 821.0, 824.2, 824.3 and 813.3 ps at tt, ss_cold, ss_hot and ff_hot on the extracted ring, against at least 800. The layout fault, a tap's output driven from the core node of its own number, fails LVS.
 
+The other three faults are patches in tests/faults/ that signoff applies to a copy, each held to one row. Their figures come from runs outside CI, each on the clean tree and on a patched copy. The logic figures come from `python3 -m apulse.logic` on commit f6991db, and the circuit figures from `signoff sim` of the offset bench (30 samples at tt) and of the blocks bench at ss_cold and ss_hot on commit bf963ca, whose cells, offset deck, delay line deck and model are those of the faults' commit.
+
+| Fault | Slip | Row | Source | Clean | Patched |
+|---|---|---|---|---|---|
+| scan_return_wraps | a scan returns to its trained pair by stepping upward, through pair 7 to pair 0 | logic_bench | logic | 0 failed checks | 2 failed checks |
+| ladder_rank_swapped | the ladder's code bit 2 rank takes its select and complement the wrong way round, so the ladder is not monotonic | offset_trimmed (mV) | schematic | 3.125 | 27.625, 18 samples over 12 |
+| delay_code_bits_swapped | the delay line path takes code bits 4 and 5 in the wrong order, so bit 4 switches 64 load gates and bit 5 switches 32 | margin_right (UI) | model | 0.360 at ss_cold, 0.364 at ss_hot | 0.146 at ss_cold, 0.241 at ss_hot |
+
+With the delay line fault the twin bit trains at pair 3, delay 28 at ss_cold instead of pair 2, delay 49. The logic fault adds one run of the logic bench to CI (about 6 CPU minutes on the shared machine), the ladder fault the offset bench's 30 samples (1,078 CPU s), and the delay line fault the blocks bench at both slow corners (3,106 and 2,866 CPU s, 53 and 48 minutes of wall time).
+
 Still open, each with a row in signoff/pending: the logic's setup at the slow Liberty corner and the scan at ss_cold in the datasheet (doc/datasheet.md). The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
 
 ## Logic flow

@@ -60,7 +60,7 @@ def trained_instant(parameters, facts, code=None):
 def eye_scan(folder, results, output):
     """The model's statistical eye at the scan's corner with the grid on it, beside the transistor counts."""
     from model import eye
-    from model.link import received
+    from model.link import Bit, received
 
     parameters = read_parameters(folder)
     facts, rows = scan.read_results(results)
@@ -73,8 +73,8 @@ def eye_scan(folder, results, output):
     _, moved = eye.window(parameters, point)
     shift = moved - point
 
-    figure = Figure(figsize=(8, 3.4), dpi=90)
-    model, counts = figure.subplots(1, 2, gridspec_kw={"width_ratios": (1.3, 1)})
+    figure = Figure(figsize=(9.5, 3.6), dpi=90)
+    model, counts = figure.subplots(1, 2, gridspec_kw={"width_ratios": (1.2, 1)})
     logarithm = np.log10(np.maximum(ber, 1e-30))
     filled = model.contourf(phases - moved, levels, logarithm, levels=[-30, *CONTOURS, 0], cmap="Blues")
     model.contour(phases - moved, levels, logarithm, levels=CONTOURS, colors="k", linewidths=0.5)
@@ -98,16 +98,23 @@ def eye_scan(folder, results, output):
     counts.imshow(np.where(np.isnan(table), -1, table), origin="lower", aspect="auto",
                   cmap=ListedColormap(["lightgrey", "white", "mistyrose", "lightsalmon", "salmon"]),
                   norm=BoundaryNorm([-1.5, -0.5, 0.5, 3.5, 15.5, 1e9], 5))
+    bit = Bit(parameters)
     for row in rows:
         column, line = delays.index(row["delay"]), references.index(row["reference_even"])
-        text = "failed" if row["errors"] is None else f"{row['errors_even']} + {row['errors_odd']}\nof {row['bits']}"
-        counts.text(column, line, text, ha="center", va="center", fontsize=7)
+        if row["errors"] is None:
+            counts.text(column, line, "failed", ha="center", va="center", fontsize=7)
+            continue
+        # each half decides every other bit compared
+        expected = [bit.error_rate(facts["pair"], row["delay"], row[f"reference_{half}"], half) * row["bits"] / 2
+                    for half in ("even", "odd")]
+        counts.text(column, line, f"{row['errors_even']} + {row['errors_odd']} / {row['bits']}\n"
+                    f"{expected[0]:.1f} + {expected[1]:.1f}", ha="center", va="center", fontsize=7)
     counts.set_xticks(range(len(delays)), delays)
     counts.set_yticks(range(len(references)), references)
     counts.set_xlabel(f"delay code (trained {facts['delay']}, pair {facts['pair']})")
     counts.set_ylabel(f"even reference code (trained {facts['reference_even']})")
-    counts.set_title(f"transistor lane at {facts['corner']}, even + odd errors of bits\n"
-                     f"(schematic, extracted ring; commit {facts['commit'].split()[0][:7]})",
+    counts.set_title(f"transistor lane at {facts['corner']} (schematic, extracted ring; commit "
+                     f"{facts['commit'].split()[0][:7]})\neven + odd errors / bits, the model's expected counts below",
                      fontsize=8)
     figure.tight_layout()
     return save(figure, output)

@@ -35,4 +35,11 @@ export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 export SKIP_LAST_GASP = 1
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# The detailed router stops after its first pass, and the antenna repair that reroutes after it is
+# skipped. In the first run that pass took 62 minutes on four threads and left 71,744 violations, most
+# of them shorts on met1, and each further pass reroutes much of the block, so the flow could not end
+# within CI's time. What the pass leaves is printed as the flow's violations, with the antenna nets.
+export DETAILED_ROUTE_END_ITERATION = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export REMOVE_ABC_BUFFERS = 1

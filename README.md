@@ -76,13 +76,13 @@ The other three faults are patches in tests/faults/ that signoff applies to a co
 
 With the delay line fault the twin bit trains at pair 3, delay 28 at ss_cold instead of pair 2, delay 49. The logic fault adds one run of the logic bench to CI (about 6 CPU minutes on the shared machine), the ladder fault the offset bench's 30 samples (1,078 CPU s), and the delay line fault the blocks bench at both slow corners (3,106 and 2,866 CPU s, 53 and 48 minutes of wall time).
 
-Still open, each with a row in signoff/pending: the logic's setup at the slow Liberty corner and the scan at ss_cold in the datasheet (doc/datasheet.md). The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
+Still open, each with a row in signoff/pending: the logic's routing violations and its setup at the slow Liberty corner. The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
 
 ## Logic flow
 
 `make flow` (bench flow, `python3 -m apulse.flow`) takes rtl/ through the stock OpenROAD flow in $FLOW_HOME on sky130hd with flow/config.mk and flow/constraint.sdc: Yosys with read_slang, the slow library at 1.6 V and -40 °C and the fast one at 1.95 V and -40 °C, a 5 % derate, the word clock at 78.125 MHz, each bit's divided clocks at 156.25 MHz and the transmit clocks at 156.25 and 78.125 MHz. After the flow, flow/report.tcl loads one corner's library at a time with the routed database and its extracted parasitics and writes the worst setup and hold slack, the antenna nets, the logic cells and their area. The bench adds the router's DRC violations (5_route_drc.rpt) to the antenna nets and prints violations, setup_slow_ns, hold_slow_ns, setup_fast_ns and hold_fast_ns, failing on a missing report or a line it cannot read.
 
-The logic is 65,651 cells and 620,820 um2 after the flow's synthesis, placed in a core of 1.55 mm2 at 40 %. The first run, on four threads on a shared machine, took 8 minutes to synthesise, 14 to build and repair the clock tree and 41 in global routing, and was still in detailed routing after two hours. On its global routes the worst slack was -9.59 ns for setup and +0.114 ns for hold at the slow library, and +0.119 ns for setup and +0.116 ns for hold at the fast one. The slow corner's setup is not met (doc/failures/flow.md). The routed figures of that run are not recorded here.
+The logic is 65,651 cells and 620,820 um2 after the flow's synthesis, placed in a core of 1.55 mm2 at 40 %. The first run, on four threads on a shared machine, took 8 minutes to synthesise, 14 to build and repair the clock tree and 41 in global routing, and its detailed router's first pass took 62 more minutes and left 71,744 violations, most of them shorts on met1. On its global routes the worst slack was -9.59 ns for setup and +0.114 ns for hold at the slow library, and +0.119 ns for setup and +0.116 ns for hold at the fast one (flow/report.tcl's method on 5_1_grt.odb with the parasitics estimated from the global routes). That run was stopped in the router's second pass, so no routed figure of it is recorded. The flow now stops the router after its first pass to end within CI's time, and flow_violations and setup_slow stay unmet in signoff/pending (doc/failures/flow.md). The flow's run in CI gives the routed figures.
 
 ## Stretch rate
 

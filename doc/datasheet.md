@@ -113,18 +113,27 @@ The ring and its tap buffers drive the phase selects of all sixteen bits, and al
 
 ## Margins, eyes and scans
 
-`make scan CORNER=...` trains the twin bit on the corner's model as the lane bench does, then runs a short transistor lane of 72 bits at each point of a grid of delay codes and even reference codes at the trained pair, in the order of the logic's scan (reference inner, then delay code). Every point is recorded in doc/scan/CORNER.csv with its errors, bits, CPU time and any failure, and the commit that ran it.
+`make scan CORNER=...` trains the twin bit on the corner's model as the lane bench does, then holds the band, the pair and the odd reference at their trained codes and runs a short transistor lane at each point of a grid of delay codes and even reference codes, in the order of the logic's scan (reference inner, then delay code). Each point is a lane run stopped at 104 ns, which compares 72 bits. Every point is recorded in doc/scan/CORNER.csv with each half's errors, the bits, the CPU time, any failure and the commit that ran it. Both scans ran from commit 886b03b (transistors, schematic blocks with the extracted ring), and every point ran. Each cell below gives even plus odd errors in 72 bits.
 
-At tt (make scan on commit 886b03b, band 1, pair 1, trained delay 34 and references 10 and 11) the twelve points gave these error counts in 72 bits each (transistors, ring extracted):
+At tt the twin bit trained to band 1, pair 1, delay 34 and references 10 and 11. Delay code 0 lies 361 ps before the trained point and code 63 lies 297 ps after it, in the model.
 
-| Delay code | Reference 1 | Reference 16 | Reference 31 |
-|---|---|---|---|
-| 0 | 9 | 3 | 10 |
-| 21 | 0 | 0 | 0 |
-| 42 | 0 | 0 | 0 |
-| 63 | 0 | 0 | 0 |
+| Even reference | Delay 0 | Delay 21 | Delay 42 | Delay 63 |
+|---|---|---|---|---|
+| 1 (55.0 mV) | 7 + 2 | 0 + 0 | 0 + 0 | 0 + 0 |
+| 16 (100.0 mV) | 1 + 2 | 0 + 0 | 0 + 0 | 0 + 0 |
+| 31 (145.1 mV) | 9 + 1 | 0 + 0 | 0 + 0 | 0 + 0 |
 
-At delay code 0 the sampling point leaves the eye, and both halves make errors at every reference. From code 21 to 63 no point made an error, so at those instants the eye at tt is open across the ladder's range from code 1 to code 31. A point took about 700 CPU s. The scan at ss_cold has not been run to its end, so no figure of it is given here.
+At ss_cold it trained to band 3, pair 2, delay 49 and references 4 and 9. Delay code 0 lies 447 ps before the trained point and code 63 lies 129 ps after it.
+
+| Even reference | Delay 0 | Delay 21 | Delay 42 | Delay 63 |
+|---|---|---|---|---|
+| 1 (52.5 mV) | 4 + 0 | 1 + 0 | 0 + 0 | 0 + 0 |
+| 16 (94.0 mV) | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
+| 31 (135.5 mV) | 4 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
+
+At tt the counts at delay 0 agree with the model's expected counts at references 1 and 31 (7 and 9 even errors against 6.2 and 8.0), but at reference 16 the lane made 3 errors where the model expects none, so the transistor eye's left edge lies slightly later than the model's there. At ss_cold the lane made fewer errors at delay 0 than the model expects (4, 0 and 4 even errors against 7.1, 7.6 and 13.8), so the transistor eye reaches further left than the model's, and one even error at delay 21 and reference 1 is not in the model. Seventy-two bits prove no error rate. The points took 688 to 788 CPU s each at tt and 463 to 567 at ss_cold, 95 and 71 minutes of wall time on two ngspice runs at a time.
+
+The model's bathtub at the trained even threshold gives 0.433 UI before and 0.412 UI after the trained point at tt, and 0.412 and 0.377 at ss_cold, for the even slicer alone. The performance table takes the worse of both halves.
 
 ## Model assumptions
 
@@ -134,7 +143,7 @@ Every margin and rate below 1e-9 is an estimate of the NumPy model (doc/model.md
 
 The ring is drawn with a klayout.db script (doc/ring_layout.md) and signed off on its own in signoff/ring.toml: no DRC error in the kit's KLayout deck or in Magic, an LVS match of 198 devices and 17 ports, 6233.2 um2 and 818.6 fF of extracted wiring (CI run on commit 8892ea8). Every other block is a schematic.
 
-The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, bench flow) at the slow library (1.6 V, -40 °C) and the fast one (1.95 V, -40 °C) with a 5 % derate. After synthesis it is 65,651 cells and 620,820 um2, in a core of 1.55 mm2 at 40 % utilisation. Its setup at the slow library is not met (doc/failures/flow.md).
+The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, bench flow) at the slow library (1.6 V, -40 °C) and the fast one (1.95 V, -40 °C) with a 5 % derate. After synthesis it is 65,651 cells and 620,820 um2, in a core of 1.55 mm2 at 40 % utilisation. Its setup at the slow library and its routing violations are not met (doc/failures/flow.md), so the logic is not yet signed off for layout.
 
 ## Plots
 
@@ -143,3 +152,7 @@ The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, bench f
 | doc/plots/channel_loss.png | `python3 -m apulse.plot_channel` | the channel models |
 | doc/plots/eye_tt.png | `python3 -m apulse.plot_lane` | the lane at tt |
 | doc/plots/ring_layout.png | `klayout -zz -r layout/plot.py` | build/gds/ring.gds |
+| doc/plots/eye_scan_tt.png, doc/plots/eye_scan_ss_cold.png | `make plots-datasheet` | the model's statistical eye (an estimate) with the scan grid and the trained point, beside the transistor scan's counts, from the make scan runs above |
+| doc/plots/bathtub.png | `make plots-datasheet` | the model's bathtub at the trained even threshold at tt and ss_cold, with 2.24 ps rms of jitter and 1 mV rms of noise |
+| doc/plots/training_tt.png | `make plots-datasheet` | pair, band, delay and both references of the twin bit against words during training on the tt model, 1,928 words (24.7 us), from the tt make scan run |
+| doc/plots/logic_scan.png | `make plots-datasheet` | the logic's own scan of bit 3's even slicer on the nominal model beside the model's error probability at the same 96 points, from `make logic` on commit 886b03b |

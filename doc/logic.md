@@ -147,6 +147,8 @@ Every case checks that training ends within 8,000 words and within the specifica
 
 In that run (folder build/logic) every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,940 to 1,982 words (24.8 to 25.4 us against 100 us allowed and the 30 us stretch). The reference step takes 978 words of it. The sampling instants lay within 12.4 ps of the eye centre, and within 27.8 ps in reset_straddle, where the residual lag is 40 ps. The 126 trained references lay within 2.5 mV of their crossing levels, 1.1 mV rms and 0.1 mV high on average, against one ladder step of 3 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The scan's 96 counts agreed with the model's error map, 32 of them at points where the rate is over 0.2, and no word slipped.
 
+The bench sets its word and transmit clocks from the model's unit interval, 12.8 ns a word at 1.25 Gb/s and 10 ns at the stretch rate of 1.6 Gb/s, and writes every training word's step, band and every bit's codes to trace.json beside each case's result.json.
+
 The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench took 174 CPU s, two Icarus runs at a time and with other runs on the machine, against the 2 CPU minutes of the architecture's CPU table. The bench before the fine reference tests took 175 CPU s the same way, its shorter training offset by a slower emulation. In a profile of the link case Icarus took about half of the CPU time and Python with the model most of the rest.
 
 ## Area

@@ -2,8 +2,11 @@ import math
 import os
 import re
 import subprocess
+import time
 import tomllib
 from pathlib import Path
+
+from . import cache
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "apulse.limits.toml"
@@ -126,21 +129,60 @@ def faults(text):
 
 
 def run(deck, folder, header_path, netlist_path):
-    """Run one deck in its own folder and return its figures. Any ngspice error raises."""
+    """Run one deck in its own folder and return its figures. Any ngspice error raises. A run whose deck and every
+    file it includes match a stored run is taken from the store instead, which the bench's other runs share."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     name = Path(deck).stem
     composed = folder / f"{name}.sp"
     composed.write_text(compose(deck, header_path, netlist_path))
     log = folder / f"{name}.log"
+    env = environment(folder)
+    store = cache.folder(ROOT)
+    if store is None:
+        return checked(name, log, simulate(composed, log, env))
+    try:
+        with cache.slot(store, cache.key(composed, env), folder) as entry:
+            if entry.restore(log.name):
+                with open(folder / f"{name}.cost", "a") as stream:
+                    stream.write("reused = 1\n")
+                return checked(name, log, 0)
+            found = checked(name, log, simulate(composed, log, env))
+            entry.store()
+            return found
+    except cache.CacheError as error:
+        raise SimulationError(f"{name}: {error}") from None
+
+
+def simulate(composed, log, env):
+    """ngspice on one composed deck, with its CPU and wall time in <deck>.cost beside the log."""
+    start = time.monotonic()
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", composed.name], cwd=folder, env=environment(folder),
-                              stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", composed.name], cwd=composed.parent, env=env,
+                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    composed.with_suffix(".cost").write_text(f"cpu_s = {cpu:.2f}\nwall_s = {time.monotonic() - start:.2f}\n"
+                                             f"memory_mb = {usage.ru_maxrss / 1024:.0f}\n")
+    return process.returncode
+
+
+def checked(name, log, code):
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or faults(text):
-        first = (faults(text) or [f"exit code {done.returncode}"])[0]
+    if code != 0 or faults(text):
+        first = (faults(text) or [f"exit code {code}"])[0]
         raise SimulationError(f"{name}: {first}; see {log}")
     return figures(text)
+
+
+def cost(folder, name):
+    """CPU and wall seconds of one run from its cost file, with reused 1 where the store gave it."""
+    path = Path(folder) / f"{name}.cost"
+    found = figures(path.read_text()) if path.is_file() else {}
+    if not {"cpu_s", "wall_s"} <= set(found):
+        raise SimulationError(f"{path} holds no CPU and wall time")
+    return found
 
 
 def write_rate(folder, ui_ps):

@@ -35,309 +35,109 @@ module link_logic #(
     output logic [ 8*BITS-1:0] tx_data
 );
 
-  logic word_reset, tx_reset, tx_word_reset;
-
-  // transmit
-  logic [15:0] pattern;
-
-  reset_sync tx_reset_sync (
-      .clock   (tx_clock),
-      .reset_in(reset),
-      .reset   (tx_reset)
-  );
-
-  reset_sync tx_word_reset_sync (
-      .clock   (tx_word_clock),
-      .reset_in(reset),
-      .reset   (tx_word_reset)
-  );
-
-  tx_pattern transmit_pattern (
-      .clock         (tx_word_clock),
-      .reset         (tx_word_reset),
-      .marker_request(tx_marker),
-      .word          (pattern)
-  );
-
-  for (genvar b = 0; b < BITS; b++) begin : transmit
-    tx_serialiser serialiser (
-        .word_clock(tx_word_clock),
-        .word_reset(tx_word_reset),
-        .clock     (tx_clock),
-        .reset     (tx_reset),
-        .word      (tx_data_enable ? tx_word[16*b+:16] : pattern),
-        .data      (tx_data[8*b+:8])
-    );
-  end
-
-  // receive
-  logic [2:0] command, step, frame_phase;
-  logic step_start, abort, buffer_restart, busy, finished;
-  logic [BITS-1:0] bit_done, bit_failed, buffer_advance, counting;
+  logic [2:0] command, frame_phase;
+  logic step_start, abort, buffer_restart;
+  logic [BITS-1:0] bit_done, bit_failed, buffer_advance, code_write;
   logic [3*BITS-1:0] marker_phase, odd_offset, trained_pair;
   logic [5*BITS-1:0] mismatches, trained_reference_even, trained_reference_odd;
-  logic [6*BITS-1:0] framing;
+  logic [6*BITS-1:0] framing, trained_delay;
   logic [2*BITS-1:0] word_delay;
-  logic [4*BITS-1:0] status, ones_even, ones_odd, violations_even, violations_odd;
-  logic [6*BITS-1:0] trained_delay;
+  logic [4*BITS-1:0] violations_even, violations_odd;
   logic [16*BITS-1:0] aligned;
-  logic [15:0] words;
-  logic band_write;
-  logic [1:0] band_value;
-  logic [BITS-1:0] code_write;
   logic [2:0] code_pair;
   logic [5:0] code_delay;
   logic [4:0] code_reference_even, code_reference_odd;
-  logic train_start, scan_start, scan_active, scan_ready, scan_finished, scan_half, scan_count_read;
-  logic [3:0] scan_bit;
-  logic [2:0] scan_pair_first, scan_pair_last, scan_pair;
-  logic [5:0] scan_code_first, scan_code_last, scan_code_step, scan_delay;
-  logic [4:0] scan_reference_first, scan_reference_last, scan_reference_step, scan_reference;
-  logic [4:0] scan_reference_even, scan_reference_odd;
-  logic [7:0] scan_window;
-  logic [15:0] scan_count;
 
-  reset_sync word_reset_sync (
-      .clock   (word_clock),
-      .reset_in(reset),
-      .reset   (word_reset)
+  link_control #(
+      .BITS  (BITS),
+      .SETTLE(SETTLE)
+  ) control (
+      .reset                 (reset),
+      .word_clock            (word_clock),
+      .lag                   (lag),
+      .band                  (band),
+      .pair                  (pair),
+      .delay                 (delay),
+      .reference_even        (reference_even),
+      .reference_odd         (reference_odd),
+      .marker_request        (marker_request),
+      .rx_valid              (rx_valid),
+      .command               (command),
+      .step_start            (step_start),
+      .abort                 (abort),
+      .frame_phase           (frame_phase),
+      .buffer_restart        (buffer_restart),
+      .buffer_advance        (buffer_advance),
+      .word_delay            (word_delay),
+      .code_write            (code_write),
+      .code_pair             (code_pair),
+      .code_delay            (code_delay),
+      .code_reference_even   (code_reference_even),
+      .code_reference_odd    (code_reference_odd),
+      .bit_done              (bit_done),
+      .bit_failed            (bit_failed),
+      .marker_phase          (marker_phase),
+      .odd_offset            (odd_offset),
+      .framing               (framing),
+      .aligned               (aligned),
+      .mismatches            (mismatches),
+      .violations_even       (violations_even),
+      .violations_odd        (violations_odd),
+      .trained_pair          (trained_pair),
+      .trained_delay         (trained_delay),
+      .trained_reference_even(trained_reference_even),
+      .trained_reference_odd (trained_reference_odd),
+      .address               (address),
+      .read                  (read),
+      .write                 (write),
+      .write_data            (write_data),
+      .read_data             (read_data),
+      .tx_clock              (tx_clock),
+      .tx_word_clock         (tx_word_clock),
+      .tx_marker             (tx_marker),
+      .tx_data_enable        (tx_data_enable),
+      .tx_word               (tx_word),
+      .tx_data               (tx_data)
   );
 
   for (genvar b = 0; b < BITS; b++) begin : receive
-    logic        write_word, lock, marker_start, framed_marker, framed_second, scanned;
-    logic [15:0] gathered, raw, framed;
-    logic [ 3:0] first_one;
-    logic [ 1:0] shift;
-    logic        even_reset, odd_reset;
-
-    reset_sync even_reset_sync (
-        .clock   (even_clock[b]),
-        .reset_in(reset),
-        .reset   (even_reset)
-    );
-
-    reset_sync odd_reset_sync (
-        .clock   (odd_clock[b]),
-        .reset_in(reset),
-        .reset   (odd_reset)
-    );
-
-    rx_gearbox gearbox (
-        .even_clock(even_clock[b]),
-        .even_reset(even_reset),
-        .even_data (even_data[4*b+:4]),
-        .odd_clock (odd_clock[b]),
-        .odd_reset (odd_reset),
-        .odd_data  (odd_data[4*b+:4]),
-        .odd_offset(odd_offset[3*b+:3]),
-        .write     (write_word),
-        .word      (gathered)
-    );
-
-    word_buffer buffer (
-        .write_clock(even_clock[b]),
-        .write_reset(even_reset),
-        .write      (write_word),
-        .write_word (gathered),
-        .read_clock (word_clock),
-        .read_reset (word_reset),
-        .restart    (buffer_restart),
-        .advance    (buffer_advance[b]),
-        .read_word  (raw)
-    );
-
-    word_align align (
-        .clock        (word_clock),
-        .reset        (word_reset),
-        .raw          (raw),
-        .framing      (framing[6*b+:6]),
-        .delay        (word_delay[2*b+:2]),
-        .framed       (framed),
-        .aligned      (aligned[16*b+:16]),
-        .marker_start (marker_start),
-        .first_one    (first_one),
-        .framed_marker(framed_marker),
-        .framed_second(framed_second)
-    );
-
-    prbs7_check check (
-        .clock          (word_clock),
-        .reset          (word_reset),
-        .framed         (framed),
-        .raw            (raw),
-        .lock           (lock),
-        .shift          (shift),
-        .mismatches     (mismatches[5*b+:5]),
-        .ones_even      (ones_even[4*b+:4]),
-        .ones_odd       (ones_odd[4*b+:4]),
-        .violations_even(violations_even[4*b+:4]),
-        .violations_odd (violations_odd[4*b+:4])
-    );
-
-    bit_trainer #(
+    receive_slice #(
         .SETTLE(SETTLE)
-    ) trainer (
-        .clock              (word_clock),
-        .reset              (word_reset),
+    ) slice (
+        .reset              (reset),
+        .even_clock         (even_clock[b]),
+        .even_data          (even_data[4*b+:4]),
+        .odd_clock          (odd_clock[b]),
+        .odd_data           (odd_data[4*b+:4]),
+        .word_clock         (word_clock),
         .command            (command),
         .start              (step_start),
         .abort              (abort),
-        .done               (bit_done[b]),
-        .failed             (bit_failed[b]),
         .frame_phase        (frame_phase),
-        .marker_start       (marker_start),
-        .first_one          (first_one),
-        .framed_marker      (framed_marker),
-        .framed_second      (framed_second),
-        .odd_offset         (odd_offset[3*b+:3]),
-        .framing            (framing[6*b+:6]),
-        .marker_phase       (marker_phase[3*b+:3]),
-        .mismatches         (mismatches[5*b+:5]),
-        .ones_even          (ones_even[4*b+:4]),
-        .ones_odd           (ones_odd[4*b+:4]),
-        .lock               (lock),
-        .shift              (shift),
-        .pair               (trained_pair[3*b+:3]),
-        .delay              (trained_delay[6*b+:6]),
-        .reference_even     (trained_reference_even[5*b+:5]),
-        .reference_odd      (trained_reference_odd[5*b+:5]),
+        .buffer_restart     (buffer_restart),
+        .buffer_advance     (buffer_advance[b]),
+        .word_delay         (word_delay[2*b+:2]),
         .host_write         (code_write[b]),
         .host_pair          (code_pair),
         .host_delay         (code_delay),
         .host_reference_even(code_reference_even),
-        .host_reference_odd (code_reference_odd)
+        .host_reference_odd (code_reference_odd),
+        .done               (bit_done[b]),
+        .failed             (bit_failed[b]),
+        .marker_phase       (marker_phase[3*b+:3]),
+        .odd_offset         (odd_offset[3*b+:3]),
+        .framing            (framing[6*b+:6]),
+        .aligned            (aligned[16*b+:16]),
+        .mismatches         (mismatches[5*b+:5]),
+        .violations_even    (violations_even[4*b+:4]),
+        .violations_odd     (violations_odd[4*b+:4]),
+        .pair               (trained_pair[3*b+:3]),
+        .delay              (trained_delay[6*b+:6]),
+        .reference_even     (trained_reference_even[5*b+:5]),
+        .reference_odd      (trained_reference_odd[5*b+:5])
     );
-
-    // the scanned bit takes its codes from the scan
-    assign scanned                = scan_active && (scan_bit == b);
-    assign pair[3*b+:3]           = scanned ? scan_pair : trained_pair[3*b+:3];
-    assign delay[6*b+:6]          = scanned ? scan_delay : trained_delay[6*b+:6];
-    assign reference_even[5*b+:5] = scanned ? scan_reference_even : trained_reference_even[5*b+:5];
-    assign reference_odd[5*b+:5]  = scanned ? scan_reference_odd : trained_reference_odd[5*b+:5];
-    assign counting[b]            = finished && status[4*b+:4] == 4'h8 && !scanned;
   end
 
-  sequencer #(
-      .BITS(BITS)
-  ) control (
-      .clock          (word_clock),
-      .reset          (word_reset),
-      .start          (train_start),
-      .lag            (lag),
-      .host_band_write(band_write),
-      .host_band      (band_value),
-      .bit_done       (bit_done),
-      .bit_failed     (bit_failed),
-      .marker_phase   (marker_phase),
-      .aligned        (aligned),
-      .command        (command),
-      .step_start     (step_start),
-      .abort          (abort),
-      .band           (band),
-      .buffer_restart (buffer_restart),
-      .buffer_advance (buffer_advance),
-      .marker_request (marker_request),
-      .word_delay     (word_delay),
-      .status         (status),
-      .frame_phase    (frame_phase),
-      .words          (words),
-      .busy           (busy),
-      .finished       (finished),
-      .step           (step)
-  );
-
-  margin_scan #(
-      .BITS  (BITS),
-      .SETTLE(SETTLE)
-  ) scan (
-      .clock                 (word_clock),
-      .reset                 (word_reset),
-      .start                 (scan_start),
-      .bit_select            (scan_bit),
-      .half                  (scan_half),
-      .pair_first            (scan_pair_first),
-      .pair_last             (scan_pair_last),
-      .code_first            (scan_code_first),
-      .code_last             (scan_code_last),
-      .code_step             (scan_code_step),
-      .reference_first       (scan_reference_first),
-      .reference_last        (scan_reference_last),
-      .reference_step        (scan_reference_step),
-      .window                (scan_window),
-      .count_read            (scan_count_read),
-      .trained_pair          (trained_pair[3*scan_bit+:3]),
-      .trained_delay         (trained_delay[6*scan_bit+:6]),
-      .trained_reference_even(trained_reference_even[5*scan_bit+:5]),
-      .trained_reference_odd (trained_reference_odd[5*scan_bit+:5]),
-      .violations_even       (violations_even),
-      .violations_odd        (violations_odd),
-      .active                (scan_active),
-      .ready                 (scan_ready),
-      .finished              (scan_finished),
-      .pair                  (scan_pair),
-      .delay                 (scan_delay),
-      .reference_even        (scan_reference_even),
-      .reference_odd         (scan_reference_odd),
-      .count                 (scan_count),
-      .reference             (scan_reference)
-  );
-
-  registers #(
-      .BITS(BITS)
-  ) port (
-      .clock               (word_clock),
-      .reset               (word_reset),
-      .address             (address),
-      .read                (read),
-      .write               (write),
-      .write_data          (write_data),
-      .read_data           (read_data),
-      .train_start         (train_start),
-      .train_busy          (busy),
-      .train_finished      (finished),
-      .train_step          (step),
-      .train_words         (words),
-      .band                (band),
-      .band_write          (band_write),
-      .band_value          (band_value),
-      .status              (status),
-      .odd_offset          (odd_offset),
-      .framing             (framing),
-      .word_delay          (word_delay),
-      .pair                (pair),
-      .delay               (delay),
-      .reference_even      (reference_even),
-      .reference_odd       (reference_odd),
-      .code_write          (code_write),
-      .code_pair           (code_pair),
-      .code_delay          (code_delay),
-      .code_reference_even (code_reference_even),
-      .code_reference_odd  (code_reference_odd),
-      .mismatches          (mismatches),
-      .counting            (counting),
-      .scan_start          (scan_start),
-      .scan_active         (scan_active),
-      .scan_ready          (scan_ready),
-      .scan_finished       (scan_finished),
-      .scan_bit            (scan_bit),
-      .scan_half           (scan_half),
-      .scan_pair_first     (scan_pair_first),
-      .scan_pair_last      (scan_pair_last),
-      .scan_code_first     (scan_code_first),
-      .scan_code_last      (scan_code_last),
-      .scan_code_step      (scan_code_step),
-      .scan_reference_first(scan_reference_first),
-      .scan_reference_last (scan_reference_last),
-      .scan_reference_step (scan_reference_step),
-      .scan_window         (scan_window),
-      .scan_pair           (scan_pair),
-      .scan_delay          (scan_delay),
-      .scan_reference      (scan_reference),
-      .scan_count          (scan_count),
-      .scan_count_read     (scan_count_read)
-  );
-
-  assign rx_word  = aligned;
-  assign rx_valid = finished;
+  assign rx_word = aligned;
 
 endmodule

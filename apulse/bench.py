@@ -1,8 +1,12 @@
 import argparse
 import dataclasses
 import math
+import itertools
 import os
+import queue
 import sys
+import threading
+from concurrent.futures import Future
 from pathlib import Path
 
 from . import ngspice
@@ -18,6 +22,9 @@ IREF_UA = 50
 SUPPLIES = ("nominal", "low", "high")
 # decks whose rings start with their stages' rails set, by the ring instances they hold
 RAILS = {"ring_lag": ("xring", "xfree")}
+JOBS = 3
+# decks started first: the model's chain waits on them, and the rest are shorter
+FIRST = ("ring_lag", "delay_line", "phase_sel", "pulse", "ring", "clk_rx")
 
 
 def block_decks():
@@ -47,24 +54,113 @@ def post_processing():
     return blocks.POST
 
 
-def run_decks(folder, header, netlist, names, ui_ps=UI_PS):
-    """Block decks and their figures, those in RATED with a forwarded clock of two unit intervals of ui_ps."""
+def jobs():
+    """Runs of one bench at once, from APULSE_JOBS. Each ngspice run takes one thread and at most a few hundred MB,
+    and up to eleven benches start together, so a few each keep the machine busy without crowding its memory."""
+    setting = os.environ.get("APULSE_JOBS", str(JOBS))
+    if not setting.isdigit() or int(setting) < 1:
+        raise ValueError(f"APULSE_JOBS must be a whole number of runs from 1, not {setting!r}")
+    return int(setting)
+
+
+def run_deck(folder, header, netlist, name, ui_ps=UI_PS):
+    """One block deck in its own run folder and its figures."""
     from . import drift, lane
     posts = post_processing()
+    deck = DECKS / f"{name}.sp"
+    cells = netlist or own_netlist(deck, folder / name)
+    ngspice.write_rate(folder / name, ui_ps)
+    if name in RAILS:
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        (folder / name / "rails.spice").write_text(drift.rail_starts(Path(cells).read_text(), RAILS[name]))
+    values = ngspice.run(deck, folder / name, header, cells)
+    if name in RAILS:
+        lane.starts((folder / name / f"{name}.log").read_text(errors="replace"))
+    if name in posts:
+        values = posts[name](folder / name, values, **({"ui_ps": ui_ps} if name in RATED else {}))
+    return values
+
+
+def gather(pool, runs):
+    """Results of the runs in their order. The first failure cancels the runs not yet started and raises once the
+    running ones end."""
+    try:
+        return [run.result() for run in runs]
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+
+
+class Pool:
+    """A few worker threads that take runs by rank, lowest first, so that a run the chain waits on can go ahead of
+    the queue. After a run fails the rest are cancelled as they come up."""
+
+    def __init__(self, workers):
+        self.failed = False
+        self.queue = queue.PriorityQueue()
+        self.order = itertools.count()
+        self.threads = [threading.Thread(target=self.work, daemon=True) for _ in range(workers)]
+        for thread in self.threads:
+            thread.start()
+
+    def submit(self, rank, function, *args):
+        future = Future()
+        self.queue.put((rank, next(self.order), future, function, args))
+        return future
+
+    def work(self):
+        while True:
+            _, _, future, function, args = self.queue.get()
+            if function is None:
+                return
+            if self.failed:
+                future.cancel()
+            if not future.set_running_or_notify_cancel():
+                continue
+            try:
+                future.set_result(function(*args))
+            except BaseException as error:
+                self.failed = True
+                future.set_exception(error)
+
+    def shutdown(self, wait=True, cancel_futures=False):
+        if cancel_futures:
+            while not self.queue.empty():
+                future = self.queue.get_nowait()[2]
+                if future is not None:
+                    future.cancel()
+        for _ in self.threads:
+            self.queue.put((math.inf, next(self.order), None, None, None))
+        if wait:
+            for thread in self.threads:
+                thread.join()
+
+
+# latency runs that run_decks started as soon as ring_lag gave the band, by run folder
+STARTED = {}
+
+
+def run_decks(folder, header, netlist, names, ui_ps=UI_PS):
+    """Block decks and their figures, those in RATED with a forwarded clock of two unit intervals of ui_ps, a few
+    at once. The longest go first, and where ring_lag is among them the clock path's latency run for the model
+    goes ahead of the rest as soon as ring_lag ends."""
+    folder = Path(folder)
+    pool = Pool(jobs())
+    runs = {name: pool.submit(FIRST.index(name) if name in FIRST else len(FIRST), run_deck, folder, header, netlist,
+                              name, ui_ps) for name in names}
+
+    def latency(done):
+        if not done.cancelled() and done.exception() is None:
+            STARTED[(folder / "latency").resolve()] = pool.submit(-1, run_latency, folder, header, netlist,
+                                                                  done.result()["ring_band"], ui_ps)
+
+    if "ring_lag" in runs:
+        runs["ring_lag"].add_done_callback(latency)
+    values = gather(pool, [runs[name] for name in names])
+    pool.shutdown()
     found = {}
-    for name in names:
-        deck = DECKS / f"{name}.sp"
-        cells = netlist or own_netlist(deck, folder / name)
-        ngspice.write_rate(folder / name, ui_ps)
-        if name in RAILS:
-            (folder / name).mkdir(parents=True, exist_ok=True)
-            (folder / name / "rails.spice").write_text(drift.rail_starts(Path(cells).read_text(), RAILS[name]))
-        values = ngspice.run(deck, folder / name, header, cells)
-        if name in RAILS:
-            lane.starts((folder / name / f"{name}.log").read_text(errors="replace"))
-        if name in posts:
-            values = posts[name](folder / name, values, **({"ui_ps": ui_ps} if name in RATED else {}))
-        found.update(values)
+    for value in values:
+        found.update(value)
     return found
 
 
@@ -78,14 +174,32 @@ def run_drift(folder, header, netlist, codes, supplies, ui_ps=UI_PS):
     return drift.run(folder, header, netlist or own_netlist(deck, folder), codes, supplies, ui_ps)
 
 
+def run_latency(folder, header, netlist, band, ui_ps=UI_PS):
+    """The clock path's latency of each pair at code 0, in folder/latency."""
+    return run_drift(Path(folder) / "latency", header, netlist, clock_codes(band, 0, 0), SUPPLIES[:1], ui_ps)
+
+
+def run_supplies(folder, header, netlist, codes, ui_ps=UI_PS):
+    """The clock path's latency at the trained codes at each supply, one held run a supply at once, and its drift."""
+    from . import drift
+    deck = DECKS / "drift.sp"
+    pool = Pool(min(jobs(), len(SUPPLIES)))
+    runs = [pool.submit(0, drift.run_held, Path(folder) / supply, header,
+                        netlist or own_netlist(deck, Path(folder) / supply), codes, supply, ui_ps) for supply in SUPPLIES]
+    values = gather(pool, runs)
+    pool.shutdown()
+    latencies = {supply: value["path_latency_ps"] for supply, value in zip(SUPPLIES, values, strict=True)}
+    return drift.held_figures(latencies, drift.PERIOD * ui_ps / UI_PS)
+
+
 def model_parameters(folder, header, netlist, figures, ui_ps=UI_PS):
     """The corner's model from its block runs at a unit interval of ui_ps, with the clock path's latency of each
     pair at code 0."""
     from model.parameters import Parameters
 
     from . import post_pulse, post_timing
-    reference = run_drift(folder / "latency", header, netlist, clock_codes(figures["ring_band"], 0, 0), SUPPLIES[:1],
-                          ui_ps)
+    started = STARTED.pop((Path(folder) / "latency").resolve(), None)
+    reference = started.result() if started else run_latency(folder, header, netlist, figures["ring_band"], ui_ps)
     rise, _, _ = post_timing.read_curve((folder / "delay_line" / "delay_line.log").read_text(errors="replace"))
     measured = figures | reference
     pulses = post_pulse.read_pulses(folder / "pulse", post_pulse.unit_interval(ui_ps))
@@ -133,7 +247,7 @@ def run_blocks(folder, header, netlist, only):
 
     parameters = model_parameters(folder, header, netlist, figures)
     trained, codes = train(folder, parameters)
-    moved = run_drift(folder / "drift", header, netlist, codes, SUPPLIES)
+    moved = run_supplies(folder / "drift", header, netlist, codes)
     points, thresholds = trained_point(parameters, codes)
     drifts = [moved["path_latency_low_ps"] - moved["path_latency_ps"], moved["path_latency_high_ps"] - moved["path_latency_ps"]]
     figures |= worst_margins(parameters, points, thresholds, drifts)
@@ -160,7 +274,7 @@ def run_lane(folder, header, netlist, ui_ps=UI_PS):
     trained, codes = train(folder, parameters)
     deck = DECKS / "lane.sp"
     found = lane.run(folder / "lane", header, netlist or own_netlist(deck, folder / "lane"), codes, parameters.aperture_ps,
-                     ui_ps=ui_ps)
+                     stop_ns=lane.BENCH_STOP_NS.get(ui_ps), ui_ps=ui_ps)
     points, _ = trained_point(parameters, codes)
     found["eye_model_mv"] = eye.eye_height_mv(parameters, *points)
     found["agree_pct"] = agreement_pct(found["eye_model_mv"], found["eye_mv"])
@@ -172,6 +286,25 @@ def agreement_pct(model_mv, transistor_mv):
     if not transistor_mv > 0:
         raise ValueError(f"the transistor eye is closed ({transistor_mv:.3g} mV), so no agreement can be computed")
     return abs(model_mv - transistor_mv) / transistor_mv * 100
+
+
+def costs(folder):
+    """CPU and wall seconds of each ngspice run under folder, by its path there; reused runs cost none here."""
+    found = {}
+    for path in sorted(Path(folder).rglob("*.cost")):
+        found[str(path.relative_to(folder).with_suffix(""))] = ngspice.cost(path.parent, path.stem)
+    return found
+
+
+def print_costs(folder, stream=sys.stderr):
+    total = {"cpu_s": 0.0, "wall_s": 0.0}
+    for name, cost in costs(folder).items():
+        reused = cost.get("reused", 0) == 1
+        print(f"cost {name}: {cost['cpu_s']:.1f} CPU s, {cost['wall_s']:.1f} s" + (", reused" if reused else ""),
+              file=stream)
+        if not reused:
+            total = {key: total[key] + cost[key] for key in total}
+    print(f"cost of this bench's own runs: {total['cpu_s']:.1f} CPU s, {total['wall_s']:.1f} s of runs", file=stream)
 
 
 def main(argv=None):
@@ -198,6 +331,7 @@ def main(argv=None):
             print(f"bench failed: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
+    print_costs(folder)
     return 0
 
 

@@ -110,6 +110,23 @@ def settings(codes, supplies, period=PERIOD):
     return "\n".join(lines) + "\n"
 
 
+def held_settings(codes, supply, period=PERIOD):
+    """The include of a run that holds one supply from its start, with the codes and pair held, for as long as
+    the run over the supplies holds its first plateau."""
+    if supply not in SCALES:
+        raise DriftError(f"no supply {supply}; known: {', '.join(SCALES)}")
+    chosen = {"reference_even": 0, "reference_odd": 0, **codes}
+    stop = SUPPLY_FIRST_PERIODS * period
+    scale = SCALES[supply]
+    lines = [lane.code_parameters(chosen).rstrip("\n")]
+    lines += [f"vselect{bit} select{bit} 0 dc {(chosen['pair'] >> bit) & 1}" for bit in range(3)]
+    lines.append(f".param first_scale={scale} first_end={stop + period:.6g} second_end={stop + 2 * period:.6g} "
+                 f"ramp={RAMP:.6g}")
+    lines.append(f".param second_scale={scale} third_scale={scale}")
+    lines.append(f".csparam stop_time={stop:.6g}")
+    return "\n".join(lines) + "\n"
+
+
 def window_mean(time, wave, start, stop):
     inside = (time > start) & (time < stop)
     grid = np.concatenate([[start], time[inside], [stop]])
@@ -267,3 +284,31 @@ def run(folder, header, netlist, codes, supplies=("nominal",), ui_ps=UI_PS):
     ngspice.run(DECK, folder, header, netlist)
     lane.starts((folder / f"{DECK.stem}.log").read_text(errors="replace"))
     return figures(measure.read_table(folder / "drift.txt"), tuple(supplies), period)
+
+
+def run_held(folder, header, netlist, codes, supply, ui_ps=UI_PS):
+    """One run of the drift deck that holds one supply throughout, and path_latency_ps at it. The bench runs
+    each supply so, three runs at once, since one run stepping through them takes three times as long."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.write_rate(folder, ui_ps)
+    period = PERIOD * ui_ps / UI_PS
+    (folder / "codes.spice").write_text(held_settings(codes, supply, period))
+    (folder / "rails.spice").write_text(rail_starts(Path(netlist).read_text()))
+    ngspice.run(DECK, folder, header, netlist)
+    lane.starts((folder / f"{DECK.stem}.log").read_text(errors="replace"))
+    table = measure.read_table(folder / "drift.txt")
+    stop = SUPPLY_FIRST_PERIODS * period
+    return {"path_latency_ps": latency(table["time"], table["v(pad)"], table["v(cke)"], table["v(path)"], stop,
+                                       period=period) * 1e12}
+
+
+def held_figures(latencies, period=PERIOD):
+    """The figures of the run over the supplies from one held run a supply: path_latency_ps at nominal,
+    path_latency_low_ps and path_latency_high_ps, and clock_drift_ps."""
+    if "nominal" not in latencies or not set(latencies) - {"nominal"} or set(latencies) - set(SCALES):
+        raise DriftError(f"drift needs the nominal supply and low or high, not {', '.join(latencies)}")
+    found = {"path_latency_ps": latencies["nominal"]}
+    found |= {f"path_latency_{name}_ps": value for name, value in latencies.items() if name != "nominal"}
+    found["clock_drift_ps"] = drift(latencies["nominal"], latencies.get("low"), latencies.get("high"), period * 1e12)
+    return found

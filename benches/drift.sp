@@ -3,13 +3,15 @@ receive clock path latency from the forwarded clock's pad to cke and cko, on a s
 .include $ROOT/lane/ch_clock.spice
 .include $ROOT/lane/pad_esd.spice
 .include $ROOT/lane/clock_path.spice
+* a run that holds one supply throughout sets first_scale again in codes.spice, which comes later
+.param first_scale=1
 .include codes.spice
 
 vbench vddb 0 {vdd}
 vbenchq vddqb 0 {vddq}
-* The clock path's supply steps from nominal to each further supply that the run asks for.
+* The clock path's supply starts at first_scale of nominal and steps to each further supply the run asks for.
 .param control_start=0.6
-vpath path 0 pwl(0 {vdd} {first_end} {vdd} {first_end+ramp} {vdd*second_scale} {second_end} {vdd*second_scale}
+vpath path 0 pwl(0 {vdd*first_scale} {first_end} {vdd*first_scale} {first_end+ramp} {vdd*second_scale} {second_end} {vdd*second_scale}
 + {second_end+ramp} {vdd*third_scale})
 
 * forwarded clock of the unit interval in rate.spice from the bench's driver, through the pads and the shielded

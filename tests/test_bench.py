@@ -1,6 +1,9 @@
+import io
+import threading
+
 import pytest
 
-from apulse import bench
+from apulse import bench, ngspice
 from model import eye
 
 
@@ -70,8 +73,8 @@ def test_the_lane_runs_with_the_twin_bits_trained_codes(tmp_path, monkeypatch):
     bits += [{"pair": 1, "delay": 40, "reference_even": 1, "reference_odd": 2, "status": 8}] * 15
     monkeypatch.setattr(logic, "train", lambda parameters, folder: {"band": 3, "words": 2000, "train_us": 25.6, "bits": bits})
 
-    def run(folder, header, netlist, chosen, aperture_ps, ui_ps):
-        seen.update(chosen=chosen, aperture=aperture_ps)
+    def run(folder, header, netlist, chosen, aperture_ps, ui_ps, stop_ns=None):
+        seen.update(chosen=chosen, aperture=aperture_ps, stop=stop_ns)
         return {"errors": 0, "bits": 300, "eye_mv": 150.0}
 
     monkeypatch.setattr(lane, "run", run)
@@ -80,5 +83,69 @@ def test_the_lane_runs_with_the_twin_bits_trained_codes(tmp_path, monkeypatch):
     found = bench.run_lane(tmp_path, tmp_path / "header.spice", None)
     assert seen["chosen"] == {"band": 3, "pair": 5, "delay": 20, "iref_ua": 50, "reference_even": 9, "reference_odd": 12}
     assert seen["aperture"] == 81.0
+    assert seen["stop"] == 296.0
     assert found["agree_pct"] == pytest.approx(10.0)
     assert found["twin_pair"] == 5
+
+
+def test_the_pool_takes_a_lower_rank_first():
+    started, gate = [], threading.Event()
+    pool = bench.Pool(1)
+    pool.submit(0, gate.wait)
+    runs = [pool.submit(rank, started.append, name) for rank, name in ((3, "later"), (1, "sooner"), (-1, "first"))]
+    gate.set()
+    bench.gather(pool, runs)
+    pool.shutdown()
+    assert started == ["first", "sooner", "later"]
+
+
+def test_a_failed_run_cancels_the_queue_and_raises():
+    started = []
+
+    def fail():
+        raise ngspice.SimulationError("ring_lag: timestep too small")
+
+    pool = bench.Pool(1)
+    runs = [pool.submit(0, fail), pool.submit(1, started.append, "delay_line")]
+    with pytest.raises(ngspice.SimulationError, match="timestep"):
+        bench.gather(pool, runs)
+    assert started == [] and runs[1].cancelled()
+
+
+def test_decks_keep_their_figures_in_the_order_asked_and_the_latency_starts_after_ring_lag(tmp_path, monkeypatch):
+    order = []
+
+    def run_deck(folder, header, netlist, name, ui_ps):
+        order.append(name)
+        return {f"{name}_ps": 1.0, "shared": len(order)} | ({"ring_band": 2.0} if name == "ring_lag" else {})
+
+    def run_latency(folder, header, netlist, band, ui_ps):
+        order.append("latency")
+        return {"path_latency_ps": band}
+
+    monkeypatch.setenv("APULSE_JOBS", "1")
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    monkeypatch.setattr(bench, "run_latency", run_latency)
+    found = bench.run_decks(tmp_path, None, None, ["tx_ser8", "ring_lag", "delay_line"])
+    assert order == ["ring_lag", "latency", "delay_line", "tx_ser8"]
+    assert list(found) == ["tx_ser8_ps", "shared", "ring_lag_ps", "ring_band", "delay_line_ps"]
+    assert found["shared"] == 3
+    assert bench.STARTED.pop((tmp_path / "latency").resolve()).result() == {"path_latency_ps": 2.0}
+
+
+@pytest.mark.parametrize("setting", ["0", "two", "-1", ""])
+def test_a_bad_job_count_fails(monkeypatch, setting):
+    monkeypatch.setenv("APULSE_JOBS", setting)
+    with pytest.raises(ValueError, match="APULSE_JOBS"):
+        bench.jobs()
+
+
+def test_costs_count_only_the_runs_made_here(tmp_path):
+    (tmp_path / "ring").mkdir()
+    (tmp_path / "ring" / "ring.cost").write_text("cpu_s = 30\nwall_s = 32\n")
+    (tmp_path / "pulse").mkdir()
+    (tmp_path / "pulse" / "pulse.cost").write_text("cpu_s = 20\nwall_s = 21\nreused = 1\n")
+    lines = io.StringIO()
+    bench.print_costs(tmp_path, lines)
+    assert "cost pulse/pulse: 20.0 CPU s, 21.0 s, reused" in lines.getvalue()
+    assert lines.getvalue().rstrip().endswith("own runs: 30.0 CPU s, 32.0 s of runs")

@@ -371,3 +371,43 @@ def test_clock_edges_on_the_window_boundaries():
     assert found["path_latency_even_p0_ps"] == pytest.approx(663.2, abs=0.15)
     assert found["path_latency_even_p3_ps"] == pytest.approx(1300.3, abs=0.15)
     assert found["path_latency_odd_p7_ps"] == pytest.approx(1300.3, abs=0.15)
+
+
+def test_a_held_run_starts_at_its_supply_and_holds_it():
+    text = drift.held_settings({"band": 1, "pair": 6, "delay": 40, "iref_ua": 50}, "low")
+    stop = drift.SUPPLY_FIRST_PERIODS * PERIOD
+    assert f".csparam stop_time={stop:.6g}" in text
+    assert ".param first_scale=0.95 " in text
+    assert ".param second_scale=0.95 third_scale=0.95" in text
+    ends = re.search(r"first_end=(\S+) second_end=(\S+)", text)
+    assert float(ends[1]) > stop and float(ends[2]) > stop
+    assert "vselect0 select0 0 dc 0" in text and "vselect1 select1 0 dc 1" in text and "vselect2 select2 0 dc 1" in text
+    assert "pwl" not in text
+
+
+def test_a_held_run_at_the_nominal_supply_keeps_its_pair():
+    text = drift.held_settings({"band": 1, "pair": 3, "delay": 40, "iref_ua": 50}, "nominal")
+    assert ".param first_scale=1.0 " in text and "vselect1 select1 0 dc 1" in text
+
+
+def test_a_held_run_of_an_unknown_supply_fails():
+    with pytest.raises(drift.DriftError, match="no supply"):
+        drift.held_settings({"band": 1, "pair": 3, "delay": 40, "iref_ua": 50}, "brownout")
+
+
+def test_held_runs_give_the_figures_of_the_run_over_the_supplies():
+    found = drift.held_figures({"nominal": 700.0, "low": 790.0, "high": 640.0})
+    assert found == {"path_latency_ps": 700.0, "path_latency_low_ps": 790.0, "path_latency_high_ps": 640.0,
+                     "clock_drift_ps": pytest.approx(90.0)}
+
+
+def test_held_runs_wrap_the_drift_across_a_period():
+    found = drift.held_figures({"nominal": 1580.0, "low": 40.0, "high": 1500.0})
+    assert found["clock_drift_ps"] == pytest.approx(-80.0)
+
+
+@pytest.mark.parametrize("latencies", [{"nominal": 700.0}, {"low": 700.0, "high": 650.0}, {"nominal": 700.0, "cold": 1.0}])
+def test_held_runs_need_nominal_and_another_supply(latencies):
+    with pytest.raises(drift.DriftError, match="nominal"):
+        drift.held_figures(latencies)
+

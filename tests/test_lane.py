@@ -292,3 +292,12 @@ def test_a_starting_point_on_a_renamed_node_is_seen():
     assert node_exists(deck, "xlane.xclocks.xring.core3", cells)
     assert not node_exists(deck, "xlane.xclocks.xring.core8", cells)
     assert not node_exists(deck, "xlane.xclocks.xrings.core3", cells)
+
+
+def test_the_bench_stop_compares_at_least_300_bits():
+    from apulse import sources
+    stop = lane.BENCH_STOP_NS[lane.UI_PS]
+    assert lane.stop_parameter(stop) == ".param stop_time=296n\n"
+    # the sources' full run compares 362 bits after the 40 ns of settling, eight fewer than its unit intervals
+    assert round((sources.STOP - 40) / 0.8) - 8 == 362
+    assert round((stop - 40) / 0.8) - 8 >= 300

@@ -303,8 +303,9 @@ def test_lane16_runs_every_step_at_the_fast_unit_interval(tmp_path, monkeypatch,
         seen["model"] = ui_ps
         return Parameters()
 
-    def run(folder, header, netlist, chosen, aperture_ps, ui_ps):
+    def run(folder, header, netlist, chosen, aperture_ps, ui_ps, stop_ns=None):
         seen["lane"] = ui_ps
+        seen["stop"] = stop_ns
         seen["chosen"] = chosen
         return {"errors": 0, "bits": 300, "eye_mv": 120.0}
 
@@ -323,6 +324,7 @@ def test_lane16_runs_every_step_at_the_fast_unit_interval(tmp_path, monkeypatch,
     assert bench.main(["lane16"]) == 0
     assert seen["decks"] == seen["model"] == seen["lane"] == 625.0
     assert seen["chosen"]["band"] == 3
+    assert seen["stop"] is None
     printed = capsys.readouterr().out
     assert "errors = 0\n" in printed and "bits = 300\n" in printed and "twin_band = 3\n" in printed
     assert "agree_pct = 10\n" in printed

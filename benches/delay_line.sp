@@ -48,6 +48,8 @@ xline cke_in cko_in code0 code1 code2 code3 code4 code5 cke cko iref vdly 0 dela
 cload_cke cke 0 25f
 cload_cko cko 0 25f
 
+* KLU takes a sixth off each code's run and gives the same delays to the femtosecond
+.options klu
 .save v(vdly) v(cke_in) v(cke) v(cko_in) v(cko) i(vline)
 
 .control

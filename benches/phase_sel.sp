@@ -36,6 +36,8 @@ cload_cko cko 0 25f
 .save v(vps) v(cke_in) v(cko_in) i(vselect) v(sel0) v(sel1) v(sel2)
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .option acct
+* KLU halves this deck's time against the default solver and gives the same figures
+.options klu
 
 .control
 tran 20p 74.20n

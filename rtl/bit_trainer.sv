@@ -94,6 +94,7 @@ module bit_trainer #(
     STEP_PROBE_EVAL,
     STEP_END,
     CENTRE_BEGIN,
+    CENTRE_CHECK,
     CENTRE_ADJUST,
     CENTRE_END,
     CROSS_TRY,
@@ -105,6 +106,7 @@ module bit_trainer #(
     SAR_END,
     SAR_ZERO_EVAL,
     SAR_NEXT,
+    FINE_BEGIN,
     FINE_LOW,
     FINE_HIGH,
     FINE_EVAL,
@@ -154,6 +156,7 @@ module bit_trainer #(
   logic [2:0] centre_pair, rows;
   logic signed [7:0] centre_code;
   logic signed [10:0] span;
+  logic span_negative;
 
   // reference
   logic [2:0] cross_row, cross_candidate;
@@ -195,8 +198,18 @@ module bit_trainer #(
     return {second ? (centre != 5'd31) : (centre != 5'd0), h - cut, h + 5'd1 + cut};
   endfunction
 
-  assign fine_even = fine_pair(base_even, sar_even[2:0], fine_second);
-  assign fine_odd  = fine_pair(base_odd, sar_odd[2:0], fine_second);
+  // The fine pairs and the sign of the eye's span are registered, so each state that changes what they
+  // follow lets a word pass before they are read.
+  always_ff @(posedge clock or posedge reset)
+    if (reset) begin
+      fine_even     <= '0;
+      fine_odd      <= '0;
+      span_negative <= 1'b0;
+    end else begin
+      fine_even     <= fine_pair(base_even, sar_even[2:0], fine_second);
+      fine_odd      <= fine_pair(base_odd, sar_odd[2:0], fine_second);
+      span_negative <= (span < 0);
+    end
 
   function automatic logic same_half(input logic [2:0] first, input logic [2:0] second);
     return first[2] == second[2];
@@ -649,13 +662,15 @@ module bit_trainer #(
           end
 
           // centre: the middle of the eye's edges, at the pair nearest the middle of their pairs
-          CENTRE_BEGIN:
-          if (span < 0) state <= STUCK;
-          else begin
+          CENTRE_BEGIN: begin
             centre_pair <= 3'((4'(left_row) + 4'(right_row)) >> 1);
             centre_code <= 8'(((left_row[0] ^ right_row[0]) ? 8'(step) : 8'd0) + 8'(left_code) + 8'(right_code)) >>> 1;
-            state       <= CENTRE_ADJUST;
+            state       <= CENTRE_CHECK;
           end
+
+          CENTRE_CHECK:
+          if (span_negative) state <= STUCK;
+          else state <= CENTRE_ADJUST;
 
           CENTRE_ADJUST:
           if (centre_code < 8'sd8 && centre_pair > 3'd0) begin
@@ -816,12 +831,14 @@ module bit_trainer #(
             sar_even    <= sar_even >> 1;
             sar_odd     <= sar_odd >> 1;
             fine_second <= 1'b0;
-            state       <= FINE_LOW;
+            state       <= FINE_BEGIN;
           end
 
           // fine tests of the half codes below and above the centre code, each over a pair of codes
           // counted together; the code goes one up when both lie below the crossing, one down when
           // neither does
+          FINE_BEGIN: state <= FINE_LOW;
+
           FINE_LOW: begin
             target_reference_even <= fine_even[9:5];
             target_reference_odd  <= fine_odd[9:5];
@@ -840,7 +857,7 @@ module bit_trainer #(
             above_even  <= pair_even || !fine_even[10];
             above_odd   <= pair_odd || !fine_odd[10];
             fine_second <= 1'b1;
-            state       <= FINE_LOW;
+            state       <= FINE_BEGIN;
           end else begin
             if (above_even && pair_even) target_reference_even <= base_even + 5'd1;
             else if (!above_even && !pair_even) target_reference_even <= base_even - 5'd1;

@@ -53,7 +53,7 @@ module margin_scan #(
   state_t state;
   logic [2:0] target_pair;
   logic [7:0] timer;
-  logic [3:0] violations;
+  logic [3:0] violations, counted;
   logic [6:0] next_code;
   logic [5:0] next_reference;
 
@@ -77,7 +77,10 @@ module margin_scan #(
       reference      <= '0;
       count          <= '0;
       timer          <= '0;
-    end else
+      counted        <= '0;
+    end else begin
+      // the selected slicer's count is registered before it is added, so each point counts a word later
+      counted <= violations;
       case (state)
         IDLE:
         if (start) begin
@@ -93,7 +96,7 @@ module margin_scan #(
         MOVE:
         if (pair != target_pair) pair <= (target_pair > pair) ? pair + 3'd1 : pair - 3'd1;
         else begin
-          timer <= 8'(SETTLE);
+          timer <= 8'(SETTLE + 1);
           state <= SETTLING;
         end
 
@@ -105,7 +108,7 @@ module margin_scan #(
         end else timer <= timer - 8'd1;
 
         COUNTING: begin
-          if (count <= 16'hffff - 16'd15) count <= count + 16'(violations);
+          if (count <= 16'hffff - 16'd15) count <= count + 16'(counted);
           else count <= 16'hffff;
           timer <= timer - 8'd1;
           if (timer <= 8'd1) state <= READY;
@@ -142,5 +145,6 @@ module margin_scan #(
 
         default: state <= IDLE;
       endcase
+    end
 
 endmodule

@@ -19,10 +19,9 @@ module prbs7_check (
     output logic [ 3:0] violations_odd
 );
 
-  logic [ 6:0] history;
-  logic [16:0] bits;
+  logic [ 6:0] history, history_next;
+  logic [16:0] bits, bits_next;
   logic [ 6:0] next;
-  logic        last_bit;
   logic [15:0] expected;
   logic [ 6:0] loaded;
   logic [ 6:0] even_history, odd_history;
@@ -37,7 +36,15 @@ module prbs7_check (
       .next   (next)
   );
 
-  assign expected = (shift == 2'd1) ? bits[16:1] : (shift == 2'd2) ? {bits[14:0], last_bit} : bits[15:0];
+  // The expected word is registered from the next history, so the count of mismatches starts at a flop.
+  // It is the word the generator gives after a register of ones when it leaves reset.
+  assign history_next = (lock && loaded != 7'h00) ? loaded : next;
+
+  prbs7_word lookahead (
+      .history(history_next),
+      .bits   (bits_next),
+      .next   ()
+  );
 
   // latest framed bit first
   for (genvar k = 0; k < 7; k++) begin : load
@@ -78,8 +85,8 @@ module prbs7_check (
   // an all-zero load would lock onto the zeros of a marker frame, so it is refused
   always_ff @(posedge clock or posedge reset)
     if (reset) begin
+      expected        <= 16'h3040;
       history         <= 7'h7f;
-      last_bit        <= 1'b0;
       mismatches      <= '0;
       ones_even       <= '0;
       ones_odd        <= '0;
@@ -88,8 +95,8 @@ module prbs7_check (
       even_history    <= '0;
       odd_history     <= '0;
     end else begin
-      history         <= (lock && loaded != 7'h00) ? loaded : next;
-      last_bit        <= bits[15];
+      expected        <= (shift == 2'd1) ? bits_next[16:1] : (shift == 2'd2) ? {bits_next[14:0], bits[15]} : bits_next[15:0];
+      history         <= history_next;
       mismatches      <= mismatch_sum;
       ones_even       <= even_ones_sum;
       ones_odd        <= odd_ones_sum;

@@ -56,6 +56,8 @@ module sequencer #(
     STEP_END,
     DELAYS,
     COMPARE,
+    COMPARE_END,
+    CHOSEN,
     MARK,
     FINISHED
   } state_t;
@@ -70,10 +72,12 @@ module sequencer #(
   logic [2:0] reference_phase;
   logic [3:0] candidate;
   logic [BITS-1:0] fitting;
-  logic [4:0] best_count, match_count;
-  logic [3:0] best_bit;
+  logic [4:0] best_count, match_count, counted;
+  logic [3:0] best_bit, matched_bit, counted_bit;
   logic [15:0] candidate_word;
-  logic [BITS-1:0] matching;
+  logic [BITS-1:0] matching, matched;
+  logic matched_valid, counted_valid;
+  logic [1:0] drain;
 
   synchroniser lag_sync (
       .clock(clock),
@@ -98,15 +102,40 @@ module sequencer #(
     for (int b = 0; b < BITS; b++)
       fitting[b] = (3'(reference_phase - marker_phase[3*b+:3] + 3'd1) <= 3'd4);
 
-  // aligned words of every bit against one candidate bit's word, which is the best one when marking
+  // Aligned words of every bit against one candidate bit's word, which is the best one when marking.
+  // The comparison, the count of matches and the choice of the best take a word each.
   assign candidate_word = aligned[16*candidate+:16];
+  always_comb
+    for (int b = 0; b < BITS; b++) matching[b] = (aligned[16*b+:16] == candidate_word);
+
   always_comb begin
     match_count = '0;
-    for (int b = 0; b < BITS; b++) begin
-      matching[b] = (aligned[16*b+:16] == candidate_word);
-      match_count = match_count + 5'(active[b] && matching[b]);
-    end
+    for (int b = 0; b < BITS; b++) match_count = match_count + 5'(active[b] && matched[b]);
   end
+
+  always_ff @(posedge clock or posedge reset)
+    if (reset) begin
+      matched       <= '0;
+      matched_bit   <= '0;
+      matched_valid <= 1'b0;
+      counted_bit   <= '0;
+      counted_valid <= 1'b0;
+      counted       <= '0;
+      best_count    <= '0;
+      best_bit      <= '0;
+    end else begin
+      matched       <= matching;
+      matched_bit   <= candidate;
+      matched_valid <= (state == COMPARE);
+      counted_bit   <= matched_bit;
+      counted_valid <= matched_valid;
+      counted       <= match_count;
+      if (state == STEP_END) best_count <= '0;
+      else if (counted_valid && counted > best_count) begin
+        best_count <= counted;
+        best_bit   <= counted_bit;
+      end
+    end
 
   assign command = step - 3'd1;
   assign busy    = (state != IDLE) && (state != FINISHED);
@@ -136,8 +165,7 @@ module sequencer #(
       active          <= '0;
       reference_phase <= '0;
       candidate       <= '0;
-      best_count      <= '0;
-      best_bit        <= '0;
+      drain           <= '0;
     end else begin
       step_start     <= 1'b0;
       abort          <= 1'b0;
@@ -237,9 +265,8 @@ module sequencer #(
             reference_phase <= '0;
             state           <= DELAYS;
           end else if (step == CHECK) begin
-            candidate  <= '0;
-            best_count <= '0;
-            state      <= COMPARE;
+            candidate <= '0;
+            state     <= COMPARE;
           end else begin
             step  <= step + 3'd1;
             state <= STEP_BEGIN;
@@ -268,19 +295,26 @@ module sequencer #(
         end
 
         // every trained bit must return the same word as most of the others
-        COMPARE: begin
-          if (match_count > best_count) begin
-            best_count <= match_count;
-            best_bit   <= candidate;
-          end
-          if (candidate == 4'(BITS - 1)) begin
-            candidate <= (match_count > best_count) ? candidate : best_bit;
-            state     <= MARK;
-          end else candidate <= candidate + 4'd1;
+        COMPARE:
+        if (candidate == 4'(BITS - 1)) begin
+          drain <= 2'd1;
+          state <= COMPARE_END;
+        end else candidate <= candidate + 4'd1;
+
+        COMPARE_END:
+        if (drain != 0) drain <= drain - 2'd1;
+        else state <= CHOSEN;
+
+        CHOSEN: begin
+          candidate <= best_bit;
+          drain     <= 2'd1;
+          state     <= MARK;
         end
 
-        MARK: begin
-          for (int b = 0; b < BITS; b++) if (active[b]) status[4*b+:4] <= matching[b] ? 4'h8 : {1'b1, CHECK};
+        MARK:
+        if (drain != 0) drain <= drain - 2'd1;
+        else begin
+          for (int b = 0; b < BITS; b++) if (active[b]) status[4*b+:4] <= matched[b] ? 4'h8 : {1'b1, CHECK};
           state <= FINISHED;
         end
 

@@ -1,10 +1,14 @@
-export DESIGN_NAME = link_logic
-export DESIGN_NICKNAME = apulse
+# APULSE_BLOCK is receive_slice, one bit's receive chain and trainer, or link_control, the rest of the logic
+ifeq ($(filter receive_slice link_control,$(APULSE_BLOCK)),)
+$(error APULSE_BLOCK must be receive_slice or link_control, not "$(APULSE_BLOCK)")
+endif
+export DESIGN_NAME = $(APULSE_BLOCK)
+export DESIGN_NICKNAME = $(APULSE_BLOCK)
 export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(APULSE_ROOT)/rtl/*.sv))
-export SDC_FILE = $(APULSE_ROOT)/flow/constraint.sdc
+export SDC_FILE = $(APULSE_ROOT)/flow/$(APULSE_BLOCK).sdc
 # the flow unsets SDC_FILE before its POST_CTS_TCL runs
 export APULSE_SDC = $(SDC_FILE)
 
@@ -14,8 +18,14 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.5
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.6
+# The control block has 1,825 ports, more than the stock flow's pins two tracks apart fit around a core
+# at 45 %. It takes its pins a track apart round a core at 35 %.
+ifeq ($(APULSE_BLOCK),link_control)
+export CORE_UTILIZATION = 35
+export PLACE_PINS_ARGS = -min_distance 1 -min_distance_in_tracks
+endif
 export OR_SEED = 1
 
 export HOLD_SLACK_MARGIN = 0.1
@@ -29,17 +39,8 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(APULSE_ROOT)/flow/padding.tcl
 export PRE_CTS_TCL = $(APULSE_ROOT)/flow/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(APULSE_ROOT)/flow/padding.tcl
 
-# Placement runs without its timing and routing passes, which take most of its time at 65,000 cells.
-# The core is 40 % full, and the slow corner's setup misses are in the logic's depth, not in placement.
-export GPL_TIMING_DRIVEN = 0
-export GPL_ROUTABILITY_DRIVEN = 0
+# The repairs after global routing and the last gasp of setup repair are skipped, since the slow corner's
+# setup misses are in the logic's depth and these passes only spend time on them.
 export SKIP_LAST_GASP = 1
 export SKIP_INCREMENTAL_REPAIR = 1
-
-# The detailed router stops after its first pass, and the antenna repair that reroutes after it is
-# skipped. In the first run that pass took 62 minutes on four threads and left 71,744 violations, most
-# of them shorts on met1, and each further pass reroutes much of the block, so the flow could not end
-# within CI's time. What the pass leaves is printed as the flow's violations, with the antenna nets.
-export DETAILED_ROUTE_END_ITERATION = 1
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export REMOVE_ABC_BUFFERS = 1

@@ -51,11 +51,20 @@ module prbs7_check (
     assign loaded[k] = framed[15-k];
   end
 
+  // each nibble counted by table, so that only two adds follow
+  function automatic logic [2:0] nibble_ones(input logic [3:0] nibble);
+    case (nibble)
+      4'h0: return 3'd0;
+      4'h1, 4'h2, 4'h4, 4'h8: return 3'd1;
+      4'h7, 4'hb, 4'hd, 4'he: return 3'd3;
+      4'hf: return 3'd4;
+      default: return 3'd2;
+    endcase
+  endfunction
+
   function automatic logic [4:0] count_ones(input logic [15:0] word);
-    logic [4:0] sum;
-    sum = '0;
-    for (int k = 0; k < 16; k++) sum = sum + 5'(word[k]);
-    return sum;
+    return 5'(4'(nibble_ones(word[3:0])) + 4'(nibble_ones(word[7:4])))
+         + 5'(4'(nibble_ones(word[11:8])) + 4'(nibble_ones(word[15:12])));
   endfunction
 
   // one half's eight decisions against b[n] = b[n-6] xor b[n-7]: history, ones, violations

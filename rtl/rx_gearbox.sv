@@ -17,7 +17,7 @@ module rx_gearbox (
     output logic [15:0] word
 );
 
-  logic [2:0] offset;
+  logic [2:0] offset, window_start;
   logic [3:0] odd_group, odd_rising, odd_falling;
   logic       falling;
   logic [3:0] even_now, even_previous, even_oldest;
@@ -43,8 +43,16 @@ module rx_gearbox (
   // The odd group's edge lands 0.8, 2.4, 4.0 or 5.6 ns before the even clock's rising edge, and the
   // offsets 1, 2, 3 and 4 read those phases in order. The group is taken on the falling edge at the
   // first two and on the rising edge at the others, so it is always taken 4.0 ns or more after its
-  // own edge, and a taking on the falling edge reaches the rising one half a period later.
-  assign falling = (offset == 3'd1) || (offset == 3'd2);
+  // own edge, and a taking on the falling edge reaches the rising one half a period later. The
+  // offset's decode is registered, so the selects start at flops.
+  always_ff @(posedge even_clock or posedge even_reset)
+    if (even_reset) begin
+      falling      <= 1'b0;
+      window_start <= '0;
+    end else begin
+      falling      <= (offset == 3'd1) || (offset == 3'd2);
+      window_start <= (offset > 3'd4) ? 3'd4 : offset;
+    end
 
   always_ff @(posedge even_clock or posedge even_reset)
     if (even_reset) odd_rising <= '0;
@@ -80,7 +88,7 @@ module rx_gearbox (
 
   // sampling order: even decision then the odd one half a period later
   assign odd_history = {odd_now, odd_previous};
-  assign odd_window  = odd_history[(offset > 3'd4 ? 3'd4 : offset)+:4];
+  assign odd_window  = odd_history[window_start+:4];
 
   for (genvar k = 0; k < 4; k++) begin : interleave
     assign group[2*k]   = even_oldest[k];

@@ -140,22 +140,22 @@ class Pool:
 STARTED = {}
 
 
-def run_decks(folder, header, netlist, names, ui_ps=UI_PS):
+def run_decks(folder, header, netlist, names, ui_ps=UI_PS, latency=True):
     """Block decks and their figures, those in RATED with a forwarded clock of two unit intervals of ui_ps, a few
-    at once. The longest go first, and where ring_lag is among them the clock path's latency run for the model
-    goes ahead of the rest as soon as ring_lag ends."""
+    at once. The longest go first, and where ring_lag is among them and latency is asked for, the clock path's
+    latency run for the model goes ahead of the rest as soon as ring_lag ends."""
     folder = Path(folder)
     pool = Pool(jobs())
     runs = {name: pool.submit(FIRST.index(name) if name in FIRST else len(FIRST), run_deck, folder, header, netlist,
                               name, ui_ps) for name in names}
 
-    def latency(done):
+    def start_latency(done):
         if not done.cancelled() and done.exception() is None:
             STARTED[(folder / "latency").resolve()] = pool.submit(-1, run_latency, folder, header, netlist,
                                                                   done.result()["ring_band"], ui_ps)
 
-    if "ring_lag" in runs:
-        runs["ring_lag"].add_done_callback(latency)
+    if latency and "ring_lag" in runs:
+        runs["ring_lag"].add_done_callback(start_latency)
     values = gather(pool, [runs[name] for name in names])
     pool.shutdown()
     found = {}
@@ -240,9 +240,9 @@ def worst_margins(parameters, points, thresholds, drifts):
 
 def run_blocks(folder, header, netlist, only):
     names = [name for name in block_decks() if not only or name in only]
-    figures = run_decks(folder, header, netlist, names)
     if only:
-        return figures
+        return run_decks(folder, header, netlist, names, latency=False)
+    figures = run_decks(folder, header, netlist, names)
     from model import eye
 
     parameters = model_parameters(folder, header, netlist, figures)

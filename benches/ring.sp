@@ -30,6 +30,8 @@ cdummy4 dummy4 0 12f
 
 * Gear, since the trapezoidal rule stalled on the extracted ring at ss_hot with a time step of 1e-23 s.
 .options method=gear
+* KLU takes a fifth off this deck's time and gives the same figures
+.options klu
 .save v(vdd) v(ph0) i(vvdd)
 
 .control

@@ -149,3 +149,10 @@ def test_costs_count_only_the_runs_made_here(tmp_path):
     bench.print_costs(tmp_path, lines)
     assert "cost pulse/pulse: 20.0 CPU s, 21.0 s, reused" in lines.getvalue()
     assert lines.getvalue().rstrip().endswith("own runs: 30.0 CPU s, 32.0 s of runs")
+
+
+def test_decks_run_alone_start_no_latency(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "run_deck", lambda folder, header, netlist, name, ui_ps: {"ring_band": 1.0})
+    monkeypatch.setattr(bench, "run_latency", lambda *args: pytest.fail("the latency ran"))
+    assert bench.run_blocks(tmp_path, None, None, {"ring_lag"}) == {"ring_band": 1.0}
+    assert (tmp_path / "latency").resolve() not in bench.STARTED

@@ -7,7 +7,7 @@ The logic trains all sixteen bits of the link at once on the common word clock (
 | link_logic | all | top: transmit for sixteen pins, receive path and trainer for each of sixteen bits, sequencer, scan, registers |
 | tx_pattern | transmit word | PRBS7 words, or marker frames while the far receiver asks for them |
 | tx_serialiser | both transmit clocks | a 16-bit word to two 8-bit groups for tx_ser8, bits 7:0 first |
-| rx_gearbox | bit's even and odd divided clocks | the 1:2: two demux words into one 16-bit word in sampling order |
+| rx_gearbox | bit's even and odd divided clocks | the 1:2: two demux words into one 16-bit word in sampling order, the odd group taken on the edge of the even clock that its offset picks |
 | word_buffer | even divided clock in, word clock out | four-word mesochronous buffer |
 | word_align | word | framing by whole bits, delay by whole words, marker detection |
 | prbs7_check | word | locked PRBS7 check, self-synchronising check of each half, ones count of each half |
@@ -17,7 +17,7 @@ The logic trains all sixteen bits of the link at once on the common word clock (
 | registers | word | address and data port |
 | prbs7_word, synchroniser, reset_sync | any | PRBS7 next word, two-flop synchroniser, reset release on each clock |
 
-`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 76,006 cells of which 9,412 are flops. The sixteen trainers take about two thirds of it (3,147 cells each, synthesised alone). The section on area below gives the changes that brought it down from 81,091 cells and 10,068 flops.
+`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 83,037 cells of which 10,425 are flops. The sixteen trainers take about two thirds of it (3,522 cells each, synthesised alone). The section on area below gives the count at each change since 81,091 cells and 10,068 flops.
 
 ## Ports
 
@@ -78,6 +78,8 @@ Vectors hold one field a bit, bit b in the b-th field from the least significant
 
 Each half's demux word is taken on that half's own divided clock. The 1:2 runs on the even half's clock and interleaves the even group with the odd decisions of the same periods, even first, so every word is read in the order of the sampling instants at every pair. The halves are never swapped. Both dividers start in any of four states, so the odd group can lead the even one by zero to three slicer periods; an odd offset of 0 to 4 picks the four odd decisions that go with the even group out of the last eight.
 
+The odd group's edge lands 0.8, 2.4, 4.0 or 5.6 ns before the even clock's rising edge, and odd offsets 1, 2, 3 and 4 read those phases in order. The 1:2 takes the odd group on the even clock's rising edge at offsets 0, 3 and 4 and on its falling edge at offsets 1 and 2, so at the offset that reads the words the group is taken 4.0 ns or more after its own edge, and the falling edge's taking reaches the rising edge 3.2 ns later. Either taking brings the group to the interleave one even period later than a single taking on the rising edge would, and the even groups wait the same period, so the words are those of a single taking. The align step's search over the odd offsets therefore also chooses the edge. The other edge of each phase comes 0.8 or 2.4 ns after the odd edge and is never used at the offset that reads the words, so the crossing's constraint is a maximum delay of 4.0 ns from the odd clock to the even one, and the taking on the falling edge meets the rising one within the even clock's half period.
+
 The buffer writes on the even half's clock and reads on the word clock. Reading starts when the write pointer, seen through a two-flop Gray synchroniser, shows two words written, so the read follows the write by two to three words and a move of the bit's clock by less than a word never slips. All pairs and delay codes together move the bit's clock by less than 2.5 ns. The sequencer restarts the buffers during the band step, with the ring running.
 
 Framing takes sixteen bits out of the last three raw words from bit 0 to 32. A word delay of 0 to 3 words, or an advance of one word by skipping a slot of the buffer, lines the bit up with the other fifteen. The locked check compares the framed word with a PRBS7 generator loaded from the framed stream. It passes in one eye only: an eye one UI away returns the stream shifted by a bit, which the check can also compare (shift 1 and 2) to lock on the next or the previous eye. The self-synchronising check tests each half's decisions on their own against b[n] = b[n-6] xor b[n-7], since a PRBS7 taken every other bit is PRBS7 again, so it passes in every eye and counts each wrong decision up to three times.
@@ -91,13 +93,13 @@ The sequencer runs the steps below on every bit still in training. A step ends w
 | band | 8 words for the ring's start-up, then from band 0 upward while lag stays 0 over 4 words after 2 settling words; the last band without lag is kept, and lag at band 0 fails every bit | 48 | fixed |
 | align | marker frames; at pair 0 and code 0, each of the five odd offsets in turn for 6 words, then the next pair; a marker's first one after a zero word sets the framing, and four markers in a row, whole in the framed word and half a frame apart, confirm it; word delays from the frame phase of every bit | 108 | 640 |
 | edges | the locked check is loaded where the marker was found, eight tries at most; a ladder of code 32 at pairs 0 to 7, a point every 5 words and 2 words counted; the eye is traded for its neighbour if cut at either end; left and right edges by halving, 4 counted words a point; one pair step in codes from an edge under two adjacent pairs within a half period | 559 | 1024 |
-| centre | middle of the two edges, at the pair nearest the middle of their pairs, code kept between 8 and 55 | 13 | 64 |
-| reference | crossing centre from the eye's right edge and the next eye's left edge in one row (or the left edge and the previous eye's right edge); at it, each slicer's codes where the ones count over 16 words passes 67/128 and 63/128, then two tests of pairs of codes around the code midway, 128 words a code | 978 | 1536 |
-| re-centre | both edges again within 8 codes of the old ones, with the trained references, then the centre again | 175 | 512 |
-| verify | 64 words with no locked-check error, one retry; every trained bit must then return the same word as most of the others | 102 | 320 |
-| total | | 1,982 (25.4 us) | |
+| centre | middle of the two edges, at the pair nearest the middle of their pairs, code kept between 8 and 55 | 14 | 64 |
+| reference | crossing centre from the eye's right edge and the next eye's left edge in one row (or the left edge and the previous eye's right edge); at it, each slicer's codes where the ones count over 16 words passes 67/128 and 63/128, then two tests of pairs of codes around the code midway, 128 words a code | 980 | 1536 |
+| re-centre | both edges again within 8 codes of the old ones, with the trained references, then the centre again | 176 | 512 |
+| verify | 64 words with no locked-check error, one retry; every trained bit must then return the same word as most of the others, the comparison of words, the count of matches and the choice of the best bit taking a word each | 106 | 320 |
+| total | | 1,990 (25.5 us) | |
 
-The words come from the link case of the logic bench on the nominal parameters (model, run `python3 -m apulse.logic`, folder build/logic). The slowest bit of each step sets its length, and the edges step is longest for bits whose eye is cut at pair 0 and traded for the next one.
+The words come from the link case of the logic bench on the nominal parameters (model, run `python3 -m apulse.logic`, folder build/timingC/logic). The slowest bit of each step sets its length, and the edges step is longest for bits whose eye is cut at pair 0 and traded for the next one.
 
 ### Edges and centre
 
@@ -124,7 +126,7 @@ The step fails when the count holds at 67 at code 31 or stays under 63 at code 0
 
 ## Margin scan
 
-The scan takes the selected bit's codes from the trainer, moves to its first pair one step a word, and steps the reference, then the delay code, then the pair. At each point it waits 11 words and counts the self-synchronising violations of the selected slicer over the window, then holds the count until the host reads it. At the end it steps the pair back to the trained one and hands the codes back. The other slicer keeps its trained reference throughout.
+The scan takes the selected bit's codes from the trainer, moves to its first pair one step a word, and steps the reference, then the delay code, then the pair. At each point it waits 11 words and counts the self-synchronising violations of the selected slicer over the window, taken through a register that adds a word to each point, then holds the count until the host reads it. At the end it steps the pair back to the trained one and hands the codes back. The other slicer keeps its trained reference throughout.
 
 ## Transmit
 
@@ -140,20 +142,20 @@ Every case checks that training ends within 8,000 words and within the specifica
 
 | Case | Covers | Training words | Checks | Failed |
 |---|---|---|---|---|
-| link | sixteen bits with seeded skews across a UI and offsets up to 30 mV (model.link.bits, seed 1), ring start-up (T4), centring over skews (R3), alignment (S4); then a scan of bit 3's even slicer over pairs 0 to 7, codes 0 to 48 in steps of 16 and references 0, 15 and 30, checked against Bit.error_rate (no count where the rate is under 1e-9, a count where it is over 0.2), with every other bit's words checked every cycle and the scanned bit's after (R5), and every pair change (S5) | 1,982 | 92 | 0 |
-| calibration_fails | bit 5's even slicer offset by 62 mV, beyond the ladder; bit 5 must fail in the reference step and the others train | 1,982 | 82 | 0 |
-| reset_straddle | a reset step of 170 ps against taps of 210 ps; eight bits whose trained eye straddles the reset (R8) | 1,982 | 94 | 0 |
-| upper_pairs | six bits whose eye is cut at pair 0, so that the next eye is trained at pair 4; word order and alignment there (S2) | 1,940 | 92 | 0 |
+| link | sixteen bits with seeded skews across a UI and offsets up to 30 mV (model.link.bits, seed 1), ring start-up (T4), centring over skews (R3), alignment (S4); then a scan of bit 3's even slicer over pairs 0 to 7, codes 0 to 48 in steps of 16 and references 0, 15 and 30, checked against Bit.error_rate (no count where the rate is under 1e-9, a count where it is over 0.2), with every other bit's words checked every cycle and the scanned bit's after (R5), and every pair change (S5) | 1,990 | 92 | 0 |
+| calibration_fails | bit 5's even slicer offset by 62 mV, beyond the ladder; bit 5 must fail in the reference step and the others train | 1,990 | 82 | 0 |
+| reset_straddle | a reset step of 170 ps against taps of 210 ps; eight bits whose trained eye straddles the reset (R8) | 1,990 | 94 | 0 |
+| upper_pairs | six bits whose eye is cut at pair 0, so that the next eye is trained at pair 4; word order and alignment there (S2) | 1,948 | 92 | 0 |
 
-In that run (folder build/logic) every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,940 to 1,982 words (24.8 to 25.4 us against 100 us allowed and the 30 us stretch). The reference step takes 978 words of it. The sampling instants lay within 12.4 ps of the eye centre, and within 27.8 ps in reset_straddle, where the residual lag is 40 ps. The 126 trained references lay within 2.5 mV of their crossing levels, 1.1 mV rms and 0.1 mV high on average, against one ladder step of 3 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The scan's 96 counts agreed with the model's error map, 32 of them at points where the rate is over 0.2, and no word slipped.
+In that run (folder build/timingC/logic) every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,948 to 1,990 words (24.9 to 25.5 us against 100 us allowed and the 30 us stretch). The reference step takes 980 words of it. The sampling instants lay within 12.4 ps of the eye centre, and within 19.0 ps in reset_straddle, where the residual lag is 40 ps. The 126 trained references lay within 2.5 mV of their crossing levels, 1.0 mV rms and 0.0 mV high on average, against one ladder step of 3 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The scan's 96 counts agreed with the model's error map, 32 of them at points where the rate is over 0.2, and no word slipped.
 
 The bench sets its word and transmit clocks from the model's unit interval, 12.8 ns a word at 1.25 Gb/s and 10 ns at the stretch rate of 1.6 Gb/s, and writes every training word's step, band and every bit's codes to trace.json beside each case's result.json.
 
-The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench took 174 CPU s, two Icarus runs at a time and with other runs on the machine, against the 2 CPU minutes of the architecture's CPU table. The bench before the fine reference tests took 175 CPU s the same way, its shorter training offset by a slower emulation. In a profile of the link case Icarus took about half of the CPU time and Python with the model most of the rest.
+The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench took 272 CPU s in that run, the user and system time of the command with two Icarus runs at a time and other runs on the machine, against the 2 CPU minutes of the architecture's CPU table. In a profile of the link case Icarus took about half of the CPU time and Python with the model most of the rest.
 
 ## Area
 
-The counts come from `make rtl` on each commit's rtl/, and each change after the second left the logic bench's results the same to the last code and word.
+The counts come from `make rtl` on each commit's rtl/. Each change from the third to the fifth left the logic bench's results the same to the last code and word. The last moved some trained codes by one code and added 8 words to training.
 
 | Logic | Cells | Flops |
 |---|---|---|
@@ -162,5 +164,6 @@ The counts come from `make rtl` on each commit's rtl/, and each change after the
 | one flag for any locked-check error instead of an 11-bit sum, flags for the search ends that moved, the centre from the rows' parity instead of two products with the pair step | 82,287 | 9,748 |
 | framing over the reached framings 14 to 32, the eye's span by shift and add, the pair step with one subtraction, the search's probe read from the code measured | 77,294 | 9,444 |
 | the ladder's settle counted only to where sampling starts, the count comparisons shared, the bits marked in verify with the comparisons that found the majority word | 76,006 | 9,412 |
+| the deep word-clock steps registered for the slow corner, the odd group taken on the even clock's edge that its offset picks | 83,037 | 10,425 |
 
 The logic's short tests check the generator against the project's PRBS7, the marker frames and the serialiser's bit order, the checkers on a planted error and on the neighbouring eyes, that exactly one odd offset reads the word in sampling order for every pair of divider start states, that the reset bench catches a flop without reset, and that a missing or garbled result fails.

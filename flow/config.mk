@@ -20,12 +20,11 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.6
-# The control block has 1,825 ports, more than the stock flow's pins two tracks apart fit around a core
-# at 45 %, and with its pins a track apart round a core at 35 % global routing overflowed on met2 and met4.
-# It takes its pins a track apart round a core at 25 %.
+# The control block has 1,825 ports, which the stock flow's pins two tracks apart fit only round a core
+# at 18 % or less. With its pins a track apart round cores at 35 and 25 %, global routing overflowed on
+# met2 along the edges that hold the pins.
 ifeq ($(APULSE_BLOCK),link_control)
-export CORE_UTILIZATION = 25
-export PLACE_PINS_ARGS = -min_distance 1 -min_distance_in_tracks
+export CORE_UTILIZATION = 15
 endif
 export OR_SEED = 1
 

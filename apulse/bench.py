@@ -1,7 +1,7 @@
 import argparse
 import dataclasses
-import math
 import itertools
+import math
 import os
 import queue
 import sys
@@ -55,8 +55,8 @@ def post_processing():
 
 
 def jobs():
-    """Runs of one bench at once, from APULSE_JOBS. Each ngspice run takes one thread and at most a few hundred MB,
-    and up to eleven benches start together, so a few each keep the machine busy without crowding its memory."""
+    """Runs of one bench at once, from APULSE_JOBS. Each ngspice run takes one thread and 0.1 to 1.3 GB, and up to
+    eleven benches start together, so a few each keep the machine busy without crowding its memory."""
     setting = os.environ.get("APULSE_JOBS", str(JOBS))
     if not setting.isdigit() or int(setting) < 1:
         raise ValueError(f"APULSE_JOBS must be a whole number of runs from 1, not {setting!r}")

@@ -58,7 +58,7 @@ def text_digest(path, run, known, open_files=()):
             continue
         match = INCLUDE.match(line)
         words = match[2].split() if match else []
-        # a .lib line of one word opens a section; of two it names a file and a section
+        # a .lib line of one word opens a section, and one of two names a file and its section
         if match and (match[1].lower() != "lib" or len(words) >= 2):
             target = included(words, path.parent, run)
             if target is None:

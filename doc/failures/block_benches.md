@@ -26,4 +26,30 @@ Measuring the even path's first rising edge in place of its second moved the del
 
 ## Drift deck start-up
 
-Started from its operating point, where the duty loop's integrator sits at a rail, the ring ran free at its own period for about 50 ns at tt before the resets locked it. With the ring's core nodes, the duty loop's sense nodes and integrator and the threshold of clk_rx started near where they run, the ring locks at the first reset. Its latency then still settles, the remaining error shrinking by about a quarter each period from about 40 ps at tt, because the starved rails of each stage move with a time constant of several ns and sit at corner-dependent voltages. A supply step starts the same slow settling again. The runner therefore holds the first supply for 18 periods and each later one for 16, and fails a run whose mean latency over its last four periods differs by more than 1.5 ps from the four before.
+Started from its operating point, where the duty loop's integrator sits at a rail, the ring ran free at its own period for about 50 ns at tt before the resets locked it. With the ring's core nodes, the duty loop's sense nodes and integrator and the threshold of clk_rx started near where they run, the ring locks at the first reset. Its latency then still settles, the remaining error shrinking by about a quarter each period from about 40 ps at tt, because the starved rails of each stage move with a time constant of several ns and sit at corner-dependent voltages. A supply step starts the same slow settling again. The runner therefore holds the first pair of the latency run for 18 periods and each supply of the drift runs for 28 periods from the start, and fails a run whose mean latency over its last four periods differs by more than 1.5 ps from the four before.
+
+## Bench run time
+
+The blocks bench ran its decks one after another in one process, and the lane and lane16 benches ran again the block decks and the latency run that the blocks bench runs at the same corner. With every bench and the flow sharing 8 cores, CI's blocks bench took an hour at each corner and its lane bench spent 4.5 to 6.2 CPU s a bit, against a budget of 2.
+
+Each bench now runs its decks a few at once (APULSE_JOBS, 3 by default, each ngspice run on one thread). A drift run takes up to 1.3 GB and the block decks 0.1 to 0.9 GB, so three runs a bench keep the eleven benches that start together within the machine's 23 GB. The latency run starts as soon as ring_lag gives the band, and the drift deck's three supplies are three runs at once, each holding its supply from the start for the 28 periods that the run over the supplies held its first plateau. A run whose deck and every file it includes, comment lines aside, match a finished run is copied from build/cache instead of run again. The key is a hash of that text, ngspice's version and its start-up file, so a patched copy of the project or another rate or corner never takes another's result. A lock per key makes a second bench wait for the first's run. An entry whose log or any file it lists is missing or altered fails the bench. Each run folder holds the run's CPU and wall time in a cost file, and the bench prints them.
+
+KLU in place of the default solver cut the phase select, delay line, clock receiver, ring and ring lag decks. Device bypass cut a 70 ns lane run from 720 to 482 CPU s but moved the trained sampling point by about 270 ps against the eye centre, and a 40 ps largest step in the delay line deck cut its time by a fifth but moved single code steps by up to 3 ps, so neither is used. The lane bench stops at 296 ns, which compares about 312 bits where the rows need 300, in place of the sources' 336 ns and 362 bits.
+
+The table gives ngspice's CPU time of each run at tt from `python3 -m apulse.bench blocks --corner tt` on the shared machine, before and after these changes. The runs are schematic runs with the ring as extracted. CPU times of one deck differed by up to half between runs at different loads, so the before and after figures of a deck come from runs made under similar load. The drift deck's figure before is the analysis time of CI's run at tt.
+
+| Run | Before (CPU s) | After (CPU s) | Change |
+|---|---|---|---|
+| delay_line | 871 | 598 | KLU |
+| phase_sel | 349 | 176 | KLU |
+| clk_rx | 201 | 148 | KLU |
+| ring | 260 | 211 | KLU |
+| ring_lag | 214 | 131 | KLU |
+| latency | 426 | 426 | none |
+| drift, three supplies | 733 in one run | 890 in three runs at once | held supplies |
+| tx_ser8, rx_demux, pulse, rx_slicer, rx_ladder and the rest | 172 | 172 | none |
+| blocks bench | 3,226 | 2,752 | |
+
+With two runs at once (APULSE_JOBS=2) and the machine shared with other jobs, the blocks bench at tt took 32 minutes of wall time, where its decks one after another take 3,226 CPU s, about 54 minutes. The blocks bench at ss_cold, started while the lane bench at ss_cold was running, took the lane bench's delay_line, latency, pulse, rx_slicer and rx_ladder runs from the store and ended in 22 minutes after 2,087 CPU s. The lane deck took 1,959 CPU s for 312 bits at tt and 1,565 CPU s at ss_cold, against 2,229 and 1,865 CPU s for 362 bits in CI, so 6.4 and 5.2 CPU s a bit where CI's runs took 6.2 and 5.2. With the blocks bench's runs in the store, a lane bench runs only its lane deck, where before it ran another 1,767 CPU s of block decks and the latency run at tt. The lane's budget of 2 CPU s a bit is still not met.
+
+At tt and ss_cold every figure of the block decks matched CI's run at commit 9dabcb0 within 0.06 ps, 0.01 % and the last printed digit. At the same codes the three held supply runs gave a clock drift of -97.36 ps at tt and 166.19 ps at ss_cold, where the run over the supplies gave -97.44 and 166.17 ps, with each supply's latency within 0.11 ps. The trained codes moved with the logic's own changes after that commit. The old logic trains the same block runs at ss_cold to CI's codes, and at those codes the model gives CI's margins to the last digit.

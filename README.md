@@ -80,9 +80,15 @@ Still open, each with a row in signoff/pending: the logic's routing violations a
 
 ## Logic flow
 
-`make flow` (bench flow, `python3 -m apulse.flow`) takes rtl/ through the stock OpenROAD flow in $FLOW_HOME on sky130hd with flow/config.mk and flow/constraint.sdc: Yosys with read_slang, the slow library at 1.6 V and -40 °C and the fast one at 1.95 V and -40 °C, a 5 % derate, the word clock at 78.125 MHz, each bit's divided clocks at 156.25 MHz and the transmit clocks at 156.25 and 78.125 MHz. After the flow, flow/report.tcl loads one corner's library at a time with the routed database and its extracted parasitics and writes the worst setup and hold slack, the antenna nets, the logic cells and their area. The bench adds the router's DRC violations (5_route_drc.rpt) to the antenna nets and prints violations, setup_slow_ns, hold_slow_ns, setup_fast_ns and hold_fast_ns, failing on a missing report or a line it cannot read.
+`make flow` (bench flow, `python3 -m apulse.flow`) hardens the logic as two blocks and takes each through the stock OpenROAD flow in $FLOW_HOME on sky130hd with flow/config.mk, where APULSE_BLOCK chooses the block. The receive slice (rtl/receive_slice.sv, constraints in flow/receive_slice.sdc) is one bit's gearbox, word buffer, aligner, checker and trainer, placed once beside each bit's analog slice. The control block (rtl/link_control.sv, flow/link_control.sdc) is the rest: transmit for the sixteen pins, the sequencer, the margin scan, the registers and the scan's code multiplexers. link_logic is the control block with sixteen slices. The flow uses Yosys with read_slang, the slow library at 1.6 V and -40 °C and the fast one at 1.95 V and -40 °C, a 5 % derate, the word clock at 78.125 MHz, each bit's divided clocks at 156.25 MHz and the transmit clocks at 156.25 and 78.125 MHz. Every port has 20 % of its clock's period outside its block, which budgets the wires between the slices and the control block. Their routing at the top is not built yet.
 
-The logic is 65,651 cells and 620,820 um2 after the flow's synthesis, placed in a core of 1.55 mm2 at 40 %. The first run, on four threads on a shared machine, took 8 minutes to synthesise, 14 to build and repair the clock tree and 41 in global routing, and its detailed router's first pass took 62 more minutes and left 71,744 violations, most of them shorts on met1. On its global routes the worst slack was -9.59 ns for setup and +0.114 ns for hold at the slow library, and +0.119 ns for setup and +0.116 ns for hold at the fast one (flow/report.tcl's method on 5_1_grt.odb with the parasitics estimated from the global routes). That run was stopped in the router's second pass, so no routed figure of it is recorded. The flow now stops the router after its first pass to end within CI's time, and flow_violations and setup_slow stay unmet in signoff/pending (doc/failures/flow.md). The flow's run in CI gives the routed figures.
+The bench runs both blocks at once, each on half of the cores in its own folder. After each flow, flow/report.tcl loads one corner's library at a time with the routed database and its extracted parasitics and writes the worst setup and hold slack, the antenna nets, the logic cells and their area. The bench adds each block's DRC violations (5_route_drc.rpt) to its antenna nets. It prints violations summed over both blocks, the worse block's setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns, cells, area and minutes, and each block's own figures under slice_ and control_, failing on a missing report or a line it cannot read.
+
+| Block | Logic cells | Logic area (um2) | Core (um2) | Minutes | Setup slow (ns) | Hold slow (ns) | Setup fast (ns) | Hold fast (ns) | Violations |
+|---|---|---|---|---|---|---|---|---|---|
+| receive slice | 4,346 | 44,380 | 85,548 | 27.5 | -0.486 | 0.114 | 0.472 | 0.143 | 0 |
+
+These figures come from `python3 -m apulse.flow --dir /tmp/flowA --cores 8` on commit f240079, whose slice configuration is that of commit db7f77e, with the slice's flow on four threads of a machine shared with other simulations, from the routed layout with its extracted parasitics. The slice's slow corner fails only in the gearbox's odd to even crossing, held to 800 ps, so setup_slow stays unmet in signoff/pending. The control block has 7,047 cells after synthesis and no routed figures yet: its 1,825 ports need a core at 15 % with the stock flow's pin spacing, and its run alone on commit db7f77e was still in the detailed router when this was written, so flow_violations stays unmet too. Both are described in the design failure note The logic in the stock flow, section Hardening as a receive slice and a control block, with the first run of the whole logic as one block.
 
 ## Stretch rate
 

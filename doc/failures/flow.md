@@ -12,4 +12,30 @@ The odd group's crossing into the even half's clock in the gearbox has at least 
 
 The logic is 65,651 cells after the flow's synthesis (620,820 um2), of which 9,412 are flops. The first run on four threads, with other simulations sharing the machine, took 8 minutes to synthesise, 14 to build and repair the clock tree and 41 in global routing, of which pin access took 25 minutes and 55 CPU minutes. Global routing ended with no overflow, met1 and met2 at 52 and 57 % of their capacity. The detailed router repeated the pin access and then took 62 minutes and 153 CPU minutes for its first pass, which left 71,744 violations, 40,405 of them shorts on met1. Its second pass started with that count, and the run was stopped there.
 
-The flow now stops the detailed router after its first pass and skips the antenna repair that reroutes after it, so that it ends within CI's time, and the violations that pass leaves are printed as flow.violations, unmet. That is far more than the 10 CPU minutes that the CPU table of the apulse architecture gives the flow. Hardening one bit's receive path and trainer once and placing sixteen copies would route about a sixth of the cells, and sharing one trainer between the bits would shrink the logic itself. Either is the fix for the next change of the flow.
+The flow then stopped the detailed router after its first pass and skipped the antenna repair that reroutes after it, so that it ended within CI's time. The split into two blocks below replaces that cap, and the router runs its normal passes again. That is far more than the 10 CPU minutes that the CPU table of the apulse architecture gives the flow. Hardening one bit's receive path and trainer once and placing sixteen copies would route about a sixth of the cells, and sharing one trainer between the bits would shrink the logic itself. Either is the fix for the next change of the flow.
+
+## Hardening as a receive slice and a control block
+
+The logic is now hardened as two blocks, each taken through the stock flow on its own. The receive slice holds one bit's gearbox, word buffer, aligner, checker and trainer, and is placed once beside each bit's analog slice, so that the gearbox's odd to even crossing stays inside it. The control block holds the transmit serialisers of the sixteen pins, the word clock's reset synchroniser, the sequencer, the margin scan, the registers and the scan's code multiplexers. Each slice synchronises its own word reset. The wires between the slices and the control block are budgeted by each block's port delays, 20 % of the clock period at each end, and their routing at the top is not built yet.
+
+The control block has 1,825 ports. The stock flow's pin placer, with pins two tracks apart, found 1,410 places round a core at 45 % and stopped. With the pins a track apart, global routing ended with an overflow of 6 round a core at 35 % and of 12 round a core at 25 %, on met2 along the edges that hold the pins. The control block now keeps the pins two tracks apart round a core at 15 %.
+
+| Figure | Receive slice |
+|---|---|
+| cells after the flow's synthesis | 3,641 |
+| logic cells after the flow | 4,346 |
+| logic area (um2) | 44,380 |
+| core area (um2) | 85,548 |
+| minutes of the stock flow, four threads | 27.5 |
+| worst setup slack at the slow library (ns) | -0.486 |
+| worst hold slack at the slow library (ns) | 0.114 |
+| worst setup slack at the fast library (ns) | 0.472 |
+| worst hold slack at the fast library (ns) | 0.143 |
+| routing violations | 0 |
+| antenna nets | 0 |
+
+The slice's figures come from `python3 -m apulse.flow --dir /tmp/flowA --cores 8` on commit f240079, whose slice configuration is that of commit db7f77e, on four threads of a machine shared with other simulations, from the routed layout with its extracted parasitics. The detailed router took 19 of its 27.5 minutes, starting from 2,865 violations and ending at none after its normal passes. That run's control block stopped in global routing at the core of 25 %.
+
+The control block has no routed figures yet. Its run alone on commit db7f77e, by the bench's own code for one block on four threads, gave 7,047 cells after synthesis, ended global routing with no overflow 14 minutes after it started, and began the detailed router with 6,873 violations, falling to 4,093 after its second pass. That run was still routing when this note was written. After the clock tree its setup repair left the slow corner at +0.061 ns and hold at +0.109 ns, on parasitics estimated from placement.
+
+The slice fails setup at the slow library only in the gearbox. Its eight flops that take the odd group on the even clock's rising and falling edges are held to the crossing's 800 ps, and a flop's clock to output and the next flop's setup take more than that there (-0.486 ns, -3.40 ns over the eight). The gearbox now uses whichever of the two flops takes the group 4.0 ns or more after its edge, but both are still held to 800 ps, so setup_slow stays unmet until the crossing's constraint follows the gearbox's design.

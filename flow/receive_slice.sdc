@@ -2,8 +2,9 @@ current_design receive_slice
 
 set word_period 12.8
 set bit_period 6.4
-# the odd group is taken on the even clock at least half a slicer period after its own edge
-set half_slicer_period 0.8
+# The 1:2 takes the odd group on whichever edge of the even clock comes 4.0 ns or more after the odd
+# edge at the odd offset that reads the words; the flop on the other edge is then not read.
+set odd_capture 4.0
 set io_fraction 0.2
 
 # clocks
@@ -16,7 +17,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 # The bit's divided clocks and the word clock come from one ring at phases that the dividers' start states
 # set, so their crossings are held to the delay their design allows and are not checked for hold.
-set_max_delay -ignore_clock_latency $half_slicer_period -from [get_clocks odd_clock] -to [get_clocks even_clock]
+set_max_delay -ignore_clock_latency $odd_capture -from [get_clocks odd_clock] -to [get_clocks even_clock]
 set_max_delay -ignore_clock_latency $bit_period -from [get_clocks even_clock] -to [get_clocks word_clock]
 set_max_delay -ignore_clock_latency $bit_period -from [get_clocks word_clock] -to [get_clocks {even_clock odd_clock}]
 set_false_path -hold -from [get_clocks odd_clock] -to [get_clocks even_clock]

@@ -44,3 +44,7 @@ export PRE_GLOBAL_ROUTE_TCL = $(APULSE_ROOT)/flow/padding.tcl
 export SKIP_LAST_GASP = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export REMOVE_ABC_BUFFERS = 1
+
+# Each repair of antennas after the detailed router reroutes the block, about ten minutes for the control
+# block, so it is repaired twice at most instead of the flow's five times. What is left counts as violations.
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 2

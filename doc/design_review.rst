@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. A review of the first lane (T1 to T5) read the landed cells, levels, benches and measurement code and ran two decks. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
+The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. A review of the first lane (T1 to T5) read the landed cells, levels, benches and measurement code and ran two decks. F1 to F3 are not review findings: they are failures of the logic's first run through the stock flow, which changed how the logic is hardened, and are kept here with the runs that cover their fixes. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,18 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - cosmetic
      - make lane and make test each install the Python packages they need first, so two commands set up and check a fresh machine.
      - The README's table of commands. .ci/run installs the same packages from requirements.txt.
+   * - F1
+     - The whole logic as one block, 65,651 cells after synthesis, took the stock flow more than two hours on four threads and left 71,744 routing violations after the detailed router's first pass, so CI could not end within its two hours.
+     - flow rows, CI time
+     - The logic is hardened as a receive slice, one bit's gearbox, buffer, aligner, checker and trainer placed beside each bit's analog slice, and a control block with the rest. Each goes through the stock flow on its own, both at once, with 20 % of each clock period budgeted to the wires between them. Their routing at the top is not built.
+     - The flow bench prints each block's figures and the worse of the two, held by the rows flow_violations, setup_slow, hold_slow, setup_fast and hold_fast (doc/failures/flow.md).
+   * - F2
+     - At the slow library the sequencer's sixteen-way choice, the margin scan's count and the trainers' search took up to 26 ns against the 12.8 ns word clock, and the gearbox's odd group reached the even clock 800 ps after its own edge, less than a flop's clock to output and setup there.
+     - setup_slow
+     - The deep steps are registered, one word each. The 1:2 takes the odd group on the even clock's rising or falling edge, chosen by the odd offset that the align step finds, so the capture comes 4.0 ns or more after the odd edge, and the slice's constraints hold that crossing to 4.0 ns.
+     - The logic bench (row logic_bench) for the behaviour and the training words, and the flow bench at the slow library for the timing.
+   * - F3
+     - The control block's 1,825 ports found no room round a core at 45 %, and global routing overflowed along the pin edges at 35 and 25 %.
+     - flow_violations
+     - The control block's core is set at 15 % with the stock pin spacing. Moving the scan's code multiplexers and the transmit serialisers into the slices would remove most of its ports, and is not done.
+     - The flow bench's control block figures.

@@ -4,7 +4,9 @@ The logic trains all sixteen bits of the link at once on the common word clock (
 
 | Module | Clock | Function |
 |---|---|---|
-| link_logic | all | top: transmit for sixteen pins, receive path and trainer for each of sixteen bits, sequencer, scan, registers |
+| link_logic | all | top: the control block and sixteen receive slices |
+| link_control | word, transmit | control block: transmit for sixteen pins, sequencer, scan, registers, the scan's code multiplexers |
+| receive_slice | bit's divided clocks, word | one bit's receive path and trainer, with its own reset synchronisers |
 | tx_pattern | transmit word | PRBS7 words, or marker frames while the far receiver asks for them |
 | tx_serialiser | both transmit clocks | a 16-bit word to two 8-bit groups for tx_ser8, bits 7:0 first |
 | rx_gearbox | bit's even and odd divided clocks | the 1:2: two demux words into one 16-bit word in sampling order, the odd group taken on the edge of the even clock that its offset picks |

@@ -45,11 +45,6 @@ export SKIP_LAST_GASP = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export REMOVE_ABC_BUFFERS = 1
 
-# The control block's antennas are not repaired after the detailed router. Each repair there reroutes the
-# whole block, about ten minutes on four threads, one repair left six nets in its first run, and CI could not
-# end within its two hours with them. The antenna nets that remain count as violations.
-ifeq ($(APULSE_BLOCK),link_control)
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
-else
+# Each repair of antennas after the detailed router reroutes the block, about ten minutes for the control
+# block, so it is repaired twice at most instead of the flow's five times. What is left counts as violations.
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 2
-endif

@@ -48,6 +48,8 @@ Every figure below comes from one run of .ci/run on a clean clone of commit 8892
 
 The eye height row is met with the ring extracted. The twin bit trained to band 1, pair 1, delay 34 at tt, band 3, pair 2, delay 49 at ss_cold, band 3, pair 3, delay 34 at ss_hot and band 0, pair 2, delay 47 at ff_hot. The lane printed 5.6, 4.5, 4.8 and 4.9 CPU s a bit at tt, ss_cold, ss_hot and ff_hot in that run, so the aim of 2 CPU s a bit is not met (doc/failures/lane.md). The extracted ring and the shared machine both add to it, and the whole run took 4,397 s against the 30-minute aim for CI, which is not met either.
 
+Since that run the benches run a few decks at once, share identical runs between benches through build/cache, and stop the lane at 296 ns, so each lane run compares 312 bits (doc/failures/block_benches.md, section Bench run time), and the logic's deep steps are registered (doc/logic.md). A run of .ci/run on a clean clone of commit a96eaa1, with every bench of signoff/apulse.toml started together, met every row but setup_slow. Its lane printed 0 errors in 312 bits at every corner, eye heights of 161.6, 157.1, 159.0 and 166.7 mV and centring of 26.3, 33.9, 50.5 and 26.6 ps at tt, ss_cold, ss_hot and ff_hot, and 9.1, 8.2, 8.4 and 8.6 CPU s a bit, which the machine's full load raised. The model's margins were 0.433, 0.371, 0.445 and 0.444 UI on the left and 0.399, 0.388, 0.352 and 0.409 UI on the right, and training took 24.8 to 25.5 us. Its sign-off of the benches took 5,179 s of wall time, and the flow bench ended last.
+
 | Project row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | lag flag agrees with the free half period in every band | 1 | extracted ring | 1 | 1 | 1 | 1 |
@@ -76,7 +78,7 @@ The other three faults are patches in tests/faults/ that signoff applies to a co
 
 With the delay line fault the twin bit trains at pair 3, delay 28 at ss_cold instead of pair 2, delay 49. The logic fault adds one run of the logic bench to CI (about 6 CPU minutes on the shared machine), the ladder fault the offset bench's 30 samples (1,078 CPU s), and the delay line fault the blocks bench at both slow corners (3,106 and 2,866 CPU s, 53 and 48 minutes of wall time).
 
-Still open, each with a row in signoff/pending: the logic's routing violations and its setup at the slow Liberty corner. The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
+Still open, with its row in signoff/pending: the control block's setup at the slow Liberty corner (section Logic flow). The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
 
 ## Logic flow
 
@@ -86,9 +88,10 @@ The bench runs both blocks at once, each on half of the cores in its own folder.
 
 | Block | Logic cells | Logic area (um2) | Core (um2) | Minutes | Setup slow (ns) | Hold slow (ns) | Setup fast (ns) | Hold fast (ns) | Violations |
 |---|---|---|---|---|---|---|---|---|---|
-| receive slice | 4,346 | 44,380 | 85,548 | 27.5 | -0.486 | 0.114 | 0.472 | 0.143 | 0 |
+| receive slice | 4,356 | 44,520 | 85,548 | 48.1 | 1.410 | 0.166 | 2.767 | 0.157 | 0 |
+| control block | 9,559 | 97,631 | 460,469 | 72.6 | -0.195 | 0.092 | 4.185 | 0.119 | 0 |
 
-These figures come from `python3 -m apulse.flow --dir /tmp/flowA --cores 8` on commit f240079, whose slice configuration is that of commit db7f77e, with the slice's flow on four threads of a machine shared with other simulations, from the routed layout with its extracted parasitics. The slice's slow corner fails only in the gearbox's odd to even crossing, held to 800 ps, so setup_slow stays unmet in signoff/pending. The control block has 7,047 cells after synthesis and no routed figures yet: its 1,825 ports need a core at 15 % with the stock flow's pin spacing, and its run alone on commit db7f77e was still in the detailed router when this was written, so flow_violations stays unmet too. Both are described in the design failure note The logic in the stock flow, section Hardening as a receive slice and a control block, with the first run of the whole logic as one block.
+These figures come from the flow bench in one run of .ci/run on a clean clone of commit a96eaa1, from the routed layouts with their extracted parasitics, with both flows on four threads each of a machine that the other benches shared. Sixteen slices and the control block hold 79,255 logic cells. Both blocks route with no DRC violation and no antenna net, and hold and fast setup are met in both. The control block misses setup at the slow library by 0.195 ns, so setup_slow stays unmet in signoff/pending. Its worst path runs from the scan's selected bit through the per-bit code multiplexers to the code output ports, which lose 1.5 ns to the clock tree at launch and keep 20 % of the word clock for the wires outside. The design failure note The logic in the stock flow gives both attempts at this row.
 
 ## Stretch rate
 

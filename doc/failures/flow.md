@@ -39,3 +39,23 @@ The slice's figures come from `python3 -m apulse.flow --dir /tmp/flowA --cores 8
 The control block has no routed figures yet. Its run alone on commit db7f77e, by the bench's own code for one block on four threads, gave 7,047 cells after synthesis, ended global routing with no overflow 14 minutes after it started, and began the detailed router with 6,873 violations, falling to 4,093 after its second pass. That run was still routing when this note was written. After the clock tree its setup repair left the slow corner at +0.061 ns and hold at +0.109 ns, on parasitics estimated from placement.
 
 The slice fails setup at the slow library only in the gearbox. Its eight flops that take the odd group on the even clock's rising and falling edges are held to the crossing's 800 ps, and a flop's clock to output and the next flop's setup take more than that there (-0.486 ns, -3.40 ns over the eight). The gearbox now uses whichever of the two flops takes the group 4.0 ns or more after its edge, but both are still held to 800 ps, so setup_slow stays unmet until the crossing's constraint follows the gearbox's design.
+
+## The split blocks in CI
+
+The 1:2 now takes the odd group on the even clock's rising or falling edge, chosen by the odd offset that the align step finds, so the capture comes 4.0 ns or more after the odd edge, and the slice's constraints hold the crossing to 4.0 ns. The deep word-clock steps of the sequencer, the trainer, the scan and the checker are registered (doc/logic.md). With these, the flow bench in one run of .ci/run on a clean clone of commit a96eaa1 gave the figures below, from the routed layouts with their extracted parasitics, with both flows on four threads each while every other bench shared the machine.
+
+| Figure | Receive slice | Control block |
+|---|---|---|
+| logic cells after the flow | 4,356 | 9,559 |
+| logic area (um2) | 44,520 | 97,631 |
+| core area (um2) | 85,548 | 460,469 |
+| minutes | 48.1 | 72.6 |
+| setup slack at the slow library (ns) | 1.410 | -0.195 |
+| hold slack at the slow library (ns) | 0.166 | 0.092 |
+| setup slack at the fast library (ns) | 2.767 | 4.185 |
+| hold slack at the fast library (ns) | 0.157 | 0.119 |
+| routing violations and antenna nets | 0 | 0 |
+
+The control block's antennas needed the repair after the detailed router. A run that skipped it would have left the nets that the repair's 52 diodes fixed, so the repair stays, twice at most. The flow now starts with the other benches, so its 72 minutes end before the lanes do.
+
+The control block misses setup at the slow library by 0.195 ns. Its worst path, on the global routes of the same run, runs from the scan's selected bit (scan_bit) through the per-bit code multiplexers to the reference_odd output ports. The launching flop sees 1.5 ns of clock insertion, and the output's budget outside the block is 20 % of the word clock, 2.56 ns. This is the second attempt at setup_slow. The fix is to register the code outputs in the control block, which costs a word of latency on every code change within the 11 words that each measurement already waits, or to move the multiplexers into the slices, which also takes 608 ports off the control block.

@@ -56,6 +56,6 @@ The 1:2 now takes the odd group on the even clock's rising or falling edge, chos
 | hold slack at the fast library (ns) | 0.157 | 0.119 |
 | routing violations and antenna nets | 0 | 0 |
 
-The control block's antennas needed the repair after the detailed router. A run that skipped it would have left the nets that the repair's 52 diodes fixed, so the repair stays, twice at most. The flow now starts with the other benches, so its 72 minutes end before the lanes do.
+The control block's antennas needed the repair after the detailed router. A run that skipped it would have left the nets that the repair's 52 diodes fixed, so the repair stays, twice at most. In that run signoff started the flow 13 minutes in, after the offset samples. .ci/run now gives signoff a slot for every run, so the flow starts with the other benches; no run has shown that yet.
 
 The control block misses setup at the slow library by 0.195 ns. Its worst path, on the global routes of the same run, runs from the scan's selected bit (scan_bit) through the per-bit code multiplexers to the reference_odd output ports. The launching flop sees 1.5 ns of clock insertion, and the output's budget outside the block is 20 % of the word clock, 2.56 ns. This is the second attempt at setup_slow. The fix is to register the code outputs in the control block, which costs a word of latency on every code change within the 11 words that each measurement already waits, or to move the multiplexers into the slices, which also takes 608 ports off the control block.

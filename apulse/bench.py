@@ -23,6 +23,9 @@ SUPPLIES = ("nominal", "low", "high")
 # decks whose rings start with their stages' rails set, by the ring instances they hold
 RAILS = {"ring_lag": ("xring", "xfree")}
 JOBS = 3
+# Each held supply run takes 1.3 GB, and in CI the four corners' drift runs meet the four lane decks of 1.9 GB,
+# so two of a bench's three supplies run at once.
+HELD_AT_ONCE = 2
 # decks started first: the model's chain waits on them, and the rest are shorter
 FIRST = ("ring_lag", "delay_line", "phase_sel", "pulse", "ring", "clk_rx")
 
@@ -183,7 +186,7 @@ def run_supplies(folder, header, netlist, codes, ui_ps=UI_PS):
     """The clock path's latency at the trained codes at each supply, one held run a supply at once, and its drift."""
     from . import drift
     deck = DECKS / "drift.sp"
-    pool = Pool(min(jobs(), len(SUPPLIES)))
+    pool = Pool(min(jobs(), HELD_AT_ONCE))
     runs = [pool.submit(0, drift.run_held, Path(folder) / supply, header,
                         netlist or own_netlist(deck, Path(folder) / supply), codes, supply, ui_ps) for supply in SUPPLIES]
     values = gather(pool, runs)

@@ -23,9 +23,6 @@ SUPPLIES = ("nominal", "low", "high")
 # decks whose rings start with their stages' rails set, by the ring instances they hold
 RAILS = {"ring_lag": ("xring", "xfree")}
 JOBS = 3
-# Each held supply run takes 1.3 GB, and in CI the four corners' drift runs meet the four lane decks of 1.9 GB,
-# so two of a bench's three supplies run at once.
-HELD_AT_ONCE = 2
 # decks started first: the model's chain waits on them, and the rest are shorter
 FIRST = ("ring_lag", "delay_line", "phase_sel", "pulse", "ring", "clk_rx")
 
@@ -183,10 +180,11 @@ def run_latency(folder, header, netlist, band, ui_ps=UI_PS):
 
 
 def run_supplies(folder, header, netlist, codes, ui_ps=UI_PS):
-    """The clock path's latency at the trained codes at each supply, one held run a supply at once, and its drift."""
+    """The clock path's latency at the trained codes at each supply, one held run a supply, all three at once as far as
+    the machine's held slots allow, and its drift."""
     from . import drift
     deck = DECKS / "drift.sp"
-    pool = Pool(min(jobs(), HELD_AT_ONCE))
+    pool = Pool(len(SUPPLIES))
     runs = [pool.submit(0, drift.run_held, Path(folder) / supply, header,
                         netlist or own_netlist(deck, Path(folder) / supply), codes, supply, ui_ps) for supply in SUPPLIES]
     values = gather(pool, runs)

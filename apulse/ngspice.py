@@ -1,7 +1,10 @@
+import contextlib
+import fcntl
 import math
 import os
 import re
 import subprocess
+import tempfile
 import time
 import tomllib
 from pathlib import Path
@@ -205,3 +208,28 @@ def local_inputs(folder, corner, deck=None):
     (folder / "header.spice").write_text(header(corner))
     (folder / "cells.spice").write_text(cell_netlist(deck))
     return folder / "header.spice", folder / "cells.spice"
+
+
+@contextlib.contextmanager
+def machine_slot(kind, count, folder=None):
+    """One of count slots of this kind on the whole machine, held by a lock on its file, waiting while all are
+    taken. Benches that start together then run at most count such runs at once between them."""
+    if count < 1:
+        raise ValueError(f"a machine holds at least one {kind} slot, not {count}")
+    folder = Path(folder or tempfile.gettempdir()) / f"apulse-{kind}-slots"
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for number in range(count):
+            handle = open(folder / f"slot{number}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield number
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(1)

@@ -12,6 +12,9 @@ from pathlib import Path
 from . import cache
 
 ROOT = Path(__file__).resolve().parent.parent
+# The benches' own ngspice runs on the whole machine at once. In CI every bench starts together with three runs
+# each, beside the offset samples and the flow, and the block decks take up to 0.9 GB a run.
+RUN_SLOTS = 16
 LIMITS = ROOT / "signoff" / "apulse.limits.toml"
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(" + NUMBER.pattern + r")(?:\s|,|$)")
@@ -159,12 +162,13 @@ def run(deck, folder, header_path, netlist_path):
 
 def simulate(composed, log, env):
     """ngspice on one composed deck, with its CPU and wall time in <deck>.cost beside the log."""
-    start = time.monotonic()
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", composed.name], cwd=composed.parent, env=env,
-                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+    with machine_slot("run", RUN_SLOTS):
+        start = time.monotonic()
+        with open(log, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", composed.name], cwd=composed.parent, env=env,
+                                       stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     composed.with_suffix(".cost").write_text(f"cpu_s = {cpu:.2f}\nwall_s = {time.monotonic() - start:.2f}\n"
                                              f"memory_mb = {usage.ru_maxrss / 1024:.0f}\n")

@@ -78,6 +78,8 @@ The other three faults are patches in tests/faults/ that signoff applies to a co
 
 With the delay line fault the twin bit trains at pair 3, delay 28 at ss_cold instead of pair 2, delay 49. The logic fault adds one run of the logic bench to CI (about 6 CPU minutes on the shared machine), the ladder fault the offset bench's 30 samples (1,078 CPU s), and the delay line fault the blocks bench at both slow corners (3,106 and 2,866 CPU s, 53 and 48 minutes of wall time).
 
+In the run of .ci/run on a clean clone of commit a96eaa1, signoff's own fault check caught all three in 2,065 s of wall time. The delay line fault took margin_right to 0.146 UI at ss_cold and 0.241 UI at ss_hot, and the logic fault failed 2 checks.
+
 Still open, with its row in signoff/pending: the control block's setup at the slow Liberty corner (section Logic flow). The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
 
 ## Logic flow

@@ -13,8 +13,9 @@ from . import cache
 
 ROOT = Path(__file__).resolve().parent.parent
 # The benches' own ngspice runs on the whole machine at once. In CI every bench starts together with three runs
-# each, beside the offset samples and the flow, and the block decks take up to 0.9 GB a run.
-RUN_SLOTS = 16
+# each, beside the offset samples and the flow. Six held drift runs of 1.3 GB and five lane decks of 1.9 GB
+# then leave room for one more run of up to 0.9 GB.
+RUN_SLOTS = 12
 LIMITS = ROOT / "signoff" / "apulse.limits.toml"
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(" + NUMBER.pattern + r")(?:\s|,|$)")

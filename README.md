@@ -48,7 +48,7 @@ Every figure below comes from one run of .ci/run on a clean clone of commit 8892
 
 The eye height row is met with the ring extracted. The twin bit trained to band 1, pair 1, delay 34 at tt, band 3, pair 2, delay 49 at ss_cold, band 3, pair 3, delay 34 at ss_hot and band 0, pair 2, delay 47 at ff_hot. The lane printed 5.6, 4.5, 4.8 and 4.9 CPU s a bit at tt, ss_cold, ss_hot and ff_hot in that run, so the aim of 2 CPU s a bit is not met (doc/failures/lane.md). The extracted ring and the shared machine both add to it, and the whole run took 4,397 s against the 30-minute aim for CI, which is not met either.
 
-Since that run the benches run a few decks at once, share identical runs between benches through build/cache, and stop the lane at 296 ns, so each lane run compares 312 bits (doc/failures/block_benches.md, section Bench run time), and the logic's deep steps are registered (doc/logic.md). A run of .ci/run on a clean clone of commit a96eaa1, with twelve runs of signoff/apulse.toml at once and two decks at once a bench, met every row but setup_slow. Its lane printed 0 errors in 312 bits at every corner, eye heights of 161.6, 157.1, 159.0 and 166.7 mV and centring of 26.3, 33.9, 50.5 and 26.6 ps at tt, ss_cold, ss_hot and ff_hot, and 9.1, 8.2, 8.4 and 8.6 CPU s a bit, which the machine's full load raised. The model's margins were 0.433, 0.371, 0.445 and 0.444 UI on the left and 0.399, 0.388, 0.352 and 0.409 UI on the right, and training took 24.8 to 25.5 us. Its sign-off of the benches took 5,179 s of wall time, and the flow bench ended last. The fault check that followed ran the blocks bench at both slow corners two decks at a time, so .ci/run now lets each bench run three at once, with at most sixteen of the benches' ngspice runs and six of the drift deck's held runs on the machine at once, and starts the flow with the other benches. No whole run of .ci/run has tried that yet.
+Since that run the benches run a few decks at once, share identical runs between benches through build/cache, and stop the lane at 296 ns, so each lane run compares 312 bits (doc/failures/block_benches.md, section Bench run time), and the logic's deep steps are registered (doc/logic.md). A run of .ci/run on a clean clone of commit a96eaa1, with twelve runs of signoff/apulse.toml at once and two decks at once a bench, met every row but setup_slow. Its lane printed 0 errors in 312 bits at every corner, eye heights of 161.6, 157.1, 159.0 and 166.7 mV and centring of 26.3, 33.9, 50.5 and 26.6 ps at tt, ss_cold, ss_hot and ff_hot, and 9.1, 8.2, 8.4 and 8.6 CPU s a bit, which the machine's full load raised. The model's margins were 0.433, 0.371, 0.445 and 0.444 UI on the left and 0.399, 0.388, 0.352 and 0.409 UI on the right, and training took 24.8 to 25.5 us. Its sign-off of the benches took 5,179 s of wall time, and the flow bench ended last. The fault check that followed ran the blocks bench at both slow corners two decks at a time, so .ci/run now lets each bench run three at once, with at most twelve of the benches' ngspice runs and six of the drift deck's held runs on the machine at once, and starts the flow with the other benches. No whole run of .ci/run has tried that yet.
 
 | Project row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|

@@ -9,7 +9,7 @@ import threading
 from concurrent.futures import Future
 from pathlib import Path
 
-from . import ngspice
+from . import accounting, machine, ngspice
 
 DECKS = ngspice.ROOT / "benches"
 MODEL_DECKS = ("ring_lag", "delay_line", "clk_rx", "rx_slicer", "rx_ladder", "pulse")
@@ -17,14 +17,15 @@ MODEL_DECKS = ("ring_lag", "delay_line", "clk_rx", "rx_slicer", "rx_ladder", "pu
 RATED = ("ring_lag", "clk_rx", "pulse")
 UI_PS = 800.0
 FAST_UI_PS = 625.0
-OWN_RUNS = ("lane", "drift", "offset")
+# The ring deck's only held figure is the locked ring_drift row of the ring's own configuration at the same
+# corners, so the blocks bench does not run it again.
+OWN_RUNS = ("lane", "drift", "offset", "ring")
 IREF_UA = 50
 SUPPLIES = ("nominal", "low", "high")
 # decks whose rings start with their stages' rails set, by the ring instances they hold
 RAILS = {"ring_lag": ("xring", "xfree")}
-JOBS = 3
 # decks started first: the model's chain waits on them, and the rest are shorter
-FIRST = ("ring_lag", "delay_line", "phase_sel", "pulse", "ring", "clk_rx")
+FIRST = ("ring_lag", "delay_line", "phase_sel", "pulse", "clk_rx")
 
 
 def block_decks():
@@ -55,9 +56,9 @@ def post_processing():
 
 
 def jobs():
-    """Runs of one bench at once, from APULSE_JOBS. Each ngspice run takes one thread and 0.1 to 1.3 GB, and up to
-    eleven benches start together, so a few each keep the machine busy without crowding its memory."""
-    setting = os.environ.get("APULSE_JOBS", str(JOBS))
+    """Runs of one bench at once, from APULSE_JOBS or else the bench's share of the machine's cores and memory.
+    The machine's run slots hold every bench's runs together to what the machine holds."""
+    setting = os.environ["APULSE_JOBS"] if "APULSE_JOBS" in os.environ else str(machine.bench_runs())
     if not setting.isdigit() or int(setting) < 1:
         raise ValueError(f"APULSE_JOBS must be a whole number of runs from 1, not {setting!r}")
     return int(setting)
@@ -290,21 +291,19 @@ def agreement_pct(model_mv, transistor_mv):
 
 
 def costs(folder):
-    """CPU and wall seconds of each ngspice run under folder, by its path there; reused runs cost none here."""
+    """CPU and wall seconds of each ngspice run under folder, by its path there."""
     found = {}
     for path in sorted(Path(folder).rglob("*.cost")):
-        found[str(path.relative_to(folder).with_suffix(""))] = ngspice.cost(path.parent, path.stem)
+        if path.name != accounting.OWN:
+            found[str(path.relative_to(folder).with_suffix(""))] = ngspice.cost(path.parent, path.stem)
     return found
 
 
 def print_costs(folder, stream=sys.stderr):
     total = {"cpu_s": 0.0, "wall_s": 0.0}
     for name, cost in costs(folder).items():
-        reused = cost.get("reused", 0) == 1
-        print(f"cost {name}: {cost['cpu_s']:.1f} CPU s, {cost['wall_s']:.1f} s" + (", reused" if reused else ""),
-              file=stream)
-        if not reused:
-            total = {key: total[key] + cost[key] for key in total}
+        print(f"cost {name}: {cost['cpu_s']:.1f} CPU s, {cost['wall_s']:.1f} s", file=stream)
+        total = {key: total[key] + cost[key] for key in total}
     print(f"cost of this bench's own runs: {total['cpu_s']:.1f} CPU s, {total['wall_s']:.1f} s of runs", file=stream)
 
 
@@ -317,6 +316,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder, header, netlist = inputs(args)
     only = {name for name in args.only.split(",") if name}
+    try:
+        return report(args, folder, header, netlist, only)
+    finally:
+        accounting.write_own(folder)
+
+
+def report(args, folder, header, netlist, only):
     try:
         if args.bench == "blocks":
             values = run_blocks(folder, header, netlist, only)
@@ -334,7 +340,6 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     print_costs(folder)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

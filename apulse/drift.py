@@ -286,11 +286,6 @@ def run(folder, header, netlist, codes, supplies=("nominal",), ui_ps=UI_PS):
     return figures(measure.read_table(folder / "drift.txt"), tuple(supplies), period)
 
 
-# Each held run takes 1.3 GB, and in CI the four corners' held runs meet four lane decks of 1.9 GB, so the
-# machine runs six at most, whichever benches they come from.
-HELD_SLOTS = 6
-
-
 def run_held(folder, header, netlist, codes, supply, ui_ps=UI_PS):
     """One run of the drift deck that holds one supply throughout, and path_latency_ps at it. The bench runs
     each supply so, three runs at once, since one run stepping through them takes three times as long."""
@@ -300,8 +295,7 @@ def run_held(folder, header, netlist, codes, supply, ui_ps=UI_PS):
     period = PERIOD * ui_ps / UI_PS
     (folder / "codes.spice").write_text(held_settings(codes, supply, period))
     (folder / "rails.spice").write_text(rail_starts(Path(netlist).read_text()))
-    with ngspice.machine_slot("held", HELD_SLOTS):
-        ngspice.run(DECK, folder, header, netlist)
+    ngspice.run(DECK, folder, header, netlist)
     lane.starts((folder / f"{DECK.stem}.log").read_text(errors="replace"))
     table = measure.read_table(folder / "drift.txt")
     stop = SUPPLY_FIRST_PERIODS * period

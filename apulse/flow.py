@@ -8,6 +8,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import accounting
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 REPORT_SCRIPT = ROOT / "flow" / "report.tcl"
@@ -177,6 +179,8 @@ def main(argv=None):
     except FlowError as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        accounting.write_own(os.environ.get("SIGNOFF_DIR") or folder)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

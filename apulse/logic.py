@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from .post_clocking import kept_band
-from . import ngspice
+from . import accounting, ngspice
 
 ROOT = ngspice.ROOT
 RTL = ROOT / "rtl"
@@ -290,6 +290,8 @@ def main(argv=None):
     except LogicError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        accounting.write_own(folder)
     if not report:
         print("logic bench failed: no case ran", file=sys.stderr)
         return 1

@@ -1,21 +1,14 @@
-import contextlib
-import fcntl
 import math
 import os
 import re
 import subprocess
-import tempfile
 import time
 import tomllib
 from pathlib import Path
 
-from . import cache
+from . import machine
 
 ROOT = Path(__file__).resolve().parent.parent
-# The benches' own ngspice runs on the whole machine at once. In CI every bench starts together with three runs
-# each, beside the offset samples and the flow. Six held drift runs of 1.3 GB and five lane decks of 1.9 GB
-# then leave room for one more run of up to 0.9 GB.
-RUN_SLOTS = 12
 LIMITS = ROOT / "signoff" / "apulse.limits.toml"
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(" + NUMBER.pattern + r")(?:\s|,|$)")
@@ -136,34 +129,19 @@ def faults(text):
 
 
 def run(deck, folder, header_path, netlist_path):
-    """Run one deck in its own folder and return its figures. Any ngspice error raises. A run whose deck and every
-    file it includes match a stored run is taken from the store instead, which the bench's other runs share."""
+    """Run one deck in its own folder and return its figures. Any ngspice error raises."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     name = Path(deck).stem
     composed = folder / f"{name}.sp"
     composed.write_text(compose(deck, header_path, netlist_path))
     log = folder / f"{name}.log"
-    env = environment(folder)
-    store = cache.folder(ROOT)
-    if store is None:
-        return checked(name, log, simulate(composed, log, env))
-    try:
-        with cache.slot(store, cache.key(composed, env), folder) as entry:
-            if entry.restore(log.name):
-                with open(folder / f"{name}.cost", "a") as stream:
-                    stream.write("reused = 1\n")
-                return checked(name, log, 0)
-            found = checked(name, log, simulate(composed, log, env))
-            entry.store()
-            return found
-    except cache.CacheError as error:
-        raise SimulationError(f"{name}: {error}") from None
+    return checked(name, log, simulate(composed, log, environment(folder)))
 
 
 def simulate(composed, log, env):
     """ngspice on one composed deck, with its CPU and wall time in <deck>.cost beside the log."""
-    with machine_slot("run", RUN_SLOTS):
+    with machine.slot("run", machine.runs_at_once()):
         start = time.monotonic()
         with open(log, "w") as stream:
             process = subprocess.Popen(["ngspice", "-b", composed.name], cwd=composed.parent, env=env,
@@ -185,7 +163,7 @@ def checked(name, log, code):
 
 
 def cost(folder, name):
-    """CPU and wall seconds of one run from its cost file, with reused 1 where the store gave it."""
+    """CPU and wall seconds of one run from its cost file."""
     path = Path(folder) / f"{name}.cost"
     found = figures(path.read_text()) if path.is_file() else {}
     if not {"cpu_s", "wall_s"} <= set(found):
@@ -213,28 +191,3 @@ def local_inputs(folder, corner, deck=None):
     (folder / "header.spice").write_text(header(corner))
     (folder / "cells.spice").write_text(cell_netlist(deck))
     return folder / "header.spice", folder / "cells.spice"
-
-
-@contextlib.contextmanager
-def machine_slot(kind, count, folder=None):
-    """One of count slots of this kind on the whole machine, held by a lock on its file, waiting while all are
-    taken. Benches that start together then run at most count such runs at once between them."""
-    if count < 1:
-        raise ValueError(f"a machine holds at least one {kind} slot, not {count}")
-    folder = Path(folder or tempfile.gettempdir()) / f"apulse-{kind}-slots"
-    folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for number in range(count):
-            handle = open(folder / f"slot{number}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield number
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(1)

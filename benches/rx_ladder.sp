@@ -76,5 +76,6 @@ echo "ladder_low_mv = $&low"
 echo "ladder_high_mv = $&high"
 echo "ladder_settle_ps = $&settle"
 echo "ladder_ua = $&current"
+rusage time
 .endc
 .end

@@ -56,7 +56,7 @@ def test_halves_and_thresholds_must_pair_up(fake_eye):
 def test_block_decks_leave_out_the_runs_with_their_own_flow():
     decks = bench.block_decks()
     assert "pulse" in decks and "ring_lag" in decks
-    assert not {"lane", "drift", "offset"} & set(decks)
+    assert not {"lane", "drift", "offset", "ring"} & set(decks)
 
 
 def test_the_lane_runs_with_the_twin_bits_trained_codes(tmp_path, monkeypatch):
@@ -140,15 +140,24 @@ def test_a_bad_job_count_fails(monkeypatch, setting):
         bench.jobs()
 
 
-def test_costs_count_only_the_runs_made_here(tmp_path):
-    (tmp_path / "ring").mkdir()
-    (tmp_path / "ring" / "ring.cost").write_text("cpu_s = 30\nwall_s = 32\n")
+def test_costs_add_up_every_run_but_the_benchs_own_process(tmp_path):
+    (tmp_path / "ring_lag").mkdir()
+    (tmp_path / "ring_lag" / "ring_lag.cost").write_text("cpu_s = 30\nwall_s = 32\n")
     (tmp_path / "pulse").mkdir()
-    (tmp_path / "pulse" / "pulse.cost").write_text("cpu_s = 20\nwall_s = 21\nreused = 1\n")
+    (tmp_path / "pulse" / "pulse.cost").write_text("cpu_s = 20\nwall_s = 21\n")
+    (tmp_path / "bench.cost").write_text("cpu_s = 70\n")
     lines = io.StringIO()
     bench.print_costs(tmp_path, lines)
-    assert "cost pulse/pulse: 20.0 CPU s, 21.0 s, reused" in lines.getvalue()
-    assert lines.getvalue().rstrip().endswith("own runs: 30.0 CPU s, 32.0 s of runs")
+    assert "cost pulse/pulse: 20.0 CPU s, 21.0 s" in lines.getvalue()
+    assert "bench" not in lines.getvalue().split("cost of")[0]
+    assert lines.getvalue().rstrip().endswith("own runs: 50.0 CPU s, 53.0 s of runs")
+
+
+def test_a_cost_file_without_its_times_fails(tmp_path):
+    (tmp_path / "pulse").mkdir()
+    (tmp_path / "pulse" / "pulse.cost").write_text("cpu_s = 20\n")
+    with pytest.raises(ngspice.SimulationError):
+        bench.print_costs(tmp_path, io.StringIO())
 
 
 def test_decks_run_alone_start_no_latency(tmp_path, monkeypatch):

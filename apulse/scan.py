@@ -11,9 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, lane, measure, ngspice, prbs
+from . import bench, lane, machine, measure, ngspice, prbs
 
-JOBS = 2
 # 80 UI after the lane's settling time, which leaves about 72 bits compared
 STOP_NS = 104.0
 WIDTHS = {"delay": 6, "reference": 5}
@@ -89,9 +88,10 @@ def model_decks(folder, header, netlist, jobs):
     return found
 
 
-def scan(folder, header, netlist, delays, references, half, stop_ns=STOP_NS, jobs=JOBS):
+def scan(folder, header, netlist, delays, references, half, stop_ns=STOP_NS, jobs=None):
     """The corner's trained codes as the lane bench finds them, then one short lane run a point of the grid."""
     folder = Path(folder)
+    jobs = jobs or machine.runs_at_once()
     figures = model_decks(folder, header, netlist, jobs)
     parameters = bench.model_parameters(folder, header, netlist, figures)
     _, codes = bench.train(folder, parameters)
@@ -202,7 +202,7 @@ def main(argv=None):
     parser.add_argument("--references", default="1:31:15", help="reference codes of the scanned half, first:last:step")
     parser.add_argument("--half", default="even", choices=HALVES)
     parser.add_argument("--stop-ns", type=float, default=STOP_NS)
-    parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--jobs", type=int, help="runs at once, the machine's cores and memory when not given")
     args = parser.parse_args(argv)
     output = Path(args.output or ngspice.ROOT / "doc" / "scan" / f"{args.corner}.csv")
     try:

@@ -48,7 +48,8 @@ def read_own(path):
 
 
 def analysis_s(path):
-    """ngspice's CPU time of a deck run, the last total its rusage printed."""
+    """ngspice's analysis time of a deck run, the last total its rusage printed. ngspice measures it by the wall
+    clock, so it is no CPU time and counts the run's waits on a loaded machine too."""
     values = ANALYSIS.findall(Path(path).read_text(errors="replace"))
     try:
         value = float(values[-1]) if values else math.nan
@@ -74,35 +75,46 @@ def place(path, out):
 
 
 def table(out):
-    """CPU seconds by (fault, bench, corner) of every bench process of a signoff run's folder."""
+    """Seconds by (fault, bench, corner) of a signoff run's folder, each with what measured it: cpu for a bench
+    process's CPU time, analysis for the ngspice analysis time of a deck bench that signoff runs itself."""
     out = Path(out)
     if not out.is_dir():
         raise AccountingError(f"no signoff run folder at {out}")
-    found = defaultdict(float)
+    found = defaultdict(lambda: {"seconds": 0.0, "measure": ""})
     benches = set()
     for path in sorted(out.rglob(OWN)):
-        found[place(path, out)] += read_own(path)
+        row = found[place(path, out)]
+        row["seconds"] += read_own(path)
+        row["measure"] = "cpu"
         benches.add(path.parent)
     # a log beneath a bench's process belongs to that process, so only a deck bench's own logs are counted here
     for path in sorted(out.rglob(DECK_LOG)):
         if "spec" in path.relative_to(out).parts and not any(path.is_relative_to(folder) for folder in benches):
-            found[place(path, out)] += analysis_s(path)
+            row = found[place(path, out)]
+            row["seconds"] += analysis_s(path)
+            row["measure"] = "analysis"
     if not found:
         raise AccountingError(f"no bench under {out} wrote its CPU time")
     return dict(found)
 
 
 def report(out, stream=sys.stdout):
-    """Prints each bench's CPU by corner, the faults' benches apart, and the totals; returns the totals."""
+    """Prints each bench's seconds by corner, the faults' benches apart, and the totals; returns the totals."""
     rows = table(out)
-    totals = {"benches": 0.0, "faults": 0.0, "flow": 0.0}
-    for (fault, bench, corner), cpu in sorted(rows.items()):
+    totals = {"benches": 0.0, "faults": 0.0, "flow": 0.0, "decks": 0.0}
+    for (fault, bench, corner), row in sorted(rows.items()):
         where = f"fault {fault}, " if fault else ""
-        print(f"cpu {where}{bench} {corner}: {cpu:.0f} s", file=stream)
-        totals["faults" if fault else "flow" if bench == "flow" else "benches"] += cpu
+        if row["measure"] == "analysis":
+            print(f"analysis {where}{bench} {corner}: {row['seconds']:.0f} s of ngspice's wall clock", file=stream)
+            totals["decks"] += row["seconds"]
+            continue
+        print(f"cpu {where}{bench} {corner}: {row['seconds']:.0f} s", file=stream)
+        totals["faults" if fault else "flow" if bench == "flow" else "benches"] += row["seconds"]
     print(f"cpu of the bench processes but the flow: {totals['benches']:.0f} s", file=stream)
     print(f"cpu of the flow bench: {totals['flow']:.0f} s", file=stream)
     print(f"cpu of the faults' bench processes: {totals['faults']:.0f} s", file=stream)
+    print(f"analysis time of the deck benches' runs, faults among them, by ngspice's wall clock: {totals['decks']:.0f} s",
+          file=stream)
     return totals
 
 

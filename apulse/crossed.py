@@ -12,7 +12,10 @@ from pathlib import Path
 
 from . import bench, ngspice
 
-CONFIGURATIONS = (ngspice.ROOT / "signoff" / "apulse.limits.toml", ngspice.ROOT / "signoff" / "apulse.toml")
+CONFIGURATIONS = (ngspice.ROOT / "signoff" / "apulse.limits.toml", ngspice.ROOT / "signoff" / "apulse.toml",
+                  ngspice.ROOT / "signoff" / "ring.limits.toml")
+# the ring bench's figures under the names that the ring deck prints them in the block decks' runs
+RING_FIGURES = {"drift_min_ps": "ring_drift_min_ps"}
 LOW, NOMINAL, HIGH = 1.71, 1.8, 1.89
 LOW_LINE, NOMINAL_LINE, HIGH_LINE = 0.4275, 0.45, 0.4725
 
@@ -109,7 +112,9 @@ def rows(paths=CONFIGURATIONS):
             table = tomllib.load(stream)
         for row in table.get("spec", []):
             bench_name, _, figure = row["figure"].partition(".")
-            if bench_name != "blocks" or row.get("stretch"):
+            if bench_name == "ring" and figure in RING_FIGURES:
+                figure = RING_FIGURES[figure]
+            elif bench_name != "blocks" or row.get("stretch"):
                 continue
             if "min" not in row and "max" not in row:
                 raise CrossedError(f"row {row['name']} in {path} has neither min nor max")

@@ -18,12 +18,12 @@ def test_each_bench_and_corner_is_summed_with_faults_and_flow_apart(tmp_path):
     cost(tmp_path / "spec" / "logic", 250)
     cost(tmp_path / "faults" / "delay_code_bits_swapped" / "run" / "spec" / "blocks" / "ss_cold", 650)
     rows = accounting.table(tmp_path)
-    assert rows[("", "blocks", "ss_cold")] == 700.5
-    assert rows[("", "logic", "-")] == 250
-    assert rows[("delay_code_bits_swapped", "blocks", "ss_cold")] == 650
+    assert rows[("", "blocks", "ss_cold")] == {"seconds": 700.5, "measure": "cpu"}
+    assert rows[("", "logic", "-")]["seconds"] == 250
+    assert rows[("delay_code_bits_swapped", "blocks", "ss_cold")]["seconds"] == 650
     lines = io.StringIO()
     totals = accounting.report(tmp_path, lines)
-    assert totals == {"benches": 2450.5, "faults": 650, "flow": 2000}
+    assert totals == {"benches": 2450.5, "faults": 650, "flow": 2000, "decks": 0}
     assert "cpu fault delay_code_bits_swapped, blocks ss_cold: 650 s" in lines.getvalue()
     assert "cpu blocks tt: 600 s" in lines.getvalue()
 
@@ -68,7 +68,12 @@ def test_a_deck_benchs_runs_count_their_last_analysis_time(tmp_path):
     cost(tmp_path / "spec" / "blocks" / "tt", 600)
     deck_run(tmp_path / "spec" / "blocks" / "tt" / "inner", [99])
     rows = accounting.table(tmp_path)
-    assert rows == {("", "ladder", "tt"): 4.25, ("", "offset", "tt.s01"): 30, ("", "blocks", "tt"): 600}
+    assert {place: row["seconds"] for place, row in rows.items()} == {("", "ladder", "tt"): 4.25, ("", "offset", "tt.s01"): 30,
+                                                                      ("", "blocks", "tt"): 600}
+    assert rows[("", "offset", "tt.s01")]["measure"] == "analysis"
+    lines = io.StringIO()
+    assert accounting.report(tmp_path, lines)["decks"] == 34.25
+    assert "analysis ladder tt: 4 s of ngspice's wall clock" in lines.getvalue()
 
 
 def test_a_deck_run_without_its_analysis_time_fails(tmp_path):

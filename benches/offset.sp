@@ -1,7 +1,7 @@
 offset of one slicer with its ladder, before and after reference training
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-* reltol is tightened because at 1e-3 and 2e-4 the trip point lies up to 2 mV from the one at 1e-5,
-* and at 1e-4 within one search step
+* reltol is tightened because at 1e-3 the trip point lies up to 2.75 mV from the one at 1e-5 and at 2e-4
+* a sample trains one code away, while at 1e-4 it lies within one search step
 .options interp reltol=1e-4 bypass=1
 
 * the slicer samples about 103 ps after its drive edge at tt, measured as the instant where rising and falling
@@ -133,10 +133,31 @@ while stage lt 2
         let rest = floor(rest / 2)
         let bit = bit + 1
       end
-      tran 1.6n 16n
-      let ones = 8 * mean(v(q)[3,10] gt half)
+      * the word ends early at five ones or four zeros, which the rest of it cannot change
+      * a pause sets a breakpoint, so it falls 0.4 ns after an output point, where nothing switches
+      let read = 7
+      while read lt 11
+        let pause = (read - 1) * 1.6e-9 + 0.4e-9
+        delete all
+        if read lt 10
+          stop when time > $&pause
+        end
+        if read eq 7
+          tran 1.6n 16n
+        else
+          resume
+        end
+        let last = length(v(q)) - 1
+        let counted = last - 2
+        let ones = counted * mean(v(q)[3,last] gt half)
+        if (ones gt 4) | (counted - ones gt 3)
+          let read = 11
+        else
+          let read = read + 1
+        end
+      end
       let tried = code + weight
-      echo "training code $&tried ones $&ones of 8"
+      echo "training code $&tried ones $&ones of $&counted"
       if ones gt 4
         let code = code + weight
       end

@@ -25,3 +25,44 @@ A bisection with a fresh transient at each level needs two decisions before the 
 Over 30 samples at tt (the offset bench run by signoff sim on the schematic) the raw offset has a sigma of 14.6 mV, so its 3 sigma is about 44 mV against the 25 mV that the voltage budget of the architecture (Budgets) assumes. The kit's threshold mismatch for one 4 um by 0.15 um PMOS of the input pair is 7.6 mV (5.9 mV um over the square root of the area), 10.7 mV for the pair, and the regenerative pairs add to it. The ladder's ±48 mV then leaves about 4 mV at 3 sigma for the rail mismatch (±11 mV) and the line's DC loss. All 30 samples trained inside the ladder (codes 7 to 25), and the largest trained offset is 3.1 mV.
 
 Either of two cell changes restores the budget. An input pair of four times the area (8 um by 0.3 um) halves the pair's share, at the cost of pad capacitance, kickback and decision time. A ladder step of vddq/100 (4.5 mV at 0.45 V) spans about ±70 mV and leaves a trained offset of about one step, still well inside 12 mV. The cells are unchanged.
+
+## Cost of a sample
+
+The offset bench's 30 samples cost 1,078 s in the clean-clone run against the 600 CPU s of the architecture's budget (Budgets). On commit cb56ec3, `signoff sim signoff/apulse.toml offset --corner tt --samples 30 -j 2` (schematic, mismatch) took 588 CPU s of signoff and its ngspice runs, 19.6 CPU s a sample, with 32,435 Newton iterations and 8,976 time points a sample. Samples 1 to 4, rerun with an uncommitted copy of the deck that reads the ngspice process's CPU time after each step, show where a sample's time goes.
+
+| Step of a sample | CPU s | Iterations |
+|---|---|---|
+| model loading and parsing | 0.70 | none |
+| operating point | 0.04 | counted in the next step |
+| input search at code 16, 11 decisions | 3.24 | 4,811 |
+| training, five words of 10 decisions | 12.81 | 22,794 |
+| input search at the trained code, 11 decisions | 2.80 | 4,726 |
+
+A decision costs about 450 iterations and 125 time points wherever it falls, so the cost follows the 72 decisions a sample. ngspice 45 prints its total analysis time as wall time. A run sharing its core with a busy loop printed 3.02 s against 1.46 s of its process's CPU, and the 30 samples above print 666 s in all against 588 CPU s. The project's accounting reads these totals, so the bench's figure grows with the machine's load.
+
+### Kept
+
+A training word now ends once five ones or four zeros settle its count, which the remaining decisions cannot change. In the 30 samples below, 147 of the 150 words ended after six counted decisions. The transient pauses 0.4 ns after each output point, where nothing switches, because a pause sets a breakpoint. On commit 219305f the same command gave every one of the 30 samples the same trained code and the same raw and trimmed offsets as on cb56ec3, with 28,279 iterations and 7,833 time points a sample, 12.8 % fewer. It took 526 CPU s, 17.5 CPU s a sample. Scaled by iterations, the clean-clone run's 1,078 s would become about 940 s.
+
+### Refused
+
+Each setting below ran samples 1 to 4 at tt with the same command on the deck of cb56ec3, or on that of 219305f where marked, some of them with KLU as noted. A setting is kept only if every sample keeps its trained code and moves neither offset by more than 0.1 mV. The deck's own run lies within one search step (0.25 mV) of a run at reltol 1e-5 in both offsets of sample 4 and equals it in the others.
+
+| Setting | Iterations a sample | Codes changed | Largest move of raw offset (mV) | Largest move of trimmed offset (mV) |
+|---|---|---|---|---|
+| deck of cb56ec3, reltol 1e-4 | 32,332 | 0 | 0 | 0 |
+| deck of 219305f (marked) | 28,301 | 0 | 0 | 0 |
+| reltol 1e-5 | 65,447 | 0 | 0.25 | 0.25 |
+| reltol 2e-4 | 26,444 | 1 | 0.25 | 3.5 |
+| reltol 1e-3 | 17,891 | 0 | 2.75 | 3.75 |
+| trtol 14, KLU | 27,080 | 1 | 0.25 | 3.5 |
+| trtol 28, KLU | 22,730 | 0 | 0.75 | 1.0 |
+| reltol 1e-3 with trtol 0.7, KLU | 31,220 | 0 | 0.25 | 0 |
+| KLU | 32,712 | 0 | 0 | 0 |
+| xmu 0.4 (marked) | 28,214 | 2 | 0.5 | 3.25 |
+| Gear (marked) | 36,182 | 0 | 0.25 | 0.25 |
+| flat pattern during the input searches, KLU (marked) | 27,969 | 0 | 0 | 0 |
+
+The truncation error, not the Newton tolerance, sets the trip point. Doubling reltol and doubling trtol move the same sample by the same code, while reltol 1e-3 with trtol 0.7, which keeps the truncation tolerance of the deck, saves only 3.4 % of the iterations and still moves one raw offset by a search step. KLU changes no figure and saves no measurable time on these 1,163 equations. A flat pattern during the input searches, where its amplitude is zero, removes its breakpoints and changes no figure, but it saves 2.5 % against the same deck with KLU (28,674 iterations) at the cost of a second copy of the pattern. Fewer input search steps were not run, since seven steps would report offsets 1 mV apart to save 4 of the 72 decisions.
+
+The deck alone does not reach 20 CPU s a sample at the load of the clean-clone run. What remains would come from looser truncation, which moves the trained offsets, or from fewer decisions, which the rows' resolution and the training rule fix.

@@ -61,8 +61,6 @@ flow:
 layout:
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/ring.py build/gds/ring.gds
 
-# Local runs of decks that hold the ring read the merged copy, as signoff's do. signoff extract writes the cell's
-# own netlist where it has one, so the key is emptied here to get Magic's.
+# Local runs of decks that hold the ring read this netlist, as signoff's do.
 extract: layout
-	signoff extract -D merged= signoff/ring.toml ring
-	$(PYTHON) -m apulse.merge build/extracted/ring.spice build/extracted/ring_merged.spice
+	signoff extract signoff/ring.toml ring

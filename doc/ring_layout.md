@@ -63,3 +63,54 @@ The figures for single nets were read from the pex netlist of the same run with 
 | vdd, vss | 493.4, 491.6 |
 
 A core node carries 11.1 to 12.6 fF, against 10.3 to 11.9 fF with the stages of half the width on slots 6.22 um wide. Of this, 3.3 to 4.7 fF is coupling to other core nodes, 3.3 to 4.6 fF to the supplies, 2.4 to 3.3 fF to the rails of the stages it touches and 0.6 to 1.7 fF to the tap inputs and the rest. The largest single coupling, 1.3 to 2.2 fF, is between the two outputs of one stage. A balancing stage's outputs, which never leave their slot, carry 5.2 to 5.8 fF, so about half of a core node's load is the stage's own output wiring. The core nodes are 1.5 fF apart, against a goal of 0.3 fF. dummy_a is within 0.1 fF of core0, which it copies, but dummy_b is 0.8 fF below core4, because a longer bar would widen the cell.
+
+## Simulated netlist
+
+Every deck that holds the ring simulates the netlist that `signoff extract` writes from the layout, 524 transistors and 722 capacitors. A copy with its parallel transistors merged was tried and is not used, because the ring deck and the lane bench do not print every figure the same on it.
+
+The copy is written by `python3 -m apulse.merge build/extracted/ring.spice build/extracted/ring_merged.spice`. Transistors with the same model, gate, bulk, channel nets and w and l become one device of m units, with drain and source put in name order and their junctions exchanged to follow. Each device's ad, as, pd and ps are the mean over its set, so that m times each gives the drawn totals. Every capacitor is kept. The copy holds 198 devices, and through the ring cell's extracted key signoff's lvs matched its 198 devices and 17 ports and its pex reported 818.6 fF of wiring extracted by the project, on commit d98e2d6.
+
+The ring deck at tt was run on commit d98e2d6 with `signoff sim signoff/ring.toml ring --corner tt`, which read the merged copy through the extracted key, and with `signoff sim -D merged= signoff/ring.toml ring --corner tt`, whose empty key made signoff simulate Magic's netlist. Each cell gives the drawn netlist's figure and then the merged copy's.
+
+| Figure | Band 0 | Band 1 | Band 2 | Band 3 |
+|---|---|---|---|---|
+| ring_half_ps | 879.28, 879.28 | 825.55, 825.55 | 782.67, 782.67 | 748.03, 748.03 |
+| ring_half_lowvdd_ps | 881.22, 881.22 | 833.91, 833.91 | 796.91, 796.91 | 767.41, 767.41 |
+| ring_half_highvdd_ps | 878.5, 878.5 | 821.01, 821.01 | 774.37, 774.37 | 736.05, 736.05 |
+| ring_pj | 4.9748, 4.9749 | 5.2901, 5.2901 | 5.5741, 5.5741 | 5.8286, 5.8286 |
+
+drift_min_ps is 821.01 and drift_max_ps 833.91 on both. ring_pj_b0 differs in its last printed digit, 4.97481 against 4.97493 pJ in the run's log, while ring_half_b0_ps reads 879.281 against 879.284 ps there and ring_half_b0_highvdd_ps 878.500 against 878.499 ps. The shift is numerical. A copy that merges only the 153 sets of identical transistors, which is the same circuit exactly, gave the merged copy's 4.97493 pJ and 879.284 ps, and the drawn deck with its reltol tightened from the default 1e-3 to 1e-4 moved the same figures by 0.0030 pJ and 0.043 ps, 25 and 14 times as far.
+
+| Ring deck at tt | Drawn netlist | Merged copy |
+|---|---|---|
+| CPU s of the signoff sim command | 100.4 | 43.7 |
+| CPU s of ngspice, deck rerun with rusage | 90.2 | 36.9 |
+| Newton iterations | 55,284 | 55,284 |
+| time points | 16,938 | 16,938 |
+
+The lane bench at tt was run twice at once, each with APULSE_CACHE=off and APULSE_JOBS=1, as `python3 -m apulse.bench lane --corner tt --dir build/lane_merged` on commit d98e2d6, which read the merged copy, and the same into build/lane_unmerged from a tree exported from commit 8e175f3 with a copy of the same extraction, which read build/extracted/ring.spice.
+
+| Figure | Drawn netlist | Merged copy |
+|---|---|---|
+| errors | 0 | 0 |
+| bits | 312 | 312 |
+| eye_mv | 161.606 | 161.608 |
+| centre_ps | 26.2503 | 26.2126 |
+| energy_pj | 10.9269 | 10.927 |
+| agree_pct | 0.361809 | 0.360569 |
+| twin band, pair, delay, iref_ua | 1, 1, 34, 50 | 1, 1, 34, 50 |
+| twin reference_even, reference_odd | 10, 10 | 10, 10 |
+
+The twin's codes are the same, and eye_mv, centre_ps and energy_pj move by 0.002 mV, 0.038 ps and 0.0001 pJ. They follow from the block decks that hold the ring, whose edges moved by up to 0.3 ps in the delay_line deck and so moved the model's latencies and delays by up to 0.05 ps. The logic trained on that model set a different reference code in two of its other bits, which the lane does not simulate.
+
+| CPU s of the lane bench at tt | Drawn netlist | Merged copy |
+|---|---|---|
+| ring_lag | 69.6 | 24.1 |
+| clk_rx | 80.5 | 40.5 |
+| delay_line | 247.0 | 133.0 |
+| pulse, rx_slicer, rx_ladder | 30.1 | 28.0 |
+| latency run | 200.2 | 180.2 |
+| lane deck | 1,143.4 | 970.2 |
+| all runs | 1,770.7 | 1,376.0 |
+
+The machine's load average was 8 to 13 on its 8 cores through these runs, which raises the CPU seconds of both netlists alike.

@@ -61,6 +61,8 @@ flow:
 layout:
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/ring.py build/gds/ring.gds
 
-# Local runs of decks that hold the ring read this netlist, as signoff's do.
+# Local runs of decks that hold the ring read the merged copy, as signoff's do. signoff extract writes the cell's
+# own netlist where it has one, so the key is emptied here to get Magic's.
 extract: layout
-	signoff extract signoff/ring.toml ring
+	signoff extract -D merged= signoff/ring.toml ring
+	$(PYTHON) -m apulse.merge build/extracted/ring.spice build/extracted/ring_merged.spice

@@ -63,16 +63,21 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def drawn_or_schematic(schematic, extracted=None, layout=None):
-    """A drawn cell's netlist as `make extract` wrote it from the present layout, or else its schematic, which
-    lacks the drawn wire. An extraction older than its layout or schematic fails."""
+def drawn_or_schematic(schematic, extracted=None, layout=None, merged=None):
+    """A drawn cell's netlist as `make extract` wrote it from the present layout, with its parallel devices merged,
+    or else its schematic, which lacks the drawn wire. An extraction older than its layout or schematic fails, and
+    so does a merged copy older than its extraction."""
     extracted = Path(extracted or ROOT / "build" / "extracted" / schematic.name)
+    merged = Path(merged or extracted.with_name(f"{extracted.stem}_merged{extracted.suffix}"))
     layout = Path(layout or ROOT / "build" / "gds" / f"{schematic.stem}.gds")
-    if not extracted.exists():
+    if not extracted.exists() and not merged.exists():
         return schematic
-    if not layout.exists() or extracted.stat().st_mtime < max(layout.stat().st_mtime, schematic.stat().st_mtime):
-        raise SimulationError(f"{extracted} is older than the layout or schematic of {schematic.stem}; run make extract")
-    return extracted
+    if (not layout.exists() or not extracted.exists()
+            or extracted.stat().st_mtime < max(layout.stat().st_mtime, schematic.stat().st_mtime)):
+        raise SimulationError(f"{extracted} is missing or older than the layout or schematic of {schematic.stem}; run make extract")
+    if not merged.exists() or merged.stat().st_mtime < extracted.stat().st_mtime:
+        raise SimulationError(f"{merged} is older than {extracted}; run make extract")
+    return merged
 
 
 def cell_netlist(deck=None):

@@ -6,9 +6,10 @@ from apulse import ngspice
 
 
 def files(folder, ages):
-    """schematic, extracted and layout files whose modification times are the given seconds ago, None for absent."""
+    """schematic, extracted, layout and merged files whose modification times are the given seconds ago, None for
+    absent."""
     paths = []
-    for name, age in zip(("ring.spice", "extracted/ring.spice", "ring.gds"), ages):
+    for name, age in zip(("ring.spice", "extracted/ring.spice", "ring.gds", "extracted/ring_merged.spice"), ages):
         path = folder / name
         path.parent.mkdir(parents=True, exist_ok=True)
         if age is not None:
@@ -20,17 +21,24 @@ def files(folder, ages):
 
 
 def test_schematic_without_an_extraction(tmp_path):
-    schematic, extracted, layout = files(tmp_path, (30, None, 20))
+    schematic, extracted, layout, _ = files(tmp_path, (30, None, 20, None))
     assert ngspice.drawn_or_schematic(schematic, extracted, layout) == schematic
 
 
-def test_extraction_newer_than_both(tmp_path):
-    schematic, extracted, layout = files(tmp_path, (30, 10, 20))
-    assert ngspice.drawn_or_schematic(schematic, extracted, layout) == extracted
+def test_merged_copy_of_an_extraction_newer_than_both(tmp_path):
+    schematic, extracted, layout, merged = files(tmp_path, (30, 10, 20, 5))
+    assert ngspice.drawn_or_schematic(schematic, extracted, layout) == merged
 
 
-@pytest.mark.parametrize("ages", [(30, 20, 10), (10, 20, 30), (30, 20, None)])
+@pytest.mark.parametrize("ages", [(30, 20, 10, 5), (10, 20, 30, 5), (30, 20, None, 5), (30, None, 20, 5)])
 def test_stale_extraction_fails(tmp_path, ages):
-    schematic, extracted, layout = files(tmp_path, ages)
+    schematic, extracted, layout, _ = files(tmp_path, ages)
     with pytest.raises(ngspice.SimulationError, match="make extract"):
+        ngspice.drawn_or_schematic(schematic, extracted, layout)
+
+
+@pytest.mark.parametrize("age", [None, 15])
+def test_missing_or_stale_merged_copy_fails(tmp_path, age):
+    schematic, extracted, layout, merged = files(tmp_path, (30, 10, 20, age))
+    with pytest.raises(ngspice.SimulationError, match="ring_merged.spice .*make extract"):
         ngspice.drawn_or_schematic(schematic, extracted, layout)

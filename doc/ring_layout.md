@@ -66,9 +66,9 @@ A core node carries 11.1 to 12.6 fF, against 10.3 to 11.9 fF with the stages of 
 
 ## Simulated netlist
 
-Every deck that holds the ring simulates the netlist that `signoff extract` writes from the layout, 524 transistors and 722 capacitors. A copy with its parallel transistors merged was tried and is not used, because the ring deck and the lane bench do not print every figure the same on it.
+Every deck that holds the ring simulates a copy of the netlist that `signoff extract` writes from the layout (524 transistors and 722 capacitors) with its parallel transistors merged, and both configurations sign the ring off on that copy through the ring cell's extracted key. The ring deck and the lane bench at tt print the same figures on it as on the drawn netlist to within the numerical noise of the solver, well inside the resolution of any row, and the ring deck costs less than half as much.
 
-The copy is written by `python3 -m apulse.merge build/extracted/ring.spice build/extracted/ring_merged.spice`. Transistors with the same model, gate, bulk, channel nets and w and l become one device of m units, with drain and source put in name order and their junctions exchanged to follow. Each device's ad, as, pd and ps are the mean over its set, so that m times each gives the drawn totals. Every capacitor is kept. The copy holds 198 devices, and through the ring cell's extracted key signoff's lvs matched its 198 devices and 17 ports and its pex reported 818.6 fF of wiring extracted by the project, on commit d98e2d6.
+`make extract` writes the copy with `python3 -m apulse.merge build/extracted/ring.spice build/extracted/ring_merged.spice`. It runs `signoff extract` with the configuration's variable merged emptied first, because signoff extract writes the cell's own netlist where the extracted key names one, and Magic's netlist is the one to merge. Local runs read the copy and fail where it is older than the extraction, or the extraction older than the layout or schematic. Transistors with the same model, gate, bulk, channel nets and w and l become one device of m units, with drain and source put in name order and their junctions exchanged to follow. Each device's ad, as, pd and ps are the mean over its set, so that m times each gives the drawn totals. Every capacitor is kept. The copy holds 198 devices, and through the ring cell's extracted key signoff's lvs matched its 198 devices and 17 ports and its pex reported 818.6 fF of wiring extracted by the project, on commit d98e2d6.
 
 The ring deck at tt was run on commit d98e2d6 with `signoff sim signoff/ring.toml ring --corner tt`, which read the merged copy through the extracted key, and with `signoff sim -D merged= signoff/ring.toml ring --corner tt`, whose empty key made signoff simulate Magic's netlist. Each cell gives the drawn netlist's figure and then the merged copy's.
 
@@ -101,7 +101,7 @@ The lane bench at tt was run twice at once, each with APULSE_CACHE=off and APULS
 | twin band, pair, delay, iref_ua | 1, 1, 34, 50 | 1, 1, 34, 50 |
 | twin reference_even, reference_odd | 10, 10 | 10, 10 |
 
-The twin's codes are the same, and eye_mv, centre_ps and energy_pj move by 0.002 mV, 0.038 ps and 0.0001 pJ. They follow from the block decks that hold the ring, whose edges moved by up to 0.3 ps in the delay_line deck and so moved the model's latencies and delays by up to 0.05 ps. The logic trained on that model set a different reference code in two of its other bits, which the lane does not simulate.
+The twin's codes are the same, and eye_mv, centre_ps and energy_pj move by 0.002 mV, 0.038 ps and 0.0001 pJ, against rows that judge the eye in mV and the centring in tens of ps. They follow from the block decks that hold the ring, whose edges moved by up to 0.3 ps in the delay_line deck and so moved the model's latencies and delays by up to 0.05 ps. The logic trained on that model set a different reference code in two of its other bits, which the lane does not simulate.
 
 | CPU s of the lane bench at tt | Drawn netlist | Merged copy |
 |---|---|---|

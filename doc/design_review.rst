@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. A review of the first lane (T1 to T5) read the landed cells, levels, benches and measurement code and ran two decks. F1 to F3 are not review findings: they are failures of the logic's first run through the stock flow, which changed how the logic is hardened, and are kept here with the runs that cover their fixes. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
+The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. A review of the first lane (T1 to T5) read the landed cells, levels, benches and measurement code and ran two decks. A review of the trained lane, the drawn ring and the flow found U1 to U11, and a review of the plan as changed for them found V1 to V5. U7 to U11 and V4, on the cost of the simulations, are entered below; the others change the circuits, the logic and its partition, and are not entered until those parts are built. F1 to F3 are not review findings: they are failures of the logic's first run through the stock flow, which changed how the logic is hardened, and are kept here with the runs that cover their fixes. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,23 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - flow_violations
      - The control block's core is set at 15 % with the stock pin spacing. Moving the scan's code multiplexers and the transmit serialisers into the slices would remove most of its ports, and is not done.
      - The flow bench's control block figures.
+   * - U7
+     - The drawn ring was simulated as Magic's 524 separate transistors where the schematic has 52 devices with m, which doubled the cost of the decks that hold little else.
+     - CI
+     - A committed script merges the extraction's parallel transistors (same model, gate, bulk, channel nets, w and l) into 198 devices with m and keeps every capacitor, and both configurations sign the ring off on that copy through the ring cell's extracted key. signoff's lvs matched its 198 devices and 17 ports and its pex reported 818.6 fF of wiring.
+     - The ring deck and the tt lane bench on both netlists (doc/ring_layout.md, section Simulated netlist): the ring deck's figures agree to the solver's noise at 43.7 against 100.4 CPU s, and the lane prints the same errors, bits and codes with its eye 0.002 mV and its centring 0.04 ps apart. The ring configuration's fault check still catches the layout fault by LVS on the redrawn layout.
+   * - U8
+     - Benches shared runs through a store under build/cache, so the lane bench took about 7,800 CPU s of block runs a CI run from the blocks bench, which the printed total left out.
+     - CI
+     - The store is removed. Each bench runs every deck whose figures it reads, and the cuts of U7 and U9 pay for the lane bench's own block runs.
+     - tests/test_own_runs.py runs a deck twice and fails unless both runs start ngspice in their own folders and nothing outside build/ changes, and fails if any module keeps a store of runs.
+   * - U10
+     - CI started the offset bench's 30 samples and eleven benches at once with twelve fixed run slots, and kept the slots' locks in the system's temporary folder, shared by every checkout on the machine.
+     - CI
+     - The machine's ngspice runs at once are the fewer of its cores and its free memory at 1.9 GB a run, a bench runs a quarter of them, and signoff's runs at once are four a core within the free memory at 0.9 GB a run (apulse/machine.py). The slots' locks live under build/slots. The benches are listed with the flow and the lanes first, and each bench starts the decks that its chain waits on first.
+     - tests/test_machine.py gives the counts for known cores and memory, fails on a garbled memory line, and fails if a slot or any module's state lies outside the project's build folder. .ci/run prints the counts it used.
+   * - U11
+     - The delay line fault reran the blocks bench at ss_hot, where its margin of 0.241 UI still passed, and the ladder fault reran the offset bench's 30 samples, so the faults took about 7,400 CPU s of every CI run.
+     - CI
+     - The delay line fault is aimed at the project's row margin_right_slow, which holds the locked row margin_right's figure at ss_cold alone, where the patched line takes it to 0.146 UI against 0.2. The ladder fault is aimed at the project's row ladder_monotonic on the ladder bench, the ladder's own deck, which it misses at every corner (-21.0 mV at tt, -19.4 mV at ss_cold and -22.8 mV at ff_hot against at least 1 mV, from signoff sim on a patched copy).
+     - signoff's fault check in CI. .ci/run prints each fault's bench CPU, or ngspice's analysis time for a deck bench, beside the benches'.

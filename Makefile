@@ -22,6 +22,11 @@ lane: setup extract
 crossed: setup extract
 	$(PYTHON) -m apulse.crossed --dir build/crossed --commit HEAD
 
+# the delay line's one-transient curve against one that holds each code until it settles
+.PHONY: delay-settled
+delay-settled: setup extract
+	APULSE_CACHE=off $(PYTHON) -m apulse.delay_settled --corner $(CORNER) --dir build/delay_settled/$(CORNER)
+
 # one short transistor lane run a point of the margin scan, into doc/scan/$(CORNER).csv
 .PHONY: scan plots-datasheet
 scan: setup extract

@@ -5,8 +5,10 @@ vbench vddb 0 {vdd}
 vline vdly 0 {vdd}
 
 * taps 0 and 4 as phase_sources makes them; the other taps would only add breakpoints
-vtap0 s0 0 pulse(0 {vdd} 0.2n 30p 30p 770p 1.6n)
-vtap4 s4 0 pulse({vdd} 0 0.2n 30p 30p 770p 1.6n)
+* The taps repeat a pwl period, since pulse sources stopped a run at ss_hot about 130 ns in with a time step
+* too small, with or without the code steps.
+vtap0 s0 0 pwl(0 0 0.2n 0 0.23n {vdd} 1n {vdd} 1.03n 0 1.6n 0) r=0
+vtap4 s4 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0 1n 0 1.03n {vdd} 1.6n {vdd}) r=0
 xa0 s0 0 0 vddb vddb m0 sky130_fd_sc_hd__inv_1
 xb0 m0 0 0 vddb vddb ph0 sky130_fd_sc_hd__inv_2
 xa4 s4 0 0 vddb vddb m4 sky130_fd_sc_hd__inv_1
@@ -18,13 +20,23 @@ xodd ph0 0 0 vddb vddb cko_in sky130_fd_sc_hd__inv_1
 cw_cke_in cke_in 0 2f $ wire load, estimated: 20 um of met2 from phase_sel
 cw_cko_in cko_in 0 2f $ wire load, estimated: 20 um of met2 from phase_sel
 
-* code bits as static logic outputs
-vcode0 set0 0 0
-vcode1 set1 0 0
-vcode2 set2 0 0
-vcode3 set3 0 0
-vcode4 set4 0 0
-vcode5 set5 0 0
+* code bits as static logic outputs, one code up every dwell
+* A step takes about 700 ps to settle on the bit 5 load nets and moves the edges then in the line by up to
+* 30 ps, and an edge's delay moves by about a tenth of any change in the edge before it in its path. A code
+* therefore holds for three periods from 200 ps before a rising even input, and the deck reads the rising and
+* falling inputs one period later, 1.8 and 2.6 ns after the step, behind an edge that entered the settled line.
+* Their outputs leave the line by 4.4 ns after the step at code 63 at ss_cold. Code 0 first holds for eight
+* periods, since the bias settles from the operating point with a time constant of about 2.3 ns. Bits that
+* change together share their instants, which lie 200 ps from the taps' edges.
+.param warm=8 dwell=4.8n start={warm * 1.6n} edge=30p
+.csparam warm={warm}
+.csparam finish={start + 64 * dwell}
+vcode0 set0 0 pulse(0 {vdd} {start + dwell} {edge} {edge} {dwell - edge} {2 * dwell})
+vcode1 set1 0 pulse(0 {vdd} {start + 2 * dwell} {edge} {edge} {2 * dwell - edge} {4 * dwell})
+vcode2 set2 0 pulse(0 {vdd} {start + 4 * dwell} {edge} {edge} {4 * dwell - edge} {8 * dwell})
+vcode3 set3 0 pulse(0 {vdd} {start + 8 * dwell} {edge} {edge} {8 * dwell - edge} {16 * dwell})
+vcode4 set4 0 pulse(0 {vdd} {start + 16 * dwell} {edge} {edge} {16 * dwell - edge} {32 * dwell})
+vcode5 set5 0 pulse(0 {vdd} {start + 32 * dwell} {edge} {edge} {32 * dwell - edge} {64 * dwell})
 xc0a set0 0 0 vddb vddb bar0 sky130_fd_sc_hd__inv_1
 xc0b bar0 0 0 vddb vddb code0 sky130_fd_sc_hd__inv_1
 xc1a set1 0 0 vddb vddb bar1 sky130_fd_sc_hd__inv_1
@@ -48,56 +60,38 @@ xline cke_in cko_in code0 code1 code2 code3 code4 code5 cke cko iref vdly 0 dela
 cload_cke cke 0 25f
 cload_cko cko 0 25f
 
-* KLU takes a sixth off each code's run and gives the same delays to the femtosecond
+* KLU takes a sixth off the run and gives the same delays to the femtosecond
 .options klu
 .save v(vdly) v(cke_in) v(cke) v(cko_in) v(cko) i(vline)
 
 .control
-op
-let supply = v(vdly)
+tran 20p $&finish
+let supply = v(vdly)[0]
 set level = $&supply
+* Each path passes every edge, so a code's output edges carry the counts of its input edges. The delays come
+* from trig and targ, since meas keeps seven digits and an instant late in the run would lose the femtoseconds.
 set code = 0
-* Each run stops 500 ps after the last edge that the previous code measured, since no step is near that long.
-* The third rising edge of each input is measured, since the stages' bias settles over the first two periods
-* after the operating point.
-set until = 6.5n
 repeat 64
-  let value = $code
-  let drive = floor(value / 1) % 2 * $level
-  alter vcode0 dc = $&drive
-  let drive = floor(value / 2) % 2 * $level
-  alter vcode1 dc = $&drive
-  let drive = floor(value / 4) % 2 * $level
-  alter vcode2 dc = $&drive
-  let drive = floor(value / 8) % 2 * $level
-  alter vcode3 dc = $&drive
-  let drive = floor(value / 16) % 2 * $level
-  alter vcode4 dc = $&drive
-  let drive = floor(value / 32) % 2 * $level
-  alter vcode5 dc = $&drive
-  tran 20p $until
-  meas tran even_in_rise when v(cke_in)=$level/2 rise=3
-  meas tran even_rise when v(cke)=$level/2 rise=3
-  meas tran even_in_fall when v(cke_in)=$level/2 fall=2
-  meas tran even_fall when v(cke)=$level/2 fall=2
-  meas tran odd_in_rise when v(cko_in)=$level/2 rise=3
-  meas tran odd_rise when v(cko)=$level/2 rise=3
-  let rise_ps = (even_rise - even_in_rise) * 1e12
-  let fall_ps = (even_fall - even_in_fall) * 1e12
-  let odd_ps = (odd_rise - odd_in_rise) * 1e12
+  let count = warm + 2 + 3 * $code
+  set count = $&count
+  meas tran even_rise trig v(cke_in) val=$level/2 rise=$count targ v(cke) val=$level/2 rise=$count
+  meas tran even_fall trig v(cke_in) val=$level/2 fall=$count targ v(cke) val=$level/2 fall=$count
+  meas tran odd_rise trig v(cko_in) val=$level/2 rise=$count targ v(cko) val=$level/2 rise=$count
+  let rise_ps = even_rise * 1e12
+  let fall_ps = even_fall * 1e12
+  let odd_ps = odd_rise * 1e12
   echo "delay_curve $code $&rise_ps $&fall_ps $&odd_ps"
   if $code = 32
-    meas tran start when v(cke_in)=$level/2 fall=2
+    meas tran start when v(cke_in)=$level/2 fall=$count
     let stop = start + 1.6e-9
     meas tran charge integ i(vline) from=$&start to=$&stop
     let energy = -charge * $level * 1e12 / 2
     echo "dly_pj = $&energy"
   end
+  unlet even_rise even_fall odd_rise
   let next = $code + 1
   set code = $&next
-  let last = odd_rise + 0.5e-9
-  set until = $&last
-  destroy all
 end
+rusage time totiter traniter tranpoints accept rejected
 .endc
 .end

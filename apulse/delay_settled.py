@@ -11,8 +11,8 @@ STEPPED = ngspice.ROOT / "benches" / "delay_line.sp"
 SETTLED = ngspice.ROOT / "benches" / "reference" / "delay_line_settled.sp"
 COLUMNS = ("rise", "fall", "odd")
 ROW_FIGURES = ("dly_step_min_ps", "dly_step_max_ps", "dly_span_ps", "dly_fall_span_ps", "dly_mismatch_ps")
-# A fifth of the least code step, and below the 3 to 13 ps by which edges read soon after the operating point
-# fall short of the settled delay.
+# About a quarter of the least code step, and well below the 7 to 16 ps by which the third edge after the
+# operating point read short at some code at each corner.
 TOLERANCE_PS = 2.0
 ENERGY_TOLERANCE_PCT = 1.0
 

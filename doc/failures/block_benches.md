@@ -53,3 +53,26 @@ The table gives ngspice's CPU time of each run at tt from `python3 -m apulse.ben
 With two runs at once (APULSE_JOBS=2) and the machine shared with other jobs, the blocks bench at tt took 32 minutes of wall time, where its decks one after another take 3,226 CPU s, about 54 minutes. The blocks bench at ss_cold, started while the lane bench at ss_cold was running, took the lane bench's delay_line, latency, pulse, rx_slicer and rx_ladder runs from the store and ended in 22 minutes after 2,087 CPU s. The lane deck took 1,959 CPU s for 312 bits at tt and 1,565 CPU s at ss_cold, against 2,229 and 1,865 CPU s for 362 bits in CI, so 6.4 and 5.2 CPU s a bit where CI's runs took 6.2 and 5.2. With the blocks bench's runs in the store, a lane bench runs only its lane deck, where before it ran another 1,767 CPU s of block decks and the latency run at tt. The lane's budget of 2 CPU s a bit is still not met.
 
 At tt and ss_cold every figure of the block decks matched CI's run at commit 9dabcb0 within 0.06 ps, 0.01 % and the last printed digit. At the same codes the three held supply runs gave a clock drift of -97.36 ps at tt and 166.19 ps at ss_cold, where the run over the supplies gave -97.44 and 166.17 ps, with each supply's latency within 0.11 ps. The trained codes moved with the logic's own changes after that commit. The old logic trains the same block runs at ss_cold to CI's codes, and at those codes the model gives CI's margins to the last digit.
+
+## Delay curve read before the line settled
+
+The delay line deck ran one transient a code, each from its own operating point, and read the third rising and the second falling edge. The stages' bias settles from the operating point with a time constant of about 2.3 ns, so those edges read short. Single runs of code 63 over nineteen periods at tt read 1648.9 ps at the third rising edge and 1661.0 ps from the tenth on, where the time steps move single edges by up to 1 ps in a pattern that repeats every three periods.
+
+A settled reference deck, benches/reference/delay_line_settled.sp, holds each code from its operating point for twelve periods and takes the mean of the tenth to twelfth edges. It lies outside the decks that the blocks bench runs. `make delay-settled CORNER=corner` runs it beside the delay line deck and prints the difference at each code, the largest and rms differences of the rising, falling and odd delays, and the row figures of both curves. It fails where any of these differ by more than 2 ps, about a quarter of the least code step, or the energy by more than 1 %.
+
+The delay line deck now runs one transient of 320 ns. Code 0 holds for eight periods, and the code then counts up one every three periods through the same kit inverters, its bits changing at one instant 200 ps before a rising even input. A step takes about 700 ps to settle on the bit 5 load nets and moves the edges then in the line by up to 30 ps, and an edge's delay moves by about a tenth of any change in the edge before it in its path. The deck therefore reads the rising and falling inputs one period after the step, each behind an edge that entered the settled line. Their outputs leave the line 400 ps before the next step at code 63 at ss_cold. The delays come from trig and targ, since meas keeps seven digits of an instant, 0.1 ps late in the run.
+
+Shorter dwells failed at tt. With two periods a code and the rising edge read 300 ps after the step, code 32 read 27 ps short while the bit 5 load net was still falling. With two and a half periods and the first edges after the step, the falling delay at code 32 read 2.9 ps long. Pulse sources for the taps stopped the run at ss_hot at 129.8 ns with a time step too small, also with the code held at 0, so the taps repeat a PWL period with the same edges.
+
+The table compares both decks with the settled reference at each corner. The figures are schematic runs with the ring as extracted, each deck run alone through the project's ngspice runner with the corner's header, on the shared machine with the decks of commit 8b4746d. The ff_hot row comes from `make delay-settled CORNER=ff_hot`. CPU seconds moved with the machine's load by up to a factor of 2.6, as the one transient at tt took 92 CPU s in a quieter run with the same iterations and curve, so the table also gives ngspice's Newton iterations.
+
+| Corner | Third edge against settled, largest rise, fall, odd (ps) | One transient against settled, largest rise, fall, odd (ps) | Least step, settled and one transient (ps) | Largest step, settled and one transient (ps) | Span, settled and one transient (ps) | CPU s, third edge and one transient | Iterations, third edge and one transient |
+|---|---|---|---|---|---|---|---|
+| tt | -12.2, -13.4, -8.6 | -1.2, -1.5, -0.8 | 9.19, 9.17 | 12.04, 12.03 | 666.0, 666.1 | 226, 243 | 103,005, 76,621 |
+| ss_cold | -7.0, -8.0, -4.8 | -1.3, -1.4, -1.2 | 7.57, 7.34 | 10.15, 10.88 | 580.6, 579.4 | 226, 186 | 102,242, 76,404 |
+| ss_hot | -9.1, -9.9, -6.5 | -1.1, 0.6, -0.7 | 8.80, 8.75 | 10.91, 10.91 | 604.1, 604.6 | 219, 172 | 97,331, 72,782 |
+| ff_hot | -16.3, -15.2, -11.8 | -1.6, -1.1, -0.8 | 8.75, 8.84 | 11.74, 12.40 | 659.9, 659.9 | 203, 208 | 87,938, 74,637 |
+
+The third edge read the span 5 to 11 ps short and the path mismatch 2.5 to 4.3 ps high at every corner. The one transient agrees with the settled curve within 1.7 ps at every code and corner and within 1.4 ps on the figures of both curves, and it takes about three quarters of the third edge deck's iterations. The settled reference took 755 to 810 CPU s a corner. Each code still needs three periods where the third edge deck simulated about three and a half, so the saving is smaller than the count of transients suggests. The rows on the deck hold at every corner: the least step is at least 7.34 ps, the largest step at ss_cold and ss_hot is at most 10.91 ps, and the span at ff_hot is 659.9 ps.
+
+The fault patch that swaps code bits 4 and 5 in the delay line still applies. On a patched copy, `APULSE_CACHE=off APULSE_ONLY=delay_line python3 -m apulse.bench blocks --corner ss_cold` read a least step of -279.25 ps and a largest step of 159.51 ps, so the one transient still shows the line as not monotonic.

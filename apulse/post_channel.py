@@ -4,7 +4,7 @@ from . import channel, measure
 from .blocks import post
 
 CLOCK_START = 60e-9
-CLOCK_STOP = 76e-9
+CLOCK_STOP = 72.8e-9
 BIT_PS = 800.0
 BIT = 800e-12
 

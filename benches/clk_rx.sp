@@ -39,13 +39,13 @@ cload7 ph7 0 250f
 .save v(pad) v(ckp) v(ckn) v(receiver) i(vreceiver)
 
 .control
-tran 2p 80n 0 10p
+tran 2p 75.2n 0 10p
 set wr_singlescale
 set wr_vecnames
 linearize v(pad) v(ckp) v(ckn)
 wrdata clk_rx_wave.txt v(pad) v(ckp) v(ckn)
 setplot tran1
-meas tran clk_rx_charge integ i(vreceiver) from=60n to=76n
-meas tran clk_rx_supply avg v(receiver) from=60n to=76n
+meas tran clk_rx_charge integ i(vreceiver) from=60n to=72.8n
+meas tran clk_rx_supply avg v(receiver) from=60n to=72.8n
 .endc
 .end

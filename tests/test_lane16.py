@@ -181,7 +181,7 @@ def test_clock_receiver_energy_is_per_fast_bit(tmp_path, monkeypatch):
     values = {"clk_rx_charge": -16e-12, "clk_rx_supply": 1.8}
     nominal = post_channel.clock_receiver_figures(tmp_path, values)
     fast = post_channel.clock_receiver_figures(tmp_path, values, ui_ps=625.0)
-    assert nominal["clk_rx_pj"] == pytest.approx(16e-12 * 1.8 / 20 * 1e12)
+    assert nominal["clk_rx_pj"] == pytest.approx(16e-12 * 1.8 / 16 * 1e12)
     assert fast["clk_rx_pj"] == pytest.approx(nominal["clk_rx_pj"] * 625 / 800)
     assert post_channel.clock_receiver_figures(tmp_path, values, ui_ps=1250.0)["clk_rx_pj"] == pytest.approx(
         2 * fast["clk_rx_pj"])

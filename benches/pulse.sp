@@ -9,10 +9,12 @@ vvdd vdd 0 {vdd}
 vvddq vddq 0 {vddq}
 vbench vddb 0 {vdd}
 
-* one bit of the unit interval in rate.spice from 1 ns, inverted since a kit inverter follows, and a quiet 0
+* one bit of the unit interval in rate.spice from 0.4 ns, inverted since a kit inverter follows, and a quiet 0
 * Every bit and clock edge starts on the same grid of one unit interval, so the sources add one set of breakpoints.
+* The deck starts at rest from its operating point, so the bit needs no lead beyond the 0.3 ns that give the
+* quiet level.
 .include rate.spice
-vbit bit 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 {1n+ui} 0 {1.05n+ui} {vdd})
+vbit bit 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0 {0.4n+ui} 0 {0.45n+ui} {vdd})
 vquiet quiet 0 {vdd}
 
 * victim's bit through the long route, neighbours at 0
@@ -39,8 +41,8 @@ xshort_one quiet 0 0 vddb vddb short_d1 sky130_fd_sc_hd__inv_2
 xshort_three quiet 0 0 vddb vddb short_d3 sky130_fd_sc_hd__inv_2
 xshort short_d1 short_d short_d3 short_pad vdd vddq short_route
 
-* forwarded clock from 1 ns, rising at the driver input with the bits, through its shielded route
-vclock clock_raw 0 pulse({vdd} 0 1n 50p 50p {ui-50p} {2*ui})
+* forwarded clock from 0.4 ns, rising at the driver input with the bits, through its shielded route
+vclock clock_raw 0 pulse({vdd} 0 0.4n 50p 50p {ui-50p} {2*ui})
 xclock_input clock_raw 0 0 vddb vddb clock_d sky130_fd_sc_hd__inv_2
 xclock_driver clock_d clock_near vdd vddq 0 tx_driver
 xclock_near clock_near vdd 0 pad_esd
@@ -88,7 +90,7 @@ cw_slicers pad 0 18f $ load, estimated: as on the long route
 + v(short_d) v(short_pad) v(clock_d) v(clock_pad)
 
 .control
-tran 2p 8.4n 0 5p
+tran 2p 7.8n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata pulse.txt v(vddb) v(victim_d) v(victim_pad) v(first_d) v(first_pad) v(second_d) v(second_pad)

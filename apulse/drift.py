@@ -34,8 +34,9 @@ CLOCKS = {"even": "v(cke)", "odd": "v(cko)"}
 RAIL_STARTS = {"xstage0": (0.94, 0.046), "xstage1": (0.925, 0.06), "xstage2": (0.925, 0.055),
                "xstage3": (0.925, 0.055), "xdummy": (0.925, 0.055), "xbalance0": (0.963, 0.028),
                "xbalance1": (0.963, 0.028), "xbalance2": (0.963, 0.028)}
-# The deck's parameter for the clock path's supply at the start. Rails started at fractions of the nominal
-# supply left a held run at the low or high supply unlocked for 17 periods at tt, and of its own supply for 13.
+# The deck's parameter for the clock path's supply at the start. Started at fractions of the nominal supply,
+# the held runs at the low and high supplies failed the lock check up to 17 periods at tt, and started at
+# fractions of their own supply they pass it from 11.
 START_SUPPLY = "path_start"
 
 

@@ -53,3 +53,47 @@ The table gives ngspice's CPU time of each run at tt from `python3 -m apulse.ben
 With two runs at once (APULSE_JOBS=2) and the machine shared with other jobs, the blocks bench at tt took 32 minutes of wall time, where its decks one after another take 3,226 CPU s, about 54 minutes. The blocks bench at ss_cold, started while the lane bench at ss_cold was running, took the lane bench's delay_line, latency, pulse, rx_slicer and rx_ladder runs from the store and ended in 22 minutes after 2,087 CPU s. The lane deck took 1,959 CPU s for 312 bits at tt and 1,565 CPU s at ss_cold, against 2,229 and 1,865 CPU s for 362 bits in CI, so 6.4 and 5.2 CPU s a bit where CI's runs took 6.2 and 5.2. With the blocks bench's runs in the store, a lane bench runs only its lane deck, where before it ran another 1,767 CPU s of block decks and the latency run at tt. The lane's budget of 2 CPU s a bit is still not met.
 
 At tt and ss_cold every figure of the block decks matched CI's run at commit 9dabcb0 within 0.06 ps, 0.01 % and the last printed digit. At the same codes the three held supply runs gave a clock drift of -97.36 ps at tt and 166.19 ps at ss_cold, where the run over the supplies gave -97.44 and 166.17 ps, with each supply's latency within 0.11 ps. The trained codes moved with the logic's own changes after that commit. The old logic trains the same block runs at ss_cold to CI's codes, and at those codes the model gives CI's margins to the last digit.
+
+## Deck lengths
+
+The drift deck's held runs start the clock path's nodes at fractions of the supply that they hold, and each held run stops after 20 periods in place of 28. Started at fractions of the nominal supply, the held runs at the low and high supplies failed the lock check when stopped at up to 17 periods at tt. Started at fractions of their own supply they pass it from 11 periods, and every held run at the trained codes passes the settling check, the mean latency over the last four periods against the four before, by the margin below. The figures come from held runs of 28 periods at the codes that the twin bit trained to in CI's run of commit 8892ea8, read at 20 and at 28 periods, with the cells of commit 8e175f3 and the ring as extracted. At tt and ss_cold the nominal supply's figures are the first 28 periods of the old run over the supplies, which is the same run until its first step. At tt the figure at 28 periods is from the held runs with the old starts, which give -97.34 ps with the new ones.
+
+| Corner | Band, pair, delay | Largest move at 20 periods (ps) | clock_drift_ps at 28 periods | clock_drift_ps at 20 periods |
+|---|---|---|---|---|
+| tt | 1, 1, 34 | 0.53 | -97.36 | -97.30 |
+| ss_cold | 3, 2, 49 | 0.51 | 166.17 | 166.47 |
+| ss_hot | 3, 3, 34 | 0.47 | 130.90 | 131.06 |
+| ff_hot | 0, 2, 47 | 0.11 | 37.74 | 37.75 |
+
+The drift moves by 0.30 ps at most, at ss_cold, where the latency at the low supply still falls by 0.03 to 0.05 ps a period at the end of the longer run. The blocks bench of commit 7b21e5c at tt (`python3 -m apulse.bench blocks --corner tt`) trained the twin bit to the same codes and printed a clock_drift_ps of -97.30 ps and a drift_margin_ui of 0.3009, where the drifts of the held runs of 28 periods give 0.3010 on the same model. Its other figures of the changed decks are those in the tables below.
+
+A run stepping through the supplies settles after each step about as long as a held run settles from its start. In the old run over the supplies at tt and ss_cold, the step to the low supply took 17 to 19 periods and the step to the high supply 20 to 21 to pass the check by 0.75 ps or less, where the held runs took 15 to 20 from their start. One stepped run would therefore cost as much CPU as the three held runs and take three times their wall time, so the bench keeps the held runs.
+
+The latency run before training is unchanged. After 18 periods at pair 0 and code 0 its odd clock still moves by 0.77 ps at tt and 0.75 ps at ss_cold, and a pair change reaches both clocks only in the third period after it, so its dwells hold no spare periods. The supply runs hold the trained pair and delay code, so their nominal part gives the latency of one pair at one code, while the model needs the eight pairs' latencies at code 0 before training. The latency run therefore stays a run of its own.
+
+The clock receiver deck measures eight periods from 60 ns in place of ten and stops at 75.2 ns in place of 80 ns. Its duty loop settles by 47.4 ns at ss_hot, the latest corner. The pulse deck starts its bit and the forwarded clock at 0.4 ns in place of 1 ns and stops at 7.8 ns, since it starts at rest from its operating point and the quiet level needs only the 0.3 ns before the bit. The clock receiver's figures before and after, from its deck at commit 8e175f3 with the shorter window read from the same runs, and at tt also from the deck of commit 6e564e2, are below, each cell giving the figure before and then after.
+
+| Corner | clk_rx_duty_ps | clk_rx_delay_ps | clk_rx_skew_ps | clk_rx_settle_ns | clk_rx_pj |
+|---|---|---|---|---|---|
+| tt | -0.109, -0.095 | 498.32, 498.32 | 1.94, 1.95 | 34.41, 34.41 | 1.0575, 1.0575 |
+| ss_cold | -6.093, -6.153 | 605.21, 605.25 | 3.62, 3.62 | 45.72, 45.72 | 0.6880, 0.6880 |
+| ss_hot | -0.623, -0.719 | 661.38, 661.42 | 3.90, -3.89 | 47.38, 47.38 | 0.8670, 0.8671 |
+| ff_hot | 5.999, 6.000 | 446.18, 446.18 | -5.71, -5.71 | 24.76, 24.76 | 1.6373, 1.6373 |
+
+The skew is the larger of the rising and the falling skew, which at ss_hot are equal within 0.01 ps with opposite signs, so its sign there follows the window. The pulse deck's figures at tt and ss_cold are unchanged to their printed digits (pulse_peak_mv 166.772 and 162.902, clock_pad_ps 239.995 and 280.233), and its pulses on the model's 2 ps grid move by at most 0.07 mV.
+
+The other block decks keep their lengths. The ring lag deck's taps still move by about 1 ps a period at the end of each band's dwell (ring_step_ps went from 214.1 to 213.2 ps over the last period of band 1 at tt), so a shorter dwell would change its figures. The serialiser deck's 128 bits cover PRBS7 once. Its largest time step of 10 ps sets most of its time points, but 20 ps moved tx_ser8_delay_ps by 1.7 ps and 40 ps by 8.1 ps. KLU left the serialiser deck's time unchanged and moved the demux deck's energy by 1.2 %. The slicer, ladder, driver, termination, pad and channel decks took 16 CPU s together at tt.
+
+Moving the phase select's changes onto the taps' 0.2 ns grid, one change every three periods with 30 ps ramps, cut that deck's time points by 3.7 % and its iterations by 3.2 % at tt. The fourteen changes still walk across the whole tap cycle, but in steps of 200 ps against the taps that each one switches, where the deck's forward changes step by 85 ps. psel_min_low_ps moved from 612.49 to 613.62 ps, psel_pair_spread_ps from 1.61 to 0.88 ps and single pair delays by up to 0.93 ps, since each is read at another distance from a change, and psel_pj from 0.1647 to 0.1571 pJ. Three periods and 400 ps a pair kept psel_min_low_ps but took more time points than the deck has now. The deck is unchanged. Its energy depends on where its window falls. The same run integrated over two periods starting from 70.6 to 71.4 ns in steps of 0.1 ns gives 0.155 to 0.171 pJ.
+
+The table gives each changed run's ngspice CPU time and time points at tt. The runs before are from commit 8e175f3, those after from commit 7b21e5c, on the shared machine at loads of 2 to 10, so the time points and iterations show the change better than the CPU time.
+
+| Run | CPU s before | Time points before | CPU s after | Time points after |
+|---|---|---|---|---|
+| drift, held at the low supply | 137.4 | 5,496 | 126.6 | 3,935 |
+| drift, held at the high supply | 150.0 | 5,498 | 118.3 | 3,927 |
+| drift, held at the nominal supply | not run alone | | 125.4 | 3,932 |
+| clk_rx | 69.2 | 9,406 | 77.9 | 8,842 |
+| pulse | 12.3 | 1,816 | 12.2 | 1,689 |
+
+The held runs' Newton iterations fell from 23,685 and 24,357 to 17,328 and 17,897. The unchanged decks took, in the same run before, 66.0 CPU s for phase_sel, 44.3 for ring_lag, 38.4 for tx_ser8, 19.1 for rx_demux, 10.1 for rx_slicer and 3.8 for rx_ladder, and the latency run 229 CPU s at tt and 227 at ss_cold at a load of about 10. The whole blocks bench of commit 7b21e5c at tt spent 1,392 CPU s on its own runs at a load of 6 to 8, of which 457 went to the three held runs, 216 to the latency run, 267 to delay_line and 104 to the ring deck.

@@ -63,27 +63,35 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def drawn_or_schematic(schematic, extracted=None, layout=None, merged=None):
+def drawn_cells(configuration=ROOT / "signoff" / "apulse.toml"):
+    """Cells that the configuration gives a layout, whose simulations must read their extraction."""
+    with open(configuration, "rb") as stream:
+        table = tomllib.load(stream)
+    return {cell["name"] for cell in table.get("cell", []) if cell.get("layout")}
+
+
+def drawn_or_schematic(schematic, extracted=None, layout=None, merged=None, drawn=True):
     """A drawn cell's netlist as `make extract` wrote it from the present layout, with its parallel devices merged,
-    or else its schematic, which lacks the drawn wire. An extraction older than its layout or schematic fails, and
-    so does a merged copy older than its extraction."""
+    or the schematic of a cell not drawn. A drawn cell whose extraction is missing or older than its layout or
+    schematic fails, and so does a merged copy missing or older than its extraction."""
+    if not drawn:
+        return schematic
     extracted = Path(extracted or ROOT / "build" / "extracted" / schematic.name)
     merged = Path(merged or extracted.with_name(f"{extracted.stem}_merged{extracted.suffix}"))
     layout = Path(layout or ROOT / "build" / "gds" / f"{schematic.stem}.gds")
-    if not extracted.exists() and not merged.exists():
-        return schematic
     if (not layout.exists() or not extracted.exists()
             or extracted.stat().st_mtime < max(layout.stat().st_mtime, schematic.stat().st_mtime)):
         raise SimulationError(f"{extracted} is missing or older than the layout or schematic of {schematic.stem}; run make extract")
     if not merged.exists() or merged.stat().st_mtime < extracted.stat().st_mtime:
-        raise SimulationError(f"{merged} is older than {extracted}; run make extract")
+        raise SimulationError(f"{merged} is missing or older than {extracted}; run make extract")
     return merged
 
 
 def cell_netlist(deck=None):
     """The project's cells, drawn ones as extracted; with a deck, only those that it or the files it includes
     instantiate."""
-    files = {path.stem: drawn_or_schematic(path) for path in sorted((ROOT / "cells").glob("*.spice"))}
+    drawn = drawn_cells()
+    files = {path.stem: drawn_or_schematic(path, drawn=path.stem in drawn) for path in sorted((ROOT / "cells").glob("*.spice"))}
     if deck is None:
         return "\n".join(path.read_text() for path in files.values())
     wanted, seen, todo = set(), set(), [Path(deck)]

@@ -20,9 +20,19 @@ def files(folder, ages):
     return paths
 
 
-def test_schematic_without_an_extraction(tmp_path):
+def test_a_cell_not_drawn_reads_its_schematic(tmp_path):
+    schematic, extracted, layout, _ = files(tmp_path, (30, 10, 20, 5))
+    assert ngspice.drawn_or_schematic(schematic, extracted, layout, drawn=False) == schematic
+
+
+def test_a_drawn_cell_without_its_extraction_fails(tmp_path):
     schematic, extracted, layout, _ = files(tmp_path, (30, None, 20, None))
-    assert ngspice.drawn_or_schematic(schematic, extracted, layout) == schematic
+    with pytest.raises(ngspice.SimulationError, match="make extract"):
+        ngspice.drawn_or_schematic(schematic, extracted, layout)
+
+
+def test_the_ring_is_the_drawn_cell():
+    assert ngspice.drawn_cells() == {"ring"}
 
 
 def test_merged_copy_of_an_extraction_newer_than_both(tmp_path):

@@ -12,9 +12,9 @@ HALVES = ("e", "o")
 DECK = ngspice.ROOT / "benches" / "lane.sp"
 # the generated sources of each rate the lane runs at, by unit interval in ps
 SOURCES = {UI_PS: sources.TARGET, sources.FAST_UNIT_INTERVAL * 1000: sources.FAST_TARGET}
-# The bench stops the 1.25 Gb/s run at 296 ns, which compares about 312 bits where the rows need 300, since the
-# sources' 336 ns compare 362 and each bit costs several CPU seconds.
-BENCH_STOP_NS = {UI_PS: 296.0}
+# The bench stops each rate's run once it has compared about 270 bits, where the rows need 254, since the sources
+# run on to 362 bits at 1.25 Gb/s and 300 at 1.6 Gb/s.
+BENCH_STOP_NS = {UI_PS: 263.0, sources.FAST_UNIT_INTERVAL * 1000: 214.0}
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 
 

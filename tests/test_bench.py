@@ -83,7 +83,7 @@ def test_the_lane_runs_with_the_twin_bits_trained_codes(tmp_path, monkeypatch):
     found = bench.run_lane(tmp_path, tmp_path / "header.spice", None)
     assert seen["chosen"] == {"band": 3, "pair": 5, "delay": 20, "iref_ua": 50, "reference_even": 9, "reference_odd": 12}
     assert seen["aperture"] == 81.0
-    assert seen["stop"] == 296.0
+    assert seen["stop"] == 263.0
     assert found["agree_pct"] == pytest.approx(10.0)
     assert found["twin_pair"] == 5
 

@@ -294,10 +294,13 @@ def test_a_starting_point_on_a_renamed_node_is_seen():
     assert not node_exists(deck, "xlane.xclocks.xrings.core3", cells)
 
 
-def test_the_bench_stop_compares_at_least_300_bits():
+@pytest.mark.parametrize("unit_interval, full_bits", [(0.8, 362), (0.625, 300)])
+def test_the_bench_stop_compares_about_270_bits(unit_interval, full_bits):
+    """Each rate stops with a margin over the rows' 254 bits, and well before the bits of its sources' full run."""
     from apulse import sources
-    stop = lane.BENCH_STOP_NS[lane.UI_PS]
-    assert lane.stop_parameter(stop) == ".param stop_time=296n\n"
-    # the sources' full run compares 362 bits after the 40 ns of settling, eight fewer than its unit intervals
-    assert round((sources.STOP - 40) / 0.8) - 8 == 362
-    assert round((stop - 40) / 0.8) - 8 >= 300
+    stop = lane.BENCH_STOP_NS[unit_interval * 1000]
+    full = sources.STOP if unit_interval == sources.UNIT_INTERVAL else sources.FAST_STOP
+    assert lane.stop_parameter(stop) == f".param stop_time={stop:g}n\n"
+    # a run compares eight bits fewer than its unit intervals after the 40 ns of settling
+    assert round((full - 40) / unit_interval) - 8 == full_bits
+    assert 266 <= round((stop - 40) / unit_interval) - 8 <= 274

@@ -21,9 +21,9 @@ def short_settle(monkeypatch):
 
 
 def held_bit(line, instant):
-    """Bit a generated PWL source gives after its kit inverter at an instant in ns."""
+    """Bit a generated stream gives after its kit inverter at an instant in ns."""
     level = None
-    for time, value in re.findall(r"(\S+?)n? \{vdd\*(\d)\}", line.split("pwl(")[1]):
+    for time, value in re.findall(r"([\d.]+)n?,([01])\b", line.split("pwl(time,")[1]):
         if float(time) <= instant:
             level = 1 - int(value)
     return level
@@ -40,7 +40,7 @@ def test_fast_words_hold_eight_successive_bits_and_change_every_eight_unit_inter
     stream = prbs.prbs7(8 * 40)
     for n in range(1, 40):
         instant = 1.25 + 5.0 * n + 1.0
-        word = [held_bit(FAST_LINES[f"vword{k}"], instant) for k in range(8)]
+        word = [held_bit(FAST_LINES[f"bword{k}"], instant) for k in range(8)]
         assert word == list(stream[8 * n: 8 * n + 8])
 
 
@@ -48,7 +48,7 @@ def test_fast_neighbour_bits_fill_slots_of_one_fast_unit_interval():
     expected = prbs.prbs7(200, sources.NEIGHBOURS["n1"])
     for m in range(1, 199):
         start = 4.375 + 0.625 * m
-        line = FAST_LINES[f"vn1_{'even' if m % 2 == 0 else 'odd'}"]
+        line = FAST_LINES[f"bn1_{'even' if m % 2 == 0 else 'odd'}"]
         assert [held_bit(line, start + offset) for offset in (0.001, 0.3, 0.624)] == [expected[m]] * 3, m
 
 
@@ -62,14 +62,14 @@ def test_fast_edges_lie_on_the_fast_grid():
     for name, line in FAST_LINES.items():
         if "pwl(" not in line:
             continue
-        for time in (float(time) for time, _ in re.findall(r"(\S+?)n? \{vdd\*(\d)\}", line.split("pwl(")[1])):
+        for time in (float(time) for time, _ in re.findall(r"([\d.]+)n?,([01])\b", line.split("pwl(time,")[1])):
             offset = time % 0.625
             assert min(offset, 0.625 - offset) < 1e-6 or abs(offset - 0.04) < 1e-6, (name, time)
 
 
 def test_the_bit_reader_sees_a_slot_off_by_one():
     expected = prbs.prbs7(60, sources.NEIGHBOURS["n1"])
-    held = [held_bit(FAST_LINES["vn1_even"], 4.375 + 0.625 * m + 0.3) for m in range(2, 58, 2)]
+    held = [held_bit(FAST_LINES["bn1_even"], 4.375 + 0.625 * m + 0.3) for m in range(2, 58, 2)]
     assert held == list(expected[2:58:2])
     assert held != list(expected[3:59:2])
 
@@ -324,7 +324,7 @@ def test_lane16_runs_every_step_at_the_fast_unit_interval(tmp_path, monkeypatch,
     assert bench.main(["lane16"]) == 0
     assert seen["decks"] == seen["model"] == seen["lane"] == 625.0
     assert seen["chosen"]["band"] == 3
-    assert seen["stop"] is None
+    assert seen["stop"] == 214.0
     printed = capsys.readouterr().out
     assert "errors = 0\n" in printed and "bits = 300\n" in printed and "twin_band = 3\n" in printed
     assert "agree_pct = 10\n" in printed

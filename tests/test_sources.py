@@ -12,12 +12,12 @@ BENCHES = Path(sources.__file__).resolve().parent.parent / "benches"
 
 
 def points(line):
-    """(time in ns, level as a fraction of vdd) of each point of one PWL source line."""
-    return [(float(time), int(value)) for time, value in re.findall(r"(\S+?)n? \{vdd\*(\d)\}", line.split("pwl(")[1])]
+    """(time in ns, level as a fraction of vdd) of each point of one generated stream's pwl of time."""
+    return [(float(time), int(value)) for time, value in re.findall(r"([\d.]+)n?,([01])\b", line.split("pwl(time,")[1])]
 
 
 def held_bit(line, instant):
-    """The bit a PWL source of the generator gives after its kit inverter, at an instant in ns."""
+    """The bit a stream of the generator gives after its kit inverter, at an instant in ns."""
     level = None
     for time, value in points(line):
         if time <= instant:
@@ -26,7 +26,7 @@ def held_bit(line, instant):
 
 
 def sources_by_name():
-    return {line.split()[0]: line for line in sources.text().split("\n") if line.startswith("v")}
+    return {line.split()[0]: line for line in sources.text().split("\n") if "pwl(" in line}
 
 
 def on_grid(time):
@@ -54,7 +54,7 @@ def test_each_word_holds_eight_successive_bits_d0_first():
     stream = prbs.prbs7(8 * 40)
     for n in range(1, 40):
         instant = sources.FIRST_WORD_CHANGE + sources.WORD_PERIOD * n + 1.0
-        word = [held_bit(lines[f"vword{k}"], instant) for k in range(8)]
+        word = [held_bit(lines[f"bword{k}"], instant) for k in range(8)]
         assert word == list(stream[8 * n: 8 * n + 8])
 
 
@@ -66,11 +66,11 @@ def test_neighbour_bits_are_held_through_their_slots(name):
     expected = prbs.prbs7(200, shift)
     for m in range(1, 199):
         start = sources.FIRST_SLOT + sources.UNIT_INTERVAL * m
-        line = lines[f"v{name}_{'even' if m % 2 == 0 else 'odd'}"]
+        line = lines[f"b{name}_{'even' if m % 2 == 0 else 'odd'}"]
         held = [held_bit(line, start + offset) for offset in (0.001, 0.4, 0.799)]
         assert held == [expected[m]] * 3, m
     wrong = prbs.prbs7(200, shift + 1)
-    assert [held_bit(lines[f"v{name}_even"], sources.FIRST_SLOT + 1.6 * j + 0.4) for j in range(1, 99)] != list(wrong[2:198:2])
+    assert [held_bit(lines[f"b{name}_even"], sources.FIRST_SLOT + 1.6 * j + 0.4) for j in range(1, 99)] != list(wrong[2:198:2])
 
 
 def test_neighbour_inputs_change_only_while_the_mux_ignores_them():
@@ -78,7 +78,7 @@ def test_neighbour_inputs_change_only_while_the_mux_ignores_them():
     lines = sources_by_name()
     for name in sources.NEIGHBOURS:
         for half, phase in (("even", 0), ("odd", 1)):
-            corners = [time for time, _ in points(lines[f"v{name}_{half}"])][1:]
+            corners = [time for time, _ in points(lines[f"b{name}_{half}"])][1:]
             assert len(corners) > 100
             for start, end in zip(corners[::2], corners[1::2]):
                 assert start / 0.8 == pytest.approx(round(start / 0.8), abs=1e-6)
@@ -100,6 +100,19 @@ def test_every_pwl_edge_is_on_the_grid():
     assert len(pwl) == 12
     for line in pwl:
         assert all(on_grid(time) for time, _ in points(line)), line.split()[0]
+
+
+def test_no_source_sets_a_breakpoint():
+    """Every stream is a B source's pwl of time and every clock a smooth B source, so the run's steps never restart small."""
+    elements = [line for line in sources.text().split("\n") if line and line[0] not in "*."]
+    assert not [line.split()[0] for line in elements if line[0] not in "bx"]
+    assert all("v=vdd*pwl(time, " in line or "tanh(" in line for line in elements if line[0] == "b")
+
+
+def test_a_stream_is_read_back_as_written():
+    line = sources.stream("word0", "raw0", sources.levels([1, 1, 0, 1], [0.0, 1.6, 8.0, 14.4]))
+    assert line == "bword0 raw0 vss v=vdd*pwl(time, 0,0, 8.0000n,0, 8.0400n,1, 14.4000n,1, 14.4400n,0)"
+    assert [held_bit(line, instant) for instant in (1.0, 9.0, 14.5)] == [1, 0, 1]
 
 
 def test_the_lane_clocks_cross_where_the_transmitter_decks_pulses_do():

@@ -1,5 +1,4 @@
 import math
-import re
 
 import numpy as np
 
@@ -15,7 +14,6 @@ SOURCES = {UI_PS: sources.TARGET, sources.FAST_UNIT_INTERVAL * 1000: sources.FAS
 # The bench stops each rate's run once it has compared about 270 bits, where the rows need 254, since the sources
 # run on to 362 bits at 1.25 Gb/s and 300 at 1.6 Gb/s.
 BENCH_STOP_NS = {UI_PS: 263.0, sources.FAST_UNIT_INTERVAL * 1000: 214.0}
-ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 
 
 def code_parameters(chosen):
@@ -46,7 +44,8 @@ def run(folder, header, netlist, chosen, aperture_ps, detail=False, stop_ns=None
     ngspice.run(DECK, folder, header, netlist)
     log = (folder / f"{DECK.stem}.log").read_text(errors="replace")
     starts(log)
-    cpu = cpu_seconds(log)
+    # the process's CPU time, since ngspice's own analysis time is read off the wall clock
+    cpu = ngspice.cost(folder, DECK.stem)["cpu_s"]
     return figures(measure.read_table(folder / "lane.dat"), aperture_ps, cpu, detail, ui_ps / UI_PS * UI)
 
 
@@ -67,21 +66,6 @@ def starts(log):
     dropped = [line.strip() for line in log.split("\n") if "IC on non-existent node" in line]
     if dropped:
         raise measure.MeasureError(f"the deck starts a node that the cells no longer have: {dropped[0]}")
-
-
-def cpu_seconds(log):
-    """ngspice's CPU time for the run's analyses, from the one accounting line that rusage prints."""
-    lines = [line.strip() for line in log.split("\n") if line.strip().startswith("Total analysis time")]
-    if len(lines) != 1:
-        raise measure.MeasureError(f"the log holds {len(lines)} lines of total analysis time, where one is needed")
-    match = ANALYSIS.fullmatch(lines[0])
-    try:
-        seconds = float(match[1]) if match else math.nan
-    except ValueError:
-        seconds = math.nan
-    if not (math.isfinite(seconds) and seconds > 0):
-        raise measure.MeasureError(f"the analysis time cannot be read from: {lines[0]}")
-    return seconds
 
 
 def aperture(aperture_ps, ui=UI):

@@ -72,8 +72,8 @@ def run_point(folder, header, netlist, chosen, aperture_ps, stop_ns):
     except (ngspice.SimulationError, ValueError) as error:
         row["failure"] = " ".join(str(error).split())
     try:
-        row["cpu_s"] = round(lane.cpu_seconds((work / f"{lane.DECK.stem}.log").read_text(errors="replace")), 1)
-    except (OSError, measure.MeasureError):
+        row["cpu_s"] = round(ngspice.cost(work, lane.DECK.stem)["cpu_s"], 1)
+    except (OSError, ngspice.SimulationError):
         pass
     return row
 

@@ -10,7 +10,8 @@ VDD = 1.8
 STEP = 10e-12
 BITS = 96
 CPU = 120.0
-ACCOUNT = "Total iterations = 73071\nTotal analysis time (seconds) = 465.203\nMatrix load time = 332.823\n"
+# the runner's cost file of a lane run, with the process's CPU apart from its wall time
+ACCOUNT = "cpu_s = 465.203\nwall_s = 900.5\nmemory_mb = 1500\n"
 
 
 def square(time, rises, high):
@@ -135,28 +136,6 @@ def test_a_cpu_time_that_is_not_positive_fails(cpu):
         lane.figures(synthetic(), 0.0, cpu)
 
 
-def test_the_analysis_time_is_read_from_the_accounting():
-    assert lane.cpu_seconds("Circuit: lane\n" + ACCOUNT + "Note: done\n") == 465.203
-    assert lane.cpu_seconds("Total analysis time (seconds) = 1.5e3\n") == 1500.0
-
-
-@pytest.mark.parametrize("log", [
-    "Total iterations = 73071\nMatrix load time = 332.823\n",
-    "Total analysis time (seconds) = \n",
-    "Total analysis time (seconds) = 46x.2\n",
-    "Total analysis time (seconds) = nan\n",
-    "Total analysis time (seconds) = 0\n",
-    "Total analysis time (seconds) = -3.1\n",
-    "Total analysis time (seconds) = 465.203 465.203\n",
-    "Total analysis time = 465.203\n",
-    ACCOUNT + ACCOUNT,
-    "",
-])
-def test_a_missing_or_garbled_accounting_line_fails(log):
-    with pytest.raises(measure.MeasureError):
-        lane.cpu_seconds(log)
-
-
 def test_energy_doubles_with_the_current():
     one = lane.figures(synthetic(current=5e-3), 0.0, CPU)["energy_pj"]
     two = lane.figures(synthetic(current=10e-3), 0.0, CPU)["energy_pj"]
@@ -196,8 +175,9 @@ def test_code_bits_are_written_least_significant_first():
 TRAINED = {"band": 2, "iref_ua": 50, "pair": 3, "delay": 33, "reference_even": 10, "reference_odd": 11}
 
 
-def fake_ngspice(monkeypatch, table, log):
-    """Replaces the ngspice runner with one that writes the given table and log where the lane deck writes them."""
+def fake_ngspice(monkeypatch, table, log, cost=ACCOUNT):
+    """Replaces the ngspice runner with one that writes the given table, log and cost file where the lane deck and
+    the runner write them."""
     from apulse import ngspice
 
     names = list(table)
@@ -208,28 +188,32 @@ def fake_ngspice(monkeypatch, table, log):
         rows = np.column_stack([table[name] for name in names])
         (folder / "lane.dat").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
         (folder / "lane.log").write_text(log)
+        (folder / "lane.cost").write_text(cost)
         return {}
 
     monkeypatch.setattr(ngspice, "run", run)
 
 
 def test_a_lane_run_reads_its_table_its_accounting_and_the_aperture(tmp_path, monkeypatch):
-    fake_ngspice(monkeypatch, synthetic(late=30e-12), ACCOUNT)
+    fake_ngspice(monkeypatch, synthetic(late=30e-12), "Note: Simulation executed from .control section\n")
     found = lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", TRAINED, -20.0)
     assert found["errors"] == 0
     assert found["centre_ps"] == pytest.approx(10, abs=3)
     assert found["cpu_s_per_bit"] == pytest.approx(465.203 / found["bits"])
 
 
-def test_a_lane_run_without_accounting_fails(tmp_path, monkeypatch):
-    fake_ngspice(monkeypatch, synthetic(), "Note: Simulation executed from .control section\n")
-    with pytest.raises(measure.MeasureError, match="analysis time"):
+@pytest.mark.parametrize("cost", ["", "cpu_s = 465.203\n", "cpu_s = lots\nwall_s = 900.5\n"])
+def test_a_lane_run_without_its_cpu_time_fails(tmp_path, monkeypatch, cost):
+    from apulse import ngspice
+
+    fake_ngspice(monkeypatch, synthetic(), "Note: Simulation executed from .control section\n", cost)
+    with pytest.raises(ngspice.SimulationError, match="CPU"):
         lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", TRAINED, 0.0)
 
 
 def test_a_lane_run_whose_starting_point_names_no_node_fails(tmp_path, monkeypatch):
     dropped = "Warning : IC on non-existent node - xlane.xclocks.xreceiver.mean, ignored\n"
-    fake_ngspice(monkeypatch, synthetic(), dropped + ACCOUNT)
+    fake_ngspice(monkeypatch, synthetic(), dropped)
     with pytest.raises(measure.MeasureError, match="no longer"):
         lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", TRAINED, 0.0)
 

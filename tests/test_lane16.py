@@ -267,7 +267,7 @@ def test_lane_figures_of_no_unit_interval_fail(monkeypatch, ui):
 
 
 def test_a_fast_lane_run_reads_the_fast_sources(tmp_path, monkeypatch):
-    test_lane.fake_ngspice(monkeypatch, fast_table(monkeypatch, late=30e-12), test_lane.ACCOUNT)
+    test_lane.fake_ngspice(monkeypatch, fast_table(monkeypatch, late=30e-12), "")
     found = lane.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", test_lane.TRAINED, 0.0,
                            ui_ps=625.0)
     assert (tmp_path / "sources.spice").read_text() == sources.FAST_TARGET.read_text()

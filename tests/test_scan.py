@@ -76,8 +76,9 @@ def test_a_missing_output_fails():
         scan.half_errors(table)
 
 
-def fake_lane(monkeypatch, table, log=ACCOUNT):
-    """Replaces the ngspice runner with one that writes the given table and log where the lane deck writes them."""
+def fake_lane(monkeypatch, table, log=""):
+    """Replaces the ngspice runner with one that writes the given table and log where the lane deck writes them, and
+    the runner's cost file."""
     names = list(table)
     seen = []
 
@@ -87,6 +88,7 @@ def fake_lane(monkeypatch, table, log=ACCOUNT):
         (folder / "lane.dat").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row)
                                                                             for row in rows) + "\n")
         (folder / "lane.log").write_text(log)
+        (folder / "lane.cost").write_text(ACCOUNT)
         return {}
 
     monkeypatch.setattr(ngspice, "run", run)

@@ -120,3 +120,20 @@ The table gives each changed run's ngspice CPU time and time points at tt. The r
 | pulse | 12.3 | 1,816 | 12.2 | 1,689 |
 
 The held runs' Newton iterations fell from 23,685 and 24,357 to 17,328 and 17,897. The unchanged decks took, in the same run before, 66.0 CPU s for phase_sel, 44.3 for ring_lag, 38.4 for tx_ser8, 19.1 for rx_demux, 10.1 for rx_slicer and 3.8 for rx_ladder, and the latency run 229 CPU s at tt and 227 at ss_cold at a load of about 10. The whole blocks bench of commit 7b21e5c at tt spent 1,392 CPU s on its own runs at a load of 6 to 8, of which 457 went to the three held runs, 216 to the latency run, 267 to delay_line and 104 to the ring deck.
+
+## Drift deck tolerances
+
+The drift deck keeps ngspice's default tolerances (reltol 1e-3) and its largest time step of 10 ps, since each cheaper setting tried moved the latencies by more than 0.5 ps. Each setting ran in a copy of the deck of commit d9471b0 at tt, once as the held run at the nominal supply at the trained codes (band 1, pair 1, delay 34, references 10 and 10, 50 uA) through apulse.drift.run_held, and once as the latency run before training (band 1, pair 0, delay 0) through apulse.drift.run with the nominal supply alone. The runs went through the project's ngspice runner with APULSE_CACHE=off, three at once on the shared machine at a load of about 7. They are schematic runs with the ring as extracted. A setting would have been kept only where path_latency_ps of the held run and every pair's even and odd latency of the latency run stayed within 0.5 ps of the present deck, and both runs still passed the settling and lock checks.
+
+| Setting | Held run, iterations | Held run, time points | Held run, CPU s | Latency run, iterations | Latency run, time points | Latency run, CPU s | Largest move, held run (ps) | Largest move, latency run (ps) |
+|---|---|---|---|---|---|---|---|---|
+| present deck | 17,152 | 3,931 | 79.6 | 34,725 | 7,678 | 227.5 | | |
+| largest step 20 ps | 14,524 | 2,751 | 66.9 | 30,230 | 5,444 | 208.6 | +1.15 | +3.29 |
+| vntol 1e-3 and abstol 1e-9 | 15,842 | 3,930 | 100.1 | 28,749 | 7,689 | 194.8 | -0.53 | -0.82 |
+| reltol 2e-3 | 15,725 | 3,589 | 90.2 | 29,395 | 7,008 | 146.5 | -0.75 | -0.84 |
+
+The largest step of 20 ps saved 15 % of the held run's iterations and 30 % of its time points, and 13 % and 29 % of the latency run's, but moved pair 3's even latency by 3.29 ps and pair 2's odd latency by 2.95 ps. The wider voltage and current tolerances saved 8 % of the held run's iterations and 17 % of the latency run's but no time points, and moved the held run's latency by 0.53 ps. Their latency run failed the lock check, since pair 3's window of two periods held one rising edge of cke where two are needed. The latency run's move in the table comes from the same run measured again with the window's edge tolerance widened from 0.5 to 20 ps. A reltol of 2e-3 saved 8 % of the held run's iterations and 15 % of the latency run's, and 9 % of the time points of each, and moved every latency earlier by 0.50 to 0.84 ps. CPU seconds moved with the machine's load, as the run with the wider tolerances took more CPU than the present deck with fewer iterations, so the iterations and time points give the saving.
+
+Every setting moved the latencies by 0.5 to 3.3 ps, the step limit later and the two tolerances earlier, so the present deck's latencies are themselves probably no closer than about a picosecond to a tighter run. None was run at ss_cold, since none passed at tt.
+
+In the present deck's latency run at tt, pair 3's first counted rising edge of cke falls 0.24 ps before the start of its measured window, inside the window's 0.5 ps edge tolerance, and the edge two periods later falls 0.65 ps after the window's end. A move of the even clock by a few tenths of a picosecond can therefore leave one edge in the window and fail the lock check.

@@ -10,8 +10,9 @@ UI_PS = 800.0
 PERIOD = 1.6e-9
 SCALES = {"nominal": 1.0, "low": 0.95, "high": 1.05}
 FIRST_PERIODS = 18
-# Held runs at the trained codes pass the settling check by 0.55 ps or less after 20 periods at every corner.
-SUPPLY_FIRST_PERIODS = 20
+# At a trained code high in the delay line the latency still settles by about a fifth a period after 14
+# periods, so the run over the supplies holds each plateau longer than the run at code 0 needs.
+SUPPLY_FIRST_PERIODS = 28
 STEP_PERIODS = 22
 MEASURED_PERIODS = 4
 RAMP = 0.4e-9
@@ -34,10 +35,6 @@ CLOCKS = {"even": "v(cke)", "odd": "v(cko)"}
 RAIL_STARTS = {"xstage0": (0.94, 0.046), "xstage1": (0.925, 0.06), "xstage2": (0.925, 0.055),
                "xstage3": (0.925, 0.055), "xdummy": (0.925, 0.055), "xbalance0": (0.963, 0.028),
                "xbalance1": (0.963, 0.028), "xbalance2": (0.963, 0.028)}
-# The deck's parameter for the clock path's supply at the start. Started at fractions of the nominal supply,
-# the held runs at the low and high supplies failed the lock check up to 17 periods at tt, and started at
-# fractions of their own supply they pass it from 11.
-START_SUPPLY = "path_start"
 
 
 class DriftError(measure.MeasureError):
@@ -259,10 +256,9 @@ def ring_body(netlist_text):
         raise DriftError("the ring's subcircuit has no end") from None
 
 
-def rail_starts(netlist_text, rings=("xclocks.xring",), supply="vdd"):
-    """.ic lines for the stages' starved rails of each ring instance path, as fractions of the supply parameter named.
-    The schematic's rails are inside each stage's subcircuit, and the extracted ring is flat with the stage's name
-    joined to the rail's by an underscore."""
+def rail_starts(netlist_text, rings=("xclocks.xring",)):
+    """.ic lines for the stages' starved rails of each ring instance path. The schematic's rails are inside each
+    stage's subcircuit, and the extracted ring is flat with the stage's name joined to the rail's by an underscore."""
     body = ring_body(netlist_text)
     nodes = {word for words in body for word in words[1:] if "=" not in word}
     stages = [words[0] for words in body if words[-1] == "ring_stage"]
@@ -272,7 +268,7 @@ def rail_starts(netlist_text, rings=("xclocks.xring",), supply="vdd"):
         joint = "_"
     else:
         raise DriftError("the ring's netlist has neither the stage subcircuits nor the extracted stage rails")
-    return "".join(f".ic v({ring}.{stage}{joint}rail_p)={{{high}*{supply}}} v({ring}.{stage}{joint}rail_n)={{{low}*{supply}}}\n"
+    return "".join(f".ic v({ring}.{stage}{joint}rail_p)={{{high}*vdd}} v({ring}.{stage}{joint}rail_n)={{{low}*vdd}}\n"
                    for ring in rings for stage, (high, low) in RAIL_STARTS.items())
 
 
@@ -284,7 +280,7 @@ def run(folder, header, netlist, codes, supplies=("nominal",), ui_ps=UI_PS):
     ngspice.write_rate(folder, ui_ps)
     period = PERIOD * ui_ps / UI_PS
     (folder / "codes.spice").write_text(settings(codes, tuple(supplies), period))
-    (folder / "rails.spice").write_text(rail_starts(Path(netlist).read_text(), supply=START_SUPPLY))
+    (folder / "rails.spice").write_text(rail_starts(Path(netlist).read_text()))
     ngspice.run(DECK, folder, header, netlist)
     lane.starts((folder / f"{DECK.stem}.log").read_text(errors="replace"))
     return figures(measure.read_table(folder / "drift.txt"), tuple(supplies), period)
@@ -292,14 +288,13 @@ def run(folder, header, netlist, codes, supplies=("nominal",), ui_ps=UI_PS):
 
 def run_held(folder, header, netlist, codes, supply, ui_ps=UI_PS):
     """One run of the drift deck that holds one supply throughout, and path_latency_ps at it. The bench runs
-    each supply so, three runs at once. One run stepping through them costs as much CPU, since each step takes
-    as long to settle as a start at that supply, and takes three times as long."""
+    each supply so, three runs at once, since one run stepping through them takes three times as long."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.write_rate(folder, ui_ps)
     period = PERIOD * ui_ps / UI_PS
     (folder / "codes.spice").write_text(held_settings(codes, supply, period))
-    (folder / "rails.spice").write_text(rail_starts(Path(netlist).read_text(), supply=START_SUPPLY))
+    (folder / "rails.spice").write_text(rail_starts(Path(netlist).read_text()))
     ngspice.run(DECK, folder, header, netlist)
     lane.starts((folder / f"{DECK.stem}.log").read_text(errors="replace"))
     table = measure.read_table(folder / "drift.txt")

@@ -63,13 +63,11 @@ cw_cko cko 0 4f $ wire load, estimated: as rx_slice
 * duty either side of its ripple, since ckp stays low until the first clock edge has come through. Its
 * integrator starts where the loop balances, at the voltage of its mirror, which the control block reads from
 * an operating point first.
-* Every start on the clock path's supply follows path_start, the supply that a held run starts at.
-.param path_start={vdd*first_scale}
-.ic v(xclocks.xring.core0)={path_start} v(xclocks.xring.core4)=0 v(xclocks.xring.core5)=0 v(xclocks.xring.core1)={path_start}
-.ic v(xclocks.xring.core2)={path_start} v(xclocks.xring.core6)=0 v(xclocks.xring.core7)={path_start} v(xclocks.xring.core3)=0
+.ic v(xclocks.xring.core0)={vdd} v(xclocks.xring.core4)=0 v(xclocks.xring.core5)=0 v(xclocks.xring.core1)={vdd}
+.ic v(xclocks.xring.core2)={vdd} v(xclocks.xring.core6)=0 v(xclocks.xring.core7)={vdd} v(xclocks.xring.core3)=0
 * The stages' rail starts are in rails.spice, named as the ring's netlist names them.
 .include rails.spice
-.ic v(xclocks.xreceiver.sense_p)={0.1842*path_start} v(xclocks.xreceiver.sense_n)={0.1492*path_start}
+.ic v(xclocks.xreceiver.sense_p)={0.1842*vdd} v(xclocks.xreceiver.sense_n)={0.1492*vdd}
 .ic v(xclocks.xreceiver.mean)={0.185*vddq} v(xclocks.xreceiver.control)={control_start}
 
 .options klu

@@ -339,21 +339,6 @@ def test_rail_starts_of_the_extracted_ring():
     assert lines[4] == ".ic v(xclocks.xring.xdummy_rail_p)={0.925*vdd} v(xclocks.xring.xdummy_rail_n)={0.055*vdd}"
 
 
-def test_rail_starts_follow_the_supply_named():
-    lines = drift.rail_starts(SCHEMATIC_RING, supply="path_start").strip().split("\n")
-    assert lines[0] == (".ic v(xclocks.xring.xstage0.rail_p)={0.94*path_start} "
-                        "v(xclocks.xring.xstage0.rail_n)={0.046*path_start}")
-
-
-def test_clock_path_starts_at_the_held_supply():
-    # every start on the clock path's supply follows the supply a held run starts at; the pad's mean does not
-    text = drift.DECK.read_text()
-    assert ".param path_start={vdd*first_scale}" in text
-    starts = [line for line in text.split("\n") if line.startswith(".ic")]
-    assert starts and not [line for line in starts if "*vdd}" in line or "={vdd}" in line]
-    assert "{0.185*vddq}" in text
-
-
 def test_rail_starts_need_the_ring():
     with pytest.raises(drift.DriftError, match="0 times"):
         drift.rail_starts(SCHEMATIC_RING.replace(".subckt ring rst_r", ".subckt rung rst_r"))

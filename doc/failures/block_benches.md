@@ -79,7 +79,7 @@ The fault patch that swaps code bits 4 and 5 in the delay line still applies. On
 
 ## Deck lengths
 
-The drift deck's held runs start the clock path's nodes at fractions of the supply that they hold, and each held run stops after 20 periods in place of 28. Started at fractions of the nominal supply, the held runs at the low and high supplies failed the lock check when stopped at up to 17 periods at tt. Started at fractions of their own supply they pass it from 11 periods, and every held run at the trained codes passes the settling check, the mean latency over the last four periods against the four before, by the margin below. The figures come from held runs of 28 periods at the codes that the twin bit trained to in CI's run of commit 8892ea8, read at 20 and at 28 periods, with the cells of commit 8e175f3 and the ring as extracted. At tt and ss_cold the nominal supply's figures are the first 28 periods of the old run over the supplies, which is the same run until its first step. At tt the figure at 28 periods is from the held runs with the old starts, which give -97.34 ps with the new ones.
+The drift deck's held runs were started with the clock path's nodes at fractions of the supply that they hold, and stopped after 20 periods in place of 28 (commit 7a027b3). That change was taken back. In the clean blocks bench at ss_cold of the fault check run on commit 60190ca (`signoff run signoff/apulse.toml --only faults`), the twin trained to band 3, pair 2, delay 46, and the held run at the low supply found no initial operating point for its transient (timestep too small on the forwarded clock's pad diode, after gmin and source stepping failed), so the bench failed. The same composed deck with its starts at fractions of the nominal supply ran to its end. Started at fractions of the nominal supply, the held runs at the low and high supplies fail the lock check when stopped at up to 17 periods at tt, so a 20-period run would fail its settling check, and the held runs keep their nominal starts and their 28 periods. The rest of this paragraph and the table record the change as it was tried. Started at fractions of their own supply, the held runs pass the lock check from 11 periods, and every held run at the trained codes passed the settling check, the mean latency over the last four periods against the four before, by the margin below. The figures come from held runs of 28 periods at the codes that the twin bit trained to in CI's run of commit 8892ea8, read at 20 and at 28 periods, with the cells of commit 8e175f3 and the ring as extracted. At tt and ss_cold the nominal supply's figures are the first 28 periods of the old run over the supplies, which is the same run until its first step. At tt the figure at 28 periods is from the held runs with the old starts, which give -97.34 ps with the new ones.
 
 | Corner | Band, pair, delay | Largest move at 20 periods (ps) | clock_drift_ps at 28 periods | clock_drift_ps at 20 periods |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ The other block decks keep their lengths. The ring lag deck's taps still move by
 
 Moving the phase select's changes onto the taps' 0.2 ns grid, one change every three periods with 30 ps ramps, cut that deck's time points by 3.7 % and its iterations by 3.2 % at tt. The fourteen changes still walk across the whole tap cycle, but in steps of 200 ps against the taps that each one switches, where the deck's forward changes step by 85 ps. psel_min_low_ps moved from 612.49 to 613.62 ps, psel_pair_spread_ps from 1.61 to 0.88 ps and single pair delays by up to 0.93 ps, since each is read at another distance from a change, and psel_pj from 0.1647 to 0.1571 pJ. Three periods and 400 ps a pair kept psel_min_low_ps but took more time points than the deck has now. The deck is unchanged. Its energy depends on where its window falls. The same run integrated over two periods starting from 70.6 to 71.4 ns in steps of 0.1 ns gives 0.155 to 0.171 pJ.
 
-The table gives each changed run's ngspice CPU time and time points at tt. The runs before are from commit 8e175f3, those after from commit 7b21e5c, on the shared machine at loads of 2 to 10, so the time points and iterations show the change better than the CPU time.
+The table gives each changed run's ngspice CPU time and time points at tt, the held runs' figures after being those of the change that was taken back. The runs before are from commit 8e175f3, those after from commit 7b21e5c, on the shared machine at loads of 2 to 10, so the time points and iterations show the change better than the CPU time.
 
 | Run | CPU s before | Time points before | CPU s after | Time points after |
 |---|---|---|---|---|

@@ -182,7 +182,7 @@ def run_latency(folder, header, netlist, band, ui_ps=UI_PS):
 
 def run_supplies(folder, header, netlist, codes, ui_ps=UI_PS):
     """The clock path's latency at the trained codes at each supply, one held run a supply, all three at once as far as
-    the machine's held slots allow, and its drift."""
+    the machine's run slots allow, and its drift."""
     from . import drift
     deck = DECKS / "drift.sp"
     pool = Pool(len(SUPPLIES))
@@ -340,6 +340,7 @@ def report(args, folder, header, netlist, only):
         print(f"{name} = {value:.6g}")
     print_costs(folder)
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())

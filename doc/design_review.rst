@@ -137,6 +137,11 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - CI
      - The store is removed. Each bench runs every deck whose figures it reads, and the cuts of U7 and U9 pay for the lane bench's own block runs.
      - tests/test_own_runs.py runs a deck twice and fails unless both runs start ngspice in their own folders and nothing outside build/ changes, and fails if any module keeps a store of runs.
+   * - U9
+     - The blocks bench cost about 2,750 CPU s a corner against 600. The delay curve took 64 transients from their own operating points and read each code's third edge before the line settled, the ring deck repeated a figure that the ring's configuration holds, and several decks ran longer than their figures need.
+     - CI
+     - The delay curve is one transient that steps the code every three periods after eight periods at code 0, and agrees with a settled reference within 1.7 ps at every code and corner, where the old deck read up to 16 ps short. The blocks bench runs no ring deck, and its supply_drift row, which repeated the ring configuration's locked ring_drift at the same corners, is gone. The clock receiver and pulse decks are shorter. The drift deck's held runs were shortened from 28 to 20 periods and taken back when one found no operating point at ss_cold, and three cheaper solver settings moved its latencies by more than 0.5 ps, so it is unchanged (doc/failures/block_benches.md). The latency run stays a run of its own, since the supply runs hold the trained codes and the model needs every pair at code 0 before training.
+     - `make delay-settled CORNER=...` compares the one transient with the settled reference (doc/failures/block_benches.md, section Delay curve read before the line settled). The blocks bench prints its process's CPU at every corner, which .ci/run prints by corner. The bench stays over its 600 CPU s a corner (doc/failures/ci_budget.md).
    * - U10
      - CI started the offset bench's 30 samples and eleven benches at once with twelve fixed run slots, and kept the slots' locks in the system's temporary folder, shared by every checkout on the machine.
      - CI
@@ -147,3 +152,8 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - CI
      - The delay line fault is aimed at the project's row margin_right_slow, which holds the locked row margin_right's figure at ss_cold alone, where the patched line takes it to 0.146 UI against 0.2. The ladder fault is aimed at the project's row ladder_monotonic on the ladder bench, the ladder's own deck, which it misses at every corner (-21.0 mV at tt, -19.4 mV at ss_cold and -22.8 mV at ff_hot against at least 1 mV, from signoff sim on a patched copy).
      - signoff's fault check in CI. .ci/run prints each fault's bench CPU, or ngspice's analysis time for a deck bench, beside the benches'.
+   * - V4
+     - The CPU table did not add up, and the lane bench ran the model's block runs, the supply drift runs and a lane of 312 bits at 4.5 to 9 CPU s a bit.
+     - CI
+     - The lane bench runs the block decks that the model reads and the latency run, with no supply drift runs, then the lane deck. The lane deck's bench sources set no breakpoints, its Newton loop stops at 1 mV and 1 nA, and it stops at 263 ns at 1.25 Gb/s and 214 ns at 1.6 Gb/s, about 271 bits each. A profile with each group of devices made ideal in turn showed the cost spread over the IP's own 2,119 transistors, which stay transistors (doc/failures/lane.md). The lane's CPU a bit is the ngspice process's CPU time, since ngspice's analysis time is read off the wall clock.
+     - The lane bench prints lane.cpu_s_per_bit at every corner, and .ci/run prints every bench's CPU by corner and the totals. The lane stays over 1.5 CPU s a bit (doc/failures/ci_budget.md).

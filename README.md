@@ -23,32 +23,30 @@ The logic trains all sixteen bits at once on the common word clock: it keeps the
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 8892ea8 (SIGNOFF OPEN for signoff/apulse.toml and SIGNOFF PASS for signoff/ring.toml, 4,397 s of wall time on 8 cores, 30,383 CPU s for all benches together). Other simulations shared the machine during the first half of that run. Transistor figures simulate every block on its schematic with junction areas and estimated wire loads, except the ring, which is extracted from its layout with the wiring capacitance that Magic finds (doc/ring_layout.md). Model figures are estimates of the NumPy model from that corner's transistor block runs, with random jitter of 2 ps rms in the clock path and 1 ps rms in the transmitter and 1 mV rms of noise at the slicer input. The lane runs with the band, pair, delay and reference codes that the logic found on the model for its twin bit. Each lane run compares 362 bits of PRBS7 through the whole transistor lane with both neighbours switching. ngspice's devices are silent in transient, so 0 errors in 362 bits proves no error rate.
+Every figure below comes from one run of .ci/run on a clean clone of commit 61499ba (SIGNOFF OPEN for signoff/apulse.toml, whose one open row is setup_slow, and SIGNOFF PASS for signoff/ring.toml, 2,664 s of wall time on 8 cores). The commits after it change comments and documents only. Transistor figures simulate every block on its schematic with junction areas and estimated wire loads, except the ring, which is simulated from its extraction with parallel devices merged and every capacitor kept (doc/ring_layout.md). Model figures are estimates of the NumPy model from that corner's transistor block runs, with random jitter of 2 ps rms in the clock path and 1 ps rms in the transmitter and 1 mV rms of noise at the slicer input. The lane runs with the band, pair, delay and reference codes that the logic found on the model for its twin bit. Each lane run compares 271 bits of PRBS7 through the whole transistor lane with both neighbours switching. ngspice's devices are silent in transient, so 0 errors in 271 bits proves no error rate.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, lane | 0 | transistors | 0 | 0 | 0 | 0 |
-| bits compared, lane | at least 254 | transistors | 362 | 362 | 362 | 362 |
-| eye height at the slicer input (mV) | at least 70 at ss | transistors | 161.7 | 157.9 | 158.6 | 166.7 |
-| sampling edge from the eye centre (ps) | at most 80 | transistors | 26.4 | 55.2 | 41.3 | 36.4 |
-| energy per bit, slice and whole clock path (pJ) | at most 30 at tt | transistors | 10.91 | 9.43 | 9.71 | 13.25 |
-| model eye height at the trained point (mV) | | model | 162.2 | 158.9 | 159.8 | 167.4 |
-| model against transistor eye height (%) | at most 20 | model and transistors | 0.33 | 0.62 | 0.71 | 0.43 |
-| timing margin at 1e-12 before the trained point (UI) | at least 0.2 at ss | model | 0.433 | 0.412 | 0.432 | 0.457 |
-| timing margin at 1e-12 after the trained point (UI) | at least 0.2 at ss | model | 0.397 | 0.360 | 0.364 | 0.395 |
-| training time of sixteen bits (us) | at most 100, stretch 30 | model and logic | 24.7 | 25.5 | 25.4 | 25.2 |
+| bits compared, lane | at least 254 | transistors | 271 | 271 | 271 | 271 |
+| eye height at the slicer input (mV) | at least 70 at ss | transistors | 161.8 | 157.2 | 158.3 | 166.0 |
+| sampling edge from the eye centre (ps) | at most 80 | transistors | 26.8 | 25.7 | 32.2 | 13.9 |
+| energy per bit, slice and whole clock path (pJ) | at most 30 at tt | transistors | 10.91 | 9.42 | 9.70 | 13.25 |
+| model eye height at the trained point (mV) | | model | 162.3 | 158.1 | 159.5 | 167.1 |
+| model against transistor eye height (%) | at most 20 | model and transistors | 0.30 | 0.60 | 0.74 | 0.66 |
+| timing margin at 1e-12 before the trained point (UI) | at least 0.2 at ss | model | 0.433 | 0.363 | 0.430 | 0.441 |
+| timing margin at 1e-12 after the trained point (UI) | at least 0.2 at ss | model | 0.395 | 0.393 | 0.370 | 0.411 |
+| training time of sixteen bits (us) | at most 100, stretch 30 | model and logic | 24.8 | 25.6 | 25.5 | 25.3 |
 | slicer offset after training, 30 samples at tt (mV) | at most 12 | schematic | 3.125 | | | |
 | slicer offset before training, 30 samples at tt (mV) | reported | schematic | 30.125 | | | |
-| delay line, smallest step (ps) | at least 0.1 | schematic | 8.99 | 7.89 | 8.57 | 9.07 |
-| delay line, largest step (ps) | at most 25 at ss | schematic | 12.29 | 10.19 | 10.77 | 11.45 |
-| delay line span (ps) | at least 400 at ff_hot, design 560 | schematic | 657.7 | 575.5 | 597.9 | 648.8 |
+| delay line, smallest step (ps) | at least 0.1 | schematic | 9.17 | 7.34 | 8.75 | 8.84 |
+| delay line, largest step (ps) | at most 25 at ss | schematic | 12.03 | 10.88 | 10.91 | 12.40 |
+| delay line span (ps) | at least 400 at ff_hot, design 560 | schematic | 666.1 | 579.4 | 604.6 | 659.9 |
 | channel insertion loss at 625 MHz (dB) | at least 3.0 | channel model | 3.12 | 3.12 | 3.12 | 3.12 |
 | far-end coupling at 625 MHz, weaker neighbour (dB) | at least -26.0 | channel model | -25.86 | -25.86 | -25.86 | -25.86 |
 | pad and ESD capacitance (fF) | at least 150 | schematic | 168.4 | 176.9 | 188.9 | 158.1 |
 
-The eye height row is met with the ring extracted. The twin bit trained to band 1, pair 1, delay 34 at tt, band 3, pair 2, delay 49 at ss_cold, band 3, pair 3, delay 34 at ss_hot and band 0, pair 2, delay 47 at ff_hot. The lane printed 5.6, 4.5, 4.8 and 4.9 CPU s a bit at tt, ss_cold, ss_hot and ff_hot in that run, so the aim of 2 CPU s a bit is not met (doc/failures/lane.md). The extracted ring and the shared machine both add to it, and the whole run took 4,397 s against the 30-minute aim for CI, which is not met either.
-
-Since that run the benches run a few decks at once, share identical runs between benches through build/cache, and stop the lane at 296 ns, so each lane run compares 312 bits (doc/failures/block_benches.md, section Bench run time), and the logic's deep steps are registered (doc/logic.md). A run of .ci/run on a clean clone of commit a96eaa1, with twelve runs of signoff/apulse.toml at once and two decks at once a bench, met every row but setup_slow. Its lane printed 0 errors in 312 bits at every corner, eye heights of 161.6, 157.1, 159.0 and 166.7 mV and centring of 26.3, 33.9, 50.5 and 26.6 ps at tt, ss_cold, ss_hot and ff_hot, and 9.1, 8.2, 8.4 and 8.6 CPU s a bit, which the machine's full load raised. The model's margins were 0.433, 0.371, 0.445 and 0.444 UI on the left and 0.399, 0.388, 0.352 and 0.409 UI on the right, and training took 24.8 to 25.5 us. Its sign-off of the benches took 5,179 s of wall time, and the flow bench ended last. The fault check that followed ran the blocks bench at both slow corners two decks at a time, so .ci/run now lets each bench run three at once, with at most twelve of the benches' ngspice runs and six of the drift deck's held runs on the machine at once, and starts the flow with the other benches. No whole run of .ci/run has tried that yet.
+The eye height row is met with the ring extracted. The twin bit trained to band 1, pair 1, delay 34, references 9 and 10 at tt, band 3, pair 2, delay 46, references 1 and 7 at ss_cold, band 3, pair 3, delay 33, references 10 and 13 at ss_hot and band 0, pair 2, delay 45, references 11 and 12 at ff_hot. The lane's ngspice process took 1.36, 1.23, 1.18 and 1.36 CPU s a bit at tt, ss_cold, ss_hot and ff_hot, within the 1.5 allowed and above the aim of 1.
 
 | Project row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -57,30 +55,44 @@ Since that run the benches run a few decks at once, share identical runs between
 | shortest high and low pulse during pair changes (ps) | at least 400 | schematic | 784, 612 | 785, 611 | 792, 605 | 782, 614 |
 | spread of the phase select's delay over the pairs (ps) | at most 10 | schematic | 1.6 | 2.3 | 0.5 | 1.0 |
 | driver over rx_term, driving high and low | 0.85 to 1.15 | schematic | 0.99, 0.98 | 0.98, 0.96 | 1.03, 1.00 | 1.02, 1.05 |
-| received clock duty error (ps) | within 15 | schematic | -0.1 | -6.1 | -0.7 | 6.0 |
-| least free half period of the kept band over the supply range (ps) | at least 800 | extracted ring | 821.0 | 824.2 | 824.3 | 813.3 |
-| sampling-edge drift over the supply range (ps) | recorded | transistors | -97.4 | 166.2 | 130.9 | 37.8 |
-| worse-side margin with the trained point moved by that drift (UI) | at least 0.1 | model | 0.30 | 0.15 | 0.20 | 0.35 |
+| received clock duty error (ps) | within 15 | schematic | -0.1 | -6.2 | -0.7 | 6.0 |
+| smallest reference step of the ladder (mV) | at least 1 | schematic | 3.00 | 2.77 | 2.77 | 3.25 |
+| sampling-edge drift over the supply range (ps) | recorded | transistors | -97.3 | 169.9 | 131.9 | 38.4 |
+| worse-side margin with the trained point moved by that drift (UI) | at least 0.1 | model | 0.30 | 0.18 | 0.21 | 0.36 |
+| timing margin at 1e-12 after the trained point at ss_cold (UI) | at least 0.2 | model | | 0.393 | | |
 | serialiser errors, 128 bits | 0 | schematic | 0 | 0 | 0 | 0 |
 | demux errors | 0 | schematic | 0 | 0 | 0 | 0 |
 
-At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, the ring with its tap loads 5.29, clk_rx 1.06, the delay line 0.92, the phase select 0.16 and the receive data path 0.53 (each from its own block deck in the same run). The slicer's aperture is 84 ps after its clock pin at tt and 120 ps at ss_cold.
+The least free half period of the kept band over the supply range is held once, by the ring's configuration's locked row ring_drift on the extracted ring, which read 821.0, 824.2, 824.3 and 813.3 ps at tt, ss_cold, ss_hot and ff_hot against at least 800, so the blocks bench no longer runs the ring deck for a project row of the same figure. At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, the ring with its tap loads 5.29 in its kept band 1 (the ring configuration's ring deck), clk_rx 1.06, the delay line 0.92, the phase select 0.16 and the receive data path 0.53 (each from its own block deck in the same run). The slicer's aperture is 84 ps after its clock pin at tt and 120 ps at ss_cold.
 
-The ring is drawn and signed off on its own (signoff/ring.toml, doc/ring_layout.md): no DRC error in the kit's KLayout deck or in Magic, an LVS match of 198 devices and 17 ports, 6233.2 um2, and 818.6 fF of extracted wiring. Its drift row reads 821.0, 824.2, 824.3 and 813.3 ps at tt, ss_cold, ss_hot and ff_hot on the extracted ring, against at least 800. The layout fault, a tap's output driven from the core node of its own number, fails LVS.
+Against the run of commit 8892ea8 that this section gave before, the figures moved for these reasons. Each lane run compares 271 bits in place of 362, since it stops once it has compared the bits its rows need with a margin. The lane's bench sources set no breakpoints and its Newton loop stops at 1 mV and 1 nA (doc/failures/lane.md), and the eye moved by up to 0.7 mV. The delay curve is read from one transient after each code has settled, where each code's third edge read the span 5 to 11 ps short (doc/failures/block_benches.md), so the span rose by 4 to 11 ps, the model's delays moved with it, and the twin trained to other delay codes at ss_cold, ss_hot and ff_hot. The ss_cold centring fell from 55.2 to 25.7 ps, the ss_cold drift margin from 0.15 to 0.18 UI and the ss_cold left margin from 0.412 to 0.363 UI with the new codes.
 
-The other three faults are patches in tests/faults/ that signoff applies to a copy, each held to one row. Their figures come from runs outside CI, each on the clean tree and on a patched copy. The logic figures come from `python3 -m apulse.logic` on commit f6991db, and the circuit figures from `signoff sim` of the offset bench (30 samples at tt) and of the blocks bench at ss_cold and ss_hot on commit bf963ca, whose cells, offset deck, delay line deck and model are those of the faults' commit.
+## Cost of CI
+
+In the same run all benches, the ring's configuration and the faults took 15,204 CPU s, of which the flow bench took 6,187, so everything but the flow took 9,017 CPU s against the 8,800 aimed at. CI took 2,664 s of wall time, where its run of commit 8e175f3 took 6,967 s. The flow's control block took 32.0 minutes in that run, so CI took 12.4 minutes longer than the flow against the 10 aimed at. Each bench process writes its own CPU time with its children's, and .ci/run prints them by corner (apulse/accounting.py). Three attempts and the largest remaining costs are in doc/failures/ci_budget.md.
+
+| Bench | Budget (CPU s) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| blocks | 600 a corner | 869 | 861 | 825 | 852 |
+| lane, with the model's block runs | 400, then 1.5 a bit | 699 | 600 | 630 | 664 |
+| lane16 | 850 | 678 | | | |
+| logic bench and reset test | 300 | 192 | | | |
+| ring configuration, four corners | 400 | 225 | | | |
+| faults, each rerunning its row | 1,000 together | 1,170 | | | |
+
+The faults' figure is the delay line fault's blocks bench at ss_cold (1,021 CPU s) and the logic fault's logic bench (149), with the ladder fault's four ladder runs of 2 to 3 s beside them. The offset and ladder benches are decks that signoff runs itself, so no process of the project's counts their CPU. The rest of signoff/apulse.toml's CPU time, 754 s, covers them and signoff's own work. ngspice's analysis time of the offset bench's 30 samples, read off the wall clock of a machine that the other benches shared, added to 2,517 s.
+
+The benches share no results: each runs every deck whose figures it reads, and nothing keeps state outside build/. The machine's ngspice runs at once are the fewer of its cores and its free memory at 1.9 GB a run, under slots in build/slots; a bench runs a quarter of them, and signoff starts four runs a core within its free memory at 0.9 GB a run (apulse/machine.py). On this run that gave 8 ngspice runs and 27 signoff runs at once.
+
+The ring is drawn and signed off on its own (signoff/ring.toml, doc/ring_layout.md): no DRC error in the kit's KLayout deck or in Magic, an LVS match of 198 devices and 17 ports on the merged extraction through the ring cell's extracted key, 6233.2 um2, and 818.6 fF of extracted wiring. The layout fault, a tap's output driven from the core node of its own number, fails LVS.
+
+The other three faults are patches in tests/faults/ that signoff applies to a copy, each held to one short row. Their patched figures come from signoff's fault check in the same CI run, and the clean figures from its benches.
 
 | Fault | Slip | Row | Source | Clean | Patched |
 |---|---|---|---|---|---|
 | scan_return_wraps | a scan returns to its trained pair by stepping upward, through pair 7 to pair 0 | logic_bench | logic | 0 failed checks | 2 failed checks |
-| ladder_rank_swapped | the ladder's code bit 2 rank takes its select and complement the wrong way round, so the ladder is not monotonic | offset_trimmed (mV) | schematic | 3.125 | 27.625, 18 samples over 12 |
-| delay_code_bits_swapped | the delay line path takes code bits 4 and 5 in the wrong order, so bit 4 switches 64 load gates and bit 5 switches 32 | margin_right (UI) | model | 0.360 at ss_cold, 0.364 at ss_hot | 0.146 at ss_cold, 0.241 at ss_hot |
-
-With the delay line fault the twin bit trains at pair 3, delay 28 at ss_cold instead of pair 2, delay 49. The logic fault adds one run of the logic bench to CI (about 6 CPU minutes on the shared machine), the ladder fault the offset bench's 30 samples (1,078 CPU s), and the delay line fault the blocks bench at both slow corners (3,106 and 2,866 CPU s, 53 and 48 minutes of wall time).
-
-In the run of .ci/run on a clean clone of commit a96eaa1, signoff's own fault check caught all three in 2,065 s of wall time. The delay line fault took margin_right to 0.146 UI at ss_cold and 0.241 UI at ss_hot, and the logic fault failed 2 checks.
-
-Still open, with its row in signoff/pending: the control block's setup at the slow Liberty corner (section Logic flow). The block decks run once at the crossed corners outside CI are recorded in doc/crossed_corners.md.
+| ladder_rank_swapped | the ladder's code bit 2 rank takes its select and complement the wrong way round, so the ladder is not monotonic | ladder_monotonic (mV) | schematic | 2.77 to 3.25 | -22.78 to -19.36 at every corner |
+| delay_code_bits_swapped | the delay line path takes code bits 4 and 5 in the wrong order, so bit 4 switches 64 load gates and bit 5 switches 32 | margin_right_slow (UI), at ss_cold | model | 0.393 | 0.148 |
 
 ## Logic flow
 
@@ -97,19 +109,19 @@ These figures come from the flow bench in one run of .ci/run on a clean clone of
 
 ## Stretch rate
 
-The bench lane16 (`python3 -m apulse.bench lane16`) runs the same transistor lane at 1.6 Gb/s, a unit interval of 625 ps with an 800 MHz forwarded clock and transmit bench clocks of 800, 400 and 200 MHz (benches/lane16_sources.spice). Its model takes the pulses, the clock pad delay, the ring's lag flags and tap steps, the clock receiver's duty and the clock path's pair latencies from the pulse, ring_lag, clk_rx and drift decks run at that clock. The delay curve, the aperture and the ladder's levels come from their decks as at 1.25 Gb/s, as delays of single edges and static levels. The logic trains on that model with its word clock at 100 MHz. The lag flag reads 0 in every band at tt, so training keeps band 3, whose free half period of 757 ps in the ring_lag deck lies above the clock's 625 ps, and the ring then steps 191 ps between taps and 53 ps across a reset. The twin bit trained to pair 1, delay 32 and references 10 and 11 in 2,023 words (20.2 us).
+The bench lane16 (`python3 -m apulse.bench lane16`) runs the same transistor lane at 1.6 Gb/s, a unit interval of 625 ps with an 800 MHz forwarded clock and transmit bench clocks of 800, 400 and 200 MHz (benches/lane16_sources.spice). Its model takes the pulses, the clock pad delay, the ring's lag flags and tap steps, the clock receiver's duty and the clock path's pair latencies from the pulse, ring_lag, clk_rx and drift decks run at that clock. The delay curve, the aperture and the ladder's levels come from their decks as at 1.25 Gb/s, as delays of single edges and static levels. The logic trains on that model with its word clock at 100 MHz. The lag flag reads 0 in every band at tt, so training keeps band 3, whose free half period of 757 ps in the ring_lag deck lies above the clock's 625 ps, and the ring then steps 191 ps between taps and 53 ps across a reset (from `signoff sim signoff/apulse.toml lane16 --corner tt` on commit b7cf550). In the CI run of commit 61499ba the twin bit trained to band 3, pair 1, delay 33 and references 9 and 10.
 
 | Row | Limit | Source | tt |
 |---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s | 0, stretch | transistors | 0 |
-| bits compared at 1.6 Gb/s | at least 254, stretch | transistors | 300 |
-| eye height at the slicer input (mV) | | transistors | 156.2 |
-| sampling edge from the eye centre (ps) | | transistors | 24.1 |
-| energy per bit, slice and whole clock path (pJ) | | transistors | 10.32 |
-| model eye height at the trained point (mV) | | model | 158.3 |
-| model against transistor eye height (%) | | model and transistors | 1.35 |
+| bits compared at 1.6 Gb/s | at least 254, stretch | transistors | 271 |
+| eye height at the slicer input (mV) | | transistors | 156.9 |
+| sampling edge from the eye centre (ps) | | transistors | 35.3 |
+| energy per bit, slice and whole clock path (pJ) | | transistors | 10.31 |
+| model eye height at the trained point (mV) | | model | 159.2 |
+| model against transistor eye height (%) | | model and transistors | 1.46 |
 
-These figures come from `signoff sim signoff/apulse.toml lane16 --corner tt` on commit b7cf550, which met both stretch rows on the schematic lane with the ring extracted from its layout, and took 53 minutes of wall time on a machine shared with other simulations. Its lane deck took 1,368 CPU s for 300 bits (4.6 s a bit by `rusage`), with 13,055 accepted and 151 rejected steps and 74,948 Newton iterations. As at 1.25 Gb/s, 0 errors in 300 bits proves no error rate.
+These figures come from the CI run of commit 61499ba, which met both stretch rows on the schematic lane with the ring extracted from its layout. Its bench took 678 CPU s, and its lane deck 1.27 CPU s a bit. The lane deck's breakpoint-free sources and looser Newton tolerances together moved its eye from 157.8 to 156.4 mV at the same codes in a run outside CI (doc/failures/lane.md), and no finer run was made to tell which is closer. As at 1.25 Gb/s, 0 errors in 271 bits proves no error rate.
 
 ## Tools
 
@@ -124,4 +136,4 @@ A fresh machine is set up and checked with two commands from the project's root.
 | `make lane CORNER=tt` | runs the block decks the model reads, trains the logic on the model and runs the whole transistor lane with the twin bit's codes, then prints errors, bits, eye height, centring, energy and the agreement with the model |
 | `make test` | checks the generated sources and runs the tests (pytest) |
 
-`make layout` draws the ring into build/gds/ring.gds (doc/ring_layout.md), and `make build` does so too. `make extract` extracts the drawn ring into build/extracted/ring.spice with `signoff extract`, and every local run of a deck that holds the ring reads that netlist, as signoff's runs do. `make blocks CORNER=tt` runs every block deck, the model and the logic on it at one corner. `make logic` runs the logic bench and the reset test, `make rtl` synthesises the logic and prints its cell count, `make flow` takes it through the stock OpenROAD flow into build/flow and prints the flow's figures, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), `make scan CORNER=tt` trains the lane's twin bit on the corner's model as `make lane` does and then runs a short transistor lane of 72 bits at each point of a grid of delay and even reference codes at the trained pair, writing the error counts to doc/scan/tt.csv, `make plots-datasheet` draws the datasheet's plots into doc/plots from the scans at tt and ss_cold and from `make logic`, and `make signoff` runs `signoff run` on signoff/apulse.toml and on signoff/ring.toml, the ring's own configuration. CI runs .ci/run, which installs what it uses, runs the tests and then `signoff run` on each configuration in signoff/, and prints the CPU seconds of all benches together and its own wall time.
+`make layout` draws the ring into build/gds/ring.gds (doc/ring_layout.md), and `make build` does so too. `make extract` extracts the drawn ring into build/extracted/ring.spice with `signoff extract` and writes its copy with parallel devices merged to build/extracted/ring_merged.spice (`python3 -m apulse.merge`), and every local run of a deck that holds the ring reads that copy, as signoff's runs do. `make delay-settled CORNER=tt` compares the delay curve of the one-transient deck with a settled reference. `make blocks CORNER=tt` runs every block deck, the model and the logic on it at one corner. `make logic` runs the logic bench and the reset test, `make rtl` synthesises the logic and prints its cell count, `make flow` takes it through the stock OpenROAD flow into build/flow and prints the flow's figures, `make crossed` runs every block deck at the crossed corners (doc/crossed_corners.md), `make scan CORNER=tt` trains the lane's twin bit on the corner's model as `make lane` does and then runs a short transistor lane of 72 bits at each point of a grid of delay and even reference codes at the trained pair, writing the error counts to doc/scan/tt.csv, `make plots-datasheet` draws the datasheet's plots into doc/plots from the scans at tt and ss_cold and from `make logic`, and `make signoff` runs `signoff run` on signoff/apulse.toml and on signoff/ring.toml, the ring's own configuration. CI runs .ci/run, which installs what it uses, runs the tests and then `signoff run` on each configuration in signoff/, and prints each bench's CPU seconds by corner, the faults', the ring configuration's and the total, and its own wall time.

@@ -91,7 +91,7 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - The lane deck cost 7.5 to 9.6 CPU s a bit against about 1, and a clean-clone CI run failed when the project's runner cut every lane corner at 50 wall-clock minutes.
      - CI
      - The runner keeps no wall-clock limit, so signoff's bench minutes is the one time-out. The lane deck saves only what it writes, runs on the trapezoidal rule (xmu at its default, past the pad-diode stall that Gear was taken for), puts every source edge on one grid, starts clk_rx's loop and the ring near their operating point and settles for 40 ns in place of 60. The lane bench runs only the block decks that the model reads. Three recorded attempts (doc/failures/lane.md) brought whole runs to 3.0 CPU s a bit at tt and 2.4 at ss_cold on a shared machine, from 7.5 and 8.2 for the old deck on the same cells, above the 2 CPU s aimed at. The step count fell from 33,681 to 18,533 at tt with 362 bits compared in place of 280.
-     - The lane bench prints lane.cpu_s_per_bit from ngspice's own accounting at every corner, and .ci/run prints the CPU seconds of all benches together (14,230 s in the run recorded in the README, where the lane printed 4.0 to 4.5 CPU s a bit on a machine that other simulations shared).
+     - The lane bench prints lane.cpu_s_per_bit at every corner, now from the ngspice process's CPU time, and .ci/run prints the CPU seconds of all benches together (14,230 s in the run recorded in the README, where the lane printed 4.0 to 4.5 CPU s a bit on a machine that other simulations shared).
    * - T2
      - The lane's codes came from a sweep of the lane itself, moved until its own centring figure fell under 20 ps, and its sampling instant was the clock pin's crossing, before the slicer samples.
      - row 3
@@ -141,7 +141,7 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - The blocks bench cost about 2,750 CPU s a corner against 600. The delay curve took 64 transients from their own operating points and read each code's third edge before the line settled, the ring deck repeated a figure that the ring's configuration holds, and several decks ran longer than their figures need.
      - CI
      - The delay curve is one transient that steps the code every three periods after eight periods at code 0, and agrees with a settled reference within 1.7 ps at every code and corner, where the old deck read up to 16 ps short. The blocks bench runs no ring deck, and its supply_drift row, which repeated the ring configuration's locked ring_drift at the same corners, is gone. The clock receiver and pulse decks are shorter. The drift deck's held runs were shortened from 28 to 20 periods and taken back when one found no operating point at ss_cold, and three cheaper solver settings moved its latencies by more than 0.5 ps, so it is unchanged (doc/failures/block_benches.md). The latency run stays a run of its own, since the supply runs hold the trained codes and the model needs every pair at code 0 before training.
-     - `make delay-settled CORNER=...` compares the one transient with the settled reference (doc/failures/block_benches.md, section Delay curve read before the line settled). The blocks bench prints its process's CPU at every corner, which .ci/run prints by corner. The bench stays over its 600 CPU s a corner (doc/failures/ci_budget.md).
+     - `make delay-settled CORNER=...` compares the one transient with the settled reference (doc/failures/block_benches.md, section Delay curve read before the line settled). The blocks bench prints its process's CPU at every corner, which .ci/run prints by corner. The bench took 825 to 869 CPU s a corner in the CI run of commit 61499ba, over its 600 (doc/failures/ci_budget.md).
    * - U10
      - CI started the offset bench's 30 samples and eleven benches at once with twelve fixed run slots, and kept the slots' locks in the system's temporary folder, shared by every checkout on the machine.
      - CI
@@ -150,10 +150,10 @@ The plan was reviewed twice before the circuits were built, by reading and arith
    * - U11
      - The delay line fault reran the blocks bench at ss_hot, where its margin of 0.241 UI still passed, and the ladder fault reran the offset bench's 30 samples, so the faults took about 7,400 CPU s of every CI run.
      - CI
-     - The delay line fault is aimed at the project's row margin_right_slow, which holds the locked row margin_right's figure at ss_cold alone, where the patched line takes it to 0.146 UI against 0.2. The ladder fault is aimed at the project's row ladder_monotonic on the ladder bench, the ladder's own deck, which it misses at every corner (-21.0 mV at tt, -19.4 mV at ss_cold and -22.8 mV at ff_hot against at least 1 mV, from signoff sim on a patched copy).
-     - signoff's fault check in CI. .ci/run prints each fault's bench CPU, or ngspice's analysis time for a deck bench, beside the benches'.
+     - The delay line fault is aimed at the project's row margin_right_slow, which holds the locked row margin_right's figure at ss_cold alone, where the patched line takes it to 0.148 UI against 0.2 in the CI run of commit 61499ba. The ladder fault is aimed at the project's row ladder_monotonic on the ladder bench, the ladder's own deck, which it misses at every corner (-21.0 mV at tt, -19.4 mV at ss_cold and -22.8 mV at ff_hot against at least 1 mV, from signoff sim on a patched copy).
+     - signoff's fault check in CI, which caught all three in the run of commit 61499ba. .ci/run prints each fault's bench CPU, or ngspice's analysis time for a deck bench, beside the benches'. The faults took 1,170 CPU s there against 1,000 (doc/failures/ci_budget.md).
    * - V4
      - The CPU table did not add up, and the lane bench ran the model's block runs, the supply drift runs and a lane of 312 bits at 4.5 to 9 CPU s a bit.
      - CI
      - The lane bench runs the block decks that the model reads and the latency run, with no supply drift runs, then the lane deck. The lane deck's bench sources set no breakpoints, its Newton loop stops at 1 mV and 1 nA, and it stops at 263 ns at 1.25 Gb/s and 214 ns at 1.6 Gb/s, about 271 bits each. A profile with each group of devices made ideal in turn showed the cost spread over the IP's own 2,119 transistors, which stay transistors (doc/failures/lane.md). The lane's CPU a bit is the ngspice process's CPU time, since ngspice's analysis time is read off the wall clock.
-     - The lane bench prints lane.cpu_s_per_bit at every corner, and .ci/run prints every bench's CPU by corner and the totals. The lane stays over 1.5 CPU s a bit (doc/failures/ci_budget.md).
+     - The lane bench prints lane.cpu_s_per_bit at every corner, and .ci/run prints every bench's CPU by corner and the totals. In the CI run of commit 61499ba the lane deck took 1.18 to 1.36 CPU s a bit and the lane bench 600 to 699 CPU s a corner, within the CPU table, while everything but the flow took 9,017 CPU s against 8,800 (doc/failures/ci_budget.md).

@@ -32,7 +32,7 @@ Started from its operating point, where the duty loop's integrator sits at a rai
 
 The blocks bench ran its decks one after another in one process, and the lane and lane16 benches ran again the block decks and the latency run that the blocks bench runs at the same corner. With every bench and the flow sharing 8 cores, CI's blocks bench took an hour at each corner and its lane bench spent 4.5 to 6.2 CPU s a bit, against a budget of 2.
 
-Each bench now runs its decks a few at once (APULSE_JOBS, 3 by default, each ngspice run on one thread). A drift run takes up to 1.3 GB and the block decks 0.1 to 0.9 GB, so three runs a bench keep the eleven benches that start together within the machine's 23 GB. The latency run starts as soon as ring_lag gives the band, and the drift deck's three supplies are three runs at once, each holding its supply from the start for the 28 periods that the run over the supplies held its first plateau. A run whose deck and every file it includes, comment lines aside, match a finished run is copied from build/cache instead of run again. The key is a hash of that text, ngspice's version and its start-up file, so a patched copy of the project or another rate or corner never takes another's result. A lock per key makes a second bench wait for the first's run. An entry whose log or any file it lists is missing or altered fails the bench. Each run folder holds the run's CPU and wall time in a cost file, and the bench prints them.
+Each bench now runs its decks a few at once (APULSE_JOBS, 3 by default, each ngspice run on one thread). A drift run takes up to 1.3 GB and the block decks 0.1 to 0.9 GB, so three runs a bench keep the eleven benches that start together within the machine's 23 GB. The latency run starts as soon as ring_lag gives the band, and the drift deck's three supplies are three runs at once, each holding its supply from the start for the 28 periods that the run over the supplies held its first plateau. A run whose deck and every file it includes, comment lines aside, match a finished run is copied from build/cache instead of run again. The key is a hash of that text, ngspice's version and its start-up file, so a patched copy of the project or another rate or corner never takes another's result. A lock per key makes a second bench wait for the first's run. An entry whose log or any file it lists is missing or altered fails the bench. The store was removed later, since benches share no results, and each bench now runs every deck whose figures it reads (doc/failures/ci_budget.md). Each run folder holds the run's CPU and wall time in a cost file, and the bench prints them.
 
 KLU in place of the default solver cut the phase select, delay line, clock receiver, ring and ring lag decks. Device bypass cut a 70 ns lane run from 720 to 482 CPU s but moved the trained sampling point by about 270 ps against the eye centre, and a 40 ps largest step in the delay line deck cut its time by a fifth but moved single code steps by up to 3 ps, so neither is used. The lane bench stops at 296 ns, which compares about 312 bits where the rows need 300, in place of the sources' 336 ns and 362 bits.
 

@@ -1,0 +1,21 @@
+# CI budget
+
+CI runs every bench at its corners, the ring's configuration and the faults, and the CPU table of the plan bounds them: everything but the flow within 8,800 CPU s, so that CI also ends within its two hours on a 2-core machine, and CI's wall time on 8 cores within the flow bench's own plus 10 minutes. The run of .ci/run on a clean clone of commit 61499ba took 9,017 CPU s for everything but the flow and 2,664 s of wall time, where its run of commit 8e175f3 took 6,967 s and a clean-clone run of the same commit 40,682 CPU s for all benches and faults. Both figures of this run miss by a few percent, and so do the blocks bench's 600 CPU s a corner and the faults' 1,000 CPU s. README.md, section Cost of CI, gives each bench's CPU by corner from that run.
+
+## Attempts
+
+1. The store of runs was removed, so each bench runs every deck whose figures it reads. The drawn ring is simulated from its extraction with parallel devices merged, which took the ring deck at tt from 100.4 to 43.7 CPU s and the lane bench's ring_lag, clk_rx and delay_line runs by 46 to 65 % (doc/ring_layout.md). The blocks bench runs no ring deck, whose held figure the ring's configuration holds. The delay line fault is aimed at a margin row held at ss_cold alone, and the ladder fault at the ladder bench's monotonic row, in place of the blocks bench at both slow corners and the offset bench's 30 samples.
+2. The delay curve is one transient, with a quarter fewer Newton iterations than the 64 transients it replaced (doc/failures/block_benches.md). The clock receiver and pulse decks stop sooner. The lane deck's bench sources set no breakpoints, its Newton loop stops at 1 mV and 1 nA, and it stops at about 271 bits, which took it from 3.37 to 3.09 CPU s a bit on a loaded machine and to 1.18 to 1.36 in CI (doc/failures/lane.md). The offset bench ends each training word once its count is decided, which saved 13 % of its iterations (doc/failures/offset.md).
+3. The drift deck's held runs were started at fractions of their own supply and shortened from 28 to 20 periods, which saved 28 % of their time points. That was taken back, because the held run at the low supply then found no operating point at ss_cold with the codes that the clean bench trained. A largest step of 20 ps, vntol 1 mV with abstol 1 nA, and reltol 2e-3 each moved the drift deck's latencies by more than 0.5 ps, so the deck is unchanged (doc/failures/block_benches.md, sections Deck lengths and Drift deck tolerances).
+
+## Largest remaining costs
+
+The drift deck is the largest. In the CI run the blocks bench at tt spent 216 CPU s on the latency run and 233 on the three held supply runs, of its 869, then 127 on the delay line and 100 on the phase select. The latency run takes 154 CPU s of the lane bench's 699 at tt, where the lane deck takes 368. The latency run must give all eight pairs at code 0 before training, and the supply runs hold the trained codes after it, so neither can take the other's place.
+
+The faults' 1,170 CPU s are the delay line fault's blocks bench at ss_cold (1,021) and the logic fault's logic bench (149). The patched blocks bench spent 532 CPU s on its three held supply runs, more than at tt, since the patched line trains to other codes at ss_cold.
+
+CI's wall time is the flow's 32.0 minutes, the 2.4 minutes by which the spec check ended after it, the fault check's 8.8 minutes, which signoff starts after every other check, and about a minute of installs and tests. The fault check's long pole is the patched blocks bench at ss_cold, whose latency run, training and held supply runs follow one another.
+
+The offset and ladder benches are decks that signoff runs itself, so their CPU time is not counted apart. Together with signoff's own work they took the 754 CPU s of signoff/apulse.toml that no bench process counts.
+
+The CPU time of a Newton iteration moved between 6.4 and 13 ms in the lane deck with the machine's load in the runs of these attempts, so the figures of one CI run move with how many runs share the machine. The offset bench's samples run together at the start, beside the benches' eight ngspice runs and the flow, on a machine of 8 cores.

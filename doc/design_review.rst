@@ -156,4 +156,4 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - The CPU table did not add up, and the lane bench ran the model's block runs, the supply drift runs and a lane of 312 bits at 4.5 to 9 CPU s a bit.
      - CI
      - The lane bench runs the block decks that the model reads and the latency run, with no supply drift runs, then the lane deck. The lane deck's bench sources set no breakpoints, its Newton loop stops at 1 mV and 1 nA, and it stops at 263 ns at 1.25 Gb/s and 214 ns at 1.6 Gb/s, about 271 bits each. A profile with each group of devices made ideal in turn showed the cost spread over the IP's own 2,119 transistors, which stay transistors (doc/failures/lane.md). The lane's CPU a bit is the ngspice process's CPU time, since ngspice's analysis time is read off the wall clock.
-     - The lane bench prints lane.cpu_s_per_bit at every corner, and .ci/run prints every bench's CPU by corner and the totals. In the CI run of commit 61499ba the lane deck took 1.18 to 1.36 CPU s a bit and the lane bench 600 to 699 CPU s a corner, within the CPU table, while everything but the flow took 9,017 CPU s against 8,800 (doc/failures/ci_budget.md).
+     - The lane bench prints lane.cpu_s_per_bit at every corner, and .ci/run prints every bench's CPU by corner and the totals. In the CI run of commit 61499ba the lane deck took 1.18 to 1.36 CPU s a bit and the lane bench 600 to 699 CPU s a corner, within the CPU table, while everything but the flow took 9,017 CPU s against 8,800. A second CI run of the same code on a slower machine took 2.18 to 2.90 CPU s a bit and 12,352 CPU s, with the same figures (doc/failures/ci_budget.md).

@@ -46,7 +46,7 @@ Every figure below comes from one run of .ci/run on a clean clone of commit 6149
 | far-end coupling at 625 MHz, weaker neighbour (dB) | at least -26.0 | channel model | -25.86 | -25.86 | -25.86 | -25.86 |
 | pad and ESD capacitance (fF) | at least 150 | schematic | 168.4 | 176.9 | 188.9 | 158.1 |
 
-The eye height row is met with the ring extracted. The twin bit trained to band 1, pair 1, delay 34, references 9 and 10 at tt, band 3, pair 2, delay 46, references 1 and 7 at ss_cold, band 3, pair 3, delay 33, references 10 and 13 at ss_hot and band 0, pair 2, delay 45, references 11 and 12 at ff_hot. The lane's ngspice process took 1.36, 1.23, 1.18 and 1.36 CPU s a bit at tt, ss_cold, ss_hot and ff_hot, within the 1.5 allowed and above the aim of 1.
+The eye height row is met with the ring extracted. The twin bit trained to band 1, pair 1, delay 34, references 9 and 10 at tt, band 3, pair 2, delay 46, references 1 and 7 at ss_cold, band 3, pair 3, delay 33, references 10 and 13 at ss_hot and band 0, pair 2, delay 45, references 11 and 12 at ff_hot. The lane's ngspice process took 1.36, 1.23, 1.18 and 1.36 CPU s a bit at tt, ss_cold, ss_hot and ff_hot, within the 1.5 allowed and above the aim of 1. A second run of .ci/run on a clean clone of commit 8c0f8df, whose code is that of 61499ba, printed every design figure above to the last digit, but its lane took 2.43, 2.37, 2.18 and 2.90 CPU s a bit for the same Newton iterations (section Cost of CI), so the 1.5 is met in one run and missed in the other.
 
 | Project row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Against the run of commit 8892ea8 that this section gave before, the figures mov
 
 ## Cost of CI
 
-In the same run all benches, the ring's configuration and the faults took 15,204 CPU s, of which the flow bench took 6,187, so everything but the flow took 9,017 CPU s against the 8,800 aimed at. CI took 2,664 s of wall time, where its run of commit 8e175f3 took 6,967 s. The flow's control block took 32.0 minutes in that run, so CI took 12.4 minutes longer than the flow against the 10 aimed at. Each bench process writes its own CPU time with its children's, and .ci/run prints them by corner (apulse/accounting.py). Three attempts and the largest remaining costs are in doc/failures/ci_budget.md.
+In the same run all benches, the ring's configuration and the faults took 15,204 CPU s, of which the flow bench took 6,187, so everything but the flow took 9,017 CPU s against the 8,800 aimed at. CI took 2,664 s of wall time, where its run of commit 8e175f3 took 6,967 s. The flow's control block took 32.0 minutes in that run, so CI took 12.4 minutes longer than the flow against the 10 aimed at. Each bench process writes its own CPU time with its children's, and .ci/run prints them by corner (apulse/accounting.py). Three attempts and the largest remaining costs are in doc/failures/ci_budget.md. The second run of commit 8c0f8df, with every design figure the same, took 12,352 CPU s for everything but the flow, 8,645 CPU s for the flow and 3,645 s of wall time, where the flow's control block took 50.0 minutes. CPU time a Newton iteration of its tt lane deck was 10.8 ms against 6.0 in the first run, so the machine, not the work, set the difference.
 
 | Bench | Budget (CPU s) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

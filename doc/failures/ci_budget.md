@@ -1,6 +1,6 @@
 # CI budget
 
-CI runs every bench at its corners, the ring's configuration and the faults, and the CPU table of the plan bounds them: everything but the flow within 8,800 CPU s, so that CI also ends within its two hours on a 2-core machine, and CI's wall time on 8 cores within the flow bench's own plus 10 minutes. The run of .ci/run on a clean clone of commit 61499ba took 9,017 CPU s for everything but the flow and 2,664 s of wall time, where its run of commit 8e175f3 took 6,967 s and a clean-clone run of the same commit 40,682 CPU s for all benches and faults. Both figures of this run miss by a few percent, and so do the blocks bench's 600 CPU s a corner and the faults' 1,000 CPU s. README.md, section Cost of CI, gives each bench's CPU by corner from that run.
+CI runs every bench at its corners, the ring's configuration and the faults, and the CPU table of the plan bounds them: everything but the flow within 8,800 CPU s, so that CI also ends within its two hours on a 2-core machine, and CI's wall time on 8 cores within the flow bench's own plus 10 minutes. The run of .ci/run on a clean clone of commit 61499ba took 9,017 CPU s for everything but the flow and 2,664 s of wall time, where its run of commit 8e175f3 took 6,967 s and a clean-clone run of the same commit 40,682 CPU s for all benches and faults. Both figures of this run miss by a few percent, and so do the blocks bench's 600 CPU s a corner and the faults' 1,000 CPU s. A second run on a clean clone of commit 8c0f8df, whose code is the same, printed every design figure to the last digit and took 12,352 CPU s for everything but the flow and 3,645 s of wall time, with the flow's control block at 50.0 minutes. Its tt lane deck took 659 CPU s where the first run's took 368, for the same simulation, about 10.8 ms a Newton iteration against 6.0, so the CPU figures of one CI run move by half with the state of the machine. The lane's CPU a bit was 1.18 to 1.36 in the first run and 2.18 to 2.90 in the second, against 1.5. README.md, section Cost of CI, gives each bench's CPU by corner from that run.
 
 ## Attempts
 

@@ -19,20 +19,27 @@ set_clock_groups -asynchronous -group {tx_clock tx_word_clock} -group word_clock
 # asynchronous inputs, each synchronised inside
 set_false_path -from [get_ports {reset lag tx_marker}]
 
-# registers and the receive slices' ports
-set word_inputs [get_ports {address[*] read write write_data[*] bit_done[*] bit_failed[*] marker_phase[*] odd_offset[*]
-  framing[*] aligned[*] mismatches[*] violations_even[*] violations_odd[*] trained_pair[*] trained_delay[*]
-  trained_reference_even[*] trained_reference_odd[*]}]
-set word_outputs [get_ports {band[*] pair[*] delay[*] reference_even[*] reference_odd[*] marker_request rx_valid
-  read_data[*] command[*] step_start abort frame_phase[*] buffer_restart buffer_advance[*] word_delay[*] code_write[*]
-  code_pair[*] code_delay[*] code_reference_even[*] code_reference_odd[*]}]
-set_input_delay [expr {$word_period * $io_fraction}] -clock word_clock $word_inputs
-set_output_delay [expr {$word_period * $io_fraction}] -clock word_clock $word_outputs
-
-# transmit ports
-set_input_delay [expr {$tx_word_period * $io_fraction}] -clock tx_word_clock [get_ports {tx_data_enable tx_word[*]}]
-set_output_delay [expr {$tx_period * $io_fraction}] -clock tx_clock [get_ports {tx_data[*]}]
-
-# 5 % derate at both corners
+# 5 % derate at both corners, set before the clock arrivals are measured
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
+
+source /opt/signoff/sdc.tcl
+source $::env(APULSE_ROOT)/flow/ports.tcl
+source $::env(APULSE_ROOT)/flow/port_delays.tcl
+
+# registers
+set outside [at_mean_arrival word_clock]
+set registers {address read write write_data read_data}
+budget_ports link_control input [block_ports input $registers 1] $outside $word_period $io_fraction
+budget_ports link_control output [block_ports output $registers 1] $outside $word_period $io_fraction
+
+# the receive slices' ports, from the other block's reported times
+set transmit {tx_clock tx_word_clock tx_marker tx_data_enable tx_word tx_data}
+set others [concat word_clock reset lag $registers $transmit]
+budget_ports link_control input [block_ports input $others] $outside $word_period $io_fraction
+budget_ports link_control output [block_ports output $others] $outside $word_period $io_fraction
+
+# transmit ports
+set_input_delay {*}[at_mean_arrival tx_word_clock] [expr {$tx_word_period * $io_fraction}] \
+  [get_ports {tx_data_enable tx_word[*]}]
+set_output_delay {*}[at_mean_arrival tx_clock] [expr {$tx_period * $io_fraction}] [get_ports {tx_data[*]}]

@@ -27,18 +27,22 @@ set_false_path -hold -from [get_clocks word_clock] -to [get_clocks {even_clock o
 # asynchronous reset, synchronised inside
 set_false_path -from [get_ports reset]
 
-# decisions
-set_input_delay [expr {$bit_period * $io_fraction}] -clock even_clock [get_ports {even_data[*]}]
-set_input_delay [expr {$bit_period * $io_fraction}] -clock odd_clock [get_ports {odd_data[*]}]
-
-# control block's ports
-set word_inputs [get_ports {command[*] start abort frame_phase[*] buffer_restart buffer_advance word_delay[*] host_write
-  host_pair[*] host_delay[*] host_reference_even[*] host_reference_odd[*]}]
-set word_outputs [get_ports {done failed marker_phase[*] odd_offset[*] framing[*] aligned[*] mismatches[*]
-  violations_even[*] violations_odd[*] pair[*] delay[*] reference_even[*] reference_odd[*]}]
-set_input_delay [expr {$word_period * $io_fraction}] -clock word_clock $word_inputs
-set_output_delay [expr {$word_period * $io_fraction}] -clock word_clock $word_outputs
-
-# 5 % derate at both corners
+# 5 % derate at both corners, set before the clock arrivals are measured
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
+
+source /opt/signoff/sdc.tcl
+source $::env(APULSE_ROOT)/flow/ports.tcl
+source $::env(APULSE_ROOT)/flow/port_delays.tcl
+
+# decisions
+foreach {clock bus} {even_clock even_data odd_clock odd_data} {
+  set delay [expr {$bit_period * $io_fraction}]
+  set_input_delay {*}[at_mean_arrival $clock] $delay [get_ports "$bus\[*\]"]
+}
+
+# the control block's ports, from the other block's reported times
+set outside [at_mean_arrival word_clock]
+set others {word_clock even_clock odd_clock reset even_data odd_data}
+budget_ports receive_slice input [block_ports input $others] $outside $word_period $io_fraction
+budget_ports receive_slice output [block_ports output $others] $outside $word_period $io_fraction

@@ -74,6 +74,14 @@ def scan_verdict(count, rate, quiet=1e-9, loud=0.2):
     return True
 
 
+def read_latency(address):
+    """Clocks from a register's address to its value on read_data: BITS + 2 for a bit's codes and references,
+    which come back along the receive slices' read chain, and one for the others."""
+    if not isinstance(address, int) or isinstance(address, bool) or address not in range(256):
+        raise LogicError(f"a register address is a whole number from 0 to 255, not {address!r}")
+    return BITS + 2 if 0x20 <= address < 0x40 else 1
+
+
 def word_ns(ui_ps=UI_PS):
     """Period of the common word clock, sixteen unit intervals, in ns."""
     if not (isinstance(ui_ps, (int, float)) and math.isfinite(ui_ps) and ui_ps > 0):
@@ -213,6 +221,11 @@ CASES = (
      {"case": "straddle", "seed": 3}),
     ("upper_pairs", "eyes placed so that training ends at pairs 4 to 7, where the halves must not swap (S2)",
      {"case": "upper", "seed": 4}),
+    ("training_reset", "reset in the edges step of training: no output unknown at any word after its release, and "
+                       "training again from its start, with every check of the link case; then a scan of bit 3's "
+                       "even slicer over every pair into whose middle the host writes bit 7's select, the odd "
+                       "slicer, other limits, bit 7's codes, the band and a start of training, all refused (U5)",
+     {"case": "reset", "seed": 5, "reset_after": 200}),
 )
 
 

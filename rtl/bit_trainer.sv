@@ -46,7 +46,8 @@ module bit_trainer #(
     output logic [5:0] delay,
     output logic [4:0] reference_even,
     output logic [4:0] reference_odd,
-    input  logic       host_write,
+    input  logic       host_codes,
+    input  logic       host_references,
     input  logic [2:0] host_pair,
     input  logic [5:0] host_delay,
     input  logic [4:0] host_reference_even,
@@ -363,9 +364,11 @@ module bit_trainer #(
 
           // codes follow the host while no step runs, the pair one step a word
           IDLE: begin
-            if (host_write) begin
-              target_pair           <= host_pair;
-              target_delay          <= host_delay;
+            if (host_codes) begin
+              target_pair  <= host_pair;
+              target_delay <= host_delay;
+            end
+            if (host_references) begin
               target_reference_even <= host_reference_even;
               target_reference_odd  <= host_reference_odd;
             end

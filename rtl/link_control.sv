@@ -8,10 +8,6 @@ module link_control #(
     input  logic               word_clock,
     input  logic               lag,
     output logic [        1:0] band,
-    output logic [ 3*BITS-1:0] pair,
-    output logic [ 6*BITS-1:0] delay,
-    output logic [ 5*BITS-1:0] reference_even,
-    output logic [ 5*BITS-1:0] reference_odd,
     output logic               marker_request,
     output logic               rx_valid,
     // to the receive slices, on the word clock
@@ -22,11 +18,16 @@ module link_control #(
     output logic               buffer_restart,
     output logic [   BITS-1:0] buffer_advance,
     output logic [ 2*BITS-1:0] word_delay,
-    output logic [   BITS-1:0] code_write,
-    output logic [        2:0] code_pair,
-    output logic [        5:0] code_delay,
-    output logic [        4:0] code_reference_even,
-    output logic [        4:0] code_reference_odd,
+    output logic [   BITS-1:0] host_select,
+    output logic               host_references,
+    output logic               host_write,
+    output logic [        9:0] host_data,
+    output logic [        9:0] read_first,
+    output logic [   BITS-1:0] scan_select,
+    output logic               scan_half,
+    output logic [        2:0] scan_pair,
+    output logic [        5:0] scan_delay,
+    output logic [        4:0] scan_reference,
     // from the receive slices, on the word clock
     input  logic [   BITS-1:0] bit_done,
     input  logic [   BITS-1:0] bit_failed,
@@ -37,10 +38,7 @@ module link_control #(
     input  logic [ 5*BITS-1:0] mismatches,
     input  logic [ 4*BITS-1:0] violations_even,
     input  logic [ 4*BITS-1:0] violations_odd,
-    input  logic [ 3*BITS-1:0] trained_pair,
-    input  logic [ 6*BITS-1:0] trained_delay,
-    input  logic [ 5*BITS-1:0] trained_reference_even,
-    input  logic [ 5*BITS-1:0] trained_reference_odd,
+    input  logic [        9:0] read_last,
     // registers
     input  logic [        7:0] address,
     input  logic               read,
@@ -94,17 +92,16 @@ module link_control #(
   // receive
   logic [2:0] step;
   logic busy, finished;
-  logic [BITS-1:0] counting;
+  logic [BITS-1:0] counting, scanned;
   logic [4*BITS-1:0] status;
   logic [15:0] words;
   logic band_write;
   logic [1:0] band_value;
-  logic train_start, scan_start, scan_active, scan_ready, scan_finished, scan_half, scan_count_read;
+  logic train_start, scan_start, scan_active, scan_ready, scan_finished, scan_count_read, scan_slicer;
   logic [3:0] scan_bit;
-  logic [2:0] scan_pair_first, scan_pair_last, scan_pair;
-  logic [5:0] scan_code_first, scan_code_last, scan_code_step, scan_delay;
-  logic [4:0] scan_reference_first, scan_reference_last, scan_reference_step, scan_reference;
-  logic [4:0] scan_reference_even, scan_reference_odd;
+  logic [2:0] scan_pair_first, scan_pair_last;
+  logic [5:0] scan_code_first, scan_code_last, scan_code_step;
+  logic [4:0] scan_reference_first, scan_reference_last, scan_reference_step;
   logic [7:0] scan_window;
   logic [15:0] scan_count;
 
@@ -114,16 +111,11 @@ module link_control #(
       .reset   (word_reset)
   );
 
-  for (genvar b = 0; b < BITS; b++) begin : codes
-    logic scanned;
+  // the read chain starts empty
+  assign read_first = '0;
 
-    // the scanned bit takes its codes from the scan
-    assign scanned                = scan_active && (scan_bit == b);
-    assign pair[3*b+:3]           = scanned ? scan_pair : trained_pair[3*b+:3];
-    assign delay[6*b+:6]          = scanned ? scan_delay : trained_delay[6*b+:6];
-    assign reference_even[5*b+:5] = scanned ? scan_reference_even : trained_reference_even[5*b+:5];
-    assign reference_odd[5*b+:5]  = scanned ? scan_reference_odd : trained_reference_odd[5*b+:5];
-    assign counting[b]            = finished && status[4*b+:4] == 4'h8 && !scanned;
+  for (genvar b = 0; b < BITS; b++) begin : errors
+    assign counting[b] = finished && status[4*b+:4] == 4'h8 && !scanned[b];
   end
 
   sequencer #(
@@ -163,7 +155,7 @@ module link_control #(
       .reset                 (word_reset),
       .start                 (scan_start),
       .bit_select            (scan_bit),
-      .half                  (scan_half),
+      .half                  (scan_slicer),
       .pair_first            (scan_pair_first),
       .pair_last             (scan_pair_last),
       .code_first            (scan_code_first),
@@ -174,21 +166,18 @@ module link_control #(
       .reference_step        (scan_reference_step),
       .window                (scan_window),
       .count_read            (scan_count_read),
-      .trained_pair          (trained_pair[3*scan_bit+:3]),
-      .trained_delay         (trained_delay[6*scan_bit+:6]),
-      .trained_reference_even(trained_reference_even[5*scan_bit+:5]),
-      .trained_reference_odd (trained_reference_odd[5*scan_bit+:5]),
       .violations_even       (violations_even),
       .violations_odd        (violations_odd),
       .active                (scan_active),
       .ready                 (scan_ready),
       .finished              (scan_finished),
+      .scanned               (scanned),
+      .select                (scan_select),
+      .point_half            (scan_half),
       .pair                  (scan_pair),
       .delay                 (scan_delay),
-      .reference_even        (scan_reference_even),
-      .reference_odd         (scan_reference_odd),
-      .count                 (scan_count),
-      .reference             (scan_reference)
+      .reference             (scan_reference),
+      .count                 (scan_count)
   );
 
   registers #(
@@ -213,15 +202,11 @@ module link_control #(
       .odd_offset          (odd_offset),
       .framing             (framing),
       .word_delay          (word_delay),
-      .pair                (pair),
-      .delay               (delay),
-      .reference_even      (reference_even),
-      .reference_odd       (reference_odd),
-      .code_write          (code_write),
-      .code_pair           (code_pair),
-      .code_delay          (code_delay),
-      .code_reference_even (code_reference_even),
-      .code_reference_odd  (code_reference_odd),
+      .host_select         (host_select),
+      .host_references     (host_references),
+      .host_write          (host_write),
+      .host_data           (host_data),
+      .read_last           (read_last),
       .mismatches          (mismatches),
       .counting            (counting),
       .scan_start          (scan_start),
@@ -229,7 +214,7 @@ module link_control #(
       .scan_ready          (scan_ready),
       .scan_finished       (scan_finished),
       .scan_bit            (scan_bit),
-      .scan_half           (scan_half),
+      .scan_half           (scan_slicer),
       .scan_pair_first     (scan_pair_first),
       .scan_pair_last      (scan_pair_last),
       .scan_code_first     (scan_code_first),
@@ -239,6 +224,7 @@ module link_control #(
       .scan_reference_last (scan_reference_last),
       .scan_reference_step (scan_reference_step),
       .scan_window         (scan_window),
+      .scan_point_half     (scan_half),
       .scan_pair           (scan_pair),
       .scan_delay          (scan_delay),
       .scan_reference      (scan_reference),

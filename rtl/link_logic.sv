@@ -36,17 +36,19 @@ module link_logic #(
 );
 
   logic [2:0] command, frame_phase;
-  logic step_start, abort, buffer_restart;
-  logic [BITS-1:0] bit_done, bit_failed, buffer_advance, code_write;
-  logic [3*BITS-1:0] marker_phase, odd_offset, trained_pair;
-  logic [5*BITS-1:0] mismatches, trained_reference_even, trained_reference_odd;
-  logic [6*BITS-1:0] framing, trained_delay;
+  logic step_start, abort, buffer_restart, host_references, host_write, scan_half;
+  logic [BITS-1:0] bit_done, bit_failed, buffer_advance, host_select, scan_select;
+  logic [3*BITS-1:0] marker_phase, odd_offset;
+  logic [5*BITS-1:0] mismatches;
+  logic [6*BITS-1:0] framing;
   logic [2*BITS-1:0] word_delay;
   logic [4*BITS-1:0] violations_even, violations_odd;
   logic [16*BITS-1:0] aligned;
-  logic [2:0] code_pair;
-  logic [5:0] code_delay;
-  logic [4:0] code_reference_even, code_reference_odd;
+  logic [9:0] host_data;
+  logic [9:0] read_chain[BITS+1];
+  logic [2:0] scan_pair;
+  logic [5:0] scan_delay;
+  logic [4:0] scan_reference;
 
   link_control #(
       .BITS  (BITS),
@@ -56,10 +58,6 @@ module link_logic #(
       .word_clock            (word_clock),
       .lag                   (lag),
       .band                  (band),
-      .pair                  (pair),
-      .delay                 (delay),
-      .reference_even        (reference_even),
-      .reference_odd         (reference_odd),
       .marker_request        (marker_request),
       .rx_valid              (rx_valid),
       .command               (command),
@@ -69,11 +67,16 @@ module link_logic #(
       .buffer_restart        (buffer_restart),
       .buffer_advance        (buffer_advance),
       .word_delay            (word_delay),
-      .code_write            (code_write),
-      .code_pair             (code_pair),
-      .code_delay            (code_delay),
-      .code_reference_even   (code_reference_even),
-      .code_reference_odd    (code_reference_odd),
+      .host_select           (host_select),
+      .host_references       (host_references),
+      .host_write            (host_write),
+      .host_data             (host_data),
+      .read_first            (read_chain[0]),
+      .scan_select           (scan_select),
+      .scan_half             (scan_half),
+      .scan_pair             (scan_pair),
+      .scan_delay            (scan_delay),
+      .scan_reference        (scan_reference),
       .bit_done              (bit_done),
       .bit_failed            (bit_failed),
       .marker_phase          (marker_phase),
@@ -83,10 +86,7 @@ module link_logic #(
       .mismatches            (mismatches),
       .violations_even       (violations_even),
       .violations_odd        (violations_odd),
-      .trained_pair          (trained_pair),
-      .trained_delay         (trained_delay),
-      .trained_reference_even(trained_reference_even),
-      .trained_reference_odd (trained_reference_odd),
+      .read_last             (read_chain[BITS]),
       .address               (address),
       .read                  (read),
       .write                 (write),
@@ -117,11 +117,17 @@ module link_logic #(
         .buffer_restart     (buffer_restart),
         .buffer_advance     (buffer_advance[b]),
         .word_delay         (word_delay[2*b+:2]),
-        .host_write         (code_write[b]),
-        .host_pair          (code_pair),
-        .host_delay         (code_delay),
-        .host_reference_even(code_reference_even),
-        .host_reference_odd (code_reference_odd),
+        .host_select        (host_select[b]),
+        .host_references    (host_references),
+        .host_write         (host_write),
+        .host_data          (host_data),
+        .read_in            (read_chain[b]),
+        .read_out           (read_chain[b+1]),
+        .scan_select        (scan_select[b]),
+        .scan_half          (scan_half),
+        .scan_pair          (scan_pair),
+        .scan_delay         (scan_delay),
+        .scan_reference     (scan_reference),
         .done               (bit_done[b]),
         .failed             (bit_failed[b]),
         .marker_phase       (marker_phase[3*b+:3]),
@@ -131,10 +137,10 @@ module link_logic #(
         .mismatches         (mismatches[5*b+:5]),
         .violations_even    (violations_even[4*b+:4]),
         .violations_odd     (violations_odd[4*b+:4]),
-        .pair               (trained_pair[3*b+:3]),
-        .delay              (trained_delay[6*b+:6]),
-        .reference_even     (trained_reference_even[5*b+:5]),
-        .reference_odd      (trained_reference_odd[5*b+:5])
+        .pair               (pair[3*b+:3]),
+        .delay              (delay[6*b+:6]),
+        .reference_even     (reference_even[5*b+:5]),
+        .reference_odd      (reference_odd[5*b+:5])
     );
   end
 

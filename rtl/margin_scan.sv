@@ -1,12 +1,15 @@
 `timescale 1ps / 1ps
 
-// Margin scan of one bit and slicer. The scan takes the bit's codes, steps reference, then delay
-// code, then pair (one pair step a word, never wrapping), and holds each point's count until the
-// host reads it. It ends by stepping the pair back through every pair to the trained one and
-// restoring the trained codes.
+// Margin scan of one bit and slicer. The scan latches its bit, slicer and limits at its start and
+// broadcasts its point with a one-hot select; the selected receive slice steps its pair to the point's
+// pair one step a word and applies the point's delay code and reference. The scan steps reference,
+// then delay code, then pair (one pair step a point, never wrapping), and holds each point's count
+// until the host reads it. At the end it drops the select, and the slice steps back to its trained
+// pair and restores its codes.
 module margin_scan #(
-    parameter int BITS   = 16,
-    parameter int SETTLE = 11
+    parameter int BITS     = 16,
+    parameter int SETTLE   = 11,
+    parameter int PIPELINE = 1
 ) (
     input  logic              clock,
     input  logic              reset,
@@ -23,22 +26,22 @@ module margin_scan #(
     input  logic [       4:0] reference_step,
     input  logic [       7:0] window,
     input  logic              count_read,
-    input  logic [       2:0] trained_pair,
-    input  logic [       5:0] trained_delay,
-    input  logic [       4:0] trained_reference_even,
-    input  logic [       4:0] trained_reference_odd,
     input  logic [4*BITS-1:0] violations_even,
     input  logic [4*BITS-1:0] violations_odd,
     output logic              active,
     output logic              ready,
     output logic              finished,
+    output logic [  BITS-1:0] scanned,
+    output logic [  BITS-1:0] select,
+    output logic              point_half,
     output logic [       2:0] pair,
     output logic [       5:0] delay,
-    output logic [       4:0] reference_even,
-    output logic [       4:0] reference_odd,
-    output logic [      15:0] count,
-    output logic [       4:0] reference
+    output logic [       4:0] reference,
+    output logic [      15:0] count
 );
+
+  // the most pair steps a move takes, from one end of the pairs to the other
+  localparam int STEPS_MOST = 7;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -51,58 +54,81 @@ module margin_scan #(
   } state_t;
 
   state_t state;
-  logic [2:0] target_pair;
-  logic [7:0] timer;
+  logic [3:0] bit_held;
+  logic [2:0] pair_first_held, pair_last_held;
+  logic [5:0] code_first_held, code_last_held, code_step_held;
+  logic [4:0] reference_first_held, reference_last_held, reference_step_held;
+  logic [7:0] window_held, timer;
   logic [3:0] violations, counted;
   logic [6:0] next_code;
   logic [5:0] next_reference;
 
-  assign violations     = half ? violations_odd[4*bit_select+:4] : violations_even[4*bit_select+:4];
-  assign next_code      = 7'(delay) + 7'(code_step);
-  assign next_reference = 6'(reference) + 6'(reference_step);
+  assign violations     = point_half ? violations_odd[4*bit_held+:4] : violations_even[4*bit_held+:4];
+  assign next_code      = 7'(delay) + 7'(code_step_held);
+  assign next_reference = 6'(reference) + 6'(reference_step_held);
   assign ready          = (state == READY);
-
-  // the other slicer keeps its trained code
-  assign reference_even = half ? trained_reference_even : reference;
-  assign reference_odd  = half ? reference : trained_reference_odd;
+  assign scanned        = active ? BITS'(1) << bit_held : '0;
 
   always_ff @(posedge clock or posedge reset)
     if (reset) begin
-      state          <= IDLE;
-      active         <= 1'b0;
-      finished       <= 1'b0;
-      target_pair    <= '0;
-      pair           <= '0;
-      delay          <= '0;
-      reference      <= '0;
-      count          <= '0;
-      timer          <= '0;
-      counted        <= '0;
+      state                <= IDLE;
+      active               <= 1'b0;
+      finished             <= 1'b0;
+      select               <= '0;
+      bit_held             <= '0;
+      point_half           <= 1'b0;
+      pair_first_held      <= '0;
+      pair_last_held       <= '0;
+      code_first_held      <= '0;
+      code_last_held       <= '0;
+      code_step_held       <= '0;
+      reference_first_held <= '0;
+      reference_last_held  <= '0;
+      reference_step_held  <= '0;
+      window_held          <= '0;
+      pair                 <= '0;
+      delay                <= '0;
+      reference            <= '0;
+      count                <= '0;
+      timer                <= '0;
+      counted              <= '0;
     end else begin
       // the selected slicer's count is registered before it is added, so each point counts a word later
       counted <= violations;
       case (state)
         IDLE:
         if (start) begin
-          active         <= 1'b1;
-          finished       <= 1'b0;
-          pair           <= trained_pair;
-          delay          <= code_first;
-          reference      <= reference_first;
-          target_pair    <= pair_first;
-          state          <= MOVE;
+          active               <= 1'b1;
+          finished             <= 1'b0;
+          select               <= BITS'(1) << bit_select;
+          bit_held             <= bit_select;
+          point_half           <= half;
+          pair_first_held      <= pair_first;
+          pair_last_held       <= pair_last;
+          code_first_held      <= code_first;
+          code_last_held       <= code_last;
+          code_step_held       <= code_step;
+          reference_first_held <= reference_first;
+          reference_last_held  <= reference_last;
+          reference_step_held  <= reference_step;
+          window_held          <= window;
+          pair                 <= pair_first;
+          delay                <= code_first;
+          reference            <= reference_first;
+          timer                <= 8'(STEPS_MOST);
+          state                <= MOVE;
         end
 
+        // the slice's pair moves one step a word from wherever it stands, so the move is timed
         MOVE:
-        if (pair != target_pair) pair <= (target_pair > pair) ? pair + 3'd1 : pair - 3'd1;
-        else begin
-          timer <= 8'(SETTLE + 1);
+        if (timer == 0) begin
+          timer <= 8'(SETTLE + 1 + PIPELINE);
           state <= SETTLING;
-        end
+        end else timer <= timer - 8'd1;
 
         SETTLING:
         if (timer == 0) begin
-          timer <= window;
+          timer <= window_held;
           count <= '0;
           state <= COUNTING;
         end else timer <= timer - 8'd1;
@@ -118,30 +144,32 @@ module margin_scan #(
 
         NEXT: begin
           state <= MOVE;
-          if (reference_step != 0 && next_reference <= 6'(reference_last)) reference <= next_reference[4:0];
+          timer <= '0;
+          if (reference_step_held != 0 && next_reference <= 6'(reference_last_held)) reference <= next_reference[4:0];
           else begin
-            reference <= reference_first;
-            if (code_step != 0 && next_code <= 7'(code_last)) delay <= next_code[5:0];
+            reference <= reference_first_held;
+            if (code_step_held != 0 && next_code <= 7'(code_last_held)) delay <= next_code[5:0];
             else begin
-              delay <= code_first;
-              if (pair < pair_last) target_pair <= pair + 3'd1;
-              else begin
-                target_pair <= trained_pair;
-                state       <= RETURN;
+              delay <= code_first_held;
+              if (pair < pair_last_held) begin
+                pair  <= pair + 3'd1;
+                timer <= 8'd1;
+              end else begin
+                select <= '0;
+                timer  <= 8'(STEPS_MOST + PIPELINE);
+                state  <= RETURN;
               end
             end
           end
         end
 
+        // the slice steps back to its trained pair and then restores its codes
         RETURN:
-        if (pair != target_pair) pair <= (target_pair > pair) ? pair + 3'd1 : pair - 3'd1;
-        else begin
-          delay          <= trained_delay;
-          reference      <= half ? trained_reference_odd : trained_reference_even;
-          active         <= 1'b0;
-          finished       <= 1'b1;
-          state          <= IDLE;
-        end
+        if (timer == 0) begin
+          active   <= 1'b0;
+          finished <= 1'b1;
+          state    <= IDLE;
+        end else timer <= timer - 8'd1;
 
         default: state <= IDLE;
       endcase

@@ -18,11 +18,19 @@ module receive_slice #(
     input  logic        buffer_restart,
     input  logic        buffer_advance,
     input  logic [ 1:0] word_delay,
+    // register bus: a write or read of this bit's codes (0) or references (1)
+    input  logic        host_select,
+    input  logic        host_references,
     input  logic        host_write,
-    input  logic [ 2:0] host_pair,
-    input  logic [ 5:0] host_delay,
-    input  logic [ 4:0] host_reference_even,
-    input  logic [ 4:0] host_reference_odd,
+    input  logic [ 9:0] host_data,
+    input  logic [ 9:0] read_in,
+    output logic [ 9:0] read_out,
+    // scan point
+    input  logic        scan_select,
+    input  logic        scan_half,
+    input  logic [ 2:0] scan_pair,
+    input  logic [ 5:0] scan_delay,
+    input  logic [ 4:0] scan_reference,
     // to the control block, on the word clock
     output logic        done,
     output logic        failed,
@@ -33,6 +41,7 @@ module receive_slice #(
     output logic [ 4:0] mismatches,
     output logic [ 3:0] violations_even,
     output logic [ 3:0] violations_odd,
+    // to the bit's analog slice
     output logic [ 2:0] pair,
     output logic [ 5:0] delay,
     output logic [ 4:0] reference_even,
@@ -44,6 +53,9 @@ module receive_slice #(
   logic [15:0] gathered, raw, framed;
   logic [ 3:0] first_one, ones_even, ones_odd;
   logic [ 1:0] shift;
+  logic [ 2:0] trained_pair;
+  logic [ 5:0] trained_delay;
+  logic [ 4:0] trained_reference_even, trained_reference_odd;
 
   reset_sync even_reset_sync (
       .clock   (even_clock),
@@ -141,15 +153,42 @@ module receive_slice #(
       .ones_odd           (ones_odd),
       .lock               (lock),
       .shift              (shift),
-      .pair               (pair),
-      .delay              (delay),
-      .reference_even     (reference_even),
-      .reference_odd      (reference_odd),
-      .host_write         (host_write),
-      .host_pair          (host_pair),
-      .host_delay         (host_delay),
-      .host_reference_even(host_reference_even),
-      .host_reference_odd (host_reference_odd)
+      .pair               (trained_pair),
+      .delay              (trained_delay),
+      .reference_even     (trained_reference_even),
+      .reference_odd      (trained_reference_odd),
+      .host_codes         (host_write && host_select && !host_references),
+      .host_references    (host_write && host_select && host_references),
+      .host_pair          (host_data[2:0]),
+      .host_delay         (host_data[8:3]),
+      .host_reference_even(host_data[4:0]),
+      .host_reference_odd (host_data[9:5])
   );
+
+  scan_override override (
+      .clock                 (word_clock),
+      .reset                 (word_reset),
+      .select                (scan_select),
+      .half                  (scan_half),
+      .point_pair            (scan_pair),
+      .point_delay           (scan_delay),
+      .point_reference       (scan_reference),
+      .trained_pair          (trained_pair),
+      .trained_delay         (trained_delay),
+      .trained_reference_even(trained_reference_even),
+      .trained_reference_odd (trained_reference_odd),
+      .pair                  (pair),
+      .delay                 (delay),
+      .reference_even        (reference_even),
+      .reference_odd         (reference_odd)
+  );
+
+  // Reads pass along a chain through the slices, registered in each, so every link between the blocks
+  // runs from register to register. The selected slice adds the codes it applies.
+  always_ff @(posedge word_clock or posedge word_reset)
+    if (word_reset) read_out <= '0;
+    else if (!host_select) read_out <= read_in;
+    else if (host_references) read_out <= read_in | {reference_odd, reference_even};
+    else read_out <= read_in | {1'b0, delay, pair};
 
 endmodule

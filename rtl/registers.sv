@@ -1,6 +1,8 @@
 `timescale 1ps / 1ps
 
-// Register port on the word clock; read_data follows address one clock later.
+// Register port on the word clock. read_data follows address one clock later, and BITS + 2 clocks later
+// for a bit's codes and references, which come back along the slices' read chain while the address
+// stays.
 module registers #(
     parameter int BITS = 16
 ) (
@@ -24,16 +26,12 @@ module registers #(
     input  logic [  3*BITS-1:0] odd_offset,
     input  logic [  6*BITS-1:0] framing,
     input  logic [  2*BITS-1:0] word_delay,
-    // codes
-    input  logic [  3*BITS-1:0] pair,
-    input  logic [  6*BITS-1:0] delay,
-    input  logic [  5*BITS-1:0] reference_even,
-    input  logic [  5*BITS-1:0] reference_odd,
-    output logic [    BITS-1:0] code_write,
-    output logic [         2:0] code_pair,
-    output logic [         5:0] code_delay,
-    output logic [         4:0] code_reference_even,
-    output logic [         4:0] code_reference_odd,
+    // codes, over the register bus to the slices
+    output logic [    BITS-1:0] host_select,
+    output logic                host_references,
+    output logic                host_write,
+    output logic [         9:0] host_data,
+    input  logic [         9:0] read_last,
     // errors of the locked check while trained
     input  logic [  5*BITS-1:0] mismatches,
     input  logic [    BITS-1:0] counting,
@@ -53,6 +51,7 @@ module registers #(
     output logic [         4:0] scan_reference_last,
     output logic [         4:0] scan_reference_step,
     output logic [         7:0] scan_window,
+    input  logic                scan_point_half,
     input  logic [         2:0] scan_pair,
     input  logic [         5:0] scan_delay,
     input  logic [         4:0] scan_reference,
@@ -68,9 +67,12 @@ module registers #(
   logic [15:0] errors[BITS];
   logic [3:0] index, group;
   logic [15:0] value;
+  logic idle, codes;
 
   assign index = address[3:0];
   assign group = address[7:4];
+  assign idle  = !train_busy && !scan_active;
+  assign codes = (group == 4'h2 || group == 4'h3);
 
   always_comb begin
     value = '0;
@@ -85,14 +87,13 @@ module registers #(
       SCAN_REFERENCES: value = {6'd0, scan_reference_last, scan_reference_first};
       SCAN_STEPS:      value = {3'd0, scan_reference_step, 2'd0, scan_code_step};
       SCAN_WINDOW:     value = {8'd0, scan_window};
-      SCAN_POINT:      value = {2'd0, scan_reference, scan_delay, scan_pair};
+      SCAN_POINT:      value = {1'd0, scan_point_half, scan_reference, scan_delay, scan_pair};
       SCAN_COUNT:      value = scan_count;
       default:
       case (group)
         4'h1:
         value = {1'd0, word_delay[2*index+:2], framing[6*index+:6], odd_offset[3*index+:3], status[4*index+:4]};
-        4'h2:    value = {7'd0, delay[6*index+:6], pair[3*index+:3]};
-        4'h3:    value = {6'd0, reference_odd[5*index+:5], reference_even[5*index+:5]};
+        4'h2, 4'h3: value = {6'd0, read_last};
         4'h4:    value = errors[index];
         default: value = '0;
       endcase
@@ -111,11 +112,10 @@ module registers #(
       scan_start           <= 1'b0;
       band_write           <= 1'b0;
       band_value           <= '0;
-      code_write           <= '0;
-      code_pair            <= '0;
-      code_delay           <= '0;
-      code_reference_even  <= '0;
-      code_reference_odd   <= '0;
+      host_select          <= '0;
+      host_references      <= 1'b0;
+      host_write           <= 1'b0;
+      host_data            <= '0;
       scan_bit             <= '0;
       scan_half            <= 1'b0;
       scan_pair_first      <= 3'd0;
@@ -131,15 +131,20 @@ module registers #(
       train_start <= 1'b0;
       scan_start  <= 1'b0;
       band_write  <= 1'b0;
-      code_write  <= '0;
-      if (write)
+      // the bus selects the addressed bit for a read as for a write
+      host_select     <= codes ? BITS'(1) << index : '0;
+      host_references <= group[0];
+      host_write      <= write && codes && idle;
+      host_data       <= write_data[9:0];
+      // while training or a scan runs, writes other than the error registers' are refused
+      if (write && idle)
         case (address)
           CONTROL: begin
-            train_start <= write_data[0] && !train_busy && !scan_active;
-            scan_start  <= write_data[1] && !train_busy && !scan_active;
+            train_start <= write_data[0];
+            scan_start  <= write_data[1];
           end
           BAND: begin
-            band_write <= !train_busy;
+            band_write <= 1'b1;
             band_value <= write_data[1:0];
           end
           SCAN_SELECT: begin
@@ -163,25 +168,7 @@ module registers #(
             scan_reference_step <= write_data[12:8];
           end
           SCAN_WINDOW: scan_window <= write_data[7:0];
-          default:
-          if (!train_busy && !scan_active)
-            case (group)
-              4'h2: begin
-                code_write[index]   <= 1'b1;
-                code_pair           <= write_data[2:0];
-                code_delay          <= write_data[8:3];
-                code_reference_even <= reference_even[5*index+:5];
-                code_reference_odd  <= reference_odd[5*index+:5];
-              end
-              4'h3: begin
-                code_write[index]   <= 1'b1;
-                code_pair           <= pair[3*index+:3];
-                code_delay          <= delay[6*index+:6];
-                code_reference_even <= write_data[4:0];
-                code_reference_odd  <= write_data[9:5];
-              end
-              default: ;
-            endcase
+          default: ;
         endcase
     end
 

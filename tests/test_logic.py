@@ -122,3 +122,15 @@ def test_status_codes_name_their_step(status, text):
 def test_a_status_beyond_four_bits_fails():
     with pytest.raises(logic.LogicError):
         logic.status_text(16)
+
+
+@pytest.mark.parametrize("address, clocks", [(0x00, 1), (0x0a, 1), (0x1f, 1), (0x20, 18), (0x2f, 18), (0x30, 18),
+                                             (0x3f, 18), (0x40, 1), (0xff, 1)])
+def test_codes_and_references_read_back_after_the_chain(address, clocks):
+    assert logic.read_latency(address) == clocks
+
+
+@pytest.mark.parametrize("address", [-1, 256, "0x20", True, None, 32.0])
+def test_a_register_address_outside_the_port_fails(address):
+    with pytest.raises(logic.LogicError):
+        logic.read_latency(address)

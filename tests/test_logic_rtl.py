@@ -126,3 +126,28 @@ def test_the_reset_bench_catches_a_flop_without_reset(tmp_path):
     lines = simulate(tmp_path, logic.BENCH / "reset_bench.sv", "reset_bench", ["WORDS=100"],
                      sources=sorted(copies.glob("*.sv")))
     assert logic.parse_unknowns("\n".join(lines)) > 0
+
+
+# registers
+
+@pytest.mark.parametrize("bit", [0, 6, 15])
+def test_codes_and_references_read_back_after_their_latency_and_keep_each_other(tmp_path, bit):
+    lines = simulate(tmp_path, "register_bench.sv", "register_bench", [f"BIT={bit}"])
+    clocks, reads = {}, []
+    for line in lines:
+        fields = line.split()
+        if fields[0] == "clock":
+            clocks[int(fields[1])] = (int(fields[3], 16), tuple(int(value) for value in fields[5:9]))
+        elif fields[0] == "read":
+            reads.append((int(fields[1], 16), int(fields[3])))
+    latency = logic.read_latency(0x20)
+    codes, references, moved = 6 | 17 << 3, 9 | 21 << 5, 2 | 40 << 3
+    expected = [(0x20 + bit, codes), (0x30 + bit, references), (0x30 + bit, references), (0x20 + bit, moved)]
+    assert [address for address, _ in reads] == [address for address, _ in expected]
+    # bit b's value comes along the chain's last 16 - b slices, so it arrives b clocks before the latency
+    for (_, at), (_, value) in zip(reads, expected):
+        assert clocks[at + latency - bit - 1][0] == 0
+        assert all(clocks[clock][0] == value for clock in range(at + latency - bit, at + latency + 1))
+    pairs = [clocks[clock][1][0] for clock in sorted(clocks)]
+    assert max(abs(later - earlier) for earlier, later in zip(pairs, pairs[1:])) == 1
+    assert clocks[max(clocks)][1] == (2, 40, 9, 21)

@@ -26,11 +26,12 @@ RESET_WORDS = 6
 TRAINING_LIMIT = 8000
 RECORD_WORDS = 32
 REFERENCE_STEP = logic.STEPS.index("reference")
+EDGES_STEP = logic.STEPS.index("edges")
 ALL = (1 << 16) - 1
 
 CONTROL, WORDS, BAND = 0x00, 0x01, 0x02
 SCAN_SELECT, SCAN_PAIRS, SCAN_CODES, SCAN_REFERENCES, SCAN_STEPS, SCAN_WINDOW, SCAN_POINT, SCAN_COUNT = range(3, 11)
-STATUS, CODES, REFERENCES = 0x10, 0x20, 0x30
+STATUS, CODES, REFERENCES, ERRORS = 0x10, 0x20, 0x30, 0x40
 
 
 class BenchError(RuntimeError):
@@ -180,7 +181,7 @@ class Link:
             word |= entry << (4 + 54 * index)
         return word
 
-    # register port; read data follows the address one clock later
+    # register port
     async def write(self, address, data):
         dut = self.dut
         dut.address.value = address
@@ -190,12 +191,13 @@ class Link:
         dut.write.value = 0
 
     async def read(self, address, strobe=False):
+        """A register's value, read as many clocks after the address as its latency, the address held."""
         dut = self.dut
         dut.address.value = address
         dut.read.value = int(strobe)
         await RisingEdge(dut.word_clock)
         dut.read.value = 0
-        await RisingEdge(dut.word_clock)
+        await self.words(logic.read_latency(address))
         return int(dut.read_data.value)
 
     async def words(self, count):
@@ -384,18 +386,9 @@ async def case_upper(dut, job, parameters):
     return await case_link(dut, job, parameters, bits, expected=set(upper))
 
 
-async def case_scan(dut, job, parameters):
-    result, bench = await case_link(dut, job, parameters)
-    checks = result["checks"]
-    scanned, half = 3, 0
-    trained = [index for index, found in enumerate(result["bits"]) if found["status"] == logic.TRAINED]
-    if scanned not in trained:
-        checks.append(logic.check("scanned bit trained", False, "bit 3 did not train"))
-        return result, bench
-    before = latencies(bench, await record(bench, 16), trained)
-
-    settings = ((SCAN_SELECT, scanned | half << 4), (SCAN_PAIRS, 0 | 7 << 4), (SCAN_CODES, 0 | 48 << 6),
-                (SCAN_STEPS, 16 | 15 << 8), (SCAN_REFERENCES, 0 | 30 << 5), (SCAN_WINDOW, 8))
+async def scan(bench, settings, during=None):
+    """Write the scan's settings, run it to its end, and read every point; during(point) runs after each point
+    is read. The scanned bit's words are recorded from the start to 16 words after the end."""
     for address, value in settings:
         await bench.write(address, value)
     bench.recording = []
@@ -407,15 +400,22 @@ async def case_scan(dut, job, parameters):
             point = await bench.read(SCAN_POINT)
             count = await bench.read(SCAN_COUNT, strobe=True)
             points.append((point & 7, (point >> 3) & 63, (point >> 9) & 31, count))
+            if during is not None:
+                await during(points[-1], (point >> 14) & 1)
         elif control & 16:
             break
     await bench.words(16)
     recorded, bench.recording = bench.recording, None
-    after = latencies(bench, await record(bench, 16), trained)
+    return points, recorded
 
+
+def scan_checks(bench, trained, scanned, half, points, grid, before, recorded, after, loud_least):
+    """The points visited against the grid and the model's error map, and the words of every bit through the scan."""
     bit = bench.bits[scanned]
-    expected = 8 * 4 * 3
-    checks.append(logic.check("scan visits every point", len(points) == expected, f"{len(points)} of {expected}"))
+    visited = [point[:3] for point in points]
+    checks = [logic.check("scan visits every point", visited == grid,
+                          f"{len(points)} of {len(grid)}, first differing "
+                          f"{next((found for found, want in zip(visited, grid) if found != want), None)}")]
     disagree, loud = [], 0
     for pair, code, reference, count in points:
         rate = bit.error_rate(pair, code, reference, half)
@@ -423,7 +423,7 @@ async def case_scan(dut, job, parameters):
         if not logic.scan_verdict(count, rate):
             disagree.append((pair, code, reference, count, f"{rate:.2e}"))
     checks.append(logic.check("scan counts follow the model's error map", not disagree, f"{disagree[:6]}"))
-    checks.append(logic.check("scan map holds points of high error rate", loud >= 5, f"{loud} points above 0.2"))
+    checks.append(logic.check("scan map holds points of high error rate", loud >= loud_least, f"{loud} points above 0.2"))
     others = [index for index in trained if index != scanned]
     during = latencies(bench, recorded, others)
     slips = [index for index in others if during[index] != before[index]]
@@ -433,11 +433,128 @@ async def case_scan(dut, job, parameters):
                               f"before {before[scanned]}, after {after[scanned]}"))
     checks.append(logic.check("no pair change other than one step during the scan", not bench.wraps,
                               f"{bench.wraps[:4]}"))
+    checks.append(logic.check("no slicer clock lost during the scan", bench.lost == 0, f"{bench.lost} lost"))
+    return checks
+
+
+async def case_scan(dut, job, parameters):
+    result, bench = await case_link(dut, job, parameters)
+    checks = result["checks"]
+    scanned, half = 3, 0
+    trained = [index for index, found in enumerate(result["bits"]) if found["status"] == logic.TRAINED]
+    if scanned not in trained:
+        checks.append(logic.check("scanned bit trained", False, "bit 3 did not train"))
+        return result, bench
+    before = latencies(bench, await record(bench, 16), trained)
+    settings = ((SCAN_SELECT, scanned | half << 4), (SCAN_PAIRS, 0 | 7 << 4), (SCAN_CODES, 0 | 48 << 6),
+                (SCAN_STEPS, 16 | 15 << 8), (SCAN_REFERENCES, 0 | 30 << 5), (SCAN_WINDOW, 8))
+    points, recorded = await scan(bench, settings)
+    after = latencies(bench, await record(bench, 16), trained)
+    grid = [(pair, code, reference) for pair in range(8) for code in (0, 16, 32, 48) for reference in (0, 15, 30)]
+    checks += scan_checks(bench, trained, scanned, half, points, grid, before, recorded, after, 5)
     result["scan"] = points
     return result, bench
 
 
-CASES = {"link": case_link, "train": case_link, "straddle": case_straddle, "upper": case_upper, "scan": case_scan}
+async def unknown_words(bench, words):
+    """Count the word clocks at which an output of the logic is unknown, until stopped."""
+    dut = bench.dut
+    outputs = (dut.band, dut.pair, dut.delay, dut.reference_even, dut.reference_odd, dut.marker_request, dut.rx_word,
+               dut.rx_valid, dut.read_data, dut.tx_data)
+    while True:
+        await FallingEdge(dut.word_clock)
+        words["checked"] += 1
+        if not all(output.value.is_resolvable for output in outputs):
+            words["unknown"] += 1
+
+
+async def case_reset(dut, job, parameters):
+    # reset in the middle of training, then training again from its start, then a scan of bit 3 into which
+    # the host writes another bit's select, slicer and limits
+    bits = link_bits(parameters, job)
+    bench = Link(dut, parameters, bits, job["seed"])
+    await bench.start()
+    await bench.write(CONTROL, 1)
+    step = 0
+    for _ in range(TRAINING_LIMIT):
+        await RisingEdge(dut.word_clock)
+        step = int(dut.dut.control.step.value)
+        if step == EDGES_STEP:
+            break
+    await bench.words(job["reset_after"])
+    at_reset = logic.STEPS[int(dut.dut.control.step.value)]
+    dut.reset.value = 1
+    await bench.words(RESET_WORDS)
+    dut.reset.value = 0
+    words = {"checked": 0, "unknown": 0}
+    watch = cocotb.start_soon(unknown_words(bench, words))
+    await bench.words(RESET_WORDS)
+    control = await bench.read(CONTROL)
+    statuses = [await bench.read(STATUS + bit) & 15 for bit in range(BITS)]
+    # the reset moves every pair to 0 in one word, as it would on the chip, so moves and lost edges count from here
+    moved, lost = bench.wraps, bench.lost
+    bench.wraps, bench.lost = [], 0
+    result = await train(bench, job)
+    checks = [logic.check("reset came in the edges step", at_reset == "edges", at_reset),
+              logic.check("no training runs or has ended after reset", control & 0xE3 == 0, f"control {control:#06x}"),
+              logic.check("every bit idle after reset", not any(statuses), f"statuses {statuses}"),
+              logic.check("training runs again through every step",
+                          list(result["steps"]) == list(logic.STEPS[1:]), f"steps {list(result['steps'])}")]
+    found, trained = training_checks(bench, result, job)
+    checks += found
+    if result["finished"] and trained:
+        found, before = await alignment_checks(bench, trained)
+        checks += found
+    scanned, half, other = 3, 0, 7
+    if result["finished"] and scanned in trained:
+        checks += await refused_writes(bench, trained, scanned, half, other, before)
+    watch.cancel()
+    checks.append(logic.check("no output unknown at any word after reset is released", words["unknown"] == 0,
+                              f"{words['unknown']} of {words['checked']} words"))
+    result["checks"] = checks
+    result["reset"] = {"step": at_reset, "moves": moved[:8], "lost": lost, "words_checked": words["checked"]}
+    return result, bench
+
+
+async def refused_writes(bench, trained, scanned, half, other, before):
+    """A scan of one slicer over every pair at one code and two references, one inside the eye and one above it;
+    at pair 4 the host writes another bit's select, the other slicer, other limits, codes for that bit, a band
+    and a start of training."""
+    code, references = 24, (15, 30)
+    settings = ((SCAN_SELECT, scanned | half << 4), (SCAN_PAIRS, 0 | 7 << 4), (SCAN_CODES, code | code << 6),
+                (SCAN_STEPS, 0 | 15 << 8), (SCAN_REFERENCES, references[0] | references[1] << 5), (SCAN_WINDOW, 8))
+    kept = {address: await bench.read(address) for address in (BAND, CODES + other, REFERENCES + other)}
+    kept.update({address: value for address, value in settings})
+    written = ((SCAN_SELECT, other | (1 - half) << 4), (SCAN_PAIRS, 7 | 0 << 4), (SCAN_CODES, 40 | 63 << 6),
+               (SCAN_STEPS, 1 | 1 << 8), (SCAN_REFERENCES, 2 | 30 << 5), (SCAN_WINDOW, 1),
+               (CODES + other, (kept[CODES + other] & 7) ^ 7 | 5 << 3), (REFERENCES + other, 3 | 28 << 5),
+               (BAND, kept[BAND] ^ 3), (CONTROL, 1))
+    halves = []
+
+    async def hostile(point, point_half):
+        halves.append(point_half)
+        if point[:3] == (4, code, references[0]):
+            for address, value in written:
+                await bench.write(address, value)
+
+    points, recorded = await scan(bench, settings, hostile)
+    after = latencies(bench, await record(bench, 16), trained)
+    grid = [(pair, code, reference) for pair in range(8) for reference in references]
+    checks = scan_checks(bench, trained, scanned, half, points, grid, before, recorded, after, 4)
+    checks.append(logic.check("the scan kept its slicer after the write", halves == [half] * len(halves),
+                              f"slicers {halves}"))
+    control = await bench.read(CONTROL)
+    checks.append(logic.check("the scan ended and no training started", control & 0x13 == 0x12,
+                              f"control {control:#06x}"))
+    for address, value in kept.items():
+        found = await bench.read(address)
+        checks.append(logic.check(f"register {address:#04x} refused the write during the scan", found == value,
+                                  f"read {found:#06x}, held {value:#06x}"))
+    return checks
+
+
+CASES = {"link": case_link, "train": case_link, "straddle": case_straddle, "upper": case_upper, "scan": case_scan,
+         "reset": case_reset}
 
 
 @cocotb.test()

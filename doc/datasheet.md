@@ -51,16 +51,18 @@ The slice's blocks connect at these ports. Codes are static CMOS levels from the
 
 The logic's ports, its registers and its status codes are given in doc/logic.md (sections Ports and Registers). It runs on the word clock from rx_div8 (78.125 MHz), each bit's divided clocks (156.25 MHz) and the transmit clocks (156.25 and 78.125 MHz). The host starts training by writing 1 to bit 0 of register 0x00 and reads the end of training in bit 1 of the same register.
 
-| Address | Register | Access |
-|---|---|---|
-| 0x00 | control and status | read, write |
-| 0x01 | training words | read |
-| 0x02 | band | read, write |
-| 0x03 to 0x0a | margin scan: select, pairs, codes, references, steps, window, point, count | read, write |
-| 0x10 + b | bit status | read |
-| 0x20 + b | bit codes (pair, delay) | read, write |
-| 0x30 + b | bit references (even, odd) | read, write |
-| 0x40 + b | bit errors | read, a write clears |
+| Address | Register | Access | Read latency (clocks) |
+|---|---|---|---|
+| 0x00 | control and status | read, write | 1 |
+| 0x01 | training words | read | 1 |
+| 0x02 | band | read, write | 1 |
+| 0x03 to 0x0a | margin scan: select, pairs, codes, references, steps, window, point, count | read, write | 1 |
+| 0x10 + b | bit status | read | 1 |
+| 0x20 + b | bit codes (pair, delay) | read, write | 18, address held |
+| 0x30 + b | bit references (even, odd) | read, write | 18, address held |
+| 0x40 + b | bit errors | read, a write clears | 1 |
+
+While training or a scan runs the logic refuses every write except those that clear the error registers, and a scan keeps the select and limits it latched at its start. A write of a bit's codes keeps its references, and a write of its references keeps its codes.
 
 ## Training
 

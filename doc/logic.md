@@ -5,8 +5,8 @@ The logic trains all sixteen bits of the link at once on the common word clock (
 | Module | Clock | Function |
 |---|---|---|
 | link_logic | all | top: the control block and sixteen receive slices |
-| link_control | word, transmit | control block: transmit for sixteen pins, sequencer, scan, registers, the scan's code multiplexers |
-| receive_slice | bit's divided clocks, word | one bit's receive path and trainer, with its own reset synchronisers |
+| link_control | word, transmit | control block: transmit for sixteen pins, sequencer, scan, registers |
+| receive_slice | bit's divided clocks, word | one bit's receive path, trainer and codes with the scan's override, with its own reset synchronisers |
 | tx_pattern | transmit word | PRBS7 words, or marker frames while the far receiver asks for them |
 | tx_serialiser | both transmit clocks | a 16-bit word to two 8-bit groups for tx_ser8, bits 7:0 first |
 | rx_gearbox | bit's even and odd divided clocks | the 1:2: two demux words into one 16-bit word in sampling order, the odd group taken on the edge of the even clock that its offset picks |
@@ -15,11 +15,12 @@ The logic trains all sixteen bits of the link at once on the common word clock (
 | prbs7_check | word | locked PRBS7 check, self-synchronising check of each half, ones count of each half |
 | bit_trainer | word | one bit's training steps and its codes |
 | sequencer | word | band, steps and time-outs, word delays, status, training words |
-| margin_scan | word | scan of one bit and slicer over pair, delay code and reference |
+| margin_scan | word | scan of one bit and slicer over pair, delay code and reference, its point broadcast to the slices |
+| scan_override | word | one bit's applied codes, the trainer's or the scan's point, and the pair stepper |
 | registers | word | address and data port |
 | prbs7_word, synchroniser, reset_sync | any | PRBS7 next word, two-flop synchroniser, reset release on each clock |
 
-`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 83,037 cells of which 10,425 are flops. The sixteen trainers take about two thirds of it (3,522 cells each, synthesised alone). The section on area below gives the count at each change since 81,091 cells and 10,068 flops.
+`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 83,638 cells of which 10,960 are flops. The sixteen trainers take about two thirds of it (3,522 cells each, synthesised alone). The section on area below gives the count at each change since 81,091 cells and 10,068 flops.
 
 ## Ports
 
@@ -48,26 +49,48 @@ Vectors hold one field a bit, bit b in the b-th field from the least significant
 | tx_word | in | 256 | transmit word | 16 bits a pin |
 | tx_data | out | 128 | tx_clock | d0 to d7 of tx_ser8, 8 bits a pin; bit k of a word leaves in slot k |
 
+## Blocks
+
+The logic is hardened as two blocks. Each receive slice sits beside its bit's analog slice and drives that slice's code pins (pair, delay and both references) itself, and link_logic takes them to its own pair, delay and reference outputs. The control block reaches the slices over a register bus, a scan bus and the read chain, and every link between the blocks runs from a register in one to a register in the other. Yosys counts 1,261 port bits on the control block (44 ports) and 135 on the slice (37 ports).
+
+| Bus | Ports | Width | Function |
+|---|---|---|---|
+| register | host_select | 1 a slice | selects the bit addressed by a code or reference register, for a read as for a write |
+| register | host_references | 1 | 0 for the codes register, 1 for the references |
+| register | host_write | 1 | a write of the selected register, given only while neither training nor a scan runs |
+| register | host_data | 10 | 2:0 pair and 8:3 delay code, or 4:0 even and 9:5 odd reference |
+| read chain | read_first, read_in, read_out, read_last | 10 | each slice registers its input, with its selected register's applied codes added; read_first is 0 |
+| scan | scan_select | 1 a slice | the scanned bit, held from the scan's start until its return begins |
+| scan | scan_half, scan_pair, scan_delay, scan_reference | 1, 3, 6, 5 | the scanned slicer (0 even, 1 odd) and the point |
+| training | command, start, abort, frame_phase, buffer_restart, buffer_advance, word_delay | 3, 1, 1, 3, 1, 1 a slice, 2 a slice | the sequencer's steps and word alignment |
+| training | done, failed, marker_phase, odd_offset, framing, aligned, mismatches, violations_even, violations_odd | 1, 1, 3, 3, 6, 16, 5, 4, 4, each a slice | each bit's step end, alignment, word and counts |
+
+The slice also takes reset, word_clock and its bit's even_clock, even_data, odd_clock and odd_data, and the control block takes every top port except those of the receive path and the codes.
+
 ## Registers
 
 | Address | Name | Access | Fields |
 |---|---|---|---|
-| 0x00 | control | write | bit 0 starts training, bit 1 starts a scan; both are ignored while either runs |
+| 0x00 | control | write | bit 0 starts training, bit 1 starts a scan |
 | 0x00 | control | read | bit 0 training busy, 1 training ended, 2 scan running, 3 scan point ready, 4 scan ended, 7:5 step, 9:8 band |
 | 0x01 | training words | read | word clocks from the start of training to its end |
-| 0x02 | band | read, write | 1:0; a write sets the band while no training runs |
+| 0x02 | band | read, write | 1:0 |
 | 0x03 | scan select | read, write | 3:0 bit, 4 slicer (0 even, 1 odd) |
 | 0x04 | scan pairs | read, write | 2:0 first pair, 6:4 last pair (reset 0 and 7) |
 | 0x05 | scan codes | read, write | 5:0 first delay code, 11:6 last (reset 0 and 63) |
 | 0x06 | scan references | read, write | 4:0 first reference code, 9:5 last (reset 0 and 31) |
 | 0x07 | scan steps | read, write | 5:0 delay code step, 12:8 reference step (reset 8 and 8) |
 | 0x08 | scan window | read, write | 7:0 counted words a point (reset 8) |
-| 0x09 | scan point | read | 2:0 pair, 8:3 delay code, 13:9 reference code of the point held |
+| 0x09 | scan point | read | 2:0 pair, 8:3 delay code, 13:9 reference code, 14 slicer of the point held |
 | 0x0a | scan count | read | count of the point held; reading it releases the next point |
 | 0x10 + b | bit status | read | 3:0 status, 6:4 odd offset, 12:7 framing, 14:13 word delay |
-| 0x20 + b | bit codes | read, write | 2:0 pair, 8:3 delay code; a write while nothing runs moves the bit there, the pair one step a word |
-| 0x30 + b | bit references | read, write | 4:0 even, 9:5 odd |
+| 0x20 + b | bit codes | read, write | 2:0 pair, 8:3 delay code applied to the bit; a write moves the bit there, the pair one step a word, and keeps its references |
+| 0x30 + b | bit references | read, write | 4:0 even, 9:5 odd reference applied to the bit; a write keeps its codes |
 | 0x40 + b | bit errors | read; a write clears | locked-check errors counted while the bit is trained and not scanned, saturating |
+
+While training or a scan runs, every write but those of the error registers is refused and leaves its register as it was, and a scan runs on the select and limits it latched at its start.
+
+read_data gives the register addressed one clock before, except for the codes and references (0x20 to 0x3f). These come back along the read chain through the sixteen slices, and read_data holds them 18 clocks (BITS + 2) after the address is set, which must stay that long. Bit b's value arrives b clocks earlier and stays while the address does.
 
 | Status | Meaning |
 |---|---|
@@ -123,12 +146,12 @@ The step fails when the count holds at 67 at code 31 or stays under 63 at code 0
 
 - Word order: every word is read even decision first, in the order of the sampling instants, at every pair; the halves are never swapped.
 - Alignment: the marker step shifts each bit by whole bits (odd offset and framing) and whole words (word delay or buffer advance) until the marker comes back in the same word cycle on every bit. An instant at a crossing reads a marker whole now and then but not four times in a row, so the step moves on from it. Marker frames are eight words: the marker 0xd48b, three zero words, the second marker 0xc36b, three zero words. Each marker starts with a one, and no marker read with a wrong odd offset comes within four bits of either.
-- Pair changes: a pair changes one step at a time, at most one step a word, and never wraps from 7 to 0 or back. A scan returns from its last pair through every pair to the trained one.
+- Pair changes: a pair changes one step at a time, at most one step a word, and never wraps from 7 to 0 or back. The scanned slice steps from its trained pair to the scan's, and at the end back through every pair to the trained one.
 - Count windows: a pair or code changes only between count windows, and nothing is counted until the pipeline has passed and two further words have gone by.
 
 ## Margin scan
 
-The scan takes the selected bit's codes from the trainer, moves to its first pair one step a word, and steps the reference, then the delay code, then the pair. At each point it waits 11 words and counts the self-synchronising violations of the selected slicer over the window, taken through a register that adds a word to each point, then holds the count until the host reads it. At the end it steps the pair back to the trained one and hands the codes back. The other slicer keeps its trained reference throughout.
+The scan latches its bit, slicer and limits at its start and broadcasts its point, pair, delay code, reference and slicer, with a one-hot select of the bit. The selected slice registers the point and applies its delay code and reference at once, and steps its pair one step a word from the trained pair to the point's. The scan does not know the trained pair, so it waits 7 words, the longest move, before its first point, and one word for each later change of pair. It steps the reference, then the delay code, then the pair. At each point it waits 11 words from the last change at the slice, as training does, counting a word more from its own change for the slice's register, and counts the self-synchronising violations of the selected slicer over the window, taken through a register that adds a word to each point, then holds the count until the host reads it. At the end it drops the select. The slice keeps the last point's codes, steps its pair back to the trained one one step a word, and only then gives its pins back to the trainer, and the scan reports its end 8 words after the drop, when the slice has given them back. The other slicer keeps its trained reference throughout, and while no scan runs the pins carry the trainer's codes directly.
 
 ## Transmit
 
@@ -144,20 +167,23 @@ Every case checks that training ends within 8,000 words and within the specifica
 
 | Case | Covers | Training words | Checks | Failed |
 |---|---|---|---|---|
-| link | sixteen bits with seeded skews across a UI and offsets up to 30 mV (model.link.bits, seed 1), ring start-up (T4), centring over skews (R3), alignment (S4); then a scan of bit 3's even slicer over pairs 0 to 7, codes 0 to 48 in steps of 16 and references 0, 15 and 30, checked against Bit.error_rate (no count where the rate is under 1e-9, a count where it is over 0.2), with every other bit's words checked every cycle and the scanned bit's after (R5), and every pair change (S5) | 1,990 | 92 | 0 |
+| link | sixteen bits with seeded skews across a UI and offsets up to 30 mV (model.link.bits, seed 1), ring start-up (T4), centring over skews (R3), alignment (S4); then a scan of bit 3's even slicer over pairs 0 to 7, codes 0 to 48 in steps of 16 and references 0, 15 and 30, checked against Bit.error_rate (no count where the rate is under 1e-9, a count where it is over 0.2), with every other bit's words checked every cycle and the scanned bit's after (R5), and every pair change (S5) and lost slicer clock | 1,990 | 93 | 0 |
 | calibration_fails | bit 5's even slicer offset by 62 mV, beyond the ladder; bit 5 must fail in the reference step and the others train | 1,990 | 82 | 0 |
 | reset_straddle | a reset step of 170 ps against taps of 210 ps; eight bits whose trained eye straddles the reset (R8) | 1,990 | 94 | 0 |
 | upper_pairs | six bits whose eye is cut at pair 0, so that the next eye is trained at pair 4; word order and alignment there (S2) | 1,948 | 92 | 0 |
+| training_reset | seed 5; reset asserted for 6 words 200 words into the edges step, then no output unknown (x or z) at any word clock after its release, the control register and every bit idle, and training again through every step from band to verify with the link case's checks; then a scan of bit 3's even slicer over pairs 0 to 7 at delay code 24 and references 15 and 30, into which the host writes, after the point at pair 4, bit 7's select with the odd slicer, other pairs, codes, references, steps and window, bit 7's codes and references, the band and a start of training. The scan must visit the latched points in order on the same slicer, its counts follow bit 3's error map, no pair move by more than a step, no clock be lost and no word slip, training must not start, and every register written must read back as before (U5) | 1,996 | 109 | 0 |
 
-In that run (folder build/timingC/logic) every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,948 to 1,990 words (24.9 to 25.5 us against 100 us allowed and the 30 us stretch). The reference step takes 980 words of it. The sampling instants lay within 12.4 ps of the eye centre, and within 19.0 ps in reset_straddle, where the residual lag is 40 ps. The 126 trained references lay within 2.5 mV of their crossing levels, 1.0 mV rms and 0.0 mV high on average, against one ladder step of 3 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The scan's 96 counts agreed with the model's error map, 32 of them at points where the rate is over 0.2, and no word slipped.
+The figures come from the logic on the model, `python3 -m apulse.logic --dir build/full` on the nominal parameters at commit c8cb9ca. Every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,948 to 1,996 words (24.9 to 25.5 us against 100 us allowed and the 30 us stretch). The reference step takes 980 words of it. The sampling instants lay within 12.4 ps of the eye centre, and within 19.0 ps in reset_straddle, where the residual lag is 40 ps. The 158 trained references lay within 2.5 mV of their crossing levels, 1.1 mV rms and 0.0 mV high on average, against one ladder step of 3 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The link case's 96 scan counts agreed with the model's error map, 36 of them non-zero, and no word slipped. In training_reset the reset moved the pairs of eight bits to 0 in one word, as a reset does on the chip, and after its release 3,349 word clocks passed with no output unknown.
+
+Training is the same word for word as before the slices took their codes. With the logic of the commit before c8cb9ca and of c8cb9ca, apulse.logic.train gave the same band, training words and codes and status of every bit on Parameters.nominal() with seeds 1 and 2 and on the parameters of the tt, ss_cold, ss_hot and ff_hot block runs of one CI run, and the four cases above training_reset wrote the same trace, every bit's codes at every training word.
 
 The bench sets its word and transmit clocks from the model's unit interval, 12.8 ns a word at 1.25 Gb/s and 10 ns at the stretch rate of 1.6 Gb/s, and writes every training word's step, band and every bit's codes to trace.json beside each case's result.json.
 
-The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench took 272 CPU s in that run, the user and system time of the command with two Icarus runs at a time and other runs on the machine, against the 2 CPU minutes of the architecture's CPU table. In a profile of the link case Icarus took about half of the CPU time and Python with the model most of the rest.
+The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench took 255 CPU s in that run, the user and system time of the command with two Icarus runs at a time and other runs on the machine, against 300 CPU s in the architecture's CPU table. The same command at the commit before c8cb9ca, without training_reset, took 178 CPU s, and the four older cases of c8cb9ca 165 CPU s. In a profile of the link case Icarus took about half of the CPU time and Python with the model most of the rest.
 
 ## Area
 
-The counts come from `make rtl` on each commit's rtl/. Each change from the third to the fifth left the logic bench's results the same to the last code and word. The last moved some trained codes by one code and added 8 words to training.
+The counts come from `make rtl` on each commit's rtl/. Each change from the third to the fifth left the logic bench's results the same to the last code and word. The sixth moved some trained codes by one code and added 8 words to training, and the seventh left training the same to the last word.
 
 | Logic | Cells | Flops |
 |---|---|---|
@@ -167,5 +193,6 @@ The counts come from `make rtl` on each commit's rtl/. Each change from the thir
 | framing over the reached framings 14 to 32, the eye's span by shift and add, the pair step with one subtraction, the search's probe read from the code measured | 77,294 | 9,444 |
 | the ladder's settle counted only to where sampling starts, the count comparisons shared, the bits marked in verify with the comparisons that found the majority word | 76,006 | 9,412 |
 | the deep word-clock steps registered for the slow corner, the odd group taken on the even clock's edge that its offset picks | 83,037 | 10,425 |
+| each slice's codes, scan override and pair stepper in the slice, the read chain, the scan's settings latched | 83,638 | 10,960 |
 
 The logic's short tests check the generator against the project's PRBS7, the marker frames and the serialiser's bit order, the checkers on a planted error and on the neighbouring eyes, that exactly one odd offset reads the word in sampling order for every pair of divider start states, that the reset bench catches a flop without reset, and that a missing or garbled result fails.

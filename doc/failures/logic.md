@@ -39,3 +39,11 @@ The first reset bench counted 10,386 clocks with an unknown output, while every 
 ## A bit aligned at a crossing
 
 Trained on the tt corner's parameters from the blocks bench, bit 10 found the marker at pair 0, where its instant lay 368 ps from the eye centre and about one decision in five was wrong. A marker read whole once confirmed the alignment, the lock at that pair never came clean, and the bit timed out in the edges step after 1,024 words (training 2,590 words). The align step now asks for four markers in a row whole, half a frame apart, which an instant at a crossing almost never reads, so it moves on to the next pair. A lock that is still not clean after eight tries fails the bit, and a step ends once every bit that has not finished it has failed it. The same parameters now train all sixteen bits in 2,058 words.
+
+## A short scan with no loud point
+
+The first scan of the reset case, into whose middle the host writes another bit's select, stepped the pairs at delay code 24 and reference 15 only. Its check that the map holds points of high error rate failed with none, since the self-synchronising check passes in every eye and so counts only where the reference leaves the signal or an instant sits at a crossing, and at code 24 no pair of bit 3 (seed 5, nominal set) came near one. The scan now also takes reference 30 at every pair, which the model rates above 0.3 at all eight, so its counts show which slicer the scan reads.
+
+## Read latency taken as the same for every bit
+
+The first test of the read chain expected every bit's codes on read_data exactly 18 clocks after the address and none a clock before. It failed for bit 6, whose value came at 12 clocks. Every slice sees the select from the same clock on, so bit b's value needs only the chain's last 16 - b slices. The latency of 18 clocks is that of bit 0, the longest, and the test now checks that bit b's value arrives b clocks earlier and holds to 18.

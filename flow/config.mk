@@ -20,13 +20,14 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.6
-# The control block has 1,825 ports, which the stock flow's pins two tracks apart fit only round a core
-# at 18 % or less. With its pins a track apart round cores at 35 and 25 %, global routing overflowed on
-# met2 along the edges that hold the pins.
+# The control block's 1,261 ports, pins two tracks apart, fit round a core at 40 %.
 ifeq ($(APULSE_BLOCK),link_control)
-export CORE_UTILIZATION = 15
+export CORE_UTILIZATION = 40
 endif
 export OR_SEED = 1
+# Timing-driven placement is off, since placement alone leaves each block's paths well within the word clock
+# and the repairs after it close the rest.
+export GPL_TIMING_DRIVEN = 0
 
 export HOLD_SLACK_MARGIN = 0.1
 # Setup repair at the slow corner works on the worst 5 % of the failing endpoints, since the trainer's

@@ -171,7 +171,11 @@ def corner_reports(corner, control="", slice_="slice_", folder=CASES):
 
 
 def test_links_join_each_port_to_the_ports_on_its_net_and_skip_constants():
-    assert flow.read_links(CASES / "links.json") == sorted(LINKS)
+    # the read chain runs from the control block through each slice in turn and back
+    chain = [("link_control", "read_first", "receive_slice", "read_in"),
+             ("receive_slice", "read_out", "receive_slice", "read_in"),
+             ("receive_slice", "read_out", "link_control", "read_last")]
+    assert flow.read_links(CASES / "links.json") == sorted(LINKS + chain)
 
 
 @pytest.mark.parametrize("text", ["", "{\"modules\": {}}", "{\"modules\": {\"link_logic\": {\"cells\": {}}}}"])
@@ -186,7 +190,8 @@ def test_missing_or_empty_connectivity_fails(tmp_path, text):
 def test_connectivity_in_one_direction_only_fails(tmp_path):
     top = json.loads((CASES / "links.json").read_text())
     for cell in top["modules"]["link_logic"]["cells"].values():
-        cell["connections"].pop("done", None)
+        for port in ("done", "read_out"):
+            cell["connections"].pop(port, None)
     (tmp_path / "links.json").write_text(json.dumps(top))
     with pytest.raises(flow.FlowError, match="one direction"):
         flow.read_links(tmp_path / "links.json")
@@ -196,6 +201,7 @@ def test_links_of_the_rtl_join_the_control_block_to_the_slices(tmp_path):
     links = flow.connectivity(tmp_path)
     assert ("link_control", "step_start", "receive_slice", "start") in links
     assert ("receive_slice", "done", "link_control", "bit_done[15]") in links
+    assert ("receive_slice", "read_out[9]", "receive_slice", "read_in[9]") in links
     assert {link[0] for link in links} == set(flow.BLOCKS)
 
 

@@ -236,11 +236,11 @@ def budget_text(table, command, run):
              "# Each entry is the port's delay outside its block, the latest then the earliest, in ns from the mean",
              "# register clock arrival. An input's comes from the other block's output arrivals, and an output's",
              "# from the other block's input needs, so that its required time is the period less that need.",
-             "set port_delays {}"]
+             "set ::port_delays {}"]
     for block in BLOCKS:
         for side in ("input", "output"):
             for port, (latest, earliest) in sorted(table[block][side].items()):
-                lines.append(f"dict set port_delays {block} {side} {{{port}}} {{{latest:.4f} {earliest:.4f}}}")
+                lines.append(f"dict set ::port_delays {block} {side} {{{port}}} {{{latest:.4f} {earliest:.4f}}}")
     return "\n".join(lines) + "\n"
 
 

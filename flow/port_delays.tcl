@@ -1,1 +1,1 @@
-set port_delays {}
+set ::port_delays {}

@@ -9,7 +9,7 @@ proc block_ports {direction named {keep 0}} {
   return $found
 }
 
-set budgeted {input {} output {}}
+set ::budgeted {input {} output {}}
 
 # Each port's delay outside its block is the table's figure where the generated table holds it, and
 # otherwise share of the period, both counted from the mean register clock arrival in outside.

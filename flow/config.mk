@@ -46,11 +46,6 @@ export SKIP_LAST_GASP = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export REMOVE_ABC_BUFFERS = 1
 
-# The detailed router's pin access takes one access point a pin where it finds one, against the three it
-# looks for by default, which took its pin access from about 300 to 65 CPU s a call on the receive slice.
-# Its arguments are otherwise the flow's own.
-export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -min_access_points 1
-
 # Each repair of antennas after the detailed router reroutes the block, about ten minutes for the control
 # block, so it is repaired twice at most instead of the flow's five times. What is left counts as violations.
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 2

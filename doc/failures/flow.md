@@ -59,3 +59,62 @@ The 1:2 now takes the odd group on the even clock's rising or falling edge, chos
 The control block's antennas needed the repair after the detailed router. A run that skipped it would have left the nets that the repair's 52 diodes fixed, so the repair stays, twice at most. In that run signoff started the flow 13 minutes in, after the offset samples. .ci/run now gives signoff a slot for every run, so the flow starts with the other benches; no run has shown that yet.
 
 The control block misses setup at the slow library by 0.195 ns. Its worst path, on the global routes of the same run, runs from the scan's selected bit (scan_bit) through the per-bit code multiplexers to the reference_odd output ports. The launching flop sees 1.5 ns of clock insertion, and the output's budget outside the block is 20 % of the word clock, 2.56 ns. This is the second attempt at setup_slow. The fix is to register the code outputs in the control block, which costs a word of latency on every code change within the 11 words that each measurement already waits, or to move the multiplexers into the slices, which also takes 608 ports off the control block.
+
+## Cost, port budgets and links on the new partition
+
+### Where the time went
+
+The clean-clone CI run of 61499ba took 2,600 CPU s for the receive slice and 5,800 for the control block, against the 2,000 that the CPU table of the apulse architecture (section Budgets) gives both together. Its logs put most of it in the detailed router (1,855 and 4,528 CPU s). The detailed router's pin access repeats the global router's, and runs once more after each antenna repair that inserts a diode. On the slice each of these calls took about 300 CPU s. A call on the CI run's clock-tree database of the slice took 299 CPU s on one thread, the same as on four, so the thread count does not set it. A profile of that call spent about 43 % of its time in malloc and free.
+
+### What was tried
+
+The slice alone was taken through the flow by the bench's own code for one block, on a machine shared with other simulations. With the configuration of 645ef8f on four threads it gave the CI run's layout to the cell (4,356 cells, the same violations after each pass of the detailed router) for 2,183 CPU s in the flow's steps. Global placement took 53, global routing 308, of which pin access 300, and detailed routing 1,728, with two more pin accesses and a reroute after one diode. The runs below change one thing each unless the table says otherwise. CPU seconds move with the machine's load, so the table also gives what the tools did.
+
+| Change | Run | Result | Kept |
+|---|---|---|---|
+| placement without timing, two threads | slice, whole flow, old partition | 2,086 CPU s, global placement 28, detailed routing 1,663 with 2,415 violations after its first pass against 2,692 | placement without timing kept; the thread count was not separated from it |
+| a per-thread malloc cache as large as glibc allows (GLIBC_TUNABLES) | pin access alone, slice, one thread | 299 CPU s down to 189, with the same access points | kept |
+| the detailed router taking the global router's access points (-no_pin_access) | detailed routing alone from the baseline's global routes | the same 2,692 violations after the first pass, then an abort in the reroute after the antenna repair, whose new diode had no access point | refused |
+| one access point a pin (-min_access_points 1) | detailed routing alone from the baseline's global routes, with the malloc cache | 888 CPU s against 1,728, no violations; on the new partition's slice the router found no valid access pattern (DRT-0085) and stopped | refused |
+| control block's core from 15 to 40 % | new partition | the 1,263 ports fit with pins two tracks apart, and routing ended clean | kept |
+
+The two refused changes are the largest savings found. Both need the pin access to be taken once and kept, which the stock flow does not offer once a diode is added after routing.
+
+### The blocks on the new partition
+
+The logic change keeps each bit's codes and their scan override in its slice (Training logic, section Blocks), so the control block has 1,263 ports in place of 1,825. The figures come from `signoff sim signoff/apulse.toml flow --corner tt` on commit 96e9c4e, from the routed layouts with their extracted parasitics, with both blocks on four threads at once.
+
+| Figure | Receive slice | Control block |
+|---|---|---|
+| ports | 137 | 1,263 |
+| logic cells after the flow | 4,255 | 7,396 |
+| logic area (um2) | 44,723 | 82,781 |
+| core area (um2) | 87,024 | 156,750 |
+| core utilisation setting (%) | 45 | 40 |
+| minutes | 8.3 | 12.4 |
+| CPU s, all threads and children | 1,225 | 2,320 |
+| setup slack at the slow library (ns) | -0.161 | -0.118 |
+| hold slack at the slow library (ns) | 0.117 | 0.087 |
+| setup slack at the fast library (ns) | 1.739 | 1.735 |
+| hold slack at the fast library (ns) | 0.135 | 0.114 |
+| routing violations and antenna nets | 0 | 0 |
+
+Both blocks together took 3,545 CPU s, against 2,000 in the budget, so the CPU row is still missed. In the run of b6ef791 before it, pin access took about 400 of the slice's 1,225 CPU s and about 810 of the control block's 2,219. The control block's antenna repair after routing inserted 7 diodes and then 3, and each round cost a pin access and a reroute, about 630 CPU s in all.
+
+### Port budgets and links
+
+Each SDC counts its port delays from the mean register clock arrival of the port's clock (at_mean_arrival, from the sign-off tool's SDC helpers), so the launching block's clock insertion is no longer charged against the outside. The word clock's ports are every port of the block less its clocks, its reset and the decisions, transmit and register ports named in the SDC, so a change of the logic's ports needs no edit there. A port that the generated table flow/port_delays.tcl holds takes its delays from it, and any other word-clock port takes 20 % of the period. `python3 -m apulse.flow --budgets RUN` writes that table from a run's reports. An input's latest and earliest delays are the other block's latest output arrival at the slow library and earliest at the fast one, and an output's delays are the other block's setup need at the slow library and its hold need, negated, at the fast one. Each corner's report gives every word-clock output's latest and earliest arrival and every word-clock input's setup and hold need, all from the mean register clock arrival.
+
+The bench reads link_logic's connectivity with yosys and pairs each sending port with the ports its net reaches in another block, 834 links in all, among them the read chain from slice to slice. A link's setup slack is the period less the sender's latest arrival and the receiver's setup need, and its hold slack is the sender's earliest arrival less the receiver's hold need, both from the same run's reports. The worst of each folds into setup_slow_ns, hold_slow_ns, setup_fast_ns and hold_fast_ns. The wires between the blocks are not built, so no link figure holds a top-level wire's delay.
+
+| Run | Link setup, slow (ns) | Link hold, slow (ns) | Link setup, fast (ns) | Link hold, fast (ns) |
+|---|---|---|---|---|
+| 69d16d8, 20 % budgets from the mean arrival | -1.058 | 1.365 | 5.068 | 0.418 |
+| b6ef791, table from the run of 69d16d8 | 0.051 | 1.369 | 3.266 | 0.420 |
+| 96e9c4e, table from the run of b6ef791 | -0.481 | 1.365 | 3.477 | 0.418 |
+
+The run of 69d16d8 was taken by the bench's own code for each block on four threads, and its control block's detailed router still took one access point a pin. With 20 % of the period outside each end, the slice's aligned word reached its port 5.49 ns after the mean arrival, and the control block needed 8.37 ns from its port to the sequencer's comparison of every bit's word with the candidate's, so the link missed by 1.058 ns. Given the table generated from that run, the repair after the clock tree in the run of b6ef791 brought the slice's arrival in, and the links fit the word clock with 0.051 ns to spare. Each block's own slack in that run still held the other block's figures from the run before, so the control block missed by 0.744 ns against an arrival that the slice no longer had. The table was generated again from that run.
+
+Given the second table, the slice could not bring its aligned word in to the control block's new need and ended 0.161 ns short, and the same link missed by 0.481 ns, from the slice's aligned[2] to the control block's aligned[178]. The tables do not settle on this link, since its two halves together take about the whole word clock: the slice's choice of the delayed word by word_delay and its port buffer, and in the control block the port buffer, the selection of the candidate bit's word from sixteen and the comparison of every bit's word with it. So setup_slow stays unmet. The fix is in the logic, to register the aligned word before the slice's port or the candidate word in the sequencer, which costs the comparison a word. Hold and the fast corner are met on every link.
+
+The cost stays above the budget. The slice took 1,225 CPU s in both runs of the bench by signoff sim, against 2,183 for today's configuration of the old partition, and the control block took 2,219 and 2,320, against 5,800 in CI for the old partition. The next savings are in pin access: an antenna repair before the detailed router strong enough that none is needed after it, which saves the control block's reroutes, and then one pin access for both routers.

@@ -72,7 +72,7 @@ The slice alone was taken through the flow by the bench's own code for one block
 
 | Change | Run | Result | Kept |
 |---|---|---|---|
-| placement without timing, two threads | slice, whole flow, old partition | 2,086 CPU s, global placement 28, detailed routing 1,663 with 2,415 violations after its first pass against 2,692 | placement without timing kept; the thread count was not separated from it |
+| placement without timing, two threads | slice, whole flow, old partition | 2,086 CPU s, global placement 28, detailed routing 1,663 with 2,415 violations after its first pass against 2,692, setup slack at the slow library 0.922 ns against 1.410 | placement without timing kept; the thread count was not separated from it |
 | a per-thread malloc cache as large as glibc allows (GLIBC_TUNABLES) | pin access alone, slice, one thread | 299 CPU s down to 189, with the same access points | kept |
 | the detailed router taking the global router's access points (-no_pin_access) | detailed routing alone from the baseline's global routes | the same 2,692 violations after the first pass, then an abort in the reroute after the antenna repair, whose new diode had no access point | refused |
 | one access point a pin (-min_access_points 1) | detailed routing alone from the baseline's global routes, with the malloc cache | 888 CPU s against 1,728, no violations; on the new partition's slice the router found no valid access pattern (DRT-0085) and stopped | refused |

@@ -47,13 +47,17 @@ module word_align #(
       delayed[2]   <= delayed[1];
     end
 
-  always_comb
-    case (delay)
-      2'd0:    aligned = framed;
-      2'd1:    aligned = delayed[0];
-      2'd2:    aligned = delayed[1];
-      default: aligned = delayed[2];
-    endcase
+  // The aligned word leaves the slice from a register, a word later, since the control block's choice of
+  // one bit's word from sixteen and its comparison with every bit's word take the rest of the word clock.
+  always_ff @(posedge clock or posedge reset)
+    if (reset) aligned <= '0;
+    else
+      case (delay)
+        2'd0:    aligned <= framed;
+        2'd1:    aligned <= delayed[0];
+        2'd2:    aligned <= delayed[1];
+        default: aligned <= delayed[2];
+      endcase
 
   // a marker frame starts with a one after a whole word of zeros
   assign marker_start  = (raw_previous == 16'h0000) && (raw != 16'h0000);

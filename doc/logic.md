@@ -20,7 +20,7 @@ The logic trains all sixteen bits of the link at once on the common word clock (
 | registers | word | address and data port |
 | prbs7_word, synchroniser, reset_sync | any | PRBS7 next word, two-flop synchroniser, reset release on each clock |
 
-`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 83,638 cells of which 10,960 are flops. The sixteen trainers take about two thirds of it (3,522 cells each, synthesised alone). The section on area below gives the count at each change since 81,091 cells and 10,068 flops.
+`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 83,895 cells of which 11,216 are flops. The sixteen trainers take about two thirds of it (3,522 cells each, synthesised alone). The section on area below gives the count at each change since 81,091 cells and 10,068 flops.
 
 ## Ports
 
@@ -51,7 +51,7 @@ Vectors hold one field a bit, bit b in the b-th field from the least significant
 
 ## Blocks
 
-The logic is hardened as two blocks. Each receive slice sits beside its bit's analog slice and drives that slice's code pins (pair, delay and both references) itself, and link_logic takes them to its own pair, delay and reference outputs. The control block reaches the slices over a register bus, a scan bus and the read chain, and every link between the blocks runs from a register in one to a register in the other. Yosys counts 1,261 port bits on the control block (44 ports) and 135 on the slice (37 ports).
+The logic is hardened as two blocks. Each receive slice sits beside its bit's analog slice and drives that slice's code pins (pair, delay and both references) itself, and link_logic takes them to its own pair, delay and reference outputs. The control block reaches the slices over a register bus, a scan bus and the read chain, and every link between the blocks runs from a register in one to a register in the other. The aligned word leaves the slice from a register a word after its word delay picks it, so that the control block's choice of one bit's word and its comparison with every bit's word have the word clock to themselves. Training is the same word for word with it, and every word reaches rx_word a word later. Yosys counts 1,261 port bits on the control block (44 ports) and 135 on the slice (37 ports).
 
 | Bus | Ports | Width | Function |
 |---|---|---|---|
@@ -173,7 +173,7 @@ Every case checks that training ends within 8,000 words and within the specifica
 | upper_pairs | six bits whose eye is cut at pair 0, so that the next eye is trained at pair 4; word order and alignment there (S2) | 1,948 | 92 | 0 |
 | training_reset | seed 5; reset asserted for 6 words 200 words into the edges step, then no output unknown (x or z) at any word clock after its release, the control register and every bit idle, and training again through every step from band to verify with the link case's checks; then a scan of bit 3's even slicer over pairs 0 to 7 at delay code 24 and references 15 and 30, into which the host writes, after the point at pair 4, bit 7's select with the odd slicer, other pairs, codes, references, steps and window, bit 7's codes and references, the band and a start of training. The scan must visit the latched points in order on the same slicer, its counts follow bit 3's error map, no pair move by more than a step, no clock be lost and no word slip, training must not start, and every register written must read back as before (U5) | 1,996 | 109 | 0 |
 
-The figures come from the logic on the model, `python3 -m apulse.logic --dir build/full` on the nominal parameters at commit c8cb9ca. Every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,948 to 1,996 words (24.9 to 25.5 us against 100 us allowed and the 30 us stretch). The reference step takes 980 words of it. The sampling instants lay within 12.4 ps of the eye centre, and within 19.0 ps in reset_straddle, where the residual lag is 40 ps. The 158 trained references lay within 2.5 mV of their crossing levels, 1.1 mV rms and 0.0 mV high on average, against one ladder step of 3 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The link case's 96 scan counts agreed with the model's error map, 36 of them non-zero, and no word slipped. In training_reset the reset moved the pairs of eight bits to 0 in one word, as a reset does on the chip, and after its release 3,349 word clocks passed with no output unknown.
+The figures come from the logic on the model, `python3 -m apulse.logic --dir build/full` on the nominal parameters at commit c8cb9ca, and the same command after the aligned word was registered at the slice's port gave the same training words, checks and verdicts. Every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,948 to 1,996 words (24.9 to 25.5 us against 100 us allowed and the 30 us stretch). The reference step takes 980 words of it. The sampling instants lay within 12.4 ps of the eye centre, and within 19.0 ps in reset_straddle, where the residual lag is 40 ps. The 158 trained references lay within 2.5 mV of their crossing levels, 1.1 mV rms and 0.0 mV high on average, against one ladder step of 3 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The link case's 96 scan counts agreed with the model's error map, 36 of them non-zero, and no word slipped. In training_reset the reset moved the pairs of eight bits to 0 in one word, as a reset does on the chip, and after its release 3,349 word clocks passed with no output unknown.
 
 Training is the same word for word as before the slices took their codes. With the logic of the commit before c8cb9ca and of c8cb9ca, apulse.logic.train gave the same band, training words and codes and status of every bit on Parameters.nominal() with seeds 1 and 2 and on the parameters of the tt, ss_cold, ss_hot and ff_hot block runs of one CI run, and the four cases above training_reset wrote the same trace, every bit's codes at every training word.
 
@@ -194,5 +194,6 @@ The counts come from `make rtl` on each commit's rtl/. Each change from the thir
 | the ladder's settle counted only to where sampling starts, the count comparisons shared, the bits marked in verify with the comparisons that found the majority word | 76,006 | 9,412 |
 | the deep word-clock steps registered for the slow corner, the odd group taken on the even clock's edge that its offset picks | 83,037 | 10,425 |
 | each slice's codes, scan override and pair stepper in the slice, the read chain, the scan's settings latched | 83,638 | 10,960 |
+| the aligned word registered at the slice's port | 83,895 | 11,216 |
 
 The logic's short tests check the generator against the project's PRBS7, the marker frames and the serialiser's bit order, the checkers on a planted error and on the neighbouring eyes, that exactly one odd offset reads the word in sampling order for every pair of divider start states, that the reset bench catches a flop without reset, and that a missing or garbled result fails.

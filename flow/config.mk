@@ -40,12 +40,8 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(APULSE_ROOT)/flow/padding.tcl
 export PRE_CTS_TCL = $(APULSE_ROOT)/flow/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(APULSE_ROOT)/flow/padding.tcl
 
-# The global router leaves met1 for short hops, and its antenna repair is replaced by diodes to a margin
-# under the ratio, so that the detailed router has fewer shorts and fewer antennas left after it.
+# The global router leaves met1 for short hops, so that the detailed router starts with fewer shorts there.
 export FASTROUTE_TCL = $(APULSE_ROOT)/flow/fastroute.tcl
-export SKIP_ANTENNA_REPAIR = 1
-export POST_GLOBAL_ROUTE_TCL = $(APULSE_ROOT)/flow/antenna.tcl
-export APULSE_ANTENNA_MARGIN = 50
 
 # The repairs after global routing and the last gasp of setup repair are skipped, since the slow corner's
 # setup misses are in the logic's depth and these passes only spend time on them.

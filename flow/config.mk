@@ -40,9 +40,6 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(APULSE_ROOT)/flow/padding.tcl
 export PRE_CTS_TCL = $(APULSE_ROOT)/flow/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(APULSE_ROOT)/flow/padding.tcl
 
-# The global router leaves met1 for short hops, so that the detailed router starts with fewer shorts there.
-export FASTROUTE_TCL = $(APULSE_ROOT)/flow/fastroute.tcl
-
 # The repairs after global routing and the last gasp of setup repair are skipped, since the slow corner's
 # setup misses are in the logic's depth and these passes only spend time on them.
 export SKIP_LAST_GASP = 1

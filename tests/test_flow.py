@@ -159,12 +159,6 @@ def test_flow_gives_each_block_its_top_constraints_and_the_project_libraries(tmp
     assert fast.endswith("sky130_fd_sc_hd__ff_n40C_1v95.lib")
 
 
-
-@pytest.mark.parametrize("block", flow.BLOCKS)
-def test_flow_routes_met1_at_half_and_repairs_antennas_after_the_detailed_router(tmp_path, block):
-    assert flow.flow_variable(tmp_path, "FASTROUTE_TCL", 1, block).endswith("flow/fastroute.tcl")
-    assert int(flow.flow_variable(tmp_path, "MAX_REPAIR_ANTENNAS_ITER_DRT", 1, block)) >= 1
-
 LINKS = [("link_control", "command[0]", "receive_slice", "command[0]"),
          ("link_control", "command[1]", "receive_slice", "command[1]"),
          ("receive_slice", "done", "link_control", "bit_done[0]"),

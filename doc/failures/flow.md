@@ -118,3 +118,31 @@ The run of 69d16d8 was taken by the bench's own code for each block on four thre
 Given the second table, the slice could not bring its aligned word in to the control block's new need and ended 0.161 ns short, and the same link missed by 0.481 ns, from the slice's aligned[2] to the control block's aligned[178]. The tables do not settle on this link, since its two halves together take about the whole word clock: the slice's choice of the delayed word by word_delay and its port buffer, and in the control block the port buffer, the selection of the candidate bit's word from sixteen and the comparison of every bit's word with it. So setup_slow stays unmet. The fix is in the logic, to register the aligned word before the slice's port or the candidate word in the sequencer, which costs the comparison a word. Hold and the fast corner are met on every link.
 
 The cost stays above the budget. The slice took 1,225 CPU s in both runs of the bench by signoff sim, against 2,183 for today's configuration of the old partition, and the control block took 2,219 and 2,320, against 5,800 in CI for the old partition. The next savings are in pin access: an antenna repair before the detailed router strong enough that none is needed after it, which saves the control block's reroutes, and then one pin access for both routers.
+
+## Antenna repair before the detailed router, met1 and threads
+
+### What was tried
+
+Two further attempts were made at the CPU row, each judged by the routing violations, the antenna nets, the slacks and the links of the run of 96e9c4e above. The control block's antenna repair after the detailed router costs a pin access of the whole block and a reroute for each round, so the first attempt repaired antennas in global routing strongly enough to leave none after it. The second kept more of met1 free in global routing, since most of the detailed router's violations after its first pass were met1 shorts beside the cells' pins while met3 and met4 carried under a fifth of their capacity. All runs were on a machine that other flows and simulations shared, with load averages of 10 to 14 on 8 cores. A run's CPU seconds therefore rose by up to a third for the same work (the same violations after each pass), so the table also gives the router's violations after its first pass and its rounds of antenna repair.
+
+The runs from the clock tree took the clock-tree database of the run of 96e9c4e through the flow's later steps by the bench's own code for one block, on four threads, and their minutes count from global routing. The slice alone ran the whole flow the same way on e16d88f's configuration less its antenna hook.
+
+| Attempt | Run | CPU s | Minutes | Violations after the first pass | Antenna rounds after the router | Setup slow (ns) | Hold slow (ns) |
+|---|---|---|---|---|---|---|---|
+| none, the run of 96e9c4e | control, whole flow | 2,320 | 12.4 | 4,442 | 2 | -0.118 | 0.087 |
+| a second repair in global routing to a ratio margin of 25 %, jumpers first | control, from the clock tree | 2,093 from global routing on | 12.3 | 4,465 | 1 (6 nets, 7 diodes) | -0.149 | 0.089 |
+| the global routing repair by diodes only, to a ratio margin of 25 % (125 diodes) | control, from the clock tree | 1,688 from global routing on | 10.2 | 4,448 | 1 (3 nets, 4 diodes) | -0.312 | 0.083 |
+| met1 at half its tracks in global routing | slice, whole flow | 1,146 | 8.4 | 1,859 against 2,677 | 1 (2 nets, 2 diodes) | -0.115 | 0.105 |
+| met1 at half its tracks in global routing | both blocks, `python3 -m apulse.flow --dir build/r4 --cores 8` on 2bf75ef | 1,327 and 1,867, 3,193 together | 10.6 and 13.3 | 1,859 and 3,058 | 1 and 1 | -0.115 and -0.533 | 0.105 and 0.150 |
+
+Every run ended with no routing violations and no antenna nets, and with the fast library's setup slack at 1.71 ns or more and its hold slack at 0.11 ns or more. The figures come from the routed layouts with their extracted parasitics. In the run of 2bf75ef the worst link at the slow library missed by 0.981 ns, from the slice's aligned[0] to the control block's aligned[176], against 0.481 ns in the run of 96e9c4e. Its hold and fast-corner links were 1.368, 3.468 and 0.419 ns.
+
+The same configuration on two threads in place of four, from the control block's clock tree, took 223 CPU s for pin access against 244, and 291 and 268 CPU s for the router's first two passes against 298 and 268, with the same violations, while each step took 1.8 to 2.1 times as long. The thread count does not set the cost, and four threads keep the flow within CI's wall time. That run was stopped after its second pass.
+
+### Why neither is kept
+
+The nets that fail after the detailed router are not only the global router's nets near their ratio. With a second repair to a margin of 25 % the router still left 6 nets, as many as without it, and with diodes on every net within that margin 3 were left. The 125 diodes loaded the nets from the ports to the sequencer's comparison, and the slow setup slack fell by 0.19 ns. No margin was found that left no round of repair after the router without such loading.
+
+Met1 at half its tracks cut the slice's first detailed routing from 752 to 455 CPU s and the control block's from 973 to 727, with about a third fewer violations after each pass. Both blocks then needed a round of antenna repair after the router, which the slice had not needed before and which took most of the saving back. Together the blocks took 3,193 CPU s, still over the 2,000 of the CPU table of the apulse architecture (section Budgets). The control block's slow setup slack fell from -0.118 to -0.533 ns and the worst link's from -0.481 to -0.981 ns, so the change was taken back.
+
+The configuration stays that of 96e9c4e. The CPU row is still missed, and its largest single cost remains pin access, taken once in global routing, once in detailed routing and again after every round of antenna repair.

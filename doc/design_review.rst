@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. A review of the first lane (T1 to T5) read the landed cells, levels, benches and measurement code and ran two decks. A review of the trained lane, the drawn ring and the flow found U1 to U11, and a review of the plan as changed for them found V1 to V5. U7 to U11 and V4, on the cost of the simulations, are entered below; the others change the circuits, the logic and its partition, and are not entered until those parts are built. F1 to F3 are not review findings: they are failures of the logic's first run through the stock flow, which changed how the logic is hardened, and are kept here with the runs that cover their fixes. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
+The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. A review of the first lane (T1 to T5) read the landed cells, levels, benches and measurement code and ran two decks. A review of the trained lane, the drawn ring and the flow found U1 to U11, and a review of the plan as changed for them found V1 to V5. U5 and U6, on the logic and its partition, and U7 to U11 and V4, on the cost of the simulations, are entered below; the others change the circuits and are not entered until those parts are built. F1 to F3 are not review findings: they are failures of the logic's first run through the stock flow, which changed how the logic is hardened, and are kept here with the runs that cover their fixes. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The plan was reviewed twice before the circuits were built, by reading and arith
    * - F1
      - The whole logic as one block, 65,651 cells after synthesis, took the stock flow more than two hours on four threads and left 71,744 routing violations after the detailed router's first pass, so CI could not end within its two hours.
      - flow rows, CI time
-     - The logic is hardened as a receive slice, one bit's gearbox, buffer, aligner, checker and trainer placed beside each bit's analog slice, and a control block with the rest. Each goes through the stock flow on its own, both at once, with 20 % of each clock period budgeted to the wires between them. Their routing at the top is not built.
+     - The logic is hardened as a receive slice, one bit's gearbox, buffer, aligner, checker and trainer placed beside each bit's analog slice, and a control block with the rest. Each goes through the stock flow on its own, both at once, with the port delays between them taken from the other block's reported times (U6). Their routing at the top is not built.
      - The flow bench prints each block's figures and the worse of the two, held by the rows flow_violations, setup_slow, hold_slow, setup_fast and hold_fast (doc/failures/flow.md).
    * - F2
      - At the slow library the sequencer's sixteen-way choice, the margin scan's count and the trainers' search took up to 26 ns against the 12.8 ns word clock, and the gearbox's odd group reached the even clock 800 ps after its own edge, less than a flop's clock to output and setup there.
@@ -125,8 +125,18 @@ The plan was reviewed twice before the circuits were built, by reading and arith
    * - F3
      - The control block's 1,825 ports found no room round a core at 45 %, and global routing overflowed along the pin edges at 35 and 25 %.
      - flow_violations
-     - The control block's core is set at 15 % with the stock pin spacing. Moving the scan's code multiplexers and the transmit serialisers into the slices would remove most of its ports, and is not done.
+     - The control block's core was set at 15 % with the stock pin spacing. With the codes in the slices (U6) it has 1,263 ports, which fit round a core at 40 %.
      - The flow bench's control block figures.
+   * - U5
+     - A scan took register writes while it ran. A write of the scan's select at pair 7 moved the scanned bit back to its trained pair and the new bit to pair 7 in one word, a change of several pairs that S5 and R6 forbid, and a slicer clock moved within 600 ps of its last edge is lost and the word buffer slips with no status.
+     - training, R5
+     - The scan latches its bit, slicer and limits at its start. While training or a scan runs the register block refuses every write but the clearing of an error register, so the scan's settings, the codes, the references, the band and a start keep their values. Each slice steps its pair one step a word towards the scan's point and back (U6).
+     - The logic bench's case training_reset (row logic_bench): during a scan of bit 3 the host writes bit 7's select with the odd slicer, other limits, bit 7's codes and references, the band and a start of training. The scan must visit its latched points on the same slicer with counts that follow bit 3's error map, no pair may move by more than a step, no clock may be lost and no word slip, and every register written must read back as before. A copy of the logic in which the scan follows such writes failed 9 of the case's checks (doc/logic.md, section Logic bench).
+   * - U6
+     - The control block carried every bit's code multiplexers, so 608 of its 1,825 ports were codes in and out, its core was 15 % full, and its slow setup missed by 0.195 ns from the scan's bit select through sixteen decoders to the code ports. Both blocks also budgeted 20 % of the period outside each end, while the launching block alone spent 1.5 ns of clock insertion and 0.8 to 1.5 ns of clock to output against 2.56 ns.
+     - setup_slow, CI
+     - Each receive slice keeps its codes and the scan's override and drives its analog slice's code pins. The control block reaches the slices over a register bus with a one-hot select, a read chain registered in each slice and a scan bus of the point and a one-hot select, and the aligned word leaves the slice from a register, so every link runs register to register. Port delays count from the mean register clock arrival, and the ports between the blocks take the other block's reported times from a generated table.
+     - The flow bench (rows setup_slow, hold_slow, setup_fast and hold_fast, which hold the links' slacks as well as each block's), and README.md, section Logic flow, for the control block's 1,263 ports and its core at 40 %. `signoff sim signoff/apulse.toml flow --corner tt` on commit df310fb met setup at the slow library by 0.293 ns in the slice, 1.323 ns in the control block and 2.026 ns on the links. The logic bench's five cases check that training is unchanged and that the scan and the codes work over the buses.
    * - U7
      - The drawn ring was simulated as Magic's 524 separate transistors where the schematic has 52 devices with m, which doubled the cost of the decks that hold little else.
      - CI

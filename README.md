@@ -96,16 +96,19 @@ The other three faults are patches in tests/faults/ that signoff applies to a co
 
 ## Logic flow
 
-`make flow` (bench flow, `python3 -m apulse.flow`) hardens the logic as two blocks and takes each through the stock OpenROAD flow in $FLOW_HOME on sky130hd with flow/config.mk, where APULSE_BLOCK chooses the block. The receive slice (rtl/receive_slice.sv, constraints in flow/receive_slice.sdc) is one bit's gearbox, word buffer, aligner, checker and trainer, placed once beside each bit's analog slice. The control block (rtl/link_control.sv, flow/link_control.sdc) is the rest: transmit for the sixteen pins, the sequencer, the margin scan, the registers and the scan's code multiplexers. link_logic is the control block with sixteen slices. The flow uses Yosys with read_slang, the slow library at 1.6 V and -40 °C and the fast one at 1.95 V and -40 °C, a 5 % derate, the word clock at 78.125 MHz, each bit's divided clocks at 156.25 MHz and the transmit clocks at 156.25 and 78.125 MHz. Every port has 20 % of its clock's period outside its block, which budgets the wires between the slices and the control block. Their routing at the top is not built yet.
+`make flow` (bench flow, `python3 -m apulse.flow`) hardens the logic as two blocks and takes each through the stock OpenROAD flow in $FLOW_HOME on sky130hd with flow/config.mk, where APULSE_BLOCK chooses the block. The receive slice (rtl/receive_slice.sv, constraints in flow/receive_slice.sdc) is one bit's gearbox, word buffer, aligner, checker and trainer with its own codes and the scan's override, placed once beside each bit's analog slice, whose code pins it drives. The control block (rtl/link_control.sv, flow/link_control.sdc) is the rest: transmit for the sixteen pins, the sequencer, the margin scan and the registers, which reach the slices over a register bus, a read chain and a scan bus (doc/logic.md, section Blocks). link_logic is the control block with sixteen slices. The flow uses Yosys with read_slang, the slow library at 1.6 V and -40 °C and the fast one at 1.95 V and -40 °C, a 5 % derate, the word clock at 78.125 MHz, each bit's divided clocks at 156.25 MHz and the transmit clocks at 156.25 and 78.125 MHz.
 
-The bench runs both blocks at once, each on half of the cores in its own folder. After each flow, flow/report.tcl loads one corner's library at a time with the routed database and its extracted parasitics and writes the worst setup and hold slack, the antenna nets, the logic cells and their area. The bench adds each block's DRC violations (5_route_drc.rpt) to its antenna nets. It prints violations summed over both blocks, the worse block's setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns, cells, area and minutes, and each block's own figures under slice_ and control_, failing on a missing report or a line it cannot read.
+Port delays count from the mean register clock arrival of the port's clock. The word-clock ports between the blocks take theirs from the other block's reported times, held in flow/port_delays.tcl, which `python3 -m apulse.flow --budgets RUN` generates from a run's reports: an input's delay is the other block's output arrival, and an output's is the period less the other block's input need. The other ports keep 20 % of their clock's period outside. The bench reads link_logic's 834 links between the blocks with Yosys and folds each link's slack, the period less the sender's arrival and the receiver's need from the same run, into the setup and hold figures, so both halves of every link must fit one period. The wires between the blocks at the top are not built.
 
-| Block | Logic cells | Logic area (um2) | Core (um2) | Minutes | Setup slow (ns) | Hold slow (ns) | Setup fast (ns) | Hold fast (ns) | Violations |
-|---|---|---|---|---|---|---|---|---|---|
-| receive slice | 4,356 | 44,520 | 85,548 | 48.1 | 1.410 | 0.166 | 2.767 | 0.157 | 0 |
-| control block | 9,559 | 97,631 | 460,469 | 72.6 | -0.195 | 0.092 | 4.185 | 0.119 | 0 |
+The bench runs both blocks at once, each on half of the cores in its own folder. After each flow, flow/report.tcl loads one corner's library at a time with the routed database and its extracted parasitics and writes the worst setup and hold slack, every word-clock port's arrivals and needs, the antenna nets, the logic cells and their area. The bench adds each block's DRC violations (5_route_drc.rpt) to its antenna nets. It prints violations summed over both blocks, the worse of the blocks' and links' setup_slow_ns, hold_slow_ns, setup_fast_ns and hold_fast_ns, the links' own slacks, each block's figures under slice_ and control_ with its ports, minutes and CPU seconds, and cpu_s for both, failing on a missing report or a line it cannot read.
 
-These figures come from the flow bench in one run of .ci/run on a clean clone of commit a96eaa1, from the routed layouts with their extracted parasitics, with both flows on four threads each of a machine that the other benches shared. Sixteen slices and the control block hold 79,255 logic cells. Both blocks route with no DRC violation and no antenna net, and hold and fast setup are met in both. The control block misses setup at the slow library by 0.195 ns, so setup_slow stays unmet in signoff/pending. Its worst path runs from the scan's selected bit through the per-bit code multiplexers to the code output ports, which lose 1.5 ns to the clock tree at launch and keep 20 % of the word clock for the wires outside. The design failure note The logic in the stock flow gives both attempts at this row.
+| Block | Ports | Logic cells | Logic area (um2) | Core (um2) | Minutes | CPU s | Setup slow (ns) | Hold slow (ns) | Setup fast (ns) | Hold fast (ns) | Violations |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| receive slice | 137 | 4,269 | 45,486 | 88,784 | 14.5 | 1,698 | 0.293 | 0.156 | 2.705 | 0.149 | 0 |
+| control block | 1,263 | 7,396 | 82,781 | 156,750 | 18.8 | 2,875 | 1.323 | 0.087 | 3.562 | 0.114 | 0 |
+| links between them | 834 links | | | | | | 2.026 | 1.375 | 5.072 | 0.420 | |
+
+These figures come from `signoff sim signoff/apulse.toml flow --corner tt` on commit df310fb, from the routed layouts with their extracted parasitics, with both flows on four threads each while a second flow shared the machine. Every row of the flow is met, setup_slow among them. The control block's 1,263 ports, 1,825 before its slices took their codes, fit round a core at 40 % utilisation (53 % of it in logic cells), against 15 % before. The two blocks took 4,573 CPU s in that run and 3,545 at best, on commit 96e9c4e, against the 2,000 of the plan's CPU table, a figure that three recorded attempts have not reached (doc/failures/flow.md, section The CPU row after three attempts), so it stands in signoff/pending.
 
 ## Stretch rate
 

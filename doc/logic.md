@@ -173,7 +173,7 @@ Every case checks that training ends within 8,000 words and within the specifica
 | upper_pairs | six bits whose eye is cut at pair 0, so that the next eye is trained at pair 4; word order and alignment there (S2) | 1,948 | 92 | 0 |
 | training_reset | seed 5; reset asserted for 6 words 200 words into the edges step, then no output unknown (x or z) at any word clock after its release, the control register and every bit idle, and training again through every step from band to verify with the link case's checks; then a scan of bit 3's even slicer over pairs 0 to 7 at delay code 24 and references 15 and 30, into which the host writes, after the point at pair 4, bit 7's select with the odd slicer, other pairs, codes, references, steps and window, bit 7's codes and references, the band and a start of training. The scan must visit the latched points in order on the same slicer, its counts follow bit 3's error map, no pair move by more than a step, no clock be lost and no word slip, training must not start, and every register written must read back as before (U5) | 1,996 | 109 | 0 |
 
-The figures come from the logic on the model, `python3 -m apulse.logic --dir build/full` on the nominal parameters at commit c8cb9ca, and the same command after the aligned word was registered at the slice's port gave the same training words, checks and verdicts. Every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,948 to 1,996 words (24.9 to 25.5 us against 100 us allowed and the 30 us stretch). The reference step takes 980 words of it. The sampling instants lay within 12.4 ps of the eye centre, and within 19.0 ps in reset_straddle, where the residual lag is 40 ps. The 158 trained references lay within 2.5 mV of their crossing levels, 1.1 mV rms and 0.0 mV high on average, against one ladder step of 3 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The link case's 96 scan counts agreed with the model's error map, 36 of them non-zero, and no word slipped. In training_reset the reset moved the pairs of eight bits to 0 in one word, as a reset does on the chip, and after its release 3,349 word clocks passed with no output unknown.
+The figures come from the logic on the model, `python3 -m apulse.logic --dir build/full` on the nominal parameters at commit c8cb9ca, and the same command after the aligned word was registered at the slice's port gave the same training words, checks and verdicts. Every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,948 to 1,996 words (24.9 to 25.5 us against 100 us allowed and the 30 us stretch). The reference step takes 980 words of it. The sampling instants lay within 12.4 ps of the eye centre, and within 19.0 ps in reset_straddle, where the residual lag is 40 ps. The 158 trained references lay within 2.5 mV of their crossing levels, 1.1 mV rms and 0.0 mV high on average, against one ladder step of 3 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The link case's 96 scan counts agreed with the model's error map, 36 of them non-zero, and no word slipped. In training_reset the reset moved the pairs of eight bits to 0 in one word, as a reset does on the chip, and after its release 3,349 word clocks passed with no output unknown. A copy of the logic of c8cb9ca whose running scan took the written select and limits, as the logic before it did, failed 9 of training_reset's checks: bit 7's words slipped, the scanned slicer changed in the middle of the scan, the counts left the error map and every scan register read back changed. Its pair check passed, since the slice's stepper already holds every move to one step.
 
 Training is the same word for word as before the slices took their codes. With the logic of the commit before c8cb9ca and of c8cb9ca, apulse.logic.train gave the same band, training words and codes and status of every bit on Parameters.nominal() with seeds 1 and 2 and on the parameters of the tt, ss_cold, ss_hot and ff_hot block runs of one CI run, and the four cases above training_reset wrote the same trace, every bit's codes at every training word.
 

@@ -146,3 +146,27 @@ The nets that fail after the detailed router are not only the global router's ne
 Met1 at half its tracks cut the slice's first detailed routing from 752 to 455 CPU s and the control block's from 973 to 727, with about a third fewer violations after each pass. Both blocks then needed a round of antenna repair after the router, which the slice had not needed before and which took most of the saving back. Together the blocks took 3,193 CPU s, still over the 2,000 of the CPU table of the apulse architecture (section Budgets). The control block's slow setup slack fell from -0.118 to -0.533 ns and the worst link's from -0.481 to -0.981 ns, so the change was taken back.
 
 The configuration stays that of 96e9c4e. The CPU row is still missed, and its largest single cost remains pin access, taken once in global routing, once in detailed routing and again after every round of antenna repair.
+
+## Setup met with the aligned word registered
+
+The link that the port tables could not settle ran from the slice's choice of the delayed word, through its port, to the control block's choice of one bit's word from sixteen and its comparison with every bit's word. The aligned word now leaves the slice from a register, a word after the word delay picks it (Training logic, section Blocks). Training is the same word for word with it, since the sequencer compares every bit's word at the same instant. `signoff sim signoff/apulse.toml flow --corner tt` on a82a5a8 ran with the table of 96e9c4e and gave the slice 0.293 ns of slow setup slack and the links 2.026 ns, while the control block missed by 0.118 ns against the slice's old arrival of 4.62 ns on aligned. The table was generated again from that run (df310fb), and the same command on df310fb gave the figures below, from the routed layouts with their extracted parasitics, with both blocks on four threads at once while a second flow and its probes shared the machine.
+
+| Figure | Receive slice | Control block |
+|---|---|---|
+| ports | 137 | 1,263 |
+| logic cells after the flow | 4,269 | 7,396 |
+| logic area (um2) | 45,486 | 82,781 |
+| core area (um2) | 88,784 | 156,750 |
+| minutes | 14.5 | 18.8 |
+| CPU s, all threads and children | 1,698 | 2,875 |
+| setup slack at the slow library (ns) | 0.293 | 1.323 |
+| hold slack at the slow library (ns) | 0.156 | 0.087 |
+| setup slack at the fast library (ns) | 2.705 | 3.562 |
+| hold slack at the fast library (ns) | 0.149 | 0.114 |
+| routing violations and antenna nets | 0 | 0 |
+
+The links' worst setup slack at the slow library is 2.026 ns, from the control block's buffer_restart to the slices, and their worst hold slack 1.375 ns at the slow library and 0.420 ns at the fast one, on the read chain from one slice to the next. So setup_slow is met, with every link fitting one period of the word clock, and the row leaves signoff/pending. The wires between the blocks are not built, so these figures hold no top-level wire.
+
+## The CPU row after three attempts
+
+Both blocks took 3,545 CPU s in the run of 96e9c4e and 4,573 in that of df310fb, where the machine's load raised every step's CPU time, against the 2,000 of the CPU table. The three attempts are the settings kept in section Cost, port budgets and links on the new partition (placement without timing, a larger malloc cache, the control block's core at 40 % on the new partition), which took the blocks from 8,400 CPU s to 3,545, then the antenna repair before the detailed router and met1 at half its tracks in section Antenna repair before the detailed router, met1 and threads, neither kept. The row stays unmet in signoff/pending with 3,545 CPU s as its best figure. Pin access, which the stock flow repeats in each router and after each round of antenna repair, is the largest cost left.

@@ -136,7 +136,7 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - The control block carried every bit's code multiplexers, so 608 of its 1,825 ports were codes in and out, its core was 15 % full, and its slow setup missed by 0.195 ns from the scan's bit select through sixteen decoders to the code ports. Both blocks also budgeted 20 % of the period outside each end, while the launching block alone spent 1.5 ns of clock insertion and 0.8 to 1.5 ns of clock to output against 2.56 ns.
      - setup_slow, CI
      - Each receive slice keeps its codes and the scan's override and drives its analog slice's code pins. The control block reaches the slices over a register bus with a one-hot select, a read chain registered in each slice and a scan bus of the point and a one-hot select, and the aligned word leaves the slice from a register, so every link runs register to register. Port delays count from the mean register clock arrival, and the ports between the blocks take the other block's reported times from a generated table.
-     - The flow bench (rows setup_slow, hold_slow, setup_fast and hold_fast, which hold the links' slacks as well as each block's), and README.md, section Logic flow, for the control block's 1,263 ports and its core at 40 %. `signoff sim signoff/apulse.toml flow --corner tt` on commit df310fb met setup at the slow library by 0.293 ns in the slice, 1.323 ns in the control block and 2.026 ns on the links. The logic bench's five cases check that training is unchanged and that the scan and the codes work over the buses.
+     - The flow bench (rows setup_slow, hold_slow, setup_fast and hold_fast, which hold the links' slacks as well as each block's), and README.md, section Logic flow, for the control block's 1,263 ports and its core at 40 %. `signoff sim signoff/apulse.toml flow --corner tt` on commit df310fb met setup at the slow library by 0.293 ns in the slice, 1.323 ns in the control block and 2.026 ns on the links. The CI run of commit a7abd5d gave the same slacks and signed the configuration off. The logic bench's five cases check that training is unchanged and that the scan and the codes work over the buses.
    * - U7
      - The drawn ring was simulated as Magic's 524 separate transistors where the schematic has 52 devices with m, which doubled the cost of the decks that hold little else.
      - CI

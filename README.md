@@ -23,7 +23,7 @@ The logic trains all sixteen bits at once on the common word clock: it keeps the
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 61499ba (SIGNOFF OPEN for signoff/apulse.toml, whose one open row is setup_slow, and SIGNOFF PASS for signoff/ring.toml, 2,664 s of wall time on 8 cores). The commits after it change comments and documents only. Transistor figures simulate every block on its schematic with junction areas and estimated wire loads, except the ring, which is simulated from its extraction with parallel devices merged and every capacitor kept (doc/ring_layout.md). Model figures are estimates of the NumPy model from that corner's transistor block runs, with random jitter of 2 ps rms in the clock path and 1 ps rms in the transmitter and 1 mV rms of noise at the slicer input. The lane runs with the band, pair, delay and reference codes that the logic found on the model for its twin bit. Each lane run compares 271 bits of PRBS7 through the whole transistor lane with both neighbours switching. ngspice's devices are silent in transient, so 0 errors in 271 bits proves no error rate.
+Every figure below comes from one run of .ci/run on a clean clone of commit a7abd5d, which ended SIGNOFF PASS for both signoff/apulse.toml and signoff/ring.toml after 2,080 s of wall time on 8 cores. Every design figure of the analog lane in it is the same as in the run of commit 61499ba that this section gave before. The commits after a7abd5d change documents only. Transistor figures simulate every block on its schematic with junction areas and estimated wire loads, except the ring, which is simulated from its extraction with parallel devices merged and every capacitor kept (doc/ring_layout.md). Model figures are estimates of the NumPy model from that corner's transistor block runs, with random jitter of 2 ps rms in the clock path and 1 ps rms in the transmitter and 1 mV rms of noise at the slicer input. The lane runs with the band, pair, delay and reference codes that the logic found on the model for its twin bit. Each lane run compares 271 bits of PRBS7 through the whole transistor lane with both neighbours switching. ngspice's devices are silent in transient, so 0 errors in 271 bits proves no error rate.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Every figure below comes from one run of .ci/run on a clean clone of commit 6149
 | far-end coupling at 625 MHz, weaker neighbour (dB) | at least -26.0 | channel model | -25.86 | -25.86 | -25.86 | -25.86 |
 | pad and ESD capacitance (fF) | at least 150 | schematic | 168.4 | 176.9 | 188.9 | 158.1 |
 
-The eye height row is met with the ring extracted. The twin bit trained to band 1, pair 1, delay 34, references 9 and 10 at tt, band 3, pair 2, delay 46, references 1 and 7 at ss_cold, band 3, pair 3, delay 33, references 10 and 13 at ss_hot and band 0, pair 2, delay 45, references 11 and 12 at ff_hot. The lane's ngspice process took 1.36, 1.23, 1.18 and 1.36 CPU s a bit at tt, ss_cold, ss_hot and ff_hot, within the 1.5 allowed and above the aim of 1. A second run of .ci/run on a clean clone of commit 8c0f8df, whose code is that of 61499ba, printed every design figure above to the last digit, but its lane took 2.43, 2.37, 2.18 and 2.90 CPU s a bit for the same Newton iterations (section Cost of CI), so the 1.5 is met in one run and missed in the other.
+The eye height row is met with the ring extracted. The twin bit trained to band 1, pair 1, delay 34, references 9 and 10 at tt, band 3, pair 2, delay 46, references 1 and 7 at ss_cold, band 3, pair 3, delay 33, references 10 and 13 at ss_hot and band 0, pair 2, delay 45, references 11 and 12 at ff_hot. The lane's ngspice process took 1.93, 1.80, 1.83 and 1.82 CPU s a bit at tt, ss_cold, ss_hot and ff_hot, over the 1.5 allowed. The same lane deck took 1.18 to 1.36 CPU s a bit in the run of 61499ba and 2.18 to 2.90 in a run of the same code on commit 8c0f8df, for the same Newton iterations (section Cost of CI), so the 1.5 is met or missed with the state of the machine.
 
 | Project row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -65,22 +65,23 @@ The eye height row is met with the ring extracted. The twin bit trained to band 
 
 The least free half period of the kept band over the supply range is held once, by the ring's configuration's locked row ring_drift on the extracted ring, which read 821.0, 824.2, 824.3 and 813.3 ps at tt, ss_cold, ss_hot and ff_hot against at least 800, so the blocks bench no longer runs the ring deck for a project row of the same figure. At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, the ring with its tap loads 5.29 in its kept band 1 (the ring configuration's ring deck), clk_rx 1.06, the delay line 0.92, the phase select 0.16 and the receive data path 0.53 (each from its own block deck in the same run). The slicer's aperture is 84 ps after its clock pin at tt and 120 ps at ss_cold.
 
-Against the run of commit 8892ea8 that this section gave before, the figures moved for these reasons. Each lane run compares 271 bits in place of 362, since it stops once it has compared the bits its rows need with a margin. The lane's bench sources set no breakpoints and its Newton loop stops at 1 mV and 1 nA (doc/failures/lane.md), and the eye moved by up to 0.7 mV. The delay curve is read from one transient after each code has settled, where each code's third edge read the span 5 to 11 ps short (doc/failures/block_benches.md), so the span rose by 4 to 11 ps, the model's delays moved with it, and the twin trained to other delay codes at ss_cold, ss_hot and ff_hot. The ss_cold centring fell from 55.2 to 25.7 ps, the ss_cold drift margin from 0.15 to 0.18 UI and the ss_cold left margin from 0.412 to 0.363 UI with the new codes.
+Against the run of commit 8892ea8 that this section gave before that of 61499ba, the figures moved for these reasons. Each lane run compares 271 bits in place of 362, since it stops once it has compared the bits its rows need with a margin. The lane's bench sources set no breakpoints and its Newton loop stops at 1 mV and 1 nA (doc/failures/lane.md), and the eye moved by up to 0.7 mV. The delay curve is read from one transient after each code has settled, where each code's third edge read the span 5 to 11 ps short (doc/failures/block_benches.md), so the span rose by 4 to 11 ps, the model's delays moved with it, and the twin trained to other delay codes at ss_cold, ss_hot and ff_hot. The ss_cold centring fell from 55.2 to 25.7 ps, the ss_cold drift margin from 0.15 to 0.18 UI and the ss_cold left margin from 0.412 to 0.363 UI with the new codes.
 
 ## Cost of CI
 
-In the same run all benches, the ring's configuration and the faults took 15,204 CPU s, of which the flow bench took 6,187, so everything but the flow took 9,017 CPU s against the 8,800 aimed at. CI took 2,664 s of wall time, where its run of commit 8e175f3 took 6,967 s. The flow's control block took 32.0 minutes in that run, so CI took 12.4 minutes longer than the flow against the 10 aimed at. Each bench process writes its own CPU time with its children's, and .ci/run prints them by corner (apulse/accounting.py). Three attempts and the largest remaining costs are in doc/failures/ci_budget.md. The second run of commit 8c0f8df, with every design figure the same, took 12,352 CPU s for everything but the flow, 8,645 CPU s for the flow and 3,645 s of wall time, where the flow's control block took 50.0 minutes. CPU time a Newton iteration of its tt lane deck was 10.8 ms against 6.0 in the first run, so the machine, not the work, set the difference.
+In the same run all benches, the ring's configuration and the faults took 12,238 CPU s, of which the flow bench took 4,144, and CI took 2,080 s of wall time. The plan's CPU table allows 12,000 CPU s for all of CI and 2,000 for the flow, and CI aims at 30 minutes on 8 cores, so all three figures are missed, by 2 %, by a factor of 2.1 and by 4.7 minutes. signoff's spec check ended 28.5 minutes in and its fault check took 5.1 minutes after it. Each bench process writes its own CPU time with its children's, and .ci/run prints them by corner (apulse/accounting.py). The attempts and the largest remaining costs are in doc/failures/ci_budget.md and, for the flow, in doc/failures/flow.md. The CPU time of the same simulations moves by half from one run to another with the state of the machine: the lane deck took 1.18 to 1.36 CPU s a bit in the run of 61499ba, 2.18 to 2.90 in the run of 8c0f8df on the same code, and 1.80 to 1.93 here.
 
 | Bench | Budget (CPU s) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| blocks | 600 a corner | 869 | 861 | 825 | 852 |
-| lane, with the model's block runs | 400, then 1.5 a bit | 699 | 600 | 630 | 664 |
-| lane16 | 850 | 678 | | | |
-| logic bench and reset test | 300 | 192 | | | |
-| ring configuration, four corners | 400 | 225 | | | |
-| faults, each rerunning its row | 1,000 together | 1,170 | | | |
+| flow, both blocks | 2,000 | 4,144 | | | |
+| blocks | 600 a corner | 724 | 654 | 702 | 663 |
+| lane, with the model's block runs | 400, then 1.5 a bit | 821 | 773 | 789 | 762 |
+| lane16 | 850 | 778 | | | |
+| logic bench and reset test | 300 | 167 | | | |
+| ring configuration, four corners | 400 | 109 | | | |
+| faults, each rerunning its row | 1,000 together | 806 | | | |
 
-The faults' figure is the delay line fault's blocks bench at ss_cold (1,021 CPU s) and the logic fault's logic bench (149), with the ladder fault's four ladder runs of 2 to 3 s beside them. The offset and ladder benches are decks that signoff runs itself, so no process of the project's counts their CPU. The rest of signoff/apulse.toml's CPU time, 754 s, covers them and signoff's own work. ngspice's analysis time of the offset bench's 30 samples, read off the wall clock of a machine that the other benches shared, added to 2,517 s.
+The faults' figure is the delay line fault's blocks bench at ss_cold (628 CPU s) and the logic fault's logic bench (177), with the ladder fault's four ladder runs of 2 to 3 s beside them. The offset and ladder benches are decks that signoff runs itself, so no process of the project's counts their CPU, and signoff/apulse.toml's CPU time outside the bench processes covers them and signoff's own work. ngspice's analysis time of the offset bench's 30 samples, read off the wall clock of a machine that the other benches shared, added to 1,063 s.
 
 The benches share no results: each runs every deck whose figures it reads, and nothing keeps state outside build/. The machine's ngspice runs at once are the fewer of its cores and its free memory at 1.9 GB a run, under slots in build/slots; a bench runs a quarter of them, and signoff starts four runs a core within its free memory at 0.9 GB a run (apulse/machine.py). On this run that gave 8 ngspice runs and 27 signoff runs at once.
 
@@ -90,7 +91,7 @@ The other three faults are patches in tests/faults/ that signoff applies to a co
 
 | Fault | Slip | Row | Source | Clean | Patched |
 |---|---|---|---|---|---|
-| scan_return_wraps | a scan returns to its trained pair by stepping upward, through pair 7 to pair 0 | logic_bench | logic | 0 failed checks | 2 failed checks |
+| scan_return_wraps | at the end of a scan the slice steps its pair upward to the trained pair whichever side it lies on, so a scan that ends at pair 7 wraps to pair 0 | logic_bench | logic | 0 failed checks | 6 failed checks |
 | ladder_rank_swapped | the ladder's code bit 2 rank takes its select and complement the wrong way round, so the ladder is not monotonic | ladder_monotonic (mV) | schematic | 2.77 to 3.25 | -22.78 to -19.36 at every corner |
 | delay_code_bits_swapped | the delay line path takes code bits 4 and 5 in the wrong order, so bit 4 switches 64 load gates and bit 5 switches 32 | margin_right_slow (UI), at ss_cold | model | 0.393 | 0.148 |
 
@@ -104,15 +105,15 @@ The bench runs both blocks at once, each on half of the cores in its own folder.
 
 | Block | Ports | Logic cells | Logic area (um2) | Core (um2) | Minutes | CPU s | Setup slow (ns) | Hold slow (ns) | Setup fast (ns) | Hold fast (ns) | Violations |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| receive slice | 137 | 4,269 | 45,486 | 88,784 | 14.5 | 1,698 | 0.293 | 0.156 | 2.705 | 0.149 | 0 |
-| control block | 1,263 | 7,396 | 82,781 | 156,750 | 18.8 | 2,875 | 1.323 | 0.087 | 3.562 | 0.114 | 0 |
+| receive slice | 137 | 4,269 | 45,486 | 88,784 | 21.1 | 1,478 | 0.293 | 0.156 | 2.705 | 0.149 | 0 |
+| control block | 1,263 | 7,396 | 82,781 | 156,750 | 25.8 | 2,658 | 1.323 | 0.087 | 3.562 | 0.114 | 0 |
 | links between them | 834 links | | | | | | 2.026 | 1.375 | 5.072 | 0.420 | |
 
-These figures come from `signoff sim signoff/apulse.toml flow --corner tt` on commit df310fb, from the routed layouts with their extracted parasitics, with both flows on four threads each while a second flow shared the machine. Every row of the flow is met, setup_slow among them. The control block's 1,263 ports, 1,825 before its slices took their codes, fit round a core at 40 % utilisation (53 % of it in logic cells), against 15 % before. The two blocks took 4,573 CPU s in that run and 3,545 at best, on commit 96e9c4e, against the 2,000 of the plan's CPU table, a figure that three recorded attempts have not reached (doc/failures/flow.md, section The CPU row after three attempts), so it stands in signoff/pending.
+These figures come from the flow bench in the CI run of commit a7abd5d, from the routed layouts with their extracted parasitics, with both flows on four threads each while the other benches shared the machine. `signoff sim signoff/apulse.toml flow --corner tt` on commit df310fb, whose flow is the same, gave the same cell counts, areas and slacks in 14.5 and 18.8 minutes. Every row of the flow is met, setup_slow among them. The control block's 1,263 ports, 1,825 before its slices took their codes, fit round a core at 40 % utilisation (53 % of it in logic cells), against 15 % before. The two blocks took 4,136 CPU s in the CI run and 3,545 at best, on commit 96e9c4e, against the 2,000 of the plan's CPU table, a figure that three recorded attempts have not reached (doc/failures/flow.md, section The CPU row after three attempts), so it stands in signoff/pending.
 
 ## Stretch rate
 
-The bench lane16 (`python3 -m apulse.bench lane16`) runs the same transistor lane at 1.6 Gb/s, a unit interval of 625 ps with an 800 MHz forwarded clock and transmit bench clocks of 800, 400 and 200 MHz (benches/lane16_sources.spice). Its model takes the pulses, the clock pad delay, the ring's lag flags and tap steps, the clock receiver's duty and the clock path's pair latencies from the pulse, ring_lag, clk_rx and drift decks run at that clock. The delay curve, the aperture and the ladder's levels come from their decks as at 1.25 Gb/s, as delays of single edges and static levels. The logic trains on that model with its word clock at 100 MHz. The lag flag reads 0 in every band at tt, so training keeps band 3, whose free half period of 757 ps in the ring_lag deck lies above the clock's 625 ps, and the ring then steps 191 ps between taps and 53 ps across a reset (from `signoff sim signoff/apulse.toml lane16 --corner tt` on commit b7cf550). In the CI run of commit 61499ba the twin bit trained to band 3, pair 1, delay 33 and references 9 and 10.
+The bench lane16 (`python3 -m apulse.bench lane16`) runs the same transistor lane at 1.6 Gb/s, a unit interval of 625 ps with an 800 MHz forwarded clock and transmit bench clocks of 800, 400 and 200 MHz (benches/lane16_sources.spice). Its model takes the pulses, the clock pad delay, the ring's lag flags and tap steps, the clock receiver's duty and the clock path's pair latencies from the pulse, ring_lag, clk_rx and drift decks run at that clock. The delay curve, the aperture and the ladder's levels come from their decks as at 1.25 Gb/s, as delays of single edges and static levels. The logic trains on that model with its word clock at 100 MHz. The lag flag reads 0 in every band at tt, so training keeps band 3, whose free half period of 757 ps in the ring_lag deck lies above the clock's 625 ps, and the ring then steps 191 ps between taps and 53 ps across a reset (from `signoff sim signoff/apulse.toml lane16 --corner tt` on commit b7cf550). In the CI run of commit a7abd5d the twin bit trained to band 3, pair 1, delay 33 and references 9 and 10.
 
 | Row | Limit | Source | tt |
 |---|---|---|---|
@@ -124,11 +125,11 @@ The bench lane16 (`python3 -m apulse.bench lane16`) runs the same transistor lan
 | model eye height at the trained point (mV) | | model | 159.2 |
 | model against transistor eye height (%) | | model and transistors | 1.46 |
 
-These figures come from the CI run of commit 61499ba, which met both stretch rows on the schematic lane with the ring extracted from its layout. Its bench took 678 CPU s, and its lane deck 1.27 CPU s a bit. The lane deck's breakpoint-free sources and looser Newton tolerances together moved its eye from 157.8 to 156.4 mV at the same codes in a run outside CI (doc/failures/lane.md), and no finer run was made to tell which is closer. As at 1.25 Gb/s, 0 errors in 271 bits proves no error rate.
+These figures come from the CI run of commit a7abd5d, which met both stretch rows on the schematic lane with the ring extracted from its layout and printed the same figures as the run of 61499ba. Its bench took 778 CPU s, and its lane deck 1.79 CPU s a bit. The lane deck's breakpoint-free sources and looser Newton tolerances together moved its eye from 157.8 to 156.4 mV at the same codes in a run outside CI (doc/failures/lane.md), and no finer run was made to tell which is closer. As at 1.25 Gb/s, 0 errors in 271 bits proves no error rate.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, OpenROAD with the stock flow in `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and Python 3 with NumPy, SciPy, Matplotlib, cocotb and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, OpenROAD with the stock flow in `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and Python 3 with NumPy, SciPy, Matplotlib, cocotb and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its reason. Both configurations now end SIGNOFF PASS. signoff/pending, which CI prints, still holds the plan's CPU and time budgets that CI misses (rows under budget:), which signoff does not judge.
 
 ## Commands
 

@@ -145,7 +145,7 @@ Every margin and rate below 1e-9 is an estimate of the NumPy model (doc/model.md
 
 The ring is drawn with a klayout.db script (doc/ring_layout.md) and signed off on its own in signoff/ring.toml: no DRC error in the kit's KLayout deck or in Magic, an LVS match of 198 devices and 17 ports, 6233.2 um2 and 818.6 fF of extracted wiring (CI run on commit 8892ea8). Every other block is a schematic.
 
-The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, bench flow) at the slow library (1.6 V, -40 °C) and the fast one (1.95 V, -40 °C) with a 5 % derate, hardened as a receive slice for each bit, which drives its analog slice's code pins, and a control block. In `signoff sim signoff/apulse.toml flow --corner tt` on commit df310fb the slice routed with 4,269 cells and 45,486 um2 of logic in a core of 88,784 um2, and the control block with 7,396 cells and 82,781 um2 in a core of 156,750 um2, both with no routing violation or antenna net. Setup and hold are met at both libraries in both blocks and on the 834 links between them, whose port delays come from the other block's reported times. Slow setup has 0.293 ns to spare in the slice, 1.323 ns in the control block and 2.026 ns on the links. The wires between the slices and the control block are budgeted, not routed.
+The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, bench flow) at the slow library (1.6 V, -40 °C) and the fast one (1.95 V, -40 °C) with a 5 % derate, hardened as a receive slice for each bit, which drives its analog slice's code pins, and a control block. In the CI run of commit a7abd5d the slice routed with 4,269 cells and 45,486 um2 of logic in a core of 88,784 um2, and the control block with 7,396 cells and 82,781 um2 in a core of 156,750 um2, both with no routing violation or antenna net. Setup and hold are met at both libraries in both blocks and on the 834 links between them, whose port delays come from the other block's reported times. Slow setup has 0.293 ns to spare in the slice, 1.323 ns in the control block and 2.026 ns on the links. The wires between the slices and the control block are budgeted, not routed.
 
 ## Plots
 

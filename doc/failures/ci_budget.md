@@ -19,3 +19,20 @@ CI's wall time is the flow's 32.0 minutes, the 2.4 minutes by which the spec che
 The offset and ladder benches are decks that signoff runs itself, so their CPU time is not counted apart. Together with signoff's own work they took the 754 CPU s of signoff/apulse.toml that no bench process counts.
 
 The CPU time of a Newton iteration moved between 6.4 and 13 ms in the lane deck with the machine's load in the runs of these attempts, so the figures of one CI run move with how many runs share the machine. The offset bench's samples run together at the start, beside the benches' eight ngspice runs and the flow, on a machine of 8 cores.
+
+## The run after the logic's partition
+
+The plan's CPU table now allows 12,000 CPU s for all of CI and 2,000 for the flow, and CI aims at 30 minutes on 8 cores. The run of .ci/run on a clean clone of commit a7abd5d took 12,238 CPU s, of which the flow bench took 4,144, and 2,080 s of wall time, with both configurations signed off. All three figures are missed. The fourth attempt at the CI budget was the logic's partition and the flow's settings (doc/failures/flow.md), which took the flow from 6,187 CPU s in the run of 61499ba to 4,144 and its control block from 32.0 minutes to 25.8. The flow is still the largest single cost and the longest chain, and signoff's spec check ended 28.5 minutes in, 2.7 minutes after the flow. The fault check then took 5.1 minutes, where it took 8.8 in the run of 61499ba, and its patched blocks bench at ss_cold took 628 CPU s against 1,021.
+
+| Bench | Budget (CPU s) | Run of 61499ba | Run of a7abd5d |
+|---|---|---|---|
+| flow, both blocks | 2,000 | 6,187 | 4,144 |
+| blocks, a corner | 600 | 825 to 869 | 654 to 724 |
+| lane, a corner | 400, then 1.5 a bit | 600 to 699 | 762 to 821 |
+| lane deck, a bit | 1.5 | 1.18 to 1.36 | 1.80 to 1.93 |
+| lane16 | 850 | 678 | 778 |
+| logic bench | 300 | 192 | 167 |
+| ring configuration | 400 | 225 | 109 |
+| faults | 1,000 | 1,170 | 806 |
+
+The benches' simulations are the same in both runs, with the same figures to the last digit, so the moves of the blocks, lane and lane16 benches come from the machine. The lane deck's CPU a bit, which met its 1.5 in the run of 61499ba, misses it here for the same work. The missed figures stand in signoff/pending with their best figures.

@@ -165,8 +165,8 @@ The link that the port tables could not settle ran from the slice's choice of th
 | hold slack at the fast library (ns) | 0.149 | 0.114 |
 | routing violations and antenna nets | 0 | 0 |
 
-The links' worst setup slack at the slow library is 2.026 ns, from the control block's buffer_restart to the slices, and their worst hold slack 1.375 ns at the slow library and 0.420 ns at the fast one, on the read chain from one slice to the next. So setup_slow is met, with every link fitting one period of the word clock, and the row leaves signoff/pending. The wires between the blocks are not built, so these figures hold no top-level wire.
+The links' worst setup slack at the slow library is 2.026 ns, from the control block's buffer_restart to the slices, and their worst hold slack 1.375 ns at the slow library and 0.420 ns at the fast one, on the read chain from one slice to the next. So setup_slow is met, with every link fitting one period of the word clock, and the row leaves signoff/pending. The flow bench in the CI run of commit a7abd5d, whose flow is that of df310fb, printed the same cells, areas and slacks, in 21.1 and 25.8 minutes and 1,478 and 2,658 CPU s. The wires between the blocks are not built, so these figures hold no top-level wire.
 
 ## The CPU row after three attempts
 
-Both blocks took 3,545 CPU s in the run of 96e9c4e and 4,573 in that of df310fb, where the machine's load raised every step's CPU time, against the 2,000 of the CPU table. The three attempts are the settings kept in section Cost, port budgets and links on the new partition (placement without timing, a larger malloc cache, the control block's core at 40 % on the new partition), which took the blocks from 8,400 CPU s to 3,545, then the antenna repair before the detailed router and met1 at half its tracks in section Antenna repair before the detailed router, met1 and threads, neither kept. The row stays unmet in signoff/pending with 3,545 CPU s as its best figure. Pin access, which the stock flow repeats in each router and after each round of antenna repair, is the largest cost left.
+Both blocks took 3,545 CPU s in the run of 96e9c4e, 4,573 in that of df310fb, where a second flow's load raised every step's CPU time, and 4,136 in the CI run of a7abd5d, against the 2,000 of the CPU table. The three attempts are the settings kept in section Cost, port budgets and links on the new partition (placement without timing, a larger malloc cache, the control block's core at 40 % on the new partition), which took the blocks from 8,400 CPU s to 3,545, then the antenna repair before the detailed router and met1 at half its tracks in section Antenna repair before the detailed router, met1 and threads, neither kept. The row stays unmet in signoff/pending with 3,545 CPU s as its best figure. Pin access, which the stock flow repeats in each router and after each round of antenna repair, is the largest cost left.

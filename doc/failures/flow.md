@@ -170,3 +170,5 @@ The links' worst setup slack at the slow library is 2.026 ns, from the control b
 ## The CPU row after three attempts
 
 Both blocks took 3,545 CPU s in the run of 96e9c4e, 4,573 in that of df310fb, where a second flow's load raised every step's CPU time, and 4,136 in the CI run of a7abd5d, against the 2,000 of the CPU table. The three attempts are the settings kept in section Cost, port budgets and links on the new partition (placement without timing, a larger malloc cache, the control block's core at 40 % on the new partition), which took the blocks from 8,400 CPU s to 3,545, then the antenna repair before the detailed router and met1 at half its tracks in section Antenna repair before the detailed router, met1 and threads, neither kept. The row stays unmet in signoff/pending with 3,545 CPU s as its best figure. Pin access, which the stock flow repeats in each router and after each round of antenna repair, is the largest cost left.
+
+Two more settings were run after the CI run of a7abd5d, each as `python3 -m apulse.flow --dir build/run --cores 8` on a copy of that commit with one change to flow/config.mk, both at once on an otherwise idle machine, so each step shared the cores with the other run as in CI. Global placement without its routability mode took the control block's placement from 388 CPU s in CI to 25 and the slice's from 97 to 59, but the detailed router then worked longer, and both blocks took 3,998 CPU s with no violation, slow setup slack 0.163 ns in the slice and 1.017 ns in the control block, and the links at 1.898 ns. With the placement density also lowered from 0.6 to 0.5, the slice's router held 4 to 6 violations over several passes, and both blocks took 5,002 CPU s with the slice's slow setup slack at 0.003 ns. Neither is kept.

@@ -36,3 +36,5 @@ The plan's CPU table now allows 12,000 CPU s for all of CI and 2,000 for the flo
 | faults | 1,000 | 1,170 | 806 |
 
 The benches' simulations are the same in both runs, with the same figures to the last digit, so the moves of the blocks, lane and lane16 benches come from the machine. The lane deck's CPU a bit, which met its 1.5 in the run of 61499ba, misses it here for the same work. The missed figures stand in signoff/pending with their best figures.
+
+A second run of .ci/run on a clean clone of commit be22b5a, whose code is that of a7abd5d, also ended SIGNOFF PASS for both configurations. It took 13,192 CPU s, of which the flow bench took 4,462, and 2,059 s of wall time, so the same three figures are missed there too.

@@ -58,7 +58,7 @@ ROW_FIGURES = {
 SHOWN = {
     "rx_term": ["term_ohm"],
     "tx_driver": ["drv_high_ohm", "drv_low_ohm", "drv_swing_mv"],
-    "rx_ladder": ["ladder_lsb_min_mv", "ladder_lsb_max_mv", "ladder_mid_mv"],
+    "rx_ladder": ["ladder_lsb_min_mv", "ladder_lsb_max_mv", "ladder_mid_mv", "ladder_reach_low_mv", "ladder_reach_high_mv"],
     "rx_slicer": ["slicer_ok_2mv", "slicer_tcq_2mv_ps"],
     "ring_lag": ["ring_band", "ring_step_ps"],
     "rx_demux": ["demux_bits"],

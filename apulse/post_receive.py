@@ -9,7 +9,7 @@ SLICER = ("slicer_ok_2mv", "slicer_tcq_2mv_ps", "slicer_tcq_50mv_ps", "slicer_ki
           "slicer_aperture_ps", "slicer_aperture_rise_ps", "slicer_aperture_fall_ps")
 APERTURE_RESOLUTION_PS = 2.0
 LADDER = ("ladder_lsb_min_mv", "ladder_lsb_max_mv", "ladder_mid_mv", "ladder_low_mv", "ladder_high_mv",
-          "ladder_settle_ps", "ladder_ua")
+          "ladder_reach_low_mv", "ladder_reach_high_mv", "ladder_settle_ps", "ladder_ua")
 HALVES = {"e": "cke", "o": "cko"}
 START = 5e-9
 EARLIEST = 0.4e-9

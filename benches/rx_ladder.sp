@@ -51,9 +51,12 @@ setplot const
 let steps = taps[1,31] - taps[0,30]
 let step_min = 1000 * vecmin(steps)
 let step_max = 1000 * vecmax(steps)
-let middle = 1000 * taps[16]
+* the ladder's middle lies between codes 15 and 16, where half the received swing is meant to sit
+let middle = 500 * (taps[15] + taps[16])
 let low = 1000 * taps[0]
 let high = 1000 * taps[31]
+let reach_low = middle - low
+let reach_high = high - middle
 
 * settling to half a step of the final level
 tran 10p 41n
@@ -74,6 +77,8 @@ echo "ladder_lsb_max_mv = $&step_max"
 echo "ladder_mid_mv = $&middle"
 echo "ladder_low_mv = $&low"
 echo "ladder_high_mv = $&high"
+echo "ladder_reach_low_mv = $&reach_low"
+echo "ladder_reach_high_mv = $&reach_high"
 echo "ladder_settle_ps = $&settle"
 echo "ladder_ua = $&current"
 rusage time

@@ -11,9 +11,9 @@ xcode3b_n code3b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xcode4b_p code4b code4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 0
 xcode4b_n code4b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as bit 0
 
-* ladder on vddq, tap 16 at 2/9 of vddq and 1/150 of vddq a step
-xbottom vss tap0 sky130_fd_pr__res_generic_po w=4 l=21.2 r=4.2 $ sets tap 16 at 2/9 of vddq, two heads of 2.1 ohm
-xunit0 tap0 tap1 sky130_fd_pr__res_generic_po w=4 l=0.9 r=4.2 $ one step of 3 mV at 0.45 V, 4 um wide for matching and a low source impedance
+* ladder on vddq, 1/140 of vddq a step, with the midpoint of taps 15 and 16 at 0.185 of vddq, half the received swing
+xbottom vss tap0 sky130_fd_pr__res_generic_po w=4 l=12.7 r=4.2 $ sets taps 15 and 16 either side of 0.185 of vddq, two heads of 2.1 ohm
+xunit0 tap0 tap1 sky130_fd_pr__res_generic_po w=4 l=0.9 r=4.2 $ one step of 3.2 mV at 0.45 V, 4 um wide for matching and a low source impedance
 xunit1 tap1 tap2 sky130_fd_pr__res_generic_po w=4 l=0.9 r=4.2 $ as unit 0
 xunit2 tap2 tap3 sky130_fd_pr__res_generic_po w=4 l=0.9 r=4.2 $ as unit 0
 xunit3 tap3 tap4 sky130_fd_pr__res_generic_po w=4 l=0.9 r=4.2 $ as unit 0
@@ -44,7 +44,7 @@ xunit27 tap27 tap28 sky130_fd_pr__res_generic_po w=4 l=0.9 r=4.2 $ as unit 0
 xunit28 tap28 tap29 sky130_fd_pr__res_generic_po w=4 l=0.9 r=4.2 $ as unit 0
 xunit29 tap29 tap30 sky130_fd_pr__res_generic_po w=4 l=0.9 r=4.2 $ as unit 0
 xunit30 tap30 tap31 sky130_fd_pr__res_generic_po w=4 l=0.9 r=4.2 $ as unit 0
-xtop tap31 vddq sky130_fd_pr__res_generic_po w=4 l=126 r=4.2 $ sets the ladder current and the step
+xtop tap31 vddq sky130_fd_pr__res_generic_po w=4 l=122.8 r=4.2 $ sets the ladder current and the step
 
 * selector tree, nmos only because the taps sit below 0.15 V where a pmos never conducts
 xpair0_low pair0 code0b tap0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um, so a full-scale code change settles within two words at ss_hot

@@ -31,7 +31,7 @@ xstrobe_rising strobe_drive 0 0 vdd vdd strobe_rising sky130_fd_sc_hd__inv_2
 xstrobe_falling strobe_drive 0 0 vdd vdd strobe_falling sky130_fd_sc_hd__inv_2
 cw_strobe_rising strobe_rising 0 9f $ load, estimated: rx_div4's clock inverter and the 4 fF route of rx_slice
 cw_strobe_falling strobe_falling 0 9f $ load, estimated: as the rising one
-vrising rising_line 0 pulse(0.097 0.103 0.7n 20p 20p 5n 10n)
+vrising rising_line 0 ac 1 pulse(0.097 0.103 0.7n 20p 20p 5n 10n)
 rrising rising_line rising_in 25
 crising rising_in 0 150f
 vfalling falling_line 0 pulse(0.103 0.097 0.7n 20p 20p 5n 10n)
@@ -53,9 +53,13 @@ xrising rising_in rising_ref strobe_rising rising_q rising_qb vdd 0 rx_slicer
 xfalling falling_in falling_ref strobe_falling falling_q falling_qb vdd 0 rx_slicer
 * each latch starts on the decision before the step, so an unresolved trial reads as a step too late
 .ic v(rising_q)=0 v(rising_qb)={vdd} v(falling_q)={vdd} v(falling_qb)=0
+* the rising copy's strongarm starts decided, for the input capacitance with its clock held high, since an
+* operating point finds the latch's balanced state otherwise; with the clock low its nodes have one state
+.nodeset v(xrising.out_in)={vdd} v(xrising.out_ref)=0
 
 .save v(vdd) v(vdd_slicer) v(ck) v(q) v(qb) v(ref) i(vslicer)
 .save v(strobe_rising) v(strobe_falling) v(rising_copy) v(rising_q) v(falling_copy) v(falling_q)
+.save v(rising_line) v(rising_in) v(xrising.out_in) v(xrising.out_ref)
 
 .control
 tran 2p 13.9n 0 5p
@@ -92,6 +96,21 @@ echo "slicer_tcq_50mv_ps = $&tcq_large"
 echo "slicer_kick_mv = $&kick"
 echo "slicer_pj = $&energy"
 
+let supply_level = v(vdd)[0]
+
+* input capacitance at 100 MHz, the line's current less its capacitor's, with the clock low and then held high
+* The clock is held high from the operating point, so the split of the strongarm's outputs shows that it decided.
+ac lin 1 100meg 100meg
+let input_reset = 1e15 * imag((v(rising_line) - v(rising_in)) / 25 / v(rising_in)) / (2 * pi * 1e8) - 150
+echo "slicer_input_reset_ff = $&input_reset"
+alter @vstrobe[pulse] = [ 0 0 0.98n 30p 30p 770p 1.6n ]
+op
+let split = abs(v(xrising.out_in) - v(xrising.out_ref)) / v(vdd)
+echo "slicer_input_split = $&split"
+ac lin 1 100meg 100meg
+let input_decided = 1e15 * imag((v(rising_line) - v(rising_in)) / 25 / v(rising_in)) / (2 * pi * 1e8) - 150
+echo "slicer_input_decided_ff = $&input_decided"
+
 * aperture search
 * Each trial starts from the operating point with the clock low, starts each input's step at 1 ns plus its
 * offset, and holds the clock high for 2 ns so that a decision near the aperture resolves before the latch
@@ -99,7 +118,6 @@ echo "slicer_pj = $&energy"
 * Trials 0 and 1 check that the bracket's ends fall either side of the aperture, later trials halve it.
 * The search runs at reltol 1e-4, since at the default the aperture at tt came 1.1 ps earlier than at 1e-5.
 option reltol=1e-4
-let supply_level = v(vdd)[0]
 setplot const
 let supply = tran1.supply_level
 let half = supply / 2

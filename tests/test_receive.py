@@ -14,21 +14,22 @@ def square(time, first, period=1.6e-9, high=0.8e-9):
     return np.where((time >= first) & (phase < high), 1.8, 0.0)
 
 
-def waves(shift=0, flip=None, end=45e-9):
-    """A receive slice that captures each decision 950 ps after its slicer edge, as the divider does."""
+def waves(shift=0, flip=None, end=45e-9, delays=(0.95e-9, 0.95e-9)):
+    """A receive slice that captures each decision 950 ps after its slicer edge, as the divider does, or after the
+    even and odd halves' delays."""
     time = np.arange(0, end, STEP)
     sent = np.random.default_rng(3).integers(0, 2, 64)
     index = np.clip(((time - FIRST) // UI).astype(int), 0, 63)
     table = {"time": time, "v(vdd)": np.full_like(time, 1.8), "v(vddq)": np.full_like(time, 0.45),
              "v(stimulus)": 0.45 * sent[index]}
-    for half, (clock, first) in {"e": ("cke", 1.4e-9), "o": ("cko", 2.2e-9)}.items():
+    for (half, (clock, first)), delay in zip({"e": ("cke", 1.4e-9), "o": ("cko", 2.2e-9)}.items(), delays):
         table[f"v({clock})"] = square(time, first)
         for k in range(4):
-            start = first + 0.95e-9 + k * 1.6e-9
+            start = first + delay + k * 1.6e-9
             table[f"v({clock}4_{k})"] = square(time, start, 6.4e-9, 3.2e-9)
             held = np.zeros_like(time)
             for capture in np.arange(start, end, 6.4e-9):
-                decision = capture - 0.95e-9 - shift * 1.6e-9
+                decision = capture - delay - shift * 1.6e-9
                 bit = sent[int((decision - FIRST) // UI)]
                 if flip is not None and abs(capture - flip[1]) < 1e-12 and flip[0] == (half, k):
                     bit = 1 - bit
@@ -44,9 +45,17 @@ def write(path, table):
 
 
 def test_right_captures_have_no_error():
-    errors, bits = post_receive.count_errors(waves())
+    errors, bits, earliest = post_receive.count_errors(waves())
     assert errors == 0
     assert 40 <= bits <= 60
+    assert earliest == pytest.approx(0.95e-9, abs=STEP + 1e-12)
+
+
+@pytest.mark.parametrize("delays", [(0.95e-9, 0.7e-9), (0.7e-9, 0.95e-9)])
+def test_earliest_capture_of_either_half(delays):
+    errors, _, earliest = post_receive.count_errors(waves(delays=delays))
+    assert errors == 0
+    assert earliest == pytest.approx(0.7e-9, abs=STEP + 1e-12)
 
 
 def test_one_wrong_bit_is_counted_once():
@@ -55,7 +64,7 @@ def test_one_wrong_bit_is_counted_once():
 
 
 def test_capture_of_the_previous_decision_is_caught():
-    errors, bits = post_receive.count_errors(waves(shift=1))
+    errors, bits, _ = post_receive.count_errors(waves(shift=1))
     assert errors > bits // 4
 
 
@@ -63,6 +72,7 @@ def test_file_round_trip(tmp_path):
     write(tmp_path / "captures.txt", waves())
     found = post_receive.demux_figures(tmp_path, {"rx_data_pj": 0.5, "q1": 1.0})
     assert found["demux_errors"] == 0 and found["rx_data_pj"] == 0.5 and "q1" not in found
+    assert found["demux_capture_ps"] == pytest.approx(950, abs=11)
 
 
 def test_missing_file_fails(tmp_path):
@@ -94,6 +104,7 @@ def test_short_run_fails():
 SLICER_VALUES = {"slicer_ok_2mv": 1, "slicer_tcq_2mv_ps": 400, "slicer_tcq_50mv_ps": 300, "slicer_kick_mv": 2,
                  "slicer_pj": 0.28, "slicer_aperture_ps": 82.3, "slicer_aperture_rise_ps": 80.9,
                  "slicer_aperture_fall_ps": 83.7, "slicer_aperture_bracket": 1, "slicer_aperture_resolution_ps": 0.7,
+                 "slicer_input_reset_ff": 2.1, "slicer_input_decided_ff": 5.4, "slicer_input_split": 1,
                  "rising_clock": 1.07e-9}
 
 
@@ -124,3 +135,29 @@ def test_aperture_without_a_bracket_fails():
 def test_aperture_search_left_wide_fails(resolution):
     with pytest.raises(ValueError, match="wide"):
         post_receive.slicer_figures(None, {**SLICER_VALUES, "slicer_aperture_resolution_ps": resolution})
+
+
+@pytest.mark.parametrize("reset, decided", [(2.1, 5.4), (5.4, 2.1)])
+def test_input_capacitance_is_the_larger_state(reset, decided):
+    values = {**SLICER_VALUES, "slicer_input_reset_ff": reset, "slicer_input_decided_ff": decided}
+    found = post_receive.slicer_figures(None, values)
+    assert found["slicer_input_ff"] == 5.4
+    assert "slicer_input_reset_ff" not in found and "slicer_input_split" not in found
+
+
+def test_input_capacitance_of_an_undecided_latch_fails():
+    with pytest.raises(ValueError, match="did not decide"):
+        post_receive.slicer_figures(None, {**SLICER_VALUES, "slicer_input_split": 2e-5})
+
+
+@pytest.mark.parametrize("name", ["slicer_input_reset_ff", "slicer_input_decided_ff"])
+@pytest.mark.parametrize("value", [-3.0, 0.0, 5.4e-15, 5400.0, float("nan")])
+def test_input_capacitance_out_of_femtofarads_fails(name, value):
+    with pytest.raises(ValueError, match="positive femtofarads"):
+        post_receive.slicer_figures(None, {**SLICER_VALUES, name: value})
+
+
+def test_missing_input_capacitance_fails():
+    values = {name: value for name, value in SLICER_VALUES.items() if name != "slicer_input_decided_ff"}
+    with pytest.raises(ValueError, match="slicer_input_decided_ff"):
+        post_receive.slicer_figures(None, values)

@@ -1,15 +1,35 @@
 offset of one slicer with its ladder, before and after reference training
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/lane/pad_esd.spice
 * reltol is tightened because at 1e-3 the trip point lies up to 2.75 mV from the one at 1e-5 and at 2e-4
 * a sample trains one code away, while at 1e-4 it lies within one search step
 .options interp reltol=1e-4 bypass=1
 
-* the slicer samples about 103 ps after its drive edge at tt, measured as the instant where rising and falling
-* edges at the crossing turn its decisions over at the same threshold
-.param lead = 103p
+* the slicer samples about 124 ps after its drive edge at tt, the instant where rising and falling edges at the
+* crossing turn its decisions over at the same threshold
+* That was 103 ps for the slicer before its pairs were widened, and rx_slicer's aperture grew by 21 ps with them.
+.param lead = 124p
 
 vbench vdd 0 {vdd}
 vquiet vddq 0 {vddq}
+
+* the lane's crossing, half way between the received high and low levels, from a replica of its driver, route and
+* termination held at each level
+* The route is ch_long's resistance at dc, 10 segments of 3.5 ohm. The replica has rails of its own, turned off
+* once the operating point has given the crossing, since held on it tripled the Newton iterations of the transients.
+.param route = 35
+vreplica replica_vdd 0 {vdd}
+vreplica_quiet replica_vddq 0 {vddq}
+xsend_high replica_vdd sent_high replica_vdd replica_vddq 0 tx_driver
+xsend_low 0 sent_low replica_vdd replica_vddq 0 tx_driver
+xsent_high_pad sent_high replica_vdd 0 pad_esd
+xsent_low_pad sent_low replica_vdd 0 pad_esd
+rroute_high sent_high received_high {route}
+rroute_low sent_low received_low {route}
+xreceived_high_pad received_high replica_vdd 0 pad_esd
+xreceived_low_pad received_low replica_vdd 0 pad_esd
+xterm_high received_high 0 rx_term
+xterm_low received_low 0 rx_term
 
 * code bits from kit inverters, each source holding the complement, code 16 to start
 vbit0 bit0 0 dc {vdd}
@@ -37,7 +57,7 @@ vpattern pattern 0 pwl(0 -1 0.60n -1 0.70n 0 0.90n 0 1.00n 1 3.00n 1 3.10n 0 3.3
 
 * line node, 25 ohm thevenin of the source and the termination
 * the level is steady for the input search and carries the pattern for training
-vlevel level 0 dc {2 * vddq / 9}
+vlevel level 0 dc {0.185 * vddq}
 vamplitude amplitude 0 dc 0
 bline line 0 v = v(level) + v(amplitude) * v(pattern)
 rline line in 25
@@ -51,14 +71,30 @@ xload q 0 0 0 0 q0 q1 q2 q3 vdd 0 rx_demux4
 op
 let supply = v(vdd)
 let rail = v(vddq)
-let ladder = v(ref)
+let crossing = (v(received_high) + v(received_low)) / 2
+let sixteen = v(ref)
 setplot const
 let supply = op1.supply
 let half = supply / 2
+let middle = op1.crossing
 
-* the crossing sits at the ladder's nominal middle, half the received swing
-let middle = 2 * op1.rail / 9
-let ladder_mv = 1000 * (op1.ladder - middle)
+alter vreplica dc = 0
+alter vreplica_quiet dc = 0
+
+* ladder at code 15, whose bit 4 is low and the rest high
+let bit = 0
+while bit lt 4
+  alter vbit$&bit dc = 0
+  let bit = bit + 1
+end
+alter vbit4 dc = $&supply
+op
+let fifteen = v(ref)
+setplot const
+let ladder_mv = 1000 * ((op1.sixteen + op2.fifteen) / 2 - middle)
+
+* code 16 is meant to sit half a step of vddq/140 above the crossing
+let tap = middle + op1.rail / 280
 
 * search range and the pattern's swing about the crossing
 let span = 0.064
@@ -169,11 +205,13 @@ while stage lt 2
 end
 
 setplot const
-let raw_signed = 1000 * (trips[0] - middle)
+let raw_signed = 1000 * (trips[0] - tap)
 let trimmed_signed = 1000 * (trips[1] - middle)
 let raw = abs(raw_signed)
 let trimmed = abs(trimmed_signed)
 let trained = codes[1]
+let crossing_mv = 1000 * middle
+echo "crossing_mv = $&crossing_mv"
 echo "ladder_mid_error_mv = $&ladder_mv"
 echo "trained_code = $&trained"
 echo "raw_signed_mv = $&raw_signed"

@@ -20,11 +20,58 @@ The logic counts 16 words at each trial of its binary search. A decision costs a
 
 A bisection with a fresh transient at each level needs two decisions before the one it reads, because kickback moves the reference over the first decisions after the operating point. That cost 27 decisions a search. The search now pauses the transient after each decision and sets the next level there, and takes 11 decisions.
 
-## Raw offset larger than planned (open)
+## Raw offset larger than planned
 
-Over 30 samples at tt (the offset bench run by signoff sim on the schematic) the raw offset has a sigma of 14.6 mV, so its 3 sigma is about 44 mV against the 25 mV that the voltage budget of the architecture (Budgets) assumes. The kit's threshold mismatch for one 4 um by 0.15 um PMOS of the input pair is 7.6 mV (5.9 mV um over the square root of the area), 10.7 mV for the pair, and the regenerative pairs add to it. The ladder's ±48 mV then leaves about 4 mV at 3 sigma for the rail mismatch (±11 mV) and the line's DC loss. All 30 samples trained inside the ladder (codes 7 to 25), and the largest trained offset is 3.1 mV.
+Over 30 samples at tt (the offset bench run by signoff sim on the schematic) the raw offset had a sigma of 14.6 mV, so its 3 sigma was about 44 mV against the 25 mV that the voltage budget of the architecture (Budgets) assumes. All 30 samples trained inside the ladder (codes 7 to 25), and the largest trained offset was 3.1 mV.
 
-Either of two cell changes restores the budget. An input pair of four times the area (8 um by 0.3 um) halves the pair's share, at the cost of pad capacitance, kickback and decision time. A ladder step of vddq/100 (4.5 mV at 0.45 V) spans about ±70 mV and leaves a trained offset of about one step, still well inside 12 mV. The cells are unchanged.
+### Cause
+
+A voltage source of 10 mV in series with one device's gate moved the trip point as below, in a deck of the slicer alone with an ideal reference at 85 mV, a 25 ohm line and no mismatch (tt, the bisection of the offset bench, not committed). With the kit's threshold mismatch of 5.9 mV um for a PMOS and 3.4 mV um for an NMOS over the square root of the area, the regenerative PMOS pair gave as much offset as the input pair.
+
+| Pair | First slicer (um) | Moved by 10 mV (mV) | Share of raw sigma (mV) | Kept slicer (um) | Moved by 10 mV (mV) | Share of raw sigma (mV) |
+|---|---|---|---|---|---|---|
+| input | 4 by 0.15 | 10.0 | 10.7 | 12 by 0.15 | 10.0 | 6.2 |
+| regenerative PMOS | 4 by 0.15 | 11.25 | 12.0 | 24 by 0.15 | 9.75 | 4.3 |
+| regenerative NMOS | 2 by 0.15 | 2.75 | 2.4 | 12 by 0.15 | 3.5 | 1.2 |
+| reset devices, output inverters | | 0 | 0 | | | |
+
+The shares add to 16.3 mV in quadrature against the 14.6 mV measured with the first slicer, and to 7.6 mV against the 7.4 mV measured with the kept one.
+
+### Sizing
+
+Longer devices were refused. With every pair at 0.3 um the 2 mV decision failed at tt and the 50 mV one took 665 ps, and a regenerative PMOS pair of 16 by 0.3 um failed the 2 mV decision at ss_cold, because a longer gate loads the outputs that regenerate. Width at the minimum length keeps the regeneration's current and capacitance in proportion, but the input pair's gate charge kicks the reference, which the ladder holds through about 1.7 kohm and 1.5 pF, while the line recovers through 25 ohm. The kick through those unequal impedances is a systematic offset, which training removes but which the 2 mV decision of the slicer deck reads. With every pair four times as wide (16 um input devices) the kick reached 9.8 mV and the 2 mV decision failed at tt. With 12 um input devices it failed too while the regenerative pairs were 16 and 8 um, and passed with 24 and 12 um. The input pair therefore grew three times, to 12 um, and the regenerative pairs six times, to 24 um for the PMOS and 12 um for the NMOS, with the tail, the clock inverter and the resets scaled to drive them. A regenerative PMOS pair of 32 um would take, by its share, about 1 mV off the 3 sigma, but it took the 2 mV decision to 887 ps at ss_cold, 37 ps before the demux's earliest capture. These sizings were screened with the slicer deck at tt and ss_cold, and the kept one is the first that ran the 30 samples.
+
+On commit eb5e865 `signoff sim signoff/apulse.toml offset --corner tt` (schematic, mismatch) gave the figures below. The before column gives the offsets of the clean-clone CI run and the cost of `signoff sim signoff/apulse.toml offset --corner tt --samples 30 -j 3 --schematic` on commit e69fb98, with the first slicer and the crossing at 2/9 of vddq. That run read a raw sigma of 14.9 mV about a mean moved by the recentred ladder.
+
+| Figure, 30 samples at tt | Before | After |
+|---|---|---|
+| raw offset, sigma (mV) | 14.6 | 7.40 |
+| raw offset, mean plus 3 sigma (mV) | about 44 | 23.3 |
+| largest raw offset (mV) | 30.1 | 14.5 |
+| largest trained offset (mV) | 3.1 | 3.4 |
+| trained codes | 7 to 25 | 10 to 19 |
+| crossing, least to greatest (mV) | | 80.7 to 86.6 |
+| ladder middle less the crossing (mV) | | -3.3 to 3.4 |
+| ngspice's analysis time, all samples (s) | 355 | 495 |
+| Newton iterations, all samples | 849,548 | 982,009 |
+
+The crossing comes from a replica of the lane's driver, route and termination in each sample, so the raw offset also holds that sample's crossing, whose sigma is 1.6 mV from the poly mismatch of rx_term and the driver's series resistor. Held on through the transients the replica tripled the Newton iterations of a sample (115,528 against 33,422 in sample 1), so the deck turns its rails off once the operating point has read the crossing, which leaves every figure of that sample unchanged. The iterations rose 16 % with the larger slicer.
+
+### Cost in the slicer
+
+The slicer deck's figures, from `APULSE_ONLY=rx_slicer,rx_demux APULSE_JOBS=3 python3 -m apulse.bench blocks --corner CORNER` (schematic), with the first slicer on commit f1ba48f and the kept one on commit eb5e865. The input capacitance is the larger of the clock-low and the decided states at 100 MHz, and the decided state is always the larger.
+
+| Figure | tt, before | tt, after | ss_cold, before | ss_cold, after |
+|---|---|---|---|---|
+| input capacitance on the line node (fF) | 5.4 | 16.2 | 5.4 | 16.1 |
+| kickback on the reference (mV) | 2.49 | 7.04 | 1.74 | 5.04 |
+| aperture after the clock pin (ps) | 83.9 | 105.0 | 120.1 | 152.7 |
+| decision at 2 mV (ps) | 420 | 449 | 774 | 812 |
+| decision at 50 mV (ps) | 345 | 379 | 483 | 549 |
+| energy a decision (pJ) | 0.28 | 0.77 | 0.23 | 0.59 |
+| earliest demux capture after the slicer clock (ps) | 901 | 896 | 924 | 913 |
+
+At ss_cold the 2 mV decision reaches half vdd 101 ps before the earliest capture, against 150 ps with the first slicer. The demux deck found no error at tt, ss_cold, ss_hot and ff_hot with the kept slicer, and the receive data path took 0.99 pJ a bit at tt against 0.54. The offset deck's sampling instant was moved from 103 to 124 ps after its drive edge by the 21 ps that the aperture grew at tt, and was not searched again.
 
 ## Cost of a sample
 

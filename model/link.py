@@ -11,7 +11,8 @@ from .parameters import BANDS, CODES, LADDER_CODES, ParameterError
 NEIGHBOURS = (42, 85)
 STEP_PS = 1.0
 STARTUP_HALVES = 16
-SPREAD_OFFSET_MV = 30.0
+# the slicer's raw offset, a third of the budget's 25 mV at 3 sigma
+OFFSET_SIGMA_MV = 25.0 / 3
 JITTER_NODES, JITTER_WEIGHTS = np.polynomial.hermite.hermgauss(21)
 HALVES = {0: 0, 1: 1, "even": 0, "odd": 1}
 # The logic trains a reference midway between the levels where the ones count passes these fractions, a
@@ -308,12 +309,20 @@ class Ring:
         return self.flags[band]
 
 
-def bits(parameters, seed, count=16):
-    """The link's bits: bit 0 without skew or offset, the rest with seeded skews across a UI and offsets of up to 30 mV."""
+def bits(parameters, seed, count=16, rail_mv=0.0):
+    """The link's bits: bit 0 without skew or seeded offset, the rest with seeded skews across a UI and Gaussian
+    offsets of OFFSET_SIGMA_MV rms, each half its own draw. rail_mv, one value for the die or one a bit, is added to
+    every bit's offsets: the ladder's shift against the received swing where the two ends' vddq differ, positive
+    where the ladder sits high."""
+    rails = np.asarray(rail_mv, dtype=float)
+    if rails.ndim == 0:
+        rails = np.full(count, float(rails))
+    if rails.shape != (count,) or not np.all(np.isfinite(rails)):
+        raise ParameterError(f"the rail mismatch must be one finite number or one for each of {count} bits, not {rail_mv!r}")
     random = np.random.default_rng(seed)
-    found = [Bit(parameters, seed=int(random.integers(2 ** 32)))]
-    for _ in range(count - 1):
+    found = [Bit(parameters, offset_mv=(rails[0], rails[0]), seed=int(random.integers(2 ** 32)))]
+    for index in range(1, count):
         skew = random.uniform(0, parameters.ui_ps)
-        offset = tuple(random.uniform(-SPREAD_OFFSET_MV, SPREAD_OFFSET_MV, 2))
+        offset = tuple(random.normal(0.0, OFFSET_SIGMA_MV, 2) + rails[index])
         found.append(Bit(parameters, skew_ps=skew, offset_mv=offset, seed=int(random.integers(2 ** 32))))
     return found

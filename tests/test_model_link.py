@@ -324,9 +324,57 @@ def test_bit_0_of_the_link_has_no_skew_or_offset_and_the_rest_spread():
     assert found[0].skew_ps == 0.0 and found[0].offset_mv == (0.0, 0.0)
     skews = [bit.skew_ps for bit in found[1:]]
     assert min(skews) >= 0 and max(skews) < UI and max(skews) - min(skews) > UI / 2
-    assert all(abs(offset) <= 30.0 for bit in found for offset in bit.offset_mv)
+    assert all(abs(offset) <= 5 * link.OFFSET_SIGMA_MV for bit in found for offset in bit.offset_mv)
     again = link.bits(clean(), seed=7)
     assert [bit.skew_ps for bit in again] == [bit.skew_ps for bit in found]
+    assert [bit.offset_mv for bit in again] == [bit.offset_mv for bit in found]
+
+
+def seeded_offsets(seeds, rail_mv=0.0):
+    """Even and odd offsets of bits 1 to 15 over many seeds, (draws, 2)."""
+    return np.array([bit.offset_mv for seed in seeds for bit in link.bits(clean(), seed, rail_mv=rail_mv)[1:]])
+
+
+def test_the_seeded_offsets_are_gaussian_with_the_slicers_sigma():
+    offsets = seeded_offsets(range(200))
+    # 3,000 draws a half put the mean within 0.5 mV and the sigma within 4 % at about 3 standard errors
+    assert np.abs(offsets.mean(axis=0)).max() < 0.5
+    assert offsets.std(axis=0) == pytest.approx([25.0 / 3] * 2, rel=0.04)
+    # a uniform spread of the same sigma has no tail beyond 1.73 sigma, a Gaussian 8 % of its draws
+    beyond = np.mean(np.abs(offsets) > 2 * 25.0 / 3)
+    assert 0.03 < beyond < 0.07
+
+
+def test_each_half_draws_its_own_offset():
+    offsets = seeded_offsets(range(200))
+    assert abs(np.corrcoef(offsets.T)[0, 1]) < 0.06
+    assert np.all(offsets[:, 0] != offsets[:, 1])
+
+
+def test_the_rail_mismatch_adds_to_every_bits_offsets_with_its_sign():
+    plain = link.bits(clean(), seed=7)
+    high = link.bits(clean(), seed=7, rail_mv=11.0)
+    low = link.bits(clean(), seed=7, rail_mv=-11.0)
+    for before, up, down in zip(plain, high, low):
+        assert np.allclose(np.subtract(up.offset_mv, before.offset_mv), 11.0)
+        assert np.allclose(np.subtract(down.offset_mv, before.offset_mv), -11.0)
+        assert up.skew_ps == before.skew_ps
+    # a ladder that sits high against the swing needs a lower code at the crossing
+    assert high[0].crossing_mv(0) == pytest.approx(plain[0].crossing_mv(0) - 11.0, abs=1e-9)
+
+
+def test_the_rail_mismatch_can_differ_from_bit_to_bit():
+    rails = [11.0] * 8 + [-11.0] * 8
+    found = link.bits(clean(), seed=7, rail_mv=rails)
+    plain = link.bits(clean(), seed=7)
+    shifts = [np.subtract(bit.offset_mv, before.offset_mv) for bit, before in zip(found, plain)]
+    assert np.allclose(shifts, np.array(rails)[:, None])
+
+
+@pytest.mark.parametrize("rail", [float("nan"), [1.0] * 15, [[1.0] * 16], "high"])
+def test_a_wrong_rail_mismatch_fails(rail):
+    with pytest.raises(ValueError):
+        link.bits(clean(), seed=7, rail_mv=rail)
 
 
 # ring

@@ -21,6 +21,8 @@ FAST_UI_PS = 625.0
 # corners, so the blocks bench does not run it again.
 OWN_RUNS = ("lane", "drift", "offset", "ring")
 IREF_UA = 50
+# the ladder's middle lies halfway between this code and the next
+MIDDLE_CODE = 15
 SUPPLIES = ("nominal", "low", "high")
 # decks whose rings start with their stages' rails set, by the ring instances they hold
 RAILS = {"ring_lag": ("xring", "xfree")}
@@ -219,6 +221,28 @@ def train(folder, parameters):
     return trained, codes
 
 
+def trained_bits(trained, stream=sys.stderr):
+    """Count of the bits whose status is trained; the status of each other bit goes to stream for a reader."""
+    from . import logic
+    bits = trained["bits"]
+    if len(bits) != logic.BITS:
+        raise ValueError(f"training gave {len(bits)} bits, not {logic.BITS}")
+    count = 0
+    for index, found in enumerate(bits):
+        if found["status"] == logic.TRAINED:
+            count += 1
+        else:
+            print(f"bit {index} {logic.status_text(found['status'])}", file=stream)
+    return count
+
+
+def ladder_centring_mv(parameters, codes):
+    """Larger distance over the twin's two halves of its trained reference from the ladder's middle, the level
+    halfway between codes 15 and 16. The twin has no offset, so its references show where half the swing falls."""
+    middle = (parameters.reference_mv(MIDDLE_CODE) + parameters.reference_mv(MIDDLE_CODE + 1)) / 2
+    return max(abs(parameters.reference_mv(codes[key]) - middle) for key in ("reference_even", "reference_odd"))
+
+
 def trained_point(parameters, codes):
     """Sampling instants and thresholds of the twin's halves at its trained codes."""
     from model.link import Bit
@@ -254,7 +278,8 @@ def run_blocks(folder, header, netlist, only):
     drifts = [moved["path_latency_low_ps"] - moved["path_latency_ps"], moved["path_latency_high_ps"] - moved["path_latency_ps"]]
     figures |= worst_margins(parameters, points, thresholds, drifts)
     figures |= {"clock_drift_ps": moved["clock_drift_ps"], "train_us": trained["train_us"], "train_words": trained["words"],
-                "eye_model_mv": eye.eye_height_mv(parameters, *points)}
+                "eye_model_mv": eye.eye_height_mv(parameters, *points), "trained_bits": trained_bits(trained),
+                "ladder_centring_mv": ladder_centring_mv(parameters, codes)}
     figures |= twin_figures(codes)
     for line in eye.report(parameters, {})[-1:]:
         print(line)

@@ -165,3 +165,48 @@ def test_decks_run_alone_start_no_latency(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "run_latency", lambda *args: pytest.fail("the latency ran"))
     assert bench.run_blocks(tmp_path, None, None, {"ring_lag"}) == {"ring_band": 1.0}
     assert (tmp_path / "latency").resolve() not in bench.STARTED
+
+
+def statuses(*values):
+    return {"bits": [{"status": value} for value in values]}
+
+
+def test_trained_bits_counts_status_8_and_names_the_others():
+    stream = io.StringIO()
+    assert bench.trained_bits(statuses(*[8] * 16), stream) == 16 and stream.getvalue() == ""
+    assert bench.trained_bits(statuses(8, 11, *[8] * 13, 13), stream) == 14
+    assert stream.getvalue().splitlines() == ["bit 1 timed out in edges", "bit 15 timed out in reference"]
+    assert bench.trained_bits(statuses(*[0] * 16), io.StringIO()) == 0
+
+
+@pytest.mark.parametrize("bits", [statuses(*[8] * 15), statuses(*[8] * 15, 16), statuses(*[8] * 15, None),
+                                  {"bits": [{}] * 16}])
+def test_trained_bits_of_a_garbled_result_fails(bits):
+    with pytest.raises((ValueError, RuntimeError, KeyError)):
+        bench.trained_bits(bits, io.StringIO())
+
+
+def references(even, odd):
+    return {"reference_even": even, "reference_odd": odd}
+
+
+@pytest.mark.parametrize("even, odd, expected", [(15, 16, 1.5), (16, 15, 1.5), (12, 17, 10.5), (17, 12, 10.5),
+                                                 (20, 14, 13.5), (14, 20, 13.5), (0, 31, 46.5)])
+def test_ladder_centring_is_the_larger_distance_from_the_middle_in_either_order(even, odd, expected):
+    from model_cases import clean
+    # clean() has a 3 mV ladder whose middle, between codes 15 and 16, sits at 75 mV
+    assert bench.ladder_centring_mv(clean(), references(even, odd)) == pytest.approx(expected)
+
+
+def test_ladder_centring_follows_the_ladders_own_middle_and_step():
+    from model_cases import clean
+    # code 18 lies two and a half steps above the middle wherever code 0 sits
+    assert bench.ladder_centring_mv(clean(ladder_low_mv=75.0 - 15.5 * 3.0 + 6.0), references(18, 18)) == pytest.approx(7.5)
+    assert bench.ladder_centring_mv(clean(ladder_step_mv=6.0, ladder_low_mv=75.0 - 15.5 * 6.0), references(18, 18)) == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("codes", [references(32, 15), references(15, -1), {"reference_even": 15}])
+def test_ladder_centring_of_a_garbled_code_fails(codes):
+    from model_cases import clean
+    with pytest.raises((ValueError, KeyError)):
+        bench.ladder_centring_mv(clean(), codes)

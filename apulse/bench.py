@@ -196,19 +196,46 @@ def run_supplies(folder, header, netlist, codes, ui_ps=UI_PS):
     return drift.held_figures(latencies, drift.PERIOD * ui_ps / UI_PS)
 
 
-def model_parameters(folder, header, netlist, figures, ui_ps=UI_PS):
+def model_parameters(folder, header, netlist, figures, ui_ps=UI_PS, reference=None):
     """The corner's model from its block runs at a unit interval of ui_ps, with the clock path's latency of each
-    pair at code 0."""
+    pair at code 0, run here unless reference gives it."""
     from model.parameters import Parameters
 
     from . import post_pulse, post_timing
-    started = STARTED.pop((Path(folder) / "latency").resolve(), None)
-    reference = started.result() if started else run_latency(folder, header, netlist, figures["ring_band"], ui_ps)
+    if reference is None:
+        started = STARTED.pop((Path(folder) / "latency").resolve(), None)
+        reference = started.result() if started else run_latency(folder, header, netlist, figures["ring_band"], ui_ps)
     rise, _, _ = post_timing.read_curve((folder / "delay_line" / "delay_line.log").read_text(errors="replace"))
     measured = figures | reference
     pulses = post_pulse.read_pulses(folder / "pulse", post_pulse.unit_interval(ui_ps))
     parameters = Parameters.from_bench(measured, pulses, rise, source="transistor block runs")
     return parameters if ui_ps == parameters.ui_ps else dataclasses.replace(parameters, ui_ps=ui_ps)
+
+
+def read_decks(folder, names=MODEL_DECKS, ui_ps=UI_PS):
+    """Figures of block decks that a run folder holds, read again from their logs and files."""
+    posts = post_processing()
+    found = {}
+    for name in names:
+        log = Path(folder) / name / f"{name}.log"
+        if not log.is_file():
+            raise ValueError(f"the run folder {folder} holds no {name} run")
+        values = ngspice.figures(log.read_text(errors="replace"))
+        if name in posts:
+            values = posts[name](Path(folder) / name, values, **({"ui_ps": ui_ps} if name in RATED else {}))
+        found.update(values)
+    return found
+
+
+def run_parameters(folder, ui_ps=UI_PS):
+    """The model of a finished blocks or lane run, read from its folder without simulating again."""
+    from . import drift, measure
+    folder = Path(folder)
+    table = folder / "latency" / "drift.txt"
+    if not table.is_file():
+        raise ValueError(f"the run folder {folder} holds no latency run")
+    reference = drift.figures(measure.read_table(table), SUPPLIES[:1], drift.PERIOD * ui_ps / UI_PS)
+    return model_parameters(folder, None, None, read_decks(folder, ui_ps=ui_ps), ui_ps, reference)
 
 
 def train(folder, parameters):

@@ -209,11 +209,12 @@ def train(parameters, folder, seed=1):
 # the bench's cases: name, what it covers, and its job
 
 CASES = (
-    ("link", "sixteen bits with seeded skews across a UI and offsets up to 30 mV, random divider states and the "
+    ("link", "sixteen bits with seeded skews across a UI and offsets of the slicer's sigma, random divider states and the "
              "ring's start-up: band (T4), training, centring over skews (R3), references, word order and alignment "
-             "(S4) and verify; then a margin scan of bit 3 across every pair and back against the model's error map, "
-             "with every other bit's words checked each cycle for a slip (R5) and every pair change for a wrap (S5)",
-     {"case": "scan", "seed": 1}),
+             "(S4) and verify; then a margin scan of bit 3, its even slicer 28 mV low so that reference 0 lies under "
+             "the zeros, across every pair and back against the model's error map, with every other bit's words "
+             "checked each cycle for a slip (R5) and every pair change for a wrap (S5)",
+     {"case": "scan", "seed": 1, "offsets": {"3": [-28.0, 15.0]}}),
     ("calibration_fails", "bit 5's even slicer 62 mV off, beyond the ladder: that bit times out in the reference "
                           "step, the others train, and training ends",
      {"case": "link", "seed": 2, "offsets": {"5": [62.0, 0.0]}, "failing": {"5": 13}}),
@@ -223,10 +224,20 @@ CASES = (
      {"case": "upper", "seed": 4}),
     ("training_reset", "reset in the edges step of training: no output unknown at any word after its release, and "
                        "training again from its start, with every check of the link case; then a scan of bit 3's "
-                       "even slicer over every pair into whose middle the host writes bit 7's select, the odd "
+                       "even slicer, 30 mV high so that reference 30 lies above the ones, over every pair into whose middle the host writes bit 7's select, the odd "
                        "slicer, other limits, bit 7's codes, the band and a start of training, all refused (U5)",
-     {"case": "reset", "seed": 5, "reset_after": 200}),
+     {"case": "reset", "seed": 5, "reset_after": 200, "offsets": {"3": [30.0, 9.0]}}),
+    ("lock_near_crossing", "bits 8 to 10 with their even instant at pair 0 and code 0, where align looks first, 392, "
+                           "386 and 380 ps before their eye centre and bit 14 390 ps after it, in the crossing, where "
+                           "markers can read whole while PRBS7 errs: the lock moves later and counts at the marker's "
+                           "instant which eye it holds",
+     {"case": "link", "seed": 7, "instants": {"8": -392.0, "9": -386.0, "10": -380.0, "14": 390.0}}),
+    ("slow_corner", "sixteen bits on the model of an ss_cold blocks run, with seeded skews and offsets of the slicer's "
+                    "sigma and a rail mismatch of +11 mV on bits 0 to 7 and -11 mV on bits 8 to 15: every bit trains",
+     {"case": "link", "seed": 6, "rail_mv": [11.0] * 8 + [-11.0] * 8, "parameter_set": "slow_corner"}),
 )
+# parameter sets of the cases that do not run on the nominal one, generated from blocks runs by apulse.parameter_set
+PARAMETER_SETS = {"slow_corner": ROOT / "tests" / "cases" / "logic" / "ss_cold_parameters.json"}
 
 
 def reset_test(folder):
@@ -252,20 +263,34 @@ def parse_unknowns(text, returncode=0):
     return int(found[0])
 
 
+def case_parameters(job):
+    """The parameter set a case runs on: the nominal one, or the generated file its job names."""
+    from model.parameters import ParameterError, Parameters
+    from . import parameter_set
+    name = job.get("parameter_set")
+    if name is None:
+        return Parameters.nominal()
+    if name not in PARAMETER_SETS:
+        raise LogicError(f"no parameter set named {name!r}")
+    try:
+        return parameter_set.load(PARAMETER_SETS[name])
+    except ParameterError as error:
+        raise LogicError(str(error)) from None
+
+
 def run_cases(folder, names=None, workers=2):
     """Every case of the bench (or those named), two Icarus runs at a time; per-case checks into folder/cases.json."""
     from concurrent.futures import ThreadPoolExecutor
-    from model.parameters import Parameters
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    parameters = Parameters.nominal()
     chosen = [(name, covers, job) for name, covers, job in CASES if not names or name in names]
     unknown = set(names or ()) - {name for name, _, _ in CASES}
     if unknown:
         raise LogicError(f"no case named {', '.join(sorted(unknown))}")
+    sets = {name: case_parameters(job) for name, _, job in chosen}
     build(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = [pool.submit(run_job, folder, name, job, parameters) for name, _, job in chosen]
+        runs = [pool.submit(run_job, folder, name, job, sets[name]) for name, _, job in chosen]
         results = [run.result() for run in runs]
     report = []
     for (name, covers, _), result in zip(chosen, results):

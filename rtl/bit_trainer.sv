@@ -17,7 +17,10 @@ module bit_trainer #(
     parameter int MARKERS = 4,
     parameter int MIDDLE = 16,
     parameter int STEP_LEAST = 12,
-    parameter int STEP_MOST  = 31
+    parameter int STEP_MOST  = 31,
+    parameter int LOCK_NUDGE = 4,
+    parameter int LOCK_LEAP  = 40,
+    parameter int LOCK_CHECK = 16
 ) (
     input  logic       clock,
     input  logic       reset,
@@ -83,6 +86,7 @@ module bit_trainer #(
     LOCK_BEGIN,
     LOCK_LOAD,
     LOCK_EVAL,
+    LOCK_CHECK_EVAL,
     LADDER_BEGIN,
     LADDER_SWEEP,
     RUN_EVAL,
@@ -127,7 +131,7 @@ module bit_trainer #(
   logic [6:0] settle_words;
   logic [7:0] count_words, timer;
   logic dirty;
-  logic [11:0] total_ones_even, total_ones_odd;
+  logic [11:0] total_ones_even, total_ones_odd, total_mismatches;
   logic keep, clean;
 
   // search between low and high, whose ends differ in status
@@ -137,6 +141,8 @@ module bit_trainer #(
 
   // alignment
   logic [2:0] tries;
+  logic [1:0] lock_moves;
+  logic lock_checked;
   logic [3:0] look;
   logic [1:0] seen;
 
@@ -294,6 +300,7 @@ module bit_trainer #(
       dirty                 <= 1'b0;
       total_ones_even       <= '0;
       total_ones_odd        <= '0;
+      total_mismatches      <= '0;
       keep                  <= 1'b0;
       search_row            <= '0;
       low                   <= '0;
@@ -304,6 +311,8 @@ module bit_trainer #(
       high_moved            <= 1'b0;
       low_clean             <= 1'b0;
       tries                 <= '0;
+      lock_moves            <= '0;
+      lock_checked          <= 1'b0;
       look                  <= '0;
       seen                  <= '0;
       clean_map             <= '0;
@@ -405,6 +414,7 @@ module bit_trainer #(
               dirty            <= 1'b0;
               total_ones_even  <= '0;
               total_ones_odd   <= '0;
+              total_mismatches <= '0;
             end
             if (count_words == 0) state <= resume;
             else state <= COUNTING;
@@ -414,6 +424,7 @@ module bit_trainer #(
             dirty            <= dirty || (mismatches != 0);
             total_ones_even  <= total_ones_even + 12'(ones_even);
             total_ones_odd   <= total_ones_odd + 12'(ones_odd);
+            total_mismatches <= total_mismatches + 12'(mismatches);
             timer            <= timer - 8'd1;
             if (timer == 8'd1) state <= resume;
           end
@@ -491,8 +502,10 @@ module bit_trainer #(
 
           // edges: lock the checker where the marker was found, PRBS7 now arriving
           LOCK_BEGIN: begin
-            shift <= SAME;
-            tries <= '0;
+            shift        <= SAME;
+            tries        <= '0;
+            lock_moves   <= '0;
+            lock_checked <= 1'b0;
             measure(pair, delay, 8'd0, LOCK_LOAD);
           end
 
@@ -506,14 +519,42 @@ module bit_trainer #(
             state        <= MOVE;
           end
 
+          // Markers can read whole at an instant near a crossing where PRBS7 still errs. The lock then moves
+          // LOCK_NUDGE codes later, and if that fails LOCK_LEAP codes, into an eye that may follow the
+          // marker's. Back at the marker's instant the check then counts against the new lock, and more
+          // than a quarter of its decisions wrong means the marker's eye came first, so the framing moves a
+          // bit later to the lock's eye and the lock is loaded again there. Align leaves code 0.
           LOCK_EVAL:
-          if (clean) begin
+          if (clean && lock_moves != 2'd0 && !lock_checked) begin
+            lock_checked <= 1'b1;
+            measure(pair, 6'd0, 8'(LOCK_CHECK), LOCK_CHECK_EVAL);
+          end else if (clean) begin
             eye_moves <= '0;
             state     <= LADDER_BEGIN;
-          end else if (tries == 3'd7) state <= STUCK;
-          else begin
+          end else if (tries == 3'd7) begin
+            tries        <= '0;
+            lock_checked <= 1'b0;
+            if (lock_moves == 2'd0) begin
+              lock_moves <= 2'd1;
+              measure(pair, 6'(LOCK_NUDGE), 8'd0, LOCK_LOAD);
+            end else if (lock_moves == 2'd1) begin
+              lock_moves <= 2'd2;
+              measure(pair, 6'(LOCK_LEAP), 8'd0, LOCK_LOAD);
+            end else state <= STUCK;
+          end else begin
             tries <= tries + 3'd1;
             state <= LOCK_LOAD;
+          end
+
+          LOCK_CHECK_EVAL:
+          if (total_mismatches <= 12'(LOCK_CHECK * 4)) begin
+            eye_moves <= '0;
+            state     <= LADDER_BEGIN;
+          end else if (framing == 6'd0) state <= STUCK;
+          else begin
+            framing <= framing - 6'd1;
+            tries   <= '0;
+            measure(pair, (lock_moves == 2'd1) ? 6'(LOCK_NUDGE) : 6'(LOCK_LEAP), 8'd0, LOCK_LOAD);
           end
 
           // the ladder: code 32 at every pair, the locked eye clean and all else in error; the

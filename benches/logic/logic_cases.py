@@ -216,10 +216,13 @@ def skew_for(parameters, pair, code, shift_ps):
 
 
 def link_bits(parameters, job):
-    bits = link.bits(parameters, job["seed"])
+    bits = link.bits(parameters, job["seed"], rail_mv=job.get("rail_mv", 0.0))
     for index, offset in job.get("offsets", {}).items():
         old = bits[int(index)]
         bits[int(index)] = bit_of(parameters, old.skew_ps, offset, int(index) + 1000 * job["seed"])
+    for index, shift in job.get("instants", {}).items():
+        old = bits[int(index)]
+        bits[int(index)] = bit_of(parameters, skew_for(parameters, 0, 0, shift), old.offset_mv, int(index) + 1000 * job["seed"])
     return bits
 
 

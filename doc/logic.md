@@ -20,7 +20,7 @@ The logic trains all sixteen bits of the link at once on the common word clock (
 | registers | word | address and data port |
 | prbs7_word, synchroniser, reset_sync | any | PRBS7 next word, two-flop synchroniser, reset release on each clock |
 
-`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 83,895 cells of which 11,216 are flops. The sixteen trainers take about two thirds of it (3,522 cells each, synthesised alone). The section on area below gives the count at each change since 81,091 cells and 10,068 flops.
+`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 86,251 cells of which 11,456 are flops. The sixteen trainers take about two thirds of it (3,522 cells each, synthesised alone before the lock's moves). The section on area below gives the count at each change since 81,091 cells and 10,068 flops.
 
 ## Ports
 
@@ -117,20 +117,22 @@ The sequencer runs the steps below on every bit still in training. A step ends w
 |---|---|---|---|
 | band | 8 words for the ring's start-up, then from band 0 upward while lag stays 0 over 4 words after 2 settling words; the last band without lag is kept, and lag at band 0 fails every bit | 48 | fixed |
 | align | marker frames; at pair 0 and code 0, each of the five odd offsets in turn for 6 words, then the next pair; a marker's first one after a zero word sets the framing, and four markers in a row, whole in the framed word and half a frame apart, confirm it; word delays from the frame phase of every bit | 108 | 640 |
-| edges | the locked check is loaded where the marker was found, eight tries at most; a ladder of code 32 at pairs 0 to 7, a point every 5 words and 2 words counted; the eye is traded for its neighbour if cut at either end; left and right edges by halving, 4 counted words a point; one pair step in codes from an edge under two adjacent pairs within a half period | 559 | 1024 |
+| edges | the locked check is loaded where the marker was found, eight tries at most, then 4 codes later and then 40 codes later, eight tries each; after a move the lock's eye is checked at the marker's instant; a ladder of code 32 at pairs 0 to 7, a point every 5 words and 2 words counted; the eye is traded for its neighbour if cut at either end; left and right edges by halving, 4 counted words a point; one pair step in codes from an edge under two adjacent pairs within a half period | 481 | 1024 |
 | centre | middle of the two edges, at the pair nearest the middle of their pairs, code kept between 8 and 55 | 14 | 64 |
 | reference | crossing centre from the eye's right edge and the next eye's left edge in one row (or the left edge and the previous eye's right edge); at it, each slicer's codes where the ones count over 16 words passes 67/128 and 63/128, then two tests of pairs of codes around the code midway, 128 words a code | 980 | 1536 |
 | re-centre | both edges again within 8 codes of the old ones, with the trained references, then the centre again | 176 | 512 |
 | verify | 64 words with no locked-check error, one retry; every trained bit must then return the same word as most of the others, the comparison of words, the count of matches and the choice of the best bit taking a word each | 106 | 320 |
-| total | | 1,990 (25.5 us) | |
+| total | | 1,912 (24.5 us) | |
 
-The words come from the link case of the logic bench on the nominal parameters (model, run `python3 -m apulse.logic`, folder build/timingC/logic). The slowest bit of each step sets its length, and the edges step is longest for bits whose eye is cut at pair 0 and traded for the next one.
+The words come from the link case of the logic bench on the nominal parameters (model, `make logic` on commit 8b596d1, folder build/logic). The slowest bit of each step sets its length, and the edges step is longest for bits whose eye is cut at pair 0 and traded for the next one, or whose lock moved. In the lock_near_crossing case it took 527 words, and in a run of the same bench on the parameters of a tt blocks run with a bit whose lock moved twice and was loaded again 585 words, against its time-out of 1,024.
 
 ### Edges and centre
 
 The ladder samples code 32 at every pair, pipelined: the pair moves on while the counts of the points before it are still on their way through the receive path. The locked eye is the run of clean ladder points, and its left edge lies between the first clean pair and the one before, at codes 0 to 32 of the first clean pair, its right edge at codes 32 to 63 of the last. One pair step in codes is then found by halving the same edge under the next or the previous pair. The phase of an edge in codes is its pair times that step plus its code, and the centre is the middle of the two phases, placed at the pair nearest the middle of the edges' pairs, so an error in the step moves it least. The step across a reset is shorter by the ring's residual lag, which moves the centre by up to half that lag when the eye straddles the reset.
 
 An eye one UI later or earlier returns the stream shifted by one bit, so trading the locked eye for its neighbour changes the framing by one bit and keeps the words aligned. Training therefore never needs to align again after the edges.
+
+Four whole markers in a row can still be read at an instant near a crossing where PRBS7 errs in a few percent of its decisions or more, since the marker frames hold few of PRBS7's hardest patterns. The lock then never comes clean there. After eight tries the lock moves 4 codes later, which takes an instant at an eye's left edge into the eye, and after eight more 40 codes later, which takes one at a right edge into the next eye. A move may land in the eye after the marker's, so after a clean lock at a moved instant the trainer goes back to the marker's instant and counts 16 words there against the new lock. Where the marker's eye held the instant, its decisions differ from the lock's at no more than its error rate, and where the eye before the lock's held it, at about half the transitions less that rate. More than a quarter of the 256 decisions wrong therefore moves the framing a bit later, to the lock's eye, and the lock is loaded again at the moved instant.
 
 ### Reference
 
@@ -159,7 +161,7 @@ The pattern runs on the transmit word clock. It sends PRBS7 from a register of o
 
 ## Logic bench
 
-`python3 -m apulse.logic` (bench logic, `make logic`) builds the logic with the bench in Icarus and runs its cases through cocotb, two at a time, around model.link on the nominal parameters. It prints failures (failed checks) and reset_unknowns, and writes each case's checks to cases.json and its result to a folder of its own in the run folder ($SIGNOFF_DIR, else build/logic). apulse.logic.train(parameters, folder, seed) runs the same bench on one corner's parameters for the blocks and lane benches and returns the band, the training words and each bit's codes and status.
+`python3 -m apulse.logic` (bench logic, `make logic`) builds the logic with the bench in Icarus and runs its cases through cocotb, two at a time, around model.link on the nominal parameters, and slow_corner on the parameters of an ss_cold blocks run that tests/cases/logic/ss_cold_parameters.json holds, generated by `python3 -m apulse.parameter_set` from that run's folder. It prints failures (failed checks) and reset_unknowns, and writes each case's checks to cases.json and its result to a folder of its own in the run folder ($SIGNOFF_DIR, else build/logic). apulse.logic.train(parameters, folder, seed) runs the same bench on one corner's parameters for the blocks and lane benches and returns the band, the training words and each bit's codes and status.
 
 The bench closes the loops around the model. The transmit logic's output on each pin is that bit's sent stream. At every word clock the bench reads every bit's codes and loads the periods due in the next 16 ns: their sampling instants from Bit.instants_ps for those codes, the demux flop of each decision from each divider's seeded start state, and the decisions from Bit.sample. A small Verilog model of each bit then raises each half's divided clock and demux outputs at those instants. The ring's lag flag comes from Ring.lag with its seeded start-up. A slicer clock that moves to within 600 ps of its last edge, as a change of pair from 7 to 0 would move it, loses that edge, so both dividers of that bit fall a count behind. The model's neighbours send the bit's own stream 42 and 85 bits ahead, as in the lane, so the bench delays the receive side by 100 ns, and every sent bit a decision needs is known. Every limit is a count of words.
 
@@ -167,23 +169,25 @@ Every case checks that training ends within 8,000 words and within the specifica
 
 | Case | Covers | Training words | Checks | Failed |
 |---|---|---|---|---|
-| link | sixteen bits with seeded skews across a UI and offsets up to 30 mV (model.link.bits, seed 1), ring start-up (T4), centring over skews (R3), alignment (S4); then a scan of bit 3's even slicer over pairs 0 to 7, codes 0 to 48 in steps of 16 and references 0, 15 and 30, checked against Bit.error_rate (no count where the rate is under 1e-9, a count where it is over 0.2), with every other bit's words checked every cycle and the scanned bit's after (R5), and every pair change (S5) and lost slicer clock | 1,990 | 93 | 0 |
-| calibration_fails | bit 5's even slicer offset by 62 mV, beyond the ladder; bit 5 must fail in the reference step and the others train | 1,990 | 82 | 0 |
-| reset_straddle | a reset step of 170 ps against taps of 210 ps; eight bits whose trained eye straddles the reset (R8) | 1,990 | 94 | 0 |
-| upper_pairs | six bits whose eye is cut at pair 0, so that the next eye is trained at pair 4; word order and alignment there (S2) | 1,948 | 92 | 0 |
-| training_reset | seed 5; reset asserted for 6 words 200 words into the edges step, then no output unknown (x or z) at any word clock after its release, the control register and every bit idle, and training again through every step from band to verify with the link case's checks; then a scan of bit 3's even slicer over pairs 0 to 7 at delay code 24 and references 15 and 30, into which the host writes, after the point at pair 4, bit 7's select with the odd slicer, other pairs, codes, references, steps and window, bit 7's codes and references, the band and a start of training. The scan must visit the latched points in order on the same slicer, its counts follow bit 3's error map, no pair move by more than a step, no clock be lost and no word slip, training must not start, and every register written must read back as before (U5) | 1,996 | 109 | 0 |
+| link | sixteen bits with seeded skews across a UI and offsets of the slicer's sigma (model.link.bits, seed 1), ring start-up (T4), centring over skews (R3), alignment (S4); then a scan of bit 3's even slicer, set 28 mV low so that reference 0 lies under the zeros, over pairs 0 to 7, codes 0 to 48 in steps of 16 and references 0, 15 and 30, checked against Bit.error_rate (no count where the rate is under 1e-9, a count where it is over 0.2), with every other bit's words checked every cycle and the scanned bit's after (R5), and every pair change (S5) and lost slicer clock | 1,912 | 93 | 0 |
+| calibration_fails | bit 5's even slicer offset by 62 mV, beyond the ladder; bit 5 must fail in the reference step and the others train | 2,053 | 82 | 0 |
+| reset_straddle | a reset step of 170 ps against taps of 210 ps; eight bits whose trained eye straddles the reset (R8) | 1,963 | 94 | 0 |
+| upper_pairs | six bits whose eye is cut at pair 0, so that the next eye is trained at pair 4; word order and alignment there (S2) | 1,958 | 92 | 0 |
+| training_reset | seed 5; reset asserted for 6 words 200 words into the edges step, then no output unknown (x or z) at any word clock after its release, the control register and every bit idle, and training again through every step from band to verify with the link case's checks; then a scan of bit 3's even slicer, set 30 mV high so that reference 30 lies above the ones, over pairs 0 to 7 at delay code 24 and references 15 and 30, into which the host writes, after the point at pair 4, bit 7's select with the odd slicer, other pairs, codes, references, steps and window, bit 7's codes and references, the band and a start of training. The scan must visit the latched points in order on the same slicer, its counts follow bit 3's error map, no pair move by more than a step, no clock be lost and no word slip, training must not start, and every register written must read back as before (U5) | 1,996 | 109 | 0 |
+| lock_near_crossing | bits 8, 9 and 10 with their even instant at pair 0 and code 0, where the align step looks first, 392, 386 and 380 ps before their eye centre and bit 14 390 ps after it, in the crossing where markers can read whole while PRBS7 errs; the lock must move later, and bit 14's must be found to hold the next eye and the framing moved | 1,978 | 86 | 0 |
+| slow_corner | seed 6 on the ss_cold parameter set, a rail mismatch of +11 mV on bits 0 to 7 and -11 mV on bits 8 to 15 added to the seeded offsets; every bit must train, with the link case's checks of each | 1,962 | 86 | 0 |
 
-The figures come from the logic on the model, `python3 -m apulse.logic --dir build/full` on the nominal parameters at commit c8cb9ca, and the same command after the aligned word was registered at the slice's port gave the same training words, checks and verdicts. Every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,948 to 1,996 words (24.9 to 25.5 us against 100 us allowed and the 30 us stretch). The reference step takes 980 words of it. The sampling instants lay within 12.4 ps of the eye centre, and within 19.0 ps in reset_straddle, where the residual lag is 40 ps. The 158 trained references lay within 2.5 mV of their crossing levels, 1.1 mV rms and 0.0 mV high on average, against one ladder step of 3 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The link case's 96 scan counts agreed with the model's error map, 36 of them non-zero, and no word slipped. In training_reset the reset moved the pairs of eight bits to 0 in one word, as a reset does on the chip, and after its release 3,349 word clocks passed with no output unknown. A copy of the logic of c8cb9ca whose running scan took the written select and limits, as the logic before it did, failed 9 of training_reset's checks: bit 7's words slipped, the scanned slicer changed in the middle of the scan, the counts left the error map and every scan register read back changed. Its pair check passed, since the slice's stepper already holds every move to one step.
+The figures come from the logic on the model, `make logic` on commit 8b596d1 (folder build/logic). Every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,912 to 2,053 words (24.5 to 26.3 us against 100 us allowed and the 30 us stretch). The reference step takes 980 words of it on the nominal set and 1,018 on the ss_cold set. On the nominal set the sampling instants lay within 14.4 ps of the eye centre, and within 28.6 ps in reset_straddle, where the residual lag is 40 ps. On the ss_cold set they lay within 55.1 ps of it, against 80. The 190 trained references of the nominal set lay within 2.44 mV of their crossing levels, 0.96 mV rms and 0.03 mV low on average, against one ladder step of 3 mV, and the 32 of the ss_cold set within 2.01 mV, 1.04 mV rms, against its step of 2.95 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The link case's 96 scan counts agreed with the model's error map, 36 of them non-zero, and no word slipped. In training_reset the reset moved the pairs of eight bits to 0 in one word, as a reset does on the chip, and after its release 3,349 word clocks passed with no output unknown. The logic of the commit before 8b596d1 failed upper_pairs' bit 15 and lock_near_crossing's bits 9, 10 and 14 in the edges step on the same cases. In an earlier run, a copy of the logic of c8cb9ca whose running scan took the written select and limits, as the logic before it did, failed 9 of training_reset's checks: bit 7's words slipped, the scanned slicer changed in the middle of the scan, the counts left the error map and every scan register read back changed. Its pair check passed, since the slice's stepper already holds every move to one step.
 
 Training is the same word for word as before the slices took their codes. With the logic of the commit before c8cb9ca and of c8cb9ca, apulse.logic.train gave the same band, training words and codes and status of every bit on Parameters.nominal() with seeds 1 and 2 and on the parameters of the tt, ss_cold, ss_hot and ff_hot block runs of one CI run, and the four cases above training_reset wrote the same trace, every bit's codes at every training word.
 
 The bench sets its word and transmit clocks from the model's unit interval, 12.8 ns a word at 1.25 Gb/s and 10 ns at the stretch rate of 1.6 Gb/s, and writes every training word's step, band and every bit's codes to trace.json beside each case's result.json.
 
-The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench took 255 CPU s in that run, the user and system time of the command with two Icarus runs at a time and other runs on the machine, against 300 CPU s in the architecture's CPU table. The same command at the commit before c8cb9ca, without training_reset, took 178 CPU s, and the four older cases of c8cb9ca 165 CPU s. In a profile of the link case Icarus took about half of the CPU time and Python with the model most of the rest.
+The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench took 218 CPU s in that run by its own count, with two Icarus runs at a time and a blocks bench on the machine, against 300 CPU s in the architecture's CPU table. In another run on the same logic without lock_near_crossing the bench took 184 CPU s, and each of lock_near_crossing and slow_corner run alone, with the build and the reset test, took about 31 CPU s. In a profile of the link case Icarus took about half of the CPU time and Python with the model most of the rest.
 
 ## Area
 
-The counts come from `make rtl` on each commit's rtl/. Each change from the third to the fifth left the logic bench's results the same to the last code and word. The sixth moved some trained codes by one code and added 8 words to training, and the seventh left training the same to the last word.
+The counts come from `make rtl` on each commit's rtl/. Each change from the third to the fifth left the logic bench's results the same to the last code and word. The sixth moved some trained codes by one code and added 8 words to training, and the seventh left training the same to the last word. The eighth trains bits whose lock failed where the marker was read, which failed before, and the same `make rtl` run on the seventh's rtl/ gave its 83,895 cells and 11,216 flops again.
 
 | Logic | Cells | Flops |
 |---|---|---|
@@ -195,5 +199,6 @@ The counts come from `make rtl` on each commit's rtl/. Each change from the thir
 | the deep word-clock steps registered for the slow corner, the odd group taken on the even clock's edge that its offset picks | 83,037 | 10,425 |
 | each slice's codes, scan override and pair stepper in the slice, the read chain, the scan's settings latched | 83,638 | 10,960 |
 | the aligned word registered at the slice's port | 83,895 | 11,216 |
+| the lock moved later where the marker was read near a crossing, and its eye checked at the marker's instant | 86,251 | 11,456 |
 
 The logic's short tests check the generator against the project's PRBS7, the marker frames and the serialiser's bit order, the checkers on a planted error and on the neighbouring eyes, that exactly one odd offset reads the word in sampling order for every pair of divider start states, that the reset bench catches a flop without reset, and that a missing or garbled result fails.

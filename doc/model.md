@@ -23,7 +23,7 @@ The model assumes random jitter of 2 ps rms in the clock path and 1 ps rms in th
 
 Where the pair latencies are given, each pair's sampling instants are the measured ones, unwrapped from pair 0 upward so that every pair step moves the edge later, and the odd instant is the next odd edge after the even one. Without them the ring's mean tap step, the step across a reset and the duty error place the pairs, which is how `Parameters.nominal()` does it. The benches always give them, because the phase select's delay from a tap to its output was found to depend on the pair (doc/failures/phase_sel.md).
 
-`Parameters.nominal()` is a set of design values with no process corner, for the logic bench.
+`Parameters.nominal()` is a set of design values with no process corner, for the logic bench. `apulse.bench.run_parameters(folder)` builds a corner's set again from a finished blocks or lane run folder without simulating, and `python3 -m apulse.parameter_set FOLDER FILE` writes it to a small JSON file that says it is generated and by what, with every second point of the pulse deck's 2 ps record. `apulse.parameter_set.load(FILE)` reads it back, and a missing, garbled or incomplete file raises `ParameterError`. Against the whole record, the tt set from such a file moved the crossing by 0.03 ps and 0.01 mV and the eye centre by 0.01 ps.
 
 | Quantity | Nominal value |
 |---|---|
@@ -65,7 +65,7 @@ All voltages are above the pad's steady-zero level. A slicer decides a one when 
 
 `error_rate` averages the probability of a wrong decision over every bit of the PRBS7 pattern with a 21-point Gauss-Hermite sum over the jitter, taking as right the bit whose eye holds the instant.
 
-`Ring.lag` reads the ring_lag deck's flag of each band after a seeded start-up of 0 to 16 half periods, during which it reads 1. `link.bits` makes the sixteen bits, bit 0 without skew or offset as the lane bit's twin, and the rest with seeded skews across a whole UI and offsets within 30 mV.
+`Ring.lag` reads the ring_lag deck's flag of each band after a seeded start-up of 0 to 16 half periods, during which it reads 1. `link.bits` makes the sixteen bits, bit 0 without skew or seeded offset as the lane bit's twin, and the rest with seeded skews across a whole UI and Gaussian offsets of 25/3 mV rms, each half its own draw. That sigma is the slicer's raw offset in the budget, 25 mV at 3 sigma. An optional rail mismatch, one value for the die or one for each bit, is added to every bit's offsets, bit 0's among them. It stands for the ladder's shift against the received swing where the two ends' vddq differ, and is positive where the ladder sits high.
 
 ## Statistical eye
 
@@ -105,7 +105,8 @@ One emulated call for 4 to 12 clock periods of one bit took about 0.055 ms, agai
 | `Bit.error_rate(pair, code, reference, half)` | probability of a wrong decision |
 | `Bit.centre_ps(reference_mv=None)`, `Bit.crossing_mv(half, instant_ps=None)` | eye centre within a UI, level a half's reference trained at an instant converges to |
 | `link.Ring(parameters, seed).lag(band, ns_since_start)` | 0 or 1 |
-| `link.bits(parameters, seed, count=16)` | the link's bits |
+| `link.bits(parameters, seed, count=16, rail_mv=0.0)` | the link's bits |
+| `apulse.parameter_set.load(path)` | a parameter set from a generated file |
 | `eye.margins(parameters, point_ps, threshold_mv, ber=1e-12)` | (left, right) in UI |
 | `eye.drift_margin(parameters, point_ps, threshold_mv, drift_ps=None)` | worse side in UI |
 | `eye.eye_height_mv(parameters, point_ps, odd_point_ps=None)`, `eye.worst_eye_mv(parameters, point_ps)` | mV |

@@ -47,3 +47,13 @@ The first scan of the reset case, into whose middle the host writes another bit'
 ## Read latency taken as the same for every bit
 
 The first test of the read chain expected every bit's codes on read_data exactly 18 clocks after the address and none a clock before. It failed for bit 6, whose value came at 12 clocks. Every slice sees the select from the same clock on, so bit b's value needs only the chain's last 16 - b slices. The latency of 18 clocks is that of bit 0, the longest, and the test now checks that bit b's value arrives b clocks earlier and holds to 18.
+
+## A lock where the marker was read near a crossing
+
+With the seeded offsets drawn from the slicer's sigma, the first blocks run at tt (`APULSE_JOBS=3 make blocks CORNER=tt`, the blocks of commit e69fb98 with the model of e51c20e) trained 15 bits of 16. Bit 13 found the marker at pair 0 and code 0, where its even instant lay 350 ps before its eye centre, 7 ps inside the eye's edge at the crossing level, and the model puts 2 % of its decisions wrong there. Four whole markers in a row still came, the lock was not clean in any of its eight tries, and the bit failed about 80 words into the edges step, well inside its time-out of 1,024 words. This is the fault that an earlier run saw as one bit of sixteen timing out in the edges step at tt and at ss_hot.
+
+A first fix moved the lock 4 codes later after the eight tries, and 40 codes later with the framing a bit later after eight more, taking an instant that failed both to have lain at an eye's right edge. It trained all sixteen bits on the tt run folder, but bit 15 of the logic bench's upper_pairs case and bit 15 of the ss_hot blocks run (`APULSE_JOBS=3 make blocks CORNER=ss_hot` on commit d57bacf with that fix) then failed in the verify step. Bit 15 of upper_pairs had read its markers 393 ps after its eye centre, past the edge in a crossing where the model puts 15 % of decisions wrong, and 4 codes later its lock came clean in the next eye with the marker's framing, so its words came a bit off the others'. The lock now goes back to the marker's instant after any move and counts 16 words there against the new lock. More than a quarter of the 256 decisions wrong means the eye before the lock's held the marker, so the framing moves a bit later and the lock is loaded again (doc/logic.md, section Edges and centre). Retrained from the kept run folders with it, the tt and ss_hot parameters train all sixteen bits. The logic bench's case lock_near_crossing places four bits in the crossing at pair 0, and the logic before the fix failed three of them and upper_pairs' bit 15 in the edges step, where the fixed logic passes both cases. A run of the same bench on the tt parameters with bits placed 362 to 394 ps after their eye centre took one lock through both moves and back, and every bit trained.
+
+## Scans with no loud point after the offsets became Gaussian
+
+With the seeded offsets drawn from a Gaussian of 25/3 mV in place of a uniform spread of ±30 mV, bit 3's even slicer held 2.5 mV of offset in the link case and 13.6 mV in training_reset, where it had held -28.3 and 30.0 mV. The scans' references 0 and 30 then stayed inside the signal at most points, and the checks that their maps hold points of high error rate failed with 2 such points of the 5 asked for and 0 of the 4. Both cases now give bit 3's even slicer -28 and 30 mV, since the scans need a slicer whose ladder reaches past the signal, and the model rates 32 and 8 of their points above 0.2.

@@ -52,7 +52,7 @@ The first test of the read chain expected every bit's codes on read_data exactly
 
 With the seeded offsets drawn from the slicer's sigma, the first blocks run at tt (`APULSE_JOBS=3 make blocks CORNER=tt`, the blocks of commit e69fb98 with the model of e51c20e) trained 15 bits of 16. Bit 13 found the marker at pair 0 and code 0, where its even instant lay 350 ps before its eye centre, 7 ps inside the eye's edge at the crossing level, and the model puts 2 % of its decisions wrong there. Four whole markers in a row still came, the lock was not clean in any of its eight tries, and the bit failed about 80 words into the edges step, well inside its time-out of 1,024 words. This is the fault that an earlier run saw as one bit of sixteen timing out in the edges step at tt and at ss_hot.
 
-A first fix moved the lock 4 codes later after the eight tries, and 40 codes later with the framing a bit later after eight more, taking an instant that failed both to have lain at an eye's right edge. It trained all sixteen bits on the tt run folder, but bit 15 of the logic bench's upper_pairs case and bit 15 of the ss_hot blocks run (`APULSE_JOBS=3 make blocks CORNER=ss_hot` on commit d57bacf with that fix) then failed in the verify step. Bit 15 of upper_pairs had read its markers 393 ps after its eye centre, past the edge in a crossing where the model puts 15 % of decisions wrong, and 4 codes later its lock came clean in the next eye with the marker's framing, so its words came a bit off the others'. The lock now goes back to the marker's instant after any move and counts 16 words there against the new lock. More than a quarter of the 256 decisions wrong means the eye before the lock's held the marker, so the framing moves a bit later and the lock is loaded again (doc/logic.md, section Edges and centre). Retrained from the kept run folders with it, the tt and ss_hot parameters train all sixteen bits. The logic bench's case lock_near_crossing places four bits in the crossing at pair 0, and the logic before the fix failed three of them and upper_pairs' bit 15 in the edges step, where the fixed logic passes both cases. A run of the same bench on the tt parameters with bits placed 362 to 394 ps after their eye centre took one lock through both moves and back, and every bit trained.
+A first fix moved the lock 4 codes later after the eight tries, and 40 codes later with the framing a bit later after eight more, taking an instant that failed both to have lain at an eye's right edge. It trained all sixteen bits on the tt run folder, but bit 15 of the logic bench's upper_pairs case and bit 15 of the ss_hot blocks run (`APULSE_JOBS=3 make blocks CORNER=ss_hot` on commit d57bacf with that fix) then failed in the verify step. Bit 15 of upper_pairs had read its markers 393 ps after its eye centre, past the edge in a crossing where the model puts 15 % of decisions wrong, and 4 codes later its lock came clean in the next eye with the marker's framing, so its words came a bit off the others'. The lock now goes back to the marker's instant after any move and counts 16 words there against the new lock. More than a quarter of the 256 decisions wrong means the eye before the lock's held the marker, so the framing moves a bit later and the lock is loaded again (doc/logic.md, section Edges and centre). Retrained from the kept run folders with it, the tt and ss_hot parameters train all sixteen bits. The logic bench's case lock_near_crossing places four bits in the crossing at pair 0, and the logic before the fix failed three of them and upper_pairs' bit 15 in the edges step, where the fixed logic passes both cases. A run of the same bench on the tt parameters with bits placed 362 to 394 ps after their eye centre took one lock through both moves and back, and every bit trained. On commit 8b596d1 the blocks bench (`APULSE_JOBS=3 make blocks CORNER=...`, model from the schematic's block runs) trained all sixteen bits at every corner, and six bits needed a move: one at tt, ss_cold and ff_hot and three at ss_hot. Three came clean 4 codes later, and three only 40 codes later, of which the count at the marker's instant moved the framing of two.
 
 ## Scans with no loud point after the offsets became Gaussian
 

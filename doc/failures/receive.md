@@ -11,3 +11,21 @@ With the current sizes the 2 mV decision at ss_cold reaches half vdd 774 ps afte
 ## Ladder settled too slowly
 
 The first rx_ladder had 2 um poly units at about 100 uA, 2 um selector switches and a 2 pF decoupling capacitor. A change from code 0 to code 31 settled with a time constant near 7 ns, far longer than the two words that training allows. The units are now 4 um wide at about 200 uA, the switches 8 um and the capacitor 1.5 pF, and the same change settles to half a step within 11.9 ns at ss_hot.
+
+## Twin's references off the ladder's middle at the slow corners (open)
+
+The blocks bench's project row ladder_centring holds the larger distance of the twin bit's two trained references from the ladder's middle, between codes 15 and 16, to at most 7 mV. The twin has no offset, so the row reads where its crossing falls on the ladder. The blocks bench on commit 8b596d1 (`APULSE_JOBS=3 make blocks CORNER=...`, the model with the ladder from the schematic) read 1.60 mV at tt, 7.38 at ss_cold, 10.34 at ss_hot and 5.20 at ff_hot, so the row fails at both slow corners. The figures below come from the same runs, the levels from the model on each run's folder at the codes where the twin trained its references.
+
+| Figure (mV unless stated) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ladder's middle | 83.23 | 77.86 | 77.85 | 88.84 |
+| half the received swing | 83.64 | 80.28 | 82.11 | 86.52 |
+| level a reference trained at the model's crossing converges to | 87.64 | 77.65 | 87.15 | 93.56 |
+| odd instant after the even one, less a UI (ps) | 2.9 | 14.1 | 12.3 | 5.6 |
+| even half's instant from the crossing (ps) and its level | -9.6, 84.17 | -9.5, 71.45 | -11.8, 83.28 | -0.6, 93.46 |
+| odd half's instant from the crossing (ps) and its level | -6.7, 85.95 | 4.6, 79.99 | 0.4, 87.44 | 5.1, 95.41 |
+| twin's even and odd codes | 16, 16 | 13, 16 | 17, 19 | 17, 17 |
+
+Three terms add up, and none of them is a fault of the model or the logic. The ladder's middle lies 2.4 and 4.3 mV under half the received swing at ss_cold and ss_hot. The level that PRBS7 trains a reference to at the crossing is not half the swing, since the pattern's transitions at that instant are not symmetric about it: it lies 4.0, 5.0 and 7.0 mV above it at tt, ss_hot and ff_hot and 2.6 mV under it at ss_cold. And the halves sample 12 to 14 ps apart beyond a UI at the slow corners, from the received clock's duty error and the pair latencies, where that level moves 0.3 to 0.6 mV a ps, so the two halves of the twin train 8.5 mV apart at ss_cold and 4.2 mV apart at ss_hot. Rounding to a code adds up to half a step. The budget's 7 mV of centring error holds the first term only.
+
+The cells were not changed for this, so the row stands failing. The ladder's middle would have to follow the level that the training pattern gives at the crossing rather than half the swing, and the spread between the halves would need either a smaller spacing error or its own term in the budget's stack, while 25 mV of raw offset at 3 sigma, 11 mV of rail mismatch and the 7 mV of centring already leave 2.8 mV of the ladder's 45.8 mV reach below its middle at ss_cold.

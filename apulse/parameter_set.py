@@ -11,7 +11,7 @@ from model.parameters import PULSES, ParameterError, Parameters
 
 from . import ngspice
 
-# every other point of the pulse deck's 2 ps record, and values to 0.1 uV, keep the file near 70 kB
+# every other point of the pulse deck's 2 ps record, and values to 0.1 uV, keep the file near 50 kB
 PULSE_STRIDE = 2
 DECIMALS = 4
 SCALARS = ("pulse_low_mv", "clock_pad_ps", "latency_ps", "tap_step_ps", "reset_step_ps", "duty_ps", "aperture_ps",

@@ -210,3 +210,17 @@ def test_ladder_centring_of_a_garbled_code_fails(codes):
     from model_cases import clean
     with pytest.raises((ValueError, KeyError)):
         bench.ladder_centring_mv(clean(), codes)
+
+
+def test_a_run_folder_without_its_runs_gives_no_parameters(tmp_path):
+    with pytest.raises(ValueError, match="latency"):
+        bench.run_parameters(tmp_path)
+    (tmp_path / "latency").mkdir()
+    (tmp_path / "latency" / "drift.txt").write_text("")
+    with pytest.raises(ValueError):
+        bench.run_parameters(tmp_path)
+
+
+def test_reading_a_deck_that_the_folder_lacks_fails(tmp_path):
+    with pytest.raises(ValueError, match="no pulse run"):
+        bench.read_decks(tmp_path, ("pulse",))

@@ -265,7 +265,7 @@ def trained_bits(trained, stream=sys.stderr):
 
 def ladder_centring_mv(parameters, codes):
     """Larger distance over the twin's two halves of its trained reference from the ladder's middle, the level
-    halfway between codes 15 and 16. The twin has no offset, so its references show where half the swing falls."""
+    halfway between codes 15 and 16. The twin has no offset, so its references show where its crossing falls."""
     middle = (parameters.reference_mv(MIDDLE_CODE) + parameters.reference_mv(MIDDLE_CODE + 1)) / 2
     return max(abs(parameters.reference_mv(codes[key]) - middle) for key in ("reference_even", "reference_odd"))
 

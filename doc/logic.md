@@ -174,7 +174,7 @@ Every case checks that training ends within 8,000 words and within the specifica
 | reset_straddle | a reset step of 170 ps against taps of 210 ps; eight bits whose trained eye straddles the reset (R8) | 1,963 | 94 | 0 |
 | upper_pairs | six bits whose eye is cut at pair 0, so that the next eye is trained at pair 4; word order and alignment there (S2) | 1,958 | 92 | 0 |
 | training_reset | seed 5; reset asserted for 6 words 200 words into the edges step, then no output unknown (x or z) at any word clock after its release, the control register and every bit idle, and training again through every step from band to verify with the link case's checks; then a scan of bit 3's even slicer, set 30 mV high so that reference 30 lies above the ones, over pairs 0 to 7 at delay code 24 and references 15 and 30, into which the host writes, after the point at pair 4, bit 7's select with the odd slicer, other pairs, codes, references, steps and window, bit 7's codes and references, the band and a start of training. The scan must visit the latched points in order on the same slicer, its counts follow bit 3's error map, no pair move by more than a step, no clock be lost and no word slip, training must not start, and every register written must read back as before (U5) | 1,996 | 109 | 0 |
-| lock_near_crossing | bits 8, 9 and 10 with their even instant at pair 0 and code 0, where the align step looks first, 392, 386 and 380 ps before their eye centre and bit 14 390 ps after it, in the crossing where markers can read whole while PRBS7 errs; the lock must move later, and bit 14's must be found to hold the next eye and the framing moved | 1,978 | 86 | 0 |
+| lock_near_crossing | bits 8, 9 and 10 with their even instant at pair 0 and code 0, where the align step looks first, 392, 386 and 380 ps before their eye centre and bit 14 390 ps after it, in the crossing where markers can read whole while PRBS7 errs; the locks of bits 9, 10 and 14 move later, bit 14's into the next eye, where its framing must follow, and every bit must train with the link case's checks | 1,978 | 86 | 0 |
 | slow_corner | seed 6 on the ss_cold parameter set, a rail mismatch of +11 mV on bits 0 to 7 and -11 mV on bits 8 to 15 added to the seeded offsets; every bit must train, with the link case's checks of each | 1,962 | 86 | 0 |
 
 The figures come from the logic on the model, `make logic` on commit 8b596d1 (folder build/logic). Every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,912 to 2,053 words (24.5 to 26.3 us against 100 us allowed and the 30 us stretch). The reference step takes 980 words of it on the nominal set and 1,018 on the ss_cold set. On the nominal set the sampling instants lay within 14.4 ps of the eye centre, and within 28.6 ps in reset_straddle, where the residual lag is 40 ps. On the ss_cold set they lay within 55.1 ps of it, against 80. The 190 trained references of the nominal set lay within 2.44 mV of their crossing levels, 0.96 mV rms and 0.03 mV low on average, against one ladder step of 3 mV, and the 32 of the ss_cold set within 2.01 mV, 1.04 mV rms, against its step of 2.95 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The link case's 96 scan counts agreed with the model's error map, 36 of them non-zero, and no word slipped. In training_reset the reset moved the pairs of eight bits to 0 in one word, as a reset does on the chip, and after its release 3,349 word clocks passed with no output unknown. The logic of the commit before 8b596d1 failed upper_pairs' bit 15 and lock_near_crossing's bits 9, 10 and 14 in the edges step on the same cases. In an earlier run, a copy of the logic of c8cb9ca whose running scan took the written select and limits, as the logic before it did, failed 9 of training_reset's checks: bit 7's words slipped, the scanned slicer changed in the middle of the scan, the counts left the error map and every scan register read back changed. Its pair check passed, since the slice's stepper already holds every move to one step.

@@ -136,7 +136,7 @@ module bit_trainer #(
 
   // search between low and high, whose ends differ in status
   logic [2:0] search_row;
-  logic [6:0] low, high, probe, middle, next_low, next_high;
+  logic [6:0] low, high, probe, middle;
   logic low_clean, low_moved, high_moved, bracketed, narrow;
 
   // alignment
@@ -186,8 +186,9 @@ module bit_trainer #(
   assign under_earlier = (step_kind == 3'd1 || step_kind == 3'd4) ? step_edge : step_found;
   assign under_later   = (step_kind == 3'd1 || step_kind == 3'd4) ? step_found : step_edge;
   assign probe = {1'b0, target_delay};
-  assign next_low = (clean == low_clean) ? probe : low;
-  assign next_high = (clean == low_clean) ? high : probe;
+  // Both follow the registered ends, so the search's count reaches no adder in the word it is read.
+  assign middle = (low + high) >> 1;
+  assign narrow = (high - low <= 7'd1);
   assign bracketed = low_moved && high_moved;
   assign threshold = sar_lower ? LOWER : UPPER;
   assign passes_even = total_ones_even >= threshold;
@@ -265,8 +266,6 @@ module bit_trainer #(
     search_row    <= row;
     low           <= from;
     high          <= to;
-    middle        <= (from + to) >> 1;
-    narrow        <= (to - from <= 7'd1);
     low_moved     <= 1'b0;
     high_moved    <= 1'b0;
     low_clean     <= from_clean;
@@ -305,8 +304,6 @@ module bit_trainer #(
       search_row            <= '0;
       low                   <= '0;
       high                  <= '0;
-      middle                <= '0;
-      narrow                <= 1'b0;
       low_moved             <= 1'b0;
       high_moved            <= 1'b0;
       low_clean             <= 1'b0;
@@ -429,15 +426,12 @@ module bit_trainer #(
             if (timer == 8'd1) state <= resume;
           end
 
-          // the middle of the ends and whether they meet are registered with the ends
           SEARCH:
           if (narrow) state <= search_resume;
           else measure(search_row, middle[5:0], 8'(EDGE), SEARCH_EVAL);
 
           // the probe, the code just measured, lies strictly between low and high, so either end moves
           SEARCH_EVAL: begin
-            middle <= (next_low + next_high) >> 1;
-            narrow <= (next_high - next_low <= 7'd1);
             if (clean == low_clean) begin
               low       <= probe;
               low_moved <= 1'b1;

@@ -20,7 +20,7 @@ The logic trains all sixteen bits of the link at once on the common word clock (
 | registers | word | address and data port |
 | prbs7_word, synchroniser, reset_sync | any | PRBS7 next word, two-flop synchroniser, reset release on each clock |
 
-`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 86,251 cells of which 11,456 are flops. The sixteen trainers take about two thirds of it (3,522 cells each, synthesised alone before the lock's moves). The section on area below gives the count at each change since 81,091 cells and 10,068 flops.
+`make rtl` synthesises link_logic with Yosys (read_slang, generic cells) and prints the cell count, 81,197 cells of which 11,344 are flops. The sixteen trainers take about two thirds of it (3,522 cells each, synthesised alone before the lock's moves). The section on area below gives the count at each change since 81,091 cells and 10,068 flops.
 
 ## Ports
 
@@ -177,17 +177,17 @@ Every case checks that training ends within 8,000 words and within the specifica
 | lock_near_crossing | bits 8, 9 and 10 with their even instant at pair 0 and code 0, where the align step looks first, 392, 386 and 380 ps before their eye centre and bit 14 390 ps after it, in the crossing where markers can read whole while PRBS7 errs; the locks of bits 9, 10 and 14 move later, bit 14's into the next eye, where its framing must follow, and every bit must train with the link case's checks | 1,978 | 86 | 0 |
 | slow_corner | seed 6 on the ss_cold parameter set, a rail mismatch of +11 mV on bits 0 to 7 and -11 mV on bits 8 to 15 added to the seeded offsets; every bit must train, with the link case's checks of each | 1,962 | 86 | 0 |
 
-The figures come from the logic on the model, `make logic` on commit 8b596d1 (folder build/logic). Every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,912 to 2,053 words (24.5 to 26.3 us against 100 us allowed and the 30 us stretch). The reference step takes 980 words of it on the nominal set and 1,018 on the ss_cold set. On the nominal set the sampling instants lay within 14.4 ps of the eye centre, and within 28.6 ps in reset_straddle, where the residual lag is 40 ps. On the ss_cold set they lay within 55.1 ps of it, against 80. The 190 trained references of the nominal set lay within 2.44 mV of their crossing levels, 0.96 mV rms and 0.03 mV low on average, against one ladder step of 3 mV, and the 32 of the ss_cold set within 2.01 mV, 1.04 mV rms, against its step of 2.95 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The link case's 96 scan counts agreed with the model's error map, 36 of them non-zero, and no word slipped. In training_reset the reset moved the pairs of eight bits to 0 in one word, as a reset does on the chip, and after its release 3,349 word clocks passed with no output unknown. The logic of the commit before 8b596d1 failed upper_pairs' bit 15 and lock_near_crossing's bits 9, 10 and 14 in the edges step on the same cases. In an earlier run, a copy of the logic of c8cb9ca whose running scan took the written select and limits, as the logic before it did, failed 9 of training_reset's checks: bit 7's words slipped, the scanned slicer changed in the middle of the scan, the counts left the error map and every scan register read back changed. Its pair check passed, since the slice's stepper already holds every move to one step.
+The figures come from the logic on the model, `make logic` on commit 8b596d1 (folder build/logic), and the same command on 8869bbb wrote the same trace of every case. Every bit trained except the one that must fail, which failed in the reference step, and training ended in 1,912 to 2,053 words (24.5 to 26.3 us against 100 us allowed and the 30 us stretch). The reference step takes 980 words of it on the nominal set and 1,018 on the ss_cold set. On the nominal set the sampling instants lay within 14.4 ps of the eye centre, and within 28.6 ps in reset_straddle, where the residual lag is 40 ps. On the ss_cold set they lay within 55.1 ps of it, against 80. The 190 trained references of the nominal set lay within 2.44 mV of their crossing levels, 0.96 mV rms and 0.03 mV low on average, against one ladder step of 3 mV, and the 32 of the ss_cold set within 2.01 mV, 1.04 mV rms, against its step of 2.95 mV. Every trained bit returned the sent words in order, all sixteen with the same latency. The link case's 96 scan counts agreed with the model's error map, 36 of them non-zero, and no word slipped. In training_reset the reset moved the pairs of eight bits to 0 in one word, as a reset does on the chip, and after its release 3,349 word clocks passed with no output unknown. The logic of the commit before 8b596d1 failed upper_pairs' bit 15 and lock_near_crossing's bits 9, 10 and 14 in the edges step on the same cases. In an earlier run, a copy of the logic of c8cb9ca whose running scan took the written select and limits, as the logic before it did, failed 9 of training_reset's checks: bit 7's words slipped, the scanned slicer changed in the middle of the scan, the counts left the error map and every scan register read back changed. Its pair check passed, since the slice's stepper already holds every move to one step.
 
 Training is the same word for word as before the slices took their codes. With the logic of the commit before c8cb9ca and of c8cb9ca, apulse.logic.train gave the same band, training words and codes and status of every bit on Parameters.nominal() with seeds 1 and 2 and on the parameters of the tt, ss_cold, ss_hot and ff_hot block runs of one CI run, and the four cases above training_reset wrote the same trace, every bit's codes at every training word.
 
 The bench sets its word and transmit clocks from the model's unit interval, 12.8 ns a word at 1.25 Gb/s and 10 ns at the stretch rate of 1.6 Gb/s, and writes every training word's step, band and every bit's codes to trace.json beside each case's result.json.
 
-The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench took 218 CPU s in that run by its own count, with two Icarus runs at a time and a blocks bench on the machine, against 300 CPU s in the architecture's CPU table. In another run on the same logic without lock_near_crossing the bench took 184 CPU s, and each of lock_near_crossing and slow_corner run alone, with the build and the reset test, took about 31 CPU s. In a profile of the link case Icarus took about half of the CPU time and Python with the model most of the rest.
+The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench took 218 CPU s in that run by its own count, with two Icarus runs at a time and a blocks bench on the machine, and 245 CPU s on 8869bbb with a flow run beside it, against 300 CPU s in the architecture's CPU table. In another run on the same logic without lock_near_crossing the bench took 184 CPU s, and each of lock_near_crossing and slow_corner run alone, with the build and the reset test, took about 31 CPU s. In a profile of the link case Icarus took about half of the CPU time and Python with the model most of the rest.
 
 ## Area
 
-The counts come from `make rtl` on each commit's rtl/. Each change from the third to the fifth left the logic bench's results the same to the last code and word. The sixth moved some trained codes by one code and added 8 words to training, and the seventh left training the same to the last word. The eighth trains bits whose lock failed where the marker was read, which failed before, and the same `make rtl` run on the seventh's rtl/ gave its 83,895 cells and 11,216 flops again.
+The counts come from `make rtl` on each commit's rtl/. Each change from the third to the fifth left the logic bench's results the same to the last code and word. The sixth moved some trained codes by one code and added 8 words to training, and the seventh left training the same to the last word. The eighth trains bits whose lock failed where the marker was read, which failed before, and the same `make rtl` run on the seventh's rtl/ gave its 83,895 cells and 11,216 flops again. The ninth left every case of the logic bench and the training on the four corners' blocks runs of 8b596d1 the same to the last word.
 
 | Logic | Cells | Flops |
 |---|---|---|
@@ -200,5 +200,6 @@ The counts come from `make rtl` on each commit's rtl/. Each change from the thir
 | each slice's codes, scan override and pair stepper in the slice, the read chain, the scan's settings latched | 83,638 | 10,960 |
 | the aligned word registered at the slice's port | 83,895 | 11,216 |
 | the lock moved later where the marker was read near a crossing, and its eye checked at the marker's instant | 86,251 | 11,456 |
+| the search's middle and end test taken from its registered ends | 81,197 | 11,344 |
 
 The logic's short tests check the generator against the project's PRBS7, the marker frames and the serialiser's bit order, the checkers on a planted error and on the neighbouring eyes, that exactly one odd offset reads the word in sampling order for every pair of divider start states, that the reset bench catches a flop without reset, and that a missing or garbled result fails.

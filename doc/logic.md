@@ -183,7 +183,7 @@ Training is the same word for word as before the slices took their codes. With t
 
 The bench sets its word and transmit clocks from the model's unit interval, 12.8 ns a word at 1.25 Gb/s and 10 ns at the stretch rate of 1.6 Gb/s, and writes every training word's step, band and every bit's codes to trace.json beside each case's result.json.
 
-The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench took 218 CPU s in that run by its own count, with two Icarus runs at a time and a blocks bench on the machine, and 245 CPU s on 8869bbb with a flow run beside it, against 300 CPU s in the architecture's CPU table. In another run on the same logic without lock_near_crossing the bench took 184 CPU s, and each of lock_near_crossing and slow_corner run alone, with the build and the reset test, took about 31 CPU s. In a profile of the link case Icarus took about half of the CPU time and Python with the model most of the rest.
+The reset test is a separate Icarus run with a bench of its own. It runs every clock at its own phase with random demux words, holds reset for 20 words, starts training, reads every register, sends user words, starts a scan and runs about 3,500 words, and counts the word and transmit clocks after reset at which any output is unknown: reset_unknowns = 0 in the same run. The whole bench took 218 CPU s in that run by its own count, with two Icarus runs at a time and a blocks bench on the machine, and 245 CPU s in the run on 8869bbb, against 300 CPU s in the architecture's CPU table. In another run on the same logic without lock_near_crossing the bench took 184 CPU s, and each of lock_near_crossing and slow_corner run alone, with the build and the reset test, took about 31 CPU s. In a profile of the link case Icarus took about half of the CPU time and Python with the model most of the rest.
 
 ## Area
 

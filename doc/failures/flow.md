@@ -172,3 +172,22 @@ The links' worst setup slack at the slow library is 2.026 ns, from the control b
 Both blocks took 3,545 CPU s in the run of 96e9c4e, 4,573 in that of df310fb, where a second flow's load raised every step's CPU time, and 4,136 in the CI run of a7abd5d, against the 2,000 of the CPU table. The three attempts are the settings kept in section Cost, port budgets and links on the new partition (placement without timing, a larger malloc cache, the control block's core at 40 % on the new partition), which took the blocks from 8,400 CPU s to 3,545, then the antenna repair before the detailed router and met1 at half its tracks in section Antenna repair before the detailed router, met1 and threads, neither kept. The row stays unmet in signoff/pending with 3,545 CPU s as its best figure. Pin access, which the stock flow repeats in each router and after each round of antenna repair, is the largest cost left.
 
 Two more settings were run after the CI run of a7abd5d, each as `python3 -m apulse.flow --dir build/run --cores 8` on a copy of that commit with one change to flow/config.mk, both at once on an otherwise idle machine, so each step shared the cores with the other run as in CI. Global placement without its routability mode took the control block's placement from 388 CPU s in CI to 25 and the slice's from 97 to 59, but the detailed router then worked longer, and both blocks took 3,998 CPU s with no violation, slow setup slack 0.163 ns in the slice and 1.017 ns in the control block, and the links at 1.898 ns. With the placement density also lowered from 0.6 to 0.5, the slice's router held 4 to 6 violations over several passes, and both blocks took 5,002 CPU s with the slice's slow setup slack at 0.003 ns. Neither is kept.
+
+## Setup missed at the slice after the lock's moves
+
+The lock's moves in the edges step (commit 8b596d1, doc/failures/logic.md) added a count of mismatches and a state to each trainer, 4,429 logic cells against 4,269 in the slice. `python3 -m apulse.flow --dir build/flow_check --cores 6` on that commit then missed setup at the slow library on the receive slice by 0.361 ns, on a path from the count's clean flag through the search's choice of end and the adder of its middle to its end test, which a chain of five buffers across the slice lengthened by 3 ns. That path existed before with 0.293 ns of slack. The search's middle and its end test now follow the registered ends combinationally, read in the word after the ends are written, so the count reaches only the ends' enables (commit 8869bbb). The behaviour is the same to the cycle, and the logic bench and the training on the four corners' blocks runs wrote the same traces. The same command on 8869bbb (build/flow_check2), with both blocks on three threads and the port delay table of df310fb, gave the figures below, from the routed layouts with their extracted parasitics.
+
+| Figure | Receive slice | Control block |
+|---|---|---|
+| logic cells after the flow | 4,154 | 7,396 |
+| logic area (um2) | 44,916 | 82,781 |
+| core area (um2) | 87,294 | 156,750 |
+| minutes | 11.4 | 12.7 |
+| CPU s, all threads and children | 1,597 | 1,880 |
+| setup slack at the slow library (ns) | 0.681 | 1.323 |
+| hold slack at the slow library (ns) | 0.175 | 0.087 |
+| setup slack at the fast library (ns) | 2.655 | 3.562 |
+| hold slack at the fast library (ns) | 0.164 | 0.114 |
+| routing violations and antenna nets | 0 | 0 |
+
+The links' worst slacks were 2.013 ns of setup and 1.333 ns of hold at the slow library and 5.070 ns and 0.407 ns at the fast one. The port delay table was not generated again from this run.

@@ -21,6 +21,8 @@ FAST_UI_PS = 625.0
 # corners, so the blocks bench does not run it again.
 OWN_RUNS = ("lane", "drift", "offset", "ring")
 IREF_UA = 50
+# the ladder's middle lies halfway between this code and the next
+MIDDLE_CODE = 15
 SUPPLIES = ("nominal", "low", "high")
 # decks whose rings start with their stages' rails set, by the ring instances they hold
 RAILS = {"ring_lag": ("xring", "xfree")}
@@ -194,19 +196,46 @@ def run_supplies(folder, header, netlist, codes, ui_ps=UI_PS):
     return drift.held_figures(latencies, drift.PERIOD * ui_ps / UI_PS)
 
 
-def model_parameters(folder, header, netlist, figures, ui_ps=UI_PS):
+def model_parameters(folder, header, netlist, figures, ui_ps=UI_PS, reference=None):
     """The corner's model from its block runs at a unit interval of ui_ps, with the clock path's latency of each
-    pair at code 0."""
+    pair at code 0, run here unless reference gives it."""
     from model.parameters import Parameters
 
     from . import post_pulse, post_timing
-    started = STARTED.pop((Path(folder) / "latency").resolve(), None)
-    reference = started.result() if started else run_latency(folder, header, netlist, figures["ring_band"], ui_ps)
+    if reference is None:
+        started = STARTED.pop((Path(folder) / "latency").resolve(), None)
+        reference = started.result() if started else run_latency(folder, header, netlist, figures["ring_band"], ui_ps)
     rise, _, _ = post_timing.read_curve((folder / "delay_line" / "delay_line.log").read_text(errors="replace"))
     measured = figures | reference
     pulses = post_pulse.read_pulses(folder / "pulse", post_pulse.unit_interval(ui_ps))
     parameters = Parameters.from_bench(measured, pulses, rise, source="transistor block runs")
     return parameters if ui_ps == parameters.ui_ps else dataclasses.replace(parameters, ui_ps=ui_ps)
+
+
+def read_decks(folder, names=MODEL_DECKS, ui_ps=UI_PS):
+    """Figures of block decks that a run folder holds, read again from their logs and files."""
+    posts = post_processing()
+    found = {}
+    for name in names:
+        log = Path(folder) / name / f"{name}.log"
+        if not log.is_file():
+            raise ValueError(f"the run folder {folder} holds no {name} run")
+        values = ngspice.figures(log.read_text(errors="replace"))
+        if name in posts:
+            values = posts[name](Path(folder) / name, values, **({"ui_ps": ui_ps} if name in RATED else {}))
+        found.update(values)
+    return found
+
+
+def run_parameters(folder, ui_ps=UI_PS):
+    """The model of a finished blocks or lane run, read from its folder without simulating again."""
+    from . import drift, measure
+    folder = Path(folder)
+    table = folder / "latency" / "drift.txt"
+    if not table.is_file():
+        raise ValueError(f"the run folder {folder} holds no latency run")
+    reference = drift.figures(measure.read_table(table), SUPPLIES[:1], drift.PERIOD * ui_ps / UI_PS)
+    return model_parameters(folder, None, None, read_decks(folder, ui_ps=ui_ps), ui_ps, reference)
 
 
 def train(folder, parameters):
@@ -217,6 +246,28 @@ def train(folder, parameters):
     codes = clock_codes(trained["band"], twin["pair"], twin["delay"])
     codes |= {"reference_even": int(twin["reference_even"]), "reference_odd": int(twin["reference_odd"])}
     return trained, codes
+
+
+def trained_bits(trained, stream=sys.stderr):
+    """Count of the bits whose status is trained; the status of each other bit goes to stream for a reader."""
+    from . import logic
+    bits = trained["bits"]
+    if len(bits) != logic.BITS:
+        raise ValueError(f"training gave {len(bits)} bits, not {logic.BITS}")
+    count = 0
+    for index, found in enumerate(bits):
+        if found["status"] == logic.TRAINED:
+            count += 1
+        else:
+            print(f"bit {index} {logic.status_text(found['status'])}", file=stream)
+    return count
+
+
+def ladder_centring_mv(parameters, codes):
+    """Larger distance over the twin's two halves of its trained reference from the ladder's middle, the level
+    halfway between codes 15 and 16. The twin has no offset, so its references show where its crossing falls."""
+    middle = (parameters.reference_mv(MIDDLE_CODE) + parameters.reference_mv(MIDDLE_CODE + 1)) / 2
+    return max(abs(parameters.reference_mv(codes[key]) - middle) for key in ("reference_even", "reference_odd"))
 
 
 def trained_point(parameters, codes):
@@ -254,7 +305,8 @@ def run_blocks(folder, header, netlist, only):
     drifts = [moved["path_latency_low_ps"] - moved["path_latency_ps"], moved["path_latency_high_ps"] - moved["path_latency_ps"]]
     figures |= worst_margins(parameters, points, thresholds, drifts)
     figures |= {"clock_drift_ps": moved["clock_drift_ps"], "train_us": trained["train_us"], "train_words": trained["words"],
-                "eye_model_mv": eye.eye_height_mv(parameters, *points)}
+                "eye_model_mv": eye.eye_height_mv(parameters, *points), "trained_bits": trained_bits(trained),
+                "ladder_centring_mv": ladder_centring_mv(parameters, codes)}
     figures |= twin_figures(codes)
     for line in eye.report(parameters, {})[-1:]:
         print(line)

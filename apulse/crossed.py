@@ -296,6 +296,12 @@ def main(argv=None):
         return 0
     if args.commit:
         commit, tree = export(args.commit, folder)
+        # the exported tree has no build folder, so the ring that its decks simulate is drawn and extracted there
+        extracted = subprocess.run(["make", "extract"], cwd=tree, capture_output=True, text=True)
+        (folder / "extract.log").write_text(extracted.stdout + extracted.stderr)
+        if extracted.returncode != 0:
+            print(f"crossed: make extract failed in {tree}; see {folder / 'extract.log'}", file=sys.stderr)
+            return 1
         forwarded = [word for name in args.case or [] for word in ("--case", name)]
         forwarded += [word for name in args.deck or [] for word in ("--deck", name)]
         command = [sys.executable, "-m", "apulse.crossed", "--dir", str(folder), "--exported", commit,

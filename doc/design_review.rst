@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. A review of the first lane (T1 to T5) read the landed cells, levels, benches and measurement code and ran two decks. A review of the trained lane, the drawn ring and the flow found U1 to U11, and a review of the plan as changed for them found V1 to V5. U5 and U6, on the logic and its partition, and U7 to U11 and V4, on the cost of the simulations, are entered below; the others change the circuits and are not entered until those parts are built. F1 to F3 are not review findings: they are failures of the logic's first run through the stock flow, which changed how the logic is hardened, and are kept here with the runs that cover their fixes. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
+The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. A review of the first lane (T1 to T5) read the landed cells, levels, benches and measurement code and ran two decks. A review of the trained lane, the drawn ring and the flow found U1 to U11, and a review of the plan as changed for them found V1 to V5. U1 and V3, on the receive side's offsets, U5 and U6, on the logic and its partition, and U7 to U11 and V4, on the cost of the simulations, are entered below. The others change the clock path and are not entered until those parts are built. F1 to F3 are not review findings: they are failures of the logic's first run through the stock flow, which changed how the logic is hardened, and are kept here with the runs that cover their fixes. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - A reference trained on the eye's left edge kept the slicer's offset, leaving 17 to 20 mV against 12 mV.
      - row 5
      - Train at the crossing centre, where the ones count falls from 75 % to 25 % at the crossing level.
-     - The offset bench trains the reference by the same rule over 30 fixed-seed mismatch samples at tt, held by the row offset_trimmed. The logic bench trains sixteen slicers with seeded offsets of up to 30 mV and checks each reference against its crossing level.
+     - The offset bench trains the reference by the same rule over 30 fixed-seed mismatch samples at tt, held by the row offset_trimmed. The logic bench trains sixteen slicers with seeded Gaussian offsets of 25/3 mV rms and checks each reference against its crossing level.
    * - R3
      - Four pairs and a 400 ps line could not hold both edges of one eye at ff_hot for 45 % of latencies.
      - rows 1, 3
@@ -127,6 +127,11 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - flow_violations
      - The control block's core was set at 15 % with the stock pin spacing. With the codes in the slices (U6) it has 1,263 ports, which fit round a core at 40 %.
      - The flow bench's control block figures.
+   * - U1
+     - Sixteen bits were not shown to train at the slow corners. The ladder's code 16 sat at 2/9 of vddq, about 95 mV at ss_cold, above a crossing near 75 mV, the raw offset's sigma was 14.6 mV, the logic bench ran the nominal model only and the benches kept only the twin's codes.
+     - rows 5, 8
+     - The ladder's middle, between codes 15 and 16, sits at 0.185 of vddq with a step of vddq/140. The slicer's input pair is three times and its regenerative pairs six times as wide, and the offset bench drives its crossing at the level of a replica of the lane's driver, route and termination. The fifteen seeded bits of the model take Gaussian offsets of 25/3 mV rms, the blocks bench trains all sixteen and counts those that train, and the logic's edges step moves a lock that fails where the marker was read near a crossing (doc/failures/logic.md, section A lock where the marker was read near a crossing).
+     - The project's rows trained_bits (16 at every corner) and ladder_centring (at most 7 mV) on the blocks bench, offset_raw_spread (3 sigma at most 25 mV) and offset_raw_sigma beside the locked offset_raw and offset_trimmed on the offset bench, and the logic bench's case slow_corner on a parameter set of an ss_cold blocks run with offsets of that sigma. The blocks bench on commit 8b596d1 trained 16 bits of 16 at every corner, and the offset bench on commit eb5e865 gave a raw sigma of 7.40 mV, a 3 sigma of 23.3 mV and a largest trained offset of 3.4 mV. ladder_centring is met at tt and ff_hot and missed at ss_cold and ss_hot (7.38 and 10.34 mV), and stands in signoff/pending (doc/failures/receive.md, section Twin's references off the ladder's middle at the slow corners).
    * - U5
      - A scan took register writes while it ran. A write of the scan's select at pair 7 moved the scanned bit back to its trained pair and the new bit to pair 7 in one word, a change of several pairs that S5 and R6 forbid, and a slicer clock moved within 600 ps of its last edge is lost and the word buffer slips with no status.
      - training, R5
@@ -162,6 +167,11 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - CI
      - The delay line fault is aimed at the project's row margin_right_slow, which holds the locked row margin_right's figure at ss_cold alone, where the patched line takes it to 0.148 UI against 0.2 in the CI run of commit 61499ba. The ladder fault is aimed at the project's row ladder_monotonic on the ladder bench, the ladder's own deck, which it misses at every corner (-21.0 mV at tt, -19.4 mV at ss_cold and -22.8 mV at ff_hot against at least 1 mV, from signoff sim on a patched copy).
      - signoff's fault check in CI, which caught all three in the run of commit 61499ba. .ci/run prints each fault's bench CPU, or ngspice's analysis time for a deck bench, beside the benches'. The faults took 1,170 CPU s there against 1,000 (doc/failures/ci_budget.md).
+   * - V3
+     - The ladder reached 44.3 mV down and 41.5 mV up from code 16 at the low vddq, against 30 mV of raw offset, 11 mV of rail mismatch and 7 mV of centring error.
+     - row 5
+     - Half the received swing lies midway between codes 15 and 16, so each side reaches 15.5 steps of vddq/140, and the slicer is sized for a raw offset of at most 25 mV at 3 sigma, so the stack is 43 mV.
+     - The project's rows ladder_reach_low and ladder_reach_high (at least 43 mV) on the ladder bench, the rx_ladder deck, which gave 45.8 mV each way at ss_cold and 49.6 mV at tt (`signoff sim signoff/apulse.toml ladder` on commit e69fb98, schematic), and the logic bench's case slow_corner, whose rail mismatch of +11 mV on bits 0 to 7 and -11 mV on bits 8 to 15 adds to the seeded offsets on the ss_cold set. Every bit trained in it (`make logic` on commit 8b596d1).
    * - V4
      - The CPU table did not add up, and the lane bench ran the model's block runs, the supply drift runs and a lane of 312 bits at 4.5 to 9 CPU s a bit.
      - CI

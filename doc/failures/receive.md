@@ -28,4 +28,12 @@ The blocks bench's project row ladder_centring holds the larger distance of the 
 
 Three terms add up, and none of them is a fault of the model or the logic. The ladder's middle lies 2.4 and 4.3 mV under half the received swing at ss_cold and ss_hot. The level that PRBS7 trains a reference to at the crossing is not half the swing, since the pattern's transitions at that instant are not symmetric about it: it lies 4.0, 5.0 and 7.0 mV above it at tt, ss_hot and ff_hot and 2.6 mV under it at ss_cold. And the halves sample 12 to 14 ps apart beyond a UI at the slow corners, from the received clock's duty error and the pair latencies, where that level moves 0.3 to 0.6 mV a ps, so the two halves of the twin train 8.5 mV apart at ss_cold and 4.2 mV apart at ss_hot. Rounding to a code adds up to half a step. The budget's 7 mV of centring error holds the first term only.
 
-The cells were not changed for this, so the row stands failing. The ladder's middle would have to follow the level that the training pattern gives at the crossing rather than half the swing, and the spread between the halves would need either a smaller spacing error or its own term in the budget's stack, while 25 mV of raw offset at 3 sigma, 11 mV of rail mismatch and the 7 mV of centring already leave 2.8 mV of the ladder's 45.8 mV reach below its middle at ss_cold.
+Three attempts were recorded, and the ladder stays as first centred.
+
+| Attempt | Run | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| the middle at 0.185 of vddq, as built | blocks bench on commit 8b596d1, ladder_centring_mv | 1.60 | 7.38 | 10.34 | 5.20 |
+| units 3.6 um long in place of 0.9 um, so that the poly's heads take under a tenth of a step and the ladder's ratio holds over the corners | `signoff sim signoff/apulse.toml ladder` on the ladder of commit e69fb98 so changed, ladder's middle in fractions of vddq | 0.1849 | 0.1840 | no figure | 0.1858 |
+| the middle at 0.1875 of vddq, with the widened slicer | `make blocks CORNER=ss_hot` on commit c35bc49 with the ladder's bottom resistor 13.25 um long, ladder_centring_mv | | | 7.36 | |
+
+The longer units moved the ladder's middle by at most 1.8 mV towards half the swing, but the code change of the ladder deck then settled in 15 to 18 ns, twice as long as before, and at ss_hot not within the deck's 20 ns window, so they were not kept. With the middle at 0.1875 of vddq the twin trained codes 16 and 18 at ss_hot, 7.36 mV above the middle. The arithmetic of the first attempt's levels shows why no placement of the middle meets the row. At the one vddq of both slow corners the even half at ss_cold trains at 71.5 mV and the odd half at ss_hot at 87.4 mV, 16 mV apart, so one middle cannot lie within 7 mV of both, and a ladder middle swept from 0.180 to 0.200 of vddq over the four runs' trained levels leaves the worst corner 7.6 mV or more away. The row stands in signoff/pending with the figures of the CI run. The terms that would bring it in lie outside the ladder, in the crossing level of the received pattern and the spacing of the two halves' instants, or else the spread between the halves needs its own term in the budget's stack, where 25 mV of raw offset at 3 sigma, 11 mV of rail mismatch and 7 mV of centring leave 2.8 mV of the ladder's 45.8 mV reach below its middle at ss_cold.

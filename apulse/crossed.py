@@ -204,7 +204,7 @@ def run_case(name, corner, decks, folder, table, exported=None, repository=None)
         start = cpu_seconds()
         record = {"case": name, "deck": deck, "folder": str(folder / deck), **state, "corner": corner}
         try:
-            record["figures"] = bench.run_blocks(folder, header, None, {deck})
+            record["figures"] = bench.run_decks(folder, header, None, [deck], latency=False)
             record["rows"] = judge(deck, record["figures"], table)
         except (ngspice.SimulationError, ValueError) as error:
             record["error"] = str(error)

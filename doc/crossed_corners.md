@@ -1,10 +1,10 @@
 # Crossed corners
 
-The locked corners pair slow devices with the low supplies and high passives, and fast devices with the high supplies and low passives. The specification allows both supplies anywhere within 5 % at any temperature from -40 to 125 °C, so every block deck was also run once where those ranges cross. The sweep runs outside CI with `make crossed` (apulse/crossed.py). It builds each case's model cards with `apulse.ngspice.header`, runs each deck through the blocks bench's own runner and post-processing (`apulse.bench.run_blocks`), and holds each figure to the limits of every row of signoff/apulse.limits.toml and signoff/apulse.toml that reads it, whatever the row's corner list. Every figure here comes from the schematics with junction areas and estimated wire loads. None comes from the model or from an extracted layout. These runs predate the drawn ring. `make crossed` now simulates the extracted ring, and it has not been run again since the ring was drawn.
+The locked corners pair slow devices with the low supplies and high passives, and fast devices with the high supplies and low passives. The specification allows both supplies anywhere within 5 % at any temperature from -40 to 125 °C, so every block deck was also run once where those ranges cross. The sweep runs outside CI with `make crossed` (apulse/crossed.py). It builds each case's model cards with `apulse.ngspice.header`, runs each deck through the blocks bench's own runner and post-processing (`apulse.bench.run_blocks`), and holds each figure to the limits of every row of signoff/apulse.limits.toml and signoff/apulse.toml that reads it, whatever the row's corner list. Every figure here comes from the schematics with junction areas and estimated wire loads. None comes from the model or from an extracted layout. The ring is simulated from its extraction with parallel devices merged, as in the benches.
 
 ## What was run
 
-All 95 runs used the tree of commit 04bd482, exported by `make crossed` so that edits in progress in the working tree stayed out. Each run has its own folder, build/crossed/CASE/DECK, and build/crossed/results.json keeps its figures, its verdicts and its CPU time. `python3 -m apulse.crossed --table` prints the tables below from that file.
+The runs below used the tree of commit a3b7cce, after the ladder was centred on half the received swing and the slicer's pairs were widened, exported by `make crossed` so that edits in progress stayed out. The exported tree has no build folder, so `make crossed` now draws and extracts the ring in it first, and the first run of a3b7cce failed all 88 decks that hold a ring for want of that extraction. The blocks bench no longer lists the ring deck, so the ring's seven runs came from commit a7b5ec0, which runs each deck through the deck runner (`python3 -m apulse.crossed --commit HEAD --deck ring`). Each run has its own folder, build/crossed/CASE/DECK, and build/crossed/results.json keeps its figures, its verdicts and its CPU time. `python3 -m apulse.crossed --table` prints the tables below from that file. The 95 runs took 1,608 CPU s.
 
 | Case | Process | Temperature (°C) | vdd (V) | vddq (V) | Passives | Decks |
 |---|---|---|---|---|---|---|
@@ -20,21 +20,21 @@ The split supplies were run at tt, ss_cold, ss_hot and ff_hot on the five decks 
 
 | Block | Deck | Deck, includes and cells last changed in | CPU time of one run (s) |
 |---|---|---|---|
-| rx_term | rx_term | a362d3e | 0.3 |
-| pad_esd | pad_esd | dd59586 | 0.3 |
-| channel | channel | dd59586 | 0.3 |
-| tx_driver | tx_driver | a362d3e | 1.2 to 2.0 |
-| rx_ladder | rx_ladder | 6845e04 | 3.5 to 5.7 |
-| rx_slicer | rx_slicer | 6845e04 | 4.6 to 6.1 |
-| delay_line | delay_line | 50dfbff | 43 to 59 |
-| ring, supply drift | ring | 50dfbff | 25 to 35 |
-| phase_sel | phase_sel | 50dfbff | 96 to 170 |
-| edge_gen with the ring | ring_lag | 50dfbff | 32 to 50 |
-| rx_demux4, rx_div4, rx_div8, rx_slicer | rx_demux | a362d3e | 44 to 69 |
-| clk_rx | clk_rx | a362d3e | 47 to 88 |
-| tx_mux2 and the serialiser tree with tx_driver | tx_ser8 | a362d3e | 38 to 59 |
+| rx_term | rx_term | a362d3e | 0.2 to 0.3 |
+| pad_esd | pad_esd | dd59586 | 0.2 |
+| channel | channel | dd59586 | 0.2 |
+| tx_driver | tx_driver | a362d3e | 1.0 to 1.5 |
+| rx_ladder | rx_ladder | eb5e865 | 2.8 to 3.6 |
+| rx_slicer | rx_slicer | eb5e865 | 7.3 to 9.1 |
+| delay_line | delay_line | 8b4746d | 61 to 65 |
+| ring, supply drift | ring | c1f7668 | 23 to 29 |
+| phase_sel | phase_sel | 7e6c889 | 47 to 56 |
+| edge_gen with the ring | ring_lag | c1f7668 | 15 to 18 |
+| rx_demux4, rx_div4, rx_div8, rx_slicer | rx_demux | eb5e865 | 11 to 14 |
+| clk_rx | clk_rx | 6e564e2 | 22 to 37 |
+| tx_mux2 and the serialiser tree with tx_driver | tx_ser8 | 7a5b52a | 28 to 33 |
 
-The sweep took 53 CPU minutes on a shared machine. The shortened block decks were still being written and were not run. The lane, the drift deck and the model were not run at any crossing, so the rows on the model's margins, drift margin and training time are not judged here.
+The lane, the drift deck and the model were not run at any crossing, so the rows on the model's margins, drift margin, trained bits, ladder centring and training time are not judged here. The offset bench and the ladder bench's own rows read the same decks as the blocks bench's rx_ladder and were not run apart.
 
 ## Results at the crossings
 
@@ -49,26 +49,28 @@ The sweep took 53 CPU minutes on a shared machine. The shortened block decks wer
 | tx_driver | drv_high_ohm | no row | 52.44 | 50.68 | 61.21 | 43.35 |
 | tx_driver | drv_low_ohm | no row | 51.94 | 51.99 | 62.8 | 42.5 |
 | tx_driver | drv_swing_mv | no row | 241.5 | 209.4 | 239.5 | 211.4 |
-| rx_ladder | ladder_lsb_min_mv | no row | 3.057 | 2.944 | 3.064 | 2.936 |
-| rx_ladder | ladder_lsb_max_mv | no row | 3.057 | 2.944 | 3.064 | 2.936 |
-| rx_ladder | ladder_mid_mv | no row | 103.9 | 96.16 | 103.9 | 96.07 |
-| rx_slicer | slicer_ok_2mv | no row | 1 | 1 | 1 | 1 |
-| rx_slicer | slicer_tcq_2mv_ps | no row | 493.8 | 368.6 | 315.2 | 775.8 |
-| delay_line | dly_step_min_ps | at least 0.1 | 9.11 | 8.241 | 8.06 | 10.65 |
-| delay_line | dly_step_max_ps | at most 25 | 10.81 | 11.09 | 10.17 | 12.29 |
-| delay_line | dly_span_ps | at least 400, at least 560 | 628 | 641.5 | 588.9 | 714.9 |
-| ring | ring_drift_min_ps | at least 800 | 797.8 missed | 826.2 | 841.6 | 813.8 |
+| rx_ladder | ladder_lsb_min_mv | no row | 3.264 | 3.139 | 3.271 | 3.131 |
+| rx_ladder | ladder_lsb_max_mv | no row | 3.264 | 3.139 | 3.271 | 3.131 |
+| rx_ladder | ladder_mid_mv | no row | 86.05 | 80.38 | 86.14 | 80.27 |
+| rx_ladder | ladder_reach_low_mv | no row | 50.59 | 48.65 | 50.7 | 48.53 |
+| rx_ladder | ladder_reach_high_mv | no row | 50.59 | 48.65 | 50.7 | 48.53 |
+| rx_slicer | slicer_ok_2mv | no row | 1 | 0 | 0 | 1 |
+| rx_slicer | slicer_tcq_2mv_ps | no row | 518.3 | 3498 | 3458 | 818.1 |
+| delay_line | dly_step_min_ps | at least 0.1 | 9.32 | 8.64 | 8.88 | 7.52 |
+| delay_line | dly_step_max_ps | at most 25 | 12.99 | 10.68 | 12.36 | 11.03 |
+| delay_line | dly_span_ps | at least 400, at least 560 | 718.1 | 600.6 | 660.2 | 579.3 |
+| ring | ring_drift_min_ps | at least 800 | 778.4 missed | 816.3 | 813.3 | 824.2 |
 | phase_sel | psel_extra_edges | 0 | 0 | 0 | 0 | 0 |
-| phase_sel | psel_min_high_ps | at least 400 | 719.1 | 760.2 | 759.4 | 705.6 |
-| phase_sel | psel_min_low_ps | at least 400 | 615.6 | 602.7 | 604.3 | 619 |
-| ring_lag | ring_lag_ok | at least 1 | 1 | 1 | 1 | 1 |
-| ring_lag | ring_band | no row | 2 | 1 | 1 | 3 |
-| ring_lag | ring_step_ps | no row | 212 | 200.5 | 200.5 | 208.4 |
+| phase_sel | psel_min_high_ps | at least 400 | 783.8 | 781 | 781.8 | 785.4 |
+| phase_sel | psel_min_low_ps | at least 400 | 611.2 | 616.2 | 614.4 | 611.2 |
+| ring_lag | ring_lag_ok | at least 1 | 0 missed | 1 | 1 | 1 |
+| ring_lag | ring_band | no row | 2 | 0 | 0 | 3 |
+| ring_lag | ring_step_ps | no row | 216.1 | 206.5 | 204.5 | 220 |
 | rx_demux | demux_errors | 0 | 0 | 0 | 0 | 0 |
 | rx_demux | demux_bits | no row | 45 | 45 | 45 | 45 |
-| clk_rx | clk_rx_duty_ps | -15 to 15 | -5.245 | failed | 8.66 | -15.76 missed |
-| clk_rx | clk_rx_delay_ps | no row | 379.5 | failed | 433.1 | 452.6 |
-| clk_rx | clk_rx_skew_ps | no row | -2.537 | failed | -11.21 | -13.97 |
+| clk_rx | clk_rx_duty_ps | -15 to 15 | -4.838 | 5.143 | 6.857 | -5.62 |
+| clk_rx | clk_rx_delay_ps | no row | 499 | 503.8 | 480.4 | 560.9 |
+| clk_rx | clk_rx_skew_ps | no row | -2.461 | -7.014 | 6.213 | 4.223 |
 | tx_ser8 | tx_ser8_errors | 0 | 0 | 0 | 0 | 0 |
 | tx_ser8 | tx_ser8_bits | no row | 128 | 128 | 128 | 128 |
 | tx_ser8 | tx_ser8_eye_mv | no row | 241.4 | 209.4 | 239.5 | 211.2 |
@@ -82,14 +84,16 @@ The sweep took 53 CPU minutes on a shared machine. The shortened block decks wer
 | tx_driver | drv_high_ohm | no row | 52.14 | 53.98 | 63.84 | 66.48 | 49.32 | 51.16 | 49.47 | 51.24 |
 | tx_driver | drv_low_ohm | no row | 51.94 | 52.57 | 62.82 | 63.73 | 51.24 | 51.99 | 49.3 | 49.86 |
 | tx_driver | drv_swing_mv | no row | 219.1 | 237.8 | 213.3 | 230.4 | 212.5 | 230.2 | 216.1 | 234.3 |
-| rx_ladder | ladder_lsb_min_mv | no row | 2.766 | 3.057 | 2.766 | 3.057 | 2.944 | 3.254 | 2.852 | 3.152 |
-| rx_ladder | ladder_lsb_max_mv | no row | 2.766 | 3.057 | 2.766 | 3.058 | 2.944 | 3.254 | 2.852 | 3.152 |
-| rx_ladder | ladder_mid_mv | no row | 93.97 | 103.9 | 93.96 | 103.9 | 96.16 | 106.3 | 95.03 | 105 |
+| rx_ladder | ladder_lsb_min_mv | no row | 2.953 | 3.264 | 2.953 | 3.264 | 3.139 | 3.469 | 3.043 | 3.363 |
+| rx_ladder | ladder_lsb_max_mv | no row | 2.953 | 3.264 | 2.953 | 3.264 | 3.139 | 3.47 | 3.043 | 3.363 |
+| rx_ladder | ladder_mid_mv | no row | 77.85 | 86.05 | 77.85 | 86.05 | 80.38 | 88.84 | 79.07 | 87.39 |
+| rx_ladder | ladder_reach_low_mv | no row | 45.77 | 50.59 | 45.77 | 50.59 | 48.65 | 53.77 | 47.16 | 52.12 |
+| rx_ladder | ladder_reach_high_mv | no row | 45.77 | 50.59 | 45.77 | 50.59 | 48.65 | 53.78 | 47.16 | 52.12 |
 | rx_demux | demux_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | rx_demux | demux_bits | no row | 45 | 45 | 45 | 45 | 45 | 45 | 45 | 45 |
-| clk_rx | clk_rx_duty_ps | -15 to 15 | -5.18 | -11.52 | 9.654 | 2.386 | -5.47 | failed | -1.473 | -6.217 |
-| clk_rx | clk_rx_delay_ps | no row | 387.3 | 457.3 | 485.3 | 570.6 | 606.1 | failed | 366.3 | 426.3 |
-| clk_rx | clk_rx_skew_ps | no row | -2.996 | -7.434 | 14.81 | -12.29 | -6.571 | failed | -0.7734 | -2.154 |
+| clk_rx | clk_rx_duty_ps | -15 to 15 | -4.187 | -7.098 | 1.218 | -2.238 | 6.46 | 4.489 | 0.7516 | -0.8622 |
+| clk_rx | clk_rx_delay_ps | no row | 510.2 | 592.9 | 589.2 | 646.2 | 459.5 | 490.8 | 474.5 | 529.7 |
+| clk_rx | clk_rx_skew_ps | no row | -2.395 | 3.646 | 3.985 | -3.634 | 5.948 | -6.851 | 2.154 | 1.891 |
 | tx_ser8 | tx_ser8_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | tx_ser8 | tx_ser8_bits | no row | 128 | 128 | 128 | 128 | 128 | 128 | 128 | 128 |
 | tx_ser8 | tx_ser8_eye_mv | no row | 219.1 | 237.7 | 213.2 | 230.3 | 212.5 | 230.2 | 216 | 234.3 |
@@ -98,7 +102,7 @@ The sweep took 53 CPU minutes on a shared machine. The shortened block decks wer
 
 | Deck | Figure | Row limit | ss_cold_middle_supply | ss_hot_middle_supply | ff_hot_middle_supply |
 |---|---|---|---|---|---|
-| ring | ring_drift_min_ps | at least 800 | 804.3 | 800.8 | 833.1 |
+| ring | ring_drift_min_ps | at least 800 | 794.8 missed | 800 | 815.3 |
 
 ## clk_rx after the converter change
 
@@ -131,47 +135,19 @@ The supply_ends bench proposed in "Keeping the crossings in CI" must list rx_ter
 
 ## What held
 
-Every row on the driver, the pads, the channel, the delay line, the phase select, the lag flag, the demux and the serialiser holds at every crossing and split supply. The driver's ratio to rx_term stays within 0.95 to 1.07. The delay line's span is least at ff_hot_passives_high (588.9 ps) and its largest step is 12.29 ps at ss_cold_passives_low. Three blocks without a row of their own also work. The slicer decides 2 mV correctly at every crossing, with its slowest clock-to-output (775.8 ps) at ss_cold_passives_low. The ladder's step stays between 2.77 and 3.25 mV, so it follows vddq as designed. The termination runs from 42.5 to 63.0 ohm with the passives.
+Every row on the driver, the pads, the channel, the delay line, the phase select, the demux, the clock receiver and the serialiser holds at every crossing and split supply. The driver's ratio to rx_term stays within 0.95 to 1.07, and the clock receiver's duty error within -7.1 and 6.9 ps. The delay line's span is least at ss_cold_passives_low (579.3 ps) and its largest step is 12.99 ps at ss_cold_high_supply. The ladder reaches 45.8 mV either side of its middle at the low vddq and more at the high one, above the 43 mV of the project's reach rows, which the crossings do not judge since they read the ladder bench.
 
 ## Failures
 
-### clk_rx stops at ff, 125 °C, 1.71 V
+### The ring at ss, -40 °C over the supply range
 
-In the clk_rx runs of ff_hot_low_supply and ff_hot_line_high, ckp changes state about once every 5.6 ns instead of every 0.8 ns. It rises 8 times in the 80 ns run where 50 rises are due, so the post-processing finds fewer than two whole cycles between 60 and 76 ns and the run fails. Both cases have vdd at 1.71 V and differ in vddq, so the low core supply causes it and the line swing does not. At 1.89 V the same devices and passives work (ff_hot_line_low, -5.47 ps). Since the edge generator resets the ring on ckp and ckn, the ring would be reset about once every seven clock periods, and the whole clock path fails at this case. The lane was not run there.
+At ss, -40 °C the ring deck run from 1.8 V (ss_cold_middle_supply) keeps band 3, whose free half period of 821.5 ps at 1.8 V falls to 794.8 ps at 1.89 V, under ring_drift's 800 ps. From 1.89 V (ss_cold_high_supply) it keeps band 2, which runs at 778.4 ps at 1.9845 V, a supply 5 % above the specification's range, and the ring_lag deck there reads lag_flag as missed. The locked corners run the ring's supply from their own vdd, so no signoff run covers these cases. They are the review's finding U3 on the clock path over the whole supply range, which the ring's supply compensation and the guarded band floor are to mend, and the rows stand as measured here until then.
 
-The inner nodes were written out by a copy of the clk_rx deck at commit 04bd482 with only its output list lengthened. It reproduces the sweep's figures exactly (for example -15.76 ps at ss_cold_passives_low).
+### The slicer's 2 mV decision at ff, 125 °C
 
-| Node (V) during 60 to 76 ns | ff, 125 °C, 1.71 V, low | ff, 125 °C, 1.89 V, low | ss, -40 °C, 1.71 V, high |
-|---|---|---|---|
-| pad | 0.00 to 0.15 | 0.00 to 0.17 | 0.00 to 0.17 |
-| first_n (first stage output) | 0.22 to 0.36 | 0.28 to 0.43 | 0.10 to 0.28 |
-| tail_true (converter tail) | 1.12 to 1.17 | 1.20 to 1.26 | 1.26 to 1.38 |
-| true_diode (converter mirror gate) | 0.96 to 0.99 | 1.00 to 1.05 | 0.90 to 1.01 |
-| second_p (converter output) | 0.81 to 1.06 | 0.81 to 1.13 | 0.08 to 1.32 |
-| rising edges of ckp | 1 | 10 | 10 |
+At ff_hot_low_supply and ff_hot_passives_high the rx_slicer deck's 2 mV decisions go the wrong way (slicer_ok_2mv 0, clock to output 3,458 and 3,498 ps), and the blocks bench's rx_slicer deck at the locked ff_hot does the same, with 9.96 mV of kick on a reference held through 1.7 kohm and 1.5 pF. The widened slicer kicks its reference harder than the line, so its systematic offset passes 2 mV there. No row holds the figure. Training trims that offset with the rest, the demux deck made no error at any crossing, and the lane's rows at ff_hot read the trained slicer (doc/failures/offset.md).
 
-Each converter is a PMOS pair with an NMOS mirror load. Its output rests near the mirror diode's voltage and cannot rise above its tail. The reference of clk_rx sets its current by the voltage left across a poly resistor below a PMOS diode, and that voltage is highest with fast devices hot (0.63 V at ff, 125 °C, 1.71 V against 0.44 V at ss, -40 °C, 1.71 V), so the converters run at their highest current and the mirror diode needs 0.96 to 0.99 V. The tail sits only 0.13 to 0.21 V above it, because the first stage's output is low (0.29 V mean) and the fast PMOS needs little source-gate voltage. The input devices therefore spend most of each cycle in triode, the converter's gain falls to about one, and second_p swings only from 0.81 to 1.06 V. The third-stage inverters and the weak cross-coupled inverters between them flip only near the bottom of that swing. At 1.89 V third_p rises when second_p reaches 0.815 V, 4 mV above its lowest point, so the locked ff_hot corner passes by that margin. At 1.71 V the flip point is lower and the swing no longer reaches it, so the third stage holds its state. The duty loop then integrates the stuck output until its trim pushes the first stage over, which gives the 11 ns relaxation seen at ckp. This is the third-stage latch in the receiver's failure notes, now at the low supply.
-
-The proposed fix is to give the converters headroom, with the four mirror devices (xtrue_diode, xtrue_mirror, xcomp_diode, xcomp_mirror) widened from 1 to 3 um and the first stage's loads (xload_n, xload_p) lengthened from 28 to 37.3 um (3 to 4 kohm). The wider mirror lowers the diode's voltage at a given current, and the larger loads lift the first stage's output and with it the converters' tails. The cell was not changed. Copies of clk_rx with each change applied by hand, run in the same deck under build/diag, gave these duty errors (ps), where "stops" means the run failed as above.
-
-| Change to a copy of clk_rx | ff, 125 °C, 1.71 V, low | ss, -40 °C, 1.71 V, low | tt | ff_hot | ss_hot | ss_cold |
-|---|---|---|---|---|---|---|
-| none | stops | -15.76 | -3.43 | -2.54 | 3.51 | -11.77 |
-| converter tails halved (m=8 to m=4) | 17.11 | not run | not run | not run | not run | not run |
-| mirror devices 3 um wide | 22.64 | not run | not run | not run | not run | not run |
-| mirror devices 3 um wide, first-stage loads 4 kohm | 18.69 | -8.55 | 2.32 | 26.14 | 19.36 | -8.28 |
-| third-stage n devices 0.42 um by 0.3 um, p devices 2 um | stops | not run | not run | not run | not run | not run |
-| converter inputs 8 um wide, tails halved | stops | not run | not run | not run | not run | not run |
-
-With the wider mirror and the larger loads the converter output swings from 0.29 to 1.03 V at ff, 125 °C, 1.71 V, the receiver toggles on every edge, and its delay is 424 ps. The same change cuts the duty error at both cold cases. It moves the hot corners to 19 to 26 ps, however, because the output edges were balanced for the old converter swing, and the skew between ckp and ckn follows (18.8 ps at ff_hot, -24.5 ps at ss_hot). The converter change therefore needs the output stage rebalanced with it (the p to n ratio of the output drivers and of the cross-coupled inverters), and the whole change must then be run at the locked corners and the crossings. A second route, not tried, is to bias the converters from a current that does not rise with fast devices, so that the mirror diode stays near its typical voltage at every corner.
-
-### clk_rx duty error at ss, -40 °C, 1.71 V, passives low
-
-The clk_rx run of ss_cold_passives_low gives -15.76 ps against the clock_duty row's limit of 15 ps, with a skew of -13.97 ps between ckp and ckn. The same copy of the deck at the locked ss_cold, with the passives high, gives -11.77 ps and -8.54 ps. The low termination (42.5 ohm) against the deck's 50 ohm source leaves the pad with 141 mV instead of 166 mV, so the first stage swings less. The low reference resistor raises the converters' current, and their mirror diode rises to 0.93 to 1.03 V. The converter output now spans 0.15 to 1.30 V, clipped at its tail, and its edges about the third stage's threshold grow more unequal. The duty loop balances the means of ckp and ckn, so the output skew is left in the duty error. The headroom change above gave -8.55 ps here. Note that the lane's clock driver at this case is 43 ohm rather than 50 ohm, so the deck's pad swing is about 8 % below the lane's and this figure is on the pessimistic side.
-
-### Ring supply drift at ss, -40 °C, 1.89 V
-
-The ring run of ss_cold_high_supply gives 797.8 ps against the supply_drift row's 800 ps. Band 3 runs at 813.8 ps at 1.7955 V, 804.3 ps at 1.89 V and 797.8 ps at 1.9845 V, so the miss lies at a supply 5 % above the specification's range. Over the range itself (the middle-supply cases) the least free half period of the kept band is 804.3 ps at ss, -40 °C, 800.8 ps at ss, 125 °C and 833.1 ps at ff, 125 °C. The row therefore holds at every process and temperature run, by 0.8 ps at ss, 125 °C. No change to the ring is proposed for this miss. The ring deck, however, sweeps 5 % about the corner's vdd, so at the locked slow corners it runs from 1.6245 to 1.7955 V, half outside the range, and never reaches the top of the range, where the least margin lies. The proposed change to the deck is to step vdd through fixed supplies of 1.71, 1.8 and 1.89 V at every corner, whatever the corner's own vdd. The row would then read the range that it describes, at no extra cost.
+The run of commit 04bd482, before the ring was drawn, also found clk_rx stopping at ff, 125 °C, 1.71 V and a duty error of -15.76 ps at ss_cold_passives_low. The converter change of commit 8b31ebd (section clk_rx after the converter change) mended both, and this run finds clk_rx within its row everywhere.
 
 ## Keeping the crossings in CI
 

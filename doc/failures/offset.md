@@ -113,3 +113,7 @@ Each setting below ran samples 1 to 4 at tt with the same command on the deck of
 The truncation error, not the Newton tolerance, sets the trip point. Doubling reltol and doubling trtol move the same sample by the same code, while reltol 1e-3 with trtol 0.7, which keeps the truncation tolerance of the deck, saves only 3.4 % of the iterations and still moves one raw offset by a search step. KLU changes no figure and saves no measurable time on these 1,163 equations. A flat pattern during the input searches, where its amplitude is zero, removes its breakpoints and changes no figure, but it saves 2.5 % against the same deck with KLU (28,674 iterations) at the cost of a second copy of the pattern. Fewer input search steps were not run, since seven steps would report offsets 1 mV apart to save 4 of the 72 decisions.
 
 The deck alone does not reach 20 CPU s a sample at the load of the clean-clone run. What remains would come from looser truncation, which moves the trained offsets, or from fewer decisions, which the rows' resolution and the training rule fix.
+
+### The 2 mV decision at ff_hot
+
+The rx_slicer deck holds the reference through 1.7 kohm and 1.5 pF and the line through 25 ohm, and the widened input pair's kick through those unequal impedances is a systematic offset of the slicer. At ff_hot it passes 2 mV, so the deck's 2 mV decisions go the wrong way (slicer_ok_2mv 0, kick 9.96 mV, from `python3 -m apulse.bench blocks --corner ff_hot --only rx_slicer` on commit a7b5ec0), and `make crossed` found the same at ff, 125 °C with either supply (doc/crossed_corners.md). At tt it still decides 2 mV correctly. No row holds this figure. Training trims the systematic offset with the mismatch, as the offset bench shows at tt, so the lane's rows at ff_hot read a trained slicer, but the offset bench does not run at ff_hot, and the trimmed offset there is not measured.

@@ -23,22 +23,22 @@ The logic trains all sixteen bits at once on the common word clock: it keeps the
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit a7abd5d, which ended SIGNOFF PASS for both signoff/apulse.toml and signoff/ring.toml after 2,080 s of wall time on 8 cores. Every design figure of the analog lane in it is the same as in the run of commit 61499ba that this section gave before. The commits after a7abd5d change documents only. Transistor figures simulate every block on its schematic with junction areas and estimated wire loads, except the ring, which is simulated from its extraction with parallel devices merged and every capacitor kept (doc/ring_layout.md). Model figures are estimates of the NumPy model from that corner's transistor block runs, with random jitter of 2 ps rms in the clock path and 1 ps rms in the transmitter and 1 mV rms of noise at the slicer input. The lane runs with the band, pair, delay and reference codes that the logic found on the model for its twin bit. Each lane run compares 271 bits of PRBS7 through the whole transistor lane with both neighbours switching. ngspice's devices are silent in transient, so 0 errors in 271 bits proves no error rate.
+Every figure below comes from one run of .ci/run on a clean clone of commit 13b0a02, after the ladder was centred on half the received swing and the slicer's pairs were widened. It ended SIGNOFF OPEN for signoff/apulse.toml, whose only open row is the project's ladder_centring (section Tools), and SIGNOFF PASS for signoff/ring.toml, after 2,074 s of wall time on 8 cores. The commits after 13b0a02 change documents and the pending list's figures only. Transistor figures simulate every block on its schematic with junction areas and estimated wire loads, except the ring, which is simulated from its extraction with parallel devices merged and every capacitor kept (doc/ring_layout.md). Model figures are estimates of the NumPy model from that corner's transistor block runs, with random jitter of 2 ps rms in the clock path and 1 ps rms in the transmitter and 1 mV rms of noise at the slicer input. The lane runs with the band, pair, delay and reference codes that the logic found on the model for its twin bit. Each lane run compares 271 bits of PRBS7 through the whole transistor lane with both neighbours switching. ngspice's devices are silent in transient, so 0 errors in 271 bits proves no error rate.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, lane | 0 | transistors | 0 | 0 | 0 | 0 |
 | bits compared, lane | at least 254 | transistors | 271 | 271 | 271 | 271 |
-| eye height at the slicer input (mV) | at least 70 at ss | transistors | 161.8 | 157.2 | 158.3 | 166.0 |
-| sampling edge from the eye centre (ps) | at most 80 | transistors | 26.8 | 25.7 | 32.2 | 13.9 |
-| energy per bit, slice and whole clock path (pJ) | at most 30 at tt | transistors | 10.91 | 9.42 | 9.70 | 13.25 |
-| model eye height at the trained point (mV) | | model | 162.3 | 158.1 | 159.5 | 167.1 |
-| model against transistor eye height (%) | at most 20 | model and transistors | 0.30 | 0.60 | 0.74 | 0.66 |
-| timing margin at 1e-12 before the trained point (UI) | at least 0.2 at ss | model | 0.433 | 0.363 | 0.430 | 0.441 |
-| timing margin at 1e-12 after the trained point (UI) | at least 0.2 at ss | model | 0.395 | 0.393 | 0.370 | 0.411 |
-| training time of sixteen bits (us) | at most 100, stretch 30 | model and logic | 24.8 | 25.6 | 25.5 | 25.3 |
-| slicer offset after training, 30 samples at tt (mV) | at most 12 | schematic | 3.125 | | | |
-| slicer offset before training, 30 samples at tt (mV) | reported | schematic | 30.125 | | | |
+| eye height at the slicer input (mV) | at least 70 at ss | transistors | 160.0 | 157.6 | 157.4 | 165.8 |
+| sampling edge from the eye centre (ps) | at most 80 | transistors | 12.5 | 46.4 | 20.1 | 20.5 |
+| energy per bit, slice and whole clock path (pJ) | at most 30 at tt | transistors | 11.39 | 9.82 | 10.16 | 13.86 |
+| model eye height at the trained point (mV) | | model | 162.0 | 158.9 | 158.8 | 167.3 |
+| model against transistor eye height (%) | at most 20 | model and transistors | 1.22 | 0.79 | 0.92 | 0.91 |
+| timing margin at 1e-12 before the trained point (UI) | at least 0.2 at ss | model | 0.429 | 0.430 | 0.428 | 0.456 |
+| timing margin at 1e-12 after the trained point (UI) | at least 0.2 at ss | model | 0.410 | 0.355 | 0.384 | 0.402 |
+| training time of sixteen bits (us) | at most 100, stretch 30 | model and logic | 24.7 | 27.2 | 25.7 | 25.6 |
+| slicer offset after training, 30 samples at tt (mV) | at most 12 | schematic | 3.375 | | | |
+| slicer offset before training, 30 samples at tt (mV) | reported | schematic | 14.5 | | | |
 | delay line, smallest step (ps) | at least 0.1 | schematic | 9.17 | 7.34 | 8.75 | 8.84 |
 | delay line, largest step (ps) | at most 25 at ss | schematic | 12.03 | 10.88 | 10.91 | 12.40 |
 | delay line span (ps) | at least 400 at ff_hot, design 560 | schematic | 666.1 | 579.4 | 604.6 | 659.9 |
@@ -46,7 +46,7 @@ Every figure below comes from one run of .ci/run on a clean clone of commit a7ab
 | far-end coupling at 625 MHz, weaker neighbour (dB) | at least -26.0 | channel model | -25.86 | -25.86 | -25.86 | -25.86 |
 | pad and ESD capacitance (fF) | at least 150 | schematic | 168.4 | 176.9 | 188.9 | 158.1 |
 
-The eye height row is met with the ring extracted. The twin bit trained to band 1, pair 1, delay 34, references 9 and 10 at tt, band 3, pair 2, delay 46, references 1 and 7 at ss_cold, band 3, pair 3, delay 33, references 10 and 13 at ss_hot and band 0, pair 2, delay 45, references 11 and 12 at ff_hot. The lane's ngspice process took 1.93, 1.80, 1.83 and 1.82 CPU s a bit at tt, ss_cold, ss_hot and ff_hot, over the 1.5 allowed. The same lane deck took 1.18 to 1.36 CPU s a bit in the run of 61499ba and 2.18 to 2.90 in a run of the same code on commit 8c0f8df, for the same Newton iterations (section Cost of CI), so the 1.5 is met or missed with the state of the machine.
+The eye height row is met with the ring extracted. The twin bit trained to band 1, pair 1, delay 30, references 17 and 17 at tt, band 3, pair 2, delay 44, references 12 and 16 at ss_cold, band 3, pair 3, delay 28, references 18 and 20 at ss_hot and band 0, pair 2, delay 44, references 17 and 17 at ff_hot. The lane's ngspice process took 1.83, 1.69, 1.61 and 1.79 CPU s a bit at tt, ss_cold, ss_hot and ff_hot, over the 1.5 allowed. The same lane deck took 1.18 to 1.36 CPU s a bit in the run of 61499ba and 2.18 to 2.90 in a run of the same code on commit 8c0f8df, for the same Newton iterations (section Cost of CI), so the 1.5 is met or missed with the state of the machine.
 
 | Project row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -56,32 +56,36 @@ The eye height row is met with the ring extracted. The twin bit trained to band 
 | spread of the phase select's delay over the pairs (ps) | at most 10 | schematic | 1.6 | 2.3 | 0.5 | 1.0 |
 | driver over rx_term, driving high and low | 0.85 to 1.15 | schematic | 0.99, 0.98 | 0.98, 0.96 | 1.03, 1.00 | 1.02, 1.05 |
 | received clock duty error (ps) | within 15 | schematic | -0.1 | -6.2 | -0.7 | 6.0 |
-| smallest reference step of the ladder (mV) | at least 1 | schematic | 3.00 | 2.77 | 2.77 | 3.25 |
-| sampling-edge drift over the supply range (ps) | recorded | transistors | -97.3 | 169.9 | 131.9 | 38.4 |
-| worse-side margin with the trained point moved by that drift (UI) | at least 0.1 | model | 0.30 | 0.18 | 0.21 | 0.36 |
-| timing margin at 1e-12 after the trained point at ss_cold (UI) | at least 0.2 | model | | 0.393 | | |
+| smallest reference step of the ladder (mV) | at least 1 | schematic | 3.20 | 2.95 | 2.95 | 3.47 |
+| ladder's reach below and above its middle (mV) | at least 43 | schematic | 49.6 | 45.8 | 45.8 | 53.8 |
+| bits of sixteen that train with seeded skews and offsets | 16 | model and logic | 16 | 16 | 16 | 16 |
+| twin's trained references from the ladder's middle (mV) | at most 7 | model, ladder from the schematic | 4.80 | 10.34 missed | 13.29 missed | 5.20 |
+| slicer's raw offset, 3 sigma and sigma over 30 samples at tt (mV) | 3 sigma at most 25 | schematic | 23.3, 7.40 | | | |
+| sampling-edge drift over the supply range (ps) | recorded | transistors | -99.5 | 173.5 | 136.9 | 38.9 |
+| worse-side margin with the trained point moved by that drift (UI) | at least 0.1 | model | 0.30 | 0.14 | 0.21 | 0.35 |
+| timing margin at 1e-12 after the trained point at ss_cold (UI) | at least 0.2 | model | | 0.355 | | |
 | serialiser errors, 128 bits | 0 | schematic | 0 | 0 | 0 | 0 |
 | demux errors | 0 | schematic | 0 | 0 | 0 | 0 |
 
-The least free half period of the kept band over the supply range is held once, by the ring's configuration's locked row ring_drift on the extracted ring, which read 821.0, 824.2, 824.3 and 813.3 ps at tt, ss_cold, ss_hot and ff_hot against at least 800, so the blocks bench no longer runs the ring deck for a project row of the same figure. At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, the ring with its tap loads 5.29 in its kept band 1 (the ring configuration's ring deck), clk_rx 1.06, the delay line 0.92, the phase select 0.16 and the receive data path 0.53 (each from its own block deck in the same run). The slicer's aperture is 84 ps after its clock pin at tt and 120 ps at ss_cold.
+The least free half period of the kept band over the supply range is held once, by the ring's configuration's locked row ring_drift on the extracted ring, which read 821.0, 824.2, 824.3 and 813.3 ps at tt, ss_cold, ss_hot and ff_hot against at least 800, so the blocks bench no longer runs the ring deck for a project row of the same figure. At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, the ring with its tap loads 5.29 in its kept band 1 (the ring configuration's ring deck), clk_rx 1.06, the delay line 0.92, the phase select 0.16 and the receive data path 0.99 (each from its own block deck in the same run). The slicer's aperture is 105 ps after its clock pin at tt and 153 ps at ss_cold, it loads the line with 16.2 fF and kicks its reference by 7.0 mV at tt, and its 2 mV decision at ss_cold comes 101 ps before the demux's earliest capture. At ss_hot and ff_hot the slicer deck's 2 mV decisions go the wrong way, since the kick's systematic offset passes 2 mV there. No row holds that figure, and training trims the offset (doc/failures/offset.md).
 
-Against the run of commit 8892ea8 that this section gave before that of 61499ba, the figures moved for these reasons. Each lane run compares 271 bits in place of 362, since it stops once it has compared the bits its rows need with a margin. The lane's bench sources set no breakpoints and its Newton loop stops at 1 mV and 1 nA (doc/failures/lane.md), and the eye moved by up to 0.7 mV. The delay curve is read from one transient after each code has settled, where each code's third edge read the span 5 to 11 ps short (doc/failures/block_benches.md), so the span rose by 4 to 11 ps, the model's delays moved with it, and the twin trained to other delay codes at ss_cold, ss_hot and ff_hot. The ss_cold centring fell from 55.2 to 25.7 ps, the ss_cold drift margin from 0.15 to 0.18 UI and the ss_cold left margin from 0.412 to 0.363 UI with the new codes.
+Against the run of commit a7abd5d that this section gave before, the figures moved for these reasons. The ladder's middle, between codes 15 and 16, moved from 2/9 to 0.185 of vddq and its step from about vddq/150 to vddq/140, so the twin's references moved from codes 1 to 13 to codes 12 to 20. The slicer's input and regenerative pairs were widened three and six times for a raw offset of 7.40 mV rms against 14.6 (doc/failures/offset.md), which moved its aperture 21 ps later at tt and 33 ps later at ss_cold. The model's sampling instants moved with the aperture, the twin trained to other delay codes at every corner, and the ss_cold centring rose from 25.7 to 46.4 ps and its drift margin fell from 0.18 to 0.14 UI. The larger slicers added 0.46 pJ a bit at tt. The seeded bits' offsets are now Gaussian with the slicer's 3 sigma budget of 25 mV, and the logic's edges step moves a lock that fails where the marker was read in a crossing (doc/logic.md), which added up to 1.6 us of training at ss_cold.
 
 ## Cost of CI
 
-In the same run all benches, the ring's configuration and the faults took 12,238 CPU s, of which the flow bench took 4,144, and CI took 2,080 s of wall time. The plan's CPU table allows 12,000 CPU s for all of CI and 2,000 for the flow, and CI aims at 30 minutes on 8 cores, so all three figures are missed, by 2 %, by a factor of 2.1 and by 4.7 minutes. signoff's spec check ended 28.5 minutes in and its fault check took 5.1 minutes after it. Each bench process writes its own CPU time with its children's, and .ci/run prints them by corner (apulse/accounting.py). The attempts and the largest remaining costs are in doc/failures/ci_budget.md and, for the flow, in doc/failures/flow.md. The CPU time of the same simulations moves by half from one run to another with the state of the machine: the lane deck took 1.18 to 1.36 CPU s a bit in the run of 61499ba, 2.18 to 2.90 in the run of 8c0f8df on the same code, and 1.80 to 1.93 here.
+In the same run all benches, the ring's configuration and the faults took 13,384 CPU s, of which the flow bench took 4,219, and CI took 2,074 s of wall time. The plan's CPU table allows 12,000 CPU s for all of CI and 2,000 for the flow, and CI aims at 30 minutes on 8 cores, so all three figures are missed, by 12 %, by a factor of 2.1 and by 4.6 minutes. signoff's spec check took 28.2 minutes and its fault check 5.3 minutes after it. Each bench process writes its own CPU time with its children's, and .ci/run prints them by corner (apulse/accounting.py). The attempts and the largest remaining costs are in doc/failures/ci_budget.md and, for the flow, in doc/failures/flow.md. The CPU time of the same simulations moves by half from one run to another with the state of the machine: the lane deck took 1.18 to 1.36 CPU s a bit in the run of 61499ba, 2.18 to 2.90 in the run of 8c0f8df on the same code, 1.80 to 1.93 in that of a7abd5d and 1.61 to 1.83 here.
 
 | Bench | Budget (CPU s) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| flow, both blocks | 2,000 | 4,144 | | | |
-| blocks | 600 a corner | 724 | 654 | 702 | 663 |
-| lane, with the model's block runs | 400, then 1.5 a bit | 821 | 773 | 789 | 762 |
-| lane16 | 850 | 778 | | | |
-| logic bench and reset test | 300 | 167 | | | |
-| ring configuration, four corners | 400 | 109 | | | |
-| faults, each rerunning its row | 1,000 together | 806 | | | |
+| flow, both blocks | 2,000 | 4,219 | | | |
+| blocks | 600 a corner | 825 | 801 | 841 | 818 |
+| lane, with the model's block runs | 400, then 1.5 a bit | 842 | 793 | 812 | 829 |
+| lane16 | 850 | 790 | | | |
+| logic bench and reset test | 300 | 251 | | | |
+| ring configuration, four corners | 400 | 127 | | | |
+| faults, each rerunning its row | 1,000 together | 878 | | | |
 
-The faults' figure is the delay line fault's blocks bench at ss_cold (628 CPU s) and the logic fault's logic bench (177), with the ladder fault's four ladder runs of 2 to 3 s beside them. The offset and ladder benches are decks that signoff runs itself, so no process of the project's counts their CPU, and signoff/apulse.toml's CPU time outside the bench processes covers them and signoff's own work. ngspice's analysis time of the offset bench's 30 samples, read off the wall clock of a machine that the other benches shared, added to 1,063 s.
+The faults' figure is the delay line fault's blocks bench at ss_cold (657 CPU s) and the logic fault's logic bench (220), with the ladder fault's four ladder runs of 2 to 3 s beside them. The offset and ladder benches are decks that signoff runs itself, so no process of the project's counts their CPU, and signoff/apulse.toml's CPU time outside the bench processes covers them and signoff's own work. ngspice's analysis time of the offset bench's 30 samples, read off the wall clock of a machine that the other benches shared, added to 1,765 s, against 1,063 s with the first slicer and a crossing without its replica.
 
 The benches share no results: each runs every deck whose figures it reads, and nothing keeps state outside build/. The machine's ngspice runs at once are the fewer of its cores and its free memory at 1.9 GB a run, under slots in build/slots; a bench runs a quarter of them, and signoff starts four runs a core within its free memory at 0.9 GB a run (apulse/machine.py). On this run that gave 8 ngspice runs and 27 signoff runs at once.
 
@@ -92,8 +96,8 @@ The other three faults are patches in tests/faults/ that signoff applies to a co
 | Fault | Slip | Row | Source | Clean | Patched |
 |---|---|---|---|---|---|
 | scan_return_wraps | at the end of a scan the slice steps its pair upward to the trained pair whichever side it lies on, so a scan that ends at pair 7 wraps to pair 0 | logic_bench | logic | 0 failed checks | 6 failed checks |
-| ladder_rank_swapped | the ladder's code bit 2 rank takes its select and complement the wrong way round, so the ladder is not monotonic | ladder_monotonic (mV) | schematic | 2.77 to 3.25 | -22.78 to -19.36 at every corner |
-| delay_code_bits_swapped | the delay line path takes code bits 4 and 5 in the wrong order, so bit 4 switches 64 load gates and bit 5 switches 32 | margin_right_slow (UI), at ss_cold | model | 0.393 | 0.148 |
+| ladder_rank_swapped | the ladder's code bit 2 rank takes its select and complement the wrong way round, so the ladder is not monotonic | ladder_monotonic (mV) | schematic | 2.95 to 3.47 | -24.29 to -20.67 at every corner |
+| delay_code_bits_swapped | the delay line path takes code bits 4 and 5 in the wrong order, so bit 4 switches 64 load gates and bit 5 switches 32 | margin_right_slow (UI), at ss_cold | model | 0.355 | 0.114 |
 
 ## Logic flow
 
@@ -105,31 +109,31 @@ The bench runs both blocks at once, each on half of the cores in its own folder.
 
 | Block | Ports | Logic cells | Logic area (um2) | Core (um2) | Minutes | CPU s | Setup slow (ns) | Hold slow (ns) | Setup fast (ns) | Hold fast (ns) | Violations |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| receive slice | 137 | 4,269 | 45,486 | 88,784 | 21.1 | 1,478 | 0.293 | 0.156 | 2.705 | 0.149 | 0 |
-| control block | 1,263 | 7,396 | 82,781 | 156,750 | 25.8 | 2,658 | 1.323 | 0.087 | 3.562 | 0.114 | 0 |
-| links between them | 834 links | | | | | | 2.026 | 1.375 | 5.072 | 0.420 | |
+| receive slice | 137 | 4,154 | 44,916 | 87,294 | 20.6 | 1,842 | 0.681 | 0.175 | 2.655 | 0.164 | 0 |
+| control block | 1,263 | 7,396 | 82,781 | 156,750 | 22.5 | 2,369 | 1.323 | 0.087 | 3.562 | 0.114 | 0 |
+| links between them | 834 links | | | | | | 2.013 | 1.333 | 5.070 | 0.407 | |
 
-These figures come from the flow bench in the CI run of commit a7abd5d, from the routed layouts with their extracted parasitics, with both flows on four threads each while the other benches shared the machine. `signoff sim signoff/apulse.toml flow --corner tt` on commit df310fb, whose flow is the same, gave the same cell counts, areas and slacks in 14.5 and 18.8 minutes. Every row of the flow is met, setup_slow among them. The control block's 1,263 ports, 1,825 before its slices took their codes, fit round a core at 40 % utilisation (53 % of it in logic cells), against 15 % before. The two blocks took 4,136 CPU s in the CI run and 3,545 at best, on commit 96e9c4e, against the 2,000 of the plan's CPU table, a figure that three recorded attempts have not reached (doc/failures/flow.md, section The CPU row after three attempts), so it stands in signoff/pending.
+These figures come from the flow bench in the CI run of commit 13b0a02, from the routed layouts with their extracted parasitics, with both flows on four threads each while the other benches shared the machine. The slice's trainer gained the lock's moves of the edges step and registered the search's middle and end test (doc/failures/flow.md), which took its slow setup from 0.293 to 0.681 ns. Every row of the flow is met, setup_slow among them. The control block's 1,263 ports, 1,825 before its slices took their codes, fit round a core at 40 % utilisation (53 % of it in logic cells), against 15 % before. The two blocks took 4,219 CPU s in the CI run and 3,545 at best, on commit 96e9c4e, against the 2,000 of the plan's CPU table, a figure that three recorded attempts have not reached (doc/failures/flow.md, section The CPU row after three attempts), so it stands in signoff/pending.
 
 ## Stretch rate
 
-The bench lane16 (`python3 -m apulse.bench lane16`) runs the same transistor lane at 1.6 Gb/s, a unit interval of 625 ps with an 800 MHz forwarded clock and transmit bench clocks of 800, 400 and 200 MHz (benches/lane16_sources.spice). Its model takes the pulses, the clock pad delay, the ring's lag flags and tap steps, the clock receiver's duty and the clock path's pair latencies from the pulse, ring_lag, clk_rx and drift decks run at that clock. The delay curve, the aperture and the ladder's levels come from their decks as at 1.25 Gb/s, as delays of single edges and static levels. The logic trains on that model with its word clock at 100 MHz. The lag flag reads 0 in every band at tt, so training keeps band 3, whose free half period of 757 ps in the ring_lag deck lies above the clock's 625 ps, and the ring then steps 191 ps between taps and 53 ps across a reset (from `signoff sim signoff/apulse.toml lane16 --corner tt` on commit b7cf550). In the CI run of commit a7abd5d the twin bit trained to band 3, pair 1, delay 33 and references 9 and 10.
+The bench lane16 (`python3 -m apulse.bench lane16`) runs the same transistor lane at 1.6 Gb/s, a unit interval of 625 ps with an 800 MHz forwarded clock and transmit bench clocks of 800, 400 and 200 MHz (benches/lane16_sources.spice). Its model takes the pulses, the clock pad delay, the ring's lag flags and tap steps, the clock receiver's duty and the clock path's pair latencies from the pulse, ring_lag, clk_rx and drift decks run at that clock. The delay curve, the aperture and the ladder's levels come from their decks as at 1.25 Gb/s, as delays of single edges and static levels. The logic trains on that model with its word clock at 100 MHz. The lag flag reads 0 in every band at tt, so training keeps band 3, whose free half period of 757 ps in the ring_lag deck lies above the clock's 625 ps, and the ring then steps 191 ps between taps and 53 ps across a reset (from `signoff sim signoff/apulse.toml lane16 --corner tt` on commit b7cf550). In the CI run of commit 13b0a02 the twin bit trained to band 3, pair 1, delay 28 and references 17 and 17.
 
 | Row | Limit | Source | tt |
 |---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s | 0, stretch | transistors | 0 |
 | bits compared at 1.6 Gb/s | at least 254, stretch | transistors | 271 |
-| eye height at the slicer input (mV) | | transistors | 156.9 |
-| sampling edge from the eye centre (ps) | | transistors | 35.3 |
-| energy per bit, slice and whole clock path (pJ) | | transistors | 10.31 |
-| model eye height at the trained point (mV) | | model | 159.2 |
-| model against transistor eye height (%) | | model and transistors | 1.46 |
+| eye height at the slicer input (mV) | | transistors | 155.5 |
+| sampling edge from the eye centre (ps) | | transistors | 10.5 |
+| energy per bit, slice and whole clock path (pJ) | | transistors | 10.78 |
+| model eye height at the trained point (mV) | | model | 157.4 |
+| model against transistor eye height (%) | | model and transistors | 1.22 |
 
-These figures come from the CI run of commit a7abd5d, which met both stretch rows on the schematic lane with the ring extracted from its layout and printed the same figures as the run of 61499ba. Its bench took 778 CPU s, and its lane deck 1.79 CPU s a bit. The lane deck's breakpoint-free sources and looser Newton tolerances together moved its eye from 157.8 to 156.4 mV at the same codes in a run outside CI (doc/failures/lane.md), and no finer run was made to tell which is closer. As at 1.25 Gb/s, 0 errors in 271 bits proves no error rate.
+These figures come from the CI run of commit 13b0a02, which met both stretch rows on the schematic lane with the ring extracted from its layout. Its bench took 790 CPU s, and its lane deck 1.68 CPU s a bit. The lane deck's breakpoint-free sources and looser Newton tolerances together moved its eye from 157.8 to 156.4 mV at the same codes in a run outside CI (doc/failures/lane.md), and no finer run was made to tell which is closer. As at 1.25 Gb/s, 0 errors in 271 bits proves no error rate.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, OpenROAD with the stock flow in `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and Python 3 with NumPy, SciPy, Matplotlib, cocotb and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its reason. Both configurations now end SIGNOFF PASS. signoff/pending, which CI prints, still holds the plan's CPU and time budgets that CI misses (rows under budget:), which signoff does not judge.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, OpenROAD with the stock flow in `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and Python 3 with NumPy, SciPy, Matplotlib, cocotb and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its reason. signoff/ring.toml ends SIGNOFF PASS. signoff/apulse.toml ends SIGNOFF OPEN, since the project's row ladder_centring, the twin's trained references within 7 mV of the ladder's middle, is missed at ss_cold and ss_hot and stands in signoff/pending with its figures after three recorded attempts (doc/failures/receive.md). signoff/pending, which CI prints, also holds the plan's CPU and time budgets that CI misses (rows under budget:), which signoff does not judge.
 
 ## Commands
 

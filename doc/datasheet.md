@@ -2,7 +2,7 @@
 
 ## Description
 
-apulse is the transmit and receive slice of one data bit, with its share of a forwarded half-rate clock, for a 16-bit die-to-die link between chiplets on a silicon interposer. It carries 1.25 Gb/s per pin on SKY130 at 1.8 V. The transmitter serialises 8 bits into a 50 ohm N-over-N driver on a 0.45 V rail, and a replica sends the 625 MHz clock on its own shielded route. The receiver terminates the line to ground and samples it with two StrongARM slicers, even and odd, each against a 5-bit reference ladder.
+apulse is the transmit and receive slice of one data bit, with its share of a forwarded half-rate clock, for a 16-bit die-to-die link between chiplets on a silicon interposer. It carries 1.25 Gb/s per pin on SKY130 at 1.8 V. The transmitter serialises 8 bits into a 50 ohm N-over-N driver on a 0.45 V rail, and a replica sends the 625 MHz clock on its own shielded route. The receiver terminates the line to ground and samples it with two StrongARM slicers, even and odd, each against a 5-bit reference ladder on vddq whose middle, between codes 15 and 16, sits at 0.185 of vddq, about half the received swing, in steps of vddq/140.
 
 The sampling clocks come from a four-stage ring that every forwarded-clock edge resets, so its eight taps divide each 800 ps half period into four steps that follow the clock period and not the corner. A 3-bit phase select picks a pair of taps, k and k+4, and a 6-bit switched-load delay line moves that pair within the eye. The training logic sets the ring band, the pair, the delay code and both reference codes of every bit, and a margin scan maps errors over both codes.
 
@@ -66,35 +66,43 @@ While training or a scan runs the logic refuses every write except those that cl
 
 ## Training
 
-Training runs on every bit at once. Its steps are band, align, edges, centre, reference, re-centre and verify, each described in doc/logic.md (section Training). On the model's nominal parameters the link case took 1,982 words, 25.4 us at 78.125 MHz, of which the reference step takes 978 words (logic bench, `python3 -m apulse.logic`).
+Training runs on every bit at once. Its steps are band, align, edges, centre, reference, re-centre and verify, each described in doc/logic.md (section Training). On the model's nominal parameters the link case took 1,912 words, 24.5 us at 78.125 MHz, of which the reference step takes 980 words (logic bench, `make logic` on commit 8b596d1). A bit whose lock fails where its marker was read, in a crossing where PRBS7 still errs, moves the lock 4 and then 40 delay codes later within the edges step. On each corner's model sixteen bits with seeded skews across a UI and Gaussian offsets of 25/3 mV rms all trained, in 24.7 to 27.2 us (blocks bench, CI run of commit 13b0a02).
 
 ## Performance
 
-Every figure in this section comes from one run of .ci/run on a clean clone of commit 8892ea8 (`signoff run signoff/apulse.toml`), except where a row names another run. Transistor figures simulate every block on its schematic with junction areas and estimated wire loads, and the ring extracted from its layout. The lane compares 362 bits of PRBS7 at each corner with both neighbours switching, using the band, pair, delay and reference codes that the logic found on that corner's model.
+Every figure in this section comes from one run of .ci/run on a clean clone of commit 13b0a02 (`signoff run signoff/apulse.toml` and `signoff run signoff/ring.toml`), except where a row names another run. Transistor figures simulate every block on its schematic with junction areas and estimated wire loads, and the ring extracted from its layout. The lane compares 271 bits of PRBS7 at each corner with both neighbours switching, using the band, pair, delay and reference codes that the logic found on that corner's model. The run ended SIGNOFF PASS for the ring and SIGNOFF OPEN for the lane, whose only missed row is the twin's references from the ladder's middle at ss_cold and ss_hot.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| PRBS7 errors in 362 bits | 0 | transistors | 0 | 0 | 0 | 0 |
-| eye height at the slicer input (mV) | at least 70 at ss | transistors | 161.7 | 157.9 | 158.6 | 166.7 |
-| sampling edge from the eye centre (ps) | at most 80 | transistors | 26.4 | 55.2 | 41.3 | 36.4 |
-| energy per bit (pJ) | at most 30 at tt | transistors | 10.91 | 9.43 | 9.71 | 13.25 |
-| timing margin at 1e-12 before the trained point (UI) | at least 0.2 at ss | model | 0.433 | 0.412 | 0.432 | 0.457 |
-| timing margin at 1e-12 after the trained point (UI) | at least 0.2 at ss | model | 0.397 | 0.360 | 0.364 | 0.395 |
-| model against transistor eye height (%) | at most 20 | model and transistors | 0.33 | 0.62 | 0.71 | 0.43 |
-| training time of sixteen bits (us) | at most 100, stretch 30 | model and logic | 24.7 | 25.5 | 25.4 | 25.2 |
-| slicer offset after training, 30 samples (mV) | at most 12 | schematic | 3.125 | | | |
-| slicer offset before training, 30 samples (mV) | reported | schematic | 30.125 | | | |
-| delay line, smallest step (ps) | at least 0.1 | schematic | 8.99 | 7.89 | 8.57 | 9.07 |
-| delay line, largest step (ps) | at most 25 at ss | schematic | 12.29 | 10.19 | 10.77 | 11.45 |
-| delay line span (ps) | at least 400 at ff_hot | schematic | 657.7 | 575.5 | 597.9 | 648.8 |
+| PRBS7 errors in 271 bits | 0 | transistors | 0 | 0 | 0 | 0 |
+| eye height at the slicer input (mV) | at least 70 at ss | transistors | 160.0 | 157.6 | 157.4 | 165.8 |
+| sampling edge from the eye centre (ps) | at most 80 | transistors | 12.5 | 46.4 | 20.1 | 20.5 |
+| energy per bit (pJ) | at most 30 at tt | transistors | 11.39 | 9.82 | 10.16 | 13.86 |
+| timing margin at 1e-12 before the trained point (UI) | at least 0.2 at ss | model | 0.429 | 0.430 | 0.428 | 0.456 |
+| timing margin at 1e-12 after the trained point (UI) | at least 0.2 at ss | model | 0.410 | 0.355 | 0.384 | 0.402 |
+| worse-side margin with the supply drift of the clock path (UI) | at least 0.1 | model | 0.30 | 0.14 | 0.21 | 0.35 |
+| model against transistor eye height (%) | at most 20 | model and transistors | 1.22 | 0.79 | 0.92 | 0.91 |
+| training time of sixteen bits (us) | at most 100, stretch 30 | model and logic | 24.7 | 27.2 | 25.7 | 25.6 |
+| bits of sixteen trained | 16 | model and logic | 16 | 16 | 16 | 16 |
+| twin's trained references from the ladder's middle (mV) | at most 7 | model, ladder from the schematic | 4.80 | 10.34, missed | 13.29, missed | 5.20 |
+| slicer offset after training, largest of 30 samples (mV) | at most 12 | schematic | 3.375 | | | |
+| slicer offset before training, largest of 30 samples (mV) | reported | schematic | 14.5 | | | |
+| slicer offset before training, 3 sigma and sigma (mV) | 3 sigma at most 25 | schematic | 23.3, 7.40 | | | |
+| ladder step (mV) | at least 1 | schematic | 3.20 | 2.95 | 2.95 | 3.47 |
+| ladder's reach either side of its middle (mV) | at least 43 | schematic | 49.6 | 45.8 | 45.8 | 53.8 |
+| delay line, smallest step (ps) | at least 0.1 | schematic | 9.17 | 7.34 | 8.75 | 8.84 |
+| delay line, largest step (ps) | at most 25 at ss | schematic | | 10.88 | 10.91 | |
+| delay line span (ps) | at least 400 at ff_hot | schematic | | | | 659.9 |
 | channel insertion loss at 625 MHz (dB) | at least 3.0 | channel model | 3.12 | 3.12 | 3.12 | 3.12 |
 | far-end coupling at 625 MHz (dB) | at least -26.0 | channel model | -25.86 | -25.86 | -25.86 | -25.86 |
 | pad and ESD capacitance (fF) | at least 150 | schematic | 168.4 | 176.9 | 188.9 | 158.1 |
 | least free half period of the kept band over the supply (ps) | at least 800 | extracted ring | 821.0 | 824.2 | 824.3 | 813.3 |
 
-The twin bit trained to band 1, pair 1, delay 34 at tt, band 3, pair 2, delay 49 at ss_cold, band 3, pair 3, delay 34 at ss_hot and band 0, pair 2, delay 47 at ff_hot.
+The twin bit trained to band 1, pair 1, delay 30, references 17 and 17 at tt, band 3, pair 2, delay 44, references 12 and 16 at ss_cold, band 3, pair 3, delay 28, references 18 and 20 at ss_hot and band 0, pair 2, delay 44, references 17 and 17 at ff_hot. Where the twin's two references differ, its even and odd instants sit at different places in their crossings, where the level that PRBS7 trains to moves by 0.3 to 0.6 mV a picosecond, and the crossing level of the received pattern itself lies above or below half the swing by corner. These two terms, not the ladder, set the missed row (doc/failures/receive.md).
 
-At the stretch rate of 1.6 Gb/s (unit interval 625 ps, 800 MHz forwarded clock) the lane at tt made 0 errors in 300 bits, with an eye of 156.2 mV, the sampling edge 24.1 ps from the eye centre and 10.32 pJ a bit. The ring ran in band 3 and the twin bit trained to pair 1, delay 32 in 20.2 us. These come from `signoff sim signoff/apulse.toml lane16 --corner tt` on commit b7cf550 (transistors, ring extracted).
+The slicer loads the line with 16.2 fF and kicks its reference by 7.0 mV at tt. Its aperture lies 105 ps after its clock pin at tt and 153 ps at ss_cold, and its 2 mV decision at ss_cold comes 101 ps before the demux's earliest capture. At ss_hot and ff_hot the kick's systematic offset passes 2 mV, so the slicer deck's 2 mV decisions there go the wrong way, an offset that reference training trims with the rest.
+
+At the stretch rate of 1.6 Gb/s (unit interval 625 ps, 800 MHz forwarded clock) the lane at tt made 0 errors in 271 bits, with an eye of 155.5 mV, the sampling edge 10.5 ps from the eye centre and 10.78 pJ a bit. The ring ran in band 3 and the twin bit trained to pair 1, delay 28 (same CI run).
 
 ## Energy
 
@@ -108,14 +116,14 @@ At tt, from the block decks of the same CI run (transistors, ring extracted):
 | clock receiver (clk_rx) | 1.06 |
 | delay line | 0.92 |
 | phase select | 0.16 |
-| receive data path (rx_term, slicers, ladders, demux) | 0.53 |
-| whole lane, measured on its own supplies | 10.91 |
+| receive data path (rx_term, slicers, ladders, demux) | 0.99 |
+| whole lane, measured on its own supplies | 11.39 |
 
 The ring and its tap buffers drive the phase selects of all sixteen bits, and all of it is counted against the one bit.
 
 ## Margins, eyes and scans
 
-`make scan CORNER=...` trains the twin bit on the corner's model as the lane bench does, then holds the band, the pair and the odd reference at their trained codes and runs a short transistor lane at each point of a grid of delay codes and even reference codes, in the order of the logic's scan (reference inner, then delay code). Each point is a lane run stopped at 104 ns, which compares 72 bits. Every point is recorded in doc/scan/CORNER.csv with each half's errors, the bits, the CPU time, any failure and the commit that ran it. Both scans ran from commit 886b03b (transistors, schematic blocks with the extracted ring), and every point ran. Each cell below gives even plus odd errors in 72 bits.
+`make scan CORNER=...` trains the twin bit on the corner's model as the lane bench does, then holds the band, the pair and the odd reference at their trained codes and runs a short transistor lane at each point of a grid of delay codes and even reference codes, in the order of the logic's scan (reference inner, then delay code). Each point is a lane run stopped at 104 ns, which compares 72 bits. Every point is recorded in doc/scan/CORNER.csv with each half's errors, the bits, the CPU time, any failure and the commit that ran it. Both scans ran from commit 886b03b (transistors, schematic blocks with the extracted ring), and every point ran. That commit predates the ladder's centring on half the received swing and the slicer's wider pairs, so the scans' reference levels are those of the first ladder, and the scans were not run again after those changes. Each cell below gives even plus odd errors in 72 bits.
 
 At tt the twin bit trained to band 1, pair 1, delay 34 and references 10 and 11. Delay code 0 lies 361 ps before the trained point and code 63 lies 297 ps after it, in the model.
 
@@ -143,9 +151,9 @@ Every margin and rate below 1e-9 is an estimate of the NumPy model (doc/model.md
 
 ## Physical
 
-The ring is drawn with a klayout.db script (doc/ring_layout.md) and signed off on its own in signoff/ring.toml: no DRC error in the kit's KLayout deck or in Magic, an LVS match of 198 devices and 17 ports, 6233.2 um2 and 818.6 fF of extracted wiring (CI run on commit 8892ea8). Every other block is a schematic.
+The ring is drawn with a klayout.db script (doc/ring_layout.md) and signed off on its own in signoff/ring.toml: no DRC error in the kit's KLayout deck or in Magic, an LVS match of 198 devices and 17 ports, 6233.2 um2 and 818.6 fF of extracted wiring (CI run of commit 13b0a02). Every other block is a schematic.
 
-The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, bench flow) at the slow library (1.6 V, -40 °C) and the fast one (1.95 V, -40 °C) with a 5 % derate, hardened as a receive slice for each bit, which drives its analog slice's code pins, and a control block. In the CI run of commit a7abd5d the slice routed with 4,269 cells and 45,486 um2 of logic in a core of 88,784 um2, and the control block with 7,396 cells and 82,781 um2 in a core of 156,750 um2, both with no routing violation or antenna net. Setup and hold are met at both libraries in both blocks and on the 834 links between them, whose port delays come from the other block's reported times. Slow setup has 0.293 ns to spare in the slice, 1.323 ns in the control block and 2.026 ns on the links. The wires between the slices and the control block are budgeted, not routed.
+The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, bench flow) at the slow library (1.6 V, -40 °C) and the fast one (1.95 V, -40 °C) with a 5 % derate, hardened as a receive slice for each bit, which drives its analog slice's code pins, and a control block. In the CI run of commit 13b0a02 the slice routed with 4,154 cells and 44,916 um2 of logic in a core of 87,294 um2, and the control block with 7,396 cells and 82,781 um2 in a core of 156,750 um2, both with no routing violation or antenna net. Setup and hold are met at both libraries in both blocks and on the 834 links between them, whose port delays come from the other block's reported times. Slow setup has 0.681 ns to spare in the slice, 1.323 ns in the control block and 2.013 ns on the links. The wires between the slices and the control block are budgeted, not routed.
 
 ## Plots
 

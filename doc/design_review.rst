@@ -131,7 +131,7 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - Sixteen bits were not shown to train at the slow corners. The ladder's code 16 sat at 2/9 of vddq, about 95 mV at ss_cold, above a crossing near 75 mV, the raw offset's sigma was 14.6 mV, the logic bench ran the nominal model only and the benches kept only the twin's codes.
      - rows 5, 8
      - The ladder's middle, between codes 15 and 16, sits at 0.185 of vddq with a step of vddq/140. The slicer's input pair is three times and its regenerative pairs six times as wide, and the offset bench drives its crossing at the level of a replica of the lane's driver, route and termination. The fifteen seeded bits of the model take Gaussian offsets of 25/3 mV rms, the blocks bench trains all sixteen and counts those that train, and the logic's edges step moves a lock that fails where the marker was read near a crossing (doc/failures/logic.md, section A lock where the marker was read near a crossing).
-     - The project's rows trained_bits (16 at every corner) and ladder_centring (at most 7 mV) on the blocks bench, offset_raw_spread (3 sigma at most 25 mV) and offset_raw_sigma beside the locked offset_raw and offset_trimmed on the offset bench, and the logic bench's case slow_corner on a parameter set of an ss_cold blocks run with offsets of that sigma. The blocks bench on commit 8b596d1 trained 16 bits of 16 at every corner, and the offset bench on commit eb5e865 gave a raw sigma of 7.40 mV, a 3 sigma of 23.3 mV and a largest trained offset of 3.4 mV. ladder_centring is met at tt and ff_hot and missed at ss_cold and ss_hot (7.38 and 10.34 mV), and stands in signoff/pending (doc/failures/receive.md, section Twin's references off the ladder's middle at the slow corners).
+     - The project's rows trained_bits (16 at every corner) and ladder_centring (at most 7 mV) on the blocks bench, offset_raw_spread (3 sigma at most 25 mV) and offset_raw_sigma beside the locked offset_raw and offset_trimmed on the offset bench, and the logic bench's case slow_corner on a parameter set of an ss_cold blocks run with offsets of that sigma. The blocks bench on commit 8b596d1 trained 16 bits of 16 at every corner, and the offset bench on commit eb5e865 gave a raw sigma of 7.40 mV, a 3 sigma of 23.3 mV and a largest trained offset of 3.4 mV. In the clean-clone CI run of commit 13b0a02 all sixteen bits trained at every corner, slow_corner passed, the raw offset's 3 sigma was 23.3 mV and its sigma 7.40 mV, and the largest trimmed offset 3.375 mV. ladder_centring is met at tt and ff_hot (4.80 and 5.20 mV) and missed at ss_cold and ss_hot (10.34 and 13.29 mV, and 7.38 and 10.34 mV with the first slicer on commit 8b596d1), and stands in signoff/pending after three recorded attempts (doc/failures/receive.md, section Twin's references off the ladder's middle at the slow corners).
    * - U5
      - A scan took register writes while it ran. A write of the scan's select at pair 7 moved the scanned bit back to its trained pair and the new bit to pair 7 in one word, a change of several pairs that S5 and R6 forbid, and a slicer clock moved within 600 ps of its last edge is lost and the word buffer slips with no status.
      - training, R5
@@ -171,7 +171,7 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - The ladder reached 44.3 mV down and 41.5 mV up from code 16 at the low vddq, against 30 mV of raw offset, 11 mV of rail mismatch and 7 mV of centring error.
      - row 5
      - Half the received swing lies midway between codes 15 and 16, so each side reaches 15.5 steps of vddq/140, and the slicer is sized for a raw offset of at most 25 mV at 3 sigma, so the stack is 43 mV.
-     - The project's rows ladder_reach_low and ladder_reach_high (at least 43 mV) on the ladder bench, the rx_ladder deck, which gave 45.8 mV each way at ss_cold and 49.6 mV at tt (`signoff sim signoff/apulse.toml ladder` on commit e69fb98, schematic), and the logic bench's case slow_corner, whose rail mismatch of +11 mV on bits 0 to 7 and -11 mV on bits 8 to 15 adds to the seeded offsets on the ss_cold set. Every bit trained in it (`make logic` on commit 8b596d1).
+     - The project's rows ladder_reach_low and ladder_reach_high (at least 43 mV) on the ladder bench, the rx_ladder deck, which gave 45.8 mV each way at ss_cold and ss_hot, 49.6 mV at tt and 53.8 mV at ff_hot in the CI run of commit 13b0a02 (schematic), and the logic bench's case slow_corner, whose rail mismatch of +11 mV on bits 0 to 7 and -11 mV on bits 8 to 15 adds to the seeded offsets on the ss_cold set. Every bit trained in it (`make logic` on commit 8b596d1).
    * - V4
      - The CPU table did not add up, and the lane bench ran the model's block runs, the supply drift runs and a lane of 312 bits at 4.5 to 9 CPU s a bit.
      - CI

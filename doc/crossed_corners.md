@@ -145,7 +145,7 @@ At ss, -40 °C the ring deck run from 1.8 V (ss_cold_middle_supply) keeps band 3
 
 ### The slicer's 2 mV decision at ff, 125 °C
 
-At ff_hot_low_supply and ff_hot_passives_high the rx_slicer deck's 2 mV decisions go the wrong way (slicer_ok_2mv 0, clock to output 3,458 and 3,498 ps), and the blocks bench's rx_slicer deck at the locked ff_hot does the same, with 9.96 mV of kick on a reference held through 1.7 kohm and 1.5 pF. The widened slicer kicks its reference harder than the line, so its systematic offset passes 2 mV there. No row holds the figure. Training trims that offset with the rest, the demux deck made no error at any crossing, and the lane's rows at ff_hot read the trained slicer (doc/failures/offset.md).
+At ff_hot_low_supply and ff_hot_passives_high the rx_slicer deck's 2 mV decisions go the wrong way (slicer_ok_2mv 0, clock to output 3,458 and 3,498 ps), and the blocks bench's rx_slicer deck at the locked ss_hot and ff_hot does the same in the CI run of commit 13b0a02, with 6.5 and 9.96 mV of kick on a reference held through 1.7 kohm and 1.5 pF. The widened slicer kicks its reference harder than the line, so its systematic offset passes 2 mV there. No row holds the figure. Training trims that offset with the rest, the demux deck made no error at any crossing, and the lane's rows at ff_hot read the trained slicer (doc/failures/offset.md).
 
 The run of commit 04bd482, before the ring was drawn, also found clk_rx stopping at ff, 125 °C, 1.71 V and a duty error of -15.76 ps at ss_cold_passives_low. The converter change of commit 8b31ebd (section clk_rx after the converter change) mended both, and this run finds clk_rx within its row everywhere.
 

@@ -38,3 +38,20 @@ The plan's CPU table now allows 12,000 CPU s for all of CI and 2,000 for the flo
 The benches' simulations are the same in both runs, with the same figures to the last digit, so the moves of the blocks, lane and lane16 benches come from the machine. The lane deck's CPU a bit, which met its 1.5 in the run of 61499ba, misses it here for the same work. The missed figures stand in signoff/pending with their best figures.
 
 A second run of .ci/run on a clean clone of commit be22b5a, whose code is that of a7abd5d, also ended SIGNOFF PASS for both configurations. It took 13,192 CPU s, of which the flow bench took 4,462, and 2,059 s of wall time, so the same three figures are missed there too.
+
+## The run after the slicer was widened
+
+The run of .ci/run on a clean clone of commit 13b0a02, after the ladder was centred, the slicer's pairs widened, the offset bench given its replica crossing and the logic bench two more cases, took 13,384 CPU s, of which the flow bench took 4,219, and 2,074 s of wall time. It ended SIGNOFF PASS for the ring and SIGNOFF OPEN for signoff/apulse.toml with the project's row ladder_centring in signoff/pending.
+
+| Bench | Budget (CPU s) | Run of a7abd5d | Run of 13b0a02 |
+|---|---|---|---|
+| flow, both blocks | 2,000 | 4,144 | 4,219 |
+| blocks, a corner | 600 | 654 to 724 | 801 to 841 |
+| lane, a corner | 400, then 1.5 a bit | 762 to 821 | 793 to 842 |
+| lane deck, a bit | 1.5 | 1.80 to 1.93 | 1.61 to 1.83 |
+| lane16 | 850 | 778 | 790 |
+| logic bench | 300 | 167 | 251 |
+| ring configuration | 400 | 109 | 127 |
+| faults | 1,000 | 806 | 878 |
+
+The blocks bench trains sixteen bits on each corner's model as before, and its deck runs are the same list, so most of its 100 to 150 CPU s a corner more comes from the machine, as between the two runs of a7abd5d's code. The slicer's wider pairs cost a few seconds in its decks. The logic bench's two new cases, lock_near_crossing and slow_corner, took it from 167 to 251 CPU s, within its 300. The offset bench's 30 samples took 1,765 s of ngspice's wall-clock analysis against 1,063, from the larger slicer and the replica's operating point, and signoff's CPU outside the bench processes, which covers them, rose with it. No attempt was made in this work to bring the totals back under the table, and the missed figures stand in signoff/pending with those of this run.

@@ -116,4 +116,4 @@ The deck alone does not reach 20 CPU s a sample at the load of the clean-clone r
 
 ### The 2 mV decision at ff_hot
 
-The rx_slicer deck holds the reference through 1.7 kohm and 1.5 pF and the line through 25 ohm, and the widened input pair's kick through those unequal impedances is a systematic offset of the slicer. At ff_hot it passes 2 mV, so the deck's 2 mV decisions go the wrong way (slicer_ok_2mv 0, kick 9.96 mV, from `python3 -m apulse.bench blocks --corner ff_hot --only rx_slicer` on commit a7b5ec0), and `make crossed` found the same at ff, 125 °C with either supply (doc/crossed_corners.md). At tt it still decides 2 mV correctly. No row holds this figure. Training trims the systematic offset with the mismatch, as the offset bench shows at tt, so the lane's rows at ff_hot read a trained slicer, but the offset bench does not run at ff_hot, and the trimmed offset there is not measured.
+The rx_slicer deck holds the reference through 1.7 kohm and 1.5 pF and the line through 25 ohm, and the widened input pair's kick through those unequal impedances is a systematic offset of the slicer. At ss_hot and ff_hot it passes 2 mV, so the deck's 2 mV decisions go the wrong way (slicer_ok_2mv 0, kick 6.5 and 9.96 mV, in the CI run of commit 13b0a02), and `make crossed` found the same at ff, 125 °C with either supply (doc/crossed_corners.md). At tt and ss_cold it still decides 2 mV correctly. No row holds this figure. Training trims the systematic offset with the mismatch, as the offset bench shows at tt, so the lane's rows at ss_hot and ff_hot read a trained slicer, but the offset bench does not run at the hot corners, and the trimmed offset there is not measured.

@@ -36,4 +36,4 @@ Three attempts were recorded, and the ladder stays as first centred.
 | units 3.6 um long in place of 0.9 um, so that the poly's heads take under a tenth of a step and the ladder's ratio holds over the corners | `signoff sim signoff/apulse.toml ladder` on the ladder of commit e69fb98 so changed, ladder's middle in fractions of vddq | 0.1849 | 0.1840 | no figure | 0.1858 |
 | the middle at 0.1875 of vddq, with the widened slicer | `make blocks CORNER=ss_hot` on commit c35bc49 with the ladder's bottom resistor 13.25 um long, ladder_centring_mv | | | 7.36 | |
 
-The longer units moved the ladder's middle by at most 1.8 mV towards half the swing, but the code change of the ladder deck then settled in 15 to 18 ns, twice as long as before, and at ss_hot not within the deck's 20 ns window, so they were not kept. With the middle at 0.1875 of vddq the twin trained codes 16 and 18 at ss_hot, 7.36 mV above the middle. The arithmetic of the first attempt's levels shows why no placement of the middle meets the row. At the one vddq of both slow corners the even half at ss_cold trains at 71.5 mV and the odd half at ss_hot at 87.4 mV, 16 mV apart, so one middle cannot lie within 7 mV of both, and a ladder middle swept from 0.180 to 0.200 of vddq over the four runs' trained levels leaves the worst corner 7.6 mV or more away. The row stands in signoff/pending with the figures of the CI run. The terms that would bring it in lie outside the ladder, in the crossing level of the received pattern and the spacing of the two halves' instants, or else the spread between the halves needs its own term in the budget's stack, where 25 mV of raw offset at 3 sigma, 11 mV of rail mismatch and 7 mV of centring leave 2.8 mV of the ladder's 45.8 mV reach below its middle at ss_cold.
+The longer units moved the ladder's middle by at most 1.8 mV towards half the swing, but the code change of the ladder deck then settled in 15 to 18 ns, twice as long as before, and at ss_hot not within the deck's 20 ns window, so they were not kept. With the middle at 0.1875 of vddq the twin trained codes 16 and 18 at ss_hot, 7.36 mV above the middle. The arithmetic of the first attempt's levels shows why no placement of the middle meets the row. At the one vddq of both slow corners the even half at ss_cold trains at 71.5 mV and the odd half at ss_hot at 87.4 mV, 16 mV apart, so one middle cannot lie within 7 mV of both, and a ladder middle swept from 0.180 to 0.200 of vddq over the four runs' trained levels leaves the worst corner 7.6 mV or more away. The clean-clone CI run of commit 13b0a02, with the widened slicer and the middle at 0.185 of vddq, read 4.80, 10.34, 13.29 and 5.20 mV at tt, ss_cold, ss_hot and ff_hot, with the twin's references at codes 17 and 17, 12 and 16, 18 and 20, and 17 and 17. The slicer's later aperture moved the twin's instants and spread its halves further at the slow corners. The row stands in signoff/pending with those figures. The terms that would bring it in lie outside the ladder, in the crossing level of the received pattern and the spacing of the two halves' instants, or else the spread between the halves needs its own term in the budget's stack, where 25 mV of raw offset at 3 sigma, 11 mV of rail mismatch and 7 mV of centring leave 2.8 mV of the ladder's 45.8 mV reach below its middle at ss_cold.

@@ -69,7 +69,6 @@ def jobs():
 def run_deck(folder, header, netlist, name, ui_ps=UI_PS):
     """One block deck in its own run folder and its figures."""
     from . import drift, lane
-    posts = post_processing()
     deck = DECKS / f"{name}.sp"
     cells = netlist or own_netlist(deck, folder / name)
     ngspice.write_rate(folder / name, ui_ps)
@@ -79,9 +78,15 @@ def run_deck(folder, header, netlist, name, ui_ps=UI_PS):
     values = ngspice.run(deck, folder / name, header, cells)
     if name in RAILS:
         lane.starts((folder / name / f"{name}.log").read_text(errors="replace"))
-    if name in posts:
-        values = posts[name](folder / name, values, **({"ui_ps": ui_ps} if name in RATED else {}))
-    return values
+    return post_process(folder, name, values, ui_ps)
+
+
+def post_process(folder, name, values, ui_ps=UI_PS):
+    """A deck's figures from its printed values through its post-processing, with the unit interval for RATED decks."""
+    posts = post_processing()
+    if name not in posts:
+        return values
+    return posts[name](Path(folder) / name, values, **({"ui_ps": ui_ps} if name in RATED else {}))
 
 
 def gather(pool, runs):
@@ -214,16 +219,12 @@ def model_parameters(folder, header, netlist, figures, ui_ps=UI_PS, reference=No
 
 def read_decks(folder, names=MODEL_DECKS, ui_ps=UI_PS):
     """Figures of block decks that a run folder holds, read again from their logs and files."""
-    posts = post_processing()
     found = {}
     for name in names:
         log = Path(folder) / name / f"{name}.log"
         if not log.is_file():
             raise ValueError(f"the run folder {folder} holds no {name} run")
-        values = ngspice.figures(log.read_text(errors="replace"))
-        if name in posts:
-            values = posts[name](Path(folder) / name, values, **({"ui_ps": ui_ps} if name in RATED else {}))
-        found.update(values)
+        found.update(post_process(folder, name, ngspice.figures(log.read_text(errors="replace")), ui_ps))
     return found
 
 

@@ -55,3 +55,5 @@ The run of .ci/run on a clean clone of commit 13b0a02, after the ladder was cent
 | faults | 1,000 | 806 | 878 |
 
 The blocks bench trains sixteen bits on each corner's model as before, and its deck runs are the same list. The same bench took 588 to 680 CPU s a corner in runs outside CI (`make blocks` on commits 8b596d1 and, at ss_hot with the widened slicer, c35bc49), so most of the rise in CI comes from the load on its machine. The logic bench's two new cases, lock_near_crossing and slow_corner, took it from 167 to 251 CPU s, within its 300. The offset bench's 30 samples took 1,765 s of ngspice's wall-clock analysis against 1,063, with the larger slicer and the replica's operating point. No attempt was made in this work to bring the totals back under the table, and the missed figures stand in signoff/pending with those of this run.
+
+A second run of .ci/run on a clean clone of commit 115c5eb, whose benches run the same simulations as 13b0a02 with the post-processing of a deck called from one place, gave the same verdicts and every design figure the same to the last digit. It took 13,480 CPU s, of which the flow bench took 4,269, and 2,282 s of wall time.

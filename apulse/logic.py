@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .post_clocking import kept_band
 from . import accounting, ngspice
 
@@ -24,6 +26,8 @@ UI_PS = 800.0
 CENTRING_PS = 80.0
 SPEC_US = 100.0
 TRAINED = 8
+# the sequencer's time-out of the edges step, in words (rtl/sequencer.sv, EDGES_WORDS)
+EDGES_TIME_OUT = 1536
 STEPS = ("idle", "band", "align", "edges", "centre", "reference", "re-centre", "verify")
 UNKNOWNS = re.compile(r"^reset_unknowns = (\d+)$", re.M)
 
@@ -87,6 +91,29 @@ def word_ns(ui_ps=UI_PS):
     if not (isinstance(ui_ps, (int, float)) and math.isfinite(ui_ps) and ui_ps > 0):
         raise LogicError(f"the unit interval must be a positive number of ps, not {ui_ps!r}")
     return BITS * ui_ps / 1000
+
+
+def stepped(parameters, steps_ps):
+    """The parameters with their pair instants set by the ring's four steps of a half period, the first after
+    each reset first and the step across the next reset last; the odd tap fires a half period after the even."""
+    steps = np.array(steps_ps, dtype=float)
+    if steps.shape != (4,) or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
+        raise LogicError(f"the ring's steps are four positive numbers of ps, not {steps_ps!r}")
+    if abs(steps.sum() - parameters.ui_ps) > 0.5:
+        raise LogicError(f"the ring's four steps add up to {steps.sum():g} ps, not the half period of {parameters.ui_ps:g}")
+    taps = np.concatenate([[0.0], np.cumsum(np.tile(steps, 2))[:-1]])
+    even = (parameters.latency_ps + taps) % parameters.period_ps
+    odd = (parameters.latency_ps + taps + parameters.ui_ps) % parameters.period_ps
+    return dataclasses.replace(parameters, pair_latency_ps=np.array([even, odd]))
+
+
+def stretched(parameters, span_ps):
+    """The parameters with the delay line's curve scaled about code 0 to span span_ps from code 0 to 63."""
+    span = parameters.delay_ps[-1] - parameters.delay_ps[0]
+    if not (isinstance(span_ps, (int, float)) and math.isfinite(span_ps) and span_ps > 0) or span <= 0:
+        raise LogicError(f"a line is stretched from a rising curve to a positive span, not {span:g} to {span_ps!r} ps")
+    delay = parameters.delay_ps[0] + (parameters.delay_ps - parameters.delay_ps[0]) * (span_ps / span)
+    return dataclasses.replace(parameters, delay_ps=np.array(delay))
 
 
 def check(name, passed, detail=""):
@@ -218,9 +245,11 @@ CASES = (
     ("calibration_fails", "bit 5's even slicer 62 mV off, beyond the ladder: that bit times out in the reference "
                           "step, the others train, and training ends",
      {"case": "link", "seed": 2, "offsets": {"5": [62.0, 0.0]}, "failing": {"5": 13}}),
-    ("reset_straddle", "eyes straddling the reset, whose step is 40 ps shorter than the others (R8)",
-     {"case": "straddle", "seed": 3}),
-    ("upper_pairs", "eyes placed so that training ends at pairs 4 to 7, where the halves must not swap (S2)",
+    ("reset_straddle", "the drawn ring's steps at ss_cold, 81 ps short across each reset and 28 ps long after it "
+                       "against a mean of 220 ps; eight bits whose trained eye straddles a reset (R8)",
+     {"case": "straddle", "seed": 3, "steps_ps": [248.0, 206.5, 206.5, 139.0]}),
+    ("upper_pairs", "six trained bits moved by the host to the pair four above, where the even slicer samples "
+                    "after the odd: each returns the sent words one bit later, so the halves do not swap (S2)",
      {"case": "upper", "seed": 4}),
     ("training_reset", "reset in the edges step of training: no output unknown at any word after its release, and "
                        "training again from its start, with every check of the link case; then a scan of bit 3's "
@@ -230,11 +259,21 @@ CASES = (
     ("lock_near_crossing", "bits 8 to 10 with their even instant at pair 0 and code 0, where align looks first, 392, "
                            "386 and 380 ps before their eye centre and bit 14 390 ps after it, in the crossing, where "
                            "markers can read whole while PRBS7 errs: the lock moves later and counts at the marker's "
-                           "instant which eye it holds",
-     {"case": "link", "seed": 7, "instants": {"8": -392.0, "9": -386.0, "10": -380.0, "14": 390.0}}),
+                           "instant which eye it holds; the other twelve bits with that instant every 60 ps from 330 "
+                           "ps before their eye centre to 330 ps after it, so that the sixteen bits' eye edges lie "
+                           "all across the pairs (the case of sixteen boundaries), and the edges step must end within "
+                           "its time-out",
+     {"case": "link", "seed": 7, "instants": {"8": -392.0, "9": -386.0, "10": -380.0, "14": 390.0,
+                                              **{str(bit): -330.0 + 60.0 * index for index, bit in
+                                                 enumerate((0, 1, 2, 3, 4, 5, 6, 7, 11, 12, 13, 15))}}}),
     ("slow_corner", "sixteen bits on the model of an ss_cold blocks run, with seeded skews and offsets of the slicer's "
                     "sigma and a rail mismatch of +11 mV on bits 0 to 7 and -11 mV on bits 8 to 15: every bit trains",
-     {"case": "link", "seed": 6, "rail_mv": [11.0] * 8 + [-11.0] * 8, "parameter_set": "slow_corner"}),
+     {"case": "link", "seed": 6, "rail_mv": [11.0] * 8 + [-11.0] * 8, "parameter_set": "slow_corner",
+      "line_ps": 950.0}),
+    ("short_line", "the nominal link with its line cut to 600 ps, less than its eyes are wide: every bit fails the "
+                   "edges step and says that no pair held both edges of its eye",
+     {"case": "link", "seed": 9, "line_ps": 600.0, "failing": {str(bit): 11 for bit in range(BITS)},
+      "short": list(range(BITS))}),
 )
 # parameter sets of the cases that do not run on the nominal one, generated from blocks runs by apulse.parameter_set
 PARAMETER_SETS = {"slow_corner": ROOT / "tests" / "cases" / "logic" / "ss_cold_parameters.json"}
@@ -269,13 +308,20 @@ def case_parameters(job):
     from . import parameter_set
     name = job.get("parameter_set")
     if name is None:
-        return Parameters.nominal()
-    if name not in PARAMETER_SETS:
+        parameters = Parameters.nominal()
+    elif name not in PARAMETER_SETS:
         raise LogicError(f"no parameter set named {name!r}")
-    try:
-        return parameter_set.load(PARAMETER_SETS[name])
-    except ParameterError as error:
-        raise LogicError(str(error)) from None
+    else:
+        try:
+            parameters = parameter_set.load(PARAMETER_SETS[name])
+        except ParameterError as error:
+            raise LogicError(str(error)) from None
+    # the set of a blocks run with a shorter line than the logic needs, stretched here and nowhere else
+    if "line_ps" in job:
+        parameters = stretched(parameters, job["line_ps"])
+    if "steps_ps" in job:
+        parameters = stepped(parameters, job["steps_ps"])
+    return parameters
 
 
 def run_cases(folder, names=None, workers=2):

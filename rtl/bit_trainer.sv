@@ -16,11 +16,12 @@ module bit_trainer #(
     parameter int LOOK   = 6,
     parameter int MARKERS = 4,
     parameter int MIDDLE = 16,
-    parameter int STEP_LEAST = 12,
-    parameter int STEP_MOST  = 31,
-    parameter int LOCK_NUDGE = 4,
-    parameter int LOCK_LEAP  = 40,
-    parameter int LOCK_CHECK = 16
+    parameter int STEP_LEAST = 5,
+    parameter int STEP_MOST  = 24,
+    parameter int LOCK_NUDGE = 3,
+    parameter int LOCK_LEAP  = 24,
+    parameter int LOCK_CHECK = 16,
+    parameter int BACK = 32
 ) (
     input  logic       clock,
     input  logic       reset,
@@ -29,6 +30,7 @@ module bit_trainer #(
     input  logic       abort,
     output logic       done,
     output logic       failed,
+    output logic       span_short,
     // alignment
     input  logic [2:0] frame_phase,
     input  logic       marker_start,
@@ -90,17 +92,12 @@ module bit_trainer #(
     LADDER_BEGIN,
     LADDER_SWEEP,
     RUN_EVAL,
-    LOW_EVAL,
-    HIGH_EVAL,
-    LEFT_BEGIN,
+    HOLD_LOW,
+    HOLD_EVAL,
     LEFT_END,
     RIGHT_END,
-    STEP_BEGIN,
-    STEP_PROBE_EVAL,
-    STEP_END,
     CENTRE_BEGIN,
     CENTRE_CHECK,
-    CENTRE_ADJUST,
     CENTRE_END,
     CROSS_TRY,
     CROSS_PROBE_EVAL,
@@ -132,7 +129,7 @@ module bit_trainer #(
   logic [7:0] count_words, timer;
   logic dirty;
   logic [11:0] total_ones_even, total_ones_odd, total_mismatches;
-  logic keep, clean;
+  logic keep, clean, far_back;
 
   // search between low and high, whose ends differ in status
   logic [2:0] search_row;
@@ -150,20 +147,15 @@ module bit_trainer #(
   logic [7:0] clean_map;
   logic [$clog2(SETTLE + 2)-1:0] ladder_time;
   logic [2:0] ladder_phase, sample_phase, sample_point;
-  logic [1:0] eye_moves;
+  logic [1:0] eye_moves, walk;
   logic [2:0] left_row, right_row, run_first, run_last;
-  logic [5:0] left_code, right_code, step;
+  logic [5:0] left_code, right_code;
   logic [5:0] right_next, left_previous;
   logic right_next_valid, left_previous_valid;
-  logic [2:0] candidate, step_kind;
-  logic [5:0] step_edge, step_found, under_earlier, under_later;
-  logic run_found;
+  logic run_found, start_clean;
 
   // centre
-  logic [2:0] centre_pair, rows;
-  logic signed [7:0] centre_code;
-  logic signed [10:0] span;
-  logic span_negative;
+  logic [6:0] centre_code;
 
   // reference
   logic [2:0] cross_row, cross_candidate;
@@ -180,11 +172,9 @@ module bit_trainer #(
   logic retry;
 
   assign clean = !dirty;
-  // one pair step in codes: an edge's code under the earlier pair less its code under the later
-  assign step_edge    = (step_kind == 3'd1 || step_kind == 3'd3) ? right_code : left_code;
-  assign step_found   = (step_kind == 3'd1 || step_kind == 3'd3) ? low[5:0] : high[5:0];
-  assign under_earlier = (step_kind == 3'd1 || step_kind == 3'd4) ? step_edge : step_found;
-  assign under_later   = (step_kind == 3'd1 || step_kind == 3'd4) ? step_found : step_edge;
+  // A move back across most of the line would bring the slicer clock's edge within 600 ps of the one
+  // before, which the divider may miss, so the code goes back at most BACK codes a word.
+  assign far_back = 7'(delay) > 7'(target_delay) + 7'(BACK);
   assign probe = {1'b0, target_delay};
   // Both follow the registered ends, so the search's count reaches no adder in the word it is read.
   assign middle = (low + high) >> 1;
@@ -208,22 +198,16 @@ module bit_trainer #(
     return {second ? (centre != 5'd31) : (centre != 5'd0), h - cut, h + 5'd1 + cut};
   endfunction
 
-  // The fine pairs and the sign of the eye's span are registered, so each state that changes what they
-  // follow lets a word pass before they are read.
+  // The fine pairs are registered, so each state that changes what they follow lets a word pass
+  // before they are read.
   always_ff @(posedge clock or posedge reset)
     if (reset) begin
-      fine_even     <= '0;
-      fine_odd      <= '0;
-      span_negative <= 1'b0;
+      fine_even <= '0;
+      fine_odd  <= '0;
     end else begin
-      fine_even     <= fine_pair(base_even, sar_even[2:0], fine_second);
-      fine_odd      <= fine_pair(base_odd, sar_odd[2:0], fine_second);
-      span_negative <= (span < 0);
+      fine_even <= fine_pair(base_even, sar_even[2:0], fine_second);
+      fine_odd  <= fine_pair(base_odd, sar_odd[2:0], fine_second);
     end
-
-  function automatic logic same_half(input logic [2:0] first, input logic [2:0] second);
-    return first[2] == second[2];
-  endfunction
 
   // first clean pair of the ladder and the last of the run it starts
   function automatic logic [6:0] clean_run(input logic [7:0] map);
@@ -242,13 +226,6 @@ module bit_trainer #(
   endfunction
 
   assign {run_found, run_first, run_last} = clean_run(clean_map);
-
-  // The eye spans right_row - left_row pair steps (the run's last pair never comes before its first)
-  // and right_code - left_code codes, and its middle lies half an odd sum of rows' step above the
-  // middle of both codes at the pair between the rows.
-  assign rows = right_row - left_row;
-  assign span = (rows[0] ? 11'(step) : 11'd0) + (rows[1] ? 11'(step) << 1 : 11'd0) + (rows[2] ? 11'(step) << 2 : 11'd0)
-                + 11'(right_code) - 11'(left_code) - (11'(step) << 1);
 
   task automatic measure(input logic [2:0] row, input logic [5:0] code, input logic [7:0] words,
                          input state_t next);
@@ -280,6 +257,7 @@ module bit_trainer #(
       search_resume         <= IDLE;
       done                  <= 1'b0;
       failed                <= 1'b0;
+      span_short            <= 1'b0;
       odd_offset            <= 3'd2;
       framing               <= 6'd16;
       marker_phase          <= '0;
@@ -318,18 +296,16 @@ module bit_trainer #(
       sample_phase          <= '0;
       sample_point          <= '0;
       eye_moves             <= '0;
+      walk                  <= SAME;
+      start_clean           <= 1'b0;
       left_row              <= '0;
       right_row             <= '0;
       left_code             <= '0;
       right_code            <= '0;
-      step                  <= '0;
       right_next            <= '0;
       left_previous         <= '0;
       right_next_valid      <= 1'b0;
       left_previous_valid   <= 1'b0;
-      candidate             <= '0;
-      step_kind             <= '0;
-      centre_pair           <= '0;
       centre_code           <= '0;
       cross_row             <= '0;
       cross_candidate       <= '0;
@@ -355,7 +331,10 @@ module bit_trainer #(
         done <= 1'b0;
         case (command)
           ALIGN:     state <= ALIGN_BEGIN;
-          EDGES:     state <= LOCK_BEGIN;
+          EDGES: begin
+            span_short <= 1'b0;
+            state <= LOCK_BEGIN;
+          end
           CENTRE:    state <= CENTRE_BEGIN;
           REFERENCE: begin
             cross_candidate <= 3'd1;
@@ -379,6 +358,7 @@ module bit_trainer #(
               target_reference_odd  <= host_reference_odd;
             end
             if (pair != target_pair) pair <= (target_pair > pair) ? pair + 3'd1 : pair - 3'd1;
+            else if (far_back) delay <= delay - 6'(BACK);
             else begin
               delay          <= target_delay;
               reference_even <= target_reference_even;
@@ -396,6 +376,7 @@ module bit_trainer #(
           // measurement
           MOVE:
           if (pair != target_pair) pair <= (target_pair > pair) ? pair + 3'd1 : pair - 3'd1;
+          else if (far_back) delay <= delay - 6'(BACK);
           else begin
             delay          <= target_delay;
             reference_even <= target_reference_even;
@@ -597,33 +578,46 @@ module bit_trainer #(
           end else begin
             left_row  <= run_first;
             right_row <= run_last;
-            if (run_first == 3'd0) measure(3'd0, 6'd0, 8'(COARSE), LOW_EVAL);
-            else if (run_last == 3'd7) measure(3'd7, 6'd63, 8'(COARSE), HIGH_EVAL);
-            else state <= LEFT_BEGIN;
+            walk      <= SAME;
+            measure(3'((4'(run_first) + 4'(run_last)) >> 1), 6'd0, 8'(EDGE), HOLD_LOW);
           end
 
-          LOW_EVAL:
-          if (clean) begin
-            if (eye_moves == 2'd2 || framing == 6'd0) state <= STUCK;
+          HOLD_LOW: begin
+            start_clean <= clean;
+            measure(pair, 6'd63, 8'(EDGE), HOLD_EVAL);
+          end
+
+          // A pair holds the eye when its code 0 and code 63 both err, its ladder point being clean. The
+          // walk goes one pair at a time toward the open end, and an eye open at both ends of one pair,
+          // or at the far end after a step toward it, is wider than the line reaches under any pair.
+          HOLD_EVAL:
+          if (start_clean && clean || start_clean && walk == LATER || clean && walk == EARLIER) begin
+            span_short <= 1'b1;
+            state <= STUCK;
+          end else if (start_clean && pair == 3'd0 || clean && pair == 3'd7) begin
+            if (eye_moves == 2'd2 || framing == (start_clean ? 6'd0 : 6'd32)) state <= STUCK;
             else begin
               eye_moves <= eye_moves + 2'd1;
-              framing   <= framing - 6'd1;
+              framing   <= start_clean ? framing - 6'd1 : framing + 6'd1;
               state     <= LADDER_BEGIN;
             end
-          end else if (right_row == 3'd7) measure(3'd7, 6'd63, 8'(COARSE), HIGH_EVAL);
-          else state <= LEFT_BEGIN;
-
-          HIGH_EVAL:
-          if (clean) begin
-            if (eye_moves == 2'd2 || framing == 6'd32) state <= STUCK;
+          end else if (start_clean) begin
+            if (pair == left_row) state <= STUCK;
             else begin
-              eye_moves <= eye_moves + 2'd1;
-              framing   <= framing + 6'd1;
-              state     <= LADDER_BEGIN;
+              walk <= EARLIER;
+              measure(pair - 3'd1, 6'd0, 8'(EDGE), HOLD_LOW);
             end
-          end else state <= LEFT_BEGIN;
-
-          LEFT_BEGIN: search(left_row, 7'd0, 7'd32, 1'b0, LEFT_END);
+          end else if (clean) begin
+            if (pair == right_row) state <= STUCK;
+            else begin
+              walk <= LATER;
+              measure(pair + 3'd1, 6'd0, 8'(EDGE), HOLD_LOW);
+            end
+          end else begin
+            left_row  <= pair;
+            right_row <= pair;
+            search(pair, 7'd0, 7'd32, 1'b0, LEFT_END);
+          end
 
           LEFT_END: begin
             left_code <= high[5:0];
@@ -632,101 +626,19 @@ module bit_trainer #(
 
           RIGHT_END: begin
             right_code <= low[5:0];
-            candidate  <= 3'd1;
-            state      <= STEP_BEGIN;
+            state      <= FINISH;
           end
 
-          // one pair step in codes, from an edge seen under two adjacent pairs
-          STEP_BEGIN:
-          case (candidate)
-            3'd1:
-            if (right_row < 3'd7 && same_half(right_row, right_row + 3'd1)) begin
-              step_kind <= 3'd1;
-              search(right_row + 3'd1, 7'(right_code) - 7'(STEP_MOST), 7'(right_code) - 7'(STEP_LEAST), 1'b1,
-                     STEP_END);
-            end else candidate <= 3'd2;
-            3'd2:
-            if (left_row > 3'd0 && same_half(left_row - 3'd1, left_row)) begin
-              step_kind <= 3'd2;
-              search(left_row - 3'd1, 7'(left_code) + 7'(STEP_LEAST), 7'(left_code) + 7'(STEP_MOST), 1'b0,
-                     STEP_END);
-            end else candidate <= 3'd3;
-            3'd3:
-            if (right_row > 3'd0 && same_half(right_row - 3'd1, right_row) && right_code <= 6'(63 - STEP_LEAST - 1))
-            begin
-              step_kind <= 3'd3;
-              measure(right_row - 3'd1,
-                      (7'(right_code) + 7'(STEP_MOST) > 7'd63) ? 6'd63 : 6'(right_code + 6'(STEP_MOST)),
-                      8'(EDGE), STEP_PROBE_EVAL);
-            end else candidate <= 3'd4;
-            3'd4:
-            if (left_row < 3'd7 && same_half(left_row, left_row + 3'd1) && left_code >= 6'(STEP_LEAST + 1)) begin
-              step_kind <= 3'd4;
-              measure(left_row + 3'd1, (left_code > 6'(STEP_MOST)) ? left_code - 6'(STEP_MOST) : 6'd0,
-                      8'(EDGE), STEP_PROBE_EVAL);
-            end else candidate <= 3'd5;
-            // the step across a reset, shorter by the ring's residual lag, as a last resort
-            3'd5:
-            if (right_row < 3'd7) begin
-              step_kind <= 3'd1;
-              candidate <= 3'd6;
-              search(right_row + 3'd1, 7'(right_code) - 7'(STEP_MOST), 7'(right_code) - 7'(STEP_LEAST), 1'b1,
-                     STEP_END);
-            end else if (left_row > 3'd0) begin
-              step_kind <= 3'd2;
-              candidate <= 3'd6;
-              search(left_row - 3'd1, 7'(left_code) + 7'(STEP_LEAST), 7'(left_code) + 7'(STEP_MOST), 1'b0,
-                     STEP_END);
-            end else state <= STUCK;
-            default: state <= STUCK;
-          endcase
-
-          STEP_PROBE_EVAL:
-          if (clean) begin
-            candidate <= candidate + 3'd1;
-            state     <= STEP_BEGIN;
-          end else if (step_kind == 3'd3)
-            search(right_row - 3'd1, 7'(right_code) + 7'(STEP_LEAST), probe, 1'b1, STEP_END);
-          else search(left_row + 3'd1, probe, 7'(left_code) - 7'(STEP_LEAST), 1'b0, STEP_END);
-
-          STEP_END:
-          if (!bracketed) begin
-            candidate <= (candidate >= 3'd5) ? 3'd6 : candidate + 3'd1;
-            state     <= STEP_BEGIN;
-          end else begin
-            step <= under_earlier - under_later;
-            if (step_kind == 3'd1) begin
-              right_next       <= low[5:0];
-              right_next_valid <= 1'b1;
-            end
-            if (step_kind == 3'd2) begin
-              left_previous       <= high[5:0];
-              left_previous_valid <= 1'b1;
-            end
-            state <= FINISH;
-          end
-
-          // centre: the middle of the eye's edges, at the pair nearest the middle of their pairs
+          // centre: the middle of both edges under the pair that holds them
           CENTRE_BEGIN: begin
-            centre_pair <= 3'((4'(left_row) + 4'(right_row)) >> 1);
-            centre_code <= 8'(((left_row[0] ^ right_row[0]) ? 8'(step) : 8'd0) + 8'(left_code) + 8'(right_code)) >>> 1;
+            centre_code <= (7'(left_code) + 7'(right_code)) >> 1;
             state       <= CENTRE_CHECK;
           end
 
           CENTRE_CHECK:
-          if (span_negative) state <= STUCK;
-          else state <= CENTRE_ADJUST;
-
-          CENTRE_ADJUST:
-          if (centre_code < 8'sd8 && centre_pair > 3'd0) begin
-            centre_pair <= centre_pair - 3'd1;
-            centre_code <= centre_code + 8'(step);
-          end else if (centre_code > 8'sd55 && centre_pair < 3'd7) begin
-            centre_pair <= centre_pair + 3'd1;
-            centre_code <= centre_code - 8'(step);
-          end else if (centre_code < 8'sd8 || centre_code > 8'sd55) state <= STUCK;
+          if (right_code < left_code || centre_code < 7'd8 || centre_code > 7'd55) state <= STUCK;
           else begin
-            target_pair  <= centre_pair;
+            target_pair  <= left_row;
             target_delay <= centre_code[5:0];
             settle_words <= '0;
             count_words  <= '0;

@@ -31,6 +31,7 @@ module link_control #(
     // from the receive slices, on the word clock
     input  logic [   BITS-1:0] bit_done,
     input  logic [   BITS-1:0] bit_failed,
+    input  logic [   BITS-1:0] bit_span_short,
     input  logic [ 3*BITS-1:0] marker_phase,
     input  logic [ 3*BITS-1:0] odd_offset,
     input  logic [ 6*BITS-1:0] framing,
@@ -201,6 +202,7 @@ module link_control #(
       .status              (status),
       .odd_offset          (odd_offset),
       .framing             (framing),
+      .span_short          (bit_span_short),
       .word_delay          (word_delay),
       .host_select         (host_select),
       .host_references     (host_references),

@@ -37,7 +37,7 @@ module link_logic #(
 
   logic [2:0] command, frame_phase;
   logic step_start, abort, buffer_restart, host_references, host_write, scan_half;
-  logic [BITS-1:0] bit_done, bit_failed, buffer_advance, host_select, scan_select;
+  logic [BITS-1:0] bit_done, bit_failed, bit_span_short, buffer_advance, host_select, scan_select;
   logic [3*BITS-1:0] marker_phase, odd_offset;
   logic [5*BITS-1:0] mismatches;
   logic [6*BITS-1:0] framing;
@@ -79,6 +79,7 @@ module link_logic #(
       .scan_reference        (scan_reference),
       .bit_done              (bit_done),
       .bit_failed            (bit_failed),
+      .bit_span_short        (bit_span_short),
       .marker_phase          (marker_phase),
       .odd_offset            (odd_offset),
       .framing               (framing),
@@ -130,6 +131,7 @@ module link_logic #(
         .scan_reference     (scan_reference),
         .done               (bit_done[b]),
         .failed             (bit_failed[b]),
+        .span_short         (bit_span_short[b]),
         .marker_phase       (marker_phase[3*b+:3]),
         .odd_offset         (odd_offset[3*b+:3]),
         .framing            (framing[6*b+:6]),

@@ -5,7 +5,7 @@
 // pair one step a word and applies the point's delay code and reference. The scan steps reference,
 // then delay code, then pair (one pair step a point, never wrapping), and holds each point's count
 // until the host reads it. At the end it drops the select, and the slice steps back to its trained
-// pair and restores its codes.
+// pair and restores its codes, a code far below the last point's taking one word more.
 module margin_scan #(
     parameter int BITS     = 16,
     parameter int SETTLE   = 11,
@@ -156,7 +156,7 @@ module margin_scan #(
                 timer <= 8'd1;
               end else begin
                 select <= '0;
-                timer  <= 8'(STEPS_MOST + PIPELINE);
+                timer  <= 8'(STEPS_MOST + PIPELINE + 1);
                 state  <= RETURN;
               end
             end

@@ -34,6 +34,7 @@ module receive_slice #(
     // to the control block, on the word clock
     output logic        done,
     output logic        failed,
+    output logic        span_short,
     output logic [ 2:0] marker_phase,
     output logic [ 2:0] odd_offset,
     output logic [ 5:0] framing,
@@ -140,6 +141,7 @@ module receive_slice #(
       .abort              (abort),
       .done               (done),
       .failed             (failed),
+      .span_short         (span_short),
       .frame_phase        (frame_phase),
       .marker_start       (marker_start),
       .first_one          (first_one),

@@ -25,6 +25,7 @@ module registers #(
     input  logic [  4*BITS-1:0] status,
     input  logic [  3*BITS-1:0] odd_offset,
     input  logic [  6*BITS-1:0] framing,
+    input  logic [    BITS-1:0] span_short,
     input  logic [  2*BITS-1:0] word_delay,
     // codes, over the register bus to the slices
     output logic [    BITS-1:0] host_select,
@@ -92,7 +93,7 @@ module registers #(
       default:
       case (group)
         4'h1:
-        value = {1'd0, word_delay[2*index+:2], framing[6*index+:6], odd_offset[3*index+:3], status[4*index+:4]};
+        value = {span_short[index], word_delay[2*index+:2], framing[6*index+:6], odd_offset[3*index+:3], status[4*index+:4]};
         4'h2, 4'h3: value = {6'd0, read_last};
         4'h4:    value = errors[index];
         default: value = '0;

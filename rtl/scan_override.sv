@@ -3,7 +3,9 @@
 // One bit's applied codes: the trainer's, or while the scan selects the bit, the scan's point. The
 // pair steps one step a word to the point's pair and, once the select drops, back to the trained pair,
 // and only then does the bit take the trainer's codes again.
-module scan_override (
+module scan_override #(
+    parameter int BACK = 32
+) (
     input  logic       clock,
     input  logic       reset,
     // scan point, broadcast by the control block
@@ -26,7 +28,7 @@ module scan_override (
 
   logic selected, overriding, held_half;
   logic [2:0] held_pair, target, stepped, own_pair;
-  logic [5:0] held_delay;
+  logic [5:0] held_delay, wanted, applied;
   logic [4:0] held_reference;
 
   // The point comes from the other block, so it is registered here before it is used. It holds its
@@ -60,14 +62,20 @@ module scan_override (
     if (reset) begin
       own_pair   <= '0;
       overriding <= 1'b0;
+      applied    <= '0;
     end else begin
       own_pair   <= stepped;
       overriding <= selected || (overriding && pair != trained_pair);
+      applied    <= delay;
     end
+
+  // A move back across most of the line would bring the slicer clock's edge within 600 ps of the one
+  // before, so the code goes back at most BACK codes a word, as the trainer's does.
+  assign wanted = overriding ? held_delay : trained_delay;
 
   // the other slicer keeps its trained reference
   assign pair           = overriding ? own_pair : trained_pair;
-  assign delay          = overriding ? held_delay : trained_delay;
+  assign delay          = (7'(applied) > 7'(wanted) + 7'(BACK)) ? applied - 6'(BACK) : wanted;
   assign reference_even = (overriding && !held_half) ? held_reference : trained_reference_even;
   assign reference_odd  = (overriding && held_half) ? held_reference : trained_reference_odd;
 

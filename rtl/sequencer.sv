@@ -10,7 +10,7 @@ module sequencer #(
     parameter int BAND_SAMPLES    = 4,
     parameter int BUFFER_START    = 6,
     parameter int ALIGN_WORDS     = 640,
-    parameter int EDGES_WORDS     = 1024,
+    parameter int EDGES_WORDS     = 1536,
     parameter int CENTRE_WORDS    = 64,
     parameter int REFERENCE_WORDS = 1536,
     parameter int RECENTRE_WORDS  = 512,

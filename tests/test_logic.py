@@ -1,8 +1,11 @@
 import json
+import re
 
+import numpy as np
 import pytest
 
-from apulse import logic
+from apulse import logic, parameter_set
+from model.parameters import Parameters
 
 
 def result(**changes):
@@ -163,3 +166,63 @@ def test_a_missing_or_garbled_set_fails_the_case(tmp_path, monkeypatch, content)
 def test_an_unknown_set_fails_the_case():
     with pytest.raises(logic.LogicError, match="no parameter set"):
         logic.case_parameters({"case": "link", "seed": 6, "parameter_set": "nokit_corner"})
+
+
+def test_the_slow_corner_case_runs_on_a_line_stretched_to_950_ps():
+    parameters = logic.case_parameters(next(job for name, _, job in logic.CASES if name == "slow_corner"))
+    loaded = parameter_set.load(logic.PARAMETER_SETS["slow_corner"])
+    assert parameters.delay_ps[63] - parameters.delay_ps[0] == pytest.approx(950.0)
+    assert parameters.delay_ps[0] == loaded.delay_ps[0]
+    assert loaded.delay_ps[63] - loaded.delay_ps[0] < 600.0
+
+
+# the ring's steps and the line's span
+
+def test_stretching_scales_every_code_about_code_0():
+    nominal = Parameters.nominal()
+    found = logic.stretched(nominal, 2 * (nominal.delay_ps[63] - nominal.delay_ps[0]))
+    assert np.diff(found.delay_ps) == pytest.approx(2 * np.diff(nominal.delay_ps))
+    assert found.delay_ps[0] == nominal.delay_ps[0]
+
+
+@pytest.mark.parametrize("span", [0.0, -950.0, float("nan"), "950"])
+def test_a_stretch_to_no_span_fails(span):
+    with pytest.raises(logic.LogicError):
+        logic.stretched(Parameters.nominal(), span)
+
+
+def test_the_ring_steps_set_each_pair_instant():
+    nominal = Parameters.nominal()
+    found = logic.stepped(nominal, [248.0, 206.5, 206.5, 139.0])
+    evens = [found.pair_ps(pair)[0] - found.pair_ps(0)[0] for pair in range(8)]
+    assert evens == pytest.approx([0.0, 248.0, 454.5, 661.0, 800.0, 1048.0, 1254.5, 1461.0])
+    assert found.pair_ps(0)[0] == pytest.approx(nominal.pair_ps(0)[0])
+    for pair in range(8):
+        even, odd = found.pair_ps(pair)
+        assert odd - even == pytest.approx(800.0)
+
+
+def test_the_step_across_the_reset_is_the_last_of_the_four():
+    found = logic.stepped(Parameters.nominal(), [139.0, 206.5, 206.5, 248.0])
+    assert found.pair_ps(4)[0] - found.pair_ps(3)[0] == pytest.approx(248.0)
+    assert found.pair_ps(1)[0] - found.pair_ps(0)[0] == pytest.approx(139.0)
+
+
+@pytest.mark.parametrize("steps", [[200.0, 200.0, 200.0], [250.0, 200.0, 200.0, 200.0], [300.0, 300.0, 300.0, -100.0],
+                                   [200.0, 200.0, float("nan"), 200.0]])
+def test_steps_that_do_not_make_a_half_period_fail(steps):
+    with pytest.raises(logic.LogicError):
+        logic.stepped(Parameters.nominal(), steps)
+
+
+def test_the_straddle_case_takes_the_drawn_ring_steps():
+    job = next(job for name, _, job in logic.CASES if name == "reset_straddle")
+    parameters = logic.case_parameters(job)
+    assert parameters.pair_ps(4)[0] - parameters.pair_ps(3)[0] == pytest.approx(220.0 - 81.0)
+    assert parameters.pair_ps(5)[0] - parameters.pair_ps(4)[0] == pytest.approx(220.0 + 28.0)
+
+
+def test_the_bench_knows_the_sequencer_time_out_of_the_edges_step():
+    text = (logic.RTL / "sequencer.sv").read_text()
+    found = re.search(r"parameter int EDGES_WORDS\s*=\s*(\d+)", text)
+    assert found and int(found.group(1)) == logic.EDGES_TIME_OUT

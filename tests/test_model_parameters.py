@@ -162,7 +162,7 @@ def nominal():
 
 def test_nominal_has_the_design_steps(nominal):
     assert nominal.tap_step_ps == 200.0 and nominal.reset_step_ps == 200.0
-    assert np.diff(nominal.delay_ps) == pytest.approx(np.full(63, 9.0))
+    assert np.diff(nominal.delay_ps) == pytest.approx(np.full(63, 16.0))
     assert nominal.duty_ps == 0.0 and nominal.aperture_ps == 0.0
     assert nominal.source == "nominal"
 

@@ -160,8 +160,8 @@ class Link:
                                           even_code, odd_code)
         self.next_period[bit] = int(periods[-1]) + 1
 
-        # a slicer clock moved to within 600 ps of its last edge, as by a pair change from 7 to 0, loses
-        # that edge, so both dividers fall a count behind; a whole sweep of the delay line is shorter
+        # a slicer clock moved to within 600 ps of its last edge, as by a pair change from 7 to 0 or a sweep
+        # back across a whole line of more than 1,000 ps, loses that edge, so both dividers fall a count behind
         if min(even[0] - self.last_capture[bit, 0], odd[0] - self.last_capture[bit, 1]) < 600:
             self.lost += 1
             self.states[bit] += 1
@@ -261,7 +261,8 @@ async def train(bench, job):
         result["bits"].append({"pair": codes & 7, "delay": (codes >> 3) & 63, "reference_even": references & 31,
                                "reference_odd": (references >> 5) & 31, "status": status & 15,
                                "odd_offset": (status >> 4) & 7, "framing": (status >> 7) & 63,
-                               "word_delay": (status >> 13) & 3, "crossing": crossing[bit]})
+                               "word_delay": (status >> 13) & 3, "span_short": status >> 15,
+                               "crossing": crossing[bit]})
     return result
 
 
@@ -293,6 +294,14 @@ def training_checks(bench, result, job, expected=None):
     band = logic.kept_band(parameters.lag)
     checks.append(logic.check("band is the last without lag", result["band"] == band,
                               f"band {result['band']}, expected {band}"))
+    edges = result["steps"].get("edges")
+    checks.append(logic.check("edges step ends within its time-out",
+                              edges is not None and edges < logic.EDGES_TIME_OUT,
+                              f"{edges} words against {logic.EDGES_TIME_OUT}"))
+    short = [index for index, found in enumerate(result["bits"]) if found["span_short"]]
+    expected_short = sorted(int(index) for index in job.get("short", ()))
+    checks.append(logic.check("the line holds both edges of each eye under one pair where it can", short == expected_short,
+                              f"bits {short} short, expected {expected_short}"))
     trained = []
     for index, (bit, found) in enumerate(zip(bench.bits, result["bits"])):
         want = failing.get(index, logic.TRAINED)
@@ -354,39 +363,85 @@ async def case_link(dut, job, parameters, bits=None, expected=None):
 
 
 def straddles(bit, found):
-    """The trained eye's left edge lies before pair 4 reaches it and its right edge after pair 3 leaves it."""
+    """The trained eye holds the step across a reset at the trained code: the instants of pairs 3 and 4, or of
+    pair 7 and the next period's pair 0, lie inside its edges at the crossing level."""
     left, right = bit.received.eye(bit.received.crossing()[1])
-    instant = bit.instants_ps(found["pair"], found["delay"])[0]
-    centre = instant - logic.circular_ps(instant, bit.centre_ps(), bit.parameters.ui_ps)
     half = (right - left) / 2
-    return centre - half < bit.instants_ps(4, 0)[0] and centre + half > bit.instants_ps(3, 63)[0]
+    code = found["delay"]
+    instant = bit.instants_ps(found["pair"], code)[0]
+    centre = instant - logic.circular_ps(instant, bit.centre_ps(), bit.parameters.ui_ps)
+    period = bit.parameters.period_ps
+    steps = ((bit.instants_ps(3, code)[0], bit.instants_ps(4, code)[0]),
+             (bit.instants_ps(7, code)[0], bit.instants_ps(0, code)[0] + period))
+    for before, after in steps:
+        for shift in (-2, -1, 0, 1, 2):
+            if centre - half < before + shift * period and after + shift * period < centre + half:
+                return True
+    return False
 
 
 async def case_straddle(dut, job, parameters):
-    # a reset step 40 ps shorter than the others; eyes cut at pair 0, so the next eye, which
-    # straddles the reset, is trained
-    parameters = dataclasses.replace(parameters, tap_step_ps=210.0, reset_step_ps=170.0)
+    # eight eyes centred on the middle of a step across a reset at several codes, four on each reset
     bits = link_bits(parameters, job)
-    chosen = dict(zip(range(1, 9), (4, 5, 6, 8, 10, 11, 12, 14)))
-    for index, code in chosen.items():
-        bits[index] = bit_of(parameters, skew_for(parameters, 0, code, 0.0), bits[index].offset_mv, 7 + index)
+    reset_step = parameters.pair_ps(4)[0] - parameters.pair_ps(3)[0]
+    chosen = dict(zip(range(1, 9), ((3, 14), (3, 20), (3, 26), (3, 32), (0, 28), (0, 32), (0, 36), (0, 40))))
+    for index, (pair, code) in chosen.items():
+        shift = -reset_step / 2 if pair == 3 else reset_step / 2
+        bits[index] = bit_of(parameters, skew_for(parameters, pair, code, shift), bits[index].offset_mv, 7 + index)
     result, bench = await case_link(dut, job, parameters, bits)
     for index in chosen:
         found = result["bits"][index]
         if found["status"] == logic.TRAINED:
-            result["checks"].append(logic.check(f"bit {index} trained on an eye straddling the reset",
+            result["checks"].append(logic.check(f"bit {index} trained on an eye straddling a reset",
                                                 straddles(bits[index], found),
                                                 f"pair {found['pair']} code {found['delay']}"))
     return result, bench
 
 
+def shifted_latency(bench, recorded, bit, shift):
+    """Words between a sent word and its return, for words that start shift bits after each sent word."""
+    weights = 1 << np.arange(16)
+    sent = [int(bench.sent[bit, start + shift:start + shift + 16] @ weights) if start + shift >= 0 else -1
+            for start in bench.word_starts if start + shift + 16 <= bench.known]
+    counts = [count for count, _ in recorded]
+    received = [(word >> (16 * bit)) & ALL for _, word in recorded]
+    return logic.word_latency(received, sent, counts)
+
+
 async def case_upper(dut, job, parameters):
-    # eyes cut at pair 0 and centred late enough that the next eye is trained at pairs 4 to 7
-    bits = link_bits(parameters, job)
-    upper = dict(zip(range(1, 7), (30, 31, 32, 33, 34, 35)))
-    for index, code in upper.items():
-        bits[index] = bit_of(parameters, skew_for(parameters, 0, code, 0.0), bits[index].offset_mv, 11 + index)
-    return await case_link(dut, job, parameters, bits, expected=set(upper))
+    # the host moves six trained bits to the pair four above (or below), one unit interval later (or earlier),
+    # where each slicer takes the other's decisions, so the word must come back one bit later (or earlier)
+    moved = range(1, 7)
+    result, bench = await case_link(dut, job, parameters)
+    checks = result["checks"]
+    trained = [index for index, found in enumerate(result["bits"]) if found["status"] == logic.TRAINED]
+    before = latencies(bench, await record(bench, 16), trained)
+    for index in moved:
+        found = result["bits"][index]
+        if index in trained:
+            await bench.write(CODES + index, (found["pair"] ^ 4) | found["delay"] << 3)
+    await bench.words(24)
+    recorded = await record(bench, RECORD_WORDS)
+    for index in moved:
+        found = result["bits"][index]
+        if index not in trained:
+            checks.append(logic.check(f"bit {index} moved four pairs", False, "bit did not train"))
+            continue
+        codes = await bench.read(CODES + index)
+        shift = 1 if found["pair"] < 4 else -1
+        latency = shifted_latency(bench, recorded, index, shift)
+        checks.append(logic.check(f"bit {index} moved to pair {found['pair'] ^ 4}", codes & 7 == found["pair"] ^ 4,
+                                  f"pair {codes & 7}"))
+        checks.append(logic.check(f"bit {index} returns the sent words {shift:+d} bit at pair {codes & 7}",
+                                  latency == before[index], f"latency {latency}, before {before[index]}"))
+    others = [index for index in trained if index not in moved]
+    during = latencies(bench, recorded, others)
+    checks.append(logic.check("the other bits' words continue", all(during[index] == before[index] for index in others),
+                              f"{sorted(during.items())}"))
+    checks.append(logic.check("no pair change other than one step after the move", not bench.wraps,
+                              f"{bench.wraps[:4]}"))
+    checks.append(logic.check("no slicer clock lost after the move", bench.lost == 0, f"{bench.lost} lost"))
+    return result, bench
 
 
 async def scan(bench, settings, during=None):

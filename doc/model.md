@@ -36,10 +36,12 @@ Where the pair latencies are given, each pair's sampling instants are the measur
 | clock pad delay | the forwarded clock through the victim's route, 116 ps |
 | latency, pair 0 and code 0 | 1,000 ps |
 | taps | 200 ps steps, 200 ps across a reset, duty error 0 |
-| delay line | 560 ps at code 0, 9 ps a code |
+| delay line | 1,000 ps at code 0, 16 ps a code, 1,008 ps from code 0 to 63 |
 | aperture | 0 ps |
 | ladder | 3 mV steps, codes 15 and 16 at 73.5 and 76.5 mV |
 | free half period of bands 0 to 3 | 1,060, 940, 830 and 740 ps, so lag reads 1 in band 3 only |
+
+The nominal line is the longer delay line at its design step, so that both edges of one eye lie under one pair. The nominal eye is 755 ps wide at the crossing level and the longest pair step 200 ps, so the line must span 955 ps and a little more for the counted ends. At 15 ps a code (945 ps) the logic bench's link case left bits 4 and 11 without a pair that held both edges of their eyes, and at 16 ps every case trains. A line that spans 950 ps at its shortest corner spans more at tt.
 
 ## Sampling instants
 

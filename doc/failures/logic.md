@@ -57,3 +57,12 @@ A first fix moved the lock 4 codes later after the eight tries, and 40 codes lat
 ## Scans with no loud point after the offsets became Gaussian
 
 With the seeded offsets drawn from a Gaussian of 25/3 mV in place of a uniform spread of ±30 mV, bit 3's even slicer held 2.5 mV of offset in the link case and 13.6 mV in training_reset, where it had held -28.3 and 30.0 mV. The scans' references 0 and 30 then stayed inside the signal at most points, and the checks that their maps hold points of high error rate failed with 2 such points of the 5 asked for and 0 of the 4. Both cases now give bit 3's even slicer -28 and 30 mV, since the scans need a slicer whose ladder reaches past the signal, and the model rates 32 and 8 of their points above 0.2.
+
+## Centring from a pair step
+
+The centre step placed the code midway between two edges found under different pairs, with one pair step in codes between them, measured from an edge seen under two adjacent pairs. The ring's steps are not equal. On the drawn ring at ss_cold the step across a reset is 81 ps short of the 220 ps mean and the first step after it 28 ps long, so an eye that straddled a reset was centred about 40 ps off and one that straddled the step after it about 21 ps off. Where both pairs reach no common edge, no step can be measured at all, and the mean step put the centre about 45 ps late (the design review's V2). The delay line now spans the widest counted eye plus the longest pair step, and the edges step finds both edges of one eye under one pair, which the centre step then splits (doc/logic.md, section Edges and centre). On the drawn ring's steps at ss_cold, reset_straddle's eight straddling bits now lie within 9.3 ps of their eye centres, against 28.6 ps before with a step only 40 ps short.
+
+## Nominal line short of the nominal eye
+
+With the model's nominal line at 15 ps a code, 945 ps from code 0 to 63, the first run of the logic bench on the one-pair logic failed bits 4 and 11 of the link case in the edges step. The nominal eye is 755 ps wide at the crossing level and the pair step 200 ps, so an eye needs 955 ps of line, and for those two bits no pair held both edges. Bit 4's code 63 under pair 0 fell 0.2 ps inside its right edge and its code 0 under pair 1 10 ps inside its left edge. The nominal line now has 16 ps a code, 1,008 ps, since a line that holds 950 ps at its shortest corner spans more at tt (the earlier line spanned 15 % more at tt than at ss_cold), and a bit whose eye no pair holds now says so in bit 15 of its status.
+

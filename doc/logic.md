@@ -199,7 +199,7 @@ Every case checks that training ends within 8,000 words and within the specifica
 | slow_corner | seed 6 on the ss_cold parameter set with its delay curve stretched to 950 ps, a rail mismatch of +11 mV on bits 0 to 7 and -11 mV on bits 8 to 15 added to the seeded offsets; every bit must train, with the link case's checks of each | 1,964 | 88 | 0 |
 | short_line | seed 9 on the nominal set with its delay curve cut to 600 ps, less than its eyes are wide; every bit must fail the edges step with status 11 and bit 15 set, and training must end | 411 | 23 | 0 |
 
-The figures come from the logic on the model, `python3 -m apulse.logic --dir build/logic2` on commit a65b85b. Every bit trained except those that must fail, bit 5 of calibration_fails in the reference step and every bit of short_line in the edges step with bit 15 set. Training ended in 1,935 to 1,999 words (24.8 to 25.6 us against 100 us allowed and the 30 us stretch), and the edges step took 450 words at most, 413 on the ss_cold set, against its time-out of 1,536. Every bit trained at one of pairs 0 to 3. On the nominal set the sampling instants lay within 10.0 ps of the eye centre over all cases, and within 9.3 ps in reset_straddle, whose steps differ by up to 109 ps. With the pair step and a step 40 ps short across the reset that case's worst was 28.6 ps. On the ss_cold set the instants lay within 34.6 ps of the eye centre, against 80 and against 55.1 ps with the pair step and the line of 579 ps. Its worst bits, 4 and 5, trained their references low in the ladder under the +11 mV rail, and the cause of their error was not found in this work. The 190 trained references of the nominal set lay within 2.26 mV of their crossing levels, 0.94 mV rms and 0.02 mV low on average, and the 32 of the ss_cold set within 2.23 mV, 0.92 mV rms, against steps of 3 and 2.95 mV. Every trained bit returned the sent words in order, all sixteen with the same latency, and the six bits moved in upper_pairs returned them one bit later at their former latency. The link case's 96 scan counts agreed with the model's error map, 36 of them non-zero, and no word slipped. In training_reset the reset moved the pairs of eight bits to 0 in one word, as a reset does on the chip, and after its release 3,288 word clocks passed with no output unknown.
+The figures come from the logic on the model, `python3 -m apulse.logic --dir build/logic2` on commit a65b85b. Every bit trained except those that must fail, bit 5 of calibration_fails in the reference step and every bit of short_line in the edges step with bit 15 set. Training ended in 1,935 to 1,999 words (24.8 to 25.6 us against 100 us allowed and the 30 us stretch), and the edges step took 450 words at most, 413 on the ss_cold set, against its time-out of 1,536. Every bit trained at one of pairs 0 to 3. On the nominal set the sampling instants lay within 10.0 ps of the eye centre over all cases, and within 9.3 ps in reset_straddle, whose steps differ by up to 109 ps. With the pair step and a step 40 ps short across the reset that case's worst was 28.6 ps. On the ss_cold set the instants lay within 34.6 ps of the eye centre, against 80 and against 55.1 ps with the pair step and the line of 579 ps. The error comes from the reference step, not from the centre. That step finds the crossing centre from edges counted at the mid-scale reference, which under bit 5's offsets of 22 and 26 mV, the +11 mV rail included, lies 24 and 28 mV above the crossing level. It put bit 5's crossing 23 ps early, where the model's trained level is 56 mV against 77.6 mV at the crossing, the reference trained to it, and the eye at that level is centred 29 ps later than at the crossing level (model, on the case's parameters). Across the sixteen bits the crossing instant lay 23 ps early to 17 ps late, with the sign of the offset. The 190 trained references of the nominal set lay within 2.26 mV of their crossing levels, 0.94 mV rms and 0.02 mV low on average, and the 32 of the ss_cold set within 2.23 mV, 0.92 mV rms, against steps of 3 and 2.95 mV. Every trained bit returned the sent words in order, all sixteen with the same latency, and the six bits moved in upper_pairs returned them one bit later at their former latency. The link case's 96 scan counts agreed with the model's error map, 36 of them non-zero, and no word slipped. In training_reset the reset moved the pairs of eight bits to 0 in one word, as a reset does on the chip, and after its release 3,288 word clocks passed with no output unknown.
 
 The logic of the commit before 8b596d1 failed upper_pairs' bit 15 and lock_near_crossing's bits 9, 10 and 14 in the edges step on the same cases. In an earlier run, a copy of the logic of c8cb9ca whose running scan took the written select and limits, as the logic before it did, failed 9 of training_reset's checks: bit 7's words slipped, the scanned slicer changed in the middle of the scan, the counts left the error map and every scan register read back changed. Its pair check passed, since the slice's stepper already holds every move to one step.
 
@@ -226,5 +226,7 @@ The counts come from `make rtl` on each commit's rtl/. Each change from the thir
 | the lock moved later where the marker was read near a crossing, and its eye checked at the marker's instant | 86,251 | 11,456 |
 | the search's middle and end test taken from its registered ends | 81,197 | 11,344 |
 | both edges under one pair in place of the pair step, the delay code stepped back at most 32 codes a word, a status bit for an eye no pair holds | 72,157 | 11,184 |
+
+The flow bench (`make flow` on commit a65b85b, routed layouts with their extracted parasitics, both blocks on four threads each) met its rows on that logic with no violations. The slice's slow setup slack was 0.311 ns and the control block's 0.276 ns, against 0.681 and 1.323 ns in the CI run of 13b0a02, and the hold slacks 0.173 and 0.132 ns. The worst paths lie in logic that this change left alone, the fine pair of the reference step in the slice and the scan's next code in the control block. The slice has 138 ports in the flow's count and the control block 1,279, and the two took 3,047 CPU s.
 
 The logic's short tests check the generator against the project's PRBS7, the marker frames and the serialiser's bit order, the checkers on a planted error and on the neighbouring eyes, that exactly one odd offset reads the word in sampling order for every pair of divider start states, that the reset bench catches a flop without reset, and that a missing or garbled result fails.

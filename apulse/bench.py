@@ -4,6 +4,7 @@ import itertools
 import math
 import os
 import queue
+import re
 import sys
 import threading
 from concurrent.futures import Future
@@ -26,6 +27,10 @@ MIDDLE_CODE = 15
 SUPPLIES = ("nominal", "low", "high")
 # decks whose rings start with their stages' rails set, by the ring instances they hold
 RAILS = {"ring_lag": ("xring", "xfree")}
+# decks that take their supply from supply.spice, and the ends of the supply range at which the blocks bench also
+# runs them, beside the corner's own vdd
+SUPPLIED = ("ring_lag",)
+SUPPLY_ENDS = (1.71, 1.89)
 # decks started first: the model's chain waits on them, and the rest are shorter
 FIRST = ("ring_lag", "delay_line", "phase_sel", "pulse", "clk_rx")
 
@@ -66,19 +71,60 @@ def jobs():
     return int(setting)
 
 
-def run_deck(folder, header, netlist, name, ui_ps=UI_PS):
-    """One block deck in its own run folder and its figures."""
+def run_name(name, supply=None):
+    """A run's folder: the deck's name at the corner's own vdd, and with the supply (1v89) elsewhere."""
+    return name if supply is None else f"{name}_{supply:.2f}".replace(".", "v")
+
+
+def write_supply(folder, supply=None):
+    """supply.spice in a run folder: the corner's own vdd, or a supply in volts."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if supply is not None and not (isinstance(supply, (int, float)) and 1 < supply < 2.5):
+        raise ValueError(f"a supply must be a number of volts between 1 and 2.5, not {supply!r}")
+    (folder / "supply.spice").write_text(".param supply={vdd}\n" if supply is None else f".param supply={supply:g}\n")
+
+
+def run_deck(folder, header, netlist, name, ui_ps=UI_PS, supply=None):
+    """One block deck in its own run folder and its figures; a deck in SUPPLIED at a supply other than the
+    corner's own gives none, and supply_figures reads its folder."""
     from . import drift, lane
     deck = DECKS / f"{name}.sp"
-    cells = netlist or own_netlist(deck, folder / name)
-    ngspice.write_rate(folder / name, ui_ps)
+    run = Path(folder) / run_name(name, supply)
+    cells = netlist or own_netlist(deck, run)
+    ngspice.write_rate(run, ui_ps)
+    if name in SUPPLIED:
+        write_supply(run, supply)
     if name in RAILS:
-        (folder / name).mkdir(parents=True, exist_ok=True)
-        (folder / name / "rails.spice").write_text(drift.rail_starts(Path(cells).read_text(), RAILS[name]))
-    values = ngspice.run(deck, folder / name, header, cells)
+        rails = drift.rail_starts(Path(cells).read_text(), RAILS[name])
+        if supply is not None:
+            # the rails start at shares of the deck's supply, not of the corner's vdd
+            if "*vdd}" not in rails:
+                raise ValueError("the rails' starting points no longer follow vdd, so they can't follow the supply")
+            rails = rails.replace("*vdd}", "*supply}")
+        (run / "rails.spice").write_text(rails)
+    values = ngspice.run(deck, run, header, cells)
     if name in RAILS:
-        lane.starts((folder / name / f"{name}.log").read_text(errors="replace"))
+        lane.starts((run / f"{name}.log").read_text(errors="replace"))
+    if supply is not None:
+        return {}
     return post_process(folder, name, values, ui_ps)
+
+
+def corner_vdd(header):
+    """The corner's vdd from its header's parameter line."""
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.]+)\s*$", Path(header).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{header} sets vdd {len(found)} times, not once")
+    return float(found[0])
+
+
+def supply_runs(folder, header):
+    """Run folders of the band-step deck by supply: the corner's own, and each end of the supply range apart from it."""
+    own = corner_vdd(header)
+    runs = {own: Path(folder) / run_name("ring_lag")}
+    runs |= {supply: Path(folder) / run_name("ring_lag", supply) for supply in SUPPLY_ENDS if abs(supply - own) > 1e-6}
+    return runs
 
 
 def post_process(folder, name, values, ui_ps=UI_PS):
@@ -148,14 +194,20 @@ class Pool:
 STARTED = {}
 
 
-def run_decks(folder, header, netlist, names, ui_ps=UI_PS, latency=True):
+def run_decks(folder, header, netlist, names, ui_ps=UI_PS, latency=True, supplies=False):
     """Block decks and their figures, those in RATED with a forwarded clock of two unit intervals of ui_ps, a few
     at once. The longest go first, and where ring_lag is among them and latency is asked for, the clock path's
-    latency run for the model goes ahead of the rest as soon as ring_lag ends."""
+    latency run for the model goes ahead of the rest as soon as ring_lag ends. With supplies, ring_lag also runs
+    at each end of the supply range and its flag is judged over them."""
     folder = Path(folder)
     pool = Pool(jobs())
     runs = {name: pool.submit(FIRST.index(name) if name in FIRST else len(FIRST), run_deck, folder, header, netlist,
                               name, ui_ps) for name in names}
+    ends = {}
+    if supplies and "ring_lag" in names:
+        found = supply_runs(folder, header)
+        ends = {supply: pool.submit(FIRST.index("ring_lag"), run_deck, folder, header, netlist, "ring_lag", ui_ps, supply)
+                for supply in found if found[supply].name != "ring_lag"}
 
     def start_latency(done):
         if not done.cancelled() and done.exception() is None:
@@ -164,11 +216,14 @@ def run_decks(folder, header, netlist, names, ui_ps=UI_PS, latency=True):
 
     if latency and "ring_lag" in runs:
         runs["ring_lag"].add_done_callback(start_latency)
-    values = gather(pool, [runs[name] for name in names])
+    values = gather(pool, [runs[name] for name in names] + list(ends.values()))
     pool.shutdown()
     found = {}
     for value in values:
         found.update(value)
+    if ends:
+        from .post_clocking import supply_figures
+        found |= supply_figures(supply_runs(folder, header), ui_ps)
     return found
 
 
@@ -295,8 +350,8 @@ def worst_margins(parameters, points, thresholds, drifts):
 def run_blocks(folder, header, netlist, only):
     names = [name for name in block_decks() if not only or name in only]
     if only:
-        return run_decks(folder, header, netlist, names, latency=False)
-    figures = run_decks(folder, header, netlist, names)
+        return run_decks(folder, header, netlist, names, latency=False, supplies=True)
+    figures = run_decks(folder, header, netlist, names, supplies=True)
     from model import eye
 
     parameters = model_parameters(folder, header, netlist, figures)

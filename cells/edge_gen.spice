@@ -22,13 +22,13 @@ xsna sample_b clock sample_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 
 xsnb sample_stack vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ held on, copy of xnb
 xso sample_c sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ smaller than xpo, so the sample comes after the forced edge of stage 0
 xsno sample_c sample_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smaller than xno, as xso
-* Two slow inverters delay the sample so that the flag turns near a free half period of 800 ps with the drawn
-* ring. Without them the probe's edge came 161 ps (ff_hot) and 314 ps (tt) after the sample with the ring locked
-* in band 0, and the flag missed a band that ran at 785 ps.
-xdelay1p sample_d sample_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-xdelay1n sample_d sample_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-xdelay2p sample sample_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-xdelay2n sample sample_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+* Two slow inverters delay the sample so that the flag reads 1 below a free half period of about 850 ps, the
+* clock's 800 ps plus the kept band's largest drift over the supply range. At a length of 0.28 um it turned below
+* 832 ps at ff_hot, and at 0.4 um between 880 and 943 ps there, next to band 0's 883 ps with the higher iref.
+xdelay1p sample_d sample_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.38 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+xdelay1n sample_d sample_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+xdelay2p sample sample_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.38 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+xdelay2n sample sample_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
 .ends edge_pulse
 
 .subckt edge_flop data clock data_b vdd vss

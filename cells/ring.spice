@@ -27,10 +27,10 @@ xdropb out_b drop_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 .subckt ring_tap in out vdd vss
 xp1 mid1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small input keeps the core node load low
 xn1 mid1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small input keeps the core node load low
-xp2 mid2 mid1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper of about four
-xn2 mid2 mid1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper of about four
-xp3 out mid2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 250 fF of phase select inputs and wire, with 175 ps rising and 121 ps falling edges (20 to 80 %, tt, extracted ring)
-xn3 out mid2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 250 fF of phase select inputs and wire, with 175 ps rising and 121 ps falling edges (20 to 80 %, tt, extracted ring)
+xp2 mid2 mid1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper of about five
+xn2 mid2 mid1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper of about five
+xp3 out mid2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five units for sixteen phase selects' inputs and 200 fF of wire, where three gave a 322 ps rising edge at ss_cold
+xn3 out mid2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five units for sixteen phase selects' inputs and 200 fF of wire
 .ends ring_tap
 
 .subckt ring_probe in out vdd vss
@@ -64,7 +64,7 @@ xsensediode sense sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 
 xsink iref sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit device, copies the sense current out of iref
 
 * stage bias
-xdiodep biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=2.61 l=0.5 m=3 ad=0.7569 as=0.7569 pd=5.8 ps=5.8 $ three narrower units against twelve in each stage source, which centres the bands on the corners with the drawn wire
+xdiodep biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 m=3 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ three wider units against twelve in each stage source, which puts every corner's band 0 above the lag floor and starves the stages deeper, so the kept band drifts less over the supply
 xcopyp biasn biasp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copies four thirds of the band current into the nmos diode
 xdioden biasn biasn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four units against twelve in each stage sink
 xdecoupp vdd biasp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate capacitance of about 150 fF holds biasp against stage kickback

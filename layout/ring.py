@@ -366,7 +366,7 @@ def buffer(sheet, frame, x, a, y, stages, internal):
 
 def tap_output(sheet, frame, x, name, y):
     """The tap's second and third inverters, driven from its first in the stage row."""
-    return buffer(sheet, frame, x, name + "_mid1", y, [(3000, 1500, 1), (4000, 2000, 3)], (name + "_mid2",))
+    return buffer(sheet, frame, x, name + "_mid1", y, [(4000, 2000, 1), (4000, 2000, 5)], (name + "_mid2",))
 
 
 def probe_output(sheet, frame, x, name, y):
@@ -405,7 +405,7 @@ def bias(sheet, frame, x):
         ("sense", "p", 1000, 2000, 3, [("limit", "Ua"), ("sense", "Ub")] * 2, "pad", "vss"),
         ("limit", "p", 3000, 500, 10, [("vdd", "vdd"), ("limit", "Ua")] * 5 + [("vdd", "vdd")], "G", "limitp"),
         ("limitdiode", "p", 3000, 500, 6, [("vdd", "vdd"), ("limitp", "Ua")] * 3 + [("vdd", "vdd")], "G", "limitp"),
-        ("diodep", "p", 2610, 500, 3, [("vdd", "vdd"), ("biasp", "Ua")] * 2, "G", "biasp"),
+        ("diodep", "p", 3200, 500, 3, [("vdd", "vdd"), ("biasp", "Ua")] * 2, "G", "biasp"),
         ("copyp", "p", 3000, 500, 4, [("vdd", "vdd"), ("biasn", "Ua")] * 2 + [("vdd", "vdd")], "G", "biasp"),
         ("decoupp", "p", 4000, 4000, 1, [("vdd", "vdd")] * 2, "G", "biasp")])
     ta, tb = frame.low
@@ -598,7 +598,7 @@ def main():
         sheet.high_bar(level[net], x1, x2, net)
     # supply straps, bias block and its two bias lines over met3
     # the last tap's output sits this far past the row
-    end = START + len(ORDER) * SLOT + 900
+    end = START + len(ORDER) * SLOT + 1800
     right = end + 3800
     frames = (taps, stack, supply, upper)
     for x, net in ((-1800, "vdd"), (-1200, "vss"), (end + 1600, "vdd"), (end + 2200, "vss")):

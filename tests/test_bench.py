@@ -163,8 +163,32 @@ def test_a_cost_file_without_its_times_fails(tmp_path):
 def test_decks_run_alone_start_no_latency(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "run_deck", lambda folder, header, netlist, name, ui_ps: {"ring_band": 1.0})
     monkeypatch.setattr(bench, "run_latency", lambda *args: pytest.fail("the latency ran"))
-    assert bench.run_blocks(tmp_path, None, None, {"ring_lag"}) == {"ring_band": 1.0}
+    assert bench.run_blocks(tmp_path, None, None, {"tx_ser8"}) == {"ring_band": 1.0}
     assert (tmp_path / "latency").resolve() not in bench.STARTED
+
+
+def test_the_blocks_bench_runs_the_lag_deck_at_each_end_of_the_supply_range(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    asked = []
+
+    def run_deck(folder, header, netlist, name, ui_ps, supply=None):
+        asked.append((name, supply))
+        return {} if supply else {"ring_band": 1.0}
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    monkeypatch.setattr(bench, "run_latency", lambda *args: pytest.fail("the latency ran"))
+    monkeypatch.setattr("apulse.post_clocking.supply_figures",
+                        lambda runs, ui_ps: {"supply_drift_ps": 850.0, "runs": [runs[s].name for s in sorted(runs)]})
+    found = bench.run_blocks(tmp_path, tmp_path / "header.spice", None, {"ring_lag"})
+    assert sorted(asked, key=str) == [("ring_lag", 1.71), ("ring_lag", 1.89), ("ring_lag", None)]
+    assert found == {"ring_band": 1.0, "supply_drift_ps": 850.0, "runs": ["ring_lag_1v71", "ring_lag", "ring_lag_1v89"]}
+
+
+def test_the_lane_bench_runs_the_lag_deck_at_the_corners_supply_alone(tmp_path, monkeypatch):
+    asked = []
+    monkeypatch.setattr(bench, "run_deck", lambda folder, header, netlist, name, ui_ps, supply=None: asked.append(supply) or {})
+    bench.run_decks(tmp_path, None, None, ["ring_lag"], latency=False)
+    assert asked == [None]
 
 
 def statuses(*values):

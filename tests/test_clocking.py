@@ -23,14 +23,15 @@ def write_table(path, columns):
     return path
 
 
-def band_step_table(path, halves, lags, step_ps=210.0, reset_ps=None):
-    """A run of the band-step deck: free-running copy with the given half periods, taps with equal steps inside
-    each half period (locked to the clock unless a reset step is given), and the given settled flags."""
+def band_step_table(path, halves, lags, step_ps=210.0, reset_ps=None, supply=SUPPLY):
+    """A run of the band-step deck at supply: free-running copy with the given half periods, taps with equal steps
+    inside each half period (locked to the clock unless a reset step is given), and the given settled flags."""
     ends = [clocking.FIRST_DWELL_S + band * clocking.DWELL_S for band in range(clocking.BANDS)]
     time = np.arange(0, ends[-1] + 2 * PICO, 2 * PICO)
     free = np.zeros_like(time)
     lag = np.zeros_like(time)
-    for band, (half, flag, end) in enumerate(zip(halves, lags, ends)):
+    # the last band first, so that each band's own wave holds at the instant its dwell ends
+    for band, (half, flag, end) in reversed(list(enumerate(zip(halves, lags, ends)))):
         inside = (time >= end - clocking.DWELL_S) & (time <= end)
         free[inside] = square(time[inside], 2 * half * PICO, 100 * PICO)
         lag[inside] = flag * SUPPLY
@@ -39,7 +40,8 @@ def band_step_table(path, halves, lags, step_ps=210.0, reset_ps=None):
     for k in range(clocking.TAPS):
         delay = (k // 4) * half_ps + (k % 4) * step_ps + 300
         columns[f"v(ph{k})"] = square(time, 2 * half_ps * PICO, delay * PICO)
-    return write_table(path, columns)
+    scaled = {name: wave if name == "time" else wave * supply / SUPPLY for name, wave in columns.items()}
+    return write_table(path, scaled)
 
 
 def test_half_period_of_a_known_clock():
@@ -97,67 +99,113 @@ def test_kept_band(lags, kept):
     assert clocking.kept_band(lags) == kept
 
 
-def test_lag_agrees_in_both_orders():
-    assert clocking.lag_agrees([0, 0, 1, 1], [900, 840, 790, 740])
-    assert not clocking.lag_agrees([0, 0, 0, 1], [900, 840, 790, 740])
-    assert clocking.lag_agrees([1, 1, 0, 0], [740, 790, 840, 900])
-    assert not clocking.lag_agrees([1, 0, 0, 0], [740, 790, 840, 900])
+def test_lag_covers_every_band_under_the_floor_in_both_orders():
+    assert clocking.lag_covers([0, 0, 1, 1], [900, 860, 790, 740], 850)
+    assert not clocking.lag_covers([0, 0, 0, 1], [900, 860, 790, 740], 850)
+    assert clocking.lag_covers([1, 1, 0, 0], [740, 790, 840, 900], 800)
+    assert not clocking.lag_covers([1, 1, 0, 0], [740, 790, 840, 900], 850)
+    # a flag that reads 1 above the floor is the ceiling row's to judge
+    assert clocking.lag_covers([0, 1, 1, 1], [900, 840, 790, 740], 850)
+    with pytest.raises(ValueError):
+        clocking.lag_covers([0, 0, 1], [900, 860, 790, 740], 850)
+
+
+def test_designed_floor_follows_the_clock():
+    assert clocking.designed_floor_ps() == clocking.FLOOR_PS
+    assert clocking.designed_floor_ps(625.0) == 625.0 + clocking.FLOOR_PS - clocking.UI_PS
 
 
 def test_chosen_band_in_both_orders():
-    assert clocking.chosen_band([900, 850, 790, 700]) == 1
-    assert clocking.chosen_band([700, 790, 850, 900]) == 3
+    assert clocking.chosen_band([900, 850, 790, 700], 800) == 1
+    assert clocking.chosen_band([700, 790, 850, 900], 800) == 3
+    assert clocking.chosen_band([960, 900, 852, 849], 850) == 2
     with pytest.raises(ClockingError, match="no band"):
-        clocking.chosen_band([700, 710, 720, 730])
+        clocking.chosen_band([700, 710, 720, 730], 800)
 
 
-def ring_values(nominal, low, high):
-    values = {"ring_pj_b0": 4.0, "ring_pj_b1": 4.3, "ring_pj_b2": 4.6, "ring_pj_b3": 4.9, "first": 3e-9}
-    for tag, halves in (("", nominal), ("_lowvdd", low), ("_highvdd", high)):
-        values.update({f"ring_half_b{band}{tag}_ps": half for band, half in enumerate(halves)})
+def test_chosen_band_of_a_partial_step_down():
+    assert clocking.chosen_band([None, None, 870, 840], 850) == 2
+    assert clocking.chosen_band([None, None, None, 880], 850) == 3
+    with pytest.raises(ClockingError, match="band 3 did not run"):
+        clocking.chosen_band([None, 900, 870, None], 850)
+    with pytest.raises(ClockingError, match="not run"):
+        clocking.chosen_band([None, None, None, 840], 850)
+
+
+def ring_values(low, middle, high, nominal=(960, 900, 870, 830), floor=850.0, skew=0.0):
+    """Ring deck values: the same half periods at both ends of iref, the higher iref's shorter by skew ps."""
+    values = {"ring_floor_ps": floor, "first": 3e-9}
+    values |= {f"ring_pj_b{band}": 4 + band * 0.3 for band in range(4)}
+    values |= {f"ring_half_b{band}_ps": half for band, half in enumerate(nominal) if half is not None}
+    for current, shift in ((475, 0.0), (525, skew)):
+        for supply, halves in ((171, low), (180, middle), (189, high)):
+            values |= {f"ring_half_b{band}_v{supply}_i{current}_ps": half - shift for band, half in enumerate(halves)
+                       if half is not None}
     return values
 
 
 def test_ring_figures_pick_energy_of_chosen_band():
-    values = ring_values([900, 840, 790, 740], [960, 900, 850, 800], [860, 805, 760, 720])
-    figures = clocking.ring_figures(None, values)
-    assert figures["ring_pj"] == 4.3
-    assert figures["ring_half_b2_lowvdd_ps"] == 850
+    figures = clocking.ring_figures(None, ring_values([960, 900, 870, 820], [940, 890, 860, 810], [930, 880, 855, 805]))
+    assert figures["ring_pj"] == pytest.approx(4.6)
+    assert figures["ring_half_b2_v171_i475_ps"] == 870
     assert "first" not in figures and "ring_pj_b1" not in figures
 
 
-def test_ring_figures_missing_band():
-    with pytest.raises(ClockingError, match="no half period at the nominal"):
-        clocking.ring_figures(None, {"ring_half_b0_ps": 900, "ring_pj_b0": 4.0})
-    values = ring_values([900, 840, 790, 740], [960, 900, 850, 800], [860, 805, 760, 720])
-    del values["ring_half_b3_lowvdd_ps"]
-    with pytest.raises(ClockingError, match="no half period at the low"):
+def test_drift_of_bands_kept_at_each_extreme():
+    # kept at 1.71 V is band 3 (880 ps), which runs at 820 ps at 1.89 V, where band 2 (860 ps) is kept
+    figures = clocking.ring_figures(None, ring_values([990, 930, 905, 880], [960, 900, 880, 850], [940, 890, 860, 820]))
+    assert figures["ring_drift_min_ps"] == 820
+    assert figures["ring_drift_max_ps"] == 905
+
+
+def test_drift_takes_the_worse_iref_end_in_both_orders():
+    halves = ([990, 930, 905, 880], [960, 900, 880, 850], [940, 890, 860, 820])
+    lower = clocking.ring_figures(None, ring_values(*halves, skew=5.0))
+    assert lower["ring_drift_min_ps"] == 815
+    assert lower["ring_drift_max_ps"] == 905
+    higher = clocking.ring_figures(None, ring_values(*halves, skew=-5.0))
+    assert higher["ring_drift_min_ps"] == 820
+    assert higher["ring_drift_max_ps"] == 910
+
+
+def test_ring_figures_need_the_flags_floor():
+    values = ring_values([960, 900, 870, 820], [940, 890, 860, 810], [930, 880, 855, 805], floor=800.0)
+    with pytest.raises(ClockingError, match="floor of 800"):
+        clocking.ring_figures(None, values)
+    del values["ring_floor_ps"]
+    with pytest.raises(ClockingError, match="floor of None"):
         clocking.ring_figures(None, values)
 
 
-def test_drift_of_bands_kept_at_each_extreme():
-    # kept at the low supply is band 3 (800 ps), which runs at 720 ps high; kept at the high supply is band 1
-    figures = clocking.ring_figures(None, ring_values([900, 840, 790, 740], [960, 900, 850, 800], [860, 805, 760, 720]))
-    assert figures["ring_drift_min_ps"] == 720
-    assert figures["ring_drift_max_ps"] == 900
+def test_ring_figures_missing_band():
+    with pytest.raises(ClockingError, match="no half period v171 i475"):
+        clocking.ring_figures(None, {"ring_floor_ps": 850.0, "ring_half_b3_ps": 900, "ring_pj_b3": 4.0})
+    values = ring_values([960, 900, 870, 820], [940, 890, 860, 810], [930, 880, 855, 805])
+    del values["ring_half_b2_v180_i525_ps"]
+    with pytest.raises(ClockingError, match="did not run at 1.80 V"):
+        clocking.ring_figures(None, values)
+    values = ring_values([960, 900, 870, 820], [940, 890, 860, 810], [930, 880, 855, 805])
+    del values["ring_pj_b2"]
+    with pytest.raises(ClockingError, match="no energy for band 2"):
+        clocking.ring_figures(None, values)
 
 
 def test_drift_in_both_orders():
-    faster_low = {"nominal": [900, 840, 790, 740], "low": [860, 805, 760, 720], "high": [960, 900, 850, 800]}
-    assert clocking.drift_range_ps(faster_low) == (720, 900)
-    steady = {"nominal": [895, 845, 808, 785], "low": [900, 850, 810, 790], "high": [890, 840, 805, 780]}
-    assert clocking.drift_range_ps(steady) == (805, 810)
+    faster_low = {1.71: [940, 890, 860, 820], 1.8: [960, 900, 880, 850], 1.89: [990, 930, 905, 880]}
+    assert clocking.drift_range_ps(faster_low, 850) == (820, 905)
+    steady = {1.71: [900, 880, 862, 840], 1.8: [902, 881, 860, 841], 1.89: [899, 879, 858, 842]}
+    assert clocking.drift_range_ps(steady, 850) == (858, 862)
 
 
 def test_drift_needs_both_extremes():
-    with pytest.raises(ClockingError, match="high supply"):
-        clocking.drift_range_ps({"nominal": [900, 840, 790, 740], "low": [960, 900, 850, 800]})
+    with pytest.raises(ClockingError, match="need both ends"):
+        clocking.drift_range_ps({1.71: [900, 840, 790, 740]}, 800)
     with pytest.raises(ClockingError, match="no band"):
-        clocking.drift_range_ps({"low": [960, 900, 850, 800], "high": [790, 780, 770, 760]})
+        clocking.drift_range_ps({1.71: [960, 900, 850, 800], 1.89: [790, 780, 770, 760]}, 800)
 
 
 def test_ring_lag_figures_on_a_known_run(tmp_path):
-    band_step_table(tmp_path / "ring_lag.txt", [900, 840, 790, 740], [0, 0, 1, 1], step_ps=205)
+    band_step_table(tmp_path / "ring_lag.txt", [900, 860, 790, 740], [0, 0, 1, 1], step_ps=205)
     figures = clocking.ring_lag_figures(tmp_path, {})
     assert [figures[f"ring_lag_b{band}"] for band in range(4)] == [0, 0, 1, 1]
     assert figures["ring_band"] == 1
@@ -166,11 +214,13 @@ def test_ring_lag_figures_on_a_known_run(tmp_path):
     assert figures["ring_reset_step_ps"] == pytest.approx(800 - 3 * 205, abs=0.2)
 
 
-def test_ring_lag_figures_flag_disagrees(tmp_path):
-    band_step_table(tmp_path / "ring_lag.txt", [900, 840, 790, 740], [0, 1, 1, 1])
+def test_ring_lag_figures_band_under_the_floor_without_lag(tmp_path):
+    band_step_table(tmp_path / "ring_lag.txt", [900, 840, 790, 740], [0, 0, 0, 1])
     figures = clocking.ring_lag_figures(tmp_path, {})
-    assert figures["ring_band"] == 0
+    assert figures["ring_band"] == 2
     assert figures["ring_lag_ok"] == 0
+    band_step_table(tmp_path / "ring_lag.txt", [900, 840, 790, 740], [0, 1, 1, 1])
+    assert clocking.ring_lag_figures(tmp_path, {})["ring_lag_ok"] == 1
 
 
 def test_ring_lag_figures_unlocked(tmp_path):

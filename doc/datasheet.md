@@ -38,14 +38,14 @@ The slice's blocks connect at these ports. Codes are static CMOS levels from the
 | pad (receive) | in | rx_term, rx_slicer | data line, terminated to vss in 50 ohm |
 | pad (clock receive) | in | clk_rx | forwarded clock, to the edge generator |
 | band0, band1 | in | ring | ring band, from the logic |
-| iref | in | ring | 50 uA reference current |
+| iref | in | ring | reference current, 50 uA, within 47.5 to 52.5 uA |
 | sel0 to sel2 | in | phase_sel | tap pair |
 | code0 to code5 | in | delay_line | delay code |
 | codee0 to codee4, codeo0 to codeo4 | in | rx_ladder | even and odd reference codes |
 | qe0 to qe3, qo0 to qo3 | out | rx_demux4 | each half's four decisions, earliest in bit 0 |
 | cke4_0 to cke4_3, cko4_0 to cko4_3 | out | rx_div4 | each half's divided clocks |
 | wck | out | rx_div8 | word clock, 78.125 MHz |
-| lag | out | edge_gen | 1 where the ring's free half period is shorter than 800 ps |
+| lag | out | edge_gen | 1 where the ring's free half period is shorter than its floor of 850 ps, the clock's 800 ps plus the kept band's drift over the supply range |
 
 ## Logic ports and registers
 
@@ -96,7 +96,9 @@ Every figure in this section comes from one run of .ci/run on a clean clone of c
 | channel insertion loss at 625 MHz (dB) | at least 3.0 | channel model | 3.12 | 3.12 | 3.12 | 3.12 |
 | far-end coupling at 625 MHz (dB) | at least -26.0 | channel model | -25.86 | -25.86 | -25.86 | -25.86 |
 | pad and ESD capacitance (fF) | at least 150 | schematic | 168.4 | 176.9 | 188.9 | 158.1 |
-| least free half period of the kept band over the supply (ps) | at least 800 | extracted ring | 821.0 | 824.2 | 824.3 | 813.3 |
+| least free half period of the kept band over 1.71 to 1.89 V and 47.5 to 52.5 uA (ps) | at least 800 | extracted ring, `signoff sim signoff/ring.toml ring` on commit ecec492 | 845.8 | 862.9 | 860.7 | 882.5 |
+| least free half period of the band the flag keeps at 1.71 or 1.89 V, run at both (ps) | at least 800 | extracted ring, `python3 -m apulse.bench blocks --only ring_lag` on commit ecec492 | 883.2 | 895.4 | 894.2 | 878.7 |
+| greatest free half period of the band the flag keeps at 1.71 or 1.89 V, run at both (ps) | at most 1,000 | extracted ring, `python3 -m apulse.bench blocks --only ring_lag` on commit ecec492 | 888.8 | 937.1 | 921.4 | 886.2 |
 
 The twin bit trained to band 1, pair 1, delay 30, references 17 and 17 at tt, band 3, pair 2, delay 44, references 12 and 16 at ss_cold, band 3, pair 3, delay 28, references 18 and 20 at ss_hot and band 0, pair 2, delay 44, references 17 and 17 at ff_hot. Where the twin's two references differ, its even and odd instants sit at different places in their crossings, where the level that PRBS7 trains to moves by 0.3 to 0.6 mV a picosecond, and the crossing level of the received pattern itself lies above or below half the swing by corner. These two terms, not the ladder, set the missed row (doc/failures/receive.md).
 
@@ -119,7 +121,7 @@ At tt, from the block decks of the same CI run (transistors, ring extracted):
 | receive data path (rx_term, slicers, ladders, demux) | 0.99 |
 | whole lane, measured on its own supplies | 11.39 |
 
-The ring and its tap buffers drive the phase selects of all sixteen bits, and all of it is counted against the one bit.
+The ring and its tap buffers drive the phase selects of all sixteen bits, and all of it is counted against the one bit. With sixteen phase selects' tap inputs and 200 fF of wire on each tap in place of 250 fF, and the kept band at the floor of 850 ps, the ring takes 6.68 pJ in band 2 (`signoff sim signoff/ring.toml ring --corner tt` on commit ecec492, extracted ring), which the lane's total above does not include yet.
 
 ## Margins, eyes and scans
 

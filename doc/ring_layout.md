@@ -1,6 +1,6 @@
 # Ring layout
 
-The ring is drawn flat by one KLayout script, layout/ring.py, run by `make layout` into build/gds/ring.gds. Every device has the size of cells/ring.spice. A device of m units is drawn as m fingers on one diffusion, except the starving source and sink of each stage, whose twelve units are folded into two rows of six. The inverting pairs and the lift and drop gates are drawn as two fingers of half the width, and the dummy's gate loads as two devices of two fingers each. The stages were doubled and the pmos bias diode narrowed to carry the drawn wire, as the ring layout failures note gives.
+The ring is drawn flat by one KLayout script, layout/ring.py, run by `make layout` into build/gds/ring.gds. Every device has the size of cells/ring.spice. A device of m units is drawn as m fingers on one diffusion, except the starving source and sink of each stage, whose twelve units are folded into two rows of six. The inverting pairs and the lift and drop gates are drawn as two fingers of half the width, and the dummy's gate loads as two devices of two fingers each. The stages were doubled and the pmos bias diode narrowed to carry the drawn wire, as the ring layout failures note gives. For the whole supply range the diode was then widened to 3.2 um a unit and each tap's last inverter given five fingers, as the ring failures note gives.
 
 ![ring layout](plots/ring_layout.png)
 
@@ -46,6 +46,23 @@ The ring drift row on the extracted ring, from the same run, with the kept band 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | ring.drift_min_ps (at least 800) | 821.0 | 824.2 | 824.3 | 813.3 |
+
+## Checks for the whole supply range
+
+With the wider bias diode and the five-finger tap inverters, and the ring deck stepping 1.71, 1.80 and 1.89 V at both ends of iref's range, one whole `signoff run signoff/ring.toml` on commit ecec492 gave these figures.
+
+| Check | Result |
+|---|---|
+| verdict | SIGNOFF PASS |
+| drc, kit KLayout deck and Magic full rules | no violation |
+| lvs | 198 devices and 17 ports match |
+| faults | the tap map fault fails LVS |
+| ring.area_um2 | 6273.2, against 6233.2 before |
+| ring.wiring_fF | 838.8, against 818.6 before |
+
+| Corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ring.drift_min_ps (at least 800) | 845.8 | 862.9 | 860.7 | 882.5 |
 
 ## Wiring capacitance
 

@@ -82,3 +82,90 @@ The figures of the kept cell come from the schematic runs of `python3 -m apulse.
 | ring_pj | 4.496 | 4.021 | 4.150 | 5.237 |
 
 A sink that is a fixed current rather than a share of iref also carries any error of iref into the band current 1.5 to 1.6 times over. The benches drive iref from an ideal 50 uA, so this was not run.
+
+## Bands and lag floor over the whole supply range
+
+The specification's supply range is 1.71 to 1.89 V at every corner, and iref may lie anywhere from 47.5 to 52.5 uA. The ring deck and the lag deck now step the supply over that range and load each tap with `tap_load copies=16` and 200 fF of wire. With the pmos bias diode of 2.61 um a unit, the ring deck gave these half periods (ps) on the extracted ring, in the kept band at 800 ps.
+
+| Case | 1.71 V | 1.80 V | 1.89 V |
+|---|---|---|---|
+| ss_cold, 47.5 uA, band 3 | 882.5 | 845.8 | 821.3 |
+| ss_cold, 52.5 uA, band 3 | 840.7 | 802.0 | 773.8 |
+| ff_hot, 52.5 uA, band 0 | 785.6 | not run | 789.6 |
+
+The kept band drifted by 61 to 67 ps at ss_cold, so the floor had to be near 867 ps, while band 0 at ff_hot with the higher iref ran at 786 ps, so no band would have been kept there. No spacing of the four bands could hold both.
+
+### Arithmetic
+
+A band is kept at one end of the supply range when it is the fastest at or above the flag's floor F. It then lies between F and F times the band ratio r, and moves by the drift d at the other end. The ceiling needs F r (1 + d) under 1,000 ps, and band 0 in the fastest case (ff_hot, 52.5 uA) must stay at or above F. Band 3 in the slowest case (ss_cold, 47.5 uA, 1.71 V) is kept whenever it lies above F, so it must also stay under 1,000 ps.
+
+With the narrow diode the slowest band 3 (882.5 ps) and the fastest band 0 (785.6 ps) stand 1.123 apart. Slowing every band by a factor s moves the drift with it, so band 0 needs 785.6 s at or above 800 + 67 s and band 3 needs 882.5 s under 1,000, which leaves s between 1.113 and 1.133. A wider diode starves the stages further, and that also cuts the drift, because the starving devices then set more of each edge and the inverting pair's overdrive less. With the diode at 3.2 um a unit the stage current falls by 18 % and the figures become these.
+
+| Figure | Value |
+|---|---|
+| largest drift of a kept band (ss_cold, 52.5 uA) | 43.6 ps (906.5 to 862.9) |
+| floor F, 800 ps plus that drift, rounded up | 850 ps |
+| band 0, fastest case (ff_hot, 52.5 uA, 1.71 V) | 882.5 ps, above F |
+| band 3, slowest case (ss_cold, 47.5 uA, 1.71 V) | 961.9 ps, under 1,000 |
+| band ratio at ss_cold and at ff_hot | 1.04 to 1.07 |
+| F r (1 + d) | 850 x 1.07 x 1.05 = 955 ps |
+
+The largest drift of a kept band is now 4.8 % at ss_cold, 3.5 % at ss_hot, 1.2 % at tt and 1.9 % at ff_hot, where the half period rises with the supply. No change to the supply sink or a regulated rail was needed.
+
+### Attempts
+
+| Change | Result | Outcome |
+|---|---|---|
+| diode 2.61 um (before) | ss_cold drift 67 ps, ff_hot band 0 at 52.5 uA 785.6 ps | no band at ff_hot with the higher iref under a floor of 867 ps |
+| diode 3.6 um | ss_cold drift 26 to 29 ps, band 3 at 47.5 uA and 1.71 V 1,017 ps | over the ceiling at ss_cold |
+| diode 3.2 um, kept | ss_cold drift 38 to 44 ps, every corner keeps a band between 850 and 962 ps | held |
+
+The ring deck runs the trials above on copies of the extracted netlist with the diode's width changed in place (build/explore), and the kept cell on the drawn and extracted ring.
+
+### Ring deck figures
+
+`signoff sim signoff/ring.toml ring --corner CORNER` on commit ecec492, on the extracted ring of the kept cell, with the floor at 850 ps. The kept band is the one kept at 1.71 V and at 1.89 V, each run at 1.71, 1.80 and 1.89 V.
+
+| Corner | iref (uA) | kept bands | half period at 1.71, 1.80, 1.89 V (ps) |
+|---|---|---|---|
+| tt | 47.5 | 3 | 869.2, 861.8, 858.6 |
+| tt | 52.5 | 2 | 851.1, 848.3, 845.8 |
+| ss_cold | 47.5 | 3 | 961.9, 938.6, 923.3 |
+| ss_cold | 52.5 | 3 | 906.5, 881.1, 862.9 |
+| ss_hot | 47.5 | 3 | 939.9, 923.9, 914.3 |
+| ss_hot | 52.5 | 3 | 892.1, 873.5, 860.7 |
+| ff_hot | 47.5 | 1 | 891.2, 896.5, 903.3 |
+| ff_hot | 52.5 | 0 | 882.5, 891.7, 899.2 |
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ring.drift_min_ps (at least 800) | 845.8 | 862.9 | 860.7 | 882.5 |
+| ring.drift_max_ps | 899.6 | 961.9 | 939.9 | 903.3 |
+| band kept at the corner's own vdd and 50 uA | 2 | 3 | 3 | 1 |
+| ring_pj, that band (pJ a unit interval) | 6.68 | 5.52 | 5.87 | 7.88 |
+
+The deck steps down from band 3 at each end and stops at the first band at or above the floor, so a band faster than the kept one is run only where it was needed to reject it. The four corners took 190 CPU s (user time of the four `signoff sim` runs, each with its own start-up), against 159 CPU s for the deck before, which ran every band at three supplies around the corner's own vdd with 250 fF tap loads. Running every band at every supply and both iref ends took 123 CPU s at ss_cold alone, and a time step of 50 ps in place of 10 ps moved the half periods by 5 to 12 ps, so neither was kept.
+
+## Tap buffers for the real load
+
+With sixteen phase selects' inputs and 200 fF of wire on each tap, the tap's last inverter of three units gave edges of 322 ps rising and 173 ps falling (20 to 80 %) at ss_cold, where 250 fF gave 232 and 130 ps. The last inverter now has five units and the middle one 4 by 2 um, which gives 198 and 116 ps at ss_cold (`python3 -m apulse.bench blocks --corner ss_cold --only ring_lag` on commit ecec492, extracted ring). The tap input is unchanged, so the core nodes carry the same load. The wider tap output moved the last tap's output line onto the right-hand vss strap, and the straps and the bias block now sit 0.9 um further right.
+
+### Lag deck figures
+
+`python3 -m apulse.bench blocks --corner CORNER --only ring_lag` on commit ecec492, on the extracted ring with the edge generator's sample at 0.38 um. The free half periods are those of the deck's free running copy at 50 uA, in ps, bands 0 to 3.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| half periods at 1.71 V | 997.2, 940.9, 888.8, 848.0 | 1,084.1, 1,026.4, 976.4, 937.1 | 1,050.7, 1,003.4, 955.7, 921.4 | 930.3, 878.7, 829.3, 788.4 |
+| half periods at 1.89 V | 1,006.8, 943.2, 883.2, 834.8 | 1,077.6, 1,008.6, 947.0, 895.4 | 1,054.3, 997.7, 938.0, 894.2 | 942.6, 886.2, 831.2, 785.5 |
+| band kept at 1.71 V and at 1.89 V | 2, 2 | 3, 3 | 3, 3 | 1, 1 |
+| blocks.supply_drift_ps (at least 800) | 883.2 | 895.4 | 894.2 | 878.7 |
+| blocks.band_ceiling_ps (at most 1,000) | 888.8 | 937.1 | 921.4 | 886.2 |
+| drift of the kept band (ps) | 5.7 | 41.7 | 27.2 | 7.5 |
+| blocks.ring_lag_ok | 1 | 1 | 1 | 1 |
+| ring_band at the corner's own vdd | 2 | 3 | 3 | 1 |
+| ring_step_ps, ring_reset_step_ps | 226.6, 119.2 | 238.3, 84.5 | 232.2, 102.5 | 218.1, 144.7 |
+| tap edges, rising and falling (ps) | 157.5, 111.1 | 197.8, 116.2 | 182.2, 151.4 | 138.3, 112.3 |
+| CPU s of the lag runs | 84.3 (three) | 51.0 (two) | 46.5 (two) | 49.3 (two) |
+
+Before these changes the lag deck ran once a corner, 18.4 CPU s at ss_cold. The kept bands now run further above the clock's half period, so the step across a reset is shorter, 84.5 ps at ss_cold against 139.2 ps in the lag deck before these changes.

@@ -45,7 +45,7 @@ The slice's blocks connect at these ports. Codes are static CMOS levels from the
 | qe0 to qe3, qo0 to qo3 | out | rx_demux4 | each half's four decisions, earliest in bit 0 |
 | cke4_0 to cke4_3, cko4_0 to cko4_3 | out | rx_div4 | each half's divided clocks |
 | wck | out | rx_div8 | word clock, 78.125 MHz |
-| lag | out | edge_gen | 1 where the ring's free half period is shorter than its floor of 850 ps, the clock's 800 ps plus the kept band's drift over the supply range |
+| lag | out | edge_gen | 1 where the ring's free half period is shorter than its floor, designed at 850 ps, the clock's 800 ps plus the kept band's drift over the supply range |
 
 ## Logic ports and registers
 

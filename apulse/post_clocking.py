@@ -114,11 +114,9 @@ def drift_range_ps(supplies, floor_ps=FLOOR_PS):
 
 
 def ring_halves(values, tag):
-    """The four band half periods printed under one tag, None for a band that did not run."""
-    halves = [values.get(f"ring_half_b{band}{tag}_ps") for band in range(BANDS)]
-    if halves == [None] * BANDS:
-        raise ClockingError(f"ring deck printed no half period{tag.replace('_', ' ') or ' at the nominal point'}")
-    return halves
+    """The four band half periods printed under one tag, None for a band that did not run. A supply where no
+    band ran is judged by the kept band that should have run there."""
+    return [values.get(f"ring_half_b{band}{tag}_ps") for band in range(BANDS)]
 
 
 @post("ring")

@@ -83,7 +83,7 @@ foreach current 475 525 500
         let high1 = floor($band / 2) * $level
         alter vband0 dc = $&high0
         alter vband1 dc = $&high1
-        * band 0 at its slowest ends its eighth period by 17 ns
+        * eight periods of a band of up to about 1,190 ps, well past the 1,000 ps ceiling
         tran 10p 18n
 
         * half period over two periods once the bias has settled

@@ -178,8 +178,14 @@ def test_ring_figures_need_the_flags_floor():
 
 
 def test_ring_figures_missing_band():
-    with pytest.raises(ClockingError, match="no half period v171 i475"):
+    with pytest.raises(ClockingError, match="no band runs at or above 850 ps: not run, not run"):
         clocking.ring_figures(None, {"ring_floor_ps": 850.0, "ring_half_b3_ps": 900, "ring_pj_b3": 4.0})
+    with pytest.raises(ClockingError, match="no band runs at or above 850 ps: not run"):
+        clocking.ring_figures(None, {"ring_floor_ps": 850.0, "ring_pj_b3": 4.0})
+    # no band kept at 1.89 V, so the deck ran none at 1.80 V
+    values = ring_values([960, 900, 870, 820], [None] * 4, [845, 830, 820, 805])
+    with pytest.raises(ClockingError, match="no band runs at or above 850 ps: 845, 830, 820, 805"):
+        clocking.ring_figures(None, values)
     values = ring_values([960, 900, 870, 820], [940, 890, 860, 810], [930, 880, 855, 805])
     del values["ring_half_b2_v180_i525_ps"]
     with pytest.raises(ClockingError, match="did not run at 1.80 V"):

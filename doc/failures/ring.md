@@ -169,3 +169,19 @@ With sixteen phase selects' inputs and 200 fF of wire on each tap, the tap's las
 | CPU s of the lag runs | 84.3 (three) | 51.0 (two) | 46.5 (two) | 49.3 (two) |
 
 Before these changes the lag deck ran once a corner, 18.4 CPU s at ss_cold. The kept bands now run further above the clock's half period, so the step across a reset is shorter, 84.5 ps at ss_cold against 139.2 ps in the lag deck before these changes.
+
+### Lag deck at the ends of iref
+
+The blocks bench runs the lag deck at 50 uA only. Its runs of commit ecec492 were repeated from their run folders with both iref sources of the deck's copy set to another current (build/lagx), to see the real flag keep a band at the ends of iref's range. Every case kept a band between the floor and the ceiling, and the flag read 1 in every band under 850 ps.
+
+| Corner, iref | Bands kept at 1.71 and 1.89 V | Least and greatest half period of the kept bands (ps) |
+|---|---|---|
+| tt, 52.5 uA | 1, 1 | 905.3, 907.8 |
+| ss_cold, 47.5 uA | 3, 3 | 927.8, 967.7 |
+| ff_hot, 47.5 uA | 1, 1 | 911.2, 923.3 |
+| ff_hot, 52.5 uA | 0, 0 | 896.0, 908.9 |
+| ss_hot, 58 uA | 2, 1 | 854.8, 913.9 |
+
+At ff_hot with 52.5 uA band 1 ran at 846.3 and 853.4 ps and lagged, so the flag's floor there lies above 853 ps at 1.89 V. The run at ss_hot with 58 uA, beyond iref's range, puts the floor there between 856.8 and 882.7 ps at 1.71 V and between 854.8 and 900.3 ps at 1.89 V.
+
+The lag deck's free running copy and the ring deck disagree by 5 to 17 ps in the same band, corner and current, for example 886.2 against 869.5 ps for band 1 at ff_hot, 1.89 V and 50 uA. The ring deck measures from a cold start under Gear with a 10 ps step, the lag deck after 6 ns in each band under the trapezoidal rule with its rails started near their running point. The ring deck's figures moved by 5 to 12 ps when its step was loosened to 50 ps, so a few ps of either figure are numerical, which the margins above keep clear of.

@@ -185,3 +185,5 @@ The blocks bench runs the lag deck at 50 uA only. Its runs of commit ecec492 wer
 At ff_hot with 52.5 uA band 1 ran at 846.3 and 853.4 ps and lagged, so the flag's floor there lies above 853 ps at 1.89 V. The run at ss_hot with 58 uA, beyond iref's range, puts the floor there between 856.8 and 882.7 ps at 1.71 V and between 854.8 and 900.3 ps at 1.89 V.
 
 The lag deck's free running copy and the ring deck disagree by 5 to 17 ps in the same band, corner and current, for example 886.2 against 869.5 ps for band 1 at ff_hot, 1.89 V and 50 uA. The ring deck measures from a cold start under Gear with a 10 ps step, the lag deck after 6 ns in each band under the trapezoidal rule with its rails started near their running point. The ring deck's figures moved by 5 to 12 ps when its step was loosened to 50 ps, so a few ps of either figure are numerical, which the margins above keep clear of.
+
+A whole blocks bench at ss_cold with these changes (`APULSE_JOBS=3 signoff sim signoff/apulse.toml blocks --corner ss_cold` on commit a447c9a) met lag_flag, supply_drift (895.4 ps) and band_ceiling (937.1 ps), trained all sixteen bits and gave a drift margin of 0.130 UI and a right margin of 0.312 UI on the model, against 0.14 and 0.355 UI in the last CI run. Only ladder_centring was missed, as in that CI run. The bench's own runs took 655 CPU s, of which the two lag runs took 48.8.

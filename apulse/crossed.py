@@ -151,7 +151,7 @@ def deck_files(deck):
         found.add(path)
         text = ngspice.expand(path.read_text())
         todo += [Path(name) for name in re.findall(r"(?im)^\.include\s+['\"]?([^'\"\s]+)", text)]
-        words = set(re.findall(r"\w+", text.lower()))
+        words = ngspice.netlist_words(text)
         todo += [path for name, path in cells.items() if name in words]
     return sorted(str(path.relative_to(ngspice.ROOT)) for path in found)
 

@@ -101,11 +101,17 @@ def cell_netlist(deck=None):
             continue
         seen.add(path)
         text = expand(path.read_text())
-        words = set(re.findall(r"\w+", text.lower()))
+        words = netlist_words(text)
         wanted |= {name for name in files if name in words}
         todo += [Path(name) for name in re.findall(r"(?im)^\.include\s+['\"]?([^'\"\s]+)", text)]
         todo += [files[name] for name in files if name in words]
     return "\n".join(files[name].read_text() for name in sorted(wanted))
+
+
+def netlist_words(text):
+    """Words of a netlist's lines other than its includes, so that a folder in an included path names no cell."""
+    kept = [line for line in text.lower().splitlines() if not re.match(r"\s*\.(include|lib)\b", line)]
+    return set(re.findall(r"\w+", "\n".join(kept)))
 
 
 def environment(folder):

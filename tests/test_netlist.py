@@ -52,3 +52,22 @@ def test_missing_or_stale_merged_copy_fails(tmp_path, age):
     schematic, extracted, layout, merged = files(tmp_path, (30, 10, 20, age))
     with pytest.raises(ngspice.SimulationError, match="ring_merged.spice .*make extract"):
         ngspice.drawn_or_schematic(schematic, extracted, layout)
+
+
+def test_a_folder_in_an_included_path_names_no_cell():
+    text = ".include /work/ring/lane/pad_esd.spice\n.lib /kit/phase_sel/models.lib tt\nxline a b delay_line\n"
+    words = ngspice.netlist_words(text)
+    assert "delay_line" in words
+    assert "ring" not in words and "phase_sel" not in words
+
+
+def test_a_deck_that_includes_a_path_through_a_cell_name_gets_only_its_cells(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "drawn_cells", lambda: set())
+    folder = tmp_path / "ring"
+    folder.mkdir()
+    (folder / "level.spice").write_text("xterm pad 0 rx_term\n")
+    deck = folder / "deck.sp"
+    deck.write_text(f"title\n.include {folder / 'level.spice'}\n.end\n")
+    netlist = ngspice.cell_netlist(deck)
+    assert ".subckt rx_term" in netlist.lower()
+    assert ".subckt ring " not in netlist.lower()

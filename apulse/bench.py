@@ -23,7 +23,8 @@ OWN_RUNS = ("lane", "drift", "offset", "ring")
 IREF_UA = 50
 # the ladder's middle lies halfway between this code and the next
 MIDDLE_CODE = 15
-SUPPLIES = ("nominal", "low", "high")
+# supplies of the range, each held in a drift run of its own
+SUPPLIES = ("low", "middle", "high")
 # decks whose rings start with their stages' rails set, by the ring instances they hold
 RAILS = {"ring_lag": ("xring", "xfree")}
 # decks started first: the model's chain waits on them, and the rest are shorter
@@ -176,20 +177,17 @@ def clock_codes(band, pair, delay):
     return {"band": int(band), "pair": int(pair), "delay": int(delay), "iref_ua": IREF_UA}
 
 
-def run_drift(folder, header, netlist, codes, supplies, ui_ps=UI_PS):
+def run_latency(folder, header, netlist, band, ui_ps=UI_PS):
+    """The clock path's latency of each pair at code 0 at the corner's own supply, in folder/latency."""
     from . import drift
     deck = DECKS / "drift.sp"
-    return drift.run(folder, header, netlist or own_netlist(deck, folder), codes, supplies, ui_ps)
-
-
-def run_latency(folder, header, netlist, band, ui_ps=UI_PS):
-    """The clock path's latency of each pair at code 0, in folder/latency."""
-    return run_drift(Path(folder) / "latency", header, netlist, clock_codes(band, 0, 0), SUPPLIES[:1], ui_ps)
+    folder = Path(folder) / "latency"
+    return drift.run(folder, header, netlist or own_netlist(deck, folder), clock_codes(band, 0, 0), ui_ps=ui_ps)
 
 
 def run_supplies(folder, header, netlist, codes, ui_ps=UI_PS):
-    """The clock path's latency at the trained codes at each supply, one held run a supply, all three at once as far as
-    the machine's run slots allow, and its drift."""
+    """The clock path's latency at the trained codes at 1.71, 1.8 and 1.89 V, one held run a supply, all three at
+    once as far as the machine's run slots allow; its figures, and each supply's move from the trained one."""
     from . import drift
     deck = DECKS / "drift.sp"
     pool = Pool(len(SUPPLIES))
@@ -197,8 +195,19 @@ def run_supplies(folder, header, netlist, codes, ui_ps=UI_PS):
                         netlist or own_netlist(deck, Path(folder) / supply), codes, supply, ui_ps) for supply in SUPPLIES]
     values = gather(pool, runs)
     pool.shutdown()
-    latencies = {supply: value["path_latency_ps"] for supply, value in zip(SUPPLIES, values, strict=True)}
-    return drift.held_figures(latencies, drift.PERIOD * ui_ps / UI_PS)
+    return supply_figures(dict(zip(SUPPLIES, values, strict=True)), drift.PERIOD * ui_ps / UI_PS)
+
+
+def supply_figures(held, period):
+    """The drift figures of the held runs by supply, and the moves from the trained supply, from runs that all
+    saw the same corner."""
+    from . import drift
+    corners = {round(value["corner_vdd"], 6) for value in held.values()}
+    if len(corners) != 1:
+        raise ValueError(f"the held drift runs saw corners of {', '.join(f'{vdd:g}' for vdd in sorted(corners))} V")
+    corner_vdd = corners.pop()
+    latencies = {supply: value["path_latency_ps"] for supply, value in held.items()}
+    return drift.held_figures(latencies, corner_vdd, period), list(drift.moves(latencies, corner_vdd, period).values())
 
 
 def model_parameters(folder, header, netlist, figures, ui_ps=UI_PS, reference=None):
@@ -235,7 +244,7 @@ def run_parameters(folder, ui_ps=UI_PS):
     table = folder / "latency" / "drift.txt"
     if not table.is_file():
         raise ValueError(f"the run folder {folder} holds no latency run")
-    reference = drift.figures(measure.read_table(table), SUPPLIES[:1], drift.PERIOD * ui_ps / UI_PS)
+    reference = drift.figures(measure.read_table(table), period=drift.PERIOD * ui_ps / UI_PS)
     return model_parameters(folder, None, None, read_decks(folder, ui_ps=ui_ps), ui_ps, reference)
 
 
@@ -301,9 +310,8 @@ def run_blocks(folder, header, netlist, only):
 
     parameters = model_parameters(folder, header, netlist, figures)
     trained, codes = train(folder, parameters)
-    moved = run_supplies(folder / "drift", header, netlist, codes)
+    moved, drifts = run_supplies(folder / "drift", header, netlist, codes)
     points, thresholds = trained_point(parameters, codes)
-    drifts = [moved["path_latency_low_ps"] - moved["path_latency_ps"], moved["path_latency_high_ps"] - moved["path_latency_ps"]]
     figures |= worst_margins(parameters, points, thresholds, drifts)
     figures |= {"clock_drift_ps": moved["clock_drift_ps"], "train_us": trained["train_us"], "train_words": trained["words"],
                 "eye_model_mv": eye.eye_height_mv(parameters, *points), "trained_bits": trained_bits(trained),

@@ -8,14 +8,16 @@ from . import lane, measure, ngspice, wiring
 DECK = ngspice.ROOT / "benches" / "drift.sp"
 UI_PS = 800.0
 PERIOD = 1.6e-9
-SCALES = {"nominal": 1.0, "low": 0.95, "high": 1.05}
+# The specification's supply range holds at every corner, so the clock path's supply steps over it in volts, and
+# the trained point lies at the corner's own vdd, which is one of these.
+SUPPLIES = {"low": 1.71, "middle": 1.8, "high": 1.89}
+# a corner's vdd within this of a supply of the range is that supply
+SAME_SUPPLY = 1e-3
 FIRST_PERIODS = 18
 # At a trained code high in the delay line the latency still settles by about a fifth a period after 14
-# periods, so the run over the supplies holds each plateau longer than the run at code 0 needs.
+# periods, so a held run lasts longer than the run at code 0 needs.
 SUPPLY_FIRST_PERIODS = 28
-STEP_PERIODS = 22
 MEASURED_PERIODS = 4
-RAMP = 0.4e-9
 LOCKED = 2e-12
 SETTLED = 1.5e-12
 PAIRS = 8
@@ -41,9 +43,11 @@ class DriftError(measure.MeasureError):
     pass
 
 
-def stepped(supplies):
-    """The run at the nominal supply alone is the one before training, which steps through pairs 0 to 3."""
-    return tuple(supplies) == ("nominal",)
+def before_training(supplies):
+    """The stepped run is the one before training, at the corner's own supply, which steps through pairs 0 to 3."""
+    if tuple(supplies) != ("nominal",):
+        raise DriftError(f"the stepped run is the one before training, at the corner's own supply alone, "
+                         f"not at {', '.join(supplies) or 'no supply'}; the supplies of the range are held runs")
 
 
 def dwells(period=PERIOD):
@@ -58,27 +62,10 @@ def dwells(period=PERIOD):
     return found
 
 
-def schedule(supplies, period=PERIOD):
-    """(name, start, stop) of each supply plateau in run order, nominal first."""
-    unknown = [name for name in supplies if name not in SCALES]
-    if unknown or "nominal" not in supplies or len(set(supplies)) != len(supplies):
-        raise DriftError(f"supplies must hold nominal once and may add low and high, not {', '.join(supplies)}")
-    if stepped(supplies):
-        return [("nominal", 0.0, dwells(period)[-1][2])]
-    plateaus = [("nominal", 0.0, SUPPLY_FIRST_PERIODS * period)]
-    for name in ("low", "high"):
-        if name in supplies:
-            start = plateaus[-1][2]
-            plateaus.append((name, start, start + RAMP + STEP_PERIODS * period))
-    return plateaus
-
-
-def selects(pair, supplies, period=PERIOD):
-    """Sources of the three select bits, 0 or 1: held at pair, or stepped through the dwells from pair 0."""
-    if not stepped(supplies):
-        return [f"vselect{bit} select{bit} 0 dc {(pair >> bit) & 1}" for bit in range(3)]
+def selects(pair, period=PERIOD):
+    """Sources of the three select bits, 0 or 1, stepped through the dwells from pair 0."""
     if pair != 0:
-        raise DriftError(f"the run at the nominal supply alone steps the pairs from 0, so it takes pair 0, not {pair}")
+        raise DriftError(f"the run before training steps the pairs from 0, so it takes pair 0, not {pair}")
     lines = []
     for bit in range(3):
         points = ["0 0"]
@@ -90,40 +77,27 @@ def selects(pair, supplies, period=PERIOD):
     return lines
 
 
-def settings(codes, supplies, period=PERIOD):
-    """The include of one run: static codes as .param lines, the pair select's sources and the supply steps
-    the deck's source follows."""
-    plateaus = schedule(supplies, period)
+def settings(codes, supplies=("nominal",), period=PERIOD):
+    """The include of the run before training: static codes as .param lines and the pair select's sources. The
+    clock path runs at the corner's own vdd, the deck's default."""
+    before_training(supplies)
     chosen = {"reference_even": 0, "reference_odd": 0, **codes}
     lines = [lane.code_parameters(chosen).rstrip("\n")]
-    lines += selects(chosen["pair"], supplies, period)
-    stop = plateaus[-1][2]
-    # a step the run does not ask for comes after its end, at the supply it already has
-    ends = [end for _, _, end in plateaus[:-1]]
-    scales = [SCALES[name] for name, _, _ in plateaus[1:]]
-    while len(ends) < 2:
-        ends.append(stop + (len(ends) + 1) * period)
-        scales.append(scales[-1] if scales else 1.0)
-    lines.append(f".param first_end={ends[0]:.6g} second_end={ends[1]:.6g} ramp={RAMP:.6g}")
-    lines.append(f".param second_scale={scales[0]} third_scale={scales[1]}")
-    lines.append(f".csparam stop_time={stop:.6g}")
+    lines += selects(chosen["pair"], period)
+    lines.append(f".csparam stop_time={dwells(period)[-1][2]:.6g}")
     return "\n".join(lines) + "\n"
 
 
 def held_settings(codes, supply, period=PERIOD):
-    """The include of a run that holds one supply from its start, with the codes and pair held, for as long as
-    the run over the supplies holds its first plateau."""
-    if supply not in SCALES:
-        raise DriftError(f"no supply {supply}; known: {', '.join(SCALES)}")
+    """The include of a run that holds the clock path at one supply of the range, in volts, with the codes and
+    pair held, for as long as the run before training holds pair 0 and more."""
+    if supply not in SUPPLIES:
+        raise DriftError(f"no supply {supply}; known: {', '.join(SUPPLIES)}")
     chosen = {"reference_even": 0, "reference_odd": 0, **codes}
-    stop = SUPPLY_FIRST_PERIODS * period
-    scale = SCALES[supply]
     lines = [lane.code_parameters(chosen).rstrip("\n")]
     lines += [f"vselect{bit} select{bit} 0 dc {(chosen['pair'] >> bit) & 1}" for bit in range(3)]
-    lines.append(f".param first_scale={scale} first_end={stop + period:.6g} second_end={stop + 2 * period:.6g} "
-                 f"ramp={RAMP:.6g}")
-    lines.append(f".param second_scale={scale} third_scale={scale}")
-    lines.append(f".csparam stop_time={stop:.6g}")
+    lines.append(f".param path_supply={SUPPLIES[supply]}")
+    lines.append(f".csparam stop_time={SUPPLY_FIRST_PERIODS * period:.6g}")
     return "\n".join(lines) + "\n"
 
 
@@ -218,31 +192,11 @@ def pair_latencies(table, period=PERIOD):
     return found
 
 
-def drift(nominal, low=None, high=None, period=PERIOD * 1e12):
-    """The supply's move of the latency with the larger magnitude, signed; each move is taken on the circle."""
-    moves = [wrapped(other - nominal, period) for other in (low, high) if other is not None]
-    if not moves:
-        raise DriftError("drift needs the latency at the low or the high supply")
-    return max(moves, key=abs)
-
-
-def figures(table, supplies, period=PERIOD):
-    """path_latency_ps at each supply of the run, and clock_drift_ps when low or high was run; the run at
-    the nominal supply alone gives each pair's latency of cke and cko, and path_latency_ps from pair 0."""
-    if stepped(supplies):
-        found = pair_latencies(table, period)
-        return {"path_latency_ps": found["path_latency_even_p0_ps"], **found}
-    found = {}
-    for name, _, stop in schedule(supplies, period):
-        found[name] = latency(table["time"], table["v(pad)"], table["v(cke)"], table["v(path)"], stop,
-                              period=period) * 1e12
-    result = {"path_latency_ps": found["nominal"]}
-    for name in ("low", "high"):
-        if name in found:
-            result[f"path_latency_{name}_ps"] = found[name]
-    if len(found) > 1:
-        result["clock_drift_ps"] = drift(found["nominal"], found.get("low"), found.get("high"), period * 1e12)
-    return result
+def figures(table, supplies=("nominal",), period=PERIOD):
+    """Each pair's latency of cke and cko from the run before training, and path_latency_ps from pair 0."""
+    before_training(supplies)
+    found = pair_latencies(table, period)
+    return {"path_latency_ps": found["path_latency_even_p0_ps"], **found}
 
 
 def ring_body(netlist_text):
@@ -256,9 +210,10 @@ def ring_body(netlist_text):
         raise DriftError("the ring's subcircuit has no end") from None
 
 
-def rail_starts(netlist_text, rings=("xclocks.xring",)):
-    """.ic lines for the stages' starved rails of each ring instance path. The schematic's rails are inside each
-    stage's subcircuit, and the extracted ring is flat with the stage's name joined to the rail's by an underscore."""
+def rail_starts(netlist_text, rings=("xclocks.xring",), supply="vdd"):
+    """.ic lines for the stages' starved rails of each ring instance path, as fractions of the parameter supply.
+    The schematic's rails are inside each stage's subcircuit, and the extracted ring is flat with the stage's name
+    joined to the rail's by an underscore."""
     body = ring_body(netlist_text)
     nodes = {word for words in body for word in words[1:] if "=" not in word}
     stages = [words[0] for words in body if words[-1] == "ring_stage"]
@@ -268,47 +223,87 @@ def rail_starts(netlist_text, rings=("xclocks.xring",)):
         joint = "_"
     else:
         raise DriftError("the ring's netlist has neither the stage subcircuits nor the extracted stage rails")
-    return "".join(f".ic v({ring}.{stage}{joint}rail_p)={{{high}*vdd}} v({ring}.{stage}{joint}rail_n)={{{low}*vdd}}\n"
+    return "".join(f".ic v({ring}.{stage}{joint}rail_p)={{{high}*{supply}}} v({ring}.{stage}{joint}rail_n)={{{low}*{supply}}}\n"
                    for ring in rings for stage, (high, low) in RAIL_STARTS.items())
 
 
 def run(folder, header, netlist, codes, supplies=("nominal",), ui_ps=UI_PS):
-    """One run of the drift deck at codes (band, pair, delay, iref_ua) over the supplies asked for, of
-    nominal, low and high, with a forwarded clock of two unit intervals of ui_ps, and its figures."""
+    """The run before training: the drift deck at codes (band, pair 0, delay, iref_ua) at the corner's own supply,
+    stepping pairs 0 to 3, with a forwarded clock of two unit intervals of ui_ps, and its figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.write_rate(folder, ui_ps)
     period = PERIOD * ui_ps / UI_PS
     (folder / "codes.spice").write_text(settings(codes, tuple(supplies), period))
-    (folder / "rails.spice").write_text(rail_starts(Path(netlist).read_text()))
+    (folder / "rails.spice").write_text(rail_starts(Path(netlist).read_text(), supply="path_supply"))
     ngspice.run(DECK, folder, header, netlist)
     lane.starts((folder / f"{DECK.stem}.log").read_text(errors="replace"))
     return figures(measure.read_table(folder / "drift.txt"), tuple(supplies), period)
 
 
 def run_held(folder, header, netlist, codes, supply, ui_ps=UI_PS):
-    """One run of the drift deck that holds one supply throughout, and path_latency_ps at it. The bench runs
-    each supply so, three runs at once, since one run stepping through them takes three times as long."""
+    """One run of the drift deck that holds the clock path at one supply of the range throughout, its
+    path_latency_ps there and the corner's vdd that the deck printed. The bench runs each supply so, three
+    runs at once, since one run stepping through them takes three times as long."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.write_rate(folder, ui_ps)
     period = PERIOD * ui_ps / UI_PS
     (folder / "codes.spice").write_text(held_settings(codes, supply, period))
-    (folder / "rails.spice").write_text(rail_starts(Path(netlist).read_text()))
-    ngspice.run(DECK, folder, header, netlist)
+    (folder / "rails.spice").write_text(rail_starts(Path(netlist).read_text(), supply="path_supply"))
+    printed = ngspice.run(DECK, folder, header, netlist)
     lane.starts((folder / f"{DECK.stem}.log").read_text(errors="replace"))
-    table = measure.read_table(folder / "drift.txt")
+    return held_latency(measure.read_table(folder / "drift.txt"), printed, supply, period)
+
+
+def held_latency(table, printed, supply, period=PERIOD):
+    """path_latency_ps at the end of a held run, and corner_vdd as the deck printed it. A run whose clock path
+    was not at the supply asked for fails."""
+    missing = {"corner_vdd", "path_supply"} - set(printed)
+    if missing:
+        raise DriftError(f"the drift deck printed no {' or '.join(sorted(missing))}")
+    if abs(printed["path_supply"] - SUPPLIES[supply]) > SAME_SUPPLY:
+        raise DriftError(f"the run held the clock path at {printed['path_supply']:g} V, not at the "
+                         f"{supply} supply's {SUPPLIES[supply]:g} V")
     stop = SUPPLY_FIRST_PERIODS * period
-    return {"path_latency_ps": latency(table["time"], table["v(pad)"], table["v(cke)"], table["v(path)"], stop,
-                                       period=period) * 1e12}
+    value = latency(table["time"], table["v(pad)"], table["v(cke)"], table["v(path)"], stop, period=period)
+    return {"path_latency_ps": value * 1e12, "corner_vdd": printed["corner_vdd"]}
 
 
-def held_figures(latencies, period=PERIOD):
-    """The figures of the run over the supplies from one held run a supply: path_latency_ps at nominal,
-    path_latency_low_ps and path_latency_high_ps, and clock_drift_ps."""
-    if "nominal" not in latencies or not set(latencies) - {"nominal"} or set(latencies) - set(SCALES):
-        raise DriftError(f"drift needs the nominal supply and low or high, not {', '.join(latencies)}")
-    found = {"path_latency_ps": latencies["nominal"]}
-    found |= {f"path_latency_{name}_ps": value for name, value in latencies.items() if name != "nominal"}
-    found["clock_drift_ps"] = drift(latencies["nominal"], latencies.get("low"), latencies.get("high"), period * 1e12)
+def trained_supply(corner_vdd):
+    """The supply of the range at the corner's own vdd, where training sets the codes."""
+    found = [name for name, volts in SUPPLIES.items() if abs(volts - corner_vdd) <= SAME_SUPPLY]
+    if not found:
+        raise DriftError(f"the corner's vdd of {corner_vdd:g} V is none of the range's supplies "
+                         f"({', '.join(f'{volts:g}' for volts in SUPPLIES.values())} V)")
+    return found[0]
+
+
+def moves(latencies, corner_vdd, period=PERIOD):
+    """Each other supply's move of the latency in ps from the trained supply's, taken on the circle."""
+    unknown = set(latencies) - set(SUPPLIES)
+    if unknown:
+        raise DriftError(f"no supply {', '.join(sorted(unknown))}; known: {', '.join(SUPPLIES)}")
+    trained = trained_supply(corner_vdd)
+    if trained not in latencies:
+        raise DriftError(f"drift needs the latency at the trained {trained} supply of {SUPPLIES[trained]:g} V")
+    found = {name: wrapped(value - latencies[trained], period * 1e12) for name, value in latencies.items()
+             if name != trained}
+    if not found:
+        raise DriftError("drift needs the latency at another supply of the range than the trained one")
+    return found
+
+
+def drift(latencies, corner_vdd, period=PERIOD):
+    """The move of the latency from the trained supply with the largest magnitude, signed."""
+    return max(moves(latencies, corner_vdd, period).values(), key=abs)
+
+
+def held_figures(latencies, corner_vdd, period=PERIOD):
+    """The figures from one held run a supply: path_latency_ps at the corner's own vdd, where training sets the
+    codes, path_latency_low_ps, path_latency_middle_ps and path_latency_high_ps at 1.71, 1.8 and 1.89 V, and
+    clock_drift_ps, the latency's largest move from the trained supply to the others."""
+    trained = trained_supply(corner_vdd)
+    found = {"clock_drift_ps": drift(latencies, corner_vdd, period), "path_latency_ps": latencies[trained]}
+    found |= {f"path_latency_{name}_ps": latencies[name] for name in SUPPLIES if name in latencies}
     return found

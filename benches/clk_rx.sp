@@ -2,6 +2,7 @@ clk_rx on the shielded clock route
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/lane/ch_clock.spice
 .include $ROOT/lane/pad_esd.spice
+.include $ROOT/lane/tap_load.spice
 
 vbench bench 0 dc {vdd}
 vreceiver receiver 0 dc {vdd}
@@ -24,15 +25,16 @@ iring bench iref 50u
 xedge ckp ckn dummy0 dummy4 rst_r rst_f lag bench 0 edge_gen
 xring rst_r rst_f band0 band1 iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dummy0 dummy4 bench 0 ring
 
-* phase select inputs of 16 bits and their route
-cload0 ph0 0 250f
-cload1 ph1 0 250f
-cload2 ph2 0 250f
-cload3 ph3 0 250f
-cload4 ph4 0 250f
-cload5 ph5 0 250f
-cload6 ph6 0 250f
-cload7 ph7 0 250f
+* tap inputs of sixteen phase selects and their route
+xselects ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 bench 0 tap_load copies=16
+cload0 ph0 0 200f $ wire load, estimated: a tap's route across sixteen bits
+cload1 ph1 0 200f $ wire load, estimated: as ph0
+cload2 ph2 0 200f $ wire load, estimated: as ph0
+cload3 ph3 0 200f $ wire load, estimated: as ph0
+cload4 ph4 0 200f $ wire load, estimated: as ph0
+cload5 ph5 0 200f $ wire load, estimated: as ph0
+cload6 ph6 0 200f $ wire load, estimated: as ph0
+cload7 ph7 0 200f $ wire load, estimated: as ph0
 
 * KLU takes a quarter off this deck's time and moves its duty, delay and skew by under 0.05 ps
 .options klu

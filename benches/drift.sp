@@ -2,17 +2,17 @@ receive clock path latency from the forwarded clock's pad to cke and cko, on a s
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/lane/ch_clock.spice
 .include $ROOT/lane/pad_esd.spice
+.include $ROOT/lane/tap_load.spice
 .include $ROOT/lane/clock_path.spice
-* a run that holds one supply throughout sets first_scale again in codes.spice, which comes later
-.param first_scale=1
+* A held run sets path_supply again in codes.spice, which comes later, to a supply of the range in volts.
+.param path_supply={vdd}
 .include codes.spice
 
 vbench vddb 0 {vdd}
 vbenchq vddqb 0 {vddq}
-* The clock path's supply starts at first_scale of nominal and steps to each further supply the run asks for.
+* The clock path has a supply of its own, held at path_supply, while the driver and the pads keep the corner's.
 .param control_start=0.6
-vpath path 0 pwl(0 {vdd*first_scale} {first_end} {vdd*first_scale} {first_end+ramp} {vdd*second_scale} {second_end} {vdd*second_scale}
-+ {second_end+ramp} {vdd*third_scale})
+vpath path 0 dc {path_supply}
 
 * forwarded clock of the unit interval in rate.spice from the bench's driver, through the pads and the shielded
 * route as in the lane
@@ -63,17 +63,22 @@ cw_cko cko 0 4f $ wire load, estimated: as rx_slice
 * duty either side of its ripple, since ckp stays low until the first clock edge has come through. Its
 * integrator starts where the loop balances, at the voltage of its mirror, which the control block reads from
 * an operating point first.
-.ic v(xclocks.xring.core0)={vdd} v(xclocks.xring.core4)=0 v(xclocks.xring.core5)=0 v(xclocks.xring.core1)={vdd}
-.ic v(xclocks.xring.core2)={vdd} v(xclocks.xring.core6)=0 v(xclocks.xring.core7)={vdd} v(xclocks.xring.core3)=0
+.ic v(xclocks.xring.core0)={path_supply} v(xclocks.xring.core4)=0 v(xclocks.xring.core5)=0 v(xclocks.xring.core1)={path_supply}
+.ic v(xclocks.xring.core2)={path_supply} v(xclocks.xring.core6)=0 v(xclocks.xring.core7)={path_supply} v(xclocks.xring.core3)=0
 * The stages' rail starts are in rails.spice, named as the ring's netlist names them.
 .include rails.spice
-.ic v(xclocks.xreceiver.sense_p)={0.1842*vdd} v(xclocks.xreceiver.sense_n)={0.1492*vdd}
+.ic v(xclocks.xreceiver.sense_p)={0.1842*path_supply} v(xclocks.xreceiver.sense_n)={0.1492*path_supply}
 .ic v(xclocks.xreceiver.mean)={0.185*vddq} v(xclocks.xreceiver.control)={control_start}
 
 .options klu
 .save v(path) v(pad) v(cke) v(cko) v(xclocks.xreceiver.mirror)
 
+.csparam corner_vdd={vdd}
+.csparam held_supply={path_supply}
+
 .control
+echo "corner_vdd = $&corner_vdd"
+echo "path_supply = $&held_supply"
 set wr_singlescale
 set wr_vecnames
 op

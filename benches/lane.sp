@@ -7,6 +7,7 @@ apulse lane, one bit and its forwarded clock with both neighbours switching
 .include $ROOT/lane/tx_slice.spice
 .include $ROOT/lane/tx_clock.spice
 .include $ROOT/lane/rx_slice.spice
+.include $ROOT/lane/tap_load.spice
 .include $ROOT/lane/clock_path.spice
 .include $ROOT/lane/lane.spice
 * sources of the run's rate, which the bench copies from lane_sources.spice (1.25 Gb/s) or lane16_sources.spice

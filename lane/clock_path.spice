@@ -4,15 +4,16 @@ xedges ckp ckn dummy0 dummy4 rst_r rst_f lag vdd vss edge_gen
 xring rst_r rst_f band0 band1 iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dummy0 dummy4 vdd vss ring
 
 * the other fifteen bits
-* each tap also feeds fifteen more phase_sel inputs and the wire across sixteen bits, so it carries their load here
-cw_ph0 ph0 vss 245f $ load, estimated: 15 phase_sel inputs of 3 fF and 200 fF of wire
-cw_ph1 ph1 vss 245f $ load, estimated: as ph0
-cw_ph2 ph2 vss 245f $ load, estimated: as ph0
-cw_ph3 ph3 vss 245f $ load, estimated: as ph0
-cw_ph4 ph4 vss 245f $ load, estimated: as ph0
-cw_ph5 ph5 vss 245f $ load, estimated: as ph0
-cw_ph6 ph6 vss 245f $ load, estimated: as ph0
-cw_ph7 ph7 vss 245f $ load, estimated: as ph0
+* Each tap also drives the tap inputs of fifteen more phase selects and the wire across sixteen bits.
+xothers ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss tap_load copies=15
+cw_ph0 ph0 vss 200f $ wire load, estimated: a tap's route across sixteen bits
+cw_ph1 ph1 vss 200f $ wire load, estimated: as ph0
+cw_ph2 ph2 vss 200f $ wire load, estimated: as ph0
+cw_ph3 ph3 vss 200f $ wire load, estimated: as ph0
+cw_ph4 ph4 vss 200f $ wire load, estimated: as ph0
+cw_ph5 ph5 vss 200f $ wire load, estimated: as ph0
+cw_ph6 ph6 vss 200f $ wire load, estimated: as ph0
+cw_ph7 ph7 vss 200f $ wire load, estimated: as ph0
 
 * this bit
 xselect ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 cke_pair cko_pair vdd vss phase_sel

@@ -19,25 +19,6 @@ def square(time, rises, low, high, edge=60e-12):
     return low + (high - low) * wave
 
 
-def run_table(latencies, supplies=("nominal",), step=2e-12, settle=None, periods=2):
-    """A drift run whose cke follows the pad by latencies[name] in each plateau, optionally settling from
-    settle[name] seconds more with a time constant of the given number of periods."""
-    plateaus = drift.schedule(supplies)
-    stop = plateaus[-1][2]
-    time = np.arange(0, stop + step / 2, step)
-    pad_rises = FIRST + PERIOD * np.arange(int(stop / PERIOD) + 1)
-    cke_rises, level = [], np.full_like(time, VDD)
-    for name, start, end in plateaus:
-        inside = pad_rises[(pad_rises >= start) & (pad_rises < end)]
-        extra = 0.0 if settle is None else settle.get(name, 0.0)
-        cke_rises += list(inside + latencies[name] + extra * np.exp(-(inside - start) / (periods * PERIOD)))
-        level[(time >= start) & (time <= end)] = VDD * drift.SCALES[name]
-    cke = np.zeros_like(time)
-    for rise in cke_rises:
-        cke += np.clip((time - rise) / 40e-12 + 0.5, 0, 1) - np.clip((time - rise - PERIOD / 2) / 40e-12 + 0.5, 0, 1)
-    return {"time": time, "v(pad)": square(time, pad_rises, 0.0, 0.17), "v(cke)": level * cke, "v(path)": level}
-
-
 def pair_table(even, odd, stop=None, settle=None, periods=2, period=PERIOD):
     """The run before training: cke and cko follow the pad by even[k] and odd[k] through the dwell of pair k,
     cke optionally settling from settle[k] seconds more with a time constant of the given number of periods.
@@ -136,41 +117,9 @@ def test_circular_mean_both_sides_of_zero():
     assert drift.circular_mean([795e-12, 805e-12], PERIOD) == pytest.approx(800e-12)
 
 
-def test_drift_at_every_supply():
-    table = run_table({"nominal": 700e-12, "low": 781e-12, "high": 640e-12}, ("nominal", "low", "high"))
-    found = drift.figures(table, ("nominal", "low", "high"))
-    assert found["path_latency_ps"] == pytest.approx(700.0, abs=0.2)
-    assert found["path_latency_low_ps"] == pytest.approx(781.0, abs=0.2)
-    assert found["path_latency_high_ps"] == pytest.approx(640.0, abs=0.2)
-    assert found["clock_drift_ps"] == pytest.approx(81.0, abs=0.3)
-
-
-def test_drift_across_the_end_of_a_period():
-    table = run_table({"nominal": 1590e-12, "low": 1650e-12}, ("nominal", "low"))
-    found = drift.figures(table, ("nominal", "low"))
-    assert found["path_latency_low_ps"] == pytest.approx(50.0, abs=0.2)
-    assert found["clock_drift_ps"] == pytest.approx(60.0, abs=0.3)
-    assert "path_latency_high_ps" not in found
-
-
-@pytest.mark.parametrize("low, high, expected", [(150, 80, 50), (90, 170, 70), (40, 130, -60), (130, 40, -60)])
-def test_drift_keeps_the_larger_move_with_its_sign(low, high, expected):
-    assert drift.drift(100.0, low, high) == pytest.approx(expected)
-
-
-def test_drift_needs_another_supply():
-    with pytest.raises(drift.DriftError, match="low or the high"):
-        drift.drift(100.0)
-
-
 def test_nominal_alone_gives_no_drift():
     found = drift.figures(pair_table(EVEN, ODD), ("nominal",))
     assert "clock_drift_ps" not in found and "path_latency_low_ps" not in found
-
-
-def test_supply_steps_give_no_pair_figures():
-    table = run_table({"nominal": 700e-12, "high": 640e-12}, ("nominal", "high"))
-    assert not [name for name in drift.figures(table, ("nominal", "high")) if re.search(r"_p\d", name)]
 
 
 @pytest.mark.parametrize("pair", [1, 2, 3])
@@ -238,24 +187,17 @@ def test_settled_tail_passes():
     assert found["path_latency_even_p3_ps"] == pytest.approx(837.3, abs=0.5)
 
 
-def test_supply_run_that_still_moves_fails():
-    table = run_table({"nominal": 900e-12, "low": 950e-12}, ("nominal", "low"), settle={"low": 40e-12}, periods=8)
-    with pytest.raises(drift.DriftError, match="not settled"):
-        drift.figures(table, ("nominal", "low"))
-
-
-@pytest.mark.parametrize("supplies", [("low",), ("nominal", "nominal"), ("nominal", "lowest")])
-def test_wrong_supplies_fail(supplies):
-    with pytest.raises(drift.DriftError, match="supplies"):
+@pytest.mark.parametrize("supplies", [("low",), ("nominal", "nominal"), ("nominal", "high"), ()])
+def test_the_stepped_run_is_only_the_one_before_training(supplies):
+    with pytest.raises(drift.DriftError, match="before training"):
         drift.settings({"band": 2, "pair": 0, "delay": 0, "iref_ua": 50}, supplies)
+    with pytest.raises(drift.DriftError, match="before training"):
+        drift.figures(pair_table(EVEN, ODD), supplies)
 
 
-def test_settings_step_only_to_the_supplies_asked_for():
-    text = drift.settings({"band": 2, "pair": 5, "delay": 38, "iref_ua": 50}, ("nominal", "high"))
-    assert ".param sel0_bit=1" in text and ".param sel2_bit=1" in text and ".param dly5_bit=1" in text
-    assert ".param second_scale=1.05 third_scale=1.05" in text
-    stop = drift.schedule(("nominal", "high"))[-1][2]
-    assert f".csparam stop_time={stop:.6g}" in text
+def test_the_run_before_training_keeps_the_corners_own_supply():
+    text = drift.settings({"band": 2, "pair": 0, "delay": 38, "iref_ua": 50})
+    assert "path_supply" not in text and ".param dly5_bit=1" in text
 
 
 def select_levels(text, instant):
@@ -282,11 +224,6 @@ def test_settings_step_the_pairs_one_at_a_time():
     assert dwells[0][2] == pytest.approx(drift.FIRST_PERIODS * PERIOD)
     assert dwells[-1][2] == pytest.approx((drift.FIRST_PERIODS + 3 * drift.PAIR_PERIODS) * PERIOD)
     assert f".csparam stop_time={dwells[-1][2]:.6g}" in text
-
-
-def test_settings_hold_the_pair_when_supplies_step():
-    text = drift.settings({"band": 2, "pair": 5, "delay": 38, "iref_ua": 50}, ("nominal", "low", "high"))
-    assert all(select_levels(text, instant) == 5 for instant in (0.0, 20e-9, 50e-9))
 
 
 def test_run_before_training_needs_pair_zero():
@@ -373,41 +310,123 @@ def test_clock_edges_on_the_window_boundaries():
     assert found["path_latency_odd_p7_ps"] == pytest.approx(1300.3, abs=0.15)
 
 
-def test_a_held_run_starts_at_its_supply_and_holds_it():
-    text = drift.held_settings({"band": 1, "pair": 6, "delay": 40, "iref_ua": 50}, "low")
-    stop = drift.SUPPLY_FIRST_PERIODS * PERIOD
-    assert f".csparam stop_time={stop:.6g}" in text
-    assert ".param first_scale=0.95 " in text
-    assert ".param second_scale=0.95 third_scale=0.95" in text
-    ends = re.search(r"first_end=(\S+) second_end=(\S+)", text)
-    assert float(ends[1]) > stop and float(ends[2]) > stop
+@pytest.mark.parametrize("supply, volts", [("low", "1.71"), ("middle", "1.8"), ("high", "1.89")])
+def test_a_held_run_holds_its_supply_in_volts(supply, volts):
+    text = drift.held_settings({"band": 1, "pair": 6, "delay": 40, "iref_ua": 50}, supply)
+    assert f".param path_supply={volts}\n" in text
+    assert "vdd" not in text
+    assert f".csparam stop_time={drift.SUPPLY_FIRST_PERIODS * PERIOD:.6g}" in text
     assert "vselect0 select0 0 dc 0" in text and "vselect1 select1 0 dc 1" in text and "vselect2 select2 0 dc 1" in text
     assert "pwl" not in text
 
 
-def test_a_held_run_at_the_nominal_supply_keeps_its_pair():
-    text = drift.held_settings({"band": 1, "pair": 3, "delay": 40, "iref_ua": 50}, "nominal")
-    assert ".param first_scale=1.0 " in text and "vselect1 select1 0 dc 1" in text
-
-
-def test_a_held_run_of_an_unknown_supply_fails():
+@pytest.mark.parametrize("supply", ["nominal", "brownout", 1.8])
+def test_a_held_run_of_an_unknown_supply_fails(supply):
     with pytest.raises(drift.DriftError, match="no supply"):
-        drift.held_settings({"band": 1, "pair": 3, "delay": 40, "iref_ua": 50}, "brownout")
+        drift.held_settings({"band": 1, "pair": 3, "delay": 40, "iref_ua": 50}, supply)
 
 
-def test_held_runs_give_the_figures_of_the_run_over_the_supplies():
-    found = drift.held_figures({"nominal": 700.0, "low": 790.0, "high": 640.0})
-    assert found == {"path_latency_ps": 700.0, "path_latency_low_ps": 790.0, "path_latency_high_ps": 640.0,
-                     "clock_drift_ps": pytest.approx(90.0)}
+def held_table(latency, step=2e-12, settle=0.0, periods=2):
+    """A held run whose cke follows the pad by latency, settling from settle seconds more with a time constant of
+    the given number of periods."""
+    stop = drift.SUPPLY_FIRST_PERIODS * PERIOD
+    time = np.arange(0, stop + step / 2, step)
+    pad_rises = FIRST + PERIOD * np.arange(int(stop / PERIOD) + 1)
+    rises = pad_rises + latency + settle * np.exp(-pad_rises / (periods * PERIOD))
+    return {"time": time, "v(pad)": square(time, pad_rises, 0.0, 0.17), "v(cke)": square(time, rises, 0.0, 1.89),
+            "v(path)": np.full_like(time, 1.89)}
 
 
-def test_held_runs_wrap_the_drift_across_a_period():
-    found = drift.held_figures({"nominal": 1580.0, "low": 40.0, "high": 1500.0})
+PRINTED = {"corner_vdd": 1.71, "path_supply": 1.89}
+
+
+def test_a_held_run_gives_its_latency_and_the_corners_vdd():
+    found = drift.held_latency(held_table(712.4e-12), PRINTED, "high")
+    assert found == {"path_latency_ps": pytest.approx(712.4, abs=0.2), "corner_vdd": 1.71}
+    assert drift.held_latency(held_table(1612.4e-12), PRINTED, "high")["path_latency_ps"] == pytest.approx(12.4, abs=0.2)
+
+
+def test_a_held_run_at_another_supply_than_asked_fails():
+    with pytest.raises(drift.DriftError, match="at 1.89 V, not at the low supply's 1.71 V"):
+        drift.held_latency(held_table(712.4e-12), PRINTED, "low")
+
+
+@pytest.mark.parametrize("name", ["corner_vdd", "path_supply"])
+def test_a_held_run_that_printed_no_supply_fails(name):
+    printed = {key: value for key, value in PRINTED.items() if key != name}
+    with pytest.raises(drift.DriftError, match=f"printed no {name}"):
+        drift.held_latency(held_table(712.4e-12), printed, "high")
+
+
+def test_a_held_run_that_still_moves_fails():
+    with pytest.raises(drift.DriftError, match="not settled"):
+        drift.held_latency(held_table(712.4e-12, settle=60e-12, periods=8), PRINTED, "high")
+
+
+@pytest.mark.parametrize("corner_vdd, trained", [(1.8, "middle"), (1.71, "low"), (1.89, "high"), (1.8004, "middle")])
+def test_the_trained_supply_is_the_corners_own(corner_vdd, trained):
+    assert drift.trained_supply(corner_vdd) == trained
+
+
+@pytest.mark.parametrize("corner_vdd", [1.62, 1.7955, 1.85])
+def test_a_corner_off_the_range_fails(corner_vdd):
+    with pytest.raises(drift.DriftError, match="none of the range"):
+        drift.trained_supply(corner_vdd)
+
+
+def test_drift_is_taken_from_the_middle_at_a_typical_corner():
+    found = drift.held_figures({"low": 781.0, "middle": 700.0, "high": 640.0}, 1.8)
+    assert found == {"path_latency_ps": 700.0, "path_latency_low_ps": 781.0, "path_latency_middle_ps": 700.0,
+                     "path_latency_high_ps": 640.0, "clock_drift_ps": pytest.approx(81.0)}
+
+
+def test_drift_is_taken_from_the_low_end_at_a_slow_corner():
+    # both other supplies lie above the trained one, and the farther one moves most
+    found = drift.held_figures({"low": 700.0, "middle": 600.0, "high": 520.0}, 1.71)
+    assert found["path_latency_ps"] == 700.0
+    assert found["clock_drift_ps"] == pytest.approx(-180.0)
+    assert drift.moves({"low": 700.0, "middle": 600.0, "high": 520.0}, 1.71) == {
+        "middle": pytest.approx(-100.0), "high": pytest.approx(-180.0)}
+
+
+def test_drift_is_taken_from_the_high_end_at_a_fast_corner():
+    found = drift.held_figures({"low": 730.0, "middle": 690.0, "high": 670.0}, 1.89)
+    assert found["path_latency_ps"] == 670.0
+    assert found["clock_drift_ps"] == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("low, high, expected", [(790.0, 640.0, 90.0), (760.0, 610.0, -90.0), (610.0, 760.0, -90.0),
+                                                 (640.0, 790.0, 90.0)])
+def test_drift_keeps_the_larger_move_with_its_sign(low, high, expected):
+    assert drift.drift({"low": low, "middle": 700.0, "high": high}, 1.8) == pytest.approx(expected)
+
+
+def test_drift_across_the_end_of_a_period():
+    found = drift.held_figures({"low": 1580.0, "middle": 40.0, "high": 70.0}, 1.71)
+    assert found["clock_drift_ps"] == pytest.approx(90.0)
+    found = drift.held_figures({"low": 20.0, "middle": 1560.0, "high": 1540.0}, 1.71)
     assert found["clock_drift_ps"] == pytest.approx(-80.0)
 
 
-@pytest.mark.parametrize("latencies", [{"nominal": 700.0}, {"low": 700.0, "high": 650.0}, {"nominal": 700.0, "cold": 1.0}])
-def test_held_runs_need_nominal_and_another_supply(latencies):
-    with pytest.raises(drift.DriftError, match="nominal"):
-        drift.held_figures(latencies)
+@pytest.mark.parametrize("latencies, message", [
+    ({"middle": 700.0}, "another supply"),
+    ({"low": 700.0, "high": 650.0}, "trained middle supply of 1.8 V"),
+    ({"middle": 700.0, "nominal": 690.0}, "no supply nominal"),
+])
+def test_drift_needs_the_trained_supply_and_another(latencies, message):
+    with pytest.raises(drift.DriftError, match=message):
+        drift.held_figures(latencies, 1.8)
 
+
+def test_rail_starts_follow_the_held_supply():
+    lines = drift.rail_starts(EXTRACTED_RING, supply="path_supply").strip().split("\n")
+    assert lines[0] == (".ic v(xclocks.xring.xstage0_rail_p)={0.94*path_supply} "
+                        "v(xclocks.xring.xstage0_rail_n)={0.046*path_supply}")
+
+
+def test_the_deck_holds_the_clock_path_at_its_own_supply_and_prints_it():
+    deck = drift.DECK.read_text()
+    assert re.search(r"^vpath path 0 dc \{path_supply\}$", deck, re.M)
+    assert re.search(r"^\.param path_supply=\{vdd\}$", deck, re.M)
+    assert deck.index(".param path_supply") < deck.index(".include codes.spice")
+    assert 'echo "corner_vdd = $&corner_vdd"' in deck and 'echo "path_supply = $&held_supply"' in deck

@@ -5,8 +5,19 @@ xhold mean vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, about thirty times t
 cw_pad pad vss 4f $ wire load, estimated: 15 um of met1 from the pad to the input pair
 
 * bias reference
+* A resistor from the pmos diode to vss gave 34 % more current at 1.89 V than at 1.71 V at ss_cold, which moved the
+* clock's delay with the supply. The degenerated nmos pair sets the current by its resistor, within 4 % over the range.
+* Its wide devices run near weak inversion, so the current spreads over the corners as the resistor's did.
 xreference_diode bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units against the tails, long for output resistance
-xreference bias vss sky130_fd_pr__res_generic_po w=0.5 l=130 r=4.2 $ 14 kohm sets about 40 ua at tt
+xreference_copy reference_n bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode, so both nmos legs carry one current
+xreference_nd reference_n reference_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit, wide so it runs near weak inversion
+xreference_ns bias reference_n reference_s vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units, so the resistor takes a fixed share of the gate voltage
+xreference_rs reference_s vss sky130_fd_pr__res_generic_po w=0.5 l=18 r=4.2 $ 1.9 kohm sets 40 to 42 ua at tt, 26 to 27 ua at ss_cold and 62 to 64 ua at ff_hot
+* start-up
+* The loop also rests with no current, so a weak pull-up turns the reference on and its own leg turns the pull-up off.
+xstart_pull start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, under 0.75 ua once the reference runs
+xstart_sense start reference_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds start low while reference_n is up
+xstart_kick bias start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the bias down until the reference runs
 xbias_hold bias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf keeps the tails quiet when the pairs switch
 
 * input pair

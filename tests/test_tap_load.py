@@ -69,3 +69,11 @@ def test_no_copy_conducts_from_vdd_to_vss():
     for words in wiring.body(COPY, "tap_load_one")[1]:
         if words[0].startswith("x"):
             assert {words[1], words[3]} != {"vdd", "vss"}, words[0]
+
+
+def test_the_stack_under_the_tap_device_matches_the_cell():
+    cell = [words for words in wiring.body(CELL, "phase_sel_tap")[1] if words[0] == "xng2"]
+    copy = [words for words in wiring.body(COPY, "tap_load_one")[1] if words[0] == "xng2"]
+    assert len(cell) == len(copy) == 1
+    assert [word for word in copy[0] if word.split("=")[0] in ("w", "l")] == [
+        word for word in cell[0] if word.split("=")[0] in ("w", "l")]

@@ -69,9 +69,13 @@ cw_cko cko 0 4f $ wire load, estimated: as rx_slice
 .include rails.spice
 .ic v(xclocks.xreceiver.sense_p)={0.1842*path_supply} v(xclocks.xreceiver.sense_n)={0.1492*path_supply}
 .ic v(xclocks.xreceiver.mean)={0.185*vddq} v(xclocks.xreceiver.control)={control_start}
+* The receiver's reference also rests with no current, and with the starts above the operating point of the
+* transient found neither state at tt, so the reference starts where the first operating point put it.
+.param bias_start=1 reference_start=0.5
+.ic v(xclocks.xreceiver.bias)={bias_start} v(xclocks.xreceiver.reference_n)={reference_start}
 
 .options klu
-.save v(path) v(pad) v(cke) v(cko) v(xclocks.xreceiver.mirror)
+.save v(path) v(pad) v(cke) v(cko) v(xclocks.xreceiver.mirror) v(xclocks.xreceiver.bias) v(xclocks.xreceiver.reference_n)
 
 .csparam corner_vdd={vdd}
 .csparam held_supply={path_supply}
@@ -85,6 +89,12 @@ op
 let balance = v(xclocks.xreceiver.mirror)
 set balance = $&balance
 alterparam control_start = $balance
+let bias = v(xclocks.xreceiver.bias)
+set bias = $&bias
+alterparam bias_start = $bias
+let reference = v(xclocks.xreceiver.reference_n)
+set reference = $&reference
+alterparam reference_start = $reference
 reset
 tran 2p $&stop_time 0 10p
 wrdata drift.txt v(path) v(pad) v(cke) v(cko)

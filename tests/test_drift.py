@@ -430,3 +430,11 @@ def test_the_deck_holds_the_clock_path_at_its_own_supply_and_prints_it():
     assert re.search(r"^\.param path_supply=\{vdd\}$", deck, re.M)
     assert deck.index(".param path_supply") < deck.index(".include codes.spice")
     assert 'echo "corner_vdd = $&corner_vdd"' in deck and 'echo "path_supply = $&held_supply"' in deck
+
+
+def test_the_deck_starts_the_receivers_reference_from_its_first_operating_point():
+    deck = drift.DECK.read_text()
+    for node, start in (("bias", "bias_start"), ("reference_n", "reference_start")):
+        assert f"v(xclocks.xreceiver.{node})={{{start}}}" in deck
+        assert f"alterparam {start} = $" in deck
+        assert deck.index(f"alterparam {start}") < deck.index("reset") < deck.index("tran ")

@@ -107,3 +107,27 @@ The third stage kept its low-threshold n devices and took low-threshold p device
 Version v13c held -6.5 to +7.1 ps at all sixteen cases, but its delay reached 737 ps at ss_hot and its duty settled only by 57 ns at ss_hot_line_high, 3 ns before the measuring window. The tight coupling slows the third stage, and the converters' eight-unit tails (about 50 uA at ss_cold) leave their edges slow. The tails were raised from eight to twelve units (about 120 uA at tt), which cut the delay by 60 to 80 ps and brought the settling time to 49 ns or less, for 0.06 to 0.14 pJ more a bit. The fourth stage's n devices were then widened from 0.6 to 0.65 um to centre the error. Halving the duty loop's tail or its trim current was tried on v13c and dropped, since the loop still rang after its start-up windup and settled no sooner.
 
 Every figure in these sections is from the schematic, in a copy of the clk_rx deck that also writes out the inner nodes (build/clkwork/RUN/CASE), and none is from the model. The final cell's figures at every case are in the crossed-corner report, section "clk_rx after the converter change".
+
+## Bias current that rose with the supply
+
+The receiver took its bias from a 14 kohm resistor under a pmos diode. Its current rose from 27.0 to 36.1 uA between 1.71 and 1.89 V at ss_cold and from 36.3 to 46.5 uA at tt, so every tail sped up with the supply and the receiver's delay fell by 95.1 ps at ss_cold and 67.3 ps at tt over the range. That was the largest share of the clock path's drift that lies in this cell (the timing note, section Clock path drift over the supply range). The reference is now a degenerated nmos pair, one unit against four of 10 by 1 um over 1.9 kohm, mirrored by a second pmos, with a weak long pmos that starts it. Its current moves 3.5 to 4 % over the range at every corner.
+
+The first pair tried had 2.5 by 1 um units over 3.4 kohm. It held its current within 5 to 7 % over the range and cut the delay's move at ss_cold to 33.8 ps, but its units ran in strong inversion, so its current spread 3.2 times from ss_cold to ff_hot against the resistor's 1.8. At ff_hot it gave 76 to 85 uA, the duty error became 16.9 ps against the clock_duty row's 15 ps and the energy 2.11 pJ a bit. Units four times wider run near weak inversion, where the current follows temperature over the resistor rather than mobility, and spread 2.4 times.
+
+| Reference current (uA), 1.71 to 1.89 V | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| resistor | 36.3 to 46.5 | 27.0 to 36.1 | 34.1 to 41.9 | 48.9 to 60.0 |
+| pair of 2.5 by 1 um units, 3.4 kohm | 42.8 to 45.6 | 24.1 to 25.4 | 39.1 to 41.4 | 75.9 to 85.1 |
+| pair of 10 by 1 um units, 1.9 kohm, kept | 40.1 to 41.5 | 26.3 to 27.3 | 35.4 to 36.4 | 61.6 to 63.7 |
+
+The currents are operating points of the reference alone. The delays over the range are from the clk_rx deck with its receiver and bench supplies held at 1.71 and at 1.89 V, and the rows from `python3 -m apulse.bench blocks --only clk_rx` at each corner on commit 3b83682, against the same deck with the resistor. All are schematic runs with the tap loads of sixteen phase selects.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ss_hot before | ss_hot after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|---|---|
+| clk_rx_duty_ps | -0.11 | 0.00 | -6.15 | -6.07 | -0.74 | -0.84 | 6.00 | 6.83 |
+| clk_rx_delay_ps | 498.3 | 501.3 | 605.2 | 613.2 | 661.4 | 650.3 | 446.2 | 434.7 |
+| clk_rx_settle_ns | 34.4 | 34.4 | 45.7 | 45.7 | 47.4 | 47.4 | 24.8 | 23.1 |
+| clk_rx_pj | 1.06 | 1.11 | 0.69 | 0.71 | 0.87 | 0.93 | 1.64 | 1.79 |
+| delay's move, 1.71 to 1.89 V (ps) | -67.3 | -20.0 | -95.1 | -31.0 | | | | |
+
+The deck's cost is unchanged at 28 to 32 CPU s a corner. With the first pair the duty loop settled at 55.4 ns at ss_cold, since its lower current slowed the loop, and the kept pair settles as the resistor did.

@@ -66,3 +66,56 @@ The energy rises from 0.50 to 0.73 pJ a bit to 0.84 to 1.11 pJ a bit, of which a
 ## Phase select
 
 In the first run of the phase select bench, cko came 22 ps early or late against cke plus 800 ps depending on whether taps 0 to 3 or 4 to 7 carried the even clock. The final NOR placed the two halves at different positions of one pull-up stack, and the inner node loaded only the upper input's edge. The pull-up was split into two half-width stacks with the inputs swapped, which brought the mismatch to about 1 ps.
+
+## Clock path drift over the supply range
+
+The drift deck holds the clock path's supply at 1.71, 1.8 and 1.89 V in three runs of 28 periods each, the specification's range at every corner, while the clock's driver and pads stay on the corner's own supply. Training sets the codes at the corner's own vdd (1.8 V at tt, 1.71 V at ss_cold and ss_hot, 1.89 V at ff_hot), so clock_drift_ps is the latency's largest signed move from that supply to the other two. Before, the deck moved the supply to 0.95 and 1.05 of the corner's vdd, which at ss_cold never reached 1.89 V and at ff_hot never reached 1.71 V. At tt the two ranges are the same. The run before training, which gives each pair's latency, is unchanged and runs at the corner's own vdd. Each tap of the ring now drives this bit's phase select, a copy of fifteen more phase selects' tap inputs (lane/tap_load.spice) and 200 fF of estimated wire across sixteen bits, in place of 245 fF of estimated load.
+
+### Runs
+
+Every figure below is from schematic runs with the ring extracted and its parallel devices merged, at the codes the twin trained in the last CI run (tt band 1, pair 1, code 30; ss_cold band 3, pair 2, code 44; iref 50 uA). Each is a held run of the drift deck through `apulse.drift.held_settings` with the supply asked for, in a copy of the deck that also saves ckp, ckn, rst_r, rst_f, the ring's core nodes and taps, the phase select's outputs and cke, and meters the ring's supply apart. The cells are those of commit 8b5dff6 ("before") and of commit 3b83682 ("after", with the changes to clk_rx and phase_sel below). The 1.62 V run at ss_cold and the 245 fF run at tt are the old supply range and the old load on the cells of 8b5dff6. Each run took 113 to 180 CPU s and 1.1 GB.
+
+| Latency to cke (ps) | 1.62 V | 1.71 V | 1.8 V | 1.89 V | clock_drift_ps, old range | clock_drift_ps, 1.71 to 1.89 V |
+|---|---|---|---|---|---|---|
+| tt, before | | 1239.8 | 1151.3 | 1047.2 | -104.0 | -104.0 |
+| tt, after | | 1148.6 | 1088.9 | 1010.7 | | -78.2 |
+| ss_cold, before | 540.6 | 353.1 | 227.7 | not locked | +187.4 | not measured |
+| ss_cold, after | | 272.9 | 191.9 | not run | | not measured |
+
+At ss_cold and 1.89 V the clock path does not lock. Tap 2 runs with a period of 1594.3 ps against the clock's 1600 ps, so band 3, kept at 1.71 V, runs free at a half period of 797.2 ps with the real loads, and the resets, which only advance the ring, cannot hold it. The drift deck fails there as it should (cke is not locked), so clock_drift_ps at ss_cold stays unmeasured until the ring keeps a band that runs at 800 ps or more at 1.89 V. The move from 1.71 to 1.8 V alone is -125.4 ps before and -81.0 ps after. The 1.89 V run was not repeated on the changed cells, whose ring is the same.
+
+### Where the drift comes from
+
+Each share is the move of one block's delay from 1.71 V to the higher supply, taken between rising edges in the chain that makes cke's rising edge: the pad's crossing of its mean, ckp, the rising reset, the falling core node that feeds the tap, the tap, the phase select's even output and cke. Taps 0 to 3 rise in turn after the rising reset, so tap 1 at tt and tap 2 at ss_cold sit one and two stage delays after it. The shares sum to the whole move.
+
+| Block (owner) | tt, 1.71 to 1.89 V, before | tt, after | ss_cold, 1.71 to 1.8 V, before | ss_cold, after |
+|---|---|---|---|---|
+| clk_rx, pad to ckp | -66.8 | -19.8 | -52.6 | -17.0 |
+| edge_gen, ckp to the reset | -16.3 | -15.7 | -13.4 | -13.0 |
+| ring core, reset to core node | -39.5 | -39.8 | -54.8 | -54.9 |
+| ring tap buffer, core node to tap | -59.3 | -59.3 | -49.9 | -49.9 |
+| phase_sel, tap to its output | -48.7 | -41.3 | -42.0 | -34.1 |
+| delay line, to cke | +38.2 | +38.0 | +87.3 | +87.8 |
+| whole path | -192.6 | -137.9 | -125.4 | -81.0 |
+
+The ring's core and tap buffers now carry the largest share, 99 ps at tt over the whole range and 105 ps at ss_cold over half of it. The tap buffer takes 432 ps at tt and 554 ps at ss_cold from the core node to the tap's middle with the real loads, against 381 ps at tt with 245 fF, since its last inverter now drives about 360 fF (fifteen copies of 9.9 fF, this bit's phase select and 200 fF of wire). The delay line slows as the supply rises and gives back 38 ps at tt and 88 ps at ss_cold, but at tt it stops moving above 1.8 V (1305.1 and 1305.7 ps). edge_gen moves 13 to 16 ps. The ring, its tap buffers, the edge generator and the delay line are outside this work, and their shares above are where the drift left after it lies.
+
+### Changes in clk_rx and phase_sel
+
+clk_rx took its bias from a resistor under a pmos diode, whose current rose 34 % from 1.71 to 1.89 V at ss_cold and 28 % at tt, so every tail sped up with the supply. Its reference is now a degenerated nmos pair (10 by 1 um, four units against one, 1.9 kohm) with a start-up, whose current moves 4 % over the range and spreads over the corners as the resistor's did. The phase select's tree was shortened by wider gates on the rising tap edge's path, without changing the devices on the taps. Its share fell less, since a slow tap edge (250 ps at tt) leaves much of its move in the first gate. The notes for each cell give the attempts. At tt the move over the range fell from -192.6 to -137.9 ps and clock_drift_ps from -104.0 to -78.2 ps, so the drift margin gains about 0.03 UI there. At ss_cold the move from 1.71 to 1.8 V fell from -125.4 to -81.0 ps.
+
+### Tap edges and energy
+
+| Tap edge, 20 to 80 % (ps) | rising | falling |
+|---|---|---|
+| ss_cold, 1.71 V, real loads | 318 to 322 | 171 to 172 |
+| ss_cold, 1.8 V, real loads | 286 to 290 | 160 to 162 |
+| ss_cold, 1.62 V, real loads | 360 to 364 | 183 to 185 |
+| tt, 1.8 V, real loads | 250 to 253 | 166 to 168 |
+| tt, 1.8 V, 245 fF | 179 to 182 | 122 to 124 |
+
+In the tt run at 1.8 V on the cells of 8b5dff6 the ring's supply current is 4.72 mA with the real loads against 3.80 mA with 245 fF, 0.92 mA or 1.33 pJ more each 800 ps unit interval for the ring that serves sixteen bits. The clock path's whole supply, which also feeds the copies' own clock inverters, rose from 6.05 to 7.63 mA. The heavier taps also add 59.7 ps to the latency at tt (1091.6 against 1151.3 ps at 1.8 V).
+
+### Failed attempts
+
+The first copy of the phase select's tap inputs tied three devices (xpm2, xns2 and xnh2) from vdd to vss through their channels, so every tap turned them on and the clock path drew 45 mA at ss_cold. Its tap edges and latency were within 4 ps and 1.5 ps of the corrected copy's, but its supply current was nearly seven times too high. Each of those devices now has both sides on the node that it switches to, and a test holds that no device of the copy joins vdd to vss. The corrected copy draws 17.8 fC a phase select from a tap at tt on both edges (9.9 fF), where a whole phase select draws 17.1 fC rising and 17.8 fC falling.

@@ -437,4 +437,4 @@ def test_the_deck_starts_the_receivers_reference_from_its_first_operating_point(
     for node, start in (("bias", "bias_start"), ("reference_n", "reference_start")):
         assert f"v(xclocks.xreceiver.{node})={{{start}}}" in deck
         assert f"alterparam {start} = $" in deck
-        assert deck.index(f"alterparam {start}") < deck.index("reset") < deck.index("tran ")
+        assert deck.index(f"alterparam {start}") < deck.index("\nreset\n") < deck.index("\ntran ")

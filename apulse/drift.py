@@ -243,8 +243,7 @@ def run(folder, header, netlist, codes, supplies=("nominal",), ui_ps=UI_PS):
 
 def run_held(folder, header, netlist, codes, supply, ui_ps=UI_PS):
     """One run of the drift deck that holds the clock path at one supply of the range throughout, its
-    path_latency_ps there and the corner's vdd that the deck printed. The bench runs each supply so, three
-    runs at once, since one run stepping through them takes three times as long."""
+    path_latency_ps there and the corner's vdd that the deck printed. The bench runs the three supplies at once."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.write_rate(folder, ui_ps)

@@ -119,3 +119,5 @@ In the tt run at 1.8 V on the cells of 8b5dff6 the ring's supply current is 4.72
 ### Failed attempts
 
 The first copy of the phase select's tap inputs tied three devices (xpm2, xns2 and xnh2) from vdd to vss through their channels, so every tap turned them on and the clock path drew 45 mA at ss_cold. Its tap edges and latency were within 4 ps and 1.5 ps of the corrected copy's, but its supply current was nearly seven times too high. Each of those devices now has both sides on the node that it switches to, and a test holds that no device of the copy joins vdd to vss. The corrected copy draws 17.8 fC a phase select from a tap at tt on both edges (9.9 fF), where a whole phase select draws 17.1 fC rising and 17.8 fC falling.
+
+With the receiver's new reference, which also rests with no current, the blocks bench's held run at tt and 1.8 V on commit 3b83682 found no operating point for its transient by gmin or source stepping and fell back on a transient operating point, which had taken over 6 CPU minutes when it was stopped. The same run in the copy of the deck had converged, so the deck was on an edge. The deck now starts the reference's two nodes where its first operating point put them, as it already did for the duty loop, and the same run then converged by gmin stepping, took 105 CPU s and gave 1088.9 ps, as the copy did.

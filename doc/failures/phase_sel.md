@@ -47,7 +47,7 @@ After the change no pair change gains or loses an edge at any corner, and the sh
 
 ## Delay that moved with the supply
 
-In the drift deck with the real tap loads, the phase select's delay from a rising tap to its even output fell by 48.7 ps at tt from 1.71 to 1.89 V and by 42.0 ps at ss_cold from 1.71 to 1.8 V, a quarter of the clock path's move (the timing note, section Clock path drift over the supply range). Its tree of minimum gates took 274 ps at tt and 347 ps at ss_cold there, and a CMOS gate's delay moves about in proportion with the supply. The gates that carry the rising tap edge were widened, while the devices on the taps stayed as they were, so the ring's taps and their copy in lane/tap_load.spice see the same gates. The stack device under each tap device (xng2, gated by the enable) went from 0.84 to 2.52 um, the pull-ups of the first NAND from 0.84 to 1.26 um, the pull-downs of the NOR from 0.42 to 0.84 um and the driver's pull-ups from 1.2 to 2.4 um. The copy's stack device follows the cell's, and the copy still draws 17.8 fC from a tap at tt on each edge (9.9 fF a phase select), where the whole cell now draws 17.1 fC rising and 17.8 fC falling.
+In the drift deck with the real tap loads, the phase select's delay from a rising tap to its even output fell by 48.7 ps at tt from 1.71 to 1.89 V and by 42.0 ps at ss_cold from 1.71 to 1.8 V, a quarter of the clock path's move (the timing note, section Clock path drift over the supply range). Its tree of minimum gates took 274 ps at tt and 347 ps at ss_cold there, and each CMOS gate there gets faster as the supply rises. The gates that carry the rising tap edge were widened, while the devices on the taps stayed as they were, so the ring's taps and their copy in lane/tap_load.spice see the same gates. The stack device under each tap device (xng2, gated by the enable) went from 0.84 to 2.52 um, the pull-ups of the first NAND from 0.84 to 1.26 um, the pull-downs of the NOR from 0.42 to 0.84 um and the driver's pull-ups from 1.2 to 2.4 um. The copy's stack device follows the cell's, and the copy still draws 17.8 fC from a tap at tt on each edge (9.9 fF a phase select), where the whole cell now draws 17.1 fC rising and 17.8 fC falling.
 
 In the drift deck the delay fell to 209 ps at tt and 259 ps at ss_cold, and its move to 41.3 ps at tt over the range and 34.1 ps at ss_cold from 1.71 to 1.8 V. The move fell less than the delay, since the taps' edges take 250 ps at tt and 320 ps at ss_cold from 20 to 80 % and the first gate, whose tap devices are unchanged, still switches on that ramp. The figures are from the held drift runs named in that section.
 
@@ -55,12 +55,12 @@ The phase select deck's rows before and after, from `python3 -m apulse.bench blo
 
 | Figure | tt before | tt after | ss_cold before | ss_cold after | ss_hot before | ss_hot after | ff_hot before | ff_hot after |
 |---|---|---|---|---|---|---|---|---|
-| psel_delay_even_p0_ps | 228.3 | 162.6 | 307.7 | 212.9 | SSHD | 214.0 | FFHD | 137.7 |
-| psel_pair_spread_ps | 1.61 | 2.81 | 2.34 | 1.62 | SSHS | 1.55 | FFHS | 1.27 |
+| psel_delay_even_p0_ps | 228.3 | 162.6 | 307.7 | 212.9 | 310.9 | 214.0 | 187.1 | 137.7 |
+| psel_pair_spread_ps | 1.61 | 2.81 | 2.34 | 1.62 | 0.54 | 1.55 | 1.00 | 1.27 |
 | psel_extra_edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| psel_min_high_ps | 783.8 | 892.1 | 785.4 | 940.6 | SSHH | 949.4 | FFHH | 864.6 |
-| psel_min_low_ps | 612.5 | 504.6 | 611.4 | 456.8 | SSHL | 448.1 | FFHL | 532.4 |
-| psel_mismatch_ps | 0.64 | 1.66 | 1.72 | 1.46 | SSHM | 0.91 | FFHM | 0.55 |
-| psel_pj | 0.165 | 0.185 | 0.150 | 0.165 | SSHP | 0.178 | FFHP | 0.225 |
+| psel_min_high_ps | 783.8 | 892.1 | 785.4 | 940.6 | 792.3 | 949.4 | 781.9 | 864.6 |
+| psel_min_low_ps | 612.5 | 504.6 | 611.4 | 456.8 | 605.2 | 448.1 | 614.4 | 532.4 |
+| psel_mismatch_ps | 0.64 | 1.66 | 1.72 | 1.46 | 0.53 | 0.91 | 0.81 | 0.55 |
+| psel_pj | 0.165 | 0.185 | 0.150 | 0.165 | 0.160 | 0.178 | 0.199 | 0.225 |
 
-The rows pair_spread, pair_change_edges, pair_change_high and pair_change_low hold at every corner. The shortest low pulse while pairs change falls by up to 163 ps, since the rising edge through the tree now comes sooner than the falling one, and is 448 ps at ss_hot against the row's 400. The energy rises by 10 to 13 %, and the deck costs 55 to 72 CPU s a corner after the change.
+The rows pair_spread, pair_change_edges, pair_change_high and pair_change_low hold at every corner. The shortest low pulse while pairs change falls by up to 157 ps, since the rising edge through the tree now comes sooner than the falling one, and is 448 ps at ss_hot against the row's 400. The energy rises by 10 to 13 %, and the deck costs 55 to 72 CPU s a corner after the change against 49 to 65 CPU s before, on a shared machine.

@@ -1,8 +1,9 @@
 .subckt tap_load_one ph vdd vss copies=1
 * The devices that one tap drives in one bank of phase_sel, with the rest of the tap's register and gate held
 * where they rest while the tap is not selected (data_bar, q_bar and gated_bar high, q low). A device whose other
-* side floats behind a device that is off has both sides on the node it switches to, so no copy conducts. At tt it takes 9.9 fF
-* a phase select from a tap on both edges, where a whole phase_sel takes 9.5 rising and 9.8 fF falling.
+* side floats behind a device that is off has both sides on the node it switches to, so no copy conducts.
+* At tt it takes 9.9 fF a phase select from a tap on both edges, where a whole phase_sel takes 9.5 fF rising
+* and 9.9 fF falling.
 * register clock inverter and its load
 xpk clock_bar ph vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={copies} $ as phase_sel_register xpk
 xnk clock_bar ph vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={copies} $ as phase_sel_register xnk

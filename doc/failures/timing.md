@@ -73,7 +73,7 @@ The drift deck holds the clock path's supply at 1.71, 1.8 and 1.89 V in three ru
 
 ### Runs
 
-Every figure below is from schematic runs with the ring extracted and its parallel devices merged, at the codes the twin trained in the last CI run (tt band 1, pair 1, code 30; ss_cold band 3, pair 2, code 44; iref 50 uA). Each is a held run of the drift deck through `apulse.drift.held_settings` with the supply asked for, in a copy of the deck that also saves ckp, ckn, rst_r, rst_f, the ring's core nodes and taps, the phase select's outputs and cke, and meters the ring's supply apart. The cells are those of commit 8b5dff6 ("before") and of commit 3b83682 ("after", with the changes to clk_rx and phase_sel below). The 1.62 V run at ss_cold and the 245 fF run at tt are the old supply range and the old load on the cells of 8b5dff6. Each run took 113 to 180 CPU s and 1.1 GB.
+Every figure below is from schematic runs with the ring extracted and its parallel devices merged, at the codes the twin trained in the last CI run (tt band 1, pair 1, code 30; ss_cold band 3, pair 2, code 44; iref 50 uA). Each is a held run of the drift deck through `apulse.drift.held_settings` with the supply asked for, in a copy of the deck that also saves ckp, ckn, rst_r, rst_f, the ring's core nodes and taps, the phase select's outputs and cke, and meters the ring's supply apart. That copy is a scratch file and is not committed. The cells are those of commit 8b5dff6 ("before") and of commit 3b83682 ("after", with the changes to clk_rx and phase_sel below). The 1.62 V run at ss_cold and the 245 fF run at tt are the old supply range and the old load on the cells of 8b5dff6. Each run took 113 to 180 CPU s and 1.1 GB.
 
 | Latency to cke (ps) | 1.62 V | 1.71 V | 1.8 V | 1.89 V | clock_drift_ps, old range | clock_drift_ps, 1.71 to 1.89 V |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ At ss_cold and 1.89 V the clock path does not lock. Tap 2 runs with a period of 
 
 Each share is the move of one block's delay from 1.71 V to the higher supply, taken between rising edges in the chain that makes cke's rising edge: the pad's crossing of its mean, ckp, the rising reset, the falling core node that feeds the tap, the tap, the phase select's even output and cke. Taps 0 to 3 rise in turn after the rising reset, so tap 1 at tt and tap 2 at ss_cold sit one and two stage delays after it. The shares sum to the whole move.
 
-| Block (owner) | tt, 1.71 to 1.89 V, before | tt, after | ss_cold, 1.71 to 1.8 V, before | ss_cold, after |
+| Block | tt, 1.71 to 1.89 V, before | tt, after | ss_cold, 1.71 to 1.8 V, before | ss_cold, after |
 |---|---|---|---|---|
 | clk_rx, pad to ckp | -66.8 | -19.8 | -52.6 | -17.0 |
 | edge_gen, ckp to the reset | -16.3 | -15.7 | -13.4 | -13.0 |
@@ -105,6 +105,10 @@ The ring's core and tap buffers now carry the largest share, 99 ps at tt over th
 clk_rx took its bias from a resistor under a pmos diode, whose current rose 34 % from 1.71 to 1.89 V at ss_cold and 28 % at tt, so every tail sped up with the supply. Its reference is now a degenerated nmos pair (10 by 1 um, four units against one, 1.9 kohm) with a start-up, whose current moves 4 % over the range and spreads over the corners as the resistor's did. The phase select's tree was shortened by wider gates on the rising tap edge's path, without changing the devices on the taps. Its share fell less, since a slow tap edge (250 ps at tt) leaves much of its move in the first gate. The notes for each cell give the attempts. At tt the move over the range fell from -192.6 to -137.9 ps and clock_drift_ps from -104.0 to -78.2 ps, so the drift margin gains about 0.03 UI there. At ss_cold the move from 1.71 to 1.8 V fell from -125.4 to -81.0 ps.
 
 The blocks bench at tt (`python3 -m apulse.bench blocks --corner tt` on commit eb88f89, schematic with the ring extracted and merged, the margins from the model) trained the same codes and gave clock_drift_ps -78.1 ps and drift_margin_ui 0.331, against 0.30 in the last CI run, with margin_right_ui 0.410 and all sixteen bits trained. Its three held runs took 110, 112 and 120 CPU s, the latency run before training 134 CPU s, and the bench's own runs 711 CPU s in all.
+
+At ss_cold (commit 0ee0080) the bench trained band 3, pair 2 and code 44 again, and failed in its held run at 1.89 V because cke was not locked (a period of 1594.2 ps). Its runs at 1.71 and 1.8 V gave 272.8 and 191.9 ps, as the copy of the deck did, and each held run took 101 to 108 CPU s. The drift_margin row cannot be judged there until the ring locks at 1.89 V.
+
+At ff_hot (commit 0ee0080) it trained band 0, pair 2 and code 43, and the latency read 1159.9, 1131.9 and 1106.9 ps at 1.71, 1.8 and 1.89 V, so clock_drift_ps is +53.0 ps, from 1.89 V down to 1.71 V, and drift_margin_ui 0.362 against 0.35 in the last CI run over 1.80 to 1.98 V. Its held runs took 95 to 109 CPU s.
 
 ### Tap edges and energy
 

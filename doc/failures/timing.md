@@ -86,19 +86,19 @@ At ss_cold and 1.89 V the clock path does not lock. Tap 2 runs with a period of 
 
 ### Where the drift comes from
 
-Each share is the move of one block's delay from 1.71 V to the higher supply, taken between rising edges in the chain that makes cke's rising edge: the pad's crossing of its mean, ckp, the rising reset, the falling core node that feeds the tap, the tap, the phase select's even output and cke. Taps 0 to 3 rise in turn after the rising reset, so tap 1 at tt and tap 2 at ss_cold sit one and two stage delays after it. The shares sum to the whole move.
+Each share is the move of one block's delay from 1.71 V to the higher supply, taken between rising edges in the chain that makes cke's rising edge: the pad's crossing of its mean, ckp, the rising reset, the falling core node that feeds the tap, the tap, the phase select's even output and cke. Taps 0 to 3 rise in turn after the rising reset, so tap 1 at tt, tap 2 at ss_cold and tap 3 at ss_hot sit one, two and three stage delays after it. The shares sum to the whole move. The ss_hot runs are held runs at the codes the blocks bench trained there (band 3, pair 3, code 32) on the cells of 3b83682.
 
-| Block | tt, 1.71 to 1.89 V, before | tt, after | ss_cold, 1.71 to 1.8 V, before | ss_cold, after |
-|---|---|---|---|---|
-| clk_rx, pad to ckp | -66.8 | -19.8 | -52.6 | -17.0 |
-| edge_gen, ckp to the reset | -16.3 | -15.7 | -13.4 | -13.0 |
-| ring core, reset to core node | -39.5 | -39.8 | -54.8 | -54.9 |
-| ring tap buffer, core node to tap | -59.3 | -59.3 | -49.9 | -49.9 |
-| phase_sel, tap to its output | -48.7 | -41.3 | -42.0 | -34.1 |
-| delay line, to cke | +38.2 | +38.0 | +87.3 | +87.8 |
-| whole path | -192.6 | -137.9 | -125.4 | -81.0 |
+| Block | tt, 1.71 to 1.89 V, before | tt, after | ss_cold, 1.71 to 1.8 V, before | ss_cold, after | ss_hot, 1.71 to 1.89 V, after |
+|---|---|---|---|---|---|
+| clk_rx, pad to ckp | -66.8 | -19.8 | -52.6 | -17.0 | -20.3 |
+| edge_gen, ckp to the reset | -16.3 | -15.7 | -13.4 | -13.0 | -16.8 |
+| ring core, reset to core node | -39.5 | -39.8 | -54.8 | -54.9 | -140.8 |
+| ring tap buffer, core node to tap | -59.3 | -59.3 | -49.9 | -49.9 | -59.3 |
+| phase_sel, tap to its output | -48.7 | -41.3 | -42.0 | -34.1 | -43.0 |
+| delay line, to cke | +38.2 | +38.0 | +87.3 | +87.8 | +49.4 |
+| whole path | -192.6 | -137.9 | -125.4 | -81.0 | -230.8 |
 
-The ring's core and tap buffers now carry the largest share, 99 ps at tt over the whole range and 105 ps at ss_cold over half of it. The tap buffer takes 432 ps at tt and 554 ps at ss_cold from the core node to the tap's middle with the real loads, against 381 ps at tt with 245 fF, since its last inverter now drives about 360 fF (fifteen copies of 9.9 fF, this bit's phase select and 200 fF of wire). The delay line slows as the supply rises and gives back 38 ps at tt and 88 ps at ss_cold, but at tt it stops moving above 1.8 V (1305.1 and 1305.7 ps). edge_gen moves 13 to 16 ps. The ring, its tap buffers, the edge generator and the delay line are outside this work, and their shares above are where the drift left after it lies.
+The ring's core and tap buffers now carry the largest share, 99 ps at tt over the whole range, 105 ps at ss_cold over half of it and 200 ps at ss_hot, where three stage delays of band 3 lie between the reset and tap 3. The tap buffer takes 432 ps at tt and 554 ps at ss_cold from the core node to the tap's middle with the real loads, against 381 ps at tt with 245 fF, since its last inverter now drives about 360 fF (fifteen copies of 9.9 fF, this bit's phase select and 200 fF of wire). The delay line slows as the supply rises and gives back 38 ps at tt, 88 ps at ss_cold and 49 ps at ss_hot, but at tt it stops moving above 1.8 V (1305.1 and 1305.7 ps). edge_gen moves 13 to 17 ps. The ring, its tap buffers, the edge generator and the delay line are outside this work, and their shares above are where the drift left after it lies.
 
 ### Changes in clk_rx and phase_sel
 
@@ -109,6 +109,8 @@ The blocks bench at tt (`python3 -m apulse.bench blocks --corner tt` on commit e
 At ss_cold (commit 0ee0080) the bench trained band 3, pair 2 and code 44 again, and failed in its held run at 1.89 V because cke was not locked (a period of 1594.2 ps). Its runs at 1.71 and 1.8 V gave 272.8 and 191.9 ps, as the copy of the deck did, and each held run took 101 to 108 CPU s. The drift_margin row cannot be judged there until the ring locks at 1.89 V.
 
 At ff_hot (commit 0ee0080) it trained band 0, pair 2 and code 43, and the latency read 1159.9, 1131.9 and 1106.9 ps at 1.71, 1.8 and 1.89 V, so clock_drift_ps is +53.0 ps, from 1.89 V down to 1.71 V, and drift_margin_ui 0.362 against 0.35 in the last CI run over 1.80 to 1.98 V. Its held runs took 95 to 109 CPU s.
+
+At ss_hot (commit 4ef9657) it trained band 3, pair 3 and code 32, and the latency read 287.7, 197.6 and 56.9 ps at 1.71, 1.8 and 1.89 V. clock_drift_ps is -230.8 ps and drift_margin_ui 0.137, against 0.21 in the last CI run over 1.62 to 1.80 V, so the row holds there by 0.037 UI. Its held runs took 128 to 132 CPU s and its own runs 813 CPU s in all.
 
 ### Tap edges and energy
 

@@ -10,7 +10,7 @@ receive clock path latency from the forwarded clock's pad to cke and cko, on a s
 
 vbench vddb 0 {vdd}
 vbenchq vddqb 0 {vddq}
-* The clock path has a supply of its own, held at path_supply, while the driver and the pads keep the corner's.
+* The clock path has a supply of its own, held at path_supply, while the clock's driver keeps the corner's.
 .param control_start=0.6
 vpath path 0 dc {path_supply}
 

@@ -69,7 +69,7 @@ In the first run of the phase select bench, cko came 22 ps early or late against
 
 ## Clock path drift over the supply range
 
-The drift deck holds the clock path's supply at 1.71, 1.8 and 1.89 V in three runs of 28 periods each, the specification's range at every corner, while the clock's driver and pads stay on the corner's own supply. Training sets the codes at the corner's own vdd (1.8 V at tt, 1.71 V at ss_cold and ss_hot, 1.89 V at ff_hot), so clock_drift_ps is the latency's largest signed move from that supply to the other two. Before, the deck moved the supply to 0.95 and 1.05 of the corner's vdd, which at ss_cold never reached 1.89 V and at ff_hot never reached 1.71 V. At tt the two ranges are the same. The run before training, which gives each pair's latency, is unchanged and runs at the corner's own vdd. Each tap of the ring now drives this bit's phase select, a copy of fifteen more phase selects' tap inputs (lane/tap_load.spice) and 200 fF of estimated wire across sixteen bits, in place of 245 fF of estimated load.
+The drift deck holds the clock path's supply at 1.71, 1.8 and 1.89 V in three runs of 28 periods each, the specification's range at every corner, while the clock's driver stays on the corner's own supply. Training sets the codes at the corner's own vdd (1.8 V at tt, 1.71 V at ss_cold and ss_hot, 1.89 V at ff_hot), so clock_drift_ps is the latency's largest signed move from that supply to the other two. Before, the deck moved the supply to 0.95 and 1.05 of the corner's vdd, which at ss_cold never reached 1.89 V and at ff_hot never reached 1.71 V. At tt the two ranges are the same. The run before training, which gives each pair's latency, is unchanged and runs at the corner's own vdd. Each tap of the ring now drives this bit's phase select, a copy of fifteen more phase selects' tap inputs (lane/tap_load.spice) and 200 fF of estimated wire across sixteen bits, in place of 245 fF of estimated load.
 
 ### Runs
 

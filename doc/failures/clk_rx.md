@@ -131,3 +131,5 @@ The currents are operating points of the reference alone. The delays over the ra
 | delay's move, 1.71 to 1.89 V (ps) | -67.3 | -20.0 | -95.1 | -31.0 | | | | |
 
 The deck's cost is unchanged at 28 to 32 CPU s a corner. With the first pair the duty loop settled at 55.4 ns at ss_cold, since its lower current slowed the loop, and the kept pair settles as the resistor did.
+
+The reference also rests with no current, and the drift deck's transient once found no operating point with it (the timing note, section Clock path drift over the supply range). A lane deck cut to 56 ns at tt on commit 17ab466, with the codes the blocks bench trained there, found its transient's operating point at once and ran through in 127 CPU s. Its figures were not read, and the lane was not run at the other corners.

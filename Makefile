@@ -27,6 +27,11 @@ crossed: setup extract
 delay-settled: setup extract
 	APULSE_CACHE=off $(PYTHON) -m apulse.delay_settled --corner $(CORNER) --dir build/delay_settled/$(CORNER)
 
+# the line's own delay at codes 0, 32 and 63 at 1.71, 1.8 and 1.89 V
+.PHONY: delay-supply
+delay-supply: setup extract
+	APULSE_CACHE=off $(PYTHON) -m apulse.delay_settled --supply --corner $(CORNER) --dir build/delay_supply/$(CORNER)
+
 # one short transistor lane run a point of the margin scan, into doc/scan/$(CORNER).csv
 .PHONY: scan plots-datasheet
 scan: setup extract

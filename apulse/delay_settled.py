@@ -1,4 +1,6 @@
 import argparse
+import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,6 +11,9 @@ from . import ngspice, post_timing
 
 STEPPED = ngspice.ROOT / "benches" / "delay_line.sp"
 SETTLED = ngspice.ROOT / "benches" / "reference" / "delay_line_settled.sp"
+SUPPLY = ngspice.ROOT / "benches" / "reference" / "delay_line_supply.sp"
+SUPPLIES = (1.71, 1.8, 1.89)
+SUPPLY_CODES = (0, 32, 63)
 COLUMNS = ("rise", "fall", "odd")
 ROW_FIGURES = ("dly_step_min_ps", "dly_step_max_ps", "dly_span_ps", "dly_fall_span_ps", "dly_mismatch_ps")
 # About a quarter of the least code step, and well below the 7 to 16 ps by which the third edge after the
@@ -73,6 +78,36 @@ def read(log):
     return post_timing.read_curve(text), values["dly_pj"]
 
 
+def read_supply(text):
+    """Rising and falling delay in ps by (supply, code), from the delay_supply lines of a log."""
+    found = {}
+    for line in re.findall(r"^delay_supply\s+(.*)$", text, re.M):
+        words = line.split()
+        if len(words) != 4:
+            raise ValueError(f"delay_supply line has {len(words)} fields, expected 4: {line!r}")
+        try:
+            supply, code, rise, fall = (float(word) for word in words)
+        except ValueError:
+            raise ValueError(f"delay_supply line is not numeric: {line!r}") from None
+        if not (math.isfinite(rise) and math.isfinite(fall)):
+            raise ValueError(f"delay_supply line has a non-finite delay: {line!r}")
+        found[(round(supply, 3), int(code))] = (rise, fall)
+    missing = [key for key in ((supply, code) for supply in SUPPLIES for code in SUPPLY_CODES) if key not in found]
+    if missing:
+        raise ValueError(f"delay_supply lacks {len(missing)} points, first {missing[0]}")
+    return found
+
+
+def supply_moves(delays):
+    """Each code's rising delay at every supply, and its move from the lowest supply to the highest."""
+    found = {}
+    for code in SUPPLY_CODES:
+        for supply in SUPPLIES:
+            found[f"dly_rise_c{code}_{supply:.2f}v_ps"] = delays[(supply, code)][0]
+        found[f"dly_supply_move_c{code}_ps"] = delays[(SUPPLIES[-1], code)][0] - delays[(SUPPLIES[0], code)][0]
+    return found
+
+
 def run(deck, folder, corner):
     header, cells = ngspice.local_inputs(folder, corner, deck)
     ngspice.run(deck, folder, header, cells)
@@ -84,8 +119,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--logs", nargs=2, metavar=("STEPPED", "SETTLED"), help="compare two finished runs' logs")
+    parser.add_argument("--supply", action="store_true", help="the line's delay at three codes over the supply range")
     args = parser.parse_args(argv)
     folder = Path(args.dir or ngspice.ROOT / "build" / "delay_settled" / args.corner).resolve()
+    if args.supply:
+        return supply_main(folder, args.corner)
     try:
         if args.logs:
             (stepped_curve, stepped_pj), (settled_curve, settled_pj) = (read(log) for log in args.logs)
@@ -105,6 +143,20 @@ def main(argv=None):
         for name, deck in (("stepped", STEPPED), ("settled", SETTLED)):
             print(f"cost {name}: {ngspice.cost(folder / name, deck.stem)['cpu_s']:.1f} CPU s", file=sys.stderr)
     return 0 if agrees(found) else 1
+
+
+def supply_main(folder, corner):
+    try:
+        header, cells = ngspice.local_inputs(folder, corner, SUPPLY)
+        ngspice.run(SUPPLY, folder, header, cells)
+        moves = supply_moves(read_supply((folder / f"{SUPPLY.stem}.log").read_text(errors="replace")))
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"delay_settled failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in moves.items():
+        print(f"{name} = {value:.4g}")
+    print(f"cost supply: {ngspice.cost(folder, SUPPLY.stem)['cpu_s']:.1f} CPU s", file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":

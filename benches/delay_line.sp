@@ -21,14 +21,14 @@ cw_cke_in cke_in 0 2f $ wire load, estimated: 20 um of met2 from phase_sel
 cw_cko_in cko_in 0 2f $ wire load, estimated: 20 um of met2 from phase_sel
 
 * code bits as static logic outputs, one code up every dwell
-* A step takes about 700 ps to settle on the bit 5 load nets and moves the edges then in the line by up to
-* 30 ps, and an edge's delay moves by about a tenth of any change in the edge before it in its path. A code
-* therefore holds for three periods from 200 ps before a rising even input, and the deck reads the rising and
-* falling inputs one period later, 1.8 and 2.6 ns after the step, behind an edge that entered the settled line.
-* Their outputs leave the line by 4.4 ns after the step at code 63 at ss_cold. Code 0 first holds for eight
-* periods, since the bias settles from the operating point with a time constant of about 2.3 ns. Bits that
-* change together share their instants, which lie 200 ps from the taps' edges.
-.param warm=8 dwell=4.8n start={warm * 1.6n} edge=30p
+* A step takes several hundred ps to settle on the bit 5 load nets and moves the edges then in the line, and
+* an edge's delay moves by about a tenth of any change in the edge before it in its path. A code therefore holds
+* for three periods from 200 ps after a tap edge, so the first input edge enters the line 0.73 ns after the step,
+* and the deck reads the next rising and falling inputs, 1.53 and 2.33 ns after the step, behind an edge that
+* entered the settled line. Their outputs leave the line by 4.6 ns after the step at code 63 at ss_cold, inside
+* the dwell, since every bit returns to 0 where code 63's dwell ends. Code 0 first holds for eight periods and 400 ps, since the bias settles
+* from the operating point with a time constant of about 2.3 ns. Bits that change together share their instants.
+.param warm=8 dwell=4.8n start={warm * 1.6n + 0.4n} edge=30p
 .csparam warm={warm}
 .csparam finish={start + 64 * dwell}
 vcode0 set0 0 pulse(0 {vdd} {start + dwell} {edge} {edge} {dwell - edge} {2 * dwell})

@@ -119,3 +119,48 @@ def test_the_decks_print_what_the_comparison_reads():
 
 def test_the_blocks_bench_does_not_run_the_reference():
     assert delay_settled.SETTLED.stem not in bench.block_decks() and "delay_line" in bench.block_decks()
+
+
+def supply_log(delays):
+    lines = ["some ngspice output"]
+    lines += [f"delay_supply {supply} {code} {rise:.3f} {fall:.3f}" for (supply, code), (rise, fall) in delays.items()]
+    return "\n".join(lines) + "\n"
+
+
+def supply_delays(slope=100.0, step=15.0):
+    return {(supply, code): (1000.0 + step * code + slope * (supply - 1.8), 990.0 + step * code)
+            for supply in delay_settled.SUPPLIES for code in delay_settled.SUPPLY_CODES}
+
+
+@pytest.mark.parametrize("slope", [200.0, -200.0])
+def test_the_supply_move_reads_its_slope_and_sign(slope):
+    moves = delay_settled.supply_moves(delay_settled.read_supply(supply_log(supply_delays(slope))))
+    for code in delay_settled.SUPPLY_CODES:
+        assert moves[f"dly_supply_move_c{code}_ps"] == pytest.approx(slope * 0.18, abs=0.01)
+    assert moves["dly_rise_c32_1.71v_ps"] == pytest.approx(1000 + 15 * 32 - slope * 0.09, abs=0.01)
+
+
+def test_the_supply_move_is_read_from_each_code_and_the_rising_edge():
+    delays = supply_delays(slope=0.0)
+    delays[(1.89, 63)] = (delays[(1.89, 63)][0] + 30.0, delays[(1.89, 63)][1] - 50.0)
+    moves = delay_settled.supply_moves(delay_settled.read_supply(supply_log(delays)))
+    assert moves["dly_supply_move_c63_ps"] == pytest.approx(30.0)
+    assert moves["dly_supply_move_c0_ps"] == 0 and moves["dly_supply_move_c32_ps"] == 0
+
+
+@pytest.mark.parametrize("line", ["delay_supply 1.89 63 1945.2", "delay_supply 1.89 63 1945.2 nan",
+                                  "delay_supply 1.89 63 1945.2 fast"])
+def test_a_garbled_supply_line_fails(line):
+    delays = supply_delays()
+    del delays[(1.89, 63)]
+    with pytest.raises(ValueError):
+        delay_settled.read_supply(supply_log(delays) + line + "\n")
+
+
+def test_a_missing_supply_point_fails():
+    delays = supply_delays()
+    del delays[(1.71, 32)]
+    with pytest.raises(ValueError, match="lacks 1 points"):
+        delay_settled.read_supply(supply_log(delays))
+    with pytest.raises(ValueError):
+        delay_settled.read_supply("no figures at all\n")

@@ -63,6 +63,18 @@ With the kept line, and the cells of commit 428bb36 with the clock receiver of c
 
 The energy rises from 0.50 to 0.73 pJ a bit to 0.84 to 1.11 pJ a bit, of which about 0.25 pJ is the bias's static current of 176 to 189 uA. The figures are from schematic runs of `python3 -m apulse.bench blocks` in build/dlywork/blocks at each corner, with the model on them for the margins, and the moves at pair 0 from the probed copy of the drift deck in build/dlywork/probe_final. Stepped supplies were run at pair 0 and at the trained points only.
 
+## Span for an eye and a pair step
+
+The eight-stage line spanned 579 to 666 ps, and centring under one pair needs the widest counted eye plus the longest pair step, at least 950 ps at every corner, with steps still at most 25 ps at ss. Three designs failed before the kept one. Their figures come from the delay_line deck alone (`python3 -m apulse.bench blocks --only delay_line`) on the schematic.
+
+| Design | Change | Result | Cause and fix |
+|---|---|---|---|
+| 1 | eight stages, load gates 0.53 um long instead of 0.3, 1.77 times the area | code 0 took 1,275 ps at ss_cold against 1,111, and the pulse was lost from code 47 up at ss_cold and ff_hot | at code 63 at ss_cold a starved fall took about 600 ps to reach vss, so each stage shortened the pulse until the fourth stage gave no edge. The span a fall carries is set by the span and the number of falls, not by the current, so the stages went up to twelve |
+| 2 | twelve stages with six starved falls an edge, gates 0.78 um long, sinks of nine units (about 150 uA) | span 1,234, 1,359 and 1,353 ps at ss_cold, tt and ff_hot, and the deck's last falling edge was not found | code 63 delayed its edges 2.5 ns, and the falling edge read 2.73 ns after its code step left the line after the run's end. The gates were shortened to 0.65 um for a span near 1,000 ps at ss_cold |
+| 3 | gates 0.65 um, the deck one period longer | span 1,016, 1,134 and 1,134 ps, but the paths differed by 25.5 ps at code 63 at ss_cold | every code bit returns to 0 where code 63's dwell ends, and the edges read at code 63 were still in the line then. The code steps moved 400 ps later in the tap cycle, 200 ps after a tap edge, so the deck reads edges that enter 1.53 and 2.33 ns after the step and leave by 4.6 ns at code 63 at ss_cold, inside the 4.8 ns dwell. The code switches were doubled with the 2.2 times larger gate area on each load net |
+
+The kept line has twelve stages, gates of 0.42 by 0.65 um and sinks of nine units, with the same bias and supply compensation as before. The deck costs about what it did, 86 to 98 CPU s a corner against 83 to 97 s for the eight-stage line (delay_line deck alone at each corner, this machine).
+
 ## Phase select
 
 In the first run of the phase select bench, cko came 22 ps early or late against cke plus 800 ps depending on whether taps 0 to 3 or 4 to 7 carried the even clock. The final NOR placed the two halves at different positions of one pull-up stack, and the inner node loaded only the upper input's edge. The pull-up was split into two half-width stacks with the inputs swapped, which brought the mismatch to about 1 ps.

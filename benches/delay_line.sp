@@ -62,6 +62,9 @@ cload_cko cko 0 25f
 
 * KLU takes a sixth off the run and gives the same delays to the femtosecond
 .options klu
+* The default reltol of 1e-3 moved the settled curve by up to 2.1 ps at ss_cold against 1e-4, which is the
+* whole tolerance between this deck and the settled one, on a line of 2.3 ns.
+.options reltol=1e-4
 .save v(vdly) v(cke_in) v(cke) v(cko_in) v(cko) i(vline)
 
 .control

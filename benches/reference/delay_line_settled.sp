@@ -49,6 +49,9 @@ cload_cke cke 0 25f
 cload_cko cko 0 25f
 
 .options klu
+* The default reltol of 1e-3 moved the settled curve by up to 2.1 ps at ss_cold against 1e-4, which is the
+* whole tolerance between this deck and the settled one, on a line of 2.3 ns.
+.options reltol=1e-4
 .save v(vdly) v(cke_in) v(cke) v(cko_in) v(cko) i(vline)
 
 .control

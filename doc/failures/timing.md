@@ -73,7 +73,7 @@ The eight-stage line spanned 579 to 666 ps, and centring under one pair needs th
 | 2 | twelve stages with six starved falls an edge, gates 0.78 um long, sinks of nine units (about 150 uA) | span 1,234, 1,359 and 1,353 ps at ss_cold, tt and ff_hot, and the deck's last falling edge was not found | code 63 delayed its edges 2.5 ns, and the falling edge read 2.73 ns after its code step left the line after the run's end. The gates were shortened to 0.65 um for a span near 1,000 ps at ss_cold |
 | 3 | gates 0.65 um, the deck one period longer | span 1,016, 1,134 and 1,134 ps, but the paths differed by 25.5 ps at code 63 at ss_cold | every code bit returns to 0 where code 63's dwell ends, and the edges read at code 63 were still in the line then. The code steps moved 400 ps later in the tap cycle, 200 ps after a tap edge, so the deck reads edges that enter 1.53 and 2.33 ns after the step and leave by 4.6 ns at code 63 at ss_cold, inside the 4.8 ns dwell. The code switches were doubled with the 2.2 times larger gate area on each load net |
 
-The kept line has twelve stages, gates of 0.42 by 0.65 um and sinks of nine units, with the same bias and supply compensation as before. The deck costs about what it did, 86 to 98 CPU s a corner against 83 to 97 s for the eight-stage line (delay_line deck alone at each corner, this machine).
+The kept line has twelve stages, gates of 0.42 by 0.65 um and sinks of nine units, with the same bias and supply compensation as before, and load switches four times the width of the eight-stage line's. With switches only twice as wide, `make delay-settled CORNER=ss_cold` failed by 0.33 ps. The falling delay read up to 2.33 ps short at codes 47 to 61, and a deck that held each code for four periods read the same, so the read timing was not the cause. At ngspice's default reltol of 1e-3 the settled curve itself moved by up to 2.1 ps against a run at 1e-4, so both decks now run at 1e-4. The stepped deck at 1e-4 still read code 48's rising delay 2.06 ps short, behind the step of five bits, and the doubled switches brought that to 1.69 ps.
 
 ## Phase select
 

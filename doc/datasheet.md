@@ -90,9 +90,9 @@ Every figure in this section comes from one run of .ci/run on a clean clone of c
 | slicer offset before training, 3 sigma and sigma (mV) | 3 sigma at most 25 | schematic | 23.3, 7.40 | | | |
 | ladder step (mV) | at least 1 | schematic | 3.20 | 2.95 | 2.95 | 3.47 |
 | ladder's reach either side of its middle (mV) | at least 43 | schematic | 49.6 | 45.8 | 45.8 | 53.8 |
-| delay line, smallest step (ps) | at least 0.1 | schematic | 9.17 | 7.34 | 8.75 | 8.84 |
-| delay line, largest step (ps) | at most 25 at ss | schematic | | 10.88 | 10.91 | |
-| delay line span (ps) | at least 400 at ff_hot | schematic | | | | 659.9 |
+| delay line, smallest step (ps) | at least 0.1 | schematic, delay_line deck of 07d5dc3 | 13.20 | 12.26 | 14.27 | 15.16 |
+| delay line, largest step (ps) | at most 25 at ss | schematic, delay_line deck of 07d5dc3 | 20.34 | 18.25 | 18.98 | 21.17 |
+| delay line span (ps) | at least 400 at ff_hot, and 950 at every corner | schematic, delay_line deck of 07d5dc3 | 1136.4 | 1019.6 | 1082.0 | 1136.5 |
 | channel insertion loss at 625 MHz (dB) | at least 3.0 | channel model | 3.12 | 3.12 | 3.12 | 3.12 |
 | far-end coupling at 625 MHz (dB) | at least -26.0 | channel model | -25.86 | -25.86 | -25.86 | -25.86 |
 | pad and ESD capacitance (fF) | at least 150 | schematic | 168.4 | 176.9 | 188.9 | 158.1 |
@@ -104,6 +104,27 @@ The slicer loads the line with 16.2 fF and kicks its reference by 7.0 mV at tt. 
 
 At the stretch rate of 1.6 Gb/s (unit interval 625 ps, 800 MHz forwarded clock) the lane at tt made 0 errors in 271 bits, with an eye of 155.5 mV, the sampling edge 10.5 ps from the eye centre and 10.78 pJ a bit. The ring ran in band 3 and the twin bit trained to pair 1, delay 28 (same CI run).
 
+### Delay line
+
+The line is two matched paths of twelve inverters whose falls are starved from the ring's reference, each loaded by binary groups of NMOS gates that the code ties to vss or vdd. Every clock edge crosses six starved falls. Its span and steps are in the table above. The figures below and those rows come from the delay_line deck alone on the schematic of commit 07d5dc3, through `python3 -m apulse.bench blocks --only delay_line` at tt and ss_hot and the stepped half of `make delay-settled` at ss_cold and ff_hot.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| delay at code 0 (ps) | 1092.2 | 1284.7 | 1198.4 | 942.9 |
+| span, falling (ps) | 1100.3 | 997.8 | 1054.2 | 1092.0 |
+| even against odd path, largest (ps) | 1.14 | 1.39 | 1.08 | 1.36 |
+| energy per bit at code 32 (pJ) | 1.26 | 1.14 | 1.18 | 1.51 |
+
+The one-transient deck agrees with the settled reference within 1.69 ps at every code at ss_cold and within 1.35 ps at ff_hot (`make delay-settled`). The line's own rising delay over the supply range, with its supply and the ring's reference stepped together (`make delay-supply`), moves as below, from 1.71 to 1.89 V, with the value at 1.8 V against 1.71 V in brackets.
+
+| Code | tt (ps) | ss_cold (ps) |
+|---|---|---|
+| 0 | -59.8 (-22) | -70.2 (-21) |
+| 32 | +6.7 (+22) | +20.5 (+40) |
+| 63 | +74.3 (+65) | +105.9 (+93) |
+
+The switched loads slow the line as vdd rises and the CMOS stages speed it up, so the move changes sign across the codes. The eight-stage line of commit 60914a1 moved -7, +58 and +131 ps at ss_cold and -12, +37 and +80 ps at tt at the same codes in the same deck.
+
 ## Energy
 
 At tt, from the block decks of the same CI run (transistors, ring extracted):
@@ -114,12 +135,14 @@ At tt, from the block decks of the same CI run (transistors, ring extracted):
 | transmit clock (tx_clock) | 1.57 |
 | ring with its tap loads | 5.29 |
 | clock receiver (clk_rx) | 1.06 |
-| delay line | 0.92 |
+| delay line, twelve stages (delay_line deck of 07d5dc3) | 1.26 |
 | phase select | 0.16 |
 | receive data path (rx_term, slicers, ladders, demux) | 0.99 |
 | whole lane, measured on its own supplies | 11.39 |
 
 The ring and its tap buffers drive the phase selects of all sixteen bits, and all of it is counted against the one bit.
+
+The delay line's row comes from its own deck on the twelve-stage line. The eight-stage line of the CI run took 0.92 pJ, and the whole lane's figure was measured with it and not run again.
 
 ## Margins, eyes and scans
 

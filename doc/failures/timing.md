@@ -75,6 +75,8 @@ The eight-stage line spanned 579 to 666 ps, and centring under one pair needs th
 
 The kept line has twelve stages, gates of 0.42 by 0.65 um and sinks of nine units, with the same bias and supply compensation as before, and load switches four times the width of the eight-stage line's. With switches only twice as wide, `make delay-settled CORNER=ss_cold` failed by 0.33 ps. The falling delay read up to 2.33 ps short at codes 47 to 61, and a deck that held each code for four periods read the same, so the read timing was not the cause. At ngspice's default reltol of 1e-3 the settled curve itself moved by up to 2.1 ps against a run at 1e-4, so both decks now run at 1e-4. The stepped deck at 1e-4 still read code 48's rising delay 2.06 ps short, behind the step of five bits, and the doubled switches brought that to 1.69 ps.
 
+The delay_line deck took 98.8 to 119.7 CPU s a corner against 83.3 to 96.6 s for the eight-stage line (each run alone on a shared machine, on commits 07d5dc3 and 60914a1). The tighter reltol accounts for about 7 % of it, 118.9 against 111.6 CPU s at ss_cold for the same cell. The settled reference took 451 to 456 CPU s at ss_cold and ff_hot.
+
 ## Phase select
 
 In the first run of the phase select bench, cko came 22 ps early or late against cke plus 800 ps depending on whether taps 0 to 3 or 4 to 7 carried the even clock. The final NOR placed the two halves at different positions of one pull-up stack, and the inner node loaded only the upper input's edge. The pull-up was split into two half-width stacks with the inputs swapped, which brought the mismatch to about 1 ps.

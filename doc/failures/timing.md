@@ -77,6 +77,8 @@ The kept line has twelve stages, gates of 0.42 by 0.65 um and sinks of nine unit
 
 The delay_line deck took 98.8 to 119.7 CPU s a corner against 83.3 to 96.6 s for the eight-stage line (each run alone on a shared machine, on commits 07d5dc3 and 60914a1). The tighter reltol accounts for about 7 % of it, 118.9 against 111.6 CPU s at ss_cold for the same cell. The settled reference took 451 to 456 CPU s at ss_cold and ff_hot.
 
+With the kept line and the logic as it stands, the whole blocks bench at tt (`signoff sim signoff/apulse.toml blocks --corner tt` on commit 07d5dc3) met every delay row and the new delay_span_every row, but trained 4 bits of 16 against the trained_bits row. Twelve bits, the twin among them, timed out in the edges step after 745 words, whose time-out was set for the eight-stage line's codes of about 9 ps. The model then put the twin at pair 0, code 18, with margins of 0.272 UI before and 0.566 UI after the trained point and a clock drift of -113.8 ps over the supply range, for a drift margin of 0.130 UI. The edges step's time-out has to follow the longer span before the margins and the drift margin mean anything at this line. At ss_cold the same bench stopped in the drift deck, whose operating point failed and whose transient operating point then stopped with a time step too small. A copy of that deck's operating point failed the same way with the eight-stage line, so the line does not cause it.
+
 ## Phase select
 
 In the first run of the phase select bench, cko came 22 ps early or late against cke plus 800 ps depending on whether taps 0 to 3 or 4 to 7 carried the even clock. The final NOR placed the two halves at different positions of one pull-up stack, and the inner node loaded only the upper input's edge. The pull-up was split into two half-width stacks with the inputs swapped, which brought the mismatch to about 1 ps.

@@ -79,7 +79,7 @@ The delay_line deck took 98.8 to 119.7 CPU s a corner against 83.3 to 96.6 s for
 
 On the logic of this branch's start, the whole blocks bench at tt (`signoff sim signoff/apulse.toml blocks --corner tt` on commit 07d5dc3) met every delay row and the new delay_span_every row, but trained 4 bits of 16 against the trained_bits row. Twelve bits, the twin among them, timed out in the edges step after 745 words, a time-out set for the eight-stage line's codes of about 9 ps. The twin sat at pair 0, code 18, with margins of 0.272 UI before and 0.566 UI after the trained point, a clock drift of -113.8 ps over the supply range and a drift margin of 0.130 UI.
 
-With main's centring under one pair and its edges time-out of 1,536 words merged into this branch (commit fdd2a84), the same bench at tt met every row. It trained all sixteen bits in 23.9 us, the twin in band 2 at pair 0, code 25, with margins of 0.416 UI before and 0.410 UI after the trained point, a clock drift of -101.8 ps over the supply range and a drift margin of 0.288 UI. Its own runs took 924 CPU s, of which 127.5 s were the delay_line deck and 58.3 s the phase select deck. At ss_cold the bench trained all sixteen bits in 1,996 words in band 3, the twin at pair 1, code 25, and then stopped in the drift deck, whose operating point failed and whose transient operating point stopped with a time step too small. A copy of that deck at the same codes with the eight-stage line put back failed the same way, so the line does not cause it, and no drift margin was measured at ss_cold.
+With main's centring under one pair and its edges time-out of 1,536 words merged into this branch (commit fdd2a84), the same bench at tt met every row. It trained all sixteen bits in 23.9 us, the twin in band 2 at pair 0, code 25, with margins of 0.416 UI before and 0.410 UI after the trained point, a clock drift of -101.8 ps over the supply range and a drift margin of 0.288 UI. Its own runs took 924 CPU s, of which 127.5 s were the delay_line deck and 58.3 s the phase select deck. At ss_hot it met every row but the project's ladder_centring (7.38 mV against 7, a row already pending), trained all sixteen bits in 26.0 us, the twin in band 3 at pair 1, code 28, with margins of 0.397 and 0.405 UI, a clock drift of +149.5 ps and a drift margin of 0.218 UI. At ss_cold the bench trained all sixteen bits in 1,996 words in band 3, the twin at pair 1, code 25, and then stopped in the drift deck, whose operating point failed and whose transient operating point stopped with a time step too small. A copy of that deck at the same codes with the eight-stage line put back failed the same way, so the line does not cause it, and no drift margin was measured at ss_cold.
 
 ## Phase select
 

@@ -125,7 +125,9 @@ The one-transient deck agrees with the settled reference within 1.69 ps at every
 | 32 | +6.7 (+22) | +20.5 (+40) |
 | 63 | +74.3 (+65) | +105.9 (+93) |
 
-The switched loads slow the line as vdd rises and the CMOS stages speed it up, so the move changes sign across the codes. With this line and the centring under one pair, the blocks bench (`signoff sim signoff/apulse.toml blocks` on commit fdd2a84, model on schematic block runs) trained all sixteen bits and gave a drift margin of 0.288 UI at tt and 0.218 UI at ss_hot. At ss_cold its drift deck stopped at the operating point, as it does with the eight-stage line at the same codes (doc/failures/timing.md). The eight-stage line of commit 60914a1 moved -7, +58 and +131 ps at ss_cold and -12, +37 and +80 ps at tt at the same codes in the same deck.
+The switched loads slow the line as vdd rises and the CMOS stages speed it up, so the move changes sign across the codes. The eight-stage line of commit 60914a1 moved -7, +58 and +131 ps at ss_cold and -12, +37 and +80 ps at tt at the same codes in the same deck.
+
+With this line and the centring under one pair, the blocks bench (`signoff sim signoff/apulse.toml blocks` on commit fdd2a84, model on schematic block runs) trained all sixteen bits and gave a drift margin of 0.288 UI at tt and 0.218 UI at ss_hot. At ss_cold its drift deck stopped at the operating point, as it does with the eight-stage line at the same codes (doc/failures/timing.md).
 
 ## Energy
 

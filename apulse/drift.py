@@ -88,6 +88,9 @@ def settings(codes, supplies=("nominal",), period=PERIOD):
     return "\n".join(lines) + "\n"
 
 
+HELD_OPTIONS = ".options method=gear itl1=2000"
+
+
 def held_settings(codes, supply, period=PERIOD):
     """The include of a run that holds the clock path at one supply of the range, in volts, with the codes and
     pair held, for as long as the run before training holds pair 0 and more."""
@@ -98,6 +101,9 @@ def held_settings(codes, supply, period=PERIOD):
     lines += [f"vselect{bit} select{bit} 0 dc {(chosen['pair'] >> bit) & 1}" for bit in range(3)]
     lines.append(f".param path_supply={SUPPLIES[supply]}")
     lines.append(f".csparam stop_time={SUPPLY_FIRST_PERIODS * period:.6g}")
+    # Gear and a longer operating point search, since the trapezoidal rule stalled at 0.9 ns at ss_hot and 1.8 V
+    # and the operating point failed at ss_cold and 1.89 V with the clock receiver's self-biased reference.
+    lines.append(HELD_OPTIONS)
     return "\n".join(lines) + "\n"
 
 

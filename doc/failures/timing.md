@@ -147,3 +147,22 @@ In the tt run at 1.8 V on the cells of 8b5dff6 the ring's supply current is 4.72
 The first copy of the phase select's tap inputs tied three devices (xpm2, xns2 and xnh2) from vdd to vss through their channels, so every tap turned them on and the clock path drew 45 mA at ss_cold. Its tap edges and latency were within 4 ps and 1.5 ps of the corrected copy's, but its supply current was nearly seven times too high. Each of those devices now has both sides on the node that it switches to, and a test holds that no device of the copy joins vdd to vss. The corrected copy draws 17.8 fC a phase select from a tap at tt on both edges (9.9 fF), where a whole phase select draws 17.1 fC rising and 17.8 fC falling.
 
 With the receiver's new reference, which also rests with no current, the blocks bench's held run at tt and 1.8 V on commit 3b83682 found no operating point for its transient by gmin or source stepping and fell back on a transient operating point, which had taken over 6 CPU minutes when it was stopped. The same run in the copy of the deck had converged, so the deck was on an edge. The deck now starts the reference's two nodes where its first operating point put them, as it already did for the duty loop, and the same run then converged by gmin stepping, took 105 CPU s and gave 1088.9 ps, as the copy did.
+
+### Held runs that stalled after the ring was slowed
+
+With the ring slowed so that it keeps a band of 800 ps or more at 1.89 V, and the twelve-stage delay line, the blocks bench on commit 4a62415 failed at both slow corners. At ss_hot the held run at 1.8 V stopped at 0.9 ns with a time step of 1.25e-23 s at the clock driver's pad diode. At ss_cold the held run at 1.89 V found its first operating point by source stepping, but the transient's operating point with the deck's starting values failed by gmin and source stepping and fell back on a transient operating point, which had taken 14 CPU minutes when it was stopped. Copies of the failed runs gave these latencies (ps).
+
+| Run | Settings | Result |
+|---|---|---|
+| ss_hot, 1.8 V | trapezoidal rule, xmu 0.4 | 167.5 |
+| ss_hot, 1.8 V | Gear | 188.7 |
+| tt, 1.8 V | trapezoidal rule, as the bench | 1081.9 |
+| tt, 1.8 V | trapezoidal rule, xmu 0.4 | 1065.0 |
+| tt, 1.8 V | Gear | 1083.8 |
+| ss_cold, 1.89 V | spice3 gmin stepping in 50 steps, itl1 2000 | 59.9 |
+| ss_hot, 1.8 V | the same with Gear | no operating point, stopped |
+| ss_cold, 1.89 V | Gear, a nodeset on the receiver's reference | no operating point, stopped |
+| ss_cold, 1.89 V | Gear, itl1 2000 | 60.2 |
+| ss_hot, 1.8 V | Gear, itl1 2000 | 188.7 |
+
+xmu moved the latency at tt by 17 ps, so it was not kept. Gear agrees with the trapezoidal rule within 2 ps at tt, and with it and an operating point search of 2,000 Newton iterations in place of 100 both runs converge, so the three held runs now take both. The latency run before training keeps the trapezoidal rule, as the lane deck does, so that the model's pair latencies and the lane's clock come from the same integration.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. A review of the first lane (T1 to T5) read the landed cells, levels, benches and measurement code and ran two decks. A review of the trained lane, the drawn ring and the flow found U1 to U11, and a review of the plan as changed for them found V1 to V5. U1 and V3, on the receive side's offsets, U5 and U6, on the logic and its partition, and U7 to U11 and V4, on the cost of the simulations, are entered below. The others change the clock path and are not entered until those parts are built. F1 to F3 are not review findings: they are failures of the logic's first run through the stock flow, which changed how the logic is hardened, and are kept here with the runs that cover their fixes. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
+The plan was reviewed twice before the circuits were built, by reading and arithmetic only. The first review (R1 to R10) gave the fixes that the architecture carries. The second review (S1 to S5) worked five more cases through the plan. A review of the first lane (T1 to T5) read the landed cells, levels, benches and measurement code and ran two decks. A review of the trained lane, the drawn ring and the flow found U1 to U11, and a review of the plan as changed for them found V1 to V5. U1 and V3, on the receive side's offsets, U2 to U4, V1, V2 and V5, on the clock path over the supply range, U5 and U6, on the logic and its partition, and U7 to U11 and V4, on the cost of the simulations, are entered below. F1 to F3 are not review findings: they are failures of the logic's first run through the stock flow, which changed how the logic is hardened, and are kept here with the runs that cover their fixes. This table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run or test that covers it. A finding marked pending is covered by a part that is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,21 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - rows 5, 8
      - The ladder's middle, between codes 15 and 16, sits at 0.185 of vddq with a step of vddq/140. The slicer's input pair is three times and its regenerative pairs six times as wide, and the offset bench drives its crossing at the level of a replica of the lane's driver, route and termination. The fifteen seeded bits of the model take Gaussian offsets of 25/3 mV rms, the blocks bench trains all sixteen and counts those that train, and the logic's edges step moves a lock that fails where the marker was read near a crossing (doc/failures/logic.md, section A lock where the marker was read near a crossing).
      - The project's rows trained_bits (16 at every corner) and ladder_centring (at most 7 mV) on the blocks bench, offset_raw_spread (3 sigma at most 25 mV) and offset_raw_sigma beside the locked offset_raw and offset_trimmed on the offset bench, and the logic bench's case slow_corner on a parameter set of an ss_cold blocks run with offsets of that sigma. The blocks bench on commit 8b596d1 trained 16 bits of 16 at every corner, and the offset bench on commit eb5e865 gave a raw sigma of 7.40 mV, a 3 sigma of 23.3 mV and a largest trained offset of 3.4 mV. In the clean-clone CI run of commit 13b0a02 all sixteen bits trained at every corner, slow_corner passed, the raw offset's 3 sigma was 23.3 mV and its sigma 7.40 mV, and the largest trimmed offset 3.375 mV. ladder_centring is met at tt and ff_hot (4.80 and 5.20 mV) and missed at ss_cold and ss_hot (10.34 and 13.29 mV, and 7.38 and 10.34 mV with the first slicer on commit 8b596d1), and stands in signoff/pending after three recorded attempts (doc/failures/receive.md, section Twin's references off the ladder's middle at the slow corners).
+   * - U2
+     - At ss_cold the kept band ran outside its window, and the taps stepped 126 to 148 ps across a reset against a mean of 220 ps and up to 248 ps after it, since a forced core edge reaches the tap buffer sooner than a starved one. Centring with one pair step put an eye that straddles a reset about 40 ps off and one that straddles the step after it about 21 ps off.
+     - row 3
+     - Centring uses no pair step (V2). The band's window gives way to a ceiling of 1,000 ps (V1), and the uneven steps move no trained point.
+     - The logic bench's case reset_straddle on the drawn ring's steps at ss_cold (248, 206.5, 206.5 and 139 ps) with eight bits whose eye straddles a reset, whose sampling instants lay within 9.3 ps of the eye centre, against 28.6 ps with the pair step (`python3 -m apulse.logic` on commit a65b85b, model). The ring_lag deck prints the mean step and the step across a reset at every corner, 238.3 and 84.5 ps at ss_cold with the slowed ring (doc/failures/ring.md, section Lag deck figures), and the lane's centring row holds the trained point at every corner.
+   * - U3
+     - The ring and drift decks swept 0.95 to 1.05 of the corner's own vdd, so at the slow corners they never reached the specification's 1.89 V and at ff_hot never 1.71 V. Over 1.71 to 1.89 V at ss and -40 C the extracted ring's band 3, kept at 1.71 V, ran at 794.8 ps at 1.89 V, under the ring_drift row's 800 ps, and iref was ideal and exact in every bench.
+     - rows 1, 3
+     - The ring deck steps 1.71, 1.8 and 1.89 V at iref's two ends, 47.5 and 52.5 uA, keeps a band at each end of the supply as the flag would and runs it at every supply. The lag deck keeps the band with the real flag at 1.71 and at 1.89 V and runs it at the other. The drift deck holds the clock path at 1.71, 1.8 and 1.89 V and measures the latency's move from the corner's own vdd.
+     - The locked row ring_drift on the ring's configuration, at least 800 ps at every corner over both supplies' ends and both iref ends, which read 845.8, 862.9, 860.7 and 882.5 ps at tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/ring.toml ring` on commit ecec492, extracted ring). The project's row supply_drift on the blocks bench, at least 800 ps at every corner, the least free half period of the band the real flag keeps at 1.71 or 1.89 V run at both ends, 883.2 ps at tt and 878.7 ps at ff_hot (`signoff sim signoff/apulse.toml blocks` on commit 4a62415, extracted ring). The row drift_margin with the drift over 1.71 to 1.89 V, 0.300 and 0.319 UI at tt and ff_hot in the same runs. The lag deck at the ends of iref was run once outside the benches and kept a band between 855 and 968 ps in every case (doc/failures/ring.md, section Lag deck at the ends of iref). The blocks bench runs the lag and drift decks at 50 uA only.
+   * - U4
+     - Each tap carried the other fifteen bits' phase selects as 245 fF, 15 inputs of 3 fF and 200 fF of wire, where one phase select's input takes about 10 fF, so the real load is about a third heavier.
+     - rows 1, 3, 6
+     - Each tap drives a copy of one phase select's tap inputs (lane/tap_load.spice), fifteen copies in the clock path beside the bit's own phase select and sixteen in the ring decks, and 200 fF of wire. The copy takes 9.9 fF a phase select at tt on both edges, where the cell takes 9.5 fF rising and 9.8 fF falling. The count goes on each device as m, since m on a subcircuit's line did not multiply the kit's devices inside it. The tap buffer's last inverter grew from three units to five for the heavier load.
+     - tests/test_tap_load.py holds the copy to the devices of phase_sel.spice that a tap drives and checks that none joins the rails. The lag_flag, supply_drift, band_ceiling and drift_margin rows and the lane's energy and centring rows are judged with the real loads. The ring_lag deck prints the tap edges at every corner, 197.8 ps rising and 116.2 ps falling at ss_cold (20 to 80 %, commit ecec492, extracted ring), against 322 and 173 ps with the old tap buffer and the real load.
    * - U5
      - A scan took register writes while it ran. A write of the scan's select at pair 7 moved the scanned bit back to its trained pair and the new bit to pair 7 in one word, a change of several pairs that S5 and R6 forbid, and a slicer clock moved within 600 ps of its last edge is lost and the word buffer slips with no status.
      - training, R5
@@ -167,6 +182,21 @@ The plan was reviewed twice before the circuits were built, by reading and arith
      - CI
      - The delay line fault is aimed at the project's row margin_right_slow, which holds the locked row margin_right's figure at ss_cold alone, where the patched line takes it to 0.148 UI against 0.2 in the CI run of commit 61499ba. The ladder fault is aimed at the project's row ladder_monotonic on the ladder bench, the ladder's own deck, which it misses at every corner (-21.0 mV at tt, -19.4 mV at ss_cold and -22.8 mV at ff_hot against at least 1 mV, from signoff sim on a patched copy).
      - signoff's fault check in CI, which caught all three in the run of commit 61499ba. .ci/run prints each fault's bench CPU, or ngspice's analysis time for a deck bench, beside the benches'. The faults took 1,170 CPU s there against 1,000 (doc/failures/ci_budget.md).
+   * - V1
+     - A lag floor of 825 ps left no band at ff_hot, and one band's drift over the supply was wider than the band window.
+     - rows 1, 3
+     - The flag reads 1 below a floor designed at 850 ps, 800 ps plus the kept band's largest drift of 43.6 ps over the supply range and iref's range, by a longer sample delay in the edge generator. The ring's pmos bias diode grew from 2.61 to 3.2 um a unit, which slows every band by about 10 % and cuts the largest drift from 67 to 44 ps, so every corner keeps a band between the floor and 1,000 ps at both iref ends (doc/failures/ring.md, section Bands and lag floor over the whole supply range). The datasheet states iref's range, 47.5 to 52.5 uA.
+     - The locked ring_drift row (U3), the project's rows supply_drift and band_ceiling (the kept band's greatest free half period, at most 1,000 ps, 888.8 ps at tt and 886.2 ps at ff_hot on commit 4a62415, and 961.9 ps at most over both iref ends in the ring deck on commit ecec492) and lag_flag, which holds the flag at 1 in every band under the larger of 850 ps and 800 ps plus the measured drift. At the slow corners no band runs under 895 ps at 50 uA, so the floor there is a design value that the lag deck does not reach (doc/failures/edge_gen.md).
+   * - V2
+     - A pair step can only be measured from an edge that both pairs reach, and an eye that needs two pairs has no such edge, so the mean step stood in for the true one and put the centre about 45 ps late at ss_cold.
+     - row 3
+     - The delay line has twelve stages and spans 1,020 to 1,137 ps over the corners, with steps of 12.3 to 21.2 ps. The edges step walks from the middle of the ladder's clean run to a pair under which codes 0 and 63 both err, and finds both edges there. The centre is their middle under that pair, and a bit whose eye no pair holds fails the edges step with bit 15 of its status set.
+     - The project's row delay_span_every, at least 950 ps at every corner, beside the locked delay_span and delay_step rows (1,136.4, 1,019.6, 1,082.0 and 1,136.5 ps, from the delay_line deck on commit 07d5dc3, schematic). The logic bench's cases check centring within 80 ps of the eye centre, 10.0 ps at worst on the nominal set and 34.6 ps on the ss_cold set, and short_line, a line of 600 ps, in which every bit must fail the edges step with bit 15 set (commit a65b85b, model). The drift_margin row holds with the longer line.
+   * - V5
+     - The training table was stale, and the edges step's time-out of 1,024 words came from the cases rather than from sixteen error boundaries.
+     - row 8
+     - The time-out is 1,536 words, 9 % above the longest path that the logic allows one bit, 1,403 words (doc/logic.md, section Edges step time-out). The training table of doc/logic.md gives the landed words of each step.
+     - The logic bench's case lock_near_crossing, whose twelve free bits sit every 60 ps from -330 to +330 ps about their eye centre, so that sixteen boundaries lie in the step, which ended in 450 words. The case reset_straddle uses the drawn ring's steps (U2). Every case trained within the time-outs (`python3 -m apulse.logic` on commit a65b85b).
    * - V3
      - The ladder reached 44.3 mV down and 41.5 mV up from code 16 at the low vddq, against 30 mV of raw offset, 11 mV of rail mismatch and 7 mV of centring error.
      - row 5

@@ -268,8 +268,7 @@ CASES = (
                                                  enumerate((0, 1, 2, 3, 4, 5, 6, 7, 11, 12, 13, 15))}}}),
     ("slow_corner", "sixteen bits on the model of an ss_cold blocks run, with seeded skews and offsets of the slicer's "
                     "sigma and a rail mismatch of +11 mV on bits 0 to 7 and -11 mV on bits 8 to 15: every bit trains",
-     {"case": "link", "seed": 6, "rail_mv": [11.0] * 8 + [-11.0] * 8, "parameter_set": "slow_corner",
-      "line_ps": 950.0}),
+     {"case": "link", "seed": 6, "rail_mv": [11.0] * 8 + [-11.0] * 8, "parameter_set": "slow_corner"}),
     ("short_line", "the nominal link with its line cut to 600 ps, less than its eyes are wide: every bit fails the "
                    "edges step and says that no pair held both edges of its eye",
      {"case": "link", "seed": 9, "line_ps": 600.0, "failing": {str(bit): 11 for bit in range(BITS)},
@@ -316,7 +315,7 @@ def case_parameters(job):
             parameters = parameter_set.load(PARAMETER_SETS[name])
         except ParameterError as error:
             raise LogicError(str(error)) from None
-    # the set of a blocks run with a shorter line than the logic needs, stretched here and nowhere else
+    # a case's own line, cut or stretched about code 0
     if "line_ps" in job:
         parameters = stretched(parameters, job["line_ps"])
     if "steps_ps" in job:

@@ -168,12 +168,11 @@ def test_an_unknown_set_fails_the_case():
         logic.case_parameters({"case": "link", "seed": 6, "parameter_set": "nokit_corner"})
 
 
-def test_the_slow_corner_case_runs_on_a_line_stretched_to_950_ps():
+def test_the_slow_corner_case_runs_on_the_generated_set_as_it_stands():
     parameters = logic.case_parameters(next(job for name, _, job in logic.CASES if name == "slow_corner"))
     loaded = parameter_set.load(logic.PARAMETER_SETS["slow_corner"])
-    assert parameters.delay_ps[63] - parameters.delay_ps[0] == pytest.approx(950.0)
-    assert parameters.delay_ps[0] == loaded.delay_ps[0]
-    assert loaded.delay_ps[63] - loaded.delay_ps[0] < 600.0
+    assert np.array_equal(parameters.delay_ps, loaded.delay_ps)
+    assert loaded.delay_ps[63] - loaded.delay_ps[0] >= 950.0
 
 
 # the ring's steps and the line's span

@@ -19,7 +19,7 @@ xnh2 vdd ph vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * gate devices on the tap
 xpg1 vdd ph vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={copies} $ as phase_sel_tap xpg1, gated_bar high
 xng1 vdd ph stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={copies} $ as xng1, over the stack held off
-xng2 stack vss vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 m={copies} $ as xng2, enable low
+xng2 stack vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={copies} $ as xng2, enable low
 .ends tap_load_one
 
 .subckt tap_load ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss copies=1

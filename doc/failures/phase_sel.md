@@ -64,3 +64,7 @@ The phase select deck's rows before and after, from `python3 -m apulse.bench blo
 | psel_pj | 0.165 | 0.185 | 0.150 | 0.165 | 0.160 | 0.178 | 0.199 | 0.225 |
 
 The rows pair_spread, pair_change_edges, pair_change_high and pair_change_low hold at every corner. The shortest low pulse while pairs change falls by up to 157 ps, since the rising edge through the tree now comes sooner than the falling one, and is 448 ps at ss_hot against the row's 400. The energy rises by 10 to 13 %, and the deck costs 55 to 72 CPU s a corner after the change against 49 to 65 CPU s before, on a shared machine.
+
+## Rising edge sped up ahead of the falling one
+
+The widened gates above were taken back. They carry only the rising tap edge, so the phase select's output stayed high 108 ps longer at tt and 155 ps longer at ss_cold than before (psel_min_high_ps above), and the slicer clock with it. The dividers take each half's demux clock from the falling edge of its slicer clock, so every capture moved later by as much. In the CI run of commit fb984c4 the lane at ss_cold held cke high for 938 ps of its 1,600 ps period, ck4 came 166 ps after the falling edge, and the demux captured its bits 1.37 to 1.58 UI after the slicer clock's rising edge. The lane's measurement fails a capture more than 1.5 UI after its slicer clock, because it can no longer tell which decision the capture took, so the lane at ss_cold and lane16 at tt gave no figures. The cell is back to its sizes of commit 60914a1, and its copy's stack device in lane/tap_load.spice with it, at the cost of the 7 to 8 ps of supply drift that the change had saved. A faster phase select has to speed both edges alike.

@@ -120,7 +120,7 @@ The ring's core and tap buffers now carry the largest share, 99 ps at tt over th
 
 ### Changes in clk_rx and phase_sel
 
-clk_rx took its bias from a resistor under a pmos diode, whose current rose 34 % from 1.71 to 1.89 V at ss_cold and 28 % at tt, so every tail sped up with the supply. Its reference is now a degenerated nmos pair (10 by 1 um, four units against one, 1.9 kohm) with a start-up, whose current moves 4 % over the range and spreads over the corners as the resistor's did. The phase select's tree was shortened by wider gates on the rising tap edge's path, without changing the devices on the taps. Its share fell less, since a slow tap edge (250 ps at tt) leaves much of its move in the first gate. The notes for each cell give the attempts. At tt the move over the range fell from -192.6 to -137.9 ps and clock_drift_ps from -104.0 to -78.2 ps, so the drift margin gains about 0.03 UI there. At ss_cold the move from 1.71 to 1.8 V fell from -125.4 to -81.0 ps.
+clk_rx took its bias from a resistor under a pmos diode, whose current rose 34 % from 1.71 to 1.89 V at ss_cold and 28 % at tt, so every tail sped up with the supply. Its reference is now a degenerated nmos pair (10 by 1 um, four units against one, 1.9 kohm) with a start-up, whose current moves 4 % over the range and spreads over the corners as the resistor's did. The phase select's tree was shortened by wider gates on the rising tap edge's path, without changing the devices on the taps. Its share fell less, since a slow tap edge (250 ps at tt) leaves much of its move in the first gate. That change was later taken back, since it lengthened the slicer clock's high time and moved the demux captures late (doc/failures/phase_sel.md, section Rising edge sped up ahead of the falling one), so the phase select's share is again that of the table's before columns. The notes for each cell give the attempts. At tt the move over the range fell from -192.6 to -137.9 ps and clock_drift_ps from -104.0 to -78.2 ps, so the drift margin gains about 0.03 UI there. At ss_cold the move from 1.71 to 1.8 V fell from -125.4 to -81.0 ps.
 
 The blocks bench at tt (`python3 -m apulse.bench blocks --corner tt` on commit eb88f89, schematic with the ring extracted and merged, the margins from the model) trained the same codes and gave clock_drift_ps -78.1 ps and drift_margin_ui 0.331, against 0.30 in the last CI run, with margin_right_ui 0.410 and all sixteen bits trained. Its three held runs took 110, 112 and 120 CPU s, the latency run before training 134 CPU s, and the bench's own runs 711 CPU s in all.
 

@@ -88,7 +88,7 @@ def settings(codes, supplies=("nominal",), period=PERIOD):
     return "\n".join(lines) + "\n"
 
 
-HELD_OPTIONS = ".options method=gear itl1=2000"
+HELD_OPTIONS = ".options method=gear"
 
 
 def held_settings(codes, supply, period=PERIOD):
@@ -101,8 +101,7 @@ def held_settings(codes, supply, period=PERIOD):
     lines += [f"vselect{bit} select{bit} 0 dc {(chosen['pair'] >> bit) & 1}" for bit in range(3)]
     lines.append(f".param path_supply={SUPPLIES[supply]}")
     lines.append(f".csparam stop_time={SUPPLY_FIRST_PERIODS * period:.6g}")
-    # Gear and a longer operating point search, since the trapezoidal rule stalled at 0.9 ns at ss_hot and 1.8 V
-    # and the operating point failed at ss_cold and 1.89 V with the clock receiver's self-biased reference.
+    # Gear, since the trapezoidal rule stalled at 0.9 ns at ss_hot and 1.8 V.
     lines.append(HELD_OPTIONS)
     return "\n".join(lines) + "\n"
 

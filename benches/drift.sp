@@ -74,7 +74,9 @@ cw_cko cko 0 4f $ wire load, estimated: as rx_slice
 .param bias_start=1 reference_start=0.5
 .ic v(xclocks.xreceiver.bias)={bias_start} v(xclocks.xreceiver.reference_n)={reference_start}
 
-.options klu
+* The clock receiver's self-biased reference also rests with no current, and with the starts above the transient's
+* operating point took more than the default 100 Newton steps at tt and at ss_cold and 1.89 V.
+.options klu itl1=2000
 .save v(path) v(pad) v(cke) v(cko) v(xclocks.xreceiver.mirror) v(xclocks.xreceiver.bias) v(xclocks.xreceiver.reference_n)
 
 .csparam corner_vdd={vdd}

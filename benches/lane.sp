@@ -79,7 +79,8 @@ xlane d0 d1 d2 d3 d4 d5 d6 d7 ck625 ck625b ck312 ck312b ck156 ck156b near1 near3
 * cke as close to a run at reltol 1e-4 and 5 ps steps. The 20 ps largest step holds the edges, since the
 * default chgtol leaves the truncation check loose on small nodes; 30 ps moved cke by 13 ps. vntol 1 mV and
 * abstol 1 nA stop the Newton loop chasing microvolts on nodes near ground, for a fifth fewer iterations.
-.options klu method=trap reltol=1e-2 vntol=1e-3 abstol=1e-9
+* itl1 2000 lets the operating point find the clock receiver's self-biased reference, as in the drift deck.
+.options klu method=trap reltol=1e-2 vntol=1e-3 abstol=1e-9 itl1=2000
 .save v(vdd) v(vddq) i(vvdd) i(vvddq) v(xlane.rxpad) v(xlane.rxclock) v(xlane.cke) v(xlane.cko) v(wck) v(lag)
 .save v(qe0) v(qe1) v(qe2) v(qe3) v(qo0) v(qo1) v(qo2) v(qo3)
 .save v(cke4_0) v(cke4_1) v(cke4_2) v(cke4_3) v(cko4_0) v(cko4_1) v(cko4_2) v(cko4_3)

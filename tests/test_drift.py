@@ -318,7 +318,7 @@ def test_a_held_run_holds_its_supply_in_volts(supply, volts):
     assert f".csparam stop_time={drift.SUPPLY_FIRST_PERIODS * PERIOD:.6g}" in text
     assert "vselect0 select0 0 dc 0" in text and "vselect1 select1 0 dc 1" in text and "vselect2 select2 0 dc 1" in text
     assert "pwl" not in text
-    assert text.endswith(".options method=gear itl1=2000\n")
+    assert text.endswith(".options method=gear\n")
 
 
 @pytest.mark.parametrize("supply", ["nominal", "brownout", 1.8])

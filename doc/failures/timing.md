@@ -165,4 +165,4 @@ With the ring slowed so that it keeps a band of 800 ps or more at 1.89 V, and th
 | ss_cold, 1.89 V | Gear, itl1 2000 | 60.2 |
 | ss_hot, 1.8 V | Gear, itl1 2000 | 188.7 |
 
-xmu moved the latency at tt by 17 ps, so it was not kept. Gear agrees with the trapezoidal rule within 2 ps at tt, and with it and an operating point search of 2,000 Newton iterations in place of 100 both runs converge, so the three held runs now take both. The latency run before training keeps the trapezoidal rule, as the lane deck does, so that the model's pair latencies and the lane's clock come from the same integration.
+xmu moved the latency at tt by 17 ps, so it was not kept. Gear agrees with the trapezoidal rule within 2 ps at tt, and with it and an operating point search of 2,000 Newton iterations in place of 100 both runs converge, so the three held runs now take Gear. The latency run before training keeps the trapezoidal rule, as the lane deck does, so that the model's pair latencies and the lane's clock come from the same integration. In the CI run of commit 5188426 that latency run failed at tt the same way, its transient's operating point falling back on a transient operating point that stopped with too small a step, and a copy of it with 2,000 Newton iterations found the point at once. The drift and lane decks now allow 2,000 iterations for every operating point, which moves no transient.

@@ -180,7 +180,7 @@ The plan was reviewed twice before the circuits were built, by reading and arith
    * - U11
      - The delay line fault reran the blocks bench at ss_hot, where its margin of 0.241 UI still passed, and the ladder fault reran the offset bench's 30 samples, so the faults took about 7,400 CPU s of every CI run.
      - CI
-     - The delay line fault is aimed at the project's row margin_right_slow, which holds the locked row margin_right's figure at ss_cold alone, where the patched line takes it to 0.148 UI against 0.2 in the CI run of commit 61499ba. The ladder fault is aimed at the project's row ladder_monotonic on the ladder bench, the ladder's own deck, which it misses at every corner (-21.0 mV at tt, -19.4 mV at ss_cold and -22.8 mV at ff_hot against at least 1 mV, from signoff sim on a patched copy).
+     - The delay line fault is aimed at the project's row margin_left_slow, which holds the locked row margin_left's figure at ss_cold alone. It was first aimed at margin_right_slow, the row after the trained point, which the patched line took to 0.148 UI against 0.2 in the CI run of commit 61499ba. With the twelve-stage line and the edges step under one pair the patched line moves the trained point the other way, to 0.739 UI after it and 0.084 before it in the CI run of commit c53ff67, so that run's fault check did not catch it, and the fault now names the row before the trained point. The ladder fault is aimed at the project's row ladder_monotonic on the ladder bench, the ladder's own deck, which it misses at every corner (-21.0 mV at tt, -19.4 mV at ss_cold and -22.8 mV at ff_hot against at least 1 mV, from signoff sim on a patched copy).
      - signoff's fault check in CI, which caught all three in the run of commit 61499ba. .ci/run prints each fault's bench CPU, or ngspice's analysis time for a deck bench, beside the benches'. The faults took 1,170 CPU s there against 1,000 (doc/failures/ci_budget.md).
    * - V1
      - A lag floor of 825 ps left no band at ff_hot, and one band's drift over the supply was wider than the band window.

@@ -97,7 +97,7 @@ The other three faults are patches in tests/faults/ that signoff applies to a co
 |---|---|---|---|---|---|
 | scan_return_wraps | at the end of a scan the slice steps its pair upward to the trained pair whichever side it lies on, so a scan that ends at pair 7 wraps to pair 0 | logic_bench | logic | 0 failed checks | 6 failed checks |
 | ladder_rank_swapped | the ladder's code bit 2 rank takes its select and complement the wrong way round, so the ladder is not monotonic | ladder_monotonic (mV) | schematic | 2.95 to 3.47 | -24.29 to -20.67 at every corner |
-| delay_code_bits_swapped | the delay line path takes code bits 4 and 5 in the wrong order, so bit 4 switches 64 load gates and bit 5 switches 32 | margin_right_slow (UI), at ss_cold | model | 0.355 | 0.114 |
+| delay_code_bits_swapped | the delay line path takes code bits 4 and 5 in the wrong order, so bit 4 switches 64 load gates and bit 5 switches 32 | margin_left_slow (UI), at ss_cold | model | 0.380 | 0.084 in the fault check of the CI run of c53ff67, which named margin_right_slow (0.739) and so missed it |
 
 ## Logic flow
 

@@ -10,7 +10,7 @@ import threading
 from concurrent.futures import Future
 from pathlib import Path
 
-from . import accounting, machine, ngspice
+from . import accounting, drift, machine, ngspice
 
 DECKS = ngspice.ROOT / "benches"
 MODEL_DECKS = ("ring_lag", "delay_line", "clk_rx", "rx_slicer", "rx_ladder", "pulse")
@@ -31,7 +31,7 @@ RAILS = {"ring_lag": ("xring", "xfree")}
 # decks that take their supply from supply.spice, and the ends of the supply range at which the blocks bench also
 # runs them, beside the corner's own vdd
 SUPPLIED = ("ring_lag",)
-SUPPLY_ENDS = (1.71, 1.89)
+SUPPLY_ENDS = (drift.SUPPLIES["low"], drift.SUPPLIES["high"])
 # decks started first: the model's chain waits on them, and the rest are shorter
 FIRST = ("ring_lag", "delay_line", "phase_sel", "pulse", "clk_rx")
 

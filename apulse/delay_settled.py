@@ -7,12 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, post_timing
+from . import drift, ngspice, post_timing
 
 STEPPED = ngspice.ROOT / "benches" / "delay_line.sp"
 SETTLED = ngspice.ROOT / "benches" / "reference" / "delay_line_settled.sp"
 SUPPLY = ngspice.ROOT / "benches" / "reference" / "delay_line_supply.sp"
-SUPPLIES = (1.71, 1.8, 1.89)
+SUPPLIES = tuple(drift.SUPPLIES.values())
 SUPPLY_CODES = (0, 32, 63)
 COLUMNS = ("rise", "fall", "odd")
 ROW_FIGURES = ("dly_step_min_ps", "dly_step_max_ps", "dly_span_ps", "dly_fall_span_ps", "dly_mismatch_ps")

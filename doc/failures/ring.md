@@ -187,3 +187,7 @@ At ff_hot with 52.5 uA band 1 ran at 846.3 and 853.4 ps and lagged, so the flag'
 The lag deck's free running copy and the ring deck disagree by 5 to 17 ps in the same band, corner and current, for example 886.2 against 869.5 ps for band 1 at ff_hot, 1.89 V and 50 uA. The ring deck measures from a cold start under Gear with a 10 ps step, the lag deck after 6 ns in each band under the trapezoidal rule with its rails started near their running point. The ring deck's figures moved by 5 to 12 ps when its step was loosened to 50 ps, so a few ps of either figure are numerical, which the margins above keep clear of.
 
 A whole blocks bench at ss_cold with these changes (`APULSE_JOBS=3 signoff sim signoff/apulse.toml blocks --corner ss_cold` on commit a447c9a) met lag_flag, supply_drift (895.4 ps) and band_ceiling (937.1 ps), trained all sixteen bits and gave a drift margin of 0.130 UI and a right margin of 0.312 UI on the model, against 0.14 and 0.355 UI in the last CI run. Only ladder_centring was missed, as in that CI run. The bench's own runs took 655 CPU s, of which the two lag runs took 48.8.
+
+## Tap steps with the slowed ring
+
+In the blocks bench at ss_cold of the CI run of commit 8d6d81d (ring_lag deck, extracted ring, band 3 kept at 1.71 V), the taps rise 635.6, 882.4, 1,104.9, 1,349.9 and 1,422.7 ps after ckp for taps 0 to 4, and tap 5 rises 93.6 ps after the next edge. The steps are 247, 223, 245, 73, 271, 216, 235 and 91 ps. The band runs free at 937 ps, so each reset catches the ring about 137 ps early, and the steps across the two resets (3 to 4 and 7 to 0) carry all of it, while the first step after each reset is the longest. The longest pair step, 271 ps, and a counted eye of about 690 ps at ss_cold need 961 ps of line, against the line's 1,019.6 ps there, so the slowed ring's residual lag took most of the span's margin. Every tap swings from -18 mV to 1.739 V on a supply of 1.71 V, with 196 ps rising and 115 ps falling edges (20 to 80 %).

@@ -32,7 +32,7 @@ The slice's blocks connect at these ports. Codes are static CMOS levels from the
 | Port | Direction | Block | Function |
 |---|---|---|---|
 | d0 to d7 | in | tx_ser8 | 8 parallel bits at 156.25 MHz, d0 sent first |
-| ck625, ck312, ck156 and their complements | in | tx_ser8, tx_clock | transmit clocks |
+| ck625, ck312, ck156 and their complements | in | tx_ser8, tx_clock | transmit clocks of 625, 312.5 and 156.25 MHz, in the phase relation below |
 | pad (transmit) | out | tx_driver | data line, 50 ohm, swing vddq |
 | pad (clock) | out | tx_clock | forwarded 625 MHz clock |
 | pad (receive) | in | rx_term, rx_slicer | data line, terminated to vss in 50 ohm |
@@ -46,6 +46,8 @@ The slice's blocks connect at these ports. Codes are static CMOS levels from the
 | cke4_0 to cke4_3, cko4_0 to cko4_3 | out | rx_div4 | each half's divided clocks |
 | wck | out | rx_div8 | word clock, 78.125 MHz |
 | lag | out | edge_gen | 1 where the ring's free half period is shorter than its floor, designed at 850 ps, the clock's 800 ps plus the kept band's drift over the supply range |
+
+ck312 must change at rising edges of ck625, and ck156 at rising edges of ck312, which are rising edges of ck625 too. Each tx_mux2 passes its first input while its clock is low and holds its second from the clock's rising edge, so every stage's output then changes while the next stage does not pass it. The word on d0 to d7 must change while ck156 is high, and the project's benches change it in the middle of that phase, with every clock rising at once. Slower clocks divided from ck625b change at falling edges of ck625, and then the last mux passes its even input while that input changes.
 
 ## Logic ports and registers
 
@@ -66,55 +68,55 @@ While training or a scan runs the logic refuses every write except those that cl
 
 ## Training
 
-Training runs on every bit at once. Its steps are band, align, edges, centre, reference, re-centre and verify, each described in doc/logic.md (section Training). On the model's nominal parameters the link case took 1,912 words, 24.5 us at 78.125 MHz, of which the reference step takes 980 words (logic bench, `make logic` on commit 8b596d1). A bit whose lock fails where its marker was read, in a crossing where PRBS7 still errs, moves the lock 4 and then 40 delay codes later within the edges step. On each corner's model sixteen bits with seeded skews across a UI and Gaussian offsets of 25/3 mV rms all trained, in 24.7 to 27.2 us (blocks bench, CI run of commit 13b0a02).
+Training runs on every bit at once. Its steps are band, align, edges, centre, reference, re-centre and verify, each described in doc/logic.md (section Training), which also gives the words of each step. On the model's nominal parameters the link case took 1,967 words, 25.2 us at 78.125 MHz (logic bench in the CI run of commit 74cd0dc). A bit whose lock fails where its marker was read, in a crossing where PRBS7 still errs, moves the lock 3 and then 24 delay codes later within the edges step. On each corner's model sixteen bits with seeded skews across a UI and Gaussian offsets of 25/3 mV rms all trained, in 24.6 to 26.6 us (blocks bench, same CI run).
 
 ## Performance
 
-Every figure in this section comes from one run of .ci/run on a clean clone of commit 13b0a02 (`signoff run signoff/apulse.toml` and `signoff run signoff/ring.toml`), except where a row names another run. Transistor figures simulate every block on its schematic with junction areas and estimated wire loads, and the ring extracted from its layout. The lane compares 271 bits of PRBS7 at each corner with both neighbours switching, using the band, pair, delay and reference codes that the logic found on that corner's model. The run ended SIGNOFF PASS for the ring and SIGNOFF OPEN for the lane, whose only missed row is the twin's references from the ladder's middle at ss_cold and ss_hot.
+Every figure in this section comes from one run of .ci/run on a clean clone of commit 74cd0dc (`signoff run signoff/apulse.toml` and `signoff run signoff/ring.toml`), except where a row or sentence names another run. Transistor figures simulate every block on its schematic with junction areas and estimated wire loads, and the ring extracted from its layout. The lane compares 271 bits of PRBS7 at each corner with both neighbours switching, using the band, pair, delay and reference codes that the logic found on that corner's model. The run ended SIGNOFF PASS for the ring and SIGNOFF OPEN for the lane, whose only missed row is the twin's references from the ladder's middle at tt, ss_cold and ss_hot.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors in 271 bits | 0 | transistors | 0 | 0 | 0 | 0 |
-| eye height at the slicer input (mV) | at least 70 at ss | transistors | 160.0 | 157.6 | 157.4 | 165.8 |
-| sampling edge from the eye centre (ps) | at most 80 | transistors | 12.5 | 46.4 | 20.1 | 20.5 |
-| energy per bit (pJ) | at most 30 at tt | transistors | 11.39 | 9.82 | 10.16 | 13.86 |
-| timing margin at 1e-12 before the trained point (UI) | at least 0.2 at ss | model | 0.429 | 0.430 | 0.428 | 0.456 |
-| timing margin at 1e-12 after the trained point (UI) | at least 0.2 at ss | model | 0.410 | 0.355 | 0.384 | 0.402 |
-| worse-side margin with the supply drift of the clock path (UI) | at least 0.1 | model | 0.30 | 0.14 | 0.21 | 0.35 |
-| model against transistor eye height (%) | at most 20 | model and transistors | 1.22 | 0.79 | 0.92 | 0.91 |
-| training time of sixteen bits (us) | at most 100, stretch 30 | model and logic | 24.7 | 27.2 | 25.7 | 25.6 |
+| eye height at the slicer input (mV) | at least 70 at ss | transistors | 159.3 | 154.5 | 156.0 | 164.9 |
+| sampling edge from the eye centre (ps) | at most 80 | transistors | 18.3 | 30.9 | 11.8 | 15.6 |
+| energy per bit (pJ) | at most 30 at tt | transistors | 14.33 | 12.32 | 12.93 | 17.99 |
+| timing margin at 1e-12 before the trained point (UI) | at least 0.2 at ss | model | 0.415 | 0.380 | 0.391 | 0.412 |
+| timing margin at 1e-12 after the trained point (UI) | at least 0.2 at ss | model | 0.424 | 0.422 | 0.405 | 0.425 |
+| worse-side margin with the supply drift of the clock path (UI) | at least 0.1 | model | 0.308 | 0.139 | 0.162 | 0.311 |
+| model against transistor eye height (%) | at most 20 | model and transistors | 1.45 | 1.48 | 1.14 | 1.01 |
+| training time of sixteen bits (us) | at most 100, stretch 30 | model and logic | 24.6 | 26.6 | 24.8 | 26.2 |
 | bits of sixteen trained | 16 | model and logic | 16 | 16 | 16 | 16 |
-| twin's trained references from the ladder's middle (mV) | at most 7 | model, ladder from the schematic | 4.80 | 10.34, missed | 13.29, missed | 5.20 |
+| twin's trained references from the ladder's middle (mV) | at most 7 | model, ladder from the schematic | 8.01, missed | 7.38, missed | 7.38, missed | 5.20 |
 | slicer offset after training, largest of 30 samples (mV) | at most 12 | schematic | 3.375 | | | |
 | slicer offset before training, largest of 30 samples (mV) | reported | schematic | 14.5 | | | |
 | slicer offset before training, 3 sigma and sigma (mV) | 3 sigma at most 25 | schematic | 23.3, 7.40 | | | |
 | ladder step (mV) | at least 1 | schematic | 3.20 | 2.95 | 2.95 | 3.47 |
 | ladder's reach either side of its middle (mV) | at least 43 | schematic | 49.6 | 45.8 | 45.8 | 53.8 |
-| delay line, smallest step (ps) | at least 0.1 | schematic, delay_line deck of 07d5dc3 | 13.20 | 12.26 | 14.27 | 15.16 |
-| delay line, largest step (ps) | at most 25 at ss | schematic, delay_line deck of 07d5dc3 | 20.34 | 18.25 | 18.98 | 21.17 |
-| delay line span (ps) | at least 400 at ff_hot, and 950 at every corner | schematic, delay_line deck of 07d5dc3 | 1136.4 | 1019.6 | 1082.0 | 1136.5 |
+| delay line, smallest step (ps) | at least 0.1 | schematic | 13.20 | 12.26 | 14.27 | 15.16 |
+| delay line, largest step (ps) | at most 25 at ss | schematic | 20.34 | 18.30 | 19.17 | 21.17 |
+| delay line span (ps) | at least 400 at ff_hot, and 950 at every corner | schematic | 1136.4 | 1019.6 | 1081.8 | 1136.6 |
 | channel insertion loss at 625 MHz (dB) | at least 3.0 | channel model | 3.12 | 3.12 | 3.12 | 3.12 |
 | far-end coupling at 625 MHz (dB) | at least -26.0 | channel model | -25.86 | -25.86 | -25.86 | -25.86 |
 | pad and ESD capacitance (fF) | at least 150 | schematic | 168.4 | 176.9 | 188.9 | 158.1 |
-| least free half period of the kept band over 1.71 to 1.89 V and 47.5 to 52.5 uA (ps) | at least 800 | extracted ring, `signoff sim signoff/ring.toml ring` on commit ecec492 | 845.8 | 862.9 | 860.7 | 882.5 |
-| least free half period of the band the flag keeps at 1.71 or 1.89 V, run at both (ps) | at least 800 | extracted ring, `python3 -m apulse.bench blocks --only ring_lag` on commit ecec492 | 883.2 | 895.4 | 894.2 | 878.7 |
-| greatest free half period of the band the flag keeps at 1.71 or 1.89 V, run at both (ps) | at most 1,000 | extracted ring, `python3 -m apulse.bench blocks --only ring_lag` on commit ecec492 | 888.8 | 937.1 | 921.4 | 886.2 |
+| least free half period of the kept band over 1.71 to 1.89 V and 47.5 to 52.5 uA (ps) | at least 800 | extracted ring | 845.8 | 862.9 | 860.7 | 882.5 |
+| least free half period of the band the flag keeps at 1.71 or 1.89 V, run at both (ps) | at least 800 | extracted ring | 883.2 | 895.4 | 894.2 | 878.7 |
+| greatest free half period of the band the flag keeps at 1.71 or 1.89 V, run at both (ps) | at most 1,000 | extracted ring | 888.8 | 937.1 | 921.4 | 886.2 |
 
-The twin bit trained to band 1, pair 1, delay 30, references 17 and 17 at tt, band 3, pair 2, delay 44, references 12 and 16 at ss_cold, band 3, pair 3, delay 28, references 18 and 20 at ss_hot and band 0, pair 2, delay 44, references 17 and 17 at ff_hot. Where the twin's two references differ, its even and odd instants sit at different places in their crossings, where the level that PRBS7 trains to moves by 0.3 to 0.6 mV a picosecond, and the crossing level of the received pattern itself lies above or below half the swing by corner. These two terms, not the ladder, set the missed row (doc/failures/receive.md).
+The twin bit trained to band 2, pair 0, delay 22, references 18 and 17 at tt, band 3, pair 0, delay 36, references 13 and 15 at ss_cold, band 3, pair 1, delay 26, references 17 and 18 at ss_hot and band 1, pair 1, delay 31, references 15 and 17 at ff_hot. Where the twin's two references differ, its even and odd instants sit at different places in their crossings, where the level that PRBS7 trains to moves by 0.3 to 0.6 mV a picosecond, and the crossing level of the received pattern itself lies above or below half the swing by corner. These two terms, not the ladder, set the missed row (doc/failures/receive.md).
 
 The slicer loads the line with 16.2 fF and kicks its reference by 7.0 mV at tt. Its aperture lies 105 ps after its clock pin at tt and 153 ps at ss_cold, and its 2 mV decision at ss_cold comes 101 ps before the demux's earliest capture. At ss_hot and ff_hot the kick's systematic offset passes 2 mV, so the slicer deck's 2 mV decisions there go the wrong way, an offset that reference training trims with the rest.
 
-At the stretch rate of 1.6 Gb/s (unit interval 625 ps, 800 MHz forwarded clock) the lane at tt made 0 errors in 271 bits, with an eye of 155.5 mV, the sampling edge 10.5 ps from the eye centre and 10.78 pJ a bit. The ring ran in band 3 and the twin bit trained to pair 1, delay 28 (same CI run).
+At the stretch rate of 1.6 Gb/s (unit interval 625 ps, 800 MHz forwarded clock) the lane at tt made 0 errors in 271 bits, with an eye of 154.8 mV, the sampling edge 20.1 ps from the eye centre and 13.69 pJ a bit. The ring ran in band 3 and the twin bit trained to pair 0, delay 19 and references 17 and 16 (same CI run).
 
 ### Delay line
 
-The line is two matched paths of twelve inverters whose falls are starved from the ring's reference, each loaded by binary groups of NMOS gates that the code ties to vss or vdd. Every clock edge crosses six starved falls. Its span and steps are in the table above. The figures below and those rows come from the delay_line deck alone on the schematic of commit 07d5dc3, through `python3 -m apulse.bench blocks --only delay_line` at tt and ss_hot and the stepped half of `make delay-settled` at ss_cold and ff_hot.
+The line is two matched paths of twelve inverters whose falls are starved from the ring's reference, each loaded by binary groups of NMOS gates that the code ties to vss or vdd. Every clock edge crosses six starved falls. Its span and steps are in the table above. The figures below come from the delay_line deck in the blocks bench of the same CI run, on the schematic.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | delay at code 0 (ps) | 1092.2 | 1284.7 | 1198.4 | 942.9 |
-| span, falling (ps) | 1100.3 | 997.8 | 1054.2 | 1092.0 |
-| even against odd path, largest (ps) | 1.14 | 1.39 | 1.08 | 1.36 |
+| span, falling (ps) | 1100.3 | 997.9 | 1054.5 | 1091.6 |
+| even against odd path, largest (ps) | 1.14 | 1.39 | 1.06 | 1.36 |
 | energy per bit at code 32 (pJ) | 1.26 | 1.14 | 1.18 | 1.51 |
 
 The one-transient deck agrees with the settled reference within 1.69 ps at every code at ss_cold and within 1.35 ps at ff_hot (`make delay-settled`). The line's own rising delay over the supply range, with its supply and the ring's reference stepped together (`make delay-supply`), moves as below, from 1.71 to 1.89 V, with the value at 1.8 V against 1.71 V in brackets.
@@ -127,30 +129,26 @@ The one-transient deck agrees with the settled reference within 1.69 ps at every
 
 The switched loads slow the line as vdd rises and the CMOS stages speed it up, so the move changes sign across the codes. The eight-stage line of commit 60914a1 moved -7, +58 and +131 ps at ss_cold and -12, +37 and +80 ps at tt at the same codes in the same deck.
 
-With this line and the centring under one pair, the blocks bench (`signoff sim signoff/apulse.toml blocks` on commit fdd2a84, model on schematic block runs) trained all sixteen bits and gave a drift margin of 0.288 UI at tt and 0.218 UI at ss_hot. At ss_cold its drift deck stopped at the operating point, as it does with the eight-stage line at the same codes (doc/failures/timing.md).
-
 ## Energy
 
-At tt, from the block decks of the same CI run (transistors, ring extracted):
+At tt, from the block decks and the lane of the same CI run (transistors, ring extracted), except the ring's row:
 
 | Block | Energy per bit (pJ) |
 |---|---|
 | transmit data (tx_ser8 and tx_driver) | 1.27 |
 | transmit clock (tx_clock) | 1.57 |
-| ring with its tap loads | 5.29 |
-| clock receiver (clk_rx) | 1.06 |
-| delay line, twelve stages (delay_line deck of 07d5dc3) | 1.26 |
-| phase select | 0.16 |
+| ring with its tap loads, band 2 | 6.68 |
+| clock receiver (clk_rx) | 1.11 |
+| delay line | 1.26 |
+| phase select | 0.17 |
 | receive data path (rx_term, slicers, ladders, demux) | 0.99 |
-| whole lane, measured on its own supplies | 11.39 |
+| whole lane, measured on its own supplies | 14.33 |
 
-The ring and its tap buffers drive the phase selects of all sixteen bits, and all of it is counted against the one bit. With sixteen phase selects' tap inputs and 200 fF of wire on each tap in place of 250 fF, and the kept band at the floor of 850 ps, the ring takes 6.68 pJ in band 2 (`signoff sim signoff/ring.toml ring --corner tt` on commit ecec492, extracted ring), which the lane's total above does not include yet.
-
-The delay line's row comes from its own deck on the twelve-stage line. The eight-stage line of the CI run took 0.92 pJ, and the whole lane's figure was measured with it and not run again.
+The ring and its tap buffers drive the phase selects of all sixteen bits, and all of it is counted against the one bit. No deck of the CI run prints the ring's energy, so its row comes from `signoff sim signoff/ring.toml ring --corner tt` on commit ecec492 (extracted ring), with sixteen phase selects' tap inputs and 200 fF of wire on each tap, in the band kept at tt. The whole lane's row is measured on the IP's vdd and vddq, from which the ring's reference current is drawn, with fifteen phase selects' tap inputs and the wire on each tap beside the bit's own.
 
 ## Margins, eyes and scans
 
-`make scan CORNER=...` trains the twin bit on the corner's model as the lane bench does, then holds the band, the pair and the odd reference at their trained codes and runs a short transistor lane at each point of a grid of delay codes and even reference codes, in the order of the logic's scan (reference inner, then delay code). Each point is a lane run stopped at 104 ns, which compares 72 bits. Every point is recorded in doc/scan/CORNER.csv with each half's errors, the bits, the CPU time, any failure and the commit that ran it. Both scans ran from commit 886b03b (transistors, schematic blocks with the extracted ring), and every point ran. That commit predates the ladder's centring on half the received swing and the slicer's wider pairs, so the scans' reference levels are those of the first ladder, and the scans were not run again after those changes. Each cell below gives even plus odd errors in 72 bits.
+`make scan CORNER=...` trains the twin bit on the corner's model as the lane bench does, then holds the band, the pair and the odd reference at their trained codes and runs a short transistor lane at each point of a grid of delay codes and even reference codes, in the order of the logic's scan (reference inner, then delay code). Each point is a lane run stopped at 104 ns, which compares 72 bits. Every point is recorded in doc/scan/CORNER.csv with each half's errors, the bits, the CPU time, any failure and the commit that ran it. Both scans ran from commit 886b03b (transistors, schematic blocks with the extracted ring), and every point ran. That commit predates the ladder's centring on half the received swing, the slicer's wider pairs and the present delay line, ring and clock receiver, so the scans' reference levels are those of the first ladder, their codes place other instants than on the present lane, and the scans were not run again after those changes. Each cell below gives even plus odd errors in 72 bits.
 
 At tt the twin bit trained to band 1, pair 1, delay 34 and references 10 and 11. Delay code 0 lies 361 ps before the trained point and code 63 lies 297 ps after it, in the model.
 
@@ -170,7 +168,7 @@ At ss_cold it trained to band 3, pair 2, delay 49 and references 4 and 9. Delay 
 
 At tt the counts at delay 0 agree with the model's expected counts at references 1 and 31 (7 and 9 even errors against 6.2 and 8.0), but at reference 16 the lane made 3 errors where the model expects none, so the transistor eye's left edge lies slightly later than the model's there. At ss_cold the lane made fewer errors at delay 0 than the model expects (4, 0 and 4 even errors against 7.1, 7.6 and 13.8), so the transistor eye reaches further left than the model's, and one even error at delay 21 and reference 1 is not in the model. Seventy-two bits prove no error rate. The points took 688 to 788 CPU s each at tt and 463 to 567 at ss_cold, 95 and 71 minutes of wall time on two ngspice runs at a time.
 
-The model's bathtub at the trained even threshold gives 0.433 UI before and 0.412 UI after the trained point at tt, and 0.412 and 0.377 at ss_cold, for the even slicer alone. The performance table takes the worse of both halves.
+On the circuit of commit 886b03b the model's bathtub at the trained even threshold gives 0.433 UI before and 0.412 UI after the trained point at tt, and 0.412 and 0.377 at ss_cold, for the even slicer alone. The performance table takes the worse of both halves.
 
 ## Model assumptions
 
@@ -178,9 +176,9 @@ Every margin and rate below 1e-9 is an estimate of the NumPy model (doc/model.md
 
 ## Physical
 
-The ring is drawn with a klayout.db script (doc/ring_layout.md) and signed off on its own in signoff/ring.toml: no DRC error in the kit's KLayout deck or in Magic, an LVS match of 198 devices and 17 ports, 6233.2 um2 and 818.6 fF of extracted wiring (CI run of commit 13b0a02). Every other block is a schematic.
+The ring is drawn with a klayout.db script (doc/ring_layout.md) and signed off on its own in signoff/ring.toml: no DRC error in the kit's KLayout deck or in Magic, an LVS match of 198 devices and 17 ports, 6273.2 um2 and 838.8 fF of extracted wiring (CI run of commit 74cd0dc). Every other block is a schematic.
 
-The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, bench flow) at the slow library (1.6 V, -40 °C) and the fast one (1.95 V, -40 °C) with a 5 % derate, hardened as a receive slice for each bit, which drives its analog slice's code pins, and a control block. In the CI run of commit 13b0a02 the slice routed with 4,154 cells and 44,916 um2 of logic in a core of 87,294 um2, and the control block with 7,396 cells and 82,781 um2 in a core of 156,750 um2, both with no routing violation or antenna net. Setup and hold are met at both libraries in both blocks and on the 834 links between them, whose port delays come from the other block's reported times. Slow setup has 0.681 ns to spare in the slice, 1.323 ns in the control block and 2.013 ns on the links. The wires between the slices and the control block are budgeted, not routed.
+The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, bench flow) at the slow library (1.6 V, -40 °C) and the fast one (1.95 V, -40 °C) with a 5 % derate, hardened as a receive slice for each bit, which drives its analog slice's code pins, and a control block. In the CI run of commit 74cd0dc the slice routed with 3,808 cells and 42,348 um2 of logic in a core of 81,979 um2, and the control block with 7,375 cells and 83,092 um2 in a core of 156,025 um2, both with no routing violation or antenna net. Setup and hold are met at both libraries in both blocks and on the 850 links between them, whose port delays come from the other block's reported times. Slow setup has 0.311 ns to spare in the slice, 0.276 ns in the control block and 1.775 ns on the links. The wires between the slices and the control block are budgeted, not routed.
 
 ## Plots
 
@@ -190,6 +188,6 @@ The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, bench f
 | doc/plots/eye_tt.png | `python3 -m apulse.plot_lane` | the lane at tt |
 | doc/plots/ring_layout.png | `klayout -zz -r layout/plot.py` | build/gds/ring.gds |
 | doc/plots/eye_scan_tt.png, doc/plots/eye_scan_ss_cold.png | `make plots-datasheet` | the model's statistical eye (an estimate) with the scan grid and the trained point, beside the transistor scan's counts, from the make scan runs above |
-| doc/plots/bathtub.png | `make plots-datasheet` | the model's bathtub at the trained even threshold at tt and ss_cold, with 2.24 ps rms of jitter and 1 mV rms of noise |
+| doc/plots/bathtub.png | `make plots-datasheet` | the model's bathtub at the trained even threshold at tt and ss_cold, with 2.24 ps rms of jitter and 1 mV rms of noise, from the make scan runs above |
 | doc/plots/training_tt.png | `make plots-datasheet` | pair, band, delay and both references of the twin bit against words during training on the tt model, 1,928 words (24.7 us), from the tt make scan run |
 | doc/plots/logic_scan.png | `make plots-datasheet` | the logic's own scan of bit 3's even slicer on the nominal model beside the model's error probability at the same 96 points, from `make logic` on commit 886b03b |

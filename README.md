@@ -46,7 +46,7 @@ Every figure below comes from one run of .ci/run on a clean clone of commit 74cd
 | far-end coupling at 625 MHz, weaker neighbour (dB) | at least -26.0 | channel model | -25.86 | -25.86 | -25.86 | -25.86 |
 | pad and ESD capacitance (fF) | at least 150 | schematic | 168.4 | 176.9 | 188.9 | 158.1 |
 
-The eye height row is met with the ring extracted. The twin bit trained to band 2, pair 0, delay 22, references 18 and 17 at tt, band 3, pair 0, delay 36, references 13 and 15 at ss_cold, band 3, pair 1, delay 26, references 17 and 18 at ss_hot and band 1, pair 1, delay 31, references 15 and 17 at ff_hot. The blocks bench trained the same codes at every corner. The lane's ngspice process took 3.66, 3.33, 3.26 and 3.62 CPU s a bit at tt, ss_cold, ss_hot and ff_hot, over the 1.5 allowed (section Cost of CI).
+The eye height row is met with the ring extracted. The twin bit's trained codes at each corner are in the datasheet (doc/datasheet.md, section Performance), and the blocks bench trained the same codes at every corner. The lane's ngspice process took 3.66, 3.33, 3.26 and 3.62 CPU s a bit at tt, ss_cold, ss_hot and ff_hot, over the 1.5 allowed (section Cost of CI).
 
 | Project row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The eye height row is met with the ring extracted. The twin bit trained to band 
 | serialiser errors, 128 bits | 0 | schematic | 0 | 0 | 0 | 0 |
 | demux errors | 0 | schematic | 0 | 0 | 0 | 0 |
 
-The ring's configuration holds the locked row ring_drift on the extracted ring, the least free half period of the kept band over 1.71 to 1.89 V and 47.5 to 52.5 uA, which read 845.8, 862.9, 860.7 and 882.5 ps at tt, ss_cold, ss_hot and ff_hot against at least 800. At tt the transmitter takes 1.27 pJ per bit for data and 1.57 for the clock, clk_rx 1.11, the delay line 1.26, the phase select 0.17 and the receive data path 0.99, each from its own block deck. The ring with its full tap load takes 6.68 pJ in band 2 (`signoff sim signoff/ring.toml ring --corner tt` on commit ecec492, extracted ring), since no deck of this run prints the ring's energy. The slicer's aperture is 105 ps after its clock pin at tt and 153 ps at ss_cold, it loads the line with 16.2 fF and kicks its reference by 7.0 mV at tt, and its 2 mV decision at ss_cold comes 101 ps before the demux's earliest capture. At ss_hot and ff_hot the slicer deck's 2 mV decisions go the wrong way, since the kick's systematic offset passes 2 mV there. No row holds that figure, and training trims the offset (doc/failures/offset.md).
+The ring's configuration holds the locked row ring_drift on the extracted ring, the least free half period of the kept band over 1.71 to 1.89 V and 47.5 to 52.5 uA, which read 845.8, 862.9, 860.7 and 882.5 ps at tt, ss_cold, ss_hot and ff_hot against at least 800. The energy of each block at tt and the slicer's aperture, load and kick are in the datasheet (doc/datasheet.md, sections Energy and Performance).
 
 ## Cost of CI
 
@@ -117,7 +117,7 @@ These figures come from the flow bench in the same CI run, from the routed layou
 
 ## Stretch rate
 
-The bench lane16 (`python3 -m apulse.bench lane16`) runs the same transistor lane at 1.6 Gb/s, a unit interval of 625 ps with an 800 MHz forwarded clock and transmit bench clocks of 800, 400 and 200 MHz (benches/lane16_sources.spice). Its model takes the pulses, the clock pad delay, the ring's lag flags and tap steps, the clock receiver's duty and the clock path's pair latencies from the pulse, ring_lag, clk_rx and drift decks run at that clock. The delay curve, the aperture and the ladder's levels come from their decks as at 1.25 Gb/s, as delays of single edges and static levels. The logic trains on that model with its word clock at 100 MHz. In the run of commit 74cd0dc the lag flag read 0 in every band at tt, so training kept band 3, whose free half period of 840.0 ps in the ring_lag deck lies above the clock's 625 ps, and the ring then stepped 204.2 ps between taps and 11.8 ps across a reset. The twin bit trained to band 3, pair 0, delay 19 and references 17 and 16.
+The bench lane16 (`python3 -m apulse.bench lane16`) runs the same transistor lane at 1.6 Gb/s, a unit interval of 625 ps with an 800 MHz forwarded clock and transmit bench clocks of 800, 400 and 200 MHz (benches/lane16_sources.spice). Its model takes the pulses, the clock pad delay, the ring's lag flags and tap steps, the clock receiver's duty and the clock path's pair latencies from the pulse, ring_lag, clk_rx and drift decks run at that clock. The delay curve, the aperture and the ladder's levels come from their decks as at 1.25 Gb/s, as delays of single edges and static levels. The logic trains on that model with its word clock at 100 MHz. In the run of commit 74cd0dc the lag flag read 0 in every band at tt, so training kept band 3, whose free half period of 840.0 ps in the ring_lag deck lies above the clock's 625 ps, and the ring then stepped 204.2 ps between taps and 11.8 ps across a reset. The datasheet gives the twin bit's codes.
 
 | Row | Limit | Source | tt |
 |---|---|---|---|
